@@ -1,0 +1,56 @@
+Loop bench
+==========
+
+The loop bench (``benches/loop.py``, bench ``loop``) closes the PLL at N = 18 from preset
+codes (band, icp) and a preset vctrl, with a 100 ps phase error at the PFD inputs, and prints
+``locked``, ``phase_error_ps`` and ``power_mw``. The reference comes through a kit inverter
+(INVx1) from a pulse source with 15 ps edges, the static codes come from kit tie cells, and
+clk_out carries the 50 fF pin load.
+
+Timing the whole transistor loop
+--------------------------------
+
+Before choosing the bench's form we timed a 20 ns run of the whole transistor loop
+(``pll_top`` with every leaf block, about 500 BSIM-CMG devices) at tt, with the trapezoidal
+method and a 2 ps step limit. It took 216 s of CPU, 10.8 s a simulated nanosecond, on a
+machine with other simulations running. A second timing of 3 ns took 31 s. The settled run
+that the plan asks for is 450 ns, which extrapolates to about 81 CPU-minutes a corner, well
+over the 30 minutes a corner that the specification allows for one run.
+
+The bench therefore uses the two runs that the specification allows in its place.
+
+1. **Settling run.** The PFD, pump, filter and bias are transistors. The oscillator and the
+   divider are behavioural: the VCO's frequency is a quadratic in vctrl, fitted at this corner
+   to five short runs of the transistor VCO (with its divider and corrector as loads) at vctrl
+   0.25 to 0.45 V, and the divider turns the integrated phase into an edge every 18 cycles.
+   The run starts from the preset vctrl with the first feedback edge 100 ps behind the first
+   reference edge, and lasts 450 ns. It gives ``phase_error_ps`` (the mean signed offset of
+   the feedback edge after the reference edge over the last ten reference cycles) and its
+   share of ``locked``: every one of the last ten cycles has one feedback edge within 20 ps of
+   its reference edge, and the mean offset has moved by less than 1 ps from the ten cycles
+   before.
+2. **Transistor run.** The whole transistor loop starts in lock from the settled run's vctrl
+   and C1 voltage, with the reference moved 20 ps early, and runs ten reference cycles. It
+   shows the right count (exactly 18 VCO cycles between feedback edges), a correction of the
+   right sign (vctrl falls while the reference leads, and the offset shrinks), every offset
+   within the lock window plus the 20 ps step, and it gives ``power_mw`` over the ten cycles.
+
+``locked`` is 1 only when both runs pass. Each figure names its run in the bench's output:
+the ``settle_`` figures and ``phase_error_ps`` come from the settling run, and the
+``check_`` figures, ``count_errors``, ``correction_mv``, ``vco_ghz`` and ``power_mw`` from the
+transistor run.
+
+CPU time
+--------
+
+LOOP_CPU_TABLE
+
+Simulator settings
+------------------
+
+The settling run tightens ``chgtol`` to 1e-17. With the default, ngspice lets the step grow
+to the 10 ps limit into the PFD's femtofarad edges and then stops with "timestep too small",
+at a time that moves with any change to the deck. ``rshunt=1e11`` and ``itl1=300`` let the
+bias block's operating point converge at the cold corners. The transistor run and the VCO fit
+start from ``uic`` with a kick on one ring node, because the operating point of a ring is its
+metastable point.

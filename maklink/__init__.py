@@ -1,0 +1,1 @@
+"""maklink: measurement and model code for the 4 GHz forwarded-clock PLL."""

@@ -1,0 +1,148 @@
+"""Running ngspice decks from command benches."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+# ngspice prints these and may still exit 0
+FATAL = re.compile(
+    r"(^Error|error:|Timestep too small|simulation\(s\) aborted|"
+    r"doAnalyses:|could not find|unknown subckt|"
+    r"Cannot compute new timestep|no such vector)",
+    re.IGNORECASE | re.MULTILINE,
+)
+
+
+def corner():
+    """Corner settings from the signoff environment, with tt as the default outside it."""
+    env = os.environ
+    return {
+        "name": env.get("SIGNOFF_CORNER", "tt"),
+        "process": env.get("SIGNOFF_PROCESS", "tt"),
+        "vdd": float(env.get("SIGNOFF_VDD", "0.7")),
+        "temp": float(env.get("SIGNOFF_TEMP", "25")),
+        "res_scale": float(env.get("SIGNOFF_RES_SCALE", "1.0")),
+        "cap_scale": float(env.get("SIGNOFF_CAP_SCALE", "1.0")),
+        "wire_scale": float(env.get("SIGNOFF_WIRE_SCALE", "1.0")),
+        "seed": env.get("SIGNOFF_SEED") or "1",
+    }
+
+
+def workdir():
+    path = Path(os.environ.get("SIGNOFF_DIR", "build/dev")).resolve()
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def preamble():
+    """The header and netlist that signoff hands a command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise SimulationError(f"missing {path}")
+    return f".include {header}\n.include {netlist}\n"
+
+
+def _spiceinit(folder):
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
+    if not osdi.is_file():
+        raise SimulationError(f"missing {osdi}")
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n" f"osdi {osdi}\n"
+    )
+
+
+def run(name, body, folder=None, timeout=3600):
+    """Write NAME.sp in the run folder, run it in batch mode and return its log text.
+
+    Raises SimulationError on a non-zero exit, a time-out or an error line in the log.
+    """
+    folder = Path(folder) if folder else workdir()
+    folder.mkdir(parents=True, exist_ok=True)
+    _spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(body if body.endswith("\n") else body + "\n")
+    try:
+        done = subprocess.run(
+            ["ngspice", "-b", deck.name, "-o", log.name],
+            cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=timeout,
+        )
+    except subprocess.TimeoutExpired as exc:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from exc
+    text = log.read_text(errors="replace") if log.exists() else ""
+    if done.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {done.returncode}\n{text[-2000:]}{done.stderr[-1000:]}")
+    bad = FATAL.search(text)
+    if bad:
+        line = text[text.rfind("\n", 0, bad.start()) + 1: text.find("\n", bad.end())]
+        raise SimulationError(f"{name}: {line.strip()}")
+    return text
+
+
+def measures(text, names):
+    """Values of .meas results (or print lines) NAME = value from a log; a missing one raises."""
+    found = {}
+    for key in names:
+        match = re.search(rf"^\s*{re.escape(key)}\s*=\s*([-+0-9.eE]+)", text, re.MULTILINE | re.IGNORECASE)
+        if not match:
+            raise SimulationError(f"measure {key} failed or missing")
+        found[key] = float(match.group(1))
+    return found
+
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns the time vector and a dict of named columns. A missing, empty, truncated
+    or garbled file raises SimulationError.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"missing waveform file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 3:
+        raise SimulationError(f"waveform file {path} has no data")
+    head = lines[0].split()
+    if len(head) != len(names) + 1:
+        raise SimulationError(f"waveform file {path} has columns {head}, expected time and {names}")
+    try:
+        data = np.array([[float(x) for x in row.split()] for row in lines[1:] if row.strip()])
+    except ValueError as exc:
+        raise SimulationError(f"waveform file {path} has a garbled line") from exc
+    if data.ndim != 2 or data.shape[1] != len(head):
+        raise SimulationError(f"waveform file {path} has ragged rows")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"waveform file {path} has non-finite values")
+    time = data[:, 0]
+    step = np.diff(time)
+    if np.any(step < 0):
+        raise SimulationError(f"waveform file {path} has a time axis that runs backwards")
+    # ngspice writes repeated time points around breakpoints, so keep the last of each
+    keep = np.append(step > 0, True)
+    data = data[keep]
+    return data[:, 0], {name: data[:, i + 1] for i, name in enumerate(names)}
+
+
+def wrdata_lines(path, vectors):
+    """Control lines that write VECTORS to PATH in the form read_wrdata expects."""
+    return (
+        "set wr_singlescale\nset wr_vecnames\noption numdgt=10\n"
+        f"wrdata {path} {' '.join(vectors)}\n"
+    )
+
+
+def figure(name, value):
+    """Print a figure as signoff reads it."""
+    print(f"{name} = {value:.6g}", flush=True)

@@ -1,0 +1,129 @@
+* maklink low-mismatch charge pump
+
+.subckt cp vdd vss up upb dn dnb cp_en ibias vctrl
+
+* enable
+Nenn enb cp_en vss vss nmos_lvt nfin=1 l=20n $ 1 fin: static control
+Nenp enb cp_en vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: static control
+
+* tail bias
+Nbiasdiode ibias ibias vss vss nmos_lvt nfin=24 l=40n $ 24 fins: 0.36 V at 100 uA, under 0.45 V at ss_cold
+Nbiaspass ibias cp_en nbias vss nmos_lvt nfin=2 l=20n $ 2 fins: with the MOS capacitor filters tail gate kicks
+Nbiasoff nbias enb vss vss nmos_lvt nfin=2 l=20n $ 2 fins: shuts the tails when disabled
+Nbiascap capn nbias vss vss nmos_lvt nfin=200 l=40n $ 200 fins, 20 fF: holds nbias against tail gate coupling
+
+* up half
+Nupsw vctrl up tailu vss nmos_lvt nfin=12 l=20n $ 12 fins: 50 mV at 100 uA, leaves the tail 0.15 V at vctrl 0.2 V
+Nupoff offn upb tailu vss nmos_lvt nfin=12 l=20n $ 12 fins: same as the on side
+Nuptail tailu nbias vss vss nmos_lvt nfin=24 l=40n $ 24 fins: 1:1 with the bias diode
+
+* dn half
+Ndnsw dnop dn taild vss nmos_lvt nfin=12 l=20n $ 12 fins: same as the up switch
+Ndnoff offn dnb taild vss nmos_lvt nfin=12 l=20n $ 12 fins: same as the up switch
+Ndntail taild nbias vss vss nmos_lvt nfin=24 l=40n $ 24 fins: 1:1 with the bias diode
+
+* dn symmetric load
+Ndnload dnop dnop vdd vdd pmos_rvt nfin=2 l=40n $ 2 fins: under 20 uA at 0.535 V, so bp keeps control at the lowest code
+Ndnbias dnop bp vdd vdd pmos_rvt nfin=16 l=40n $ 16 fins: 125 uA at 0.165 V Vsd at ss_cold, rvt l=40n for leakage
+
+* dn output copy
+Noutload vctrl dnop vdd vdd pmos_rvt nfin=2 l=40n $ 2 fins: copy of the diode load
+Noutbias vctrl bpo vdd vdd pmos_rvt nfin=16 l=40n $ 16 fins: copy of the bp load, 10 nA off at ff_hot
+
+* half-branch replica
+Nreptail tailr nbias vss vss nmos_lvt nfin=12 l=40n $ 12 fins: half of a main tail
+Nrepsw bp2 vdd tailr vss nmos_lvt nfin=6 l=20n $ 6 fins: half of a switch, always on
+Nrepload bp2 bp2 vdd vdd pmos_rvt nfin=1 l=40n $ 1 fin: half of the diode load
+Nrepbias bp2 bp vdd vdd pmos_rvt nfin=8 l=40n $ 8 fins: half of the bp load
+Nbp2capn capn bp2 vss vss nmos_slvt nfin=500 l=40n $ 500 fins, 50 fF: absorbs the dnop precharge
+Nbp2capp capp bp2 vdd vdd pmos_slvt nfin=500 l=40n $ 500 fins: keeps the capacitance at high vctrl
+
+* replica amplifier, first stage
+Nratail rtail nbias vss vss nmos_lvt nfin=1 l=40n $ 1 fin: 4 uA
+Nrainr rmir vctrl rtail vss nmos_slvt nfin=8 l=20n $ 8 fins: slvt for the 0.2 V common mode
+Nraina ramp bp2 rtail vss nmos_slvt nfin=8 l=20n $ 8 fins: matches the other input
+Nramir rmir rmir vdd vdd pmos_lvt nfin=2 l=40n $ 2 fins l=40n: gain
+Nraload ramp rmir vdd vdd pmos_lvt nfin=2 l=40n $ 2 fins l=40n: gain
+
+* replica amplifier, second stage
+Nraout bp ramp vdd vdd pmos_lvt nfin=16 l=40n $ 16 fins: 8x the mirror, matches the 16 uA sink
+Nrasink bp nbias vss vss nmos_lvt nfin=4 l=40n $ 4 fins: 16 uA, puts the bp pole above the loop crossover
+crcomp ramp bp {150e-15*cap_scale}
+Nbpcapn capn bp vss vss nmos_lvt nfin=500 l=40n $ 500 fins, 50 fF: bp above threshold, shrinks the bpo kick
+Nbpcapp capp bp vdd vdd pmos_lvt nfin=500 l=40n $ 500 fins: bp below vdd minus threshold
+
+* dnop mux
+Ndnoppull dnop dn vdd vdd pmos_rvt nfin=4 l=20n $ 4 fins rvt: releases early on the dn rise and late on the fall, to match UP timing
+Ndnoppassn dnop dn bp2 vss nmos_slvt nfin=6 l=20n $ 6 fins slvt: conducts at mid-rail
+Ndnoppassp dnop dnb bp2 vdd pmos_slvt nfin=6 l=20n $ 6 fins slvt: conducts at mid-rail
+
+* bpo switch
+Nbpopull bpo dn vdd vdd pmos_rvt nfin=4 l=20n $ 4 fins rvt: same as the dnop mux
+Nbpopassn bpo dn bp vss nmos_slvt nfin=6 l=20n $ 6 fins slvt: same as the dnop mux
+Nbpopassp bpo dnb bp vdd pmos_slvt nfin=6 l=20n $ 6 fins slvt: same as the dnop mux
+
+* disabled state
+Ndnopen dnop cp_en vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: static
+Nbpoen bpo cp_en vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: static
+Nbpen bp cp_en vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: static
+
+* offn buffer
+Nobtail otail nbias vss vss nmos_lvt nfin=2 l=40n $ 2 fins: 8 uA
+Nobinr omir offn otail vss nmos_slvt nfin=4 l=20n $ 4 fins: slvt for the 0.2 V common mode
+Nobina ogate vctrl otail vss nmos_slvt nfin=4 l=20n $ 4 fins: matches the other input
+Nobmir omir omir vdd vdd pmos_lvt nfin=4 l=40n $ 4 fins l=40n: gain
+Nobload ogate omir vdd vdd pmos_lvt nfin=4 l=40n $ 4 fins l=40n: gain
+Nobout offn ogate vdd vdd pmos_lvt nfin=24 l=20n $ 24 fins: 200 uA at 0.165 V Vsd
+cocomp ogate offn {20e-15*cap_scale}
+
+* equal gate loads on up, upb, dn and dnb
+Ndumupn1 dumn up offn vss nmos_slvt nfin=6 l=20n $ 6 fins: as the dnop pass n
+Ndumupn2 dumn up offn vss nmos_slvt nfin=6 l=20n $ 6 fins: as the bpo pass n
+Ndumupr1 dump up vdd vdd pmos_rvt nfin=4 l=20n $ 4 fins: as the dnop pull-up
+Ndumupr2 dump up vdd vdd pmos_rvt nfin=4 l=20n $ 4 fins: as the bpo pull-up
+Ndumupp1 dump up vdd vdd pmos_slvt nfin=6 l=20n $ 6 fins: as the dnop pass p
+Ndumupp2 dump up vdd vdd pmos_slvt nfin=6 l=20n $ 6 fins: as the bpo pass p
+Ndumupbn1 dumn upb offn vss nmos_slvt nfin=6 l=20n $ 6 fins: as the dnop pass n
+Ndumupbn2 dumn upb offn vss nmos_slvt nfin=6 l=20n $ 6 fins: as the bpo pass n
+Ndumupbr1 dump upb vdd vdd pmos_rvt nfin=4 l=20n $ 4 fins: as the dnop pull-up
+Ndumupbr2 dump upb vdd vdd pmos_rvt nfin=4 l=20n $ 4 fins: as the bpo pull-up
+Ndumupbp1 dump upb vdd vdd pmos_slvt nfin=6 l=20n $ 6 fins: as the dnop pass p
+Ndumupbp2 dump upb vdd vdd pmos_slvt nfin=6 l=20n $ 6 fins: as the bpo pass p
+Ndumdnp1 dump dn vdd vdd pmos_slvt nfin=6 l=20n $ 6 fins: as the dnop pass p
+Ndumdnp2 dump dn vdd vdd pmos_slvt nfin=6 l=20n $ 6 fins: as the bpo pass p
+Ndumdnbn1 dumn dnb offn vss nmos_slvt nfin=6 l=20n $ 6 fins: as the dnop pass n
+Ndumdnbn2 dumn dnb offn vss nmos_slvt nfin=6 l=20n $ 6 fins: as the bpo pass n
+Ndumdnbr1 dump dnb vdd vdd pmos_rvt nfin=4 l=20n $ 4 fins: as the dnop pull-up
+Ndumdnbr2 dump dnb vdd vdd pmos_rvt nfin=4 l=20n $ 4 fins: as the bpo pull-up
+
+* drain ties
+* MOS capacitors and dummies take their drain through a resistor, because ngspice finds the
+* OSDI device singular at the operating point when its drain and source share a node.
+rcapn capn vss {1e6*res_scale}
+rcapp capp vdd {1e6*res_scale}
+rdumn dumn offn {1e6*res_scale}
+rdump dump vdd {1e6*res_scale}
+
+* wire loads
+cwenb enb vss {0.15e-15*wire_scale}
+cwnbias nbias vss {0.15e-15*wire_scale}
+cwtailu tailu vss {0.15e-15*wire_scale}
+cwtaild taild vss {0.15e-15*wire_scale}
+cwoffn offn vss {0.15e-15*wire_scale}
+cwdnop dnop vss {0.15e-15*wire_scale}
+cwbp bp vss {0.15e-15*wire_scale}
+cwbpo bpo vss {0.15e-15*wire_scale}
+cwbp2 bp2 vss {0.15e-15*wire_scale}
+cwtailr tailr vss {0.15e-15*wire_scale}
+cwrtail rtail vss {0.15e-15*wire_scale}
+cwrmir rmir vss {0.15e-15*wire_scale}
+cwramp ramp vss {0.15e-15*wire_scale}
+cwotail otail vss {0.15e-15*wire_scale}
+cwomir omir vss {0.15e-15*wire_scale}
+cwogate ogate vss {0.15e-15*wire_scale}
+cwcapn capn vss {0.15e-15*wire_scale}
+cwcapp capp vss {0.15e-15*wire_scale}
+cwdumn dumn vss {0.15e-15*wire_scale}
+cwdump dump vss {0.15e-15*wire_scale}
+
+.ends cp
