@@ -21,13 +21,14 @@ PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 18
 DIV_SEL = 2
 
-# Preset codes and vctrl for each corner, from the VCO bench's table at 4.5 GHz. The
-# preset vctrl is not the lock point, so the loop has to pull in as well.
+# Preset codes and vctrl for each corner. tt, ss_hot and ff_cold take the band nearest 4.5 GHz
+# at mid vctrl in the VCO bench's table at that corner; ss_cold and ff_hot are first estimates
+# from the corner spread. The preset vctrl is not the lock point, so the loop pulls in too.
 PRESETS = {
     "tt": {"band": 5, "icp": 36, "vctrl": 0.35},
-    "ss_cold": {"band": 8, "icp": 36, "vctrl": 0.35},
-    "ss_hot": {"band": 8, "icp": 36, "vctrl": 0.35},
-    "ff_cold": {"band": 8, "icp": 36, "vctrl": 0.35},
+    "ss_cold": {"band": 2, "icp": 36, "vctrl": 0.35},
+    "ss_hot": {"band": 0, "icp": 36, "vctrl": 0.38},
+    "ff_cold": {"band": 9, "icp": 36, "vctrl": 0.35},
     "ff_hot": {"band": 8, "icp": 36, "vctrl": 0.35},
 }
 
@@ -169,7 +170,7 @@ xfbdrv 0 vddb fbn fb INVx1_ASAP7_75t_R
 
 
 def settle(folder, preset, fit, vdd, stop=SETTLE_STOP):
-    probes = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xfilter.c1top)"]
+    probes = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xfilter.c1top)", "v(up)", "v(dn)"]
     record = "settle.txt"
     spice.run("loop_settle", settle_deck(preset, fit, record, probes, stop), folder)
     time, columns = spice.read_wrdata(folder / record, probes)
@@ -186,6 +187,9 @@ def settle(folder, preset, fit, vdd, stop=SETTLE_STOP):
         result["phase_error_ps"] = waveform.phase_error(ref, fb, PERIOD, CHECK_CYCLES) * 1e12
     except waveform.MeasurementError:
         result["phase_error_ps"] = float("nan")
+    start = ref[-CHECK_CYCLES - 1]
+    for name in ["up", "dn"]:
+        result[f"{name}_width_ps"] = waveform.pulse_width(time, columns[f"v({name})"], vdd / 2, start) * 1e12
     return result
 
 
@@ -281,7 +285,7 @@ def main():
     spice.figure("fit_residual_pct", residual * 100)
 
     settling = settle(folder, preset, fit, vdd)
-    for name in ["settle_initial_error_ps", "settle_locked"]:
+    for name in ["settle_initial_error_ps", "settle_locked", "up_width_ps", "dn_width_ps"]:
         spice.figure(name, settling[name])
     spice.figure("settle_vctrl_mv", settling["vctrl"] * 1e3)
 

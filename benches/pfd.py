@@ -51,9 +51,13 @@ def unit(k, offset):
 
     lines.append(f"xdut{k} vdut{k} 0 ref{k} fb{k} up{k} upb{k} dn{k} dnb{k} pfd")
 
-    # Until the pump exists, each output sees one pump switch gate (4 fins) and 1 fF of wire.
+    # Each output sees the pump's gate load on its line (a switch, the MUX or its dummy, and
+    # the bpo switch or its dummy) and 1 fF of wire.
     for port in OUTPUTS:
-        lines.append(f"Nload{port}{k} 0 {port}{k} 0 0 nmos_lvt nfin=4 l=20n")
+        lines.append(f"Nload{port}{k}a 0 {port}{k} 0 0 nmos_lvt nfin=12 l=20n")
+        lines.append(f"Nload{port}{k}b 0 {port}{k} 0 0 nmos_slvt nfin=12 l=20n")
+        lines.append(f"Nload{port}{k}c vdut{k} {port}{k} vdut{k} vdut{k} pmos_rvt nfin=8 l=20n")
+        lines.append(f"Nload{port}{k}d vdut{k} {port}{k} vdut{k} vdut{k} pmos_slvt nfin=12 l=20n")
         lines.append(f"cwire{port}{k} {port}{k} 0 {{1e-15*wire_scale}}")
     return "\n".join(lines) + "\n"
 

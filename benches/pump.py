@@ -155,7 +155,7 @@ def main():
     if np.any(sink <= 0) or np.any(source <= 0):
         raise spice.SimulationError("UP must sink from vctrl and DN must source into it")
     mismatch = np.abs(sink - source) / ((sink + source) / 2)
-    spice.figure("mismatch_pct", float(np.max(mismatch)) * 100)
+    spice.figure("nominal_mismatch_pct", float(np.max(mismatch)) * 100)
     for vctrl in (0.2, 0.5):
         k = VCTRL_DC.index(vctrl)
         spice.figure(f"dnop_minus_vctrl_{tag(vctrl)}_mv", (dc["dn"]["dnop"][k] - vctrl) * 1e3)

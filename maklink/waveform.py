@@ -73,6 +73,22 @@ def duty(time, value, level, start=None, cycles=None):
     return float(np.mean(high))
 
 
+def pulse_width(time, value, level, start=None):
+    """Mean width of the high pulses that begin after START (s)."""
+    rises = crossings(time, value, level, "rise")
+    falls = crossings(time, value, level, "fall")
+    if start is not None:
+        rises = rises[rises >= start]
+    widths = []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            widths.append(after[0] - rise)
+    if not widths:
+        raise MeasurementError("no complete high pulse")
+    return float(np.mean(widths))
+
+
 def pair_edges(reference, feedback, period):
     """Signed offsets feedback minus reference, pairing each reference edge with the nearest
     feedback edge within half a period. Positive means feedback lags."""

@@ -3,6 +3,8 @@
 .subckt pfd vdd vss ref fb up upb dn dnb
 
 * ref arm latch
+* Reset clears arm, and it rearms only while ref is low, so a ref edge that
+* came before the reset cannot set up again once the reset lets go.
 Narmrn0 arm rst vss vss nmos_lvt nfin=1 l=20n      $ 1 fin: clears arm in a few ps
 Narmrn1 arm ref armrs vss nmos_lvt nfin=1 l=20n    $ 1 fin: hold only
 Narmrn2 armrs armb vss vss nmos_lvt nfin=1 l=20n   $ 1 fin: hold only
@@ -35,46 +37,46 @@ Nupkn upkeep upx vss vss nmos_lvt nfin=1 l=20n     $ 1 fin: feedback only
 Nupkp upkeep upx vdd vdd pmos_lvt nfin=1 l=20n     $ 1 fin: feedback only
 
 * dn latch, set by fb while armed
-Ndnsn0 dnx fb dnss vss nmos_lvt nfin=2 l=20n       $ as up latch
-Ndnsn1 dnss arf dnsr vss nmos_lvt nfin=2 l=20n     $ as up latch
-Ndnsn2 dnsr rstn vss vss nmos_lvt nfin=2 l=20n     $ as up latch
-Ndnhn dnx dnkeep dnsr vss nmos_lvt nfin=1 l=20n    $ as up latch
-Ndnrp dnx rstn vdd vdd pmos_lvt nfin=2 l=20n       $ as up latch
-Ndnsp0 dnsp fb vdd vdd pmos_lvt nfin=1 l=20n       $ as up latch
-Ndnsp1 dnsp arf vdd vdd pmos_lvt nfin=1 l=20n      $ as up latch
-Ndnhp dnx dnkeep dnsp vdd pmos_lvt nfin=1 l=20n    $ as up latch
-Ndnkn dnkeep dnx vss vss nmos_lvt nfin=1 l=20n     $ as up latch
-Ndnkp dnkeep dnx vdd vdd pmos_lvt nfin=1 l=20n     $ as up latch
+Ndnsn0 dnx fb dnss vss nmos_lvt nfin=2 l=20n       $ 2 fins: as up latch
+Ndnsn1 dnss arf dnsr vss nmos_lvt nfin=2 l=20n     $ 2 fins: as up latch
+Ndnsn2 dnsr rstn vss vss nmos_lvt nfin=2 l=20n     $ 2 fins: as up latch
+Ndnhn dnx dnkeep dnsr vss nmos_lvt nfin=1 l=20n    $ 1 fin: as up latch
+Ndnrp dnx rstn vdd vdd pmos_lvt nfin=2 l=20n       $ 2 fins: as up latch
+Ndnsp0 dnsp fb vdd vdd pmos_lvt nfin=1 l=20n       $ 1 fin: as up latch
+Ndnsp1 dnsp arf vdd vdd pmos_lvt nfin=1 l=20n      $ 1 fin: as up latch
+Ndnhp dnx dnkeep dnsp vdd pmos_lvt nfin=1 l=20n    $ 1 fin: as up latch
+Ndnkn dnkeep dnx vss vss nmos_lvt nfin=1 l=20n     $ 1 fin: as up latch
+Ndnkp dnkeep dnx vdd vdd pmos_lvt nfin=1 l=20n     $ 1 fin: as up latch
 
 * up phase split
-Nupin uptrue upx vss vss nmos_lvt nfin=2 l=20n     $ 2 fins: delay equal to the pass gate
-Nupip uptrue upx vdd vdd pmos_lvt nfin=2 l=20n     $ 2 fins: delay equal to the pass gate
-Nuptn upx vdd upcomp vss nmos_lvt nfin=2 l=20n     $ 2 fins: pass gate always on
-Nuptp upx vss upcomp vdd pmos_lvt nfin=2 l=20n     $ 2 fins: pass gate always on
+Nupin uptrue upx vss vss nmos_lvt nfin=4 l=20n     $ 4 fins: delay equal to the pass gate
+Nupip uptrue upx vdd vdd pmos_lvt nfin=4 l=20n     $ 4 fins: delay equal to the pass gate
+Nuptn upx vdd upcomp vss nmos_lvt nfin=4 l=20n     $ 4 fins: pass gate always on
+Nuptp upx vss upcomp vdd pmos_lvt nfin=4 l=20n     $ 4 fins: pass gate always on
 Nupcn0 uptrue upcomp vss vss nmos_lvt nfin=1 l=40n $ long gate: weak, only aligns the crossings
 Nupcp0 uptrue upcomp vdd vdd pmos_lvt nfin=1 l=40n $ long gate: weak, only aligns the crossings
 Nupcn1 upcomp uptrue vss vss nmos_lvt nfin=1 l=40n $ long gate: weak, only aligns the crossings
 Nupcp1 upcomp uptrue vdd vdd pmos_lvt nfin=1 l=40n $ long gate: weak, only aligns the crossings
 
 * dn phase split
-Ndnin dntrue dnx vss vss nmos_lvt nfin=2 l=20n     $ 2 fins: as up split
-Ndnip dntrue dnx vdd vdd pmos_lvt nfin=2 l=20n     $ 2 fins: as up split
-Ndntn dnx vdd dncomp vss nmos_lvt nfin=2 l=20n     $ 2 fins: as up split
-Ndntp dnx vss dncomp vdd pmos_lvt nfin=2 l=20n     $ 2 fins: as up split
+Ndnin dntrue dnx vss vss nmos_lvt nfin=4 l=20n     $ 4 fins: as up split
+Ndnip dntrue dnx vdd vdd pmos_lvt nfin=4 l=20n     $ 4 fins: as up split
+Ndntn dnx vdd dncomp vss nmos_lvt nfin=4 l=20n     $ 4 fins: as up split
+Ndntp dnx vss dncomp vdd pmos_lvt nfin=4 l=20n     $ 4 fins: as up split
 Ndncn0 dntrue dncomp vss vss nmos_lvt nfin=1 l=40n $ long gate: as up split
 Ndncp0 dntrue dncomp vdd vdd pmos_lvt nfin=1 l=40n $ long gate: as up split
 Ndncn1 dncomp dntrue vss vss nmos_lvt nfin=1 l=40n $ long gate: as up split
 Ndncp1 dncomp dntrue vdd vdd pmos_lvt nfin=1 l=40n $ long gate: as up split
 
 * output drivers
-Nupon up upcomp vss vss nmos_lvt nfin=2 l=20n      $ 2 fins: 1.5 fF of switch gate and wire in 10 ps
-Nupop up upcomp vdd vdd pmos_lvt nfin=2 l=20n      $ 2 fins: 1.5 fF of switch gate and wire in 10 ps
-Nupbn upb uptrue vss vss nmos_lvt nfin=2 l=20n     $ 2 fins: same driver on every output
-Nupbp upb uptrue vdd vdd pmos_lvt nfin=2 l=20n     $ 2 fins: same driver on every output
-Ndnon dn dncomp vss vss nmos_lvt nfin=2 l=20n      $ 2 fins: same driver on every output
-Ndnop dn dncomp vdd vdd pmos_lvt nfin=2 l=20n      $ 2 fins: same driver on every output
-Ndnbn dnb dntrue vss vss nmos_lvt nfin=2 l=20n     $ 2 fins: same driver on every output
-Ndnbp dnb dntrue vdd vdd pmos_lvt nfin=2 l=20n     $ 2 fins: same driver on every output
+Nupon up upcomp vss vss nmos_lvt nfin=6 l=20n      $ 6 fins: 4 fF of pump gates and wire in about 10 ps
+Nupop up upcomp vdd vdd pmos_lvt nfin=6 l=20n      $ 6 fins: 4 fF of pump gates and wire in about 10 ps
+Nupbn upb uptrue vss vss nmos_lvt nfin=6 l=20n      $ 6 fins: 4 fF of pump gates and wire in about 10 ps
+Nupbp upb uptrue vdd vdd pmos_lvt nfin=6 l=20n      $ 6 fins: 4 fF of pump gates and wire in about 10 ps
+Ndnon dn dncomp vss vss nmos_lvt nfin=6 l=20n      $ 6 fins: 4 fF of pump gates and wire in about 10 ps
+Ndnop dn dncomp vdd vdd pmos_lvt nfin=6 l=20n      $ 6 fins: 4 fF of pump gates and wire in about 10 ps
+Ndnbn dnb dntrue vss vss nmos_lvt nfin=6 l=20n      $ 6 fins: 4 fF of pump gates and wire in about 10 ps
+Ndnbp dnb dntrue vdd vdd pmos_lvt nfin=6 l=20n      $ 6 fins: 4 fF of pump gates and wire in about 10 ps
 
 * reset when up and dn are both high
 Nrsn0 rstb up rsts vss nmos_lvt nfin=1 l=20n       $ 1 fin: slow on purpose, part of the reset delay

@@ -93,3 +93,11 @@ def test_garbled_input_fails():
         wf.crossings([0, 1, 2], [0, np.nan, 0], 0.5)
     with pytest.raises(wf.MeasurementError):
         wf.crossings([0, 1], [0, 1, 0], 0.5)
+
+
+def test_pulse_width_of_known_pulses():
+    time, value = square(250e6, duty=0.02, stop=40e-9, points=400001)
+    assert wf.pulse_width(time, value, 0.35) == pytest.approx(80e-12, abs=0.5e-12)
+    assert wf.pulse_width(time, 0.7 - value, 0.35, start=5e-9) == pytest.approx(3.92e-9, abs=1e-12)
+    with pytest.raises(wf.MeasurementError):
+        wf.pulse_width(time, np.zeros_like(time), 0.35)
