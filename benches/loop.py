@@ -37,6 +37,7 @@ SETTLE_STOP = 450e-9
 CHECK_CYCLES = 10
 CHECK_STEP = 20e-12
 WINDOW = 20e-12
+DRIFT = 1e-12
 FIT_POINTS = [0.25, 0.30, 0.35, 0.40, 0.45]
 
 
@@ -179,7 +180,7 @@ def settle(folder, preset, fit, vdd, stop=SETTLE_STOP):
     fb = fb[fb > ref[0] - PERIOD / 2]
     result = {
         "settle_initial_error_ps": float(waveform.pair_edges(ref[:1], fb, PERIOD)[0]) * 1e12,
-        "settle_locked": settled(ref, fb),
+        "settle_locked": waveform.settled(ref, fb, PERIOD, CHECK_CYCLES, WINDOW, DRIFT),
         "vctrl": float(np.interp(ref[-1], time, columns["v(vctrl)"])),
         "c1top": float(np.interp(ref[-1], time, columns["v(xfilter.c1top)"])),
     }
@@ -191,15 +192,6 @@ def settle(folder, preset, fit, vdd, stop=SETTLE_STOP):
     for name in ["up", "dn"]:
         result[f"{name}_width_ps"] = waveform.pulse_width(time, columns[f"v({name})"], vdd / 2, start) * 1e12
     return result
-
-
-def settled(ref, fb):
-    """Lock over the last ten reference cycles, with a mean offset that has stopped moving."""
-    if not waveform.locked(ref, fb, PERIOD, cycles=CHECK_CYCLES, window=WINDOW):
-        return 0
-    now = waveform.phase_error(ref, fb, PERIOD, CHECK_CYCLES)
-    before = waveform.phase_error(ref[:-CHECK_CYCLES], fb, PERIOD, CHECK_CYCLES)
-    return int(abs(now - before) <= 1e-12)
 
 
 # ---------------------------------------------------------------------------
@@ -249,7 +241,7 @@ def transistor_check(folder, preset, vdd, vctrl, c1top, offset):
     vco = waveform.crossings(time, columns["v(xpll.vco_out)"], vdd / 2, "rise")
     fb = fb[fb > ref[0] - PERIOD / 2]
 
-    counts = [int(np.sum((vco > begin) & (vco <= end))) for begin, end in zip(fb[:-1], fb[1:])]
+    counts = waveform.cycle_counts(vco, fb)
     offsets = waveform.pair_edges(ref, fb, PERIOD)
     vctrl_wave = columns["v(xpll.vctrl)"]
     # the reference leads, so UP wins, vctrl falls and the feedback edge moves earlier

@@ -34,8 +34,8 @@ Findings on the plan
      - high
      - Symmetric-load mirror whose bias bp comes from a half-branch replica and an amplifier
        that hold the replica node bp2 at vctrl.
-     - Exists: the pump bench prints dnop − vctrl and the UP/DN mismatch over vctrl. The
-       mismatch run (8 seeds) comes with the pump row.
+     - Exists: the pump bench prints dnop − vctrl and the nominal UP/DN mismatch over vctrl
+       (make pump). The mismatch run over 8 seeds comes with the pump row.
    * - 3
      - Band search decides at mid vctrl but the bands were sized to the window's edges, so
        at ss with N = 18 band 0 counts 134 against 144 and calibration fails.
@@ -50,14 +50,16 @@ Findings on the plan
        about 0.2 fC a cycle reaches vctrl, which is 12.7 ps of static error at 15.8 µA.
      - high
      - The off-side drains of both halves sit on a node that a buffer holds at vctrl.
-     - Exists: the pump bench prints the net charge a cycle at vctrl 0.2 and 0.5 V. The
-       static phase error at every corner comes with the corners.
+     - Exists: the pump bench prints the net charge a cycle at vctrl 0.2 and 0.5 V (make
+       pump). The static phase error is held at tt by the loop bench, and at the other
+       corners when their presets are done.
    * - 5
      - The static-error budget took the added reset delay as t_on. With kit flip-flops the
        whole overlap is 120 to 136 ps, and the error adds to about 14 ps.
      - high
      - t_on is the whole overlap, held at or below 100 ps at ss_cold by a hand-built PFD.
-     - Exists: the PFD bench prints t_on at every corner. make phase-error comes later.
+     - Exists: the PFD bench prints t_on into the pump's gate load, held by the pfd_overlap
+       row of this project at every corner. make phase-error comes later.
    * - 6
      - The gain count of ±2 in 36 at ss gave ±5.5 % and put the bandwidth budget over 25 %,
        and the code for N = 18 at 1.5 GHz/V passed 63.
@@ -104,14 +106,15 @@ Cases from the second reading
      - high
      - The output copies both load devices. The bp copy's gate goes to bp while DN is on
        and to vdd while it is off, with the MUX's timing.
-     - Exists: the pump bench's DC sweep at vctrl 0.2 and 0.5 V.
+     - Exists: the pump bench's DC sweep at vctrl 0.2 and 0.5 V (make pump), run at tt,
+       ss_cold (0.665 V) and ff_hot. It is not in CI yet, because no binding row reads it.
    * - R2
      - No transistor bench checks divide-by-7 or divide-by-8, or the divider at band-search
        frequencies, so a wrong decode passes every row.
      - high
      - A divider bench runs each div_sel at its lock frequency and every div_sel at 6.5 GHz,
        and holds the exact count as a binding row of this project.
-     - Exists: the div bench and its divider_count row.
+     - Exists: the div bench and the divider_count row of this project, at every corner.
    * - R3
      - If cnt_clk stops, the done flag never returns, so lock stays high or calibration
        hangs without cal_fail.

@@ -43,7 +43,34 @@ transistor run.
 CPU time
 --------
 
-LOOP_CPU_TABLE
+The parts of one loop bench run at tt took these CPU times, each a single-threaded ngspice
+run on a machine shared with other simulations (``signoff sim signoff/maklink.toml loop
+--corner tt``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - simulated time
+     - CPU minutes
+   * - VCO fit, five transistor runs
+     - 5 × 3 ns
+     - 2.4
+   * - settling run
+     - 450 ns
+     - 8.5
+   * - pre-run for the feedback phase
+     - 3 ns
+     - 0.7
+   * - transistor run, ten reference cycles
+     - about 40 ns
+     - 10.6
+   * - whole bench
+     -
+     - 22
+
+This is under the 30 minutes a corner that the specification allows for one run. The whole
+transistor loop over the same 450 ns would have taken about 81 minutes.
 
 Simulator settings
 ------------------

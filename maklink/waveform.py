@@ -135,6 +135,29 @@ def locked(reference, feedback, period, cycles=10, window=20e-12):
     return int(np.all(np.abs(offsets) <= window))
 
 
+def settled(reference, feedback, period, cycles=10, window=20e-12, drift=1e-12):
+    """1 when the loop is locked over the last CYCLES reference periods and the mean offset
+    there has moved by at most DRIFT from the CYCLES periods before, else 0."""
+    reference = np.asarray(reference, dtype=float)
+    if reference.size < 2 * cycles + 1 or not locked(reference, feedback, period, cycles, window):
+        return 0
+    now = phase_error(reference, feedback, period, cycles)
+    try:
+        before = phase_error(reference[:-cycles], feedback, period, cycles)
+    except MeasurementError:
+        return 0
+    return int(abs(now - before) <= drift)
+
+
+def cycle_counts(fast, slow):
+    """Number of FAST edges in each interval (previous, next] between consecutive SLOW edges."""
+    fast = np.asarray(fast, dtype=float)
+    slow = np.asarray(slow, dtype=float)
+    if slow.size < 2:
+        raise MeasurementError("need two slow edges to count between")
+    return [int(np.sum((fast > begin) & (fast <= end))) for begin, end in zip(slow[:-1], slow[1:])]
+
+
 def average_power(time, current, vdd, start, stop):
     """Mean power drawn from a supply between START and STOP (W). CURRENT is the supply
     source's branch current in ngspice's sense (negative when it delivers)."""

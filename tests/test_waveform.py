@@ -101,3 +101,23 @@ def test_pulse_width_of_known_pulses():
     assert wf.pulse_width(time, 0.7 - value, 0.35, start=5e-9) == pytest.approx(3.92e-9, abs=1e-12)
     with pytest.raises(wf.MeasurementError):
         wf.pulse_width(time, np.zeros_like(time), 0.35)
+
+
+def test_settled_needs_a_still_offset():
+    period = 4e-9
+    reference = np.arange(40) * period
+    still = reference + 3e-12
+    creeping = reference + np.linspace(0, 15e-12, 40)
+    assert wf.settled(reference, still, period) == 1
+    assert wf.settled(reference, creeping, period) == 0
+    assert wf.settled(reference[:15], still[:15], period) == 0
+    assert wf.settled(reference, reference + 30e-12, period) == 0
+
+
+def test_cycle_counts_of_a_divider():
+    vco = np.arange(200) / 4.5e9
+    fb = vco[::18][1:]
+    assert wf.cycle_counts(vco, fb) == [18] * (len(fb) - 1)
+    assert wf.cycle_counts(vco, vco[::16][1:]) == [16] * (len(vco[::16][1:]) - 1)
+    with pytest.raises(wf.MeasurementError):
+        wf.cycle_counts(vco, fb[:1])
