@@ -21,15 +21,15 @@ PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 18
 DIV_SEL = 2
 
-# Preset codes and vctrl for each corner. tt, ss_hot and ff_cold take the band nearest 4.5 GHz
-# at mid vctrl in the VCO bench's table at that corner; ss_cold and ff_hot are first estimates
-# from the corner spread. The preset vctrl is not the lock point, so the loop pulls in too.
+# Preset codes and vctrl for each corner: the band whose tuning curve in the VCO bench's table
+# at that corner puts 4.5 GHz nearest mid vctrl. The preset vctrl is about 20 mV from the lock
+# point, so the loop pulls in as well.
 PRESETS = {
     "tt": {"band": 5, "icp": 36, "vctrl": 0.35},
-    "ss_cold": {"band": 2, "icp": 36, "vctrl": 0.35},
-    "ss_hot": {"band": 0, "icp": 36, "vctrl": 0.38},
-    "ff_cold": {"band": 9, "icp": 36, "vctrl": 0.35},
-    "ff_hot": {"band": 8, "icp": 36, "vctrl": 0.35},
+    "ss_cold": {"band": 4, "icp": 36, "vctrl": 0.33},
+    "ss_hot": {"band": 0, "icp": 36, "vctrl": 0.37},
+    "ff_cold": {"band": 9, "icp": 36, "vctrl": 0.36},
+    "ff_hot": {"band": 5, "icp": 36, "vctrl": 0.40},
 }
 
 STEP_ERROR = 100e-12
@@ -71,8 +71,8 @@ xrefdrv 0 vddb refsrc ref_in INVx1_ASAP7_75t_R
 """
 
 
-def transient(stop, max_step, record, probes, start="uic", options=""):
-    return f""".option method=trap {options}
+def transient(stop, max_step, record, probes, start="uic", method="trap", options=""):
+    return f""".option method={method} {options}
 .tran 1p {stop:.6e} 0 {max_step} {start}
 
 .control
@@ -129,8 +129,8 @@ def settle_deck(preset, fit, record, probes, stop):
     a0, a1, a2 = fit
     vc = preset["vctrl"]
     # phase in VCO cycles, chosen so that the first divider edge lands STEP_ERROR after the
-    # first reference edge
-    first = 0.5e-9
+    # first reference edge, which waits for the bias to come up from power-up
+    first = 2.5e-9
     nominal = DIVIDE * REFERENCE_HZ
     phase0 = DIVIDE - a0 * (first + STEP_ERROR)
     return f"""loop settling run, behavioural oscillator and divider
@@ -163,11 +163,13 @@ cphase phase 0 1p
 bdivide fbn 0 v = {{vdd}}/2*(1 - tanh(60*sin(2*pi*({nominal:.6e}*time + v(phase))/{DIVIDE})))
 xfbdrv 0 vddb fbn fb INVx1_ASAP7_75t_R
 
-* The default chgtol lets the step grow to 10 ps into the PFD's femtofarad edges, where
-* ngspice then fails with a time step too small, so the charge tolerance is tightened.
-* rshunt and itl1 let the bias block's operating point converge at the cold corners.
+* With trap and the default chgtol, ngspice grows the step to 10 ps into the PFD's
+* femtofarad edges and then fails with a time step too small, so this run, which has no
+* ring, uses gear with a tighter charge tolerance.
+* The run starts from power-up (uic), because the operating point of the PFD latches and
+* the bias loop does not converge at every corner.
 .ic v(vctrl)={vc} v(xfilter.c1top)={vc} v(phase)={phase0:.9e}
-{transient(stop, '10p', record, probes, start='', options='chgtol=1e-17 rshunt=1e11 itl1=300')}"""
+{transient(stop, '10p', record, probes, method='gear', options='chgtol=1e-17 rshunt=1e11')}"""
 
 
 def settle(folder, preset, fit, vdd, stop=SETTLE_STOP):
@@ -223,7 +225,8 @@ def transistor_check(folder, preset, vdd, vctrl, c1top, offset):
     """Ten cycles on transistors from the settled state, with the reference moved CHECK_STEP
     early so the loop must correct. Returns count, correction sign, lock and power."""
     record = "prerun.txt"
-    spice.run("loop_prerun", top_deck(preset, 1.0, 3e-9, record, ["v(xpll.fb)"], vctrl, c1top), folder)
+    # one whole divider period after start-up, so the first edge is always inside
+    spice.run("loop_prerun", top_deck(preset, 1.0, 6e-9, record, ["v(xpll.fb)"], vctrl, c1top), folder)
     time, columns = spice.read_wrdata(folder / record, ["v(xpll.fb)"])
     edges = waveform.crossings(time, columns["v(xpll.fb)"], vdd / 2, "rise")
     edges = edges[edges > 0.3e-9]

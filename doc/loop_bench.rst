@@ -75,9 +75,12 @@ transistor loop over the same 450 ns would have taken about 81 minutes.
 Simulator settings
 ------------------
 
-The settling run tightens ``chgtol`` to 1e-17. With the default, ngspice lets the step grow
-to the 10 ps limit into the PFD's femtofarad edges and then stops with "timestep too small",
-at a time that moves with any change to the deck. ``rshunt=1e11`` and ``itl1=300`` let the
-bias block's operating point converge at the cold corners. The transistor run and the VCO fit
-start from ``uic`` with a kick on one ring node, because the operating point of a ring is its
-metastable point.
+The settling run uses the gear method with ``chgtol`` tightened to 1e-17. With trap and the
+default tolerance, ngspice lets the step grow to the 10 ps limit into the PFD's femtofarad
+edges and then stops with "timestep too small", at a time that moves with any change to the
+deck. Trap with ``chgtol=1e-17`` still stopped once at ff_hot after 46 ns. The settling run has
+no ring, so gear's damping costs nothing there. The VCO fit and the transistor run keep trap. Every run starts from power-up (``uic``)
+with vctrl and the top of C1 preset. The operating point of the PFD latches and the bias loop
+did not converge at any corner once the PFD drivers were sized for the pump, and that of a ring
+is its metastable point, so the transistor run and the VCO fit also kick one ring node. The
+settling run's first reference edge comes at 2.5 ns, after the bias has come up.
