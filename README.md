@@ -34,7 +34,19 @@ each one is named beside it. Everything not listed here is open and stands in
 
 The loop bench runs in the two parts that the specification allows when the whole
 transistor loop would take more than 30 minutes a corner. The timing and the split are
-described in `doc/loop_bench.rst`.
+described in the loop bench notes (`doc/loop_bench.rst`).
+
+![Settling run at tt](doc/img/lock_tt.png)
+
+The settling run at tt (`signoff sim signoff/maklink.toml loop --corner tt`, schematic,
+behavioural oscillator and divider fitted to the transistor VCO): the offset of the feedback
+edge after the reference edge at each reference cycle, and vctrl with the top of C1.
+
+![VCO tuning curves at tt](doc/img/tuning_tt.png)
+
+Tuning curves of the 16 bands at tt from the VCO bench (`signoff run`, schematic), with the
+3.5 to 4.5 GHz output range shaded. Both plots are made by `doc/plots.py` from the benches' run
+folders.
 
 ## Setting up and running
 
