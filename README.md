@@ -22,15 +22,23 @@ bias: iref = k·vdd/Rref, pump DAC icp[5:0], force taps for vctrl
 
 ## Results
 
-Figures at the typical corner (tt, 0.7 V, 25 °C) from schematic netlists. The run that made
-each one is named beside it. Everything not listed here is open and stands in
-`signoff/pending`.
+Figures from schematic netlists, at the typical corner (tt, 0.7 V, 25 °C) unless the run
+says otherwise. The run that made each one is named beside it. The duty-cycle row is met at
+every corner as well. Every row that is not met yet stands in `signoff/pending`, and the
+closed loop is held to lock only at tt so far.
 
 | quantity | value | run |
 | --- | --- | --- |
-| lock at N = 18 from preset codes and a 100 ps phase error | LOCK_RESULT | loop bench, tt (schematic) |
-| static phase error, settled | PHASE_RESULT | loop bench settling run, tt (schematic, behavioural VCO and divider) |
-| power in lock at 4.5 GHz, DCC and output buffer included | POWER_RESULT | loop bench transistor run, tt (schematic) |
+| lock at N = 18 from band 5, icp 36, vctrl 0.35 V and a phase step (118 ps at the first edges) | locked (1) | loop bench at tt, both runs (schematic) |
+| static phase error, settled after 450 ns | −5.3 ps (feedback before reference) | loop bench at tt, settling run (schematic, behavioural VCO and divider) |
+| power in lock at 4.5 GHz, DCC and output buffer included | 1.95 mW | loop bench at tt, transistor run (schematic) |
+| divider count, every div_sel at its lock frequency and at 6.5 GHz | exact | div bench, every corner (schematic) |
+| PFD overlap into the pump's gate load | 70 ps (95 ps at ss_hot) | pfd bench, every corner (schematic) |
+| VCO range within vctrl 0.2 to 0.5 V | 2.45 to 6.70 GHz, 41 % least band overlap | vco bench at tt (schematic) |
+
+The loop figures come from `signoff run signoff/maklink.toml` (bench `loop`, corner tt); the
+block figures from the same run's block benches. Random jitter, bandwidth, phase margin and
+cold-start lock need the loop model, which is not built yet.
 
 The loop bench runs in the two parts that the specification allows when the whole
 transistor loop would take more than 30 minutes a corner. The timing and the split are
