@@ -23,9 +23,10 @@ bias: iref = k·vdd/Rref, pump DAC icp[5:0], force taps for vctrl
 ## Results
 
 Figures from schematic netlists, at the typical corner (tt, 0.7 V, 25 °C) unless the run
-says otherwise. The run that made each one is named beside it. The duty-cycle row is met at
-every corner as well. Every row that is not met yet stands in `signoff/pending`, and the
-closed loop is held to lock only at tt so far.
+says otherwise. The run that made each one is named beside it. The duty-cycle corrector holds
+48 to 52 % with five mismatch seeds at four corners, and its bench still stops at ff_cold.
+Every row that is not met yet stands in `signoff/pending`, and the closed loop is held to
+lock only at tt so far.
 
 | quantity | value | run |
 | --- | --- | --- |
