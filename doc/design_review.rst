@@ -106,8 +106,9 @@ Cases from the second reading
      - high
      - The output copies both load devices. The bp copy's gate goes to bp while DN is on
        and to vdd while it is off, with the MUX's timing.
-     - Exists: the pump bench's DC sweep at vctrl 0.2 and 0.5 V (make pump), run at tt,
-       ss_cold (0.665 V) and ff_hot. It is not in CI yet, because no binding row reads it.
+     - Exists: the pump bench's DC sweep at vctrl 0.2 and 0.5 V (make pump). CI runs it at
+       every corner for the stretch mismatch row and prints the currents, but no binding row
+       reads them yet.
    * - R2
      - No transistor bench checks divide-by-7 or divide-by-8, or the divider at band-search
        frequencies, so a wrong decode passes every row.
