@@ -1,4 +1,4 @@
-"""Charge pump bench: DC match, timing, net charge and power at code 36."""
+"""Charge pump bench: DC match, timing, net charge behind the PFD, tail-bias settling and power."""
 
 import sys
 from pathlib import Path
@@ -7,33 +7,64 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from maklink import spice, waveform  # noqa: E402
+from maklink import charge, spice, waveform  # noqa: E402
 
 PERIOD = 4e-9
 FIRST_PULSE = 0.5e-9
-CYCLES = 3
+CYCLES = 1
 WIDTH = 60e-12
 EDGE = 15e-12
-MAX_STEP = 0.5e-12
+MAX_STEP = 1e-12
 
-VCTRL_DC = [0.2, 0.3, 0.4, 0.5]
+VCTRL_DC = [round(0.2 + 0.02 * k, 2) for k in range(16)]
+VCTRL_REPORT = [0.2, 0.3, 0.4, 0.5]
 VCTRL_TRAN = [0.2, 0.5]
+VCTRL_CHARGE = [0.24, 0.46]
 LINES = ["up", "upb", "dn", "dnb"]
 
-# Filter at the design point, scaled by the corner
-R_FILTER = 6.5e3
-C1_FILTER = 11.8e-12
-C2_FILTER = 0.34e-12
+# PFD-driven runs: the first cycle settles and the second is measured
+CHARGE_CYCLES = 2
+CHARGE_MEASURED = 1
+CHARGE_STEP = 1e-12
+
+# Enable transient
+ENABLE_AT = 1e-9
+ENABLE_STOP = 300e-9
+ENABLE_STEP = 100e-12
+SETTLE_BAND = 1e-3
+SETTLE_SPAN = 50e-9
+
+CODE = 36
+
+# PFD internal nodes in the reset state, with ref and fb low
+PFD_HIGH = "arf arfp arm armrp dncomp dnsp dnx rd2 rdumo rstb rstn upcomp upsp upx".split()
+PFD_LOW = "arfb arfs armb armrs dnkeep dnsr dnss dntrue rd1 rd3 rdum rdums rst rsts upkeep upsr upss uptrue".split()
 
 
 def tag(value):
-    return f"{value:.1f}".replace(".", "p")
+    return f"{value:.2f}".rstrip("0").replace(".", "p")
 
 
-def ibias_amps(cond):
-    # An ideal source stands in for the bias block's DAC output. It follows k*vdd/Rref
-    # like the DAC, so it gives 100 uA at code 36 at tt and moves with supply and resistors.
-    return 100e-6 * (cond["vdd"] / 0.7) / cond["res_scale"]
+def bias_lines():
+    """The bias block at the nominal code with its force released, all from kit tie cells."""
+    icp = " ".join("biashi" if (CODE >> bit) & 1 else "biaslo" for bit in range(6))
+    return (
+        "xbiashi 0 vdd biashi TIEHIx1_ASAP7_75t_R\n"
+        "xbiaslo 0 vdd biaslo TIELOx1_ASAP7_75t_R\n"
+        f"xbias vdd 0 {icp} biaslo biaslo ibias vtap force forceb bias\n"
+        "cwireibias ibias 0 {3e-15*wire_scale}\n"
+        "cwirevtap vtap 0 {3e-15*wire_scale}\n"
+        "cwireforce force 0 {1e-15*wire_scale}\n"
+        "cwireforceb forceb 0 {1e-15*wire_scale}\n"
+    )
+
+
+def filter_lines(vctrl):
+    return (
+        "xfilter vdd 0 vctrl vtap force forceb filter\n"
+        "cwirevctrl vctrl 0 {3e-15*wire_scale}\n"
+        f".ic v(vctrl)={vctrl} v(xfilter.c1top)={vctrl}\n"
+    )
 
 
 def drivers(active, pulsed):
@@ -55,45 +86,46 @@ def drivers(active, pulsed):
             )
         else:
             lines.append(f"v{name}in {name}in 0 {'0' if inverted else '{vdd}'}")
-        lines.append(f"xdrive{name} 0 vbench {name}in {name} INVx2_ASAP7_75t_R")
+        lines.append(f"xdrive{name} 0 vdd {name}in {name} INVx2_ASAP7_75t_R")
         lines.append(f"cwire{name} {name} 0 {{1e-15*wire_scale}}")
     return "\n".join(lines) + "\n"
 
 
-def common(cond, active, pulsed, enabled=True):
-    body = spice.preamble()
-    body += ".option method=trap\n"
-    body += "vbench vbench 0 {vdd}\n"
+def common(title, enable="high"):
+    """Supplies, cp_en from a tie cell (or left to the caller with ENABLE None), the bias block
+    and the pump. The pump has its own supply, so power_uw is the pump's alone."""
+    body = f"{title}\n" + spice.preamble()
+    # rshunt and itl1 as in the bias bench: nodes held only by leakage in the bias block and
+    # the tie cells otherwise run to NaN at the cold corners' operating point. itl2 lets the
+    # DC sweep with cp_en low step past 0.22 V at ss_cold.
+    body += ".option method=trap rshunt=1e11 itl1=300 itl2=300\n"
+    body += "vsupply vdd 0 {vdd}\n"
     body += "vdut vdut 0 {vdd}\n"
-    if enabled:
-        body += "xtie 0 vbench cpen TIEHIx1_ASAP7_75t_R\n"
-    else:
-        body += "xtie 0 vbench cpen TIELOx1_ASAP7_75t_R\n"
-    # The DAC current comes from the pump supply, so power_uw includes it.
-    body += f"ibias vdut ibias {ibias_amps(cond):.6e}\n"
-    body += "cwireibias ibias 0 {3e-15*wire_scale}\n"
-    body += drivers(active, pulsed)
+    if enable == "high":
+        body += "xtie 0 vdd cpen TIEHIx1_ASAP7_75t_R\n"
+    elif enable == "low":
+        body += "xtie 0 vdd cpen TIELOx1_ASAP7_75t_R\n"
+    body += "cwirecpen cpen 0 {1e-15*wire_scale}\n"
+    body += bias_lines()
     body += "xcp vdut 0 up upb dn dnb cpen ibias out cp\n"
     return body
 
 
-def dc_currents(cond):
+def dc_currents():
     """Current into vctrl for UP on, DN on, both off, and both on with cp_en low, over the DC
     vctrl points."""
     found = {}
-    cases = (("up", ["up"], True), ("dn", ["dn"], True), ("off", [], True), ("disabled", ["up", "dn"], False))
-    for mode, active, enabled in cases:
-        body = f"maklink pump DC {mode}\n" + common(cond, active, False, enabled)
+    cases = (("up", ["up"], "high"), ("dn", ["dn"], "high"), ("off", [], "high"), ("disabled", ["up", "dn"], "low"))
+    vectors = ["i(vc)", "v(xcp.dnop)"]
+    for mode, active, enable in cases:
+        body = common(f"maklink pump DC {mode}", enable) + drivers(active, False)
         body += "vc out 0 0.35\n"
-        start, stop = VCTRL_DC[0], VCTRL_DC[-1]
         step = VCTRL_DC[1] - VCTRL_DC[0]
-        body += f".dc vc {start} {stop + step / 2:.3f} {step:.3f}\n"
+        body += f".dc vc {VCTRL_DC[0]} {VCTRL_DC[-1] + step / 2:.3f} {step:.3f}\n"
         path = spice.workdir() / f"dc_{mode}.txt"
-        body += ".control\nrun\n"
-        body += spice.wrdata_lines(path, ["i(vc)", "v(xcp.dnop)"])
-        body += ".endc\n.end\n"
+        body += ".control\nrun\n" + spice.wrdata_lines(path, vectors) + ".endc\n.end\n"
         spice.run(f"dc_{mode}", body)
-        sweep, columns = spice.read_wrdata(path, ["i(vc)", "v(xcp.dnop)"])
+        sweep, columns = spice.read_wrdata(path, vectors)
         if len(sweep) != len(VCTRL_DC) or not np.allclose(sweep, VCTRL_DC, atol=1e-6):
             raise spice.SimulationError(f"DC sweep {mode} returned points {sweep}")
         # i(vc) is positive when current flows from the pump into the source
@@ -101,22 +133,67 @@ def dc_currents(cond):
     return found
 
 
-def transient(cond, vctrl, mode):
-    active = {"up": ["up"], "dn": ["dn"], "both": ["up", "dn"]}[mode]
+def timing_run(vctrl, mode):
+    """UP or DN alone, pulsed through kit inverters into the filter."""
     name = f"tran_{mode}_{tag(vctrl)}"
-    body = f"maklink pump transient {mode} at {vctrl} V\n" + common(cond, active, True)
-    body += "vmeas out vctrl 0\n"
-    body += "cwirevctrl vctrl 0 {3e-15*wire_scale}\n"
-    body += f"rfilter vctrl c1top {{{R_FILTER:.4e}*res_scale}}\n"
-    body += f"cfilter1 c1top 0 {{{C1_FILTER:.4e}*cap_scale}}\n"
-    body += f"cfilter2 vctrl 0 {{{C2_FILTER:.4e}*cap_scale}}\n"
-    body += f".ic v(vctrl)={vctrl} v(c1top)={vctrl}\n"
+    body = common(f"maklink pump {mode} timing at {vctrl} V") + drivers([mode], True)
+    body += "vmeas out vctrl 0\n" + filter_lines(vctrl)
     stop = FIRST_PULSE + CYCLES * PERIOD - 0.25e-9
     body += f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}\n"
     path = spice.workdir() / f"{name}.txt"
-    vectors = ["i(vmeas)", "v(up)", "v(dn)", "i(vdut)"]
+    vectors = ["i(vmeas)", f"v({mode})"]
     body += ".control\nrun\n" + spice.wrdata_lines(path, vectors) + ".endc\n.end\n"
     spice.run(name, body)
+    return spice.read_wrdata(path, vectors)
+
+
+def clock_source(name, node):
+    width = PERIOD / 2 - EDGE
+    return (
+        f"v{name} {node} 0 pulse({{vdd}} 0 {FIRST_PULSE:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {PERIOD:.6e})\n"
+    )
+
+
+def charge_run(vctrl):
+    """The transistor PFD with aligned ref and fb edges drives the pump into the filter."""
+    name = f"charge_{tag(vctrl)}"
+    body = common(f"maklink pump behind the PFD at {vctrl} V")
+    body += clock_source("ref", "refin") + clock_source("fb", "fbin")
+    body += "xrefdrive 0 vdd refin ref INVx1_ASAP7_75t_R\n"
+    body += "xfbdrive 0 vdd fbin fb INVx1_ASAP7_75t_R\n"
+    body += "cwireref ref 0 {1e-15*wire_scale}\ncwirefb fb 0 {1e-15*wire_scale}\n"
+    body += "xpfd vdd 0 ref fb up upb dn dnb pfd\n"
+    # Without a start for the latches the operating point fails at ss_cold (gmin and source
+    # stepping both give up on the reset gate), so the PFD starts from its reset state.
+    vdd = spice.corner()["vdd"]
+    levels = [f"v(xpfd.{node})={vdd}" for node in PFD_HIGH] + [f"v(xpfd.{node})=0" for node in PFD_LOW]
+    body += ".ic " + " ".join(levels) + "\n"
+    for line in LINES:
+        body += f"cwire{line} {line} 0 {{1e-15*wire_scale}}\n"
+    body += "vmeas out vctrl 0\n" + filter_lines(vctrl)
+    stop = FIRST_PULSE + (CHARGE_CYCLES - 0.5) * PERIOD + 50e-12
+    body += f".tran {CHARGE_STEP:.3e} {stop:.6e} 0 {CHARGE_STEP:.3e}\n"
+    path = spice.workdir() / f"{name}.txt"
+    vectors = ["i(vmeas)", "v(up)", "v(dn)", "v(xcp.bp)", "i(vdut)"]
+    body += ".control\nrun\n" + spice.wrdata_lines(path, vectors) + ".endc\n.end\n"
+    spice.run(name, body)
+    return spice.read_wrdata(path, vectors)
+
+
+def enable_run(vctrl):
+    """cp_en rises through a kit inverter with the bias block already running."""
+    body = common("maklink pump enable", enable=None)
+    body += (
+        f"vcpenin cpenin 0 pulse({{vdd}} 0 {ENABLE_AT:.4e} {EDGE:.3e} {EDGE:.3e} 1 2)\n"
+        "xcpendrive 0 vdd cpenin cpen INVx2_ASAP7_75t_R\n"
+    )
+    body += drivers([], False)
+    body += "vmeas out vctrl 0\n" + filter_lines(vctrl)
+    body += f".tran {ENABLE_STEP:.3e} {ENABLE_STOP:.4e} 0 {ENABLE_STEP:.3e}\n"
+    path = spice.workdir() / "enable.txt"
+    vectors = ["v(cpen)", "v(xcp.nbias)", "v(xcp.bp)"]
+    body += ".control\nrun\n" + spice.wrdata_lines(path, vectors) + ".endc\n.end\n"
+    spice.run("enable", body)
     return spice.read_wrdata(path, vectors)
 
 
@@ -141,33 +218,47 @@ def delays(time, line, current, level, vdd):
     return on[0] - rise[0], off[0] - fall[0]
 
 
+def one_pulse(time, value, level, begin, end, what):
+    rise = waveform.crossings(time, value, level, "rise")
+    fall = waveform.crossings(time, value, level, "fall")
+    rise = rise[(rise > begin) & (rise < end)]
+    if rise.size != 1:
+        raise waveform.MeasurementError(f"{what}: {rise.size} rising edges between {begin:.4g} and {end:.4g} s")
+    fall = fall[(fall > rise[0]) & (fall < end)]
+    if fall.size == 0:
+        raise waveform.MeasurementError(f"{what}: no falling edge after {rise[0]:.4g} s")
+    return rise[0], fall[0]
+
+
 def main():
     cond = spice.corner()
     vdd = cond["vdd"]
 
-    dc = dc_currents(cond)
+    # DC match
+    dc = dc_currents()
     sink = -dc["up"]["into_vctrl"]
     source = dc["dn"]["into_vctrl"]
     leak = dc["off"]["into_vctrl"]
-    for k, vctrl in enumerate(VCTRL_DC):
-        spice.figure(f"i_up_{tag(vctrl)}_ua", sink[k] * 1e6)
-        spice.figure(f"i_dn_{tag(vctrl)}_ua", source[k] * 1e6)
+    at = {vctrl: VCTRL_DC.index(vctrl) for vctrl in VCTRL_DC}
+    for vctrl in VCTRL_REPORT:
+        spice.figure(f"i_up_{tag(vctrl)}_ua", sink[at[vctrl]] * 1e6)
+        spice.figure(f"i_dn_{tag(vctrl)}_ua", source[at[vctrl]] * 1e6)
     if np.any(sink <= 0) or np.any(source <= 0):
         raise spice.SimulationError("UP must sink from vctrl and DN must source into it")
     mismatch = np.abs(sink - source) / ((sink + source) / 2)
     spice.figure("nominal_mismatch_pct", float(np.max(mismatch)) * 100)
     for vctrl in (0.2, 0.5):
-        k = VCTRL_DC.index(vctrl)
-        spice.figure(f"dnop_minus_vctrl_{tag(vctrl)}_mv", (dc["dn"]["dnop"][k] - vctrl) * 1e3)
+        spice.figure(f"dnop_minus_vctrl_{tag(vctrl)}_mv", (dc["dn"]["dnop"][at[vctrl]] - vctrl) * 1e3)
     spice.figure("leak_na", float(np.max(np.abs(leak))) * 1e9)
     spice.figure("i_disabled_na", float(np.max(np.abs(dc["disabled"]["into_vctrl"]))) * 1e9)
 
+    # Turn-on and turn-off timing
     worst_delta = 0.0
     for vctrl in VCTRL_TRAN:
-        k = VCTRL_DC.index(vctrl)
-        time, up = transient(cond, vctrl, "up")
+        k = at[vctrl]
+        time, up = timing_run(vctrl, "up")
         on_up, off_up = delays(time, up["v(up)"], -up["i(vmeas)"], sink[k] / 2, vdd)
-        time, dn = transient(cond, vctrl, "dn")
+        time, dn = timing_run(vctrl, "dn")
         on_dn, off_dn = delays(time, dn["v(dn)"], dn["i(vmeas)"], source[k] / 2, vdd)
         delta = (off_up - on_up) - (off_dn - on_dn)
         spice.figure(f"t_on_up_{tag(vctrl)}_ps", on_up * 1e12)
@@ -177,19 +268,56 @@ def main():
         spice.figure(f"delta_up_minus_dn_{tag(vctrl)}_ps", delta * 1e12)
         if abs(delta) > abs(worst_delta):
             worst_delta = delta
-
-        time, both = transient(cond, vctrl, "both")
-        begin, end = last_window()
-        grid = (time >= begin) & (time <= end)
-        t = np.concatenate(([begin], time[grid], [end]))
-        charge = np.trapezoid(np.interp(t, time, both["i(vmeas)"]), t)
-        spice.figure(f"net_charge_{tag(vctrl)}_fc", charge * 1e15)
-        if vctrl == VCTRL_TRAN[0]:
-            power = waveform.average_power(time, both["i(vdut)"], vdd, begin, end)
-
     spice.figure("delta_up_minus_dn_ps", worst_delta * 1e12)
+
+    # Net charge a cycle behind the PFD, against the DC pump current
+    start = FIRST_PULSE + (CHARGE_CYCLES - CHARGE_MEASURED - 0.5) * PERIOD
+    per_ps = []
+    for vctrl in VCTRL_CHARGE:
+        time, run = charge_run(vctrl)
+        charges = charge.cycle_charges(time, run["i(vmeas)"], start, PERIOD, CHARGE_MEASURED)
+        icp = (sink[at[vctrl]] + source[at[vctrl]]) / 2
+        net = float(np.mean(charges))
+        spice.figure(f"net_charge_{tag(vctrl)}_fc", net * 1e15)
+        spice.figure(f"net_charge_{tag(vctrl)}_ps", net / icp * 1e12)
+        per_ps.append(net / icp * 1e12)
+
+        # overlap and bp disturbance in the last cycle
+        begin = start + (CHARGE_MEASURED - 1) * PERIOD
+        up_rise, up_fall = one_pulse(time, run["v(up)"], vdd / 2, begin, begin + PERIOD, "up")
+        dn_rise, dn_fall = one_pulse(time, run["v(dn)"], vdd / 2, begin, begin + PERIOD, "dn")
+        spice.figure(f"t_on_{tag(vctrl)}_ps", ((up_fall - up_rise) + (dn_fall - dn_rise)) / 2 * 1e12)
+        bp = run["v(xcp.bp)"]
+        before = np.interp(dn_rise, time, bp)
+        during = (time >= dn_rise) & (time <= dn_fall)
+        if not np.any(during):
+            raise waveform.MeasurementError("no bp sample inside the DN pulse")
+        spice.figure(f"bp_step_{tag(vctrl)}_mv", (np.max(np.abs(bp[during] - before))) * 1e3)
+        if vctrl == VCTRL_CHARGE[0]:
+            power = waveform.average_power(time, run["i(vdut)"], vdd, start, start + CHARGE_MEASURED * PERIOD)
+    for value in per_ps:
+        spice.figure("net_charge_ps", value)
     spice.figure("power_uw", power * 1e6)
 
+    # Tail and DN bias after cp_en. Each node is judged on its own, so one that never settles
+    # still leaves the other's figure printed before the bench fails.
+    time, run = enable_run(0.35)
+    edges = waveform.crossings(time, run["v(cpen)"], vdd / 2, "rise")
+    if edges.size != 1:
+        raise waveform.MeasurementError(f"expected one rising edge on cp_en, found {edges.size}")
+    failed = []
+    for node in ("nbias", "bp"):
+        wave = run[f"v(xcp.{node})"]
+        try:
+            final = charge.final_value(time, wave, SETTLE_SPAN, SETTLE_BAND / 2)
+            settle = charge.settle_time(time, wave, edges[0], final, SETTLE_BAND)
+        except charge.MeasurementError as error:
+            failed.append(f"{node}_settle_ns not measured: {error}")
+            continue
+        spice.figure(f"{node}_mv", final * 1e3)
+        spice.figure(f"{node}_settle_ns", settle * 1e9)
+    if failed:
+        raise charge.MeasurementError("; ".join(failed))
 
 if __name__ == "__main__":
     main()

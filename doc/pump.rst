@@ -1,0 +1,241 @@
+Charge pump
+===========
+
+The pump (``spice/cp.sp``) is the low-mismatch pump of "Design of a Low-Mismatch Charge
+Pump for High-Performance Integrated Phase-Locked Loops" (sections 4.1 to 4.3), rebuilt for
+0.7 V FinFETs. The VCO gain is negative, so DN raises vctrl and UP lowers it. At code 36 the
+bias block's DAC gives the pump about 100 µA at tt.
+
+Operation
+---------
+
+Both halves are NMOS differential pairs on matched 24-fin tails. The tails copy the DAC
+current from the diode Nbiasdiode, and a transmission gate driven by cp_en passes the diode
+voltage to the tail gates (nbias). The UP half steers its tail between vctrl (UP on) and
+offn (UP off), so the UP current is sunk straight from vctrl. The DN half steers its tail
+between dnop (DN on) and offn. A small amplifier holds offn at vctrl, so a tail node sits at
+the same voltage whichever side carries the current. During the overlap neither tail draws
+from offn, and a constant 8 µA sink on offn brings it back down afterwards.
+
+The DN current reaches vctrl through a PMOS mirror. Its input is a symmetric load on dnop: a
+2-fin diode beside a 16-fin device whose gate is bp. A half-size replica of the DN branch
+(tail, switch and load) and a two-stage amplifier set bp so that the replica's diode node,
+bp2, sits at vctrl at the DAC current. When DN is on, dnop then sits at vctrl too, the input
+and output devices of the mirror see the same Vds, and the copy (Noutload and Noutbias)
+delivers the tail current. Over vctrl 0.2 to 0.5 V the UP and DN currents agree to 0.22 %
+at tt.
+
+A plain mirror would be slow, because the tail current alone would have to discharge dnop
+before the copy conducts. Here the copy is switched at its gates. While DN is off, the MUX
+ties dnop to vdd and a matching switch ties bpo (the gate of Noutbias) to vdd, so the copy is
+off and leaks only its subthreshold current. When DN turns on, dnop is connected to the
+replica level and bpo to the bp level, and the copy turns on as fast as those gates move.
+
+The charge that leaves dnop and bpo at each DN edge goes into two reservoirs. bp2r is about
+1 pF of MOS capacitance fed from bp2 through 5 kΩ, and bpr is 2 pF fed from bp through
+2.5 kΩ. A DN edge moves each by under a millivolt, and the resistors keep the capacitors away
+from the replica loop's crossover. On average the precharge has to leave through the
+resistors, so each reservoir settles a little above its source, and rbpr is kept small for
+that reason (failure note "Precharge reservoir settled above bp"). Before the reservoirs, dnop and bpo were
+switched straight onto bp2 and bp. bp then rose by 3.5 to 7 mV for the whole pulse and the DN
+copy ran about 5 % low through the overlap (failure note "DN copy sagged during every pulse").
+
+The replica amplifier is Miller compensated with 450 fF in series with 10 kΩ, and the
+resistor puts a zero below the crossover. With the earlier 150 fF alone the replica loop
+oscillated near 170 MHz (failure note "Replica loop rang after every DN pulse").
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - up, upb
+     - in
+     - UP and its complement from the PFD. UP on sinks the tail current from vctrl
+   * - dn, dnb
+     - in
+     - DN and its complement. DN on sources the mirrored tail current into vctrl
+   * - cp_en
+     - in
+     - low turns the main tails off and pulls dnop and bpo to vdd, which opens both outputs
+   * - ibias
+     - in
+     - DAC current from the bias block, into the diode Nbiasdiode
+   * - vctrl
+     - in/out
+     - pump output, on the filter
+
+Each of up, upb, dn and dnb drives one 12-fin switch and the gates of two NMOS pass devices,
+two PMOS pass devices and two pull-ups of the MUX sizes, real or dummy, so the PFD sees four
+equal loads.
+
+Static phase error
+------------------
+
+The static phase error is budgeted as
+
+   t_e = −[(δup − δdn) + (Δi/Icp)·t_on + I_lk·T/Icp + Q_sw/Icp + Q_sag/Icp] + skew
+
+where δ is a path's turn-off minus turn-on delay, Δi the static current mismatch (UP minus
+DN), t_on the whole UP and DN overlap, I_lk the leakage out of vctrl, T the reference period,
+Q_sw the charge the tail and offn nodes give up when the current steers, and skew the PFD's
+input skew. Q_sag is the term that the gate-switched copy adds: the charge lost while the DN
+copy runs below its DC current during the overlap. For example, 5 µA short for 70 ps is
+0.35 fC, or 3.5 ps at 100 µA. t_e is positive when the feedback edge lags. The loop settles
+where the net charge a cycle into vctrl is cancelled, so the bracket is minus the net charge
+at zero phase error over Icp.
+
+The pump bench measures the bracket in one piece. The transistor PFD, fed with aligned ref
+and fb edges through kit inverters, drives the pump into the filter, the bias block supplies
+the current at code 36, and vctrl is preset with ``.ic`` to 0.24 or 0.46 V (C1 holds it
+nearly still). The bench integrates the current into vctrl over the second cycle and prints
+it as ``net_charge_0p24_fc`` and ``net_charge_0p46_fc``. Divided by the DC pump current at
+that vctrl, (I_up + I_dn)/2, it gives ``net_charge_0p24_ps`` and ``net_charge_0p46_ps``.
+``net_charge_ps`` prints both, and the project's row ``pump_net_charge`` holds them within
+±5 ps at every corner. ``bp_step_0p24_mv`` and ``bp_step_0p46_mv`` give the largest move of
+bp during the DN pulse, and ``t_on_0p24_ps`` the overlap that the PFD gives.
+
+Before and after the reservoirs
+-------------------------------
+
+The same bench on the pump before the change (150 fF compensation, dnop and bpo switched
+onto bp2 and bp) and after it. Each figure comes from ``signoff sim signoff/maklink.toml
+pump --corner X`` on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - net charge at 0.24 V
+     - net charge at 0.46 V
+     - bp step at 0.24 / 0.46 V
+   * - tt, before
+     - −0.341 fC, −3.65 ps
+     - −0.265 fC, −2.66 ps
+     - 4.6 / 5.9 mV
+   * - tt, after
+     - −0.131 fC, −1.40 ps
+     - +0.035 fC, +0.35 ps
+     - 1.1 / 0.8 mV
+   * - ss_hot, before
+     - −0.176 fC, −2.44 ps
+     - −0.018 fC, −0.23 ps
+     - 5.0 / 7.2 mV
+   * - ss_hot, after
+     - −0.040 fC, −0.56 ps
+     - +0.166 fC, +2.14 ps
+     - 1.2 / 0.8 mV
+
+The figures before the change are not steady from cycle to cycle, because the replica loop
+was ringing. At tt and 0.46 V three successive cycles gave −0.26, −0.03 and +0.03 fC in a
+scratch copy of the same deck, so a single figure there says little. After the change the
+cycles converge within about five reference cycles, as bpr settles a little above bp. In a
+seven-cycle scratch run at tt and 0.24 V the net charge settled at −0.151 fC, against the
+−0.131 fC that the bench reads in its second cycle, so the bench figures can be about 0.2 ps
+short of the settled ones.
+
+What remains at 0.24 V is mostly the turn-on and turn-off skew of the two paths.
+``delta_up_minus_dn_0p2_ps`` is 1.4 ps at tt, or 0.13 fC at 93 µA, against a net charge of
+−0.13 fC.
+
+Results at every corner
+-----------------------
+
+The pump as it stands, ``signoff sim signoff/maklink.toml pump --corner X``, schematic. The
+net charge is the row ``pump_net_charge`` of this project (±5 ps at both vctrl). CPU is the
+user time of the whole bench run on a shared machine, from the runs of the pump before the
+enable change, which has the same decks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - net_charge_ps at 0.24 / 0.46 V
+     - t_on at 0.24 V
+     - nominal mismatch
+     - leakage
+     - current with cp_en low
+     - bp_settle_ns
+     - CPU
+   * - tt
+     - −2.27 / −0.51
+     - 68 ps
+     - 0.22 %
+     - 0.08 nA
+     - 1.0 nA
+     - 0.62
+     - 225 s
+   * - ss_cold
+     - −1.18 / +0.45
+     - 79 ps
+     - 0.37 %
+     - 0.04 nA
+     - 0.1 nA
+     - 0.71
+     - 207 s
+   * - ss_hot
+     - −1.51 / +1.20
+     - 94 ps
+     - 2.92 %
+     - 7.1 nA
+     - 13.7 nA
+     - 0.47
+     - 204 s
+   * - ff_cold
+     - −2.69 / −1.33
+     - 52 ps
+     - 0.05 %
+     - 0.05 nA
+     - 0.2 nA
+     - 0.60
+     - 180 s
+   * - ff_hot
+     - −2.91 / −1.22
+     - 62 ps
+     - 0.29 %
+     - 11.1 nA
+     - 35.8 nA
+     - 0.45
+     - 204 s
+
+The mismatch at ss_hot sits at 0.5 V, where the replica loop has only 26 dB of gain left (scratch AC run) and
+dnop lies 8.3 mV below vctrl. It was 2.88 % before the change, with the same bench.
+
+Compared with the figures before the enable change (section below), the static switches in
+the precharge paths slow the DN turn-on by about 1 ps, and the net charge at 0.24 V moved
+from −1.40 to −2.27 ps at tt and from −2.18 to −2.91 ps at ff_hot.
+
+Tail and DN bias after cp_en
+----------------------------
+
+The bench's last deck raises cp_en through a kit inverter with the bias block already
+running and vctrl on the filter at 0.35 V, and runs 300 ns. ``nbias_settle_ns`` and
+``bp_settle_ns`` are the times from the cp_en edge until each node stays within 1 mV of its
+mean over the last 50 ns. A node still moving by more than half a millivolt there has no
+figure, and the bench fails and says so.
+
+nbias used to be passed by an NMOS alone, which would be nearly off with nbias at 0.45 V and
+0.665 V on its gate. With the real DAC current at code 36, nbias sits at 0.37 V at ss_cold
+and settled in 1.22 ns before the change and 0.62 ns after it, with a PMOS added beside the
+NMOS (failure note "Tail-bias pass device at ss_cold").
+
+cp_en low stops only the two main tails. The replica, its amplifier, the bp sink and the offn
+buffer take their bias from the diode directly and keep running, so bp and bp2 hold their
+levels while the pump is disabled. The DN copy is held off by the pull-ups on dnop and bpo,
+and the paths from the reservoirs to the MUX and the bpo switch pass through static
+transmission gates that cp_en opens, so those pull-ups win even with dn held high. bp then
+settles within 0.45 to 0.71 ns of the enable edge at every corner. An earlier version pulled
+bp to vdd while disabled, and after the enable the amplifier had to pull bp and the 2 pF on
+bpr down by about 0.5 V, which took 92 to 194 ns, while the DN copy delivered less than its
+DC current (failure note "The DN bias takes over 100 ns to settle after cp_en at ss_cold").
+In the loop bench that showed as a phase excursion far larger than the loop model's, because
+the bench holds cp_en low through its reset pair.
+
+Leakage of the reservoir gates
+------------------------------
+
+The 20 000-fin capacitor on bpr draws about 17 nA of gate current at tt and 31 nA at ff_hot
+(scratch DC runs of the capacitor alone). Through 2.5 kΩ that is under 0.1 mV between bpr
+and bp. The output leakage and the current with cp_en low were unchanged by the reservoirs
+(11.1 nA and 36.0 nA at ff_hot, before and after).
