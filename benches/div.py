@@ -22,8 +22,8 @@ STARTUP_CNT_CYCLES = 14
 FB_PERIODS = 3
 STAGE_NODES = ["q0", "q1", "q2_d", "q3", "q4_d"]
 
-# A coarser step stops at ff_cold with a time step too small in the clock driver
-MAX_STEP = 1e-12
+# At ff_cold a 4 ps step stops with "Timestep too small" in the clock driver (N = 18 at 7.8 GHz).
+MAX_STEP = 3e-12
 
 
 def cases(name):

@@ -1,4 +1,4 @@
-"""VCO bench: tuning curves of every band, range, overlap, gain and power."""
+"""VCO bench: band edges, overlap, mid-vctrl reach, gain over the window, power and duty."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,42 +9,47 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from maklink import spice, waveform  # noqa: E402
 
 BANDS = range(16)
-VCTRL = (0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5)
+WINDOW = (0.2, 0.5)
 MID = 0.35
-CHORD = (0.25, 0.45)
-SETTLE = 0.25e-9
-LEAST_PERIODS = 3
+REACH_BANDS = (0, 15)
+TARGET_GHZ = 4.5
+PERIODS = 2
+
+# Steps of 2 ps stop with "Timestep too small" at ff_cold in bands 0 to 2, and of 3 ps at tt.
+STEP = 1.5e-12
 
 
-def timing(band):
-    """Maximum step and stop time, with four periods or more after start-up."""
-    # Steps above about 1 ps lose the time step in the extracted tie cells once the MOS bank is
-    # switched in, so every band runs at 1 ps.
-    return 1e-12, 1.3e-9 + 0.1e-9 * band
+def stop_time(band):
+    """First edge plus three periods at about 1.2 times the slowest period seen (ss_hot, 0.5 V)."""
+    return 0.1e-9 + (PERIODS + 1) * (0.28e-9 + 0.025e-9 * band)
 
 
-def deck(band, vdd):
-    step, stop = timing(band)
+def points(band):
+    return WINDOW + ((MID,) if band in REACH_BANDS else ())
+
+
+def deck(band, vctrls, vdd):
+    stop = stop_time(band)
     ties = "\n".join(
         f"Xtie{bit} vss vdd_bench band{bit} "
         + ("TIEHIx1_ASAP7_75t_R" if band >> bit & 1 else "TIELOx1_ASAP7_75t_R")
         for bit in range(4)
     )
-    points = []
-    for vctrl in VCTRL:
-        points.append(
+    runs = []
+    for vctrl in vctrls:
+        runs.append(
             f"alter vctrl_source dc = {vctrl}\n"
-            f"tran {step:.3g} {stop:.3g} uic\n"
+            f"tran {STEP:.3g} {stop:.3g} uic\n"
             + spice.wrdata_lines(f"band{band}_{vctrl:.2f}.dat", ["v(out)", "i(vdd_source)"])
             + "destroy all"
         )
-    run_lines = "\n".join(points)
+    run_lines = "\n".join(runs)
     return f"""maklink vco band {band}
 {spice.preamble()}
 vdd_source vdd 0 {{vdd}}
 vbench_source vdd_bench 0 {{vdd}}
 vss_source vss 0 0
-vctrl_source vctrl 0 {VCTRL[0]}
+vctrl_source vctrl 0 {vctrls[0]}
 
 {ties}
 
@@ -68,18 +73,23 @@ Cwire_outb outb vss {{1e-15*wire_scale}}
 """
 
 
-def sweep(band, vdd, folder):
-    spice.run(f"vco_band{band}", deck(band, vdd))
+def sweep(band, vctrls, vdd, folder):
+    spice.run(f"vco_band{band}", deck(band, vctrls, vdd))
     rows = []
-    for vctrl in VCTRL:
+    for vctrl in vctrls:
         time, data = spice.read_wrdata(folder / f"band{band}_{vctrl:.2f}.dat", ["v(out)", "i(vdd_source)"])
         rises = waveform.crossings(time, data["v(out)"], vdd / 2, "rise")
-        rises = rises[rises >= SETTLE]
-        if rises.size < LEAST_PERIODS + 1:
-            raise spice.SimulationError(f"band {band} at {vctrl} V: {max(rises.size - 1, 0)} periods after start-up")
-        frequency = (rises.size - 1) / (rises[-1] - rises[0])
-        power = waveform.average_power(time, data["i(vdd_source)"], vdd, rises[0], rises[-1])
-        rows.append((band, vctrl, frequency, power))
+
+        # The first period after the kick runs up to 5 % off, and every later one is steady.
+        if rises.size < PERIODS + 2:
+            raise spice.SimulationError(
+                f"band {band} at {vctrl} V: {max(rises.size - 2, 0)} periods after the first, need {PERIODS}"
+            )
+        start = rises[1]
+        frequency = waveform.frequency(time, data["v(out)"], vdd / 2, start=start)
+        duty = waveform.duty(time, data["v(out)"], vdd / 2, start=start)
+        power = waveform.average_power(time, data["i(vdd_source)"], vdd, start, rises[-1])
+        rows.append((band, vctrl, frequency, power, duty))
     return rows
 
 
@@ -95,49 +105,51 @@ def main():
     folder = spice.workdir()
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        rows = [row for part in pool.map(lambda band: sweep(band, vdd, folder), BANDS) for row in part]
-
-    with open(folder / "vco_table.csv", "w") as table:
-        table.write("band,vctrl_v,frequency_ghz,power_mw\n")
-        for band, vctrl, frequency, power in rows:
-            table.write(f"{band},{vctrl:.2f},{frequency / 1e9:.4f},{power * 1e3:.4f}\n")
+        parts = pool.map(lambda band: sweep(band, points(band), vdd, folder), BANDS)
+        rows = [row for part in parts for row in part]
 
     curve = {band: {} for band in BANDS}
-    power = {band: {} for band in BANDS}
-    for band, vctrl, frequency, watts in rows:
+    for band, vctrl, frequency, _, _ in rows:
         curve[band][vctrl] = frequency / 1e9
-        power[band][vctrl] = watts * 1e3
 
     low = {band: min(curve[band].values()) for band in BANDS}
     high = {band: max(curve[band].values()) for band in BANDS}
     overlap = min(overlap_pct((low[b], low[b + 1]), (high[b], high[b + 1])) for b in BANDS if b + 1 in BANDS)
-
-    # chord and local gain
-    inner = [v for v in VCTRL if CHORD[0] <= v <= CHORD[1]]
-    chord = {}
-    linearity = 0.0
-    for band in BANDS:
-        f = curve[band]
-        chord[band] = (f[CHORD[1]] - f[CHORD[0]]) / (CHORD[1] - CHORD[0])
-        if chord[band] >= 0:
-            raise spice.SimulationError(f"band {band} gain {chord[band]:.3g} GHz/V is not negative")
-        for left, right in zip(inner[:-1], inner[1:]):
-            local = (f[right] - f[left]) / (right - left)
-            linearity = max(linearity, abs(local / chord[band] - 1) * 100)
-    gains = [abs(k) for k in chord.values()]
-
-    target = min(BANDS, key=lambda band: abs(curve[band][MID] - 4.5))
+    gain = {band: (curve[band][WINDOW[1]] - curve[band][WINDOW[0]]) / (WINDOW[1] - WINDOW[0]) for band in BANDS}
+    gains = [abs(k) for k in gain.values()]
 
     spice.figure("f_low_ghz", min(low.values()))
     spice.figure("f_high_ghz", max(high.values()))
     spice.figure("overlap_min_pct", overlap)
-    spice.figure("kvco_min_ghz_per_v", min(gains))
-    spice.figure("kvco_max_ghz_per_v", max(gains))
     spice.figure("f_mid_band0_ghz", curve[0][MID])
     spice.figure("f_mid_band15_ghz", curve[15][MID])
-    spice.figure("kvco_linearity_pct", linearity)
-    spice.figure("power_mw", power[target][MID])
+    spice.figure("kvco_window_min_ghz_per_v", min(gains))
+    spice.figure("kvco_window_max_ghz_per_v", max(gains))
+
+    # power at mid vctrl in the band whose window centre lies nearest 4.5 GHz
+    target = min(BANDS, key=lambda band: abs((low[band] + high[band]) / 2 - TARGET_GHZ))
+    if target not in REACH_BANDS:
+        rows += sweep(target, (MID,), vdd, folder)
+    power = {(band, vctrl): watts * 1e3 for band, vctrl, _, watts, _ in rows}
+    duties = [duty * 100 for *_, duty in rows]
+
+    with open(folder / "vco_table.csv", "w") as table:
+        table.write("band,vctrl_v,frequency_ghz,power_mw,duty_pct\n")
+        for band, vctrl, frequency, watts, duty in rows:
+            table.write(f"{band},{vctrl:.2f},{frequency / 1e9:.4f},{watts * 1e3:.4f},{duty * 100:.2f}\n")
+
+    spice.figure("duty_min_pct", min(duties))
+    spice.figure("duty_max_pct", max(duties))
+    spice.figure("power_mw", power[(target, MID)])
     spice.figure("band_nearest_4p5_ghz", target)
+
+    # The edges and the overlap assume each band falls monotonically from 0.2 to 0.5 V.
+    for band in BANDS:
+        if gain[band] >= 0:
+            raise spice.SimulationError(f"band {band} gain {gain[band]:.3g} GHz/V is not negative")
+    for band in REACH_BANDS:
+        if not curve[band][WINDOW[0]] > curve[band][MID] > curve[band][WINDOW[1]]:
+            raise spice.SimulationError(f"band {band} is not monotonic over {WINDOW} V: {curve[band]}")
 
 
 if __name__ == "__main__":
