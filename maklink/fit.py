@@ -1,0 +1,520 @@
+"""Block measurements at one corner, the loop model built from them, and the model bench."""
+
+import math
+import os
+import re
+from pathlib import Path
+
+import numpy as np
+
+from maklink import spice, waveform
+from maklink.model import BANDS, DIVIDE, TAPS, CornerModel, ModelError, loop_figures, ideal_code, phase_step_response
+
+REFERENCE_HZ = 250e6
+PERIOD = 1 / REFERENCE_HZ
+
+# filter at scale 1, as in the filter netlist
+R_OHM = 5.23e3
+C1_F = 14.6e-12
+C2_F = 0.417e-12
+
+PUMP_VCTRL = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
+PUMP_CODES = [20, 40, 63]
+OFFSET_CODE = 36
+
+# Started from the pump's operating point at rest, the charge a cycle takes about 100 ns to
+# settle (from about -5 fC to -0.2 fC at tt and ss_cold), as the replica loop and the precharge
+# reservoirs find their state under pulses. The run therefore lasts 28 cycles and averages the
+# last four, with a 20 ps step limit that only binds between the pulses.
+OFFSET_PERIOD = PERIOD
+OFFSET_FIRST_EDGE = 0.5e-9
+OFFSET_CYCLES = 28
+OFFSET_AVERAGED = 4
+OFFSET_STEP = 20e-12
+
+# Bands measured at each corner. The rest of the bank is interpolated in capacitance.
+MEASURED_BANDS = [0, 7, 15]
+VCO_STEP = 1e-12
+VCO_SETTLE = 0.2e-9
+VCO_PERIODS = 2
+
+TARGET_HZ = 12.5e6
+FORCE_BITS = {0: (0, 0), 1: (1, 0), 2: (0, 1), 3: (1, 1)}
+GENERATOR = "signoff sim signoff/maklink.toml model --corner {corner} (maklink.fit.model_bench)"
+
+
+def _bits(value, width):
+    return ["hi" if (value >> bit) & 1 else "lo" for bit in range(width)]
+
+
+def _supplies():
+    return """vsupply vdd 0 {vdd}
+vbench vddb 0 {vdd}
+xtiehi 0 vddb hi TIEHIx1_ASAP7_75t_R
+xtielo 0 vddb lo TIELOx1_ASAP7_75t_R
+"""
+
+
+def _scaled_filter(corner):
+    return R_OHM * corner["res_scale"], C1_F * corner["cap_scale"], C2_F * corner["cap_scale"]
+
+
+# ---------------------------------------------------------------------------
+# pump currents and force taps, DC
+
+
+def pump_dc_deck(code, volts, record, taps=()):
+    """UP and DN pumps at CODE, each fed by its own bias block from kit tie cells. The bias
+    blocks also force the listed TAPS, each into a filter of its own."""
+    lines = [f"maklink model pump currents at code {code}", spice.preamble(),
+             "vsupply vdd 0 {vdd}", "vbench vddb 0 {vdd}", f"vsweep sweep 0 {volts[0]}"]
+    vectors = []
+    taps = iter(taps)
+    for mode in ("up", "dn"):
+        name = f"c{code}_{mode}"
+        high, low = f"hi_{name}", f"lo_{name}"
+        up, upb, dn, dnb = (high, low, low, high) if mode == "up" else (low, high, high, low)
+        tap = next(taps, 0)
+        vf0, vf1 = (high if bit else low for bit in FORCE_BITS[tap])
+        code_bits = " ".join(high if (code >> bit) & 1 else low for bit in range(6))
+        lines += [
+            f"* {mode.upper()} held on" + (f", bias forcing tap {tap} into a filter" if tap else ""),
+            f"xtiehi_{name} 0 vddb {high} TIEHIx1_ASAP7_75t_R",
+            f"xtielo_{name} 0 vddb {low} TIELOx1_ASAP7_75t_R",
+            f"xbias_{name} vdd 0 {code_bits} {vf0} {vf1} ibias_{name} vtap_{name} "
+            f"force_{name} forceb_{name} bias",
+            f"xcp_{name} vdd 0 {up} {upb} {dn} {dnb} {high} ibias_{name} out_{name} cp",
+            f"vmeter_{name} out_{name} sweep 0",
+            f"cw_ibias_{name} ibias_{name} 0 {{3e-15*wire_scale}}",
+            f"cw_vtap_{name} vtap_{name} 0 {{3e-15*wire_scale}}",
+        ]
+        vectors.append(f"i(vmeter_{name})")
+        # A filter whose switches are open floats at DC, so only the forcing blocks get one.
+        if tap:
+            lines += [f"xfilter_{name} vdd 0 vctrl_{name} vtap_{name} force_{name} forceb_{name} filter",
+                      f"cw_vctrl_{name} vctrl_{name} 0 {{3e-15*wire_scale}}"]
+            vectors.append(f"v(vtap_{name})")
+    step = volts[1] - volts[0]
+    # rshunt and the iteration limits as in the bias and pump benches: nodes held only by
+    # leakage (tie cell internals, off stacks) otherwise stop the operating point at the cold corners
+    lines += [".option rshunt=1e11 itl1=300 itl2=300",
+              f".dc vsweep {volts[0]} {volts[-1] + step / 2:.4f} {step:.4f}",
+              ".control", "run", spice.wrdata_lines(record, vectors).rstrip(), ".endc", ".end"]
+    return "\n".join(lines) + "\n", vectors
+
+
+def measure_pump_dc(folder, codes=PUMP_CODES, volts=PUMP_VCTRL, force_taps=True):
+    """UP and DN currents (A, positive) for each code and vctrl, the pump's sign, and the taps.
+
+    One deck a code: at ff_cold the operating point of all eight pumps in one deck failed.
+    """
+    into_vctrl = {}
+    taps = {}
+    pending = list(TAPS) if force_taps else []
+    for code in codes:
+        mine, pending = pending[:2], pending[2:]
+        record = folder / f"pump_dc_c{code}.txt"
+        deck, vectors = pump_dc_deck(code, volts, record, mine)
+        spice.run(f"model_pump_dc_c{code}", deck, folder)
+        sweep, columns = spice.read_wrdata(record, vectors)
+        if sweep.size != len(volts) or not np.allclose(sweep, volts, atol=1e-6):
+            raise spice.SimulationError(f"pump DC sweep returned points {sweep}")
+        for mode in ("up", "dn"):
+            into_vctrl[(code, mode)] = columns[f"i(vmeter_c{code}_{mode})"]
+        for tap, name in zip(mine, [v for v in vectors if v.startswith("v(")]):
+            taps[tap] = float(np.mean(columns[name]))
+    if pending:
+        raise spice.SimulationError(f"no deck measured taps {pending}")
+    return pump_table(codes, volts, into_vctrl, taps)
+
+
+def pump_table(codes, volts, into_vctrl, taps):
+    """Pump table from the current into vctrl (A, positive raises vctrl) with UP or DN held on.
+
+    The sign is +1 when UP lowers vctrl and DN raises it, as designed, and -1 when both are
+    reversed. Anything else (both one way, or a current that changes sign) is an error.
+    """
+    up = np.array([into_vctrl[(code, "up")] for code in codes])
+    dn = np.array([into_vctrl[(code, "dn")] for code in codes])
+    if np.all(up < 0) and np.all(dn > 0):
+        sign = 1
+    elif np.all(up > 0) and np.all(dn < 0):
+        sign = -1
+    else:
+        raise spice.SimulationError("the pump's UP and DN currents do not keep opposite signs over vctrl and code")
+    return {"codes": list(codes), "vctrl": list(volts), "i_up": np.abs(up).tolist(),
+            "i_dn": np.abs(dn).tolist(), "sign": sign, "taps": taps}
+
+
+# ---------------------------------------------------------------------------
+# net pump charge and overlap at zero phase error, with the transistor PFD
+
+
+def offset_state_deck(vhold):
+    """The pump and bias of the offset run at rest (UP and DN off), for its operating point."""
+    return f"""maklink model pump at rest
+{spice.preamble()}
+{_supplies()}
+xcp vdd 0 lo hi lo hi hi ibias out cp
+xbias vdd 0 {' '.join(_bits(OFFSET_CODE, 6))} lo lo ibias vtap force forceb bias
+xfilter vdd 0 held vtap force forceb filter
+vmeter out held 0
+vhold held 0 {vhold:.5f}
+cw_ibias ibias 0 {{3e-15*wire_scale}}
+cw_vtap vtap 0 {{3e-15*wire_scale}}
+cw_force force 0 {{1e-15*wire_scale}}
+cw_forceb forceb 0 {{1e-15*wire_scale}}
+.option rshunt=1e11 itl1=300
+.control
+op
+print all
+.endc
+.end
+"""
+
+
+def rest_state(folder, vhold):
+    """Node voltages of the pump and bias at rest, as .ic lines for the offset run."""
+    text = spice.run("model_offset_rest", offset_state_deck(vhold), folder)
+    found = re.findall(r"^\s*((?:xcp|xbias|xfilter|xtiehi|xtielo)\.[\w.%]+|ibias|vtap|force|forceb|hi|lo)"
+                       r"\s*=\s*([-+0-9.eE]+)\s*$",
+                       text, re.MULTILINE)
+    if not any(name == "xcp.bp" for name, _ in found):
+        raise spice.SimulationError("the rest state of the pump gave no node voltages")
+    return {name: float(value) for name, value in found}
+
+
+def offset_deck(vhold, record, probes, stop, first_edge, rest):
+    width = OFFSET_PERIOD / 2 - 15e-12
+    source = f"pulse({{vdd}} 0 {first_edge:.6e} 15p 15p {width:.6e} {OFFSET_PERIOD:.6e})"
+    return f"""maklink model pump charge at zero phase error
+{spice.preamble()}
+{_supplies()}
+* aligned reference and feedback through kit inverters
+vrefsrc refsrc 0 {source}
+vfbsrc fbsrc 0 {source}
+xrefdrv 0 vddb refsrc ref INVx1_ASAP7_75t_R
+xfbdrv 0 vddb fbsrc fb INVx1_ASAP7_75t_R
+
+xpfd vdd 0 ref fb up upb dn dnb pfd
+xcp vdd 0 up upb dn dnb hi ibias out cp
+xbias vdd 0 {' '.join(_bits(OFFSET_CODE, 6))} lo lo ibias vtap force forceb bias
+xfilter vdd 0 held vtap force forceb filter
+
+* vctrl held at the mid tap by a source through an ammeter, with the filter on it
+vmeter out held 0
+vhold held 0 {vhold:.5f}
+
+cw_ref ref 0 {{1e-15*wire_scale}}
+cw_fb fb 0 {{1e-15*wire_scale}}
+cw_up up 0 {{1e-15*wire_scale}}
+cw_upb upb 0 {{1e-15*wire_scale}}
+cw_dn dn 0 {{1e-15*wire_scale}}
+cw_dnb dnb 0 {{1e-15*wire_scale}}
+cw_ibias ibias 0 {{3e-15*wire_scale}}
+cw_vtap vtap 0 {{3e-15*wire_scale}}
+cw_force force 0 {{1e-15*wire_scale}}
+cw_forceb forceb 0 {{1e-15*wire_scale}}
+
+* The operating point of the PFD latches with the bias failed at ss_cold and ff_cold, so the
+* pump and bias start from their own operating point at rest and the PFD from zero. Trap
+* stopped there with a time step too small, so the run uses gear with the charge tolerance of
+* the loop bench's settling run.
+{ic_lines(rest)}
+.option method=gear chgtol=1e-17 rshunt=1e11
+.tran 1p {stop:.6e} 0 {OFFSET_STEP:.3g} uic
+.control
+run
+{spice.wrdata_lines(record, probes)}.endc
+.end
+"""
+
+
+def ic_lines(values):
+    names = sorted(values)
+    return "\n".join(".ic " + " ".join(f"v({name})={values[name]:.6f}" for name in names[k:k + 8])
+                     for k in range(0, len(names), 8))
+
+
+def measure_offset(folder, vhold, vdd):
+    """Net charge into vctrl a cycle (C), the mean of the last few cycles, the mean UP and DN
+    pulse width (s) of the last cycle, both widths, and the charge of each averaged cycle."""
+    probes = ["i(vmeter)", "v(up)", "v(dn)"]
+    record = folder / "offset.txt"
+    first = OFFSET_FIRST_EDGE
+    stop = first + OFFSET_CYCLES * OFFSET_PERIOD - OFFSET_PERIOD / 4
+    rest = rest_state(folder, vhold)
+    spice.run("model_offset", offset_deck(vhold, record, probes, stop, first, rest), folder)
+    time_axis, columns = spice.read_wrdata(record, probes)
+    charges = []
+    for cycle in range(OFFSET_CYCLES - OFFSET_AVERAGED, OFFSET_CYCLES):
+        begin = first + cycle * OFFSET_PERIOD - OFFSET_PERIOD / 4
+        end = begin + OFFSET_PERIOD
+        grid = (time_axis >= begin) & (time_axis <= end)
+        t = np.concatenate(([begin], time_axis[grid], [end]))
+        charges.append(float(np.trapezoid(np.interp(t, time_axis, columns["i(vmeter)"]), t)))
+    widths = [waveform.pulse_width(time_axis, columns[f"v({line})"], vdd / 2, begin) for line in ("up", "dn")]
+    if not all(0 < width < OFFSET_PERIOD / 4 for width in widths):
+        raise spice.SimulationError(f"UP and DN pulses of {widths} s at zero phase error")
+    return float(np.mean(charges)), float(np.mean(widths)), widths, charges
+
+
+# ---------------------------------------------------------------------------
+# oscillator bands
+
+
+def vco_deck(band, volts, vdd, records):
+    stop = vco_stop(band)
+    runs = []
+    for vctrl, record in zip(volts, records):
+        runs.append(f"alter vcontrol dc = {vctrl:.5f}\ntran {VCO_STEP:.3g} {stop:.4g} 0 {VCO_STEP:.3g} uic\n"
+                    + spice.wrdata_lines(record, ["v(vco_out)"]) + "destroy all")
+    band_bits = " ".join(_bits(band, 4))
+    sel = " ".join(_bits(2, 2))
+    return f"""maklink model vco band {band}
+{spice.preamble()}
+{_supplies()}
+vcontrol vctrl 0 {volts[0]:.5f}
+
+* oscillator with its divider, corrector and buffer as loads
+xvco vdd 0 vctrl {band_bits} vco_out vco_outb vco
+xdiv vdd 0 vco_out {sel} cnt_clk fb div
+xdcc vdd 0 vco_outb hi clk_out dcc_out dcc
+xoutbuf vdd 0 dcc_out clk_out outbuf
+xcount 0 vddb cnt_clk cnt_clk_load INVx1_ASAP7_75t_R
+cw_out vco_out 0 {{1e-15*wire_scale}}
+cw_outb vco_outb 0 {{1e-15*wire_scale}}
+cw_cnt cnt_clk 0 {{1e-15*wire_scale}}
+cw_fb fb 0 {{1e-15*wire_scale}}
+cw_dcc dcc_out 0 {{1e-15*wire_scale}}
+cw_clk clk_out 0 {{1e-15*wire_scale}}
+cpin clk_out 0 50f
+
+* start kick
+.ic v(xvco.a1)=0 v(xvco.b1)={vdd}
+
+.option method=trap
+.control
+{chr(10).join(runs)}
+.endc
+.end
+"""
+
+
+def vco_stop(band):
+    # 2.7 periods after start-up at 0.7 of the band's frequency at tt (6.3 GHz for band 0 to
+    # 2.7 GHz for band 15, even in 1/f^2), which leaves two whole ones at the slowest corner
+    # (ss_hot, 0.73 of tt). The ring starts within its first period.
+    inverse = 1 / 6.3e9 ** 2 + band / 15 * (1 / 2.7e9 ** 2 - 1 / 6.3e9 ** 2)
+    return VCO_SETTLE + 2.7 * math.sqrt(inverse) / 0.7
+
+
+def measure_band(folder, band, volts, vdd):
+    records = [folder / f"vco_b{band}_{k}.txt" for k in range(len(volts))]
+    spice.run(f"model_vco_b{band}", vco_deck(band, volts, vdd, records), folder)
+    found = []
+    for vctrl, record in zip(volts, records):
+        time_axis, columns = spice.read_wrdata(record, ["v(vco_out)"])
+        rises = waveform.crossings(time_axis, columns["v(vco_out)"], vdd / 2, "rise")
+        rises = rises[rises >= VCO_SETTLE]
+        if rises.size < VCO_PERIODS + 1:
+            raise spice.SimulationError(f"band {band} at {vctrl:.3f} V: {max(rises.size - 1, 0)} periods after start-up")
+        # an even number of periods, because alternate periods differ by about 0.2 %
+        periods = (rises.size - 1) // 2 * 2
+        found.append(periods / (rises[periods] - rises[0]))
+    return found
+
+
+def measure_bands(folder, bands, volts, vdd):
+    return {band: measure_band(folder, band, volts, vdd) for band in bands}
+
+
+def interpolate_bank(measured):
+    """Every band's frequencies from a few measured ones, taking 1/f^2 as a polynomial in the
+    band code (the bank is binary, so its capacitance is close to linear in the code)."""
+    bands = sorted(measured)
+    table = np.array([measured[band] for band in bands], dtype=float)
+    degree = min(2, len(bands) - 1)
+    rows = np.empty((BANDS, table.shape[1]))
+    for column in range(table.shape[1]):
+        fit = np.polyfit(bands, table[:, column] ** -2.0, degree)
+        rows[:, column] = np.polyval(fit, np.arange(BANDS)) ** -0.5
+    return rows
+
+
+# ---------------------------------------------------------------------------
+# the corner model
+
+
+def build_model(corner, pump, q_offset, t_on, band_volts, band_rows, notes=None):
+    r_ohm, c1_f, c2_f = _scaled_filter(corner)
+    return CornerModel(
+        name=corner["name"], vdd=corner["vdd"], fref=REFERENCE_HZ,
+        r_ohm=r_ohm, c1_f=c1_f, c2_f=c2_f,
+        pump_vctrl=list(pump["vctrl"]), pump_codes=list(pump["codes"]),
+        i_up=[list(map(float, row)) for row in pump["i_up"]],
+        i_dn=[list(map(float, row)) for row in pump["i_dn"]],
+        pump_sign=int(pump["sign"]), q_offset=float(q_offset), q_code=OFFSET_CODE, t_on=float(t_on),
+        band_vctrl=[float(v) for v in band_volts], band_hz=[list(map(float, row)) for row in band_rows],
+        taps={tap: float(pump["taps"][tap]) for tap in TAPS},
+        generator=GENERATOR.format(corner=corner["name"]), notes=notes or {},
+    )
+
+
+def measure_corner(folder, corner):
+    """Every block measurement the model needs at this corner, as a CornerModel."""
+    vdd = corner["vdd"]
+    pump = measure_pump_dc(folder)
+    q_offset, t_on, widths, charges = measure_offset(folder, pump["taps"][2], vdd)
+    volts = [pump["taps"][tap] for tap in TAPS]
+    measured = measure_bands(folder, MEASURED_BANDS, volts, vdd)
+    rows = interpolate_bank(measured)
+    notes = {"measured_bands": {str(band): measured[band] for band in MEASURED_BANDS},
+             "up_width_s": widths[0], "dn_width_s": widths[1], "offset_charges_c": charges}
+    return build_model(corner, pump, q_offset, t_on, volts, rows, notes)
+
+
+# ---------------------------------------------------------------------------
+# the model bench
+
+
+def _cpu():
+    own = os.times()
+    return own.user + own.system + own.children_user + own.children_system
+
+
+def _cold_start():
+    try:
+        from maklink.cosim import cold_start
+    except ImportError as exc:
+        raise spice.SimulationError(f"the cold start needs maklink.cosim.cold_start, which failed to import: {exc}") from exc
+    return cold_start
+
+
+def model_bench():
+    corner = spice.corner()
+    folder = spice.workdir()
+    started = _cpu()
+
+    model = measure_corner(folder, corner)
+    model.to_json(folder / "corner_model.json")
+    measured_cpu = _cpu() - started
+
+    # measured blocks
+    for tap in TAPS:
+        spice.figure(f"vtap_{tap}_mv", model.taps[tap] * 1e3)
+    for k, code in enumerate(model.pump_codes):
+        for v in (0.2, 0.5):
+            j = model.pump_vctrl.index(v)
+            tag = f"{v:.1f}".replace(".", "p")
+            spice.figure(f"i_up_c{code}_{tag}_ua", model.i_up[k][j] * 1e6)
+            spice.figure(f"i_dn_c{code}_{tag}_ua", model.i_dn[k][j] * 1e6)
+    spice.figure("pump_sign", model.pump_sign)
+    spice.figure("offset_charge_fc", model.q_offset * 1e15)
+    charges = model.notes["offset_charges_c"]
+    spice.figure("offset_charge_drift_fc", (charges[-1] - charges[0]) * 1e15)
+    spice.figure("t_on_ps", model.t_on * 1e12)
+    for band in MEASURED_BANDS:
+        for tap in TAPS:
+            spice.figure(f"f_b{band}_tap{tap}_ghz", model.band_hz[band][tap - 1] / 1e9)
+    spice.figure("measure_cpu_s", measured_cpu)
+
+    cold_start = _cold_start()
+    for div_sel, divide in DIVIDE.items():
+        suffix = f"n{divide}"
+        result = cold_start(model, div_sel, folder / f"cold_{suffix}")
+        band, icp = int(result["band"]), int(result["icp"])
+        spice.figure(f"band_{suffix}", band)
+        spice.figure(f"icp_code_{suffix}", icp)
+        spice.figure(f"dcount_{suffix}", abs(int(result["dcount"])))
+        spice.figure(f"cal_fail_{suffix}", int(result["cal_fail"]))
+        spice.figure(f"locked_{suffix}", int(result["locked"]))
+
+        figures = loop_figures(model, band, icp, div_sel)
+        spice.figure(f"lock_vctrl_{suffix}_mv", figures["vctrl"] * 1e3)
+        spice.figure(f"icp_{suffix}_ua", figures["icp_a"] * 1e6)
+        spice.figure(f"kvco_{suffix}_ghz_per_v", figures["kvco_hz"] / 1e9)
+        spice.figure("bandwidth_mhz", figures["bandwidth_hz"] / 1e6)
+        spice.figure(f"bandwidth_{suffix}_mhz", figures["bandwidth_hz"] / 1e6)
+        spice.figure("phase_margin_deg", figures["phase_margin_deg"])
+        spice.figure(f"phase_margin_{suffix}_deg", figures["phase_margin_deg"])
+
+        # the trim constant that would have put this case on 12.5 MHz
+        code = ideal_code(model, band, div_sel, TARGET_HZ)
+        dcount = abs(int(result["dcount"]))
+        if math.isfinite(code) and dcount:
+            spice.figure(f"ideal_code_{suffix}", code)
+            spice.figure(f"ideal_trim_constant_{suffix}", code * dcount / divide)
+
+        spice.figure(f"final_phase_error_{suffix}_ps", float(result["phase_error_s"]) * 1e12)
+        lock_time = float(result["lock_time_s"])
+        if math.isfinite(lock_time):
+            spice.figure("lock_time_us", lock_time * 1e6)
+            spice.figure(f"lock_time_{suffix}_us", lock_time * 1e6)
+        else:
+            print(f"cold start at N = {divide}: the phase error never stayed within 20 ps with the lock "
+                  f"flag high (cal_fail {int(result['cal_fail'])}, lock {int(result['locked'])}), "
+                  "so lock_time_us has no value for it")
+    spice.figure("cpu_s", _cpu() - started)
+
+
+# ---------------------------------------------------------------------------
+# model against the transistor loop's settling run
+
+
+def loop_model_error(folder, preset, vco_fit, settle, pump=None, corner=None):
+    """Model against the transistor settling run on the same phase step.
+
+    The model starts from the state of the run's first full reference cycle (phase error,
+    vctrl, top of C1) with the preset band and code, and the run's fitted oscillator.
+    model_error_pct is the largest difference of the phase error over the response, as a
+    share of the largest phase error of the transistor run.
+    """
+    folder = Path(folder)
+    corner = corner or spice.corner()
+    coefficients, centre = vco_fit
+    coefficients = [float(c) for c in coefficients]
+    code = int(preset["icp"])
+
+    offsets = np.asarray(settle["offsets"], dtype=float)
+    vctrl = np.asarray(settle["vctrl"], dtype=float)
+    c1top = np.asarray(settle["c1top"], dtype=float)
+    if not (offsets.size == vctrl.size == c1top.size) or offsets.size < 10:
+        raise ModelError("the settling run must give ten or more reference edges with offset, vctrl and C1")
+    if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(vctrl)) and np.all(np.isfinite(c1top))):
+        raise ModelError("the settling run's arrays hold non-finite values")
+    divide = int(settle.get("divide", 18))
+    div_sel = {value: key for key, value in DIVIDE.items()}[divide]
+
+    if pump is None:
+        # the model bench's own decks, which converge at every corner, interpolated to CODE
+        pump = measure_pump_dc(folder, codes=PUMP_CODES)
+    if not pump.get("taps"):
+        scale = corner["vdd"] / 0.7
+        pump = {**pump, "taps": {1: 0.25 * scale, 2: 0.35 * scale, 3: 0.45 * scale}}
+
+    # only the preset band is used, so every row of the bank holds the fitted curve
+    volts = [centre - 0.1, centre, centre + 0.1]
+    curve = [coefficients[0] + coefficients[1] * (v - centre) + coefficients[2] * (v - centre) ** 2 for v in volts]
+    # no offset charge here, so the overlap time given has no effect
+    model = build_model(corner, pump, 0.0, 60e-12, volts, [curve] * BANDS)
+    band = int(preset["band"])
+    response = phase_step_response(model, band, code, div_sel, offsets.size, offsets[0], vctrl[0], c1top[0])
+
+    difference = np.abs(response - offsets)
+    scale = float(np.max(np.abs(offsets)))
+    if scale <= 0:
+        raise ModelError("the settling run has no phase error to compare")
+    error = 100 * float(np.max(difference)) / scale
+    up, dn = model.pump_current(vctrl[0], code)
+    result = {
+        "model_error_pct": error,
+        "model_start_error_ps": float(offsets[0]) * 1e12,
+        "model_final_error_ps": float(response[-1]) * 1e12,
+        "model_icp_ua": 0.5 * (up + dn) * 1e6,
+        "model_worst_difference_ps": float(np.max(difference)) * 1e12,
+    }
+    for name, value in result.items():
+        spice.figure(name, value)
+    result["model_response_s"] = response
+    return result

@@ -1,0 +1,334 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from maklink import fit, model
+from maklink.model import CornerModel, ModelError, Plant
+
+
+@pytest.fixture
+def corner():
+    return model.design_point()
+
+
+def band_near_mid(corner, div_sel):
+    target = model.DIVIDE[div_sel] * corner.fref
+    return min(range(16), key=lambda band: abs(corner.vco_hz(band, corner.taps[2]) - target))
+
+
+def locked_plant(corner, div_sel=1, **state):
+    band = band_near_mid(corner, div_sel)
+    vctrl = corner.lock_vctrl(band, model.DIVIDE[div_sel] * corner.fref)
+    return Plant(corner, vctrl=vctrl, band=band, div_sel=div_sel, **state), band
+
+
+# open loop
+
+
+def test_sampled_open_loop_meets_the_continuous_form_when_sampling_is_fast():
+    # R, C1, C2 of the design point with 100 uA and 2.47 GHz/V at N = 16, sampled at 100 GHz
+    args = (100e-6, -2.47e9, 6.5e3, 11.8e-12, 0.34e-12, 16)
+    for f in (1e6, 12.5e6, 60e6):
+        continuous = model.continuous_open_loop(f, *args)
+        sampled = model.sampled_open_loop(f, *args, period=1e-11)
+        assert abs(sampled / continuous - 1) < 1e-3
+
+
+def test_continuous_open_loop_closed_form():
+    # |L| = Icp Kvco |1 + jw R C1| / (w^2 N (C1 + C2) |1 + jw R Cs|), checked by hand at 12.5 MHz
+    icp, kvco, r, c1, c2, n = 100e-6, 2.47e9, 6.5e3, 11.8e-12, 0.34e-12, 16
+    w = 2 * math.pi * 12.5e6
+    cs = c1 * c2 / (c1 + c2)
+    hand = icp * kvco * math.hypot(1, w * r * c1) / (w * w * n * (c1 + c2) * math.hypot(1, w * r * cs))
+    assert abs(model.continuous_open_loop(12.5e6, icp, kvco, r, c1, c2, n)) == pytest.approx(hand, rel=1e-9)
+
+
+def test_sampled_open_loop_is_the_aliased_continuous_one():
+    # impulse sampling: L(e^jwT) = sum over k of L(j(w + k ws))
+    args = (100e-6, -2.0e9, 6.5e3, 11.8e-12, 0.34e-12, 16)
+    for f in (3e6, 12.5e6, 40e6):
+        images = f + 250e6 * np.arange(-20000, 20001)
+        aliased = np.sum(model.continuous_open_loop(images, *args))
+        sampled = model.sampled_open_loop(f, *args, period=4e-9)
+        assert abs(sampled / aliased - 1) < 1e-3
+
+
+def test_design_point_crossover_and_margin():
+    # the design point crosses near 12.5 MHz with about 71 deg in continuous time
+    args = (100e-6, -2.0e9, 6.5e3, 11.8e-12, 0.34e-12, 16)
+    fc_c, pm_c = model.crossover(lambda f: model.continuous_open_loop(f, *args), 1e5, 1.24e8)
+    fc_s, pm_s = model.crossover(lambda f: model.sampled_open_loop(f, *args, period=4e-9), 1e5, 1.24e8)
+    assert 10e6 < fc_c < 15e6
+    assert pm_c == pytest.approx(71, abs=2)
+    assert 60 < pm_s < pm_c
+
+
+def test_loop_gain_scales_the_crossover():
+    args = (6.5e3, 11.8e-12, 0.34e-12, 16)
+    low, _ = model.crossover(lambda f: model.sampled_open_loop(f, 50e-6, 2e9, *args, period=4e-9), 1e5, 1.24e8)
+    high, _ = model.crossover(lambda f: model.sampled_open_loop(f, 100e-6, 2e9, *args, period=4e-9), 1e5, 1.24e8)
+    assert 1.6 < high / low < 2.1
+
+
+def test_swapped_pump_leaves_no_margin(corner):
+    band = band_near_mid(corner, 1)
+    good = model.loop_figures(corner, band, 36, 1)
+    swapped = model.loop_figures(CornerModel(**{**vars_of(corner), "pump_sign": -1}), band, 36, 1)
+    assert good["phase_margin_deg"] > 55
+    assert swapped["bandwidth_hz"] == pytest.approx(good["bandwidth_hz"], rel=1e-6)
+    assert swapped["phase_margin_deg"] < 0
+
+
+def test_time_domain_meets_the_z_domain_for_a_small_step(corner):
+    # E(z) = e0 (1 - z^-1)(1 - a z^-1) / (D(z) + N(z)), the closed loop of sampled_open_loop
+    from scipy.signal import lfilter
+
+    plant, band = locked_plant(corner)
+    vctrl = plant.vctrl
+    up, dn = corner.pump_current(vctrl, 36)
+    period = 1 / corner.fref
+    total = corner.c1_f + corner.c2_f
+    tz = corner.r_ohm * corner.c1_f
+    tp = tz * corner.c2_f / total
+    gain = 0.5 * (up + dn) * abs(corner.kvco(band, vctrl)) / (16 * total)
+    a = math.exp(-period / tp)
+    denominator = np.polymul([1, -2, 1], [1, -a])
+    numerator = period * gain * (period * np.array([0, 1, -a]) + (tz - tp) * (1 - a) * np.array([0, 1, -1]))
+    closed = denominator + np.append(numerator, 0.0)
+    expected = lfilter(denominator, closed, np.full(60, 5e-12))
+    errors = model.phase_step_response(corner, band, 36, 1, 60, 5e-12, vctrl, vctrl)
+    assert np.max(np.abs(errors - expected)) < 0.05 * 5e-12
+
+
+def vars_of(corner):
+    return {name: getattr(corner, name) for name in corner.__dataclass_fields__}
+
+
+# time domain
+
+
+def test_phase_step_decays_with_the_right_sign(corner):
+    band = band_near_mid(corner, 1)
+    vctrl = corner.lock_vctrl(band, 16 * corner.fref)
+    errors = model.phase_step_response(corner, band, 36, 1, 150, 100e-12, vctrl, vctrl)
+    assert errors[0] == pytest.approx(100e-12, abs=2e-12)
+    assert errors[1] < errors[0]
+    assert abs(errors[-1]) < 2e-12
+    # a feedback edge that lags makes UP pull vctrl down, which speeds up this VCO
+    plant, band = locked_plant(corner, phase_error=100e-12)
+    before = plant.vctrl
+    plant.step(band, 36, 1, True, 0)
+    assert plant.vctrl < before
+
+
+def test_leading_feedback_raises_vctrl(corner):
+    plant, band = locked_plant(corner, phase_error=-100e-12)
+    before = plant.vctrl
+    # the DN pulse before the first reference edge is counted in the starting vctrl, so the
+    # correction shows from the third edge
+    errors = []
+    for _ in range(3):
+        plant.step(band, 36, 1, True, 0)
+        errors.append(plant.phase_error)
+    assert plant.vctrl > before
+    assert errors[0] == pytest.approx(-100e-12, abs=1e-15)
+    assert -100e-12 < errors[2] < -50e-12
+
+
+def test_swapped_pump_sign_runs_away(corner):
+    swapped = CornerModel(**{**vars_of(corner), "pump_sign": -1})
+    band = band_near_mid(swapped, 1)
+    vctrl = swapped.lock_vctrl(band, 16 * swapped.fref)
+    errors = model.phase_step_response(swapped, band, 36, 1, 40, 20e-12, vctrl, vctrl)
+    assert np.max(np.abs(errors)) > 500e-12
+
+
+def test_cnt_clk_counts_8n_in_16_cycles_at_lock(corner):
+    for div_sel in (0, 1, 2):
+        n = model.DIVIDE[div_sel]
+        plant, band = locked_plant(corner, div_sel=div_sel)
+        counts = [len(plant.step(band, 36, div_sel, True, 0)) for _ in range(48)]
+        assert sum(counts[16:32]) == 8 * n
+        assert sum(counts[16:48]) == 16 * n
+
+
+def test_cnt_clk_edges_lie_in_the_period_and_follow_the_vco(corner):
+    plant = Plant(corner, band=4)
+    edges = []
+    for k in range(4):
+        times = plant.step(4, 36, 1, False, 2)
+        assert all(0 <= t < plant.reference_period for t in times)
+        edges += [t + k * plant.reference_period for t in times]
+    spacing = np.diff(edges)
+    assert np.allclose(spacing, 2 / corner.vco_hz(4, corner.taps[2]), rtol=1e-3)
+
+
+def test_force_taps_pull_vctrl_and_c1(corner):
+    plant = Plant(corner, vctrl=0.6, c1top=0.1)
+    for _ in range(16):
+        plant.step(8, 36, 1, False, 3)
+    assert plant.vctrl == pytest.approx(corner.taps[3], abs=1e-4)
+    assert plant.c1top == pytest.approx(corner.taps[3], abs=1e-4)
+
+
+def test_stopped_reference_drives_dn_only(corner):
+    plant, band = locked_plant(corner)
+    before = plant.vctrl
+    for _ in range(4):
+        plant.step(band, 36, 1, True, 0, reference=False)
+    # feedback edges keep coming without reference edges, so DN holds and vctrl climbs
+    assert plant.vctrl > before + 0.05
+
+
+def test_reference_shift_moves_the_phase_error(corner):
+    plant, band = locked_plant(corner)
+    plant.step(band, 36, 1, True, 0)
+    plant.shift_reference(50e-12)
+    plant.step(band, 36, 1, True, 0)
+    assert plant.phase_error == pytest.approx(-50e-12, abs=3e-12)
+
+
+def test_moved_scales_gain_and_frequency(corner):
+    moved = corner.moved(gain=1.5, frequency=0.8)
+    assert moved.kvco(5, 0.35) == pytest.approx(1.5 * 0.8 * corner.kvco(5, 0.35), rel=1e-6)
+    assert moved.vco_hz(5, corner.taps[2]) == pytest.approx(0.8 * corner.vco_hz(5, corner.taps[2]), rel=1e-9)
+
+
+def test_pump_current_interpolates_in_code_and_vctrl(corner):
+    up, dn = corner.pump_current(0.5, 36)
+    assert up == pytest.approx(100e-6, rel=1e-6)
+    up, _ = corner.pump_current(0.2, 36)
+    assert up == pytest.approx(90.1e-6, rel=1e-3)
+    up, _ = corner.pump_current(0.35, 44)
+    assert up == pytest.approx(44 / 36 * corner.pump_current(0.35, 36)[0], rel=1e-6)
+    assert corner.pump_current(0.35, 0) == (0.0, 0.0)
+
+
+# storage
+
+
+def test_json_round_trip(tmp_path, corner):
+    path = tmp_path / "corner.json"
+    corner.to_json(path)
+    again = CornerModel.from_json(path)
+    assert again.taps == corner.taps
+    assert again.vco_hz(11, 0.31) == corner.vco_hz(11, 0.31)
+
+
+def test_missing_json_raises(tmp_path):
+    with pytest.raises(ModelError):
+        CornerModel.from_json(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("text", ["{\"name\": \"tt\",", "[]", "", "\x00\x01"])
+def test_garbled_json_raises(tmp_path, text):
+    path = tmp_path / "garbled.json"
+    path.write_text(text)
+    with pytest.raises(ModelError):
+        CornerModel.from_json(path)
+
+
+@pytest.mark.parametrize("change", [
+    {"pump_sign": 0},
+    {"band_hz": "drop"},
+    {"i_up": "negative"},
+    {"taps": {"1": 0.25, "2": 0.35}},
+    {"c1_f": -1.0},
+    {"extra": 1},
+])
+def test_bad_fields_raise(tmp_path, corner, change):
+    path = tmp_path / "corner.json"
+    corner.to_json(path)
+    record = json.loads(path.read_text())
+    for key, value in change.items():
+        if value == "drop":
+            record[key] = record[key][:-1]
+        elif value == "negative":
+            record[key][0][0] = -1e-6
+        else:
+            record[key] = value
+    path.write_text(json.dumps(record))
+    with pytest.raises(ModelError):
+        CornerModel.from_json(path)
+
+
+def test_committed_tt_model_loads_and_names_its_generator():
+    path = fit.Path(__file__).parent / "cases" / "plant_tt.json"
+    corner = CornerModel.from_json(path)
+    assert "model --corner tt" in corner.generator
+    assert corner.pump_sign == 1
+
+
+# fit helpers
+
+
+def test_pump_table_reads_the_sign_both_ways():
+    codes, volts = [36], [0.2, 0.5]
+    normal = {(36, "up"): np.array([-90e-6, -99e-6]), (36, "dn"): np.array([91e-6, 100e-6])}
+    swapped = {(36, "up"): np.array([91e-6, 100e-6]), (36, "dn"): np.array([-90e-6, -99e-6])}
+    assert fit.pump_table(codes, volts, normal, {})["sign"] == 1
+    table = fit.pump_table(codes, volts, swapped, {})
+    assert table["sign"] == -1
+    assert table["i_up"] == [[91e-6, 100e-6]]
+    broken = {(36, "up"): np.array([-90e-6, 5e-6]), (36, "dn"): np.array([91e-6, 100e-6])}
+    with pytest.raises(Exception):
+        fit.pump_table(codes, volts, broken, {})
+
+
+def test_bank_interpolation_is_exact_for_a_linear_capacitance():
+    inverse = np.linspace(1 / 6e9 ** 2, 1 / 2.5e9 ** 2, 16)
+    measured = {band: [inverse[band] ** -0.5, 0.9 * inverse[band] ** -0.5] for band in (0, 7, 15)}
+    rows = fit.interpolate_bank(measured)
+    assert rows[:, 0] == pytest.approx(inverse ** -0.5, rel=1e-9)
+    assert rows[:, 1] == pytest.approx(0.9 * inverse ** -0.5, rel=1e-9)
+
+
+# model against a settling run
+
+
+def settle_from(corner_model, band, icp, cycles, phase_error, vctrl, c1top):
+    offsets = model.phase_step_response(corner_model, band, icp, 2, cycles, phase_error, vctrl, c1top)
+    return {"ref_edges": np.arange(cycles) * 4e-9, "offsets": offsets,
+            "vctrl": np.full(cycles, vctrl), "c1top": np.full(cycles, c1top), "divide": 18}
+
+
+def bench_inputs(corner):
+    band = band_near_mid(corner, 2)
+    vctrl = corner.lock_vctrl(band, 18 * corner.fref)
+    coefficients = [corner.vco_hz(band, vctrl), corner.kvco(band, vctrl), 0.0]
+    slope = (corner.kvco(band, vctrl + 1e-3) - corner.kvco(band, vctrl - 1e-3)) / 2e-3
+    coefficients[2] = slope / 2
+    pump = {"codes": corner.pump_codes, "vctrl": corner.pump_vctrl, "i_up": corner.i_up,
+            "i_dn": corner.i_dn, "sign": 1, "taps": corner.taps}
+    place = {"name": "tt", "vdd": 0.7, "res_scale": corner.r_ohm / fit.R_OHM, "cap_scale": corner.c1_f / fit.C1_F}
+    return band, vctrl, (coefficients, vctrl), pump, place
+
+
+def test_model_error_is_small_against_itself(tmp_path):
+    corner = CornerModel(**{**vars_of(model.design_point()), "r_ohm": fit.R_OHM, "c1_f": fit.C1_F, "c2_f": fit.C2_F})
+    band, vctrl, vco_fit, pump, place = bench_inputs(corner)
+    settle = settle_from(corner, band, 36, 100, 100e-12, vctrl, vctrl)
+    result = fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, settle, pump, place)
+    assert result["model_error_pct"] < 2
+
+
+def test_model_error_catches_a_doubled_gain(tmp_path):
+    corner = CornerModel(**{**vars_of(model.design_point()), "r_ohm": fit.R_OHM, "c1_f": fit.C1_F, "c2_f": fit.C2_F})
+    band, vctrl, vco_fit, pump, place = bench_inputs(corner)
+    doubled = corner.moved(gain=2.0)
+    settle = settle_from(doubled, band, 36, 100, 100e-12, vctrl, vctrl)
+    result = fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, settle, pump, place)
+    assert result["model_error_pct"] > 20
+
+
+def test_model_error_refuses_a_short_or_broken_run(tmp_path, corner):
+    band, vctrl, vco_fit, pump, place = bench_inputs(corner)
+    settle = settle_from(corner, band, 36, 5, 100e-12, vctrl, vctrl)
+    with pytest.raises(ModelError):
+        fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, settle, pump, place)
+    settle = settle_from(corner, band, 36, 20, 100e-12, vctrl, vctrl)
+    settle["vctrl"][3] = float("nan")
+    with pytest.raises(ModelError):
+        fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, settle, pump, place)
