@@ -1,9 +1,9 @@
 CORNER ?= tt
 CONFIG := signoff/maklink.toml
 PYTHON ?= python3
-BENCHES := loop vco pump div pfd bias dcc
+BENCHES := loop model vco pump div pfd bias dcc
 
-.PHONY: test signoff $(BENCHES)
+.PHONY: test signoff logic $(BENCHES)
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -11,6 +11,10 @@ test:
 # one bench at one corner, e.g. make loop CORNER=ss_cold
 $(BENCHES):
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# the controller's bench has no corner
+logic:
+	signoff sim $(CONFIG) logic --corner tt
 
 signoff:
 	signoff run $(CONFIG)

@@ -6,7 +6,12 @@ behavioural oscillator and divider fitted to the transistor VCO at this corner, 
 reference cycles of the whole transistor loop started in lock.
 """
 
+import contextlib
+import io
+import os
+import re
 import sys
+import traceback
 from pathlib import Path
 
 import numpy as np
@@ -21,24 +26,34 @@ PERIOD = 1 / REFERENCE_HZ
 DIVIDE = 18
 DIV_SEL = 2
 
-# Preset codes and vctrl for each corner: the band whose tuning curve in the VCO bench's table
-# at that corner puts 4.5 GHz nearest mid vctrl. The preset vctrl is about 20 mV from the lock
-# point, so the loop pulls in as well.
+# Preset band and vctrl for each corner. The band puts 4.5 GHz near the end of the vctrl
+# window where the pump's net charge a cycle is larger, except at tt, where no band locks
+# inside the window near that end. The preset vctrl sits a few tens of mV inside the lock
+# point, so the loop has to pull in. The ss_cold tail is the slowest and gets a longer run.
 PRESETS = {
-    "tt": {"band": 5, "icp": 36, "vctrl": 0.35},
-    "ss_cold": {"band": 4, "icp": 36, "vctrl": 0.33},
-    "ss_hot": {"band": 0, "icp": 36, "vctrl": 0.37},
-    "ff_cold": {"band": 9, "icp": 36, "vctrl": 0.36},
-    "ff_hot": {"band": 5, "icp": 36, "vctrl": 0.40},
+    "tt": {"band": 4, "icp": 36, "vctrl": 0.41, "end": "high"},
+    "ss_cold": {"band": 3, "icp": 36, "vctrl": 0.38, "end": "high", "stop": 650e-9},
+    "ss_hot": {"band": 1, "icp": 36, "vctrl": 0.25, "end": "low"},
+    "ff_cold": {"band": 10, "icp": 36, "vctrl": 0.275, "end": "low"},
+    "ff_hot": {"band": 6, "icp": 36, "vctrl": 0.30, "end": "low"},
+}
+FIT_POINTS = {
+    "low": [0.20, 0.24, 0.28, 0.32, 0.36],
+    "high": [0.34, 0.38, 0.42, 0.46, 0.50],
 }
 
 STEP_ERROR = 100e-12
-SETTLE_STOP = 450e-9
+# The pump's bias, replica and reservoirs come up from power-up with cp_en low for about 60 ns
+# before the reset pair. With the step at 7 ns the pump was still settling through the first
+# 40 ns of the response, and its net charge a cycle drifted by about 10 fC.
+STEP_EDGE = 63e-9
+CP_EN_DELAY = 1e-9
+SETTLE_STOP = 500e-9
+LONGER = 1.5
 CHECK_CYCLES = 10
 CHECK_STEP = 20e-12
 WINDOW = 20e-12
-DRIFT = 1e-12
-FIT_POINTS = [0.25, 0.30, 0.35, 0.40, 0.45]
+FIT_CYCLES = 60
 
 
 def bits(value, width, prefix):
@@ -47,7 +62,7 @@ def bits(value, width, prefix):
 
 def codes(preset):
     return {**bits(preset["band"], 4, "band"), **bits(preset["icp"], 6, "icp"),
-            **bits(DIV_SEL, 2, "div_sel"), "cp_en": "hi", "vf0": "lo", "vf1": "lo", "dcc_en": "hi"}
+            **bits(DIV_SEL, 2, "div_sel"), "vf0": "lo", "vf1": "lo", "dcc_en": "hi"}
 
 
 def bench_supplies():
@@ -71,13 +86,38 @@ xrefdrv 0 vddb refsrc ref_in INVx1_ASAP7_75t_R
 """
 
 
-def transient(stop, max_step, record, probes, start="uic", method="trap", options=""):
+def reference_edges(edges, stop):
+    """Reference through a kit inverter, with a rising edge near each of EDGES and then every
+    period after the last of them until STOP."""
+    edges = list(edges)
+    while edges[-1] + PERIOD < stop:
+        edges.append(edges[-1] + PERIOD)
+    points = ["0 {vdd}"]
+    for edge in edges:
+        fall = edge - 17.5e-12
+        points += [f"{fall:.6e} {{vdd}}", f"{fall + 15e-12:.6e} 0",
+                   f"{fall + PERIOD / 2:.6e} 0", f"{fall + PERIOD / 2 + 15e-12:.6e} {{vdd}}"]
+    return f"""* reference through a kit inverter, its first edge set apart from the rest
+vrefsrc refsrc 0 pwl({' '.join(points)})
+xrefdrv 0 vddb refsrc ref_in INVx1_ASAP7_75t_R
+"""
+
+
+def pump_enable(release):
+    """cp_en through a kit inverter, low from power-up and rising near RELEASE."""
+    return f"""* cp_en held low through the first edge pair, which resets the PFD
+vensrc ensrc 0 pwl(0 {{vdd}} {release - 17.5e-12:.6e} {{vdd}} {release - 2.5e-12:.6e} 0)
+xendrv 0 vddb ensrc cp_en INVx1_ASAP7_75t_R
+"""
+
+
+def transient(stop, max_step, record, probes, start="uic", method="trap", options="", after=""):
     return f""".option method={method} {options}
 .tran 1p {stop:.6e} 0 {max_step} {start}
 
 .control
 run
-{spice.wrdata_lines(record, probes)}.endc
+{spice.wrdata_lines(record, probes)}{after}.endc
 .end
 """
 
@@ -107,13 +147,14 @@ cpin clk_out 0 50f
 
 def fit_vco(folder, preset, vdd):
     """Quadratic fit of VCO frequency (Hz) against vctrl about the preset."""
+    points = FIT_POINTS[preset["end"]]
     frequencies = []
-    for index, vctrl in enumerate(FIT_POINTS):
+    for index, vctrl in enumerate(points):
         record = f"fit{index}.txt"
         spice.run(f"loop_fit{index}", fit_deck(preset, vctrl, record), folder)
         time, columns = spice.read_wrdata(folder / record, ["v(vco_out)"])
         frequencies.append(waveform.frequency(time, columns["v(vco_out)"], vdd / 2, start=1e-9))
-    offsets = np.array(FIT_POINTS) - preset["vctrl"]
+    offsets = np.array(points) - preset["vctrl"]
     coefficients = np.polyfit(offsets, frequencies, 2)
     residual = np.max(np.abs(np.polyval(coefficients, offsets) - frequencies) / frequencies)
     return coefficients[::-1], np.array(frequencies), residual
@@ -123,23 +164,30 @@ def fit_vco(folder, preset, vdd):
 # settling run: transistor PFD, pump, filter and bias around the fitted oscillator
 
 
-def settle_deck(preset, fit, record, probes, stop):
+def reset_edge(fit):
+    """The feedback edges come every DIVIDE/a0 while the pump is held off, so the first
+    reference edge is placed on the first feedback edge, one such interval before the step."""
+    return STEP_EDGE + STEP_ERROR - DIVIDE / fit[0]
+
+
+def settle_deck(preset, fit, record, probes, stop, state=(), sample=0.0):
     pins = codes(preset)
     icp = " ".join(pins[f"icp{i}"] for i in range(6))
     a0, a1, a2 = fit
     vc = preset["vctrl"]
-    # phase in VCO cycles, chosen so that the first divider edge lands STEP_ERROR after the
-    # first reference edge, which waits for the bias to come up from power-up
-    first = 2.5e-9
     nominal = DIVIDE * REFERENCE_HZ
-    phase0 = DIVIDE - a0 * (first + STEP_ERROR)
+    first = reset_edge(fit)
+    # phase in VCO cycles, so that a feedback edge comes STEP_ERROR after STEP_EDGE, taken
+    # modulo the divider so that the phase node stays small
+    phase0 = (2 * DIVIDE - a0 * (STEP_EDGE + STEP_ERROR)) % DIVIDE
     return f"""loop settling run, behavioural oscillator and divider
 {spice.preamble()}
 {bench_supplies()}
-{reference(first)}
+{reference_edges([first, STEP_EDGE], stop)}
+{pump_enable(first + CP_EN_DELAY)}
 * phase detector, pump, filter and bias on transistors
 xpfd vdd 0 ref_in fb up upb dn dnb pfd
-xcp vdd 0 up upb dn dnb hi ibias vctrl cp
+xcp vdd 0 up upb dn dnb cp_en ibias vctrl cp
 xfilter vdd 0 vctrl vtap force forceb filter
 xbias vdd 0 {icp} lo lo ibias vtap force forceb bias
 cw_fb fb 0 {{1e-15*wire_scale}}
@@ -169,64 +217,150 @@ xfbdrv 0 vddb fbn fb INVx1_ASAP7_75t_R
 * The run starts from power-up (uic), because the operating point of the PFD latches and
 * the bias loop does not converge at every corner.
 .ic v(vctrl)={vc} v(xfilter.c1top)={vc} v(phase)={phase0:.9e}
-{transient(stop, '10p', record, probes, method='gear', options='chgtol=1e-17 rshunt=1e11')}"""
+{transient(stop, '10p', record, probes, method='gear', options='chgtol=1e-17 rshunt=1e11', after=samples(state, sample))}"""
+
+
+def samples(nodes, time):
+    """Control lines that measure each of NODES at TIME, as state0, state1 and so on."""
+    return "".join(f"meas tran state{index} find v({node}) at={time:.6e}\n" for index, node in enumerate(nodes))
+
+
+def internal_nodes(cell):
+    """Nodes inside CELL's subcircuit in the bench's netlist, other than its ports."""
+    netlist = Path(os.environ.get("SIGNOFF_NETLIST", ""))
+    if not netlist.is_file():
+        raise spice.SimulationError(f"missing netlist {netlist}")
+    lines, inside, ports, nodes = [], False, set(), set()
+    for line in netlist.read_text().lower().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and words[1] == cell:
+            inside, ports = True, set(words[2:])
+        elif inside and words[0] == ".ends":
+            break
+        elif inside and words[0][0] == "n":
+            nodes.update(words[1:5])
+        elif inside and words[0][0] in "rc":
+            nodes.update(words[1:3])
+        elif inside and words[0][0] not in "*.":
+            raise spice.SimulationError(f"{cell}: no rule for the node names of {words[0]}")
+    if not inside:
+        raise spice.SimulationError(f"no subcircuit {cell} in {netlist}")
+    return sorted(nodes - ports - {"0"})
+
+
+def state_nodes():
+    """Every node of the PFD, pump, filter and bias, named as in the settling deck, which
+    pll_top names the same under xpll."""
+    nets = ["up", "upb", "dn", "dnb", "ibias", "vctrl", "vtap", "force", "forceb"]
+    for instance, cell in [("xpfd", "pfd"), ("xcp", "cp"), ("xfilter", "filter"), ("xbias", "bias")]:
+        nets += [f"{instance}.{node}" for node in internal_nodes(cell)]
+    return nets
 
 
 def settle(folder, preset, fit, vdd, stop=SETTLE_STOP):
+    """Settling run. Returns the figures and the offsets, vctrl and top of C1 at each
+    reference edge from the step on."""
     probes = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xfilter.c1top)", "v(up)", "v(dn)"]
     record = "settle.txt"
-    spice.run("loop_settle", settle_deck(preset, fit, record, probes, stop), folder)
+    # The state of the PFD, pump, filter and bias starts the transistor run in lock. It is
+    # taken 0.5 ns after a reference edge, once the PFD has reset. Its arming latches then wait
+    # for ref and fb to go low, so whatever level the transistor divider starts fb at, the
+    # first rising edges set UP and DN. Half a period earlier, ref falls and the arming latch
+    # is caught halfway.
+    nodes = state_nodes()
+    last = STEP_EDGE + PERIOD * np.floor((stop - STEP_EDGE - 1e-9) / PERIOD)
+    sample = last + 0.5e-9
+    log = spice.run("loop_settle", settle_deck(preset, fit, record, probes, stop, nodes, sample), folder)
+    measured = spice.measures(log, [f"state{index}" for index in range(len(nodes))])
+    state = {node: measured[f"state{index}"] for index, node in enumerate(nodes)}
     time, columns = spice.read_wrdata(folder / record, probes)
+    # edges from the power-up glitch are left out
+    begin = reset_edge(fit) - PERIOD / 2
     ref = waveform.crossings(time, columns["v(ref_in)"], vdd / 2, "rise")
     fb = waveform.crossings(time, columns["v(fb)"], vdd / 2, "rise")
-    fb = fb[fb > ref[0] - PERIOD / 2]
+    ref, fb = ref[ref > begin], fb[fb > begin]
+    if ref.size < 2 or fb.size < 2:
+        raise waveform.MeasurementError("the settling run has fewer than two reference or feedback edges")
+
+    # the first pair only resets the PFD, and the step comes with the second
+    reset_offset = float(waveform.nearest_offsets(ref[:1], fb)[0])
+    ref = ref[1:]
+    offsets = waveform.nearest_offsets(ref, fb)
+    vctrl = np.interp(ref, time, columns["v(vctrl)"])
+    c1top = np.interp(ref, time, columns["v(xfilter.c1top)"])
+    np.savetxt(folder / "settle_offsets.txt", np.column_stack([ref, offsets, vctrl, c1top]),
+               header="written by benches/loop.py from its settling run\n"
+                      "reference edge (s), feedback minus reference (s), vctrl (V), top of C1 (V)")
+
     result = {
-        "settle_initial_error_ps": float(waveform.pair_edges(ref[:1], fb, PERIOD)[0]) * 1e12,
-        "settle_locked": waveform.settled(ref, fb, PERIOD, CHECK_CYCLES, WINDOW, DRIFT),
-        "vctrl": float(np.interp(ref[-1], time, columns["v(vctrl)"])),
-        "c1top": float(np.interp(ref[-1], time, columns["v(xfilter.c1top)"])),
+        "stop_ns": stop * 1e9,
+        "reset_error_ps": reset_offset * 1e12,
+        "initial_error_ps": float(offsets[0]) * 1e12,
+        "locked": waveform.locked(ref, fb, PERIOD, CHECK_CYCLES, WINDOW),
+        "vctrl": float(vctrl[-1]),
+        "state": state,
     }
     try:
-        result["phase_error_ps"] = waveform.phase_error(ref, fb, PERIOD, CHECK_CYCLES) * 1e12
-    except waveform.MeasurementError:
-        result["phase_error_ps"] = float("nan")
+        settling = waveform.settling(ref, fb, PERIOD, CHECK_CYCLES, FIT_CYCLES)
+        result.update(settling._asdict())
+    except waveform.MeasurementError as error:
+        result["why"] = str(error)
     start = ref[-CHECK_CYCLES - 1]
     for name in ["up", "dn"]:
         result[f"{name}_width_ps"] = waveform.pulse_width(time, columns[f"v({name})"], vdd / 2, start) * 1e12
-    return result
+    series = {"ref_edges": ref, "offsets": offsets, "vctrl": vctrl, "c1top": c1top, "divide": DIVIDE}
+    return result, series
 
 
 # ---------------------------------------------------------------------------
 # ten reference cycles of the whole transistor loop, started in lock
 
 
-def top_deck(preset, first_edge, stop, record, probes, vctrl, c1top):
+def top_deck(preset, first_edge, stop, record, probes, state):
     pins = codes(preset)
     half = spice.corner()["vdd"] / 2
     order = ["band0", "band1", "band2", "band3", "icp0", "icp1", "icp2", "icp3", "icp4", "icp5",
-             "div_sel0", "div_sel1", "cp_en", "vf0", "vf1", "dcc_en"]
+             "div_sel0", "div_sel1"]
+    settled = [f"v(xpll.{node})={value:.6f}" for node, value in state.items()]
+    lines = "\n".join(".ic " + " ".join(settled[i:i + 6]) for i in range(0, len(settled), 6))
     return f"""loop on transistors
 {spice.preamble()}.include {ROOT / 'spice/pll_top.sp'}
 {bench_supplies()}
 {reference(first_edge)}
-xpll vdd 0 ref_in {' '.join(pins[name] for name in order)} clk_out cnt_clk pll_top
+xpll vdd 0 ref_in {' '.join(pins[name] for name in order)} hi lo lo hi clk_out cnt_clk pll_top
 
 * pin load and the controller's counter clock pin
 cpin clk_out 0 50f
 xcount 0 vddb cnt_clk cnt_clk_load INVx1_ASAP7_75t_R
 
-* corrector preset at mid-range, so that it settles within the run
-.ic v(xpll.vctrl)={vctrl:.6f} v(xpll.xfilter.c1top)={c1top:.6f} v(xpll.xvco.a1)=0
+* PFD, pump, filter and bias as the settling run left them, just after a reset
+{lines}
+
+* This run starts from an operating point solved with the preset held, not from uic: under
+* uic the nodes that only MOS capacitance holds (bp and the pump's amplifier) jumped away from
+* the preset, and the DN copy stayed nearly off for the whole run. The ring is held
+* differentially (a1 low, b1 high) for that operating point, because with a1 alone it settles
+* into the latched state of its eight inverters and never starts. The VCO's MOS capacitors
+* make that operating point singular at ss_cold and ff_cold, and 1 GOhm from every node to
+* ground (0.4 nA on vctrl) with a slightly larger gmin lets it converge.
+.ic v(xpll.xvco.a1)=0 v(xpll.xvco.b1)={2 * half:.4f}
 .ic v(xpll.xdcc.trim)={half:.4f} v(xpll.xdcc.average_true)={half:.4f} v(xpll.xdcc.average_bar)={half:.4f}
-{transient(stop, '2p', record, probes)}"""
+{transient(stop, '2p', record, probes, start='', options='gmin=1e-10 rshunt=1e9 itl1=500')}"""
 
 
-def transistor_check(folder, preset, vdd, vctrl, c1top, offset):
+def transistor_check(folder, preset, vdd, state, offset):
     """Ten cycles on transistors from the settled state, with the reference moved CHECK_STEP
     early so the loop must correct. Returns count, correction sign, lock and power."""
     record = "prerun.txt"
     # one whole divider period after start-up, so the first edge is always inside
-    spice.run("loop_prerun", top_deck(preset, 1.0, 6e-9, record, ["v(xpll.fb)"], vctrl, c1top), folder)
+    spice.run("loop_prerun", top_deck(preset, 1.0, 6e-9, record, ["v(xpll.fb)"], state), folder)
     time, columns = spice.read_wrdata(folder / record, ["v(xpll.fb)"])
     edges = waveform.crossings(time, columns["v(xpll.fb)"], vdd / 2, "rise")
     edges = edges[edges > 0.3e-9]
@@ -237,11 +371,15 @@ def transistor_check(folder, preset, vdd, vctrl, c1top, offset):
     probes = ["v(ref_in)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.vco_out)", "i(vsupply)"]
     record = "check.txt"
     stop = first_edge + CHECK_CYCLES * PERIOD + 0.2e-9
-    spice.run("loop_check", top_deck(preset, first_edge, stop, record, probes, vctrl, c1top), folder)
+    spice.run("loop_check", top_deck(preset, first_edge, stop, record, probes, state), folder)
     time, columns = spice.read_wrdata(folder / record, probes)
     ref = waveform.crossings(time, columns["v(ref_in)"], vdd / 2, "rise")
     fb = waveform.crossings(time, columns["v(xpll.fb)"], vdd / 2, "rise")
     vco = waveform.crossings(time, columns["v(xpll.vco_out)"], vdd / 2, "rise")
+    # edges from the power-up glitch are left out
+    ref = ref[ref > first_edge - PERIOD / 2]
+    if ref.size < CHECK_CYCLES:
+        raise waveform.MeasurementError(f"the transistor run has {ref.size} reference edges")
     fb = fb[fb > ref[0] - PERIOD / 2]
 
     counts = waveform.cycle_counts(vco, fb)
@@ -268,32 +406,89 @@ def transistor_check(folder, preset, vdd, vctrl, c1top, offset):
     return result
 
 
+def model_comparison(folder, preset, fit, series):
+    """The loop model against the settling run. The model prints its own figures, and
+    model_error_pct is added here when it did not."""
+    from maklink import fit as model_fit
+
+    compare = getattr(model_fit, "loop_model_error", None)
+    if compare is None:
+        raise AttributeError("maklink.fit has no loop_model_error")
+    buffer = io.StringIO()
+    with contextlib.redirect_stdout(buffer):
+        codes_and_vctrl = {name: preset[name] for name in ("band", "icp", "vctrl")}
+        result = compare(folder, codes_and_vctrl, (np.array(fit), preset["vctrl"]), series)
+    printed = buffer.getvalue()
+    sys.stdout.write(printed)
+    if not re.search(r"^model_error_pct\s*=", printed, re.MULTILINE):
+        spice.figure("model_error_pct", result["model_error_pct"])
+
+
 def main():
+    # one script, two benches: "model" fits and runs the loop model alone
+    part = sys.argv[1] if len(sys.argv) > 1 else "loop"
+    if part == "model":
+        from maklink import fit
+        fit.model_bench()
+        return
+    if part != "loop":
+        raise SystemExit(f"unknown bench part {part!r}")
+
     corner = spice.corner()
     vdd = corner["vdd"]
     preset = PRESETS[corner["name"]]
     folder = spice.workdir()
+    failures = []
 
     fit, fitted, residual = fit_vco(folder, preset, vdd)
     spice.figure("fit_f_low_ghz", fitted.min() / 1e9)
     spice.figure("fit_f_high_ghz", fitted.max() / 1e9)
     spice.figure("fit_residual_pct", residual * 100)
+    spice.figure("preset_vctrl_mv", preset["vctrl"] * 1e3)
 
-    settling = settle(folder, preset, fit, vdd)
-    for name in ["settle_initial_error_ps", "settle_locked", "up_width_ps", "dn_width_ps"]:
+    # settling run, once more and longer when the tail outlasts it
+    stop = preset.get("stop", SETTLE_STOP)
+    settling, series = settle(folder, preset, fit, vdd, stop)
+    if not settling.get("settled", False):
+        print(f"settling run: not settled after {settling['stop_ns']:.0f} ns, run {LONGER} times longer")
+        settling, series = settle(folder, preset, fit, vdd, stop * LONGER)
+    for name in ["stop_ns", "reset_error_ps", "initial_error_ps", "locked"]:
+        spice.figure(f"settle_{name}", settling[name])
+    if "mean" in settling:
+        for name in ["mean", "drift", "final", "uncertainty", "tail", "rms"]:
+            spice.figure(f"settle_{name}_ps", settling[name] * 1e12)
+        spice.figure("settle_tau_ns", settling["time_constant"] * 1e9)
+        spice.figure("settle_settled", int(settling["settled"]))
+    else:
+        print(f"settling run: no offset figures, {settling['why']}")
+    for name in ["up_width_ps", "dn_width_ps"]:
         spice.figure(name, settling[name])
     spice.figure("settle_vctrl_mv", settling["vctrl"] * 1e3)
 
-    offset = settling["phase_error_ps"] * 1e-12 if np.isfinite(settling["phase_error_ps"]) else 0.0
-    check = transistor_check(folder, preset, vdd, settling["vctrl"], settling["c1top"], offset)
+    # a missing or failing model fails the bench, but only after every other figure
+    try:
+        model_comparison(folder, preset, fit, series)
+    except Exception as error:  # noqa: BLE001
+        traceback.print_exc()
+        print(f"loop model: no comparison, {type(error).__name__}: {error}")
+        failures.append("the loop model comparison did not run")
+
+    offset = settling["final"] if settling.get("settled", False) else settling.get("mean", 0.0)
+    check = transistor_check(folder, preset, vdd, settling["state"], offset)
     for name in ["count_errors", "check_initial_error_ps", "check_final_error_ps", "correction_mv",
                  "check_locked", "vco_ghz", "power_mw"]:
         spice.figure(name, check[name])
 
-    spice.figure("locked", int(settling["settle_locked"] and check["check_locked"]))
-    # an unsettled run has no static error to give, so the figure is left out and its row fails
-    if settling["settle_locked"] and np.isfinite(settling["phase_error_ps"]):
-        spice.figure("phase_error_ps", settling["phase_error_ps"])
+    spice.figure("locked", int(settling["locked"] and check["check_locked"]))
+    # the static error is the fitted final value, and a run whose tail the fit can't follow
+    # has none to give
+    if settling.get("settled", False):
+        spice.figure("phase_error_ps", settling["final"] * 1e12)
+    else:
+        print("phase_error_ps: not given, the settling run has not settled")
+
+    if failures:
+        raise SystemExit("; ".join(failures))
 
 
 if __name__ == "__main__":

@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design by reviewers who had no part in it, working concrete
-cases by hand. A second reading of the plan added cases R1 to R5. Each row gives the failing
-case, its severity, the fix, and the test or run that covers it. The last column says plainly
-whether that test exists yet.
+cases by hand. A second reading of the plan added cases R1 to R5, and a review of the first
+closed loop (every netlist and bench read, and a clean-clone run of the whole CI) added R6 to
+R10. Each row gives the failing case, its severity, the fix, and the test or run that covers
+it. The last column says plainly whether that test exists yet.
 
 Findings on the plan
 --------------------
@@ -23,10 +24,10 @@ Findings on the plan
        20 µA the loop crosses at 2.55 MHz with 47° of margin, and the 100 ps step has not
        settled by 450 ns.
      - high
-     - Ctot = 6·Icp·|Kvco|/(2π·N·ωc²) with Icp = 100 µA, the zero at fc/6 and the pole at
+     - Ctot = 6·Icp·\|Kvco\|/(2π·N·ωc²) with Icp = 100 µA, the zero at fc/6 and the pole at
        6·fc. The filter is sized from the Kvco measured on the VCO bench.
-     - Exists at tt: the loop bench settles within its run (lock_typical). Bandwidth and
-       phase margin rows come with the model.
+     - Exists: the loop bench settles within its run at every corner (lock), and the model
+       bench holds loop_bandwidth and phase_margin for each N at every corner.
    * - 2
      - With tails from a fixed DAC current, dnop sits at one voltage for each code while
        vctrl spans 0.2 to 0.5 V, and the mirror devices' Vds differ by up to 0.15 V, which
@@ -43,8 +44,10 @@ Findings on the plan
      - The bank is sized from the measured corner spread so that 3.5 and 4.5 GHz lie within
        half a band step of mid vctrl at every corner. An edge band is kept when the target
        lies between its 0.25 V and 0.45 V counts.
-     - Exists: the VCO bench prints the mid-vctrl reach of bands 0 and 15 at every corner.
-       The cold-start rows come with the model and controller.
+     - Exists: the VCO bench prints the mid-vctrl reach of bands 0 and 15 at every corner,
+       the model bench runs the cold start through the controller RTL for each N at every
+       corner (cold_start_lock), and the logic bench keeps band 0 at N = 18 and band 15 at
+       N = 14 by the edge-band rule.
    * - 4
      - At vctrl = 0.2 V the UP tail node swings by about 0.2 V as the current steers, and
        about 0.2 fC a cycle reaches vctrl, which is 12.7 ps of static error at 15.8 µA.
@@ -65,21 +68,23 @@ Findings on the plan
        and the code for N = 18 at 1.5 GHz/V passed 63.
      - high
      - 128-cycle gain windows, nominal code 36 of 63.
-     - Not built yet: the model bench and the logic bench.
+     - Exists: the model bench prints the trim code and abs(dcount) for each N at every
+       corner, and the logic bench has a case whose code would pass 63 (cal_fail).
    * - 7
      - The model comparison started from preset voltages, and each millivolt of preset
        error adds about 4.6 ps of phase error.
      - medium
      - The model starts from the state measured in the transistor run at its first full
        reference cycle.
-     - Not built yet: model_agreement on the loop bench.
+     - Exists: the loop bench starts the model from the settling run's first full reference
+       cycle (model_agreement at every corner).
    * - 8
      - A stopped reference freezes the count windows with lock high while vctrl runs to the
        rail.
      - medium
      - A watchdog on cnt_clk clears lock and sets lol after 2·N counts with no reference
        edge.
-     - Not built yet: the logic bench.
+     - Exists: the logic bench's stopped-reference case.
    * - 9
      - The CI estimate left out the fault reruns and put the loop bench near the 30-minute
        limit.
@@ -122,17 +127,97 @@ Cases from the second reading
      - high
      - A time-out on the done flag in the clk_ref domain sets cal_fail during calibration
        and otherwise clears lock and sets lol.
-     - Not built yet: the controller and its logic bench.
+     - Exists: the logic bench stops cnt_clk in calibration (cal_fail) and in lock (lock
+       cleared, lol set).
    * - R4
      - Writing a new N during or after calibration keeps the old band and pump current.
      - high
      - An accepted write that changes div_sel clears lock, aborts a running calibration and
        starts a new one, unless override is set.
-     - Not built yet: the controller and its logic bench.
+     - Exists: the logic bench writes div_sel during calibration and in lock (restart), and
+       with override set (no restart).
    * - R5
      - Static phase error and spur are checked at one vctrl, while chips may lock anywhere
        from 0.24 to 0.46 V.
      - medium
      - The spur bench runs at 0.24 and 0.46 V and reports the worse. The loop bench's
        preset band is chosen so that it locks near the end with the larger pump mismatch.
-     - Not built yet: the spur bench and the corner presets of the loop bench.
+     - Partly: the loop bench's presets lock each corner near the end of vctrl with the
+       larger pump mismatch (loop bench notes), and the pump bench holds the net charge at
+       0.24 and 0.46 V. The spur bench is not built yet.
+
+Cases from the review of the first loop
+---------------------------------------
+
+Each repair was first shown failing by the shortest run we had, then fixed, and the same run
+repeated. The runs are ``signoff sim signoff/maklink.toml BENCH --corner X`` on schematic
+netlists. R7 and R8 belong to the pump's mismatch run and the VCO's output stage, which come
+with the spur and duty benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6
+     - Each DN edge switched bpo (held at vdd) onto bp and dnop onto bp2, so bp rose for the
+       whole pulse and the DN copy ran low through the overlap. With the pump driven by the
+       transistor PFD at zero phase error, bp rose by 4.6 to 7.2 mV at each DN edge and the
+       net charge a cycle was −3.65 ps of Icp at vctrl 0.24 V and −2.66 ps at 0.46 V at tt
+       (−2.44 and −0.23 ps at ss_hot). Probing the copy at tt and 0.46 V gave 93 to 95 µA
+       through the pulse against 99 µA at DC. The same probe found the replica loop ringing
+       (crossover 206 MHz, −19° of margin), which made the net charge change from cycle to
+       cycle.
+     - high
+     - The MUX and the bpo switch take their precharge from reservoirs (about 1 pF behind
+       5 kΩ from bp2, 2 pF behind 2.5 kΩ from bp), so bp moves by about 1 mV. The replica
+       amplifier has a nulling resistor (10 kΩ with 450 fF), and the offn buffer has a sink.
+       MOS capacitors on the tail drains were tried and dropped, because they moved the DN
+       timing by 7 ps. The pump bench now has the real PFD, bias block and filter in place of
+       ideal sources and the first filter values.
+     - Exists: the row pump_net_charge of this project holds the net charge over Icp within
+       ±5 ps at 0.24 and 0.46 V at every corner (−2.9 to +1.2 ps), and the loop bench holds
+       static_phase_error. The error equation in the pump notes gains the sagging-pulse term.
+   * - R7
+     - The DN output follows the half-size replica through the MUX, so the random mismatch
+       reads near 6 % σ by hand.
+     - high
+     - Seed loop in the pump bench, and larger tails, replica and mirror.
+     - Not built yet: the pump bench has no seed loop.
+   * - R8
+     - The VCO's output buffers trip near 0.35 V against a ring swing centred near 0.25 V,
+       so vco_out runs at 41.5 to 44.1 % duty.
+     - medium-high
+     - A first buffer that trips at the ring's midpoint, or a differential first stage.
+     - Not built yet. The VCO bench now prints the output duty of every point it runs.
+   * - R9
+     - The tail-bias pass device Nbiaspass was read as nearly off at ss_cold (0.22 V of Vgs
+       with nbias at 0.45 V), so that nbias would creep for 100 to 200 ns after cp_en. With
+       the real DAC at code 36, nbias sits at 0.37 V at ss_cold and settled within 1 mV in
+       1.22 ns after cp_en, so the creep did not show (2.6 ns at code 57 in a scratch run).
+     - medium
+     - A PMOS beside the NMOS makes the pass a transmission gate (0.62 ns at ss_cold). The
+       same bench showed bp taking 92 to 194 ns to settle after cp_en, because cp_en low
+       pulled bp and its reservoir to vdd. cp_en low now stops only the main tails, the
+       replica and its amplifier keep running, and static switches open the precharge paths
+       instead. bp settles in 0.45 to 0.71 ns.
+     - Exists: the pump bench prints nbias_settle_ns and bp_settle_ns at every corner, and
+       fails when either does not settle.
+   * - R10
+     - The loop bench printed no static error unless every offset of the last ten cycles was
+       within 20 ps and the mean moved by under 1 ps over 40 ns. At ss_hot (band 0, 450 ns)
+       it printed settle_locked = 0 and no phase_error_ps, with a mean of −7.91 ps that still
+       moved by 1.43 ps in ten cycles on the filter zero's slow tail, although the loop was
+       in lock.
+     - medium
+     - The bench always prints the last-window mean and its drift, fits an exponential to
+       the last 60 cycles and gives its final value as the static error, runs 1.5 times
+       longer when the fit leaves more than 0.5 ps of uncertainty, and judges lock on the
+       cycle count and the ±20 ps window. The offsets of the run above are a test case:
+       the old test gave no figure and the new one gives −5.46 ps.
+     - Exists: lock and static_phase_error at every corner, and the tests of the settling
+       measurement.

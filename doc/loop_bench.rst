@@ -3,9 +3,9 @@ Loop bench
 
 The loop bench (``benches/loop.py``, bench ``loop``) closes the PLL at N = 18 from preset
 codes (band, icp) and a preset vctrl, with a 100 ps phase error at the PFD inputs, and prints
-``locked``, ``phase_error_ps`` and ``power_mw``. The reference comes through a kit inverter
-(INVx1) from a pulse source with 15 ps edges, the static codes come from kit tie cells, and
-clk_out carries the 50 fF pin load.
+``locked``, ``phase_error_ps``, ``power_mw`` and the loop model's ``model_error_pct``. The
+reference comes through a kit inverter (INVx1) from a source with 15 ps edges, the static codes
+come from kit tie cells, and clk_out carries the 50 fF pin load.
 
 Timing the whole transistor loop
 --------------------------------
@@ -21,56 +21,245 @@ The bench therefore uses the two runs that the specification allows in its place
 
 1. **Settling run.** The PFD, pump, filter and bias are transistors. The oscillator and the
    divider are behavioural: the VCO's frequency is a quadratic in vctrl, fitted at this corner
-   to five short runs of the transistor VCO (with its divider and corrector as loads) at vctrl
-   0.25 to 0.45 V, and the divider turns the integrated phase into an edge every 18 cycles.
-   The run starts from the preset vctrl with the first feedback edge 100 ps behind the first
-   reference edge, and lasts 450 ns. It gives ``phase_error_ps`` (the mean signed offset of
-   the feedback edge after the reference edge over the last ten reference cycles) and its
-   share of ``locked``: every one of the last ten cycles has one feedback edge within 20 ps of
-   its reference edge, and the mean offset has moved by less than 1 ps from the ten cycles
-   before.
-2. **Transistor run.** The whole transistor loop starts in lock from the settled run's vctrl
-   and C1 voltage, with the reference moved 20 ps early, and runs ten reference cycles. It
-   shows the right count (exactly 18 VCO cycles between feedback edges), a correction of the
-   right sign (vctrl falls while the reference leads, and the offset shrinks), every offset
-   within the lock window plus the 20 ps step, and it gives ``power_mw`` over the ten cycles.
+   to five short runs of the transistor VCO (with its divider and corrector as loads) over
+   0.16 V around the lock point, and the divider turns the integrated phase into an edge
+   every 18 cycles. The run starts from power-up with vctrl and the top of C1 at the preset,
+   and lasts 450 ns (600 ns at ss_cold).
+2. **Transistor run.** The whole transistor loop starts in lock from the state that the
+   settling run ends in, with the reference moved 20 ps early, and runs ten reference cycles.
+   It shows the right count (exactly 18 VCO cycles between feedback edges), a correction of
+   the right sign (vctrl falls while the reference leads, and the offset shrinks), every
+   offset within the lock window plus the 20 ps step, and it gives ``power_mw``.
 
-``locked`` is 1 only when both runs pass. Each figure names its run in the bench's output:
-the ``settle_`` figures and ``phase_error_ps`` come from the settling run, and the
-``check_`` figures, ``count_errors``, ``correction_mv``, ``vco_ghz`` and ``power_mw`` from the
-transistor run.
+``locked`` is 1 only when both runs pass. The ``settle_`` figures, ``up_width_ps``,
+``dn_width_ps`` and ``phase_error_ps`` come from the settling run, and the ``check_``
+figures, ``count_errors``, ``correction_mv``, ``vco_ghz`` and ``power_mw`` from the transistor
+run. After the settling run the bench hands its offsets, vctrl and top of C1 at every
+reference edge, with the preset and the fitted VCO, to the loop model
+(``maklink.fit.loop_model_error``), which prints ``model_error_pct``. When that function is
+missing or fails, the bench prints every other figure and then exits with an error.
 
-CPU time
---------
+Reset of the PFD and the phase step
+-----------------------------------
 
-The parts of one loop bench run at tt took these CPU times, each a single-threaded ngspice
-run on a machine shared with other simulations (``signoff sim signoff/maklink.toml loop
---corner tt``).
+The PFD comes up from power-up in whatever state its latches settle to, and a pump that is on
+from the start would move vctrl before the first comparison. The settling run therefore holds
+cp_en low through the first pair of edges. cp_en comes from a kit inverter driven by a
+source with 15 ps edges. The first reference edge is placed on the first feedback edge, so
+the pair resets the PFD with both pulses short, and cp_en rises 1 ns later. The second
+reference edge comes at 7 ns, 100 ps ahead of the second feedback edge, and this is the
+phase step. While cp_en is low the oscillator runs at its preset frequency, so the bench
+places the first reference edge from the fitted frequency, and the reference source is a PWL
+with that first edge set apart from the periodic train that follows.
+
+The transistor run has no reset pair. The bench gives it, as initial conditions, every node of
+the PFD, pump, filter and bias at the value the settling run measured 0.5 ns after a reference
+edge near its end, once the PFD has reset. The arming latches of the PFD then wait for ref and
+fb to go low, so the first rising edges would set UP and DN whatever level the transistor
+divider starts fb at. cp_en is tied high through a kit tie cell in this run, because holding
+it low pulls bp to vdd.
+
+This does not yet start the pump in lock. Under ``uic`` the initial conditions held on vctrl
+and the top of C1, which carry the filter's capacitors, but not on nodes that only MOS
+capacitance holds. In a probed cut of the tt deck the pump's bias node bp read 0.45 V at the
+first point, 0.8 V at 1 ns and 0.52 V at 8 ns, against 0.19 V settled, and the 2 pF MOS
+reservoir behind it followed. The DN copy is then nearly off through the ten cycles and the
+offset runs away from lock. The trials are in failure note "Loop: transistor run pulled away from lock at its first edges".
+
+Settling and lock
+-----------------
+
+Lock in the settling run is judged on count and window: over the last ten reference cycles
+each reference period holds exactly one feedback edge, and every offset (feedback edge minus
+reference edge) is within ±20 ps.
+
+The static error is the final value of the offsets. An exponential
+``offset(t) = final + tail·exp(-(t - t_last)/τ)`` is fitted by least squares to the offsets
+of the last 60 reference cycles (240 ns), with τ free between 8 ns and 2.4 µs. The loop has
+settled when
+
+* the final value is known to 0.5 ps, taking the larger of its standard error and the change
+  of the final value when only the last 40 cycles are fitted, and
+* the tail still left at the last edge is under 0.5 ps, or the fit has seen the tail bend
+  (τ at most half the fitted span, 120 ns) and under 5 ps is left.
+
+``phase_error_ps`` is then the fitted final value. A run that has not settled is repeated once,
+1.5 times longer, and if that has not settled either the bench gives no ``phase_error_ps`` and
+says why, so the row fails. The bench always prints the mean of the last ten offsets
+(``settle_mean_ps``), its change from the ten before (``settle_drift_ps``), the fitted final
+value, its uncertainty, the tail left, τ and the rms residual (``settle_rms_ps``), so a
+ripple that the fit can't follow shows up there.
+
+The slow tail comes from the filter zero. The loop's slow pole lies near 1/(R·C1), and the
+preset vctrl, a few tens of mV from the lock point, starts it with a few hundred ps. Its time
+constant came out at 58 ns at tt and 87 to 89 ns at ss_cold, where R·C1 is 1.44 times larger. For
+example, the old ss_hot run (band 0, preset 0.37 V, 450 ns) ended with a last-window mean of
+-7.91 ps that still moved by 1.43 ps every ten cycles, with 1.95 ps of tail left. The fit puts
+its final value at -5.46 ps, so a drift test alone would have rejected the run, and the mean
+would have carried 2.5 ps of tail. Those offsets are kept as the test case
+``tests/cases/loop_settle_ss_hot_before.txt``.
+
+Presets
+-------
+
+Each corner's band puts 4.5 GHz near the end of the vctrl window where the pump's net charge
+a cycle is larger, so the static error is shown where it is worst. The net charge comes from
+the pump bench (``signoff sim signoff/maklink.toml pump --corner X``, driven by the transistor
+PFD, schematic). The band was chosen from short runs of the transistor VCO with the loop
+bench's loads at vctrl 0.22, 0.26, 0.35, 0.44 and 0.48 V, and the lock vctrl below is where
+the settling run ended. We take the net charge rather than the DC UP and DN currents because
+the charge is what moves vctrl at lock. The preset vctrl sits 21 to 30 mV inside the lock
+point, so the loop also has to pull in. icp is code 36 (100 µA at tt) at every corner.
 
 .. list-table::
    :header-rows: 1
 
-   * - part
-     - simulated time
-     - CPU minutes
-   * - VCO fit, five transistor runs
-     - 5 × 3 ns
-     - 2.4
-   * - settling run
-     - 450 ns
-     - 8.5
-   * - pre-run for the feedback phase
-     - 3 ns
-     - 0.7
-   * - transistor run, ten reference cycles
-     - about 40 ns
-     - 10.6
-   * - whole bench
-     -
-     - 22
+   * - corner
+     - band
+     - preset vctrl (V)
+     - lock vctrl (V)
+     - net charge at 0.24 / 0.46 V (ps)
+     - end and reason
+   * - tt
+     - 4
+     - 0.41
+     - 0.438
+     - -1.55 / +0.23
+     - high: the low end is larger, but band 6 locks at 0.195 V, outside the window, and
+       band 5 at 0.33 V
+   * - ss_cold
+     - 3
+     - 0.38
+     - 0.410
+     - -0.35 / +1.27
+     - high, the larger; band 4 would lock at mid window (0.30 V)
+   * - ss_hot
+     - 1
+     - 0.25
+     - 0.221
+     - -1.72 / +1.25
+     - low, the larger; band 0 locks at 0.39 V and no band reaches 0.46 V
+   * - ff_cold
+     - 10
+     - 0.275
+     - 0.245
+     - -1.98 / -0.63
+     - low, the larger
+   * - ff_hot
+     - 6
+     - 0.30
+     - 0.279
+     - -2.97 / -1.17
+     - low, the larger; band 5 would lock at 0.42 V
 
-This is under the 30 minutes a corner that the specification allows for one run. The whole
-transistor loop over the same 450 ns would have taken about 81 minutes.
+Results
+-------
+
+Every figure below comes from ``signoff sim signoff/maklink.toml loop --corner X`` on the
+final pump, run in a copy of the project, one corner each. The tt, ss_hot and ff_hot copies
+were taken before the pump's last edit, which changed its comments only. The static error, the mean, drift,
+tail, τ and the UP and DN widths come from the settling run (schematic PFD, pump, filter and
+bias, behavioural VCO and divider). The check figures come from the transistor run (whole loop
+on the schematic). Offsets are feedback minus reference, so a negative error means the
+feedback edge comes first.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - locked
+     - phase_error_ps (±uncertainty)
+     - last-window mean, drift (ps)
+     - tail left, τ
+     - UP / DN width (ps)
+     - transistor run, first → last offset (ps)
+   * - tt
+     - 0
+     - -3.05 (±0.01)
+     - -3.32, +0.28
+     - -0.19 ps, 58 ns
+     - 67.7 / 68.1
+     - +16.1 → -77.9
+   * - ss_cold
+     - 0
+     - -3.30 (±0.06)
+     - -3.93, +0.36
+     - -0.51 ps, 87 ns
+     - 78.2 / 78.3
+     - +13.6 → -80.6
+   * - ss_hot
+     - 0
+     - -5.67 (±0.29)
+     - -4.23, -1.11
+     - +0.99 ps, 63 ns
+     - 94.1 / 93.7
+     - +10.2 → -64.1
+   * - ff_cold
+     - 0
+     - -4.61 (±0.02)
+     - -4.64, 0.00
+     - 0.00 ps, 31 ns
+     - 51.5 / 54.5
+     - +16.7 → -37.2
+   * - ff_hot
+     - 0
+     - -4.13 (±0.31)
+     - -4.16, 0.00
+     - 0.00 ps, 29 ns
+     - 60.7 / 62.9
+     - +16.8 → -42.0
+
+The settling run locks and settles at every corner, and the static error is within the
+specification's ±10 ps everywhere. The transistor run counts right (no miscounted VCO cycle)
+and corrects with the right sign at first (vctrl falls while the reference leads), but it
+does not come back towards lock, for the start-up reason above, so ``locked`` is 0 and the
+lock rows stay missed. At ss_hot the drift in the last window is still -1.11 ps, which the
+old 1 ps drift test would have refused, while the fit gives the final value to 0.29 ps.
+
+The fit's uncertainty does not cover everything. An earlier ff_cold run with the preset at
+0.26 V instead of 0.275 V settled to the same vctrl (244.8 mV) and gave -3.91 ps (±0.01 ps,
+transistor run +17.4 → -36.8 ps), 0.7 ps away from the figure above. We read the static
+error as good to about a picosecond.
+
+The loop model's comparison printed ``model_error_pct`` of 52.9 at tt, 32.9 at ss_hot, 13.2
+at ff_cold (21.6 with the 0.26 V preset) and 26.9 at ff_hot against the settling run. At
+ss_cold the model's own DC run of the pump stopped (ngspice exit 1, "no such vector
+i(vmeter_c36_up)"), so the bench printed every other figure and then exited with an error.
+
+CPU time
+--------
+
+CPU minutes of one loop bench run a corner (``/usr/bin/time`` around ``signoff sim``), with
+other simulations running on the same machine. At tt the parts took about 1.6 minutes for the
+five VCO fit runs, 6.2 for the 450 ns settling run, 1.2 for the model comparison, 1.0 for the
+6 ns pre-run and 8.0 for the ten transistor cycles.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - settling run
+     - CPU minutes
+   * - tt
+     - 450 ns
+     - 17.0
+   * - ss_cold
+     - 600 ns
+     - 18.7 (model comparison stopped early)
+   * - ss_hot
+     - 450 ns
+     - 16.3
+   * - ff_cold
+     - 450 ns
+     - 18.3
+   * - ff_hot
+     - 450 ns
+     - 16.5
+
+The ss_cold tail (τ of 87 to 89 ns) needs about 600 ns before the fit pins its final value.
+In a trial at 450 ns the two fits there disagreed by 0.96 ps and the bench would have repeated the run 1.5 times longer,
+which cost about 16 more minutes in a trial. A 600 ns run from the start costs about 2 minutes
+more than 450 ns.
 
 Simulator settings
 ------------------
@@ -79,8 +268,9 @@ The settling run uses the gear method with ``chgtol`` tightened to 1e-17. With t
 default tolerance, ngspice lets the step grow to the 10 ps limit into the PFD's femtofarad
 edges and then stops with "timestep too small", at a time that moves with any change to the
 deck. Trap with ``chgtol=1e-17`` still stopped once at ff_hot after 46 ns. The settling run has
-no ring, so gear's damping costs nothing there. The VCO fit and the transistor run keep trap. Every run starts from power-up (``uic``)
-with vctrl and the top of C1 preset. The operating point of the PFD latches and the bias loop
-did not converge at any corner once the PFD drivers were sized for the pump, and that of a ring
-is its metastable point, so the transistor run and the VCO fit also kick one ring node. The
-settling run's first reference edge comes at 2.5 ns, after the bias has come up.
+no ring, so gear's damping costs nothing there. The VCO fit and the transistor run keep trap.
+Every run starts from power-up (``uic``). The operating point of the PFD latches and the bias
+loop did not converge at any corner once the PFD drivers were sized for the pump, and that of
+a ring is its metastable point, so the transistor run and the VCO fit also kick one ring node.
+Under ``uic`` the kit inverters' outputs start at 0 V and cross mid-supply within a few ps of
+power-up, so the bench ignores edges before the first planned reference edge.

@@ -1,7 +1,7 @@
 """Plots for the documents, from a bench's run folder.
 
     python3 doc/plots.py tuning RUN/vco/tt/vco_table.csv doc/img/tuning_tt.png
-    python3 doc/plots.py lock RUN/loop/tt/settle.txt doc/img/lock_tt.png
+    python3 doc/plots.py lock RUN/loop/tt doc/img/lock_tt.png
 """
 
 import csv
@@ -9,15 +9,14 @@ import sys
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from maklink import spice, waveform  # noqa: E402
-
-PERIOD = 4e-9
+from maklink import spice  # noqa: E402
 
 
 def tuning(table, out):
@@ -35,12 +34,15 @@ def tuning(table, out):
     figure.savefig(out)
 
 
-def lock(record, out, vdd=0.7):
+def lock(folder, out):
+    # the bench's own pairing, which leaves out the kit cells' power-up crossings
+    folder = Path(folder)
+    edges = np.loadtxt(folder / "settle_offsets.txt", comments="#", ndmin=2)
+    if edges.shape[1] != 4 or edges.shape[0] < 2:
+        raise ValueError(f"{folder / 'settle_offsets.txt'} holds no reference edges")
+    ref, offsets = edges[:, 0], edges[:, 1]
     probes = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xfilter.c1top)", "v(up)", "v(dn)"]
-    time, columns = spice.read_wrdata(record, probes)
-    ref = waveform.crossings(time, columns["v(ref_in)"], vdd / 2, "rise")
-    fb = waveform.crossings(time, columns["v(fb)"], vdd / 2, "rise")
-    offsets = waveform.pair_edges(ref, fb, PERIOD)
+    time, columns = spice.read_wrdata(folder / "settle.txt", probes)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=100, sharex=True)
     top.plot(ref * 1e9, offsets * 1e12, marker=".", linewidth=1)
     top.set_ylabel("fb after ref (ps)")

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from maklink import waveform as wf
+
+CASES = Path(__file__).parent / "cases"
 
 
 def square(freq, duty=0.5, delay=0.0, stop=20e-9, points=200001, low=0.0, high=0.7, edge=10e-12):
@@ -103,15 +107,135 @@ def test_pulse_width_of_known_pulses():
         wf.pulse_width(time, np.zeros_like(time), 0.35)
 
 
-def test_settled_needs_a_still_offset():
+def tail_edges(final, tail, tau, stop=450e-9, period=4e-9):
+    """Reference edges, and feedback edges whose offset is FINAL plus an exponential that has
+    TAIL left at the last edge."""
+    reference = np.arange(0.0, stop, period) + 1e-9
+    offsets = final + tail * np.exp(-(reference - reference[-1]) / tau)
+    return reference, reference + offsets
+
+
+def test_exponential_tail_of_known_answer():
+    time = np.linspace(0, 240e-9, 61)
+    value = -4e-12 + 3e-12 * np.exp(-(time - time[-1]) / 83e-9)
+    fit = wf.exponential_tail(time, value, 8e-9, 2.4e-6)
+    assert fit.final == pytest.approx(-4e-12, abs=0.05e-12)
+    assert fit.tail == pytest.approx(3e-12, abs=0.05e-12)
+    assert fit.time_constant == pytest.approx(83e-9, rel=0.01)
+    assert fit.rms < 0.01e-12
+    assert fit.uncertainty < 0.01e-12
+
+
+def test_exponential_tail_uncertainty_grows_with_noise():
+    time = np.linspace(0, 240e-9, 61)
+    value = -4e-12 + 3e-12 * np.exp(-(time - time[-1]) / 83e-9)
+    noise = 1e-12 * np.random.default_rng(5).standard_normal(time.size)
+    quiet = wf.exponential_tail(time, value + 0.5 * noise, 8e-9, 2.4e-6)
+    loud = wf.exponential_tail(time, value + noise, 8e-9, 2.4e-6)
+    assert 0.05e-12 < quiet.uncertainty < loud.uncertainty < 2e-12
+    assert loud.uncertainty == pytest.approx(2 * quiet.uncertainty, rel=0.2)
+    assert abs(quiet.final + 4e-12) < 3 * quiet.uncertainty
+
+
+def test_settling_gives_final_value_of_a_slow_tail():
+    # an 83 ns tail with 3 ps left still drifts by more than 1 ps in the last ten cycles
+    reference, feedback = tail_edges(-4e-12, 3e-12, 83e-9)
+    result = wf.settling(reference, feedback, 4e-9)
+    assert result.settled
+    assert result.final == pytest.approx(-4e-12, abs=0.1e-12)
+    assert result.time_constant == pytest.approx(83e-9, rel=0.02)
+    assert result.tail == pytest.approx(3e-12, abs=0.1e-12)
+    assert result.mean == pytest.approx(-4e-12 + 3e-12 * np.mean(np.exp(np.arange(10) * 4e-9 / 83e-9)), abs=1e-15)
+    assert result.drift < -1e-12
+
+
+def test_settling_of_the_ss_hot_run_that_drifted():
+    # this run was still drifting by 1.4 ps in its last ten cycles, so it was once called
+    # unsettled, and its last-window mean holds 2.5 ps of tail
+    data = np.loadtxt(CASES / "loop_settle_ss_hot_before.txt")
+    reference, feedback = data[:, 0], data[:, 0] + data[:, 1]
+    result = wf.settling(reference, feedback, 4e-9)
+    assert result.drift == pytest.approx(1.43e-12, abs=0.01e-12)
+    assert result.mean == pytest.approx(-7.91e-12, abs=0.01e-12)
+    assert result.settled
+    assert result.final == pytest.approx(-5.46e-12, abs=0.05e-12)
+    assert 70e-9 < result.time_constant < 100e-9
+    assert result.rms < 0.2e-12
+
+
+def test_settling_catches_sign_and_scale():
+    reference, feedback = tail_edges(-4e-12, 3e-12, 83e-9)
+    swapped = wf.settling(feedback, reference, 4e-9)
+    assert swapped.final == pytest.approx(4e-12, abs=0.1e-12)
+    assert swapped.drift > 1e-12
+    doubled = wf.settling(*tail_edges(-8e-12, 6e-12, 83e-9), 4e-9)
+    assert doubled.final == pytest.approx(-8e-12, abs=0.1e-12)
+    slower = wf.settling(*tail_edges(-4e-12, 3e-12, 41.5e-9), 4e-9)
+    assert slower.time_constant == pytest.approx(41.5e-9, rel=0.02)
+
+
+def test_settling_of_a_still_offset():
+    reference, feedback = tail_edges(3e-12, 0.0, 83e-9)
+    result = wf.settling(reference, feedback, 4e-9)
+    assert result.settled
+    assert result.final == pytest.approx(3e-12, abs=1e-15)
+    assert result.mean == pytest.approx(3e-12, abs=1e-15)
+    assert result.drift == pytest.approx(0.0, abs=1e-15)
+
+
+def test_settling_refuses_what_it_cannot_extrapolate():
     period = 4e-9
-    reference = np.arange(40) * period
-    still = reference + 3e-12
-    creeping = reference + np.linspace(0, 15e-12, 40)
-    assert wf.settled(reference, still, period) == 1
-    assert wf.settled(reference, creeping, period) == 0
-    assert wf.settled(reference[:15], still[:15], period) == 0
-    assert wf.settled(reference, reference + 30e-12, period) == 0
+    # tail longer than the fitted span
+    assert not wf.settling(*tail_edges(-4e-12, 3e-12, 300e-9), period).settled
+    # more than 5 ps still to go
+    assert not wf.settling(*tail_edges(-4e-12, 8e-12, 83e-9), period).settled
+    # two tails, 30 and 200 ns, which one exponential can't follow
+    reference = np.arange(0, 450e-9, 4e-9) + 1e-9
+    two = -4e-12 + 10e-12 * np.exp(-(reference - 210e-9) / 30e-9) + 4e-12 * np.exp(-(reference - 210e-9) / 200e-9)
+    result = wf.settling(reference, reference + two, period)
+    assert not result.settled
+    assert result.uncertainty > 0.5e-12
+    # a steady creep
+    reference = np.arange(120) * period
+    assert not wf.settling(reference, reference + np.linspace(0, 15e-12, 120), period).settled
+    # ripple from cycle to cycle leaves the mean known only so well
+    small = wf.settling(reference, reference + 2e-12 + 1e-12 * (-1.0) ** np.arange(120), period)
+    assert small.settled
+    assert small.final == pytest.approx(2e-12, abs=0.3e-12)
+    large = wf.settling(reference, reference + 2e-12 + 5e-12 * (-1.0) ** np.arange(120), period)
+    assert not large.settled
+    assert large.rms == pytest.approx(5e-12, rel=0.01)
+
+
+def test_settling_fails_on_bad_input():
+    reference, feedback = tail_edges(-4e-12, 3e-12, 83e-9)
+    with pytest.raises(wf.MeasurementError):
+        wf.settling(reference[:30], feedback[:30], 4e-9)
+    with pytest.raises(wf.MeasurementError):
+        wf.settling(reference, np.array([]), 4e-9)
+    with pytest.raises(wf.MeasurementError):
+        wf.settling(reference, np.delete(feedback, -5), 4e-9)
+    garbled = feedback.copy()
+    garbled[-3] = np.nan
+    with pytest.raises(wf.MeasurementError):
+        wf.settling(reference, garbled, 4e-9)
+    with pytest.raises(wf.MeasurementError):
+        wf.exponential_tail(reference[:10], feedback[:9], 8e-9, 1e-6)
+    with pytest.raises(wf.MeasurementError):
+        wf.exponential_tail(reference[:10], feedback[:10], 1e-6, 8e-9)
+
+
+def test_nearest_offsets_follow_an_unlocked_loop():
+    reference = np.array([1.0, 5.0, 9.0]) * 1e-9
+    feedback = np.array([1.2, 3.9, 10.5]) * 1e-9
+    assert wf.nearest_offsets(reference, feedback) == pytest.approx(np.array([0.2, -1.1, 1.5]) * 1e-9)
+    assert wf.nearest_offsets(feedback, reference) == pytest.approx(np.array([-0.2, 1.1, -1.5]) * 1e-9)
+    with pytest.raises(wf.MeasurementError):
+        wf.nearest_offsets(reference, np.array([]))
+    with pytest.raises(wf.MeasurementError):
+        wf.nearest_offsets(reference, feedback[::-1])
+    with pytest.raises(wf.MeasurementError):
+        wf.nearest_offsets(reference, np.array([1e-9, np.nan]))
 
 
 def test_cycle_counts_of_a_divider():

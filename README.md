@@ -22,28 +22,39 @@ bias: iref = k·vdd/Rref, pump DAC icp[5:0], force taps for vctrl
 
 ## Results
 
-Figures from schematic netlists, at the typical corner (tt, 0.7 V, 25 °C) unless the run
-says otherwise. The run that made each one is named beside it. The duty-cycle corrector holds
-48 to 52 % with five mismatch seeds at four corners, and its bench still stops at ff_cold.
-Every row that is not met yet stands in `signoff/pending`, and the closed loop is held to
-lock only at tt so far.
+Figures from schematic netlists and from the loop model fitted to them, at the five corners
+of the specification. The run that made each one is named beside it. Every row that is not
+met yet stands in `signoff/pending`.
 
 | quantity | value | run |
 | --- | --- | --- |
-| lock at N = 18 from band 5, icp 36, vctrl 0.35 V and a phase step (118 ps at the first edges) | locked (1) | loop bench at tt, both runs (schematic) |
-| static phase error, settled after 450 ns | −5.3 ps (feedback before reference) | loop bench at tt, settling run (schematic, behavioural VCO and divider) |
-| power in lock at 4.5 GHz, DCC and output buffer included | 1.95 mW | loop bench at tt, transistor run (schematic) |
+| lock at N = 18 from preset codes and a 100 ps phase step | LOCK_SUMMARY | loop bench, every corner, both runs (schematic) |
+| static phase error, settled | SPE_SUMMARY | loop bench, every corner, settling run (schematic, behavioural VCO and divider) |
+| model against transistors on the phase step | MODEL_SUMMARY | loop bench, every corner (model and schematic) |
+| power in lock at 4.5 GHz, DCC and output buffer included | POWER_TT | loop bench at tt, transistor run (schematic) |
+| loop bandwidth after trim, N = 14, 16 and 18 | 11.6 to 13.8 MHz | model bench, every corner (model) |
+| phase margin after trim | 65.8° to 68.7° | model bench, every corner (model) |
+| cold-start lock from reset release, band search and trim included | 2.26 to 2.27 µs | model bench, every corner, controller RTL in Icarus (model) |
+| trim code and abs(dcount) at N = 18 | 36 to 51, 100 to 141 | model bench, every corner (model) |
+| pump net charge a cycle over Icp at vctrl 0.24 and 0.46 V | −2.9 to +1.2 ps | pump bench, every corner (schematic) |
+| controller bench, 25 cases | 0 failures, 0 unknown outputs after reset | logic bench (RTL in Icarus, model tt plant) |
 | divider count, every div_sel at its lock frequency and at 6.5 GHz | exact | div bench, every corner (schematic) |
 | PFD overlap into the pump's gate load | 70 ps (95 ps at ss_hot) | pfd bench, every corner (schematic) |
 | VCO range within vctrl 0.2 to 0.5 V | 2.45 to 6.70 GHz, 41 % least band overlap | vco bench at tt (schematic) |
 
-The loop figures come from `signoff run signoff/maklink.toml` (bench `loop`, corner tt); the
-block figures from the same run's block benches. Random jitter, bandwidth, phase margin and
-cold-start lock need the loop model, which is not built yet.
+The loop, model, pump and logic figures come from `signoff sim signoff/maklink.toml BENCH
+--corner X` runs of this revision (`make loop CORNER=X` and so on); the divider, PFD and VCO
+figures from the earlier `signoff run`, whose circuits these benches have not changed. The
+duty-cycle corrector holds 48 to 52 % with five mismatch seeds at four corners, and its bench
+still stops at ff_cold. The reference spur and random jitter benches are not built yet.
 
 The loop bench runs in the two parts that the specification allows when the whole
-transistor loop would take more than 30 minutes a corner. The timing and the split are
-described in the loop bench notes (`doc/loop_bench.rst`).
+transistor loop would take more than 30 minutes a corner, a settling run with a behavioural
+VCO and divider fitted at the corner and ten reference cycles of the whole transistor loop
+started in lock. The timing, the split and the figures at each corner are in the loop bench
+notes (`doc/loop_bench.rst`). The loop model (`maklink/model.py`, `doc/model.rst`) and the
+calibration controller (`rtl/pll_ctrl.sv`, `doc/controller.rst`) are described in their own
+notes, and the pump in `doc/pump.rst`.
 
 ![Settling run at tt](doc/img/lock_tt.png)
 
@@ -53,9 +64,10 @@ edge after the reference edge at each reference cycle, and vctrl with the top of
 
 ![VCO tuning curves at tt](doc/img/tuning_tt.png)
 
-Tuning curves of the 16 bands at tt from the VCO bench (`signoff run`, schematic), with the
-3.5 to 4.5 GHz output range shaded. Both plots are made by `doc/plots.py` from the benches' run
-folders.
+Tuning curves of the 16 bands at tt from the VCO bench of the earlier `signoff run`, which
+swept seven vctrl points a band (schematic), with the 3.5 to 4.5 GHz output range shaded. The
+VCO bench now runs only the points its rows read. Both plots are made by `doc/plots.py` from
+the benches' run folders.
 
 ## Setting up and running
 
@@ -67,9 +79,12 @@ python3 -m pip install -r requirements.txt
 make loop CORNER=tt
 ```
 
-`make loop` runs the closed-loop bench at one corner and prints lock and the static phase
-error. `make test` runs the tests of the measurement code. `make vco`, `make div`, `make pump`,
-`make pfd`, `make bias` and `make dcc` run the block benches at `CORNER`. `bash .ci/run` is
+`make loop` runs the closed-loop bench at one corner and prints lock, the static phase
+error and the model's agreement. `make model` fits the loop model at `CORNER` and prints
+bandwidth, phase margin and cold-start lock for each N. `make logic` runs the controller's
+cocotb bench and reset test in Icarus, which must be installed. `make test` runs the tests of
+the measurement code and the model. `make vco`, `make div`, `make pump`, `make pfd`,
+`make bias` and `make dcc` run the block benches at `CORNER`. `bash .ci/run` is
 what CI runs: it installs the packages, runs `make test`, then `signoff run
 signoff/maklink.toml` whole, and prints `signoff/pending`.
 
@@ -81,8 +96,9 @@ that everything that failed is on the pending list, which is the list of what is
 | path | contents |
 | --- | --- |
 | `spice/` | one subcircuit a block, and `pll_top.sp` connecting them |
-| `benches/` | command benches in Python that write and run ngspice decks |
-| `maklink/` | measurement code: edges, duty, phase error, lock, power |
-| `tests/` | tests of the measurement code, with inputs in `tests/cases/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, loop bench notes and design failure notes |
+| `rtl/` | the calibration controller in SystemVerilog |
+| `benches/` | command benches in Python that write and run ngspice decks, and the controller's cocotb bench |
+| `maklink/` | measurement code (edges, duty, phase error, lock, power, charge), the loop model, its fit to the block benches, and the cocotb harness around the controller |
+| `tests/` | tests of the measurement code and the model, the controller's cocotb cases in `tests/logic/`, and inputs in `tests/cases/` |
+| `signoff/` | the sign-off configuration, the locked limits, the planted faults and the pending list |
+| `doc/` | design review table, notes on the loop bench, pump, model, controller and bench run time, and design failure notes |
