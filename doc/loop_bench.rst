@@ -24,7 +24,7 @@ The bench therefore uses the two runs that the specification allows in its place
    to five short runs of the transistor VCO (with its divider and corrector as loads) over
    0.16 V around the lock point, and the divider turns the integrated phase into an edge
    every 18 cycles. The run starts from power-up with vctrl and the top of C1 at the preset,
-   and lasts 450 ns (600 ns at ss_cold).
+   and lasts 500 ns (650 ns at ss_cold), of which the first 60 ns hold the pump off while its bias comes up.
 2. **Transistor run.** The whole transistor loop starts in lock from the state that the
    settling run ends in, with the reference moved 20 ps early, and runs ten reference cycles.
    It shows the right count (exactly 18 VCO cycles between feedback edges), a correction of
@@ -47,24 +47,35 @@ from the start would move vctrl before the first comparison. The settling run th
 cp_en low through the first pair of edges. cp_en comes from a kit inverter driven by a
 source with 15 ps edges. The first reference edge is placed on the first feedback edge, so
 the pair resets the PFD with both pulses short, and cp_en rises 1 ns later. The second
-reference edge comes at 7 ns, 100 ps ahead of the second feedback edge, and this is the
+reference edge comes at 63 ns, 100 ps ahead of the next feedback edge, and this is the
 phase step. While cp_en is low the oscillator runs at its preset frequency, so the bench
 places the first reference edge from the fitted frequency, and the reference source is a PWL
 with that first edge set apart from the periodic train that follows.
 
-The transistor run has no reset pair. The bench gives it, as initial conditions, every node of
-the PFD, pump, filter and bias at the value the settling run measured 0.5 ns after a reference
-edge near its end, once the PFD has reset. The arming latches of the PFD then wait for ref and
-fb to go low, so the first rising edges would set UP and DN whatever level the transistor
-divider starts fb at. cp_en is tied high through a kit tie cell in this run, because holding
-it low pulls bp to vdd.
+The pump's bias, its replica and the precharge reservoirs come up from power-up while cp_en
+is low, and the reset pair comes about 60 ns later, so the step meets a settled pump. With the
+reset pair at 3 ns the pump was still settling through the first 40 ns of the response: its net
+charge a cycle, worked out from vctrl and the top of C1 between quiet points, drifted from about
+−9 fC to zero over ten cycles while the PFD's pulses asked for up to 35 fC, and the phase error
+swung to −360 ps at tt where the model, which takes a settled pump, gave −187 ps.
 
-This does not yet start the pump in lock. Under ``uic`` the initial conditions held on vctrl
-and the top of C1, which carry the filter's capacitors, but not on nodes that only MOS
-capacitance holds. In a probed cut of the tt deck the pump's bias node bp read 0.45 V at the
-first point, 0.8 V at 1 ns and 0.52 V at 8 ns, against 0.19 V settled, and the 2 pF MOS
-reservoir behind it followed. The DN copy is then nearly off through the ten cycles and the
-offset runs away from lock. The trials are in failure note "Loop: transistor run pulled away from lock at its first edges".
+The transistor run has no reset pair. The bench gives it every node of the PFD, pump, filter
+and bias at the value the settling run measured 0.5 ns after a reference edge near its end,
+once the PFD has reset, and ngspice solves the operating point with those nodes held. The
+ring is held differentially for that operating point (a1 low, b1 high) and released at the
+start. cp_en is tied high through a kit tie cell. The arming latches of the PFD wait for ref
+and fb to go low, so the first rising edges set UP and DN whatever level the transistor
+divider starts fb at.
+
+Earlier versions started this run from power-up (``uic``) with the same values as initial
+conditions. They held on vctrl and the top of C1, which carry the filter's capacitors, but not
+on nodes that only MOS capacitance holds: the pump's bias node bp read 0.45 V at the first
+point, 0.8 V at 1 ns and 0.52 V at 8 ns, against 0.19 V settled, so the DN copy was nearly off
+through the ten cycles and the offset ran away from lock. With a1 alone held, the operating
+point settles the ring into the latched state of its eight inverters and it never starts, and
+at ss_cold and ff_cold the VCO's MOS capacitors made the operating point singular until
+1 GΩ from every node to ground and a gmin of 1e-10 were added. The trials are in the failure
+note "Loop: transistor run pulled away from lock at its first edges".
 
 Settling and lock
 -----------------

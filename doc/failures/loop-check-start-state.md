@@ -29,3 +29,13 @@ Three starts were tried.
 The lock row stays missed at every corner until the transistor run starts with the pump's
 bias settled. The pump's bias takes tens of ns to come up from power-up, which the settling
 run absorbs in its 450 ns but ten cycles can't.
+4. The same preset as initial conditions of a solved operating point instead of `uic`. The
+   ring then settled into the latched state of its eight inverters and never started, until
+   it was held differentially (a1 low, b1 high) for the operating point. At ss_cold and
+   ff_cold the operating point failed ("singular matrix" at the internal drain node of the
+   VCO's MOS capacitors, then gmin and source stepping failed); 1 GOhm from every node to
+   ground with gmin at 1e-10 let it converge at both in scratch runs of the bench's own
+   pre-run deck. At tt, with the pump whose bp no longer moves with cp_en, this start gave
+   `check_locked = 1`: the offset went from +15.3 ps to -0.5 ps over the ten cycles, with
+   vctrl falling by 0.78 mV at the first correction (`signoff sim signoff/maklink.toml loop
+   --corner tt`, before the gmin and rshunt options, which the other corners needed).
