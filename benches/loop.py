@@ -323,7 +323,7 @@ def settle(folder, preset, fit, vdd, stop=SETTLE_STOP):
 # ten reference cycles of the whole transistor loop, started in lock
 
 
-def top_deck(preset, first_edge, stop, record, probes, state):
+def top_deck(preset, first_edge, stop, record, probes, state, options=""):
     pins = codes(preset)
     half = spice.corner()["vdd"] / 2
     order = ["band0", "band1", "band2", "band3", "icp0", "icp1", "icp2", "icp3", "icp4", "icp5",
@@ -347,12 +347,32 @@ xcount 0 vddb cnt_clk cnt_clk_load INVx1_ASAP7_75t_R
 * uic the nodes that only MOS capacitance holds (bp and the pump's amplifier) jumped away from
 * the preset, and the DN copy stayed nearly off for the whole run. The ring is held
 * differentially (a1 low, b1 high) for that operating point, because with a1 alone it settles
-* into the latched state of its eight inverters and never starts. The VCO's MOS capacitors
-* make that operating point singular at ss_cold and ff_cold, and 1 GOhm from every node to
-* ground (0.4 nA on vctrl) with a slightly larger gmin lets it converge.
+* into the latched state of its eight inverters and never starts.
 .ic v(xpll.xvco.a1)=0 v(xpll.xvco.b1)={2 * half:.4f}
 .ic v(xpll.xdcc.trim)={half:.4f} v(xpll.xdcc.average_true)={half:.4f} v(xpll.xdcc.average_bar)={half:.4f}
-{transient(stop, '2p', record, probes, start='', options='gmin=1e-10 rshunt=1e9 itl1=500')}"""
+{transient(stop, '2p', record, probes, start='', options=options)}"""
+
+
+# The VCO's MOS capacitors make the operating point from the settled state singular, and
+# which settings get through it moves with the corner and the state: the defaults at tt,
+# 1 GOhm from every node to ground (0.4 nA on vctrl) with a larger gmin at ss_cold, ss_hot
+# and ff_cold. Each set is tried in turn on the pre-run, and the check keeps the one that
+# worked.
+SOLVER_OPTIONS = ["", "gmin=1e-10 rshunt=1e9 itl1=500", "gmin=1e-10 rshunt=1e8 itl1=500"]
+
+
+def prerun(folder, preset, record, state):
+    """The pre-run from the settled state, with the first solver settings that converge."""
+    errors = []
+    for options in SOLVER_OPTIONS:
+        try:
+            spice.run("loop_prerun", top_deck(preset, 1.0, 6e-9, record, ["v(xpll.fb)"], state, options), folder)
+        except spice.SimulationError as error:
+            errors.append(f"[{options or 'defaults'}] {str(error).splitlines()[0]}")
+            continue
+        print(f"transistor run: operating point solved with {options or 'the default settings'}")
+        return options
+    raise spice.SimulationError("no solver settings solved the transistor run's operating point: " + "; ".join(errors))
 
 
 def transistor_check(folder, preset, vdd, state, offset):
@@ -360,7 +380,7 @@ def transistor_check(folder, preset, vdd, state, offset):
     early so the loop must correct. Returns count, correction sign, lock and power."""
     record = "prerun.txt"
     # one whole divider period after start-up, so the first edge is always inside
-    spice.run("loop_prerun", top_deck(preset, 1.0, 6e-9, record, ["v(xpll.fb)"], state), folder)
+    options = prerun(folder, preset, record, state)
     time, columns = spice.read_wrdata(folder / record, ["v(xpll.fb)"])
     edges = waveform.crossings(time, columns["v(xpll.fb)"], vdd / 2, "rise")
     edges = edges[edges > 0.3e-9]
@@ -371,7 +391,7 @@ def transistor_check(folder, preset, vdd, state, offset):
     probes = ["v(ref_in)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.vco_out)", "i(vsupply)"]
     record = "check.txt"
     stop = first_edge + CHECK_CYCLES * PERIOD + 0.2e-9
-    spice.run("loop_check", top_deck(preset, first_edge, stop, record, probes, state), folder)
+    spice.run("loop_check", top_deck(preset, first_edge, stop, record, probes, state, options), folder)
     time, columns = spice.read_wrdata(folder / record, probes)
     ref = waveform.crossings(time, columns["v(ref_in)"], vdd / 2, "rise")
     fb = waveform.crossings(time, columns["v(xpll.fb)"], vdd / 2, "rise")

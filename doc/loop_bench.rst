@@ -280,8 +280,10 @@ default tolerance, ngspice lets the step grow to the 10 ps limit into the PFD's 
 edges and then stops with "timestep too small", at a time that moves with any change to the
 deck. Trap with ``chgtol=1e-17`` still stopped once at ff_hot after 46 ns. The settling run has
 no ring, so gear's damping costs nothing there. The VCO fit and the transistor run keep trap.
-Every run starts from power-up (``uic``). The operating point of the PFD latches and the bias
-loop did not converge at any corner once the PFD drivers were sized for the pump, and that of
-a ring is its metastable point, so the transistor run and the VCO fit also kick one ring node.
+The settling run and the VCO fit start from power-up (``uic``). The operating point of the
+PFD latches and the bias loop alone did not converge at any corner once the PFD drivers were
+sized for the pump, and that of a ring is its metastable point, so the VCO fit kicks one ring
+node. The transistor run instead solves its operating point with the settled state held, as
+described above, with ``gmin=1e-10``, ``rshunt=1e9`` and ``itl1=500``.
 Under ``uic`` the kit inverters' outputs start at 0 V and cross mid-supply within a few ps of
 power-up, so the bench ignores edges before the first planned reference edge.
