@@ -178,3 +178,53 @@ script that ran one case at a time and recorded the CPU of each ngspice run.
 
 The earlier VCO bench was measured at tt only. At that rate its five corners would take
 about 148 CPU-minutes, where the bench now takes about 21.
+
+The whole run
+-------------
+
+``bash .ci/run`` on a clean clone of this revision's predecessor (the loop bench's tt
+transistor run stopped there, which the next revision mended) took 63.6 minutes on 8 cores,
+with 334 CPU-minutes of user time. ``signoff run`` reports 3198 s for its spec check and
+595 s for the two planted faults, which run after it. During the run one more loop bench at tt
+and a few scratch decks ran on the same machine, so about one or two cores were taken from it.
+That is over the 45 minutes that CI is allowed on 8 cores. The loop bench is the long pole,
+with its settling run, model comparison and transistor run in sequence at every corner.
+
+The run's report.json gives the seconds of each check, not of each bench, so the CPU of each
+bench comes from the benches' own figures where they print one (``cpu_s``) and otherwise from
+the wall time of each bench's run folder in the same run (first to last file), which under a
+full machine is longer than its CPU time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - minutes a corner in the whole run (tt, ss_cold, ss_hot, ff_cold, ff_hot)
+     - kind
+   * - loop
+     - 19, 37, 34, 33, 47
+     - wall
+   * - model
+     - 4.7, 4.8, 4.9, 5.6, 4.9
+     - CPU (``cpu_s``)
+   * - dcc
+     - 8, 7, 7, 6, 6
+     - wall
+   * - vco
+     - 5, 5, 5, 6, 5
+     - wall
+   * - pump
+     - 5, 5, 5, 5, 4
+     - wall
+   * - div
+     - 2, 2, 3, 4, 4
+     - wall
+   * - pfd
+     - 4, 4, 3, 2, 2
+     - wall
+   * - logic
+     - 0.7 (once)
+     - CPU (``cpu_s``)
+
+The loop bench's CPU at a corner is about 17 to 19 minutes when it runs beside a few others
+(loop bench notes), so its wall times above are mostly waiting for a core.

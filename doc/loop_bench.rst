@@ -166,13 +166,15 @@ point, so the loop also has to pull in. icp is code 36 (100 µA at tt) at every 
 Results
 -------
 
-Every figure below comes from ``signoff sim signoff/maklink.toml loop --corner X`` on the
-final pump, run in a copy of the project, one corner each. The tt, ss_hot and ff_hot copies
-were taken before the pump's last edit, which changed its comments only. The static error, the mean, drift,
-tail, τ and the UP and DN widths come from the settling run (schematic PFD, pump, filter and
-bias, behavioural VCO and divider). The check figures come from the transistor run (whole loop
-on the schematic). Offsets are feedback minus reference, so a negative error means the
-feedback edge comes first.
+The figures below come from the loop bench of this revision: at ss_cold, ss_hot, ff_cold and
+ff_hot from the whole ``signoff run`` on a clean clone, and at tt from ``signoff sim
+signoff/maklink.toml loop --corner tt`` after the transistor run's solver settings were made
+to fall back (the whole run's tt bench stopped there, because the settings that the other
+corners need did not solve the tt operating point). The static error, the mean, drift, tail,
+τ and the UP and DN widths come from the settling run (schematic PFD, pump, filter and bias,
+behavioural VCO and divider). The check figures come from the transistor run (whole loop on
+the schematic), and ``model_error_pct`` from the model against the settling run. Offsets are
+feedback minus reference, so a negative error means the feedback edge comes first.
 
 .. list-table::
    :header-rows: 1
@@ -184,58 +186,59 @@ feedback edge comes first.
      - tail left, τ
      - UP / DN width (ps)
      - transistor run, first → last offset (ps)
+     - model_error_pct
    * - tt
-     - 0
-     - -3.05 (±0.01)
-     - -3.32, +0.28
-     - -0.19 ps, 58 ns
-     - 67.7 / 68.1
-     - +16.1 → -77.9
+     - 1
+     - -3.83 (±0.01)
+     - -4.15, 0.34
+     - -0.24 ps, 58 ns
+     - 67.4 / 68.8
+     - +15.3 → -0.5
+     - 9.2
    * - ss_cold
-     - 0
-     - -3.30 (±0.06)
-     - -3.93, +0.36
-     - -0.51 ps, 87 ns
-     - 78.2 / 78.3
-     - +13.6 → -80.6
+     - 1
+     - -4.05 (±0.03)
+     - -4.90, 0.46
+     - -0.68 ps, 90 ns
+     - 77.9 / 79.1
+     - +12.9 → -1.4
+     - 5.7
    * - ss_hot
-     - 0
-     - -5.67 (±0.29)
-     - -4.23, -1.11
-     - +0.99 ps, 63 ns
-     - 94.1 / 93.7
-     - +10.2 → -64.1
+     - 1
+     - -6.37 (±0.14)
+     - -5.18, -1.02
+     - 0.82 ps, 61 ns
+     - 93.6 / 94.3
+     - +9.5 → -3.1
+     - 3.8
    * - ff_cold
-     - 0
+     - 1
      - -4.61 (±0.02)
-     - -4.64, 0.00
-     - 0.00 ps, 31 ns
+     - -4.64, -0.01
+     - -0.00 ps, 30 ns
      - 51.5 / 54.5
-     - +16.7 → -37.2
+     - +16.7 → -10.8
+     - 3.3
    * - ff_hot
-     - 0
-     - -4.13 (±0.31)
-     - -4.16, 0.00
-     - 0.00 ps, 29 ns
-     - 60.7 / 62.9
-     - +16.8 → -42.0
+     - 1
+     - -4.86 (±0.03)
+     - -4.86, -0.01
+     - -0.00 ps, 72 ns
+     - 60.5 / 63.5
+     - +16.1 → -5.8
+     - 4.7
 
-The settling run locks and settles at every corner, and the static error is within the
-specification's ±10 ps everywhere. The transistor run counts right (no miscounted VCO cycle)
-and corrects with the right sign at first (vctrl falls while the reference leads), but it
-does not come back towards lock, for the start-up reason above, so ``locked`` is 0 and the
-lock rows stay missed. At ss_hot the drift in the last window is still -1.11 ps, which the
-old 1 ps drift test would have refused, while the fit gives the final value to 0.29 ps.
+The loop locks at every corner in both runs, the static error lies between −3.8 and −6.4 ps
+against the specification's ±10 ps, and the model agrees with the settling run's phase-step
+response within 3.3 to 9.2 %. The transistor run counts exactly 18 VCO cycles between feedback
+edges and corrects with the right sign, and the offset comes back inside the window within the
+ten cycles. The static error is negative everywhere: the feedback edge comes first, which fits
+the pump bench's negative net charge a cycle at these ends of vctrl (the UP excess must be
+balanced by a longer DN pulse).
 
 The fit's uncertainty does not cover everything. An earlier ff_cold run with the preset at
-0.26 V instead of 0.275 V settled to the same vctrl (244.8 mV) and gave -3.91 ps (±0.01 ps,
-transistor run +17.4 → -36.8 ps), 0.7 ps away from the figure above. We read the static
-error as good to about a picosecond.
-
-The loop model's comparison printed ``model_error_pct`` of 52.9 at tt, 32.9 at ss_hot, 13.2
-at ff_cold (21.6 with the 0.26 V preset) and 26.9 at ff_hot against the settling run. At
-ss_cold the model's own DC run of the pump stopped (ngspice exit 1, "no such vector
-i(vmeter_c36_up)"), so the bench printed every other figure and then exited with an error.
+0.26 V instead of 0.275 V settled to the same vctrl (244.8 mV) and gave a final value 0.7 ps
+away. We read the static error as good to about a picosecond.
 
 CPU time
 --------

@@ -26,16 +26,10 @@ Three starts were tried.
    `uic`, where ngspice solves the operating point with the preset nodes held, kept bp at
    0.19 V, but the ring did not start and no feedback edge came.
 
-The lock row stays missed at every corner until the transistor run starts with the pump's
-bias settled. The pump's bias takes tens of ns to come up from power-up, which the settling
-run absorbs in its 450 ns but ten cycles can't.
-4. The same preset as initial conditions of a solved operating point instead of `uic`. The
-   ring then settled into the latched state of its eight inverters and never started, until
-   it was held differentially (a1 low, b1 high) for the operating point. At ss_cold and
-   ff_cold the operating point failed ("singular matrix" at the internal drain node of the
-   VCO's MOS capacitors, then gmin and source stepping failed); 1 GOhm from every node to
-   ground with gmin at 1e-10 let it converge at both in scratch runs of the bench's own
-   pre-run deck. At tt, with the pump whose bp no longer moves with cp_en, this start gave
-   `check_locked = 1`: the offset went from +15.3 ps to -0.5 ps over the ten cycles, with
-   vctrl falling by 0.78 mV at the first correction (`signoff sim signoff/maklink.toml loop
-   --corner tt`, before the gmin and rshunt options, which the other corners needed).
+In the whole `signoff run` of the revision that made the gmin and rshunt settings the only
+ones, ss_cold, ss_hot, ff_cold and ff_hot locked, but the tt operating point now failed with
+them ("Transient op failed, timestep too small" after gmin and source stepping), although the
+defaults had solved it. The bench therefore tries the defaults first and then the two settings
+above in turn on the pre-run, and keeps the first that solves for the check. With that, the tt
+run (`signoff sim signoff/maklink.toml loop --corner tt`) solved with the defaults and locked:
++15.3 ps to -0.5 ps over the ten cycles.
