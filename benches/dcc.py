@@ -2,8 +2,10 @@
 
 import os
 import re
+import subprocess
 import sys
 from pathlib import Path
+from time import sleep
 
 import numpy as np
 
@@ -21,6 +23,21 @@ SETTLE_BAND = 0.2
 SEEDS = range(1, 6)
 SIGMA_ONE_FIN = 10e-3
 MISMATCH_CELLS = ("dcc", "outbuf")
+
+# A transient is cut at the first check (FIRST_CHECK, then every CHECK_STEP) that ends
+# CHECK_PASSES checks in a row at which the pin's mean level over CHECK_PERIODS has moved by
+# less than CHECK_DRIFT_PCT of vdd in the last CHECK_LAG. Without such a check it runs to STOP.
+FIRST_CHECK = 10e-9
+CHECK_STEP = 1e-9
+CHECK_LAG = 4e-9
+CHECK_PERIODS = 10
+CHECK_DRIFT_PCT = 0.005
+CHECK_PASSES = 5
+POLL_SECONDS = 0.5
+TIMEOUT_SECONDS = 3600
+SAVED = ["v(in)", "v(pin)", "i(vdcc)", "i(vbuf)"]
+
+balance_points = {}
 
 # These inputs ask for 20 % of correction, more than the trim gives on at least one side,
 # so the smaller correction reached is the range.
@@ -103,18 +120,143 @@ print v(xdcc.mirror)
 """
 
 
-def transient_deck(title, duty_pct, vdd, included, first, record):
+def read_raw(path, names, partial=False):
+    """Time and named columns of an ngspice binary raw file, up to its last whole point.
+
+    With PARTIAL, a file that ngspice is still writing gives empty columns until its
+    header is complete. Otherwise a missing, empty, garbled or short file raises.
+    """
+    path = Path(path)
+    blob = path.read_bytes() if path.is_file() else b""
+    start = blob.find(b"Binary:\n")
+    if start < 0:
+        if partial:
+            return np.zeros(0), {name: np.zeros(0) for name in names}
+        raise spice.SimulationError(f"{path} is missing or has no binary data")
+    header = blob[:start].decode(errors="replace")
+    count = re.search(r"^No\. Variables:\s*(\d+)", header, re.MULTILINE)
+    listed = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", header.split("Variables:")[-1], re.MULTILINE)
+    if not count or listed != ["time", *names] or int(count.group(1)) != len(listed):
+        raise spice.SimulationError(f"{path} holds {listed}, expected time and {names}")
+    width = 8 * len(listed)
+    body = blob[start + len("Binary:\n"):]
+    data = np.frombuffer(body[: len(body) // width * width], dtype="<f8").reshape(-1, len(listed))
+    if not partial and data.shape[0] < 2:
+        raise spice.SimulationError(f"{path} has fewer than two points")
+    if not np.all(np.isfinite(data)):
+        raise spice.SimulationError(f"{path} has non-finite values")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise spice.SimulationError(f"{path} has a time axis that runs backwards")
+    keep = np.append(np.diff(time) > 0, True)[: time.size]
+    data = data[keep]
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+
+
+def mean_level(time, value, area, start, stop):
+    """Mean of the linearly interpolated VALUE from START to STOP, from its running integral AREA."""
+    def integral(at):
+        index = np.clip(np.searchsorted(time, at, side="right") - 1, 0, time.size - 2)
+        span = time[index + 1] - time[index]
+        here = value[index] + (value[index + 1] - value[index]) * (at - time[index]) / span
+        return area[index] + (value[index] + here) / 2 * (at - time[index])
+
+    return (integral(stop) - integral(start)) / (stop - start)
+
+
+def settled_at(time, pin, vdd):
+    """First check time at which the pin's duty counts as settled, or None if no check
+    within the data passes. Each check reads only the waveform before it."""
+    if time.size < 2:
+        return None
+    area = np.concatenate([[0.0], np.cumsum((pin[1:] + pin[:-1]) / 2 * np.diff(time))])
+    window = CHECK_PERIODS * PERIOD
+    passes = 0
+    check = 0
+    while True:
+        at = FIRST_CHECK + check * CHECK_STEP
+        if at > time[-1] or at >= STOP:
+            return None
+        now = mean_level(time, pin, area, at - window, at)
+        before = mean_level(time, pin, area, at - CHECK_LAG - window, at - CHECK_LAG)
+        passes = passes + 1 if 100 * abs(now - before) / vdd < CHECK_DRIFT_PCT else 0
+        if passes == CHECK_PASSES:
+            return at
+        check += 1
+
+
+def run_until_settled(name, body, vdd):
+    """Run a transient deck and cut it once the pin has settled.
+
+    The deck runs uninterrupted and streams its points to a raw file, which we read while it
+    runs, and the process is killed once a check passes. We tried pausing ngspice at each
+    check instead, but every resume moved the solution by up to 2e-5 V, and at ff_cold that
+    was enough to lose the time step at the driver inverter. The cut point depends only on
+    the waveform, so the figures do not depend on when the process is stopped.
+    """
+    folder = spice.workdir()
+    spice._spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    raw = folder / f"{name}.raw"
+    log = folder / f"{name}.log"
+    deck.write_text(body)
+    raw.unlink(missing_ok=True)
+    settled = None
+    with open(folder / f"{name}.out", "w") as output:
+        process = subprocess.Popen(
+            ["ngspice", "-b", deck.name, "-r", raw.name, "-o", log.name],
+            cwd=folder, stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT,
+        )
+        try:
+            for _ in range(int(TIMEOUT_SECONDS / POLL_SECONDS)):
+                finished = process.poll() is not None
+                time, columns = read_raw(raw, SAVED, partial=True)
+                if not finished:
+                    # the last point may still be replaced by a repeat at the same time
+                    time, pin = time[:-1], columns["v(pin)"][:-1]
+                else:
+                    pin = columns["v(pin)"]
+                settled = settled_at(time, pin, vdd)
+                if settled is not None or finished:
+                    break
+                sleep(POLL_SECONDS)
+            else:
+                raise spice.SimulationError(f"{name}: ngspice ran past {TIMEOUT_SECONDS} s")
+        finally:
+            if process.poll() is None:
+                process.kill()
+            process.wait()
+
+    # A failure after the cut does not count, so that the result does not depend on how
+    # soon the process was stopped.
+    text = log.read_text(errors="replace") if log.exists() else ""
+    bad = spice.FATAL.search(text)
+    if bad:
+        line = text[text.rfind("\n", 0, bad.start()) + 1: text.find("\n", bad.end())]
+        when = re.search(r"time = ([-+0-9.eE]+)", line)
+        if settled is None or not when or float(when.group(1)) <= settled:
+            raise spice.SimulationError(f"{name}: {line.strip()}")
+    if settled is None and process.returncode != 0:
+        raise spice.SimulationError(f"{name}: ngspice exit {process.returncode}\n{text[-2000:]}")
+
+    time, columns = read_raw(raw, SAVED)
+    if settled is None:
+        if time[-1] < STOP * (1 - 1e-6):
+            raise spice.SimulationError(f"{name}: the run ended at {time[-1] * 1e9:.3f} ns")
+        return time, columns
+    keep = time <= settled
+    return time[keep], {key: column[keep] for key, column in columns.items()}
+
+
+def transient_deck(title, duty_pct, vdd, included, first):
     return f"""{circuit(title, duty_pct, included)}
 * Preset trim at mid-range with the integrating capacitor charged to the second stage's balance
 * point. The first stage's high gain puts its output at a rail in the operating point, and
 * slewing back from there takes longer than the whole run.
 .ic v(xdcc.trim)={vdd / 2:.4f} v(xdcc.first)={first:.4f}
 + v(xdcc.average_true)={vdd / 2:.4f} v(xdcc.average_bar)={vdd / 2:.4f}
+.save {" ".join(SAVED)}
 .tran 1p {STOP:.4e} 0 {MAX_STEP}
-
-.control
-run
-{spice.wrdata_lines(record, ["v(in)", "v(pin)", "i(vdcc)", "i(vbuf)"])}.endc
 .end
 """
 
@@ -144,15 +286,24 @@ def settle_time(time, value, level, final_pct):
     return starts[outside[-1] + 1]
 
 
+def balance_point(seed, vdd, included):
+    """Mirror voltage at the balance state, once a netlist.
+
+    The source starts low whatever its width, so every input shares this operating point.
+    """
+    if seed not in balance_points:
+        name = "balance" if seed is None else f"seed_{seed}_balance"
+        title = "dcc bench, balance" + ("" if seed is None else f", seed {seed}")
+        log = spice.run(name, balance_deck(title, 50, vdd, included))
+        balance_points[seed] = spice.measures(log, ["v(xdcc.mirror)"])["v(xdcc.mirror)"]
+    return balance_points[seed]
+
+
 def run_case(name, duty_pct, vdd, settle=True, seed=None):
-    folder = spice.workdir()
-    record = folder / f"{name}.dat"
     title = f"dcc bench, {duty_pct} % input" + ("" if seed is None else f", seed {seed}")
     included = cells(seed)
-    log = spice.run(f"{name}_balance", balance_deck(title, duty_pct, vdd, included))
-    first = spice.measures(log, ["v(xdcc.mirror)"])["v(xdcc.mirror)"]
-    spice.run(name, transient_deck(title, duty_pct, vdd, included, first, record))
-    time, columns = spice.read_wrdata(record, ["v(in)", "v(pin)", "i(vdcc)", "i(vbuf)"])
+    first = balance_point(seed, vdd, included)
+    time, columns = run_until_settled(name, transient_deck(title, duty_pct, vdd, included, first), vdd)
     level = vdd / 2
     pin_rises = waveform.crossings(time, columns["v(pin)"], level, "rise")
     if pin_rises.size < WINDOW + 1:
@@ -205,3 +356,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    spice.cpu_figure()

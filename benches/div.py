@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from maklink.spice import SimulationError, corner, figure, preamble, read_wrdata, run, workdir, wrdata_lines
+from maklink.spice import SimulationError, corner, cpu_figure, figure, preamble, read_wrdata, run, workdir, wrdata_lines
 from maklink.waveform import MeasurementError, average_power, crossings
 
 MODULUS = {0: 14, 1: 16, 2: 18, 3: 16}
@@ -136,3 +136,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    cpu_figure()

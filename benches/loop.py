@@ -30,12 +30,14 @@ DIV_SEL = 2
 # window where the pump's net charge a cycle is larger, except at tt, where no band locks
 # inside the window near that end. The preset vctrl sits a few tens of mV inside the lock
 # point, so the loop has to pull in. The ss_cold tail is the slowest and gets a longer run.
+# At ff_hot the tail is gone by 450 ns, but the fit over 500 ns came out uncertain and the
+# run was repeated at 750 ns, so it runs to 650 ns at once.
 PRESETS = {
     "tt": {"band": 4, "icp": 36, "vctrl": 0.41, "end": "high"},
     "ss_cold": {"band": 3, "icp": 36, "vctrl": 0.38, "end": "high", "stop": 650e-9},
     "ss_hot": {"band": 1, "icp": 36, "vctrl": 0.25, "end": "low"},
     "ff_cold": {"band": 10, "icp": 36, "vctrl": 0.275, "end": "low"},
-    "ff_hot": {"band": 6, "icp": 36, "vctrl": 0.30, "end": "low"},
+    "ff_hot": {"band": 6, "icp": 36, "vctrl": 0.30, "end": "low", "stop": 650e-9},
 }
 FIT_POINTS = {
     "low": [0.20, 0.24, 0.28, 0.32, 0.36],
@@ -49,11 +51,22 @@ STEP_ERROR = 100e-12
 STEP_EDGE = 63e-9
 CP_EN_DELAY = 1e-9
 SETTLE_STOP = 500e-9
+SETTLE_STEP = "10p"
 LONGER = 1.5
 CHECK_CYCLES = 10
 CHECK_STEP = 20e-12
+# The VCO fit runs at the same step limit, because the ring's frequency moves with it
+CHECK_MAX_STEP = "2p"
+# one divider period of a 4 GHz ring after the first 0.3 ns, so the first edge always falls in it
+PRERUN_STOP = 5e-9
 WINDOW = 20e-12
 FIT_CYCLES = 60
+
+# The ring's first period after the kick runs up to 0.13 % fast. From the second period on, an
+# even number of periods (alternate ones differ by about 0.2 %) gives the frequency of a 3 ns
+# run to within 0.005 % at tt.
+FIT_START = 0.4e-9
+FIT_STOP = 1.5e-9
 
 
 def bits(value, width, prefix):
@@ -142,7 +155,7 @@ cw_out vco_out 0 {{1e-15*wire_scale}}
 cw_outb vco_outb 0 {{1e-15*wire_scale}}
 cpin clk_out 0 50f
 .ic v(xvco.a1)=0
-{transient(3e-9, '2p', record, ['v(vco_out)'])}"""
+{transient(FIT_STOP, CHECK_MAX_STEP, record, ['v(vco_out)'])}"""
 
 
 def fit_vco(folder, preset, vdd):
@@ -153,7 +166,9 @@ def fit_vco(folder, preset, vdd):
         record = f"fit{index}.txt"
         spice.run(f"loop_fit{index}", fit_deck(preset, vctrl, record), folder)
         time, columns = spice.read_wrdata(folder / record, ["v(vco_out)"])
-        frequencies.append(waveform.frequency(time, columns["v(vco_out)"], vdd / 2, start=1e-9))
+        edges = waveform.crossings(time, columns["v(vco_out)"], vdd / 2, "rise")
+        periods = (np.sum(edges >= FIT_START) - 1) // 2 * 2
+        frequencies.append(waveform.frequency(time, columns["v(vco_out)"], vdd / 2, start=FIT_START, cycles=periods))
     offsets = np.array(points) - preset["vctrl"]
     coefficients = np.polyfit(offsets, frequencies, 2)
     residual = np.max(np.abs(np.polyval(coefficients, offsets) - frequencies) / frequencies)
@@ -211,13 +226,14 @@ cphase phase 0 1p
 bdivide fbn 0 v = {{vdd}}/2*(1 - tanh(60*sin(2*pi*({nominal:.6e}*time + v(phase))/{DIVIDE})))
 xfbdrv 0 vddb fbn fb INVx1_ASAP7_75t_R
 
-* With trap and the default chgtol, ngspice grows the step to 10 ps into the PFD's
-* femtofarad edges and then fails with a time step too small, so this run, which has no
-* ring, uses gear with a tighter charge tolerance.
+* With trap and the default chgtol, ngspice grows the step into the PFD's femtofarad edges
+* and then fails with a time step too small, so this run, which has no ring, uses gear with a
+* tighter charge tolerance. The step limit binds only between the pump's pulses. At 20 ps the
+* offsets scattered twice as much and the fit of the tail came out uncertain at ff_hot.
 * The run starts from power-up (uic), because the operating point of the PFD latches and
 * the bias loop does not converge at every corner.
 .ic v(vctrl)={vc} v(xfilter.c1top)={vc} v(phase)={phase0:.9e}
-{transient(stop, '10p', record, probes, method='gear', options='chgtol=1e-17 rshunt=1e11', after=samples(state, sample))}"""
+{transient(stop, SETTLE_STEP, record, probes, method='gear', options='chgtol=1e-17 rshunt=1e11', after=samples(state, sample))}"""
 
 
 def samples(nodes, time):
@@ -350,7 +366,7 @@ xcount 0 vddb cnt_clk cnt_clk_load INVx1_ASAP7_75t_R
 * into the latched state of its eight inverters and never starts.
 .ic v(xpll.xvco.a1)=0 v(xpll.xvco.b1)={2 * half:.4f}
 .ic v(xpll.xdcc.trim)={half:.4f} v(xpll.xdcc.average_true)={half:.4f} v(xpll.xdcc.average_bar)={half:.4f}
-{transient(stop, '2p', record, probes, start='', options=options)}"""
+{transient(stop, CHECK_MAX_STEP, record, probes, start='', options=options)}"""
 
 
 # The VCO's MOS capacitors make the operating point from the settled state singular, and
@@ -366,7 +382,7 @@ def prerun(folder, preset, record, state):
     errors = []
     for options in SOLVER_OPTIONS:
         try:
-            spice.run("loop_prerun", top_deck(preset, 1.0, 6e-9, record, ["v(xpll.fb)"], state, options), folder)
+            spice.run("loop_prerun", top_deck(preset, 1.0, PRERUN_STOP, record, ["v(xpll.fb)"], state, options), folder)
         except spice.SimulationError as error:
             errors.append(f"[{options or 'defaults'}] {str(error).splitlines()[0]}")
             continue
@@ -379,7 +395,6 @@ def transistor_check(folder, preset, vdd, state, offset):
     """Ten cycles on transistors from the settled state, with the reference moved CHECK_STEP
     early so the loop must correct. Returns count, correction sign, lock and power."""
     record = "prerun.txt"
-    # one whole divider period after start-up, so the first edge is always inside
     options = prerun(folder, preset, record, state)
     time, columns = spice.read_wrdata(folder / record, ["v(xpll.fb)"])
     edges = waveform.crossings(time, columns["v(xpll.fb)"], vdd / 2, "rise")
@@ -507,6 +522,7 @@ def main():
     else:
         print("phase_error_ps: not given, the settling run has not settled")
 
+    spice.cpu_figure()
     if failures:
         raise SystemExit("; ".join(failures))
 

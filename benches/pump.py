@@ -11,10 +11,13 @@ from maklink import charge, spice, waveform  # noqa: E402
 
 PERIOD = 4e-9
 FIRST_PULSE = 0.5e-9
-CYCLES = 1
 WIDTH = 60e-12
 EDGE = 15e-12
 MAX_STEP = 1e-12
+
+# The timing runs stop 0.4 ns after the pulse, where the current is within 2.2 uA of zero at
+# every corner.
+TIMING_STOP = FIRST_PULSE + 0.5e-9
 
 VCTRL_DC = [round(0.2 + 0.02 * k, 2) for k in range(16)]
 VCTRL_REPORT = [0.2, 0.3, 0.4, 0.5]
@@ -22,10 +25,13 @@ VCTRL_TRAN = [0.2, 0.5]
 VCTRL_CHARGE = [0.24, 0.46]
 LINES = ["up", "upb", "dn", "dnb"]
 
-# PFD-driven runs: the first cycle settles and the second is measured
+# PFD-driven runs: the first cycle settles and the second is measured. The step limit is 4 ps,
+# and chgtol is lowered from its default of 10 fC so that the truncation-error control sees the
+# FinFET node charges at all. The steps then shrink to about 1 ps around each edge.
 CHARGE_CYCLES = 2
 CHARGE_MEASURED = 1
-CHARGE_STEP = 1e-12
+CHARGE_STEP = 4e-12
+CHARGE_TOLERANCE = 1e-18
 
 # Enable transient
 ENABLE_AT = 1e-9
@@ -138,8 +144,7 @@ def timing_run(vctrl, mode):
     name = f"tran_{mode}_{tag(vctrl)}"
     body = common(f"maklink pump {mode} timing at {vctrl} V") + drivers([mode], True)
     body += "vmeas out vctrl 0\n" + filter_lines(vctrl)
-    stop = FIRST_PULSE + CYCLES * PERIOD - 0.25e-9
-    body += f".tran {MAX_STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}\n"
+    body += f".tran {MAX_STEP:.3e} {TIMING_STOP:.6e} 0 {MAX_STEP:.3e}\n"
     path = spice.workdir() / f"{name}.txt"
     vectors = ["i(vmeas)", f"v({mode})"]
     body += ".control\nrun\n" + spice.wrdata_lines(path, vectors) + ".endc\n.end\n"
@@ -172,7 +177,8 @@ def charge_run(vctrl):
         body += f"cwire{line} {line} 0 {{1e-15*wire_scale}}\n"
     body += "vmeas out vctrl 0\n" + filter_lines(vctrl)
     stop = FIRST_PULSE + (CHARGE_CYCLES - 0.5) * PERIOD + 50e-12
-    body += f".tran {CHARGE_STEP:.3e} {stop:.6e} 0 {CHARGE_STEP:.3e}\n"
+    body += f".option chgtol={CHARGE_TOLERANCE:.0e}\n"
+    body += f".tran {MAX_STEP:.3e} {stop:.6e} 0 {CHARGE_STEP:.3e}\n"
     path = spice.workdir() / f"{name}.txt"
     vectors = ["i(vmeas)", "v(up)", "v(dn)", "v(xcp.bp)", "i(vdut)"]
     body += ".control\nrun\n" + spice.wrdata_lines(path, vectors) + ".endc\n.end\n"
@@ -197,14 +203,13 @@ def enable_run(vctrl):
     return spice.read_wrdata(path, vectors)
 
 
-def last_window():
-    begin = FIRST_PULSE + (CYCLES - 1) * PERIOD - 0.25e-9
-    return begin, begin + PERIOD
+def timing_window():
+    return FIRST_PULSE - 0.25e-9, TIMING_STOP
 
 
 def delays(time, line, current, level, vdd):
-    """Turn-on and turn-off delay of CURRENT after its LINE in the last cycle."""
-    begin, end = last_window()
+    """Turn-on and turn-off delay of CURRENT after its LINE."""
+    begin, end = timing_window()
     rise = waveform.crossings(time, line, vdd / 2, "rise")
     fall = waveform.crossings(time, line, vdd / 2, "fall")
     on = waveform.crossings(time, current, level, "rise")
@@ -213,7 +218,7 @@ def delays(time, line, current, level, vdd):
     rise, fall, on, off = pick(rise), pick(fall), pick(on), pick(off)
     if not (rise.size == fall.size == on.size == off.size == 1):
         raise waveform.MeasurementError(
-            f"expected one edge each in the last cycle, found {rise.size} {fall.size} {on.size} {off.size}"
+            f"expected one edge each between {begin:.4g} and {end:.4g} s, found {rise.size} {fall.size} {on.size} {off.size}"
         )
     return on[0] - rise[0], off[0] - fall[0]
 
@@ -319,5 +324,7 @@ def main():
     if failed:
         raise charge.MeasurementError("; ".join(failed))
 
+
 if __name__ == "__main__":
     main()
+    spice.cpu_figure()

@@ -154,3 +154,4 @@ def main():
 
 if __name__ == "__main__":
     main()
+    spice.cpu_figure()

@@ -112,6 +112,345 @@ At 3 ps every count is still exact at all five corners (``count_error`` = 0), an
 10.921 µW). At ff_cold the step cut the time points of each case by about 2.7 times, but
 each point needs more Newton iterations, so the CPU time fell by about 2.3 times.
 
+PFD bench
+---------
+
+The PFD bench runs one deck for each of its seven phase offsets. Each deck starts from
+power-up, and its first reference cycle is left out. The earlier bench measured the next two
+cycles of every deck and ran every deck to 11.55 ns, where the power window of the zero-offset
+deck ends. In its runs at all five corners the two measured cycles agreed to 0.001 ps in every
+width, skew and pair skew, and the supply power over one cycle agreed with that over two to
+0.0001 µW. The bench now measures one cycle after the power-up cycle, and each deck stops
+50 ps after its own window. The decks at ±10 and ±50 ps stop at 5.06 to 5.10 ns, and those at
+zero offset and ±2.5 ns at 7.55 ns, so the bench simulates 43 ns in all instead of 81 ns. The
+step limit stays at 1 ps.
+
+Every figure of ``signoff sim signoff/maklink.toml pfd --corner X`` (schematic with estimated
+wire loads) is within 0.0001 ps of the earlier bench's at the same corner, and ``power_uw`` is
+unchanged to the printed digits. The earlier figures come from the whole run described under
+"The whole run", and the earlier bench rerun at tt on a copy of the project reproduced them
+exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``t_on_ps``, earlier
+     - ``t_on_ps``, now
+     - CPU now
+   * - tt
+     - 70.2363
+     - 70.2363
+     - 97 s
+   * - ss_cold
+     - 80.7489
+     - 80.7488
+     - 99 s
+   * - ss_hot
+     - 95.4913
+     - 95.4913
+     - 95 s
+   * - ff_cold
+     - 53.8702
+     - 53.8702
+     - 96 s
+   * - ff_hot
+     - 63.1517
+     - 63.1517
+     - 88 s
+
+The earlier bench took 205 s of CPU at tt. Started together on two copies at tt, the earlier
+bench took 149 s and the present one 73 s. A scratch run at tt with a 4 ps step limit and
+chgtol at 1e-18 C, as in the pump bench's charge decks, took 40 s and moved ``t_on_ps`` by
+0.019 ps, but ``gain_error_ps`` went from 0.100 to 0.172 ps and ``wide_gain_error_ps`` from
+1.876 to 1.938 ps. We kept 1 ps, so that every figure of the bench stays as it was.
+
+Pump bench
+----------
+
+The four timing decks pulse UP or DN alone through kit inverters at 0.5 ns, and they used to
+run to 4.25 ns. In the earlier runs the current had made both of its half-level crossings by
+0.6 ns at every corner and stayed within 2.2 µA of zero from 1 ns on, so these decks now stop
+at 1.0 ns. Their step is still 1 ps, and the timing figures are unchanged to the printed
+digits.
+
+The two charge decks, with the pump behind the transistor PFD at vctrl 0.24 and 0.46 V, still
+run two reference cycles and measure the second. Nearly every point of their earlier 1 ps runs
+sat at the step limit, because with the default chgtol of 10 fC the truncation-error control
+never acts on nodes this small. They now set chgtol to 1e-18 C and a step limit of 4 ps. The
+step then stays near 1 ps around each edge and grows to 4 ps between the edges, and a deck
+takes 1870 to 1993 points instead of 6582. A plain 2 ps limit moved the net charge too far
+(failure note "Pump bench: charge runs at a plain 2 ps step").
+
+The DC sweeps and the cp_en run are unchanged. Each transient deck begins with an operating
+point that needs gmin stepping, which took 6.3 of the 31 s of CPU of a charge deck at tt, so
+the operating point is now most of each timing deck.
+
+The row ``pump_net_charge`` holds ``net_charge_ps`` within ±5 ps. Every figure below comes from
+``signoff sim signoff/maklink.toml pump --corner X`` (schematic with estimated wire loads), and
+the earlier figures from the same whole run as for the PFD bench. The earlier bench, rerun at
+tt on a copy, reproduced those too.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``net_charge_0p24_ps``, earlier / now
+     - ``net_charge_0p46_ps``, earlier / now
+     - ``t_on_0p24_ps``, earlier / now
+     - CPU now
+   * - tt
+     - −2.272 / −2.259
+     - −0.507 / −0.529
+     - 68.47 / 68.44
+     - 129 s
+   * - ss_cold
+     - −1.183 / −1.172
+     - +0.453 / +0.438
+     - 78.75 / 78.72
+     - 119 s
+   * - ss_hot
+     - −1.515 / −1.537
+     - +1.195 / +1.169
+     - 93.53 / 93.60
+     - 106 s
+   * - ff_cold
+     - −2.694 / −2.744
+     - −1.330 / −1.330
+     - 52.22 / 52.16
+     - 102 s
+   * - ff_hot
+     - −2.907 / −2.940
+     - −1.219 / −1.241
+     - 61.56 / 61.58
+     - 102 s
+
+The largest move is 0.051 ps, at ff_cold and 0.24 V, which is 2.2 % of the 2.31 ps between
+that figure and −5 ps. The row's worst figure, at ff_hot, moved by 0.033 ps. In the charge
+decks ``t_on`` moved by 0.08 ps at most, ``power_uw`` by 0.006 µW and ``bp_step_0p24_mv`` by
+0.008 mV. ``bp_step_0p46_mv`` moved by up to 0.15 mV (1.025 to 0.873 mV at ss_cold). At
+0.46 V and at tt, ss_cold and ff_cold its largest deviation lies at the end of the DN pulse,
+where bp moves by 0.23 to 0.30 mV a picosecond, so the figure depends on where the last sample
+before that end falls. Taken with the interpolated value at the end of the pulse, the stored
+waveforms of the earlier and the present runs agree within 0.01 mV at every corner.
+
+The earlier bench took 264 s of CPU at tt. Started together on two copies at tt, the earlier
+bench took 311 s and the present one 150 s.
+
+Model bench
+-----------
+
+The model bench keeps every deck and every case: the pump DC sweeps at codes 20, 40 and 63,
+the offset run at code 36, bands 0, 7 and 15 at the three taps, and a cold start for each N.
+Two things changed, and together they halve its CPU.
+
+The offset run no longer starts with uic. With uic the devices' internal nodes start at zero,
+and the first step threw bp and the pump's reservoirs far from their state at rest (bpr at
+0.81 V against 0.20 V at tt). The charge a cycle then rang for about 100 ns, which is why the
+run lasted 28 cycles, and at most corners its last four cycles were still ringing. The run now
+finds its operating point with the pump and bias held at their state at rest, from the same
+rest deck as before, and the PFD held in reset as in the pump bench. From there the charge a
+cycle settles within four cycles, so the run lasts 8 cycles and still averages the last four.
+The step limit stays at 20 ps (failure note "Model bench: shorter offset run and faster
+decks").
+
+The VCO decks use the VCO bench's 1.5 ps step instead of 1 ps, with the same stop times and
+measurement window. Every band frequency moved by 0.05 % or less, a tenth of the 0.5 % to
+which the VCO bench holds its own 1.5 ps runs.
+
+We compared ``signoff sim signoff/maklink.toml model --corner X`` of this bench (on copies of
+the project) with the earlier bench's run at the same corner in the whole run. Both are
+schematic with estimated wire loads. For :math:`Q_0` we also ran the earlier offset deck for 60
+cycles from the same netlists (a scratch run of ``maklink.fit.offset_deck``) and averaged its
+last four. :math:`Q_0` is held to 0.05 fC of that settled value.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - :math:`Q_0`, earlier bench (fC)
+     - :math:`Q_0`, earlier deck at 60 cycles (fC)
+     - :math:`Q_0`, this bench (fC)
+     - bandwidth change (MHz)
+     - margin change (°)
+     - frequency change
+   * - tt
+     - −0.102
+     - −0.145
+     - −0.144
+     - −0.008
+     - +0.001
+     - −0.031 %
+   * - ss_cold
+     - −0.423
+     - −0.033
+     - −0.033
+     - −0.008
+     - +0.005
+     - −0.025 %
+   * - ss_hot
+     - −0.549
+     - −0.054
+     - −0.053
+     - −0.022
+     - +0.016
+     - −0.018 %
+   * - ff_cold
+     - −0.247
+     - −0.242
+     - −0.241
+     - −0.005
+     - −0.002
+     - −0.049 %
+   * - ff_hot
+     - −0.101
+     - −0.284
+     - −0.285
+     - −0.015
+     - −0.002
+     - −0.034 %
+
+The changes are the largest over the three N at each corner. The largest bandwidth change,
+0.022 MHz at ss_hot with N = 18 (13.398 to 13.376 MHz), is 1 % of that row's margin there, and
+no margin moved by more than 0.02°. The earlier bench's :math:`Q_0` was off its settled value
+by up to 0.50 fC (ss_hot), and this bench's lies within 0.002 fC of it at every corner. Over the
+last four cycles the charge now moves by 0.005 fC at most (``offset_charge_drift_fc``, which was
+up to 0.82 fC). :math:`Q_0` only sets the model's static error after lock, which went for
+example from −7.49 to −0.72 ps at ss_hot with N = 14. :math:`t_{on}` moved by 0.04 ps at most.
+
+Every cold start picked the same band and trim code as before, and ``dcount`` moved by one or
+two counts at ss_cold and ff_hot. The lock time stayed at 2.258 to 2.266 µs except at ff_hot with
+N = 18, where it fell from 2.266 to 2.114 µs (38 reference cycles). The lock time moves in such
+steps. Fed the earlier ff_hot model with only the new band frequencies, or with only the new
+:math:`Q_0`, the same cold start also locks at 2.114 µs. The largest lock time at every corner,
+which the row reads, is 2.266 µs as before.
+
+With the planted fault ``fault_pump_swapped_outputs`` applied, the bench at tt printed
+``pump_sign`` = −1 and phase margins of −111.45 to −111.34°, so ``phase_margin`` still fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - earlier bench, ``cpu_s`` in the whole run (s)
+     - this bench, user plus system (s)
+     - this bench, ``cpu_s`` (s)
+   * - tt
+     - 283
+     - 163
+     - 159
+   * - ss_cold
+     - 288
+     - 178
+     - 175
+   * - ss_hot
+     - 292
+     - 198
+     - 194
+   * - ff_cold
+     - 335
+     - 176
+     - 172
+   * - ff_hot
+     - 293
+     - 193
+     - 189
+
+The earlier bench on a copy of the project at tt took 323 s of user plus system time
+(``cpu_s`` 319 s) on the same shared machine, so at tt the bench now takes half.
+At tt the pump DC decks took 24 s of wall time, the rest and offset decks 33 s, the VCO decks
+94 s and the cold starts 10 s, where the earlier bench took 36, 128, 158 and 12 s.
+
+DCC bench
+---------
+
+The DCC bench runs 14 transients at every corner: the 45 % and 55 % inputs on the nominal
+netlist and on five mismatch seeds, and the range cases at 30 % and 70 %. Each starts from the
+balance state and used to run for 60 ns. About 80 % of the time points sit at the 4 ps step
+limit, and device evaluation takes 90 % of the CPU (5.5 of 6.2 s in a 10 ns scratch run at tt),
+so the CPU follows the simulated time.
+
+How long the corrector takes to settle depends on the corner and the seed. In the earlier
+whole run the duty came within 0.2 % of its final value for good after 7.3 to 16.4 ns at
+ff_cold, but after up to 44.6 ns at ss_hot (48.9 ns in the 70 % range case). After that the duty creeps
+on a tail of about 7 ns, so at ss_hot the 20-period duty of seed 5 still moved by 0.11 %
+between 50 and 60 ns. One shorter stop time would not have saved much, so each case is now
+cut once its own duty has settled. From 10 ns on, every 1 ns, the bench compares the pin's
+mean level over the last 10 periods with the same mean 4 ns earlier. The case is cut at the
+fifth check in a row where the two differ by less than 0.005 % of vdd, and it runs to 60 ns
+if that never happens. Every figure is then measured exactly as before, over the last 20
+periods before the cut. We chose the window, the lag and the threshold on the stored waveforms
+of the earlier run at all five corners.
+
+ngspice runs each deck without a break and writes its points to a raw file, which the bench
+reads while the run goes on and kills the process once a check passes. The cut depends only on
+the waveform before it, so the figures do not depend on how soon the process stops, and every
+case follows the time points of a 60 ns run up to its cut. Pausing ngspice at each check moved
+the solution at every resume and lost the time step at ff_cold (failure note "DCC bench:
+larger step and paused runs"). The step limit stays at 4 ps for the reasons in the same note.
+Letting the truncation-error control act (chgtol of 1e-18 C, as in the pump bench) made
+2.4 times as many points in a scratch run at tt, probably because at 4.5 GHz some node of the
+chain is nearly always switching.
+
+The operating point that presets the integrator is the same for every input, because the
+source starts low whatever its width, so it now runs once for each netlist (six times instead
+of fourteen). The seeds still run one deck each. Parsing a deck and solving its operating point
+take 0.29 s of CPU at tt, under 2 % of a cut transient, and a single deck that changes the
+seeds with ``alter`` could not be cut case by case.
+
+The comparison below is between ``signoff sim signoff/maklink.toml dcc --corner X`` on copies
+of the project and the earlier bench's figures from the whole run described under "The whole
+run" (schematic with estimated wire loads in both). The row ``duty_cycle`` holds ``duty_pct``
+within 48 to 52 %. The last column is the simulated time of all cases as a share of 60 ns each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``duty_pct``, earlier / now
+     - largest move of a 45 % or 55 % case
+     - simulated time
+     - CPU now
+   * - tt
+     - 49.5249 / 49.5253
+     - 0.0045 %
+     - 0.73
+     - 235 s
+   * - ss_cold
+     - 49.4760 / 49.4727
+     - 0.0042 %
+     - 0.74
+     - 241 s
+   * - ss_hot
+     - 50.6621 / 50.6614
+     - 0.0013 %
+     - 0.99
+     - 272 s
+   * - ff_cold
+     - 49.3986 / 49.3974
+     - 0.0024 %
+     - 0.50
+     - 148 s
+   * - ff_hot
+     - 49.6224 / 49.6207
+     - 0.0029 %
+     - 0.74
+     - 191 s
+
+The row figure moved by 0.0033 % at most (ss_cold), which is 0.2 % of the 1.47 % between that
+figure and the 48 % limit. ``settle_ns``, ``in_45_pct`` and ``in_55_pct`` are unchanged at
+every corner, though the settling time of single cases moved by up to 0.23 ns.
+``range_pct`` moved by 0.0022 % at most, ``duty_mismatch_spread_pct`` by 0.0033 % and the
+power figures by 0.001 µW. At ff_cold the 70 % range case still stops with "Timestep too
+small" at the kit driver inverter at 8.35889 ns, the same point as before, so that corner
+still gives no figure. Its CPU above covers the 13 cases before that stop.
+
+CPU is user plus system time from ``/usr/bin/time -v`` around ``signoff sim``, two runs at a
+time beside other simulations. Started together at tt on two copies, the earlier bench took
+335 s and this one 241 s, so the bench takes about 0.72 of its earlier CPU there. At ss_hot,
+where nearly every case needs the whole 60 ns, the saving is only the shared operating points.
+The earlier bench in that paired run printed the same figures as in the whole run.
+
 CPU a corner
 ------------
 

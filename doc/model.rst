@@ -95,12 +95,12 @@ hands it, in eight ngspice decks (one thread each, trap except where noted).
      - the first two of those decks: three of the bias blocks also force their tap into a filter
    * - net charge a cycle at zero phase error (:math:`Q_0`) and the overlap :math:`t_{on}`
      - transistor PFD, pump, bias (code 36) and filter, with aligned reference and feedback
-       through kit inverters and vctrl held at tap 2 through an ammeter; the pump and bias
-       start from their operating point at rest (a deck of its own), run
-       for 28 cycles with gear, and :math:`Q_0` is the mean of the last four
+       through kit inverters and vctrl held at tap 2 through an ammeter; the operating point
+       holds the pump and bias at their state at rest (a deck of its own) and the PFD in
+       reset, the run lasts 8 cycles with gear, and :math:`Q_0` is the mean of the last four
    * - VCO frequency of bands 0, 7 and 15 at the three taps
      - one deck a band, the three taps by ``alter``; the VCO drives the divider, the duty
-       corrector with its buffer into 50 fF, and a kit inverter on cnt_clk; 1 ps steps, with
+       corrector with its buffer into 50 fF, and a kit inverter on cnt_clk; 1.5 ps steps, with
        an even number of periods after 0.2 ns
 
 The pump currents are interpolated linearly in vctrl and, as a current a unit, linearly in
@@ -110,10 +110,11 @@ current fades to zero, which is a guess that only matters during a cold start.
 
 :math:`Q_0` sets the model's static phase error, :math:`-Q_0/I_{cp}`, and through it the cold
 start's lock time, because lock counts only once the phase error stays within 20 ps. It does
-not move bandwidth or margin. From the pump's state at rest the charge a cycle takes about
-100 ns to settle (from about -5 fC to -0.2 fC at tt), which is why the offset run is long.
-Even settled it is not repeatable from cycle to cycle by a fraction of a femtocoulomb, so the
-bench prints ``offset_charge_drift_fc``, the change over the four averaged cycles.
+not move bandwidth or margin. From its operating point the charge a cycle settles within
+four cycles. An earlier deck started with ``uic``, which puts the devices' internal nodes at
+zero, and its charge rang for about 100 ns (failure note "Model bench: shorter offset run and
+faster decks"). The bench prints ``offset_charge_drift_fc``, the change over the four averaged
+cycles.
 
 The bank
 ^^^^^^^^

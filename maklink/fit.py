@@ -22,19 +22,22 @@ PUMP_VCTRL = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
 PUMP_CODES = [20, 40, 63]
 OFFSET_CODE = 36
 
-# Started from the pump's operating point at rest, the charge a cycle takes about 100 ns to
-# settle (from about -5 fC to -0.2 fC at tt and ss_cold), as the replica loop and the precharge
-# reservoirs find their state under pulses. The run therefore lasts 28 cycles and averages the
-# last four, with a 20 ps step limit that only binds between the pulses.
+# PFD internal nodes in the reset state, with ref and fb low (as in the pump bench)
+PFD_HIGH = "arf arfp arm armrp dncomp dnsp dnx rd2 rdumo rstb rstn upcomp upsp upx".split()
+PFD_LOW = "arfb arfs armb armrs dnkeep dnsr dnss dntrue rd1 rd3 rdum rdums rst rsts upkeep upsr upss uptrue".split()
+
+# From its operating point the offset run's charge a cycle settles within four cycles, so the
+# run lasts eight and averages the last four. The 20 ps step limit only binds between the pulses.
 OFFSET_PERIOD = PERIOD
 OFFSET_FIRST_EDGE = 0.5e-9
-OFFSET_CYCLES = 28
+OFFSET_CYCLES = 8
 OFFSET_AVERAGED = 4
 OFFSET_STEP = 20e-12
 
 # Bands measured at each corner. The rest of the bank is interpolated in capacitance.
+# The step is the VCO bench's, which stopped at 2 ps at ff_cold.
 MEASURED_BANDS = [0, 7, 15]
-VCO_STEP = 1e-12
+VCO_STEP = 1.5e-12
 VCO_SETTLE = 0.2e-9
 VCO_PERIODS = 2
 
@@ -174,7 +177,7 @@ print all
 
 
 def rest_state(folder, vhold):
-    """Node voltages of the pump and bias at rest, as .ic lines for the offset run."""
+    """Node voltages of the pump and bias at rest, which the offset run holds for its operating point."""
     text = spice.run("model_offset_rest", offset_state_deck(vhold), folder)
     found = re.findall(r"^\s*((?:xcp|xbias|xfilter|xtiehi|xtielo)\.[\w.%]+|ibias|vtap|force|forceb|hi|lo)"
                        r"\s*=\s*([-+0-9.eE]+)\s*$",
@@ -184,7 +187,7 @@ def rest_state(folder, vhold):
     return {name: float(value) for name, value in found}
 
 
-def offset_deck(vhold, record, probes, stop, first_edge, rest):
+def offset_deck(vhold, record, probes, stop, first_edge, rest, vdd):
     width = OFFSET_PERIOD / 2 - 15e-12
     source = f"pulse({{vdd}} 0 {first_edge:.6e} 15p 15p {width:.6e} {OFFSET_PERIOD:.6e})"
     return f"""maklink model pump charge at zero phase error
@@ -217,17 +220,25 @@ cw_force force 0 {{1e-15*wire_scale}}
 cw_forceb forceb 0 {{1e-15*wire_scale}}
 
 * The operating point of the PFD latches with the bias failed at ss_cold and ff_cold, so the
-* pump and bias start from their own operating point at rest and the PFD from zero. Trap
-* stopped there with a time step too small, so the run uses gear with the charge tolerance of
-* the loop bench's settling run.
-{ic_lines(rest)}
+* operating point holds the pump and bias at their own state at rest and the PFD in reset.
+* Avoid uic here. It starts the devices' internal nodes at zero, and the kick at the first
+* step threw the reservoirs far off for about 100 ns. Trap stopped with a time step too small
+* in that uic start, so the run uses gear with the charge tolerance of the loop bench's
+* settling run.
+{ic_lines({**rest, **pfd_rest_state(vdd)})}
 .option method=gear chgtol=1e-17 rshunt=1e11
-.tran 1p {stop:.6e} 0 {OFFSET_STEP:.3g} uic
+.tran 1p {stop:.6e} 0 {OFFSET_STEP:.3g}
 .control
 run
 {spice.wrdata_lines(record, probes)}.endc
 .end
 """
+
+
+def pfd_rest_state(vdd):
+    """Node voltages of the PFD and its outputs in reset, with ref and fb low."""
+    state = {f"xpfd.{node}": vdd for node in PFD_HIGH} | {f"xpfd.{node}": 0.0 for node in PFD_LOW}
+    return state | {"ref": 0.0, "fb": 0.0, "up": 0.0, "upb": vdd, "dn": 0.0, "dnb": vdd}
 
 
 def ic_lines(values):
@@ -244,10 +255,19 @@ def measure_offset(folder, vhold, vdd):
     first = OFFSET_FIRST_EDGE
     stop = first + OFFSET_CYCLES * OFFSET_PERIOD - OFFSET_PERIOD / 4
     rest = rest_state(folder, vhold)
-    spice.run("model_offset", offset_deck(vhold, record, probes, stop, first, rest), folder)
+    spice.run("model_offset", offset_deck(vhold, record, probes, stop, first, rest, vdd), folder)
     time_axis, columns = spice.read_wrdata(record, probes)
+    return offset_figures(time_axis, columns, vdd)
+
+
+def offset_figures(time_axis, columns, vdd, first=OFFSET_FIRST_EDGE, cycles=OFFSET_CYCLES):
+    """The figures of measure_offset from its record, in windows from a quarter period before
+    each reference edge."""
+    stop = first + cycles * OFFSET_PERIOD - OFFSET_PERIOD / 4
+    if time_axis[-1] < stop - 1e-12:
+        raise spice.SimulationError(f"the offset run stopped at {time_axis[-1]:.4g} s, before {stop:.4g} s")
     charges = []
-    for cycle in range(OFFSET_CYCLES - OFFSET_AVERAGED, OFFSET_CYCLES):
+    for cycle in range(cycles - OFFSET_AVERAGED, cycles):
         begin = first + cycle * OFFSET_PERIOD - OFFSET_PERIOD / 4
         end = begin + OFFSET_PERIOD
         grid = (time_axis >= begin) & (time_axis <= end)

@@ -146,3 +146,9 @@ def wrdata_lines(path, vectors):
 def figure(name, value):
     """Print a figure as signoff reads it."""
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def cpu_figure():
+    """Print the CPU seconds of the bench and of every simulation it has run, as cpu_s."""
+    usage = os.times()
+    figure("cpu_s", usage.user + usage.system + usage.children_user + usage.children_system)

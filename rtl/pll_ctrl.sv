@@ -420,6 +420,13 @@ module pll_ctrl #(
           state <= HOLD;
         end
 
+      // cnt_clk stopped during calibration (a stop in lock is TRACK's)
+      end else if (meas_timeout && busy) begin
+        state      <= FAILED;
+        meas_abort <= 1'b1;
+        cal_fail_q <= 1'b1;
+        cal_done_q <= 1'b1;
+
       end else begin
         case (state)
           BIAS:
@@ -445,11 +452,7 @@ module pll_ctrl #(
           // Successive approximation from the MSB. A count above target means the VCO is
           // still fast, so the trial bit stays set and the next one is tried.
           SEARCH:
-            if (meas_timeout) begin
-              state      <= FAILED;
-              cal_fail_q <= 1'b1;
-              cal_done_q <= 1'b1;
-            end else if (meas_done) begin
+            if (meas_done) begin
               last_count  <= meas_count;
               fast_above  <= search_fast;
               meas_start  <= 1'b1;
@@ -474,11 +477,7 @@ module pll_ctrl #(
             end
 
           NEIGHBOUR:
-            if (meas_timeout) begin
-              state      <= FAILED;
-              cal_fail_q <= 1'b1;
-              cal_done_q <= 1'b1;
-            end else if (meas_done) begin
+            if (meas_done) begin
               if (fast_above && keep_fast)   band_q <= band_q - 4'd1;
               if (!fast_above && !keep_fast) band_q <= band_q + 4'd1;
               // band 0 and still slow at mid vctrl
@@ -490,11 +489,7 @@ module pll_ctrl #(
             end
 
           GAIN_LOW:
-            if (meas_timeout) begin
-              state      <= FAILED;
-              cal_fail_q <= 1'b1;
-              cal_done_q <= 1'b1;
-            end else if (meas_done) begin
+            if (meas_done) begin
               count_low   <= meas_count;
               state       <= GAIN_HIGH;
               meas_start  <= 1'b1;
@@ -503,11 +498,7 @@ module pll_ctrl #(
             end
 
           GAIN_HIGH:
-            if (meas_timeout) begin
-              state      <= FAILED;
-              cal_fail_q <= 1'b1;
-              cal_done_q <= 1'b1;
-            end else if (meas_done) begin
+            if (meas_done) begin
               gain_abs <= gain_magnitude;
               if ((edge_band && !edge_in_range) || gain_magnitude < 12'd8) begin
                 state      <= FAILED;
@@ -549,7 +540,7 @@ module pll_ctrl #(
             end
 
           ACQUIRE:
-            if (meas_timeout || lock_timer == 10'(LOCK_TIMEOUT - 1)) begin
+            if (lock_timer == 10'(LOCK_TIMEOUT - 1)) begin
               state      <= FAILED;
               meas_abort <= 1'b1;
               cal_fail_q <= 1'b1;

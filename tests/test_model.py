@@ -285,6 +285,57 @@ def test_bank_interpolation_is_exact_for_a_linear_capacitance():
     assert rows[:, 1] == pytest.approx(0.9 * inverse ** -0.5, rel=1e-9)
 
 
+def offset_record(charges, up_width=60e-12, dn_width=80e-12, stop=None):
+    """Current pulses of the given charges, one a cycle, and UP and DN pulses at each edge."""
+    first, period = fit.OFFSET_FIRST_EDGE, fit.OFFSET_PERIOD
+    stop = stop or first + len(charges) * period - period / 4
+    time = np.arange(0.0, stop + 0.5e-12, 1e-12)
+    current = np.zeros_like(time)
+    up = np.zeros_like(time)
+    dn = np.zeros_like(time)
+    for cycle, charge in enumerate(charges):
+        edge = first + cycle * period
+        current[(time >= edge + 200e-12) & (time < edge + 300e-12)] = charge / 100e-12
+        up[(time >= edge + 20e-12) & (time < edge + 20e-12 + up_width)] = 0.7
+        dn[(time >= edge + 20e-12) & (time < edge + 20e-12 + dn_width)] = 0.7
+    return time, {"i(vmeter)": current, "v(up)": up, "v(dn)": dn}
+
+
+def test_offset_figures_average_the_last_four_cycles():
+    charges = [-5e-15, -3e-15, -1e-15, 0.0, -0.2e-15, -0.1e-15, 0.3e-15, -0.4e-15]
+    time, columns = offset_record(charges)
+    q_offset, t_on, widths, found = fit.offset_figures(time, columns, 0.7, cycles=8)
+    assert found == pytest.approx(charges[4:], abs=0.01e-15)
+    assert q_offset == pytest.approx(-0.1e-15, abs=0.01e-15)
+    assert widths == pytest.approx([60e-12, 80e-12], abs=1.5e-12)
+    assert t_on == pytest.approx(70e-12, abs=1.5e-12)
+
+
+def test_offset_figures_keep_up_and_dn_apart():
+    time, columns = offset_record([0.0] * 8, up_width=90e-12, dn_width=50e-12)
+    widths = fit.offset_figures(time, columns, 0.7, cycles=8)[2]
+    assert widths == pytest.approx([90e-12, 50e-12], abs=1.5e-12)
+
+
+def test_offset_figures_fail_on_a_short_run_or_missing_pulses():
+    time, columns = offset_record([0.1e-15] * 8, stop=29e-9)
+    with pytest.raises(fit.spice.SimulationError):
+        fit.offset_figures(time, columns, 0.7, cycles=8)
+    time, columns = offset_record([0.1e-15] * 8, up_width=0.0)
+    with pytest.raises(Exception):
+        fit.offset_figures(time, columns, 0.7, cycles=8)
+
+
+def test_offset_deck_holds_the_rest_state_instead_of_uic(monkeypatch):
+    monkeypatch.setattr(fit.spice, "preamble", lambda: "* preamble\n")
+    deck = fit.offset_deck(0.35, fit.Path("offset.txt"), ["i(vmeter)"], 31.5e-9, 0.5e-9, {"xcp.bp": 0.2}, 0.7)
+    tran = [line for line in deck.splitlines() if line.startswith(".tran")]
+    assert len(tran) == 1 and "uic" not in tran[0]
+    for held in ("v(xcp.bp)=0.200000", "v(xpfd.rstb)=0.700000", "v(xpfd.rst)=0.000000",
+                 "v(up)=0.000000", "v(upb)=0.700000", "v(dn)=0.000000", "v(dnb)=0.700000"):
+        assert held in deck
+
+
 # model against a settling run
 
 

@@ -1,0 +1,164 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import dcc  # noqa: E402
+from maklink import spice, waveform  # noqa: E402
+
+VDD = 0.7
+
+
+def clock(duty_at, stop=30e-9, step=1e-12, edge=10e-12):
+    """Pin clock at the bench's period whose high share in the period from START is DUTY_AT(START)."""
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    for start in np.arange(0.0, stop, dcc.PERIOD):
+        fall = start + duty_at(start) * dcc.PERIOD
+        up = np.clip((time - start + edge / 2) / edge, 0, 1)
+        down = np.clip((fall + edge / 2 - time) / edge, 0, 1)
+        value += VDD * np.minimum(up, down)
+    return time, value
+
+
+def write_raw(path, names, rows, cut=0):
+    """An ngspice binary raw file of ROWS (time first), less CUT bytes at the end."""
+    lines = [
+        "Title: test", "Plotname: Transient Analysis", "Flags: real",
+        f"No. Variables: {len(names) + 1}", "No. Points: 0", "Variables:",
+        "\t0\ttime\ttime",
+        *[f"\t{index + 1}\t{name}\tvoltage" for index, name in enumerate(names)],
+        "Binary:",
+    ]
+    blob = ("\n".join(lines) + "\n").encode() + np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(blob[: len(blob) - cut])
+    return path
+
+
+# cycle duties and settling
+
+def test_cycle_duties_of_known_clock():
+    time, value = clock(lambda start: 0.45)
+    starts, duties = dcc.cycle_duties(time, value, VDD / 2)
+    assert np.diff(starts) == pytest.approx(dcc.PERIOD, rel=1e-3)
+    assert duties == pytest.approx(45, abs=0.05)
+    _, inverted = dcc.cycle_duties(time, VDD - value, VDD / 2)
+    assert inverted == pytest.approx(55, abs=0.05)
+
+
+def test_settle_time_of_a_step():
+    time, value = clock(lambda start: 0.45 if start < 8e-9 else 0.5)
+    assert dcc.settle_time(time, value, VDD / 2, 50) == pytest.approx(8e-9, abs=dcc.PERIOD)
+    with pytest.raises(waveform.MeasurementError, match="still moving"):
+        dcc.settle_time(time, value, VDD / 2, 45)
+
+
+def test_settle_time_fails_when_still_moving():
+    time, value = clock(lambda start: 0.45 if start < 28e-9 else 0.5)
+    with pytest.raises(waveform.MeasurementError, match="still moving"):
+        dcc.settle_time(time, value, VDD / 2, 50)
+
+
+def test_cycle_duties_rejects_a_garbled_time_axis():
+    time, value = clock(lambda start: 0.45)
+    time[1000] = time[999]
+    with pytest.raises(waveform.MeasurementError):
+        dcc.cycle_duties(time, value, VDD / 2)
+
+
+# cut point
+
+def test_settled_at_an_exponential_approach():
+    # The 4 ns step of a 5 ns exponential from 5 % falls below 0.005 % near 36.6 ns,
+    # and five passing checks end at 41 ns.
+    for sign in (1, -1):
+        time, value = clock(lambda start: 0.5 - sign * 0.05 * np.exp(-start / 5e-9), stop=dcc.STOP)
+        assert dcc.settled_at(time, value, VDD) == pytest.approx(41e-9, abs=1.01e-9)
+
+
+def test_settled_at_reads_only_the_past():
+    time, value = clock(lambda start: 0.5 - 0.05 * np.exp(-start / 5e-9), stop=dcc.STOP)
+    settled = dcc.settled_at(time, value, VDD)
+    keep = time <= settled + 2e-12
+    assert dcc.settled_at(time[keep], value[keep], VDD) == settled
+    keep = time <= settled - 0.5e-9
+    assert dcc.settled_at(time[keep], value[keep], VDD) is None
+
+
+def test_settled_at_none_while_moving():
+    time, value = clock(lambda start: 0.45 + 0.1 * start / dcc.STOP, stop=dcc.STOP)
+    assert dcc.settled_at(time, value, VDD) is None
+
+
+# raw file
+
+def test_read_raw_round_trip(tmp_path):
+    rows = [[0, 1, 2], [1e-12, 3, 4], [2e-12, 5, 6], [2e-12, 7, 8], [3e-12, 9, 10]]
+    time, columns = dcc.read_raw(write_raw(tmp_path / "a.raw", ["v(a)", "v(b)"], rows), ["v(a)", "v(b)"])
+    assert time == pytest.approx([0, 1e-12, 2e-12, 3e-12])
+    assert columns["v(a)"] == pytest.approx([1, 3, 7, 9])
+    assert columns["v(b)"] == pytest.approx([2, 4, 8, 10])
+
+
+def test_read_raw_drops_a_partial_point(tmp_path):
+    rows = [[0, 1], [1e-12, 2], [2e-12, 3]]
+    time, columns = dcc.read_raw(write_raw(tmp_path / "a.raw", ["v(a)"], rows, cut=5), ["v(a)"])
+    assert time == pytest.approx([0, 1e-12])
+    assert columns["v(a)"] == pytest.approx([1, 2])
+
+
+def test_read_raw_rejects_bad_files(tmp_path):
+    with pytest.raises(spice.SimulationError):
+        dcc.read_raw(tmp_path / "missing.raw", ["v(a)"])
+    assert dcc.read_raw(tmp_path / "missing.raw", ["v(a)"], partial=True)[0].size == 0
+    header_only = write_raw(tmp_path / "d.raw", ["v(a)"], np.zeros((0, 2)))
+    assert dcc.read_raw(header_only, ["v(a)"], partial=True)[1]["v(a)"].size == 0
+    with pytest.raises(spice.SimulationError, match="fewer than two"):
+        dcc.read_raw(header_only, ["v(a)"])
+    path = write_raw(tmp_path / "a.raw", ["v(a)"], [[0, 1], [1e-12, 2]])
+    with pytest.raises(spice.SimulationError, match="expected"):
+        dcc.read_raw(path, ["v(b)"])
+    with pytest.raises(spice.SimulationError, match="backwards"):
+        dcc.read_raw(write_raw(tmp_path / "b.raw", ["v(a)"], [[1e-12, 1], [0, 2]]), ["v(a)"])
+    with pytest.raises(spice.SimulationError, match="fewer than two"):
+        dcc.read_raw(write_raw(tmp_path / "c.raw", ["v(a)"], [[0, 1]]), ["v(a)"])
+
+
+# ngspice run cut at the settling point
+
+def pin_deck(duty):
+    """Deck with the bench's saved vectors and a behavioural pin of high share DUTY (of time)."""
+    omega = 2 * np.pi / dcc.PERIOD
+    return f"""cut test
+vdcc vdd_dcc 0 {VDD}
+rdcc vdd_dcc 0 10k
+vbuf vdd_buf 0 {VDD}
+rbuf vdd_buf 0 10k
+bin in 0 v = {VDD / 2} * (1 + tanh(40 * sin({omega:.8e} * time)))
+bpin pin 0 v = {VDD / 2} * (1 + tanh(40 * (sin({omega:.8e} * time) - cos({np.pi} * ({duty})))))
+.save {" ".join(dcc.SAVED)}
+.tran 1p {dcc.STOP:.4e} 0 {dcc.MAX_STEP}
+.end
+"""
+
+
+def test_run_is_cut_after_settling(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time, columns = dcc.run_until_settled("settling", pin_deck("0.5 - 0.05 * exp(-time / 5e-9)"), VDD)
+    assert 40e-9 - 1e-11 <= time[-1] <= 42e-9
+    assert columns["v(pin)"].size == time.size
+
+
+def test_run_goes_to_the_end_while_moving(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    time, _ = dcc.run_until_settled("moving", pin_deck("0.45 + 0.1 * time / 60e-9"), VDD)
+    assert time[-1] == pytest.approx(dcc.STOP)
+
+
+def test_run_fails_on_a_bad_deck(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(spice.SimulationError):
+        dcc.run_until_settled("broken", pin_deck("0.5").replace("bpin pin", "xpin pin nosuchcell"), VDD)

@@ -24,3 +24,8 @@ deck). It took four tries to get a figure that means something.
    their state under pulses. The deck now runs 28 cycles of the real 4 ns period with a 20 ps
    step limit and averages the last four, about 90 s of CPU, and the bench prints the drift
    over those four cycles.
+5. That slow settling was not the pump's own. The deck started with uic, which puts the
+   devices' internal nodes at zero, and the first step threw bpr to 0.81 V against 0.20 V at
+   rest. With an operating point solved with the rest state and the PFD's reset held, the
+   charge settles within four cycles, and the deck now runs 8 cycles (failure note "Model
+   bench: shorter offset run and faster decks").
