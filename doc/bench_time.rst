@@ -2,12 +2,14 @@ Bench run time
 ==============
 
 A whole ``signoff run`` runs every bench at five corners, and every planted fault reruns its
-row at every corner, on 8 cores. The budget for all of it is 45 minutes. The VCO bench was as
-long as the loop bench, so it now simulates only the points that its rows read, at the
-largest step that still converges everywhere, and the divider bench runs at a coarser step.
-Every figure below comes from schematic netlists with estimated wire loads. CPU times are
+row at every corner, on 8 cores. The budget for all of it is 45 minutes, and the
+specification aims at 30. Each bench was cut to the runs that its rows read, at the largest
+step and the shortest stop that keep its figures, and each cut below is compared with the
+earlier bench. The loop bench's own cuts are in the loop bench notes. Every figure comes from
+schematic netlists with estimated wire loads. CPU times in the sections on single benches are
 user plus system time from ``/usr/bin/time -v`` around ``signoff sim``, on a machine shared
-with other simulations, so they can move by 20 % from run to run.
+with other simulations, so they can move by 20 % from run to run. The last section gives the
+whole run.
 
 VCO bench
 ---------
@@ -451,8 +453,8 @@ time beside other simulations. Started together at tt on two copies, the earlier
 where nearly every case needs the whole 60 ns, the saving is only the shared operating points.
 The earlier bench in that paired run printed the same figures as in the whole run.
 
-CPU a corner
-------------
+VCO and divider CPU a corner
+----------------------------
 
 Every run below is ``signoff sim signoff/maklink.toml BENCH --corner CORNER`` on a copy of
 the project, with one ngspice run at a time (in CI the VCO and divider benches run two at
@@ -502,18 +504,6 @@ script that ran one case at a time and recorded the CPU of each ngspice run.
      - ss_cold, ss_hot, ff_hot
      - 4.6, 4.6, 5.5
      - this bench
-   * - bias
-     - tt
-     - 0.9
-     - bench as committed
-   * - pfd
-     - tt
-     - 2.8
-     - bench as committed
-   * - dcc
-     - tt
-     - 4.8
-     - bench as committed
 
 The earlier VCO bench was measured at tt only. At that rate its five corners would take
 about 148 CPU-minutes, where the bench now takes about 21.
@@ -521,49 +511,79 @@ about 148 CPU-minutes, where the bench now takes about 21.
 The whole run
 -------------
 
-``bash .ci/run`` on a clean clone of this revision's predecessor (the loop bench's tt
-transistor run stopped there, which the next revision mended) took 63.6 minutes on 8 cores,
-with 334 CPU-minutes of user time. ``signoff run`` reports 3198 s for its spec check and
-595 s for the two planted faults, which run after it. During the run one more loop bench at tt
-and a few scratch decks ran on the same machine, so about one or two cores were taken from it.
-That is over the 45 minutes that CI is allowed on 8 cores. The loop bench is the long pole,
-with its settling run, model comparison and transistor run in sequence at every corner.
+``bash .ci/run`` on a clean clone of revision cd4c8f7 took 30.9 minutes on 8 cores with
+nothing else running on the machine, and 208 CPU-minutes of user and system time
+(``/usr/bin/time -v`` around it). ``signoff run`` reports 1605 s for its spec check and 235 s
+for the two planted faults, which run after it. Installing and ``make test`` took the rest.
+The whole run before the cuts above took 63.6 minutes and 334 CPU-minutes.
 
-The run's report.json gives the seconds of each check, not of each bench, so the CPU of each
-bench comes from the benches' own figures where they print one (``cpu_s``) and otherwise from
-the wall time of each bench's run folder in the same run (first to last file), which under a
-full machine is longer than its CPU time.
+The run's report.json gives the seconds of each check, not of each bench, so every bench
+prints its own CPU as ``cpu_s`` (its own process and every ngspice run it waited for), and the
+table below takes that figure from each bench's command log in the same run.
 
 .. list-table::
    :header-rows: 1
 
    * - bench
-     - minutes a corner in the whole run (tt, ss_cold, ss_hot, ff_cold, ff_hot)
-     - kind
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
    * - loop
-     - 19, 37, 34, 33, 47
-     - wall
-   * - model
-     - 4.7, 4.8, 4.9, 5.6, 4.9
-     - CPU (``cpu_s``)
-   * - dcc
-     - 8, 7, 7, 6, 6
-     - wall
+     - 21.4
+     - 22.6
+     - 23.6
+     - 21.0
+     - 22.2
    * - vco
-     - 5, 5, 5, 6, 5
-     - wall
-   * - pump
-     - 5, 5, 5, 5, 4
-     - wall
+     - 4.2
+     - 4.3
+     - 3.9
+     - 4.7
+     - 4.1
+   * - dcc
+     - 3.9
+     - 4.0
+     - 5.6
+     - none printed
+     - 4.2
    * - div
-     - 2, 2, 3, 4, 4
-     - wall
+     - 3.2
+     - 3.2
+     - 3.3
+     - 4.1
+     - 4.0
+   * - model
+     - 2.9
+     - 2.7
+     - 2.0
+     - 2.7
+     - 2.5
+   * - pump
+     - 1.5
+     - 1.6
+     - 1.3
+     - 1.8
+     - 1.3
    * - pfd
-     - 4, 4, 3, 2, 2
-     - wall
+     - 1.0
+     - 1.2
+     - 1.3
+     - 1.1
+     - 1.2
    * - logic
-     - 0.7 (once)
-     - CPU (``cpu_s``)
+     - 0.5 (once)
+     -
+     -
+     -
+     -
 
-The loop bench's CPU at a corner is about 17 to 19 minutes when it runs beside a few others
-(loop bench notes), so its wall times above are mostly waiting for a core.
+The DCC bench at ff_cold stops with an error in its 70 % range case before it prints
+``cpu_s`` (the duty-cycle row is pending for that reason). In the fault stage the model bench
+with the pump's outputs swapped took 1.8 to 2.1 CPU-minutes a corner, and the logic bench with
+the wrong search sign 0.4.
+
+The loop bench is more than half of the CPU and the long pole. Its five runs started in the
+first wave of eight and ended 22 to 26 minutes later, while the other benches filled the
+remaining cores. About half of each loop run is the ten cycles of the whole transistor loop.

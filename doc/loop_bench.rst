@@ -168,15 +168,13 @@ point, so the loop also has to pull in. icp is code 36 (100 µA at tt) at every 
 Results
 -------
 
-The figures below come from the loop bench of this revision: at ss_cold, ss_hot, ff_cold and
-ff_hot from the whole ``signoff run`` on a clean clone, and at tt from ``signoff sim
-signoff/maklink.toml loop --corner tt`` after the transistor run's solver settings were made
-to fall back (the whole run's tt bench stopped there, because the settings that the other
-corners need did not solve the tt operating point). The static error, the mean, drift, tail,
-τ and the UP and DN widths come from the settling run (schematic PFD, pump, filter and bias,
-behavioural VCO and divider). The check figures come from the transistor run (whole loop on
-the schematic), and ``model_error_pct`` from the model against the settling run. Offsets are
-feedback minus reference, so a negative error means the feedback edge comes first.
+The figures below come from the loop bench in the whole ``signoff run`` of ``.ci/run`` on a
+clean clone of revision cd4c8f7, whose circuits and benches this revision keeps. The static error, the mean,
+drift, tail, τ and the UP and DN widths come from the settling run (schematic PFD, pump,
+filter and bias, behavioural VCO and divider). The check figures come from the transistor run
+(whole loop on the schematic), and ``model_error_pct`` from the model against the settling
+run. Offsets are feedback minus reference, so a negative error means the feedback edge comes
+first.
 
 .. list-table::
    :header-rows: 1
@@ -191,48 +189,48 @@ feedback minus reference, so a negative error means the feedback edge comes firs
      - model_error_pct
    * - tt
      - 1
-     - -3.83 (±0.01)
+     - -3.83 (±0.02)
      - -4.15, 0.34
-     - -0.24 ps, 58 ns
+     - -0.23 ps, 58 ns
      - 67.4 / 68.8
-     - +15.3 → -0.5
-     - 9.2
+     - +15.3 → -0.4
+     - 9.1
    * - ss_cold
      - 1
-     - -4.05 (±0.03)
-     - -4.90, 0.46
-     - -0.68 ps, 90 ns
+     - -4.00 (±0.13)
+     - -4.88, 0.45
+     - -0.70 ps, 92 ns
      - 77.9 / 79.1
-     - +12.9 → -1.4
+     - +12.9 → -4.0
      - 5.7
    * - ss_hot
      - 1
-     - -6.37 (±0.14)
-     - -5.18, -1.02
-     - 0.82 ps, 61 ns
-     - 93.6 / 94.3
-     - +9.5 → -3.1
+     - -6.37 (±0.15)
+     - -5.20, -1.01
+     - 0.81 ps, 61 ns
+     - 93.5 / 94.4
+     - +9.5 → -2.9
      - 3.8
    * - ff_cold
      - 1
      - -4.61 (±0.02)
      - -4.64, -0.01
-     - -0.00 ps, 30 ns
+     - -0.00 ps, 31 ns
      - 51.5 / 54.5
-     - +16.7 → -10.8
+     - +16.7 → -10.5
      - 3.3
    * - ff_hot
      - 1
-     - -4.86 (±0.03)
-     - -4.86, -0.01
-     - -0.00 ps, 72 ns
+     - -4.86 (±0.25)
+     - -4.87, -0.00
+     - 0.00 ps, 16 ns
      - 60.5 / 63.5
      - +16.1 → -5.8
      - 4.7
 
 The loop locks at every corner in both runs, the static error lies between −3.8 and −6.4 ps
 against the specification's ±10 ps, and the model agrees with the settling run's phase-step
-response within 3.3 to 9.2 %. The transistor run counts exactly 18 VCO cycles between feedback
+response within 3.3 to 9.1 %. The transistor run counts exactly 18 VCO cycles between feedback
 edges and corrects with the right sign, and the offset comes back inside the window within the
 ten cycles. The static error is negative everywhere: the feedback edge comes first, which fits
 the pump bench's negative net charge a cycle at these ends of vctrl (the UP excess must be
@@ -245,10 +243,11 @@ away. We read the static error as good to about a picosecond.
 CPU time
 --------
 
-CPU minutes of one loop bench run a corner (``/usr/bin/time`` around ``signoff sim``), with
-other simulations running on the same machine. At tt the parts took about 1.6 minutes for the
-five VCO fit runs, 6.2 for the 450 ns settling run, 1.2 for the model comparison, 1.0 for the
-6 ns pre-run and 8.0 for the ten transistor cycles.
+CPU minutes of the loop bench a corner, from the bench's own ``cpu_s`` figure in the same CI
+run, with eight bench runs sharing the machine's eight cores. At tt the parts took about
+1 minute for the five VCO fit runs (1.5 ns each), 8 for the 500 ns settling run, half a minute
+for the model comparison, 1.5 for the 5 ns pre-run and 11 for the ten transistor cycles, judged
+from the file times of the run folder.
 
 .. list-table::
    :header-rows: 1
@@ -257,25 +256,30 @@ five VCO fit runs, 6.2 for the 450 ns settling run, 1.2 for the model comparison
      - settling run
      - CPU minutes
    * - tt
-     - 450 ns
-     - 17.0
+     - 500 ns
+     - 21.4
    * - ss_cold
-     - 600 ns
-     - 18.7 (model comparison stopped early)
+     - 650 ns
+     - 22.6
    * - ss_hot
-     - 450 ns
-     - 16.3
+     - 500 ns
+     - 23.6
    * - ff_cold
-     - 450 ns
-     - 18.3
+     - 500 ns
+     - 21.0
    * - ff_hot
-     - 450 ns
-     - 16.5
+     - 650 ns
+     - 22.2
 
-The ss_cold tail (τ of 87 to 89 ns) needs about 600 ns before the fit pins its final value.
-In a trial at 450 ns the two fits there disagreed by 0.96 ps and the bench would have repeated the run 1.5 times longer,
-which cost about 16 more minutes in a trial. A 600 ns run from the start costs about 2 minutes
-more than 450 ns.
+The ss_cold tail (τ of 87 to 92 ns) needs about 600 ns before the fit pins its final value,
+and at ff_hot, where the tail is gone within 450 ns, a 500 ns run once gave two fits 0.93 ps
+apart and was repeated at 750 ns, so both run 650 ns from the start. A repeat costs the whole
+settling run again, about 8 minutes. The VCO fit runs were 3 ns long and measured from 1 ns. In the stored
+waveforms of the five fit runs of a tt bench run, the frequency over two whole periods from
+0.4 ns already agreed with the 1 to 3 ns figure within 0.005 %, so each fit run now lasts
+1.5 ns. The pre-run, which only finds the first feedback edge, went from 6 to 5 ns, one
+divider period of a 4 GHz ring after the first 0.3 ns. Larger step limits for the settling and transistor runs
+were tried and are not used (failure note "Loop bench: larger step limits").
 
 Simulator settings
 ------------------

@@ -153,12 +153,8 @@ of the controller's constant A that would have given it.
 Results
 -------
 
-These figures come from the model, fitted to schematic block runs, in one
-``signoff sim signoff/maklink.toml model --corner X`` run at each corner, each in its own copy
-of the project, with the controller of this revision and the pump before its last change
-(cp_en no longer pulls bp to vdd). After that change the same runs gave the same band, trim
-code and abs(dcount) for every N at every corner, bandwidths within 0.01 MHz and phase
-margins within 0.2° of the table, and the same lock times.
+These figures come from the model, fitted to schematic block runs, in the model bench of the
+whole ``signoff run`` of ``.ci/run`` on a clean clone of revision cd4c8f7, at each corner.
 
 .. list-table::
    :header-rows: 1
@@ -179,7 +175,7 @@ margins within 0.2° of the table, and the same lock times.
      - 9
      - 37
      - 107
-     - 100.9
+     - 101.0
      - 367
      - 12.49
      - 68.6
@@ -201,9 +197,9 @@ margins within 0.2° of the table, and the same lock times.
      - 5
      - 41
      - 126
-     - 109.6
+     - 109.7
      - 323
-     - 12.05
+     - 12.04
      - 68.6
      - 2.266
      - 299
@@ -211,24 +207,24 @@ margins within 0.2° of the table, and the same lock times.
      - 14
      - 8
      - 35
-     - 113
+     - 114
      - 74.8
      - 339
      - 11.99
      - 68.4
      - 2.266
-     - 296
+     - 298
    * -
      - 16
      - 6
      - 37
-     - 124
+     - 122
      - 78.1
      - 301
      - 11.55
      - 68.7
      - 2.258
-     - 313
+     - 308
    * -
      - 18
      - 4
@@ -247,7 +243,7 @@ margins within 0.2° of the table, and the same lock times.
      - 87
      - 93.8
      - 331
-     - 12.02
+     - 12.01
      - 68.4
      - 2.266
      - 301
@@ -258,10 +254,10 @@ margins within 0.2° of the table, and the same lock times.
      - 94
      - 98.8
      - 330
-     - 12.00
+     - 11.99
      - 68.4
      - 2.258
-     - 303
+     - 304
    * -
      - 18
      - 0
@@ -269,8 +265,8 @@ margins within 0.2° of the table, and the same lock times.
      - 100
      - 104.3
      - 391
-     - 13.40
-     - 67.4
+     - 13.38
+     - 67.5
      - 2.266
      - 260
    * - ff_cold
@@ -290,8 +286,8 @@ margins within 0.2° of the table, and the same lock times.
      - 35
      - 130
      - 126.7
-     - 369
-     - 12.86
+     - 368
+     - 12.85
      - 65.9
      - 2.258
      - 276
@@ -316,18 +312,18 @@ margins within 0.2° of the table, and the same lock times.
      - 12.79
      - 65.9
      - 2.266
-     - 277
+     - 278
    * -
      - 16
      - 7
      - 47
-     - 97
+     - 98
      - 167.1
      - 413
-     - 13.79
+     - 13.78
      - 66.1
      - 2.258
-     - 254
+     - 257
    * -
      - 18
      - 5
@@ -335,24 +331,24 @@ margins within 0.2° of the table, and the same lock times.
      - 107
      - 170.4
      - 418
-     - 13.78
+     - 13.76
      - 66.1
-     - 2.266
-     - 254
+     - 2.114
+     - 255
 
-The bandwidth spreads from 11.55 to 13.79 MHz (-8 % to +10 %) and the margin from 65.8° to
+The bandwidth spreads from 11.55 to 13.78 MHz (-8 % to +10 %) and the margin from 65.8° to
 68.7°, inside the specification's 9.375 to 15.625 MHz and 55° at every corner and N. Every
-cold start locks in 2.258 to 2.266 µs, and the model's static error after lock lies between
--6.9 ps (ss_hot) and +0.04 ps (ff_hot), set by :math:`Q_0`. The bench took 3.7 (ff_hot) to
-5.3 (ff_cold) CPU-minutes a corner by its own ``cpu_s`` figure, on a machine shared with other
-simulations. About half of that is the three VCO decks and a third the offset run.
+cold start locks in 2.114 to 2.266 µs, and the model's static error after lock lies between
+-2.3 ps (ff_hot) and -0.4 ps (ss_cold), set by :math:`Q_0`. The bench took 2.0 (ss_hot) to
+2.9 (tt) CPU-minutes a corner by its own ``cpu_s`` figure in that run, with eight bench runs
+sharing the machine. About half of that is the three VCO decks.
 
 The trim constant
 ^^^^^^^^^^^^^^^^^
 
 The controller sets icp = round(A·N/:math:`|\Delta_{count}|`) with A = 285. The ideal A over the fifteen cases
-runs from 254 to 313, and its geometric centre is 282, about 1 % under 285 and well under one
-code step, so we keep A = 285. The spread does not come from A. :math:`|\Delta_{count}|`
+runs from 255 to 312, and its geometric centre is 285 in the run above (282 in the runs before
+the offset run's change), well within one code step of A, so we keep A = 285. The spread does not come from A. :math:`|\Delta_{count}|`
 measures the chord gain between the 0.25 V and 0.45 V taps, while the loop runs at the local
 gain at its lock vctrl, and the pump current also moves with vctrl. For example, at ff_hot with
 N = 16 the loop locks at 0.41 V, where the gain is above the chord, and crosses at 13.8 MHz.

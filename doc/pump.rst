@@ -142,10 +142,10 @@ What remains at 0.24 V is mostly the turn-on and turn-off skew of the two paths.
 Results at every corner
 -----------------------
 
-The pump as it stands, ``signoff sim signoff/maklink.toml pump --corner X``, schematic. The
-net charge is the row ``pump_net_charge`` of this project (±5 ps at both vctrl). CPU is the
-user time of the whole bench run on a shared machine, from the runs of the pump before the
-enable change, which has the same decks.
+The pump as it stands, in the pump bench of the whole ``signoff run`` of ``.ci/run`` on a
+clean clone of revision cd4c8f7, schematic. The net charge is the row ``pump_net_charge`` of
+this project (±5 ps at both vctrl). CPU is the bench's own ``cpu_s`` in that run, with eight
+bench runs sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -159,48 +159,48 @@ enable change, which has the same decks.
      - bp_settle_ns
      - CPU
    * - tt
-     - −2.27 / −0.51
+     - −2.26 / −0.53
      - 68 ps
      - 0.22 %
      - 0.08 nA
      - 1.0 nA
      - 0.62
-     - 225 s
+     - 93 s
    * - ss_cold
-     - −1.18 / +0.45
+     - −1.17 / +0.44
      - 79 ps
      - 0.37 %
      - 0.04 nA
      - 0.1 nA
      - 0.71
-     - 207 s
+     - 96 s
    * - ss_hot
-     - −1.51 / +1.20
+     - −1.54 / +1.17
      - 94 ps
      - 2.92 %
-     - 7.1 nA
+     - 7.12 nA
      - 13.7 nA
      - 0.47
-     - 204 s
+     - 81 s
    * - ff_cold
-     - −2.69 / −1.33
+     - −2.74 / −1.33
      - 52 ps
      - 0.05 %
      - 0.05 nA
      - 0.2 nA
      - 0.60
-     - 180 s
+     - 106 s
    * - ff_hot
-     - −2.91 / −1.22
+     - −2.94 / −1.24
      - 62 ps
      - 0.29 %
-     - 11.1 nA
+     - 11.08 nA
      - 35.8 nA
      - 0.45
-     - 204 s
+     - 78 s
 
 The mismatch at ss_hot sits at 0.5 V, where the replica loop has only 26 dB of gain left (scratch AC run) and
-dnop lies 8.3 mV below vctrl. It was 2.88 % before the change, with the same bench.
+dnop lies 8.3 mV below vctrl. It was 2.88 % before the enable change, with the same bench.
 
 Compared with the figures before the enable change (section below), the static switches in
 the precharge paths slow the DN turn-on by about 1 ps, and the net charge at 0.24 V moved

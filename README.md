@@ -30,26 +30,23 @@ met yet stands in `signoff/pending`.
 | --- | --- | --- |
 | lock at N = 18 from preset codes and a 100 ps phase step | locked (1) at all five corners | loop bench, every corner, both runs (schematic) |
 | static phase error, settled | −3.8 to −6.4 ps (feedback before reference) | loop bench, every corner, settling run (schematic, behavioural VCO and divider) |
-| model against transistors on the phase step | 3.3 to 9.2 % (limit 20 %) | loop bench, every corner (model and schematic) |
+| model against transistors on the phase step | 3.3 to 9.1 % (limit 20 %) | loop bench, every corner (model and schematic) |
 | power in lock at 4.5 GHz, DCC and output buffer included | 1.94 mW | loop bench at tt, transistor run (schematic) |
 | loop bandwidth after trim, N = 14, 16 and 18 | 11.6 to 13.8 MHz | model bench, every corner (model) |
 | phase margin after trim | 65.8° to 68.7° | model bench, every corner (model) |
-| cold-start lock from reset release, band search and trim included | 2.26 to 2.27 µs | model bench, every corner, controller RTL in Icarus (model) |
+| cold-start lock from reset release, band search and trim included | 2.11 to 2.27 µs | model bench, every corner, controller RTL in Icarus (model) |
 | trim code and abs(dcount) at N = 18 | 36 to 51, 100 to 141 | model bench, every corner (model) |
 | pump net charge a cycle over Icp at vctrl 0.24 and 0.46 V | −2.9 to +1.2 ps | pump bench, every corner (schematic) |
 | controller bench, 25 cases | 0 failures, 0 unknown outputs after reset | logic bench (RTL in Icarus, model tt plant) |
 | divider count, every div_sel at its lock frequency and at 6.5 GHz | exact | div bench, every corner (schematic) |
 | PFD overlap into the pump's gate load | 70 ps (95 ps at ss_hot) | pfd bench, every corner (schematic) |
 | VCO range within vctrl 0.2 to 0.5 V | 2.45 to 6.70 GHz, 41 % least band overlap | vco bench at tt (schematic) |
+| whole CI (`bash .ci/run`) on 8 cores | 30.9 minutes, 208 CPU-minutes | clean clone, `doc/bench_time.rst` |
 
-The loop figures come from the whole `signoff run` of this revision on a clean clone, and at
-tt from `signoff sim signoff/maklink.toml loop --corner tt` after the transistor run's solver
-settings were made to fall back (the loop bench notes say why). The model, pump and logic
-figures come from `signoff sim` runs of this revision (`make model CORNER=X` and so on), and
-the divider, PFD and VCO figures from the earlier `signoff run`, whose circuits these benches
-have not changed. The
-duty-cycle corrector holds 48 to 52 % with five mismatch seeds at four corners, and its bench
-still stops at ff_cold. The reference spur and random jitter benches are not built yet.
+Every figure in the table comes from the whole `signoff run` of `bash .ci/run` on a clean
+clone of revision cd4c8f7, whose circuits and benches this revision keeps. The duty-cycle
+corrector holds 48 to 52 % with five mismatch seeds at four corners, and its bench still stops
+at ff_cold. The reference spur and random jitter benches are not built yet.
 
 The loop bench runs in the two parts that the specification allows when the whole
 transistor loop would take more than 30 minutes a corner, a settling run with a behavioural
