@@ -230,12 +230,11 @@ def run_until_settled(name, body, vdd):
     # A failure after the cut does not count, so that the result does not depend on how
     # soon the process was stopped.
     text = log.read_text(errors="replace") if log.exists() else ""
-    bad = spice.FATAL.search(text)
-    if bad:
-        line = text[text.rfind("\n", 0, bad.start()) + 1: text.find("\n", bad.end())]
+    line = spice.fatal_line(text)
+    if line is not None:
         when = re.search(r"time = ([-+0-9.eE]+)", line)
         if settled is None or not when or float(when.group(1)) <= settled:
-            raise spice.SimulationError(f"{name}: {line.strip()}")
+            raise spice.SimulationError(f"{name}: {line}")
     if settled is None and process.returncode != 0:
         raise spice.SimulationError(f"{name}: ngspice exit {process.returncode}\n{text[-2000:]}")
 

@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from maklink import charge, spice, waveform  # noqa: E402
+from maklink.fit import PFD_HIGH, PFD_LOW  # noqa: E402
 
 PERIOD = 4e-9
 FIRST_PULSE = 0.5e-9
@@ -41,10 +42,6 @@ SETTLE_BAND = 1e-3
 SETTLE_SPAN = 50e-9
 
 CODE = 36
-
-# PFD internal nodes in the reset state, with ref and fb low
-PFD_HIGH = "arf arfp arm armrp dncomp dnsp dnx rd2 rdumo rstb rstn upcomp upsp upx".split()
-PFD_LOW = "arfb arfs armb armrs dnkeep dnsr dnss dntrue rd1 rd3 rdum rdums rst rsts upkeep upsr upss uptrue".split()
 
 
 def tag(value):

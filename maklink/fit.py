@@ -22,7 +22,7 @@ PUMP_VCTRL = [0.2, 0.25, 0.3, 0.35, 0.4, 0.45, 0.5]
 PUMP_CODES = [20, 40, 63]
 OFFSET_CODE = 36
 
-# PFD internal nodes in the reset state, with ref and fb low (as in the pump bench)
+# PFD internal nodes in the reset state, with ref and fb low (the pump bench uses them too)
 PFD_HIGH = "arf arfp arm armrp dncomp dnsp dnx rd2 rdumo rstb rstn upcomp upsp upx".split()
 PFD_LOW = "arfb arfs armb armrs dnkeep dnsr dnss dntrue rd1 rd3 rdum rdums rst rsts upkeep upsr upss uptrue".split()
 

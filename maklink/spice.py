@@ -84,11 +84,18 @@ def run(name, body, folder=None, timeout=3600):
     text = log.read_text(errors="replace") if log.exists() else ""
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {done.returncode}\n{text[-2000:]}{done.stderr[-1000:]}")
-    bad = FATAL.search(text)
-    if bad:
-        line = text[text.rfind("\n", 0, bad.start()) + 1: text.find("\n", bad.end())]
-        raise SimulationError(f"{name}: {line.strip()}")
+    line = fatal_line(text)
+    if line is not None:
+        raise SimulationError(f"{name}: {line}")
     return text
+
+
+def fatal_line(text):
+    """The whole log line of the first error that ngspice printed, or None."""
+    bad = FATAL.search(text)
+    if not bad:
+        return None
+    return text[text.rfind("\n", 0, bad.start()) + 1: text.find("\n", bad.end())].strip()
 
 
 def measures(text, names):
