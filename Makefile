@@ -1,9 +1,9 @@
 CORNER ?= tt
 CONFIG := signoff/maklink.toml
 PYTHON ?= python3
-BENCHES := loop model vco pump div pfd bias dcc
+BENCHES := loop model vco pump div pfd bias dcc spur
 
-.PHONY: test signoff logic $(BENCHES)
+.PHONY: test signoff logic phase-error $(BENCHES)
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -18,3 +18,8 @@ logic:
 
 signoff:
 	signoff run $(CONFIG)
+
+# static phase error predicted from the pump and PFD benches, beside the loop bench's, read
+# from the run folders of a whole signoff run
+phase-error:
+	$(PYTHON) -m maklink.phase_error build/signoff/maklink/spec doc/phase_error_table.rst

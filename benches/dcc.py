@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 from time import sleep
 
@@ -11,17 +12,17 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from maklink import spice, waveform  # noqa: E402
+from maklink import mismatch, spice, waveform  # noqa: E402
 
 FREQUENCY = 4.5e9
 PERIOD = 1 / FREQUENCY
 EDGE = 20e-12
 MAX_STEP = "4p"
+RETRY_STEP = "2p"
 STOP = 60e-9
 WINDOW = 20
 SETTLE_BAND = 0.2
 SEEDS = range(1, 6)
-SIGMA_ONE_FIN = 10e-3
 MISMATCH_CELLS = ("dcc", "outbuf")
 
 # A transient is cut at the first check (FIRST_CHECK, then every CHECK_STEP) that ends
@@ -36,6 +37,8 @@ CHECK_PASSES = 5
 POLL_SECONDS = 0.5
 TIMEOUT_SECONDS = 3600
 SAVED = ["v(in)", "v(pin)", "i(vdcc)", "i(vbuf)"]
+LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "maklink.limits.toml"
+DUTY_ROW = "duty_cycle"
 
 balance_points = {}
 
@@ -44,43 +47,21 @@ balance_points = {}
 RANGE_INPUTS = (30, 70)
 
 
+class TimestepLost(spice.SimulationError):
+    def __init__(self, message, at):
+        super().__init__(message)
+        self.at = at
+
+
 def source_width(duty_pct):
     """Pulse width that gives DUTY_PCT at the inverting driver's output."""
     return (1 - duty_pct / 100) * PERIOD - EDGE
 
 
-def mismatch_netlist(seed):
-    """A copy of the sign-off netlist with a random threshold shift on every device of our cells."""
-    rng = np.random.default_rng(seed)
-    inside = False
-    shifted = 0
-    lines = []
-    for line in Path(os.environ["SIGNOFF_NETLIST"]).read_text().splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt":
-            inside = words[1] in MISMATCH_CELLS
-        elif len(words) >= 1 and words[0].lower() == ".ends":
-            inside = False
-        elif inside and line.startswith(("N", "n")):
-            fins = re.search(r"nfin=(\d+)", line)
-            if not fins:
-                raise spice.SimulationError(f"no nfin on {line!r}")
-            shift = rng.normal(0, SIGMA_ONE_FIN / np.sqrt(int(fins.group(1))))
-            device, _, comment = line.partition(" $")
-            line = f"{device} delvtrand={shift:.5e}" + (f" ${comment}" if comment else "")
-            shifted += 1
-        lines.append(line)
-    if shifted == 0:
-        raise spice.SimulationError(f"no devices of {MISMATCH_CELLS} in the netlist")
-    path = spice.workdir() / f"mismatch_{seed}.spice"
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def cells(seed):
     if seed is None:
         return spice.preamble()
-    return f".include {os.environ['SIGNOFF_HEADER']}\n.include {mismatch_netlist(seed)}\n"
+    return f".include {os.environ['SIGNOFF_HEADER']}\n.include {mismatch.mismatch_netlist(seed, MISMATCH_CELLS)}\n"
 
 
 def circuit(title, duty_pct, included):
@@ -227,15 +208,8 @@ def run_until_settled(name, body, vdd):
                 process.kill()
             process.wait()
 
-    # A failure after the cut does not count, so that the result does not depend on how
-    # soon the process was stopped.
     text = log.read_text(errors="replace") if log.exists() else ""
-    bad = spice.FATAL.search(text)
-    if bad:
-        line = text[text.rfind("\n", 0, bad.start()) + 1: text.find("\n", bad.end())]
-        when = re.search(r"time = ([-+0-9.eE]+)", line)
-        if settled is None or not when or float(when.group(1)) <= settled:
-            raise spice.SimulationError(f"{name}: {line.strip()}")
+    check_log(name, text, settled)
     if settled is None and process.returncode != 0:
         raise spice.SimulationError(f"{name}: ngspice exit {process.returncode}\n{text[-2000:]}")
 
@@ -248,7 +222,26 @@ def run_until_settled(name, body, vdd):
     return time[keep], {key: column[keep] for key, column in columns.items()}
 
 
-def transient_deck(title, duty_pct, vdd, included, first):
+def check_log(name, text, settled):
+    """Raise on an error line in an ngspice log, unless it came after the cut at SETTLED.
+
+    A failure after the cut does not count, so that the result does not depend on how soon
+    the process was stopped.
+    """
+    bad = spice.FATAL.search(text)
+    if not bad:
+        return
+    end = text.find("\n", bad.end())
+    line = text[text.rfind("\n", 0, bad.start()) + 1: end if end >= 0 else len(text)].strip()
+    when = re.search(r"time = ([-+0-9.eE]+)", line)
+    if settled is not None and when and float(when.group(1)) > settled:
+        return
+    if when and "timestep too small" in line.lower():
+        raise TimestepLost(f"{name}: {line}", float(when.group(1)))
+    raise spice.SimulationError(f"{name}: {line}")
+
+
+def transient_deck(title, duty_pct, vdd, included, first, step=MAX_STEP):
     return f"""{circuit(title, duty_pct, included)}
 * Preset trim at mid-range with the integrating capacitor charged to the second stage's balance
 * point. The first stage's high gain puts its output at a rail in the operating point, and
@@ -256,7 +249,7 @@ def transient_deck(title, duty_pct, vdd, included, first):
 .ic v(xdcc.trim)={vdd / 2:.4f} v(xdcc.first)={first:.4f}
 + v(xdcc.average_true)={vdd / 2:.4f} v(xdcc.average_bar)={vdd / 2:.4f}
 .save {" ".join(SAVED)}
-.tran 1p {STOP:.4e} 0 {MAX_STEP}
+.tran 1p {STOP:.4e} 0 {step}
 .end
 """
 
@@ -303,7 +296,17 @@ def run_case(name, duty_pct, vdd, settle=True, seed=None):
     title = f"dcc bench, {duty_pct} % input" + ("" if seed is None else f", seed {seed}")
     included = cells(seed)
     first = balance_point(seed, vdd, included)
-    time, columns = run_until_settled(name, transient_deck(title, duty_pct, vdd, included, first), vdd)
+
+    # The kit driver can lose the time step at a 4 ps limit (ff_cold, 70 % input), and the
+    # solver options we tried only cleared it by moving the time points. Such a case is run
+    # again from the start at half the step, and the bench says so.
+    try:
+        time, columns = run_until_settled(name, transient_deck(title, duty_pct, vdd, included, first), vdd)
+    except TimestepLost as error:
+        print(f"{name}: time step lost at {error.at * 1e9:.3f} ns with a {MAX_STEP} limit, "
+              f"run again with {RETRY_STEP}", flush=True)
+        deck = transient_deck(title, duty_pct, vdd, included, first, RETRY_STEP)
+        time, columns = run_until_settled(f"{name}_retry", deck, vdd)
     level = vdd / 2
     pin_rises = waveform.crossings(time, columns["v(pin)"], level, "rise")
     if pin_rises.size < WINDOW + 1:
@@ -317,12 +320,44 @@ def run_case(name, duty_pct, vdd, settle=True, seed=None):
         "outbuf_uw": 1e6 * waveform.average_power(time, columns["i(vbuf)"], vdd, start, stop),
     }
     if settle:
-        result["settle_ns"] = 1e9 * settle_time(time, columns["v(pin)"], level, result["out"])
+        try:
+            result["settle_ns"] = 1e9 * settle_time(time, columns["v(pin)"], level, result["out"])
+        except waveform.MeasurementError as error:
+            result["unsettled"] = f"{name}: {error}"
     return result
+
+
+def settle_ns(case):
+    """Settling time of a case, or the reason it has none as an error."""
+    if "unsettled" in case:
+        raise waveform.MeasurementError(case["unsettled"])
+    return case["settle_ns"]
+
+
+def duty_row(path=LIMITS):
+    """Lower and upper bound of the duty row, from the limits that the sign-off judges."""
+    try:
+        rows = tomllib.loads(Path(path).read_text())["spec"]
+        row = next(row for row in rows if row.get("name") == DUTY_ROW)
+        return float(row["min"]), float(row["max"])
+    except (OSError, KeyError, StopIteration, TypeError, ValueError, tomllib.TOMLDecodeError) as error:
+        raise spice.SimulationError(f"no {DUTY_ROW} row with min and max in {path}") from error
+
+
+def worst_duty(duties):
+    """The duty farthest from 50 %."""
+    if len(duties) == 0:
+        raise waveform.MeasurementError("no duty to judge")
+    return max(duties, key=lambda duty: abs(duty - 50))
+
+
+def within(duty, bounds):
+    return bounds[0] <= duty <= bounds[1]
 
 
 def main():
     vdd = spice.corner()["vdd"]
+    bounds = duty_row()
 
     low = run_case("duty_45", 45, vdd)
     high = run_case("duty_55", 55, vdd)
@@ -331,21 +366,37 @@ def main():
     spice.figure("duty_45_pct", low["out"])
     spice.figure("duty_55_pct", high["out"])
 
+    nominal = [low, high]
+    power = [case["dcc_uw"] + case["outbuf_uw"] for case in nominal]
+    spice.figure("power_dcc_uw", max(case["dcc_uw"] for case in nominal))
+    spice.figure("power_outbuf_uw", max(case["outbuf_uw"] for case in nominal))
+    spice.figure("power_uw", max(power))
+
+    # With the nominal cases already outside the row, the seeds cannot bring the worst case
+    # back inside it, so we skip them and the range runs to keep a failing run short.
     duties = [low["out"], high["out"]]
-    settles = [low["settle_ns"], high["settle_ns"]]
+    if not within(worst_duty(duties), bounds):
+        print(f"The seed loop and the range runs were not run, because the nominal cases already "
+              f"miss the duty row ({bounds[0]:g} to {bounds[1]:g} %). duty_pct and settle_ns come "
+              f"from the nominal cases, and duty_mismatch_spread_pct and range_pct are not measured.",
+              flush=True)
+        unsettled = [case["unsettled"] for case in nominal if "unsettled" in case]
+        if unsettled:
+            print(f"settle_ns is not measured, because of {' and '.join(unsettled)}.", flush=True)
+        else:
+            spice.figure("settle_ns", max(settle_ns(case) for case in nominal))
+        spice.figure("duty_pct", worst_duty(duties))
+        return
+
+    settles = [settle_ns(low), settle_ns(high)]
     for seed in SEEDS:
         for duty_pct in (45, 55):
             case = run_case(f"seed_{seed}_{duty_pct}", duty_pct, vdd, seed=seed)
             duties.append(case["out"])
-            settles.append(case["settle_ns"])
+            settles.append(settle_ns(case))
     spice.figure("settle_ns", max(settles))
     spice.figure("duty_mismatch_spread_pct", max(duties) - min(duties))
-    spice.figure("duty_pct", max(duties, key=lambda duty: abs(duty - 50)))
-
-    power = [case["dcc_uw"] + case["outbuf_uw"] for case in (low, high)]
-    spice.figure("power_dcc_uw", max(low["dcc_uw"], high["dcc_uw"]))
-    spice.figure("power_outbuf_uw", max(low["outbuf_uw"], high["outbuf_uw"]))
-    spice.figure("power_uw", max(power))
+    spice.figure("duty_pct", worst_duty(duties))
 
     corrections = []
     for duty_pct in RANGE_INPUTS:

@@ -205,6 +205,7 @@ xpfd vdd 0 ref_in fb up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb cp_en ibias vctrl cp
 xfilter vdd 0 vctrl vtap force forceb filter
 xbias vdd 0 {icp} lo lo ibias vtap force forceb bias
+cw_ref ref_in 0 {{1e-15*wire_scale}}
 cw_fb fb 0 {{1e-15*wire_scale}}
 cw_up up 0 {{1e-15*wire_scale}}
 cw_upb upb 0 {{1e-15*wire_scale}}

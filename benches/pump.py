@@ -1,5 +1,7 @@
-"""Charge pump bench: DC match, timing, net charge behind the PFD, tail-bias settling and power."""
+"""Charge pump bench: DC match with a mismatch run, timing, net charge behind the PFD, tail-bias
+settling and power."""
 
+import os
 import sys
 from pathlib import Path
 
@@ -7,7 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from maklink import charge, spice, waveform  # noqa: E402
+from maklink import charge, mismatch, spice, waveform  # noqa: E402
 
 PERIOD = 4e-9
 FIRST_PULSE = 0.5e-9
@@ -24,6 +26,20 @@ VCTRL_REPORT = [0.2, 0.3, 0.4, 0.5]
 VCTRL_TRAN = [0.2, 0.5]
 VCTRL_CHARGE = [0.24, 0.46]
 LINES = ["up", "upb", "dn", "dnb"]
+
+# Mismatch run: DC sweeps only, with a threshold shift (delvtrand, sigma 10 mV/sqrt(nfin)) on
+# every transistor of the pump and of the bias block. The bias block is included because its
+# DAC sets ibias.
+SEEDS = range(1, 9)
+MISMATCH_CELLS = ("cp", "bias")
+
+# active lines and cp_en of each DC sweep
+DC_CASES = {
+    "up": (["up"], "high"),
+    "dn": (["dn"], "high"),
+    "off": ([], "high"),
+    "disabled": (["up", "dn"], "low"),
+}
 
 # PFD-driven runs: the first cycle settles and the second is measured. The step limit is 4 ps,
 # and chgtol is lowered from its default of 10 fC so that the truncation-error control sees the
@@ -97,10 +113,11 @@ def drivers(active, pulsed):
     return "\n".join(lines) + "\n"
 
 
-def common(title, enable="high"):
+def common(title, enable="high", included=None):
     """Supplies, cp_en from a tie cell (or left to the caller with ENABLE None), the bias block
-    and the pump. The pump has its own supply, so power_uw is the pump's alone."""
-    body = f"{title}\n" + spice.preamble()
+    and the pump. The pump has its own supply, so power_uw is the pump's alone. INCLUDED
+    replaces the sign-off header and netlist."""
+    body = f"{title}\n" + (included or spice.preamble())
     # rshunt and itl1 as in the bias bench: nodes held only by leakage in the bias block and
     # the tie cells otherwise run to NaN at the cold corners' operating point. itl2 lets the
     # DC sweep with cp_en low step past 0.22 V at ss_cold.
@@ -117,25 +134,68 @@ def common(title, enable="high"):
     return body
 
 
-def dc_currents():
-    """Current into vctrl for UP on, DN on, both off, and both on with cp_en low, over the DC
-    vctrl points."""
+def mismatch_preamble(seed):
+    """The sign-off header and a copy of the netlist with SEED's threshold shifts."""
+    netlist = mismatch.mismatch_netlist(seed, MISMATCH_CELLS)
+    return f".include {os.environ['SIGNOFF_HEADER']}\n.include {netlist}\n"
+
+
+def first_point(path):
+    """Node voltages at the first point of a sweep that wrdata wrote with all vectors. Branch
+    currents and the internal nodes of devices (#) and kit cells (%) are left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise spice.SimulationError(f"missing operating point file {path}")
+    lines = path.read_text(errors="replace").splitlines()
+    if len(lines) < 2:
+        raise spice.SimulationError(f"operating point file {path} has no data")
+    names, values = lines[0].split(), lines[1].split()
+    if len(names) != len(values):
+        raise spice.SimulationError(f"operating point file {path} has {len(names)} names and {len(values)} values")
+    try:
+        found = {name: float(value) for name, value in zip(names[1:], values[1:])
+                 if name != "v-sweep" and "#" not in name and "%" not in name}
+    except ValueError as error:
+        raise spice.SimulationError(f"operating point file {path} has a garbled value") from error
+    if not found:
+        raise spice.SimulationError(f"operating point file {path} has no node voltages")
+    return found
+
+
+def nodeset_lines(voltages, per_line=8):
+    items = [f"v({name})={value:.6e}" for name, value in sorted(voltages.items())]
+    return "".join(".nodeset " + " ".join(items[k:k + per_line]) + "\n" for k in range(0, len(items), per_line))
+
+
+def dc_currents(modes=tuple(DC_CASES), included=None, suffix="", start=None):
+    """Current into vctrl and dnop over the DC vctrl points for each of MODES: UP on, DN on,
+    both off, and both on with cp_en low. Without START each sweep also returns the node
+    voltages of its first point; with it, each sweep begins from START[mode]."""
     found = {}
-    cases = (("up", ["up"], "high"), ("dn", ["dn"], "high"), ("off", [], "high"), ("disabled", ["up", "dn"], "low"))
     vectors = ["i(vc)", "v(xcp.dnop)"]
-    for mode, active, enable in cases:
-        body = common(f"maklink pump DC {mode}", enable) + drivers(active, False)
+    for mode in modes:
+        active, enable = DC_CASES[mode]
+        name = f"dc_{mode}{suffix}"
+        body = common(f"maklink pump DC {mode}{suffix}", enable, included) + drivers(active, False)
         body += "vc out 0 0.35\n"
+        if start is not None:
+            body += nodeset_lines(start[mode])
         step = VCTRL_DC[1] - VCTRL_DC[0]
         body += f".dc vc {VCTRL_DC[0]} {VCTRL_DC[-1] + step / 2:.3f} {step:.3f}\n"
-        path = spice.workdir() / f"dc_{mode}.txt"
-        body += ".control\nrun\n" + spice.wrdata_lines(path, vectors) + ".endc\n.end\n"
-        spice.run(f"dc_{mode}", body)
+        path = spice.workdir() / f"{name}.txt"
+        nodes = spice.workdir() / f"{name}_nodes.txt"
+        body += ".control\nrun\n" + spice.wrdata_lines(path, vectors)
+        if start is None:
+            body += f"wrdata {nodes} all\n"
+        body += ".endc\n.end\n"
+        spice.run(name, body)
         sweep, columns = spice.read_wrdata(path, vectors)
         if len(sweep) != len(VCTRL_DC) or not np.allclose(sweep, VCTRL_DC, atol=1e-6):
-            raise spice.SimulationError(f"DC sweep {mode} returned points {sweep}")
+            raise spice.SimulationError(f"DC sweep {name} returned points {sweep}")
         # i(vc) is positive when current flows from the pump into the source
         found[mode] = {"into_vctrl": columns["i(vc)"], "dnop": columns["v(xcp.dnop)"]}
+        if start is None:
+            found[mode]["start"] = first_point(nodes)
     return found
 
 
@@ -235,6 +295,51 @@ def one_pulse(time, value, level, begin, end, what):
     return rise[0], fall[0]
 
 
+def current_mismatch(sink, source):
+    """UP minus DN current over their mean at each DC point."""
+    sink = np.asarray(sink, dtype=float)
+    source = np.asarray(source, dtype=float)
+    if sink.shape != source.shape or sink.size == 0:
+        raise waveform.MeasurementError("UP and DN currents must be sweeps of one length")
+    if np.any(sink <= 0) or np.any(source <= 0):
+        raise waveform.MeasurementError("UP must sink from vctrl and DN must source into it")
+    return (sink - source) / ((sink + source) / 2)
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise waveform.MeasurementError(f"no largest value in {values}")
+    return float(values[np.argmax(np.abs(values))])
+
+
+def seed_spread(ratios):
+    """Standard deviation of the mismatch over the seeds at each DC point, the largest of them."""
+    ratios = np.asarray(ratios, dtype=float)
+    if ratios.ndim != 2 or ratios.shape[0] < 2:
+        raise waveform.MeasurementError("a spread needs two or more seeds of one sweep each")
+    return float(np.max(np.std(ratios, axis=0, ddof=1)))
+
+
+def mismatch_run(start):
+    """UP and DN DC sweeps for each seed, from the nominal sweeps' first points START. Prints
+    each seed's worst mismatch over vctrl and returns the mismatch sweeps and the seeds that
+    could not be measured."""
+    ratios = []
+    failed = []
+    for seed in SEEDS:
+        try:
+            dc = dc_currents(("up", "dn"), mismatch_preamble(seed), f"_seed{seed}", start)
+            ratio = current_mismatch(-dc["up"]["into_vctrl"], dc["dn"]["into_vctrl"])
+        except (spice.SimulationError, waveform.MeasurementError) as error:
+            failed.append(f"mismatch_seed{seed}_pct not measured: {error}")
+            continue
+        spice.figure(f"mismatch_seed{seed}_pct", largest(ratio) * 100)
+        ratios.append(ratio)
+    return ratios, failed
+
+
 def main():
     cond = spice.corner()
     vdd = cond["vdd"]
@@ -248,32 +353,34 @@ def main():
     for vctrl in VCTRL_REPORT:
         spice.figure(f"i_up_{tag(vctrl)}_ua", sink[at[vctrl]] * 1e6)
         spice.figure(f"i_dn_{tag(vctrl)}_ua", source[at[vctrl]] * 1e6)
-    if np.any(sink <= 0) or np.any(source <= 0):
-        raise spice.SimulationError("UP must sink from vctrl and DN must source into it")
-    mismatch = np.abs(sink - source) / ((sink + source) / 2)
-    spice.figure("nominal_mismatch_pct", float(np.max(mismatch)) * 100)
+    nominal = current_mismatch(sink, source)
+    spice.figure("nominal_mismatch_pct", abs(largest(nominal)) * 100)
     for vctrl in (0.2, 0.5):
         spice.figure(f"dnop_minus_vctrl_{tag(vctrl)}_mv", (dc["dn"]["dnop"][at[vctrl]] - vctrl) * 1e3)
     spice.figure("leak_na", float(np.max(np.abs(leak))) * 1e9)
     spice.figure("i_disabled_na", float(np.max(np.abs(dc["disabled"]["into_vctrl"]))) * 1e9)
 
-    # Turn-on and turn-off timing
-    worst_delta = 0.0
+    # Turn-on and turn-off timing, UP minus DN
+    on_skews, off_skews, deltas = [], [], []
     for vctrl in VCTRL_TRAN:
         k = at[vctrl]
         time, up = timing_run(vctrl, "up")
         on_up, off_up = delays(time, up["v(up)"], -up["i(vmeas)"], sink[k] / 2, vdd)
         time, dn = timing_run(vctrl, "dn")
         on_dn, off_dn = delays(time, dn["v(dn)"], dn["i(vmeas)"], source[k] / 2, vdd)
-        delta = (off_up - on_up) - (off_dn - on_dn)
+        on_skews.append(on_up - on_dn)
+        off_skews.append(off_up - off_dn)
+        deltas.append((off_up - on_up) - (off_dn - on_dn))
         spice.figure(f"t_on_up_{tag(vctrl)}_ps", on_up * 1e12)
         spice.figure(f"t_off_up_{tag(vctrl)}_ps", off_up * 1e12)
         spice.figure(f"t_on_dn_{tag(vctrl)}_ps", on_dn * 1e12)
         spice.figure(f"t_off_dn_{tag(vctrl)}_ps", off_dn * 1e12)
-        spice.figure(f"delta_up_minus_dn_{tag(vctrl)}_ps", delta * 1e12)
-        if abs(delta) > abs(worst_delta):
-            worst_delta = delta
-    spice.figure("delta_up_minus_dn_ps", worst_delta * 1e12)
+        spice.figure(f"on_delay_up_minus_dn_{tag(vctrl)}_ps", on_skews[-1] * 1e12)
+        spice.figure(f"off_delay_up_minus_dn_{tag(vctrl)}_ps", off_skews[-1] * 1e12)
+        spice.figure(f"delta_up_minus_dn_{tag(vctrl)}_ps", deltas[-1] * 1e12)
+    spice.figure("on_delay_up_minus_dn_ps", largest(on_skews) * 1e12)
+    spice.figure("off_delay_up_minus_dn_ps", largest(off_skews) * 1e12)
+    spice.figure("delta_up_minus_dn_ps", largest(deltas) * 1e12)
 
     # Net charge a cycle behind the PFD, against the DC pump current
     start = FIRST_PULSE + (CHARGE_CYCLES - CHARGE_MEASURED - 0.5) * PERIOD
@@ -321,6 +428,15 @@ def main():
             continue
         spice.figure(f"{node}_mv", final * 1e3)
         spice.figure(f"{node}_settle_ns", settle * 1e9)
+
+    # Mismatch run. mismatch_pct is the worst of every seed, so one seed that fails leaves it
+    # out. Each seed's sweeps start from the nominal operating point, because from scratch
+    # ngspice needs gmin stepping and 2300 to 2900 iterations for each one.
+    ratios, seed_failures = mismatch_run({mode: dc[mode]["start"] for mode in ("up", "dn")})
+    failed += seed_failures
+    if not seed_failures:
+        spice.figure("mismatch_pct", max(abs(largest(ratio)) for ratio in ratios) * 100)
+        spice.figure("mismatch_sigma_pct", seed_spread(ratios) * 100)
     if failed:
         raise charge.MeasurementError("; ".join(failed))
 

@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it, working concrete
 cases by hand. A second reading of the plan added cases R1 to R5, and a review of the first
 closed loop (every netlist and bench read, and a clean-clone run of the whole CI) added R6 to
-R10. Each row gives the failing case, its severity, the fix, and the test or run that covers
-it. The last column says plainly whether that test exists yet.
+R10. R11 came from the DCC bench at ff_cold. Each row gives the failing case, its severity,
+the fix, and the test or run that covers it. The last column says plainly whether that test exists yet.
 
 Findings on the plan
 --------------------
@@ -142,17 +142,17 @@ Cases from the second reading
      - medium
      - The spur bench runs at 0.24 and 0.46 V and reports the worse. The loop bench's
        preset band is chosen so that it locks near the end with the larger pump mismatch.
-     - Partly: the loop bench's presets lock each corner near the end of vctrl with the
-       larger pump mismatch (loop bench notes), and the pump bench holds the net charge at
-       0.24 and 0.46 V. The spur bench is not built yet.
+     - Exists: the spur bench runs seeds 1 to 8 at 0.24 and 0.46 V at every corner and
+       prints the worse as spur_dbc (the 0.46 V end worst everywhere), the loop bench's
+       presets lock each corner near the end of vctrl with the larger pump mismatch (loop
+       bench notes), and the pump bench holds the net charge at 0.24 and 0.46 V.
 
 Cases from the review of the first loop
 ---------------------------------------
 
 Each repair was first shown failing by the shortest run we had, then fixed, and the same run
 repeated. The runs are ``signoff sim signoff/maklink.toml BENCH --corner X`` on schematic
-netlists. R7 and R8 belong to the pump's mismatch run and the VCO's output stage, which come
-with the spur and duty benches.
+netlists. R8 belongs to the VCO's output stage, which comes with the duty bench.
 
 .. list-table::
    :header-rows: 1
@@ -184,16 +184,27 @@ with the spur and duty benches.
        static_phase_error. The error equation in the pump notes gains the sagging-pulse term.
    * - R7
      - The DN output follows the half-size replica through the MUX, so the random mismatch
-       reads near 6 % σ by hand.
+       reads near 6 % σ by hand. The pump bench's mismatch run gives a spread of 3.9 to 5.4 %
+       over eight seeds and a worst seed of 7.4 to 11.2 % over the corners.
      - high
      - Seed loop in the pump bench, and larger tails, replica and mirror.
-     - Not built yet: the pump bench has no seed loop.
+     - Exists in part: the pump bench's mismatch run (seeds 1 to 8, delvtrand with
+       σ = 10 mV/√nfin on every transistor of the pump and the bias block) prints
+       mismatch_pct for the stretch row pump_mismatch at every corner. The resizing is a study
+       so far (failure note "Pump mismatch: sizing tries toward the 3 % stretch row"): larger
+       tails and replica amplifier bring tt from 8.7 to 5.3 %, and the gate-switched DN copy
+       limits the rest.
    * - R8
      - The VCO's output buffers trip near 0.35 V against a ring swing centred near 0.25 V,
-       so vco_out runs at 41.5 to 44.1 % duty.
+       so vco_out runs at 41.5 to 44.1 % duty. A ring node alone runs at 47.0 to 49.6 % at
+       the middle of its own swing, so a stage tripping at the midpoint would still be off.
      - medium-high
-     - A first buffer that trips at the ring's midpoint, or a differential first stage.
-     - Not built yet. The VCO bench now prints the output duty of every point it runs.
+     - A differential first stage on each node pair (a PMOS pair on a1 and b1 with a mirror
+       load), which switches where the two rings cross.
+     - Not built yet. In scratch runs at every corner the proposed stage gave 49.2 to 49.9 %
+       against 41.0 to 45.2 %, moved the bands by under 0.03 % and added about 8 % to the VCO
+       supply (failure note "VCO output duty below 50 %"). The VCO bench prints the output
+       duty of every point it runs.
    * - R9
      - The tail-bias pass device Nbiaspass was read as nearly off at ss_cold (0.22 V of Vgs
        with nbias at 0.45 V), so that nbias would creep for 100 to 200 ns after cp_en. With
@@ -221,3 +232,12 @@ with the spur and duty benches.
        the old test gave no figure and the new one gives −5.46 ps.
      - Exists: lock and static_phase_error at every corner, and the tests of the settling
        measurement.
+   * - R11
+     - The DCC bench lost its time step at ff_cold in the 70 % range case (4 ps limit,
+       8.359 ns, at the output of the kit inverter that drives the DCC), so the duty row had
+       no figure at that corner.
+     - medium
+     - A case that loses its time step is run again from the start at 2 ps, and the bench
+       says so. Solver options (gmin, abstol, reltol, itl4, xmu, gear) only moved the failure.
+     - Exists: the dcc bench prints every figure at all five corners, and
+       fault_dcc_detector_swapped fails duty_cycle at every corner.

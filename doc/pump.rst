@@ -68,7 +68,10 @@ oscillated near 170 MHz (failure note "Replica loop rang after every DN pulse").
 
 Each of up, upb, dn and dnb drives one 12-fin switch and the gates of two NMOS pass devices,
 two PMOS pass devices and two pull-ups of the MUX sizes, real or dummy, so the PFD sees four
-equal loads.
+equal loads. They are equal in fins but not quite in charge, because upb's PMOS dummies sit
+at vdd while dnb's real pass devices sit near bp2 and bp. At tt that is worth about 0.05 ps
+of net charge (failure note "Pump: upb's dummy pass devices carry more gate charge than dnb's
+real ones").
 
 Static phase error
 ------------------
@@ -205,6 +208,138 @@ dnop lies 8.3 mV below vctrl. It was 2.88 % before the enable change, with the s
 Compared with the figures before the enable change (section below), the static switches in
 the precharge paths slow the DN turn-on by about 1 ps, and the net charge at 0.24 V moved
 from −1.40 to −2.27 ps at tt and from −2.18 to −2.91 ps at ff_hot.
+
+The bench of this change gives every figure of that table except CPU exactly, at every
+corner (``signoff sim signoff/maklink.toml pump --corner X`` on copies of the project,
+schematic). The timing and mismatch figures of the next two sections come from the same
+runs. Their ``cpu_s`` read 115 to 152 s, on a machine that ran about eight simulations at
+once, and the mismatch run's share of that is a few seconds (below).
+
+Timing mismatch
+---------------
+
+The timing decks pulse UP or DN alone for 60 ps through a kit INVx2, with the pump on the
+filter at vctrl 0.2 and 0.5 V. A path's turn-on delay runs from its line crossing vdd/2 to
+its current crossing half its DC value, and the turn-off delay is taken the same way on the
+falling edges (``t_on_up_0p2_ps``, ``t_off_dn_0p5_ps`` and so on). The bench prints UP minus
+DN for each edge as ``on_delay_up_minus_dn_0p2_ps`` and ``off_delay_up_minus_dn_0p2_ps``.
+``delta_up_minus_dn_0p2_ps`` is the second minus the first, which is δup − δdn in the
+static-error budget above. The same names without a vctrl give the larger of the two points
+in magnitude, with its sign. All of them come from the netlist without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - turn-on, UP − DN, at 0.2 / 0.5 V
+     - turn-off, UP − DN
+     - δup − δdn
+   * - tt
+     - −7.14 / −6.75 ps
+     - −4.94 / −6.68 ps
+     - +2.20 / +0.07 ps
+   * - ss_cold
+     - −8.66 / −7.65 ps
+     - −7.05 / −8.58 ps
+     - +1.61 / −0.93 ps
+   * - ss_hot
+     - −7.95 / −7.27 ps
+     - −6.57 / −10.23 ps
+     - +1.39 / −2.96 ps
+   * - ff_cold
+     - −6.06 / −5.95 ps
+     - −3.56 / −4.69 ps
+     - +2.50 / +1.26 ps
+   * - ff_hot
+     - −5.57 / −5.79 ps
+     - −3.30 / −5.30 ps
+     - +2.27 / +0.49 ps
+
+DN turns on 5.6 to 8.7 ps after UP, because the copy conducts only once dnop and bpo have
+come down from vdd, and it turns off 3.3 to 10.2 ps after UP as well. Most of that cancels
+in the pulse width. What is left is 1.4 to 2.5 ps at 0.2 V and −3.0 ps at ss_hot and 0.5 V,
+where the DN turn-off is slowest (9.0 ps). The static-error budget allows 2 ps for this term,
+so it is slightly over at tt, ss_hot, ff_cold and ff_hot. The net charge behind the PFD,
+which the project's row holds, already contains it.
+
+Mismatch run
+------------
+
+ASAP7 has no mismatch models, so the bench draws its own. For each of seeds 1 to 8,
+``maklink/mismatch.py`` writes a copy of the sign-off netlist in which every transistor of
+the pump and of the bias block carries a threshold shift (delvtrand) drawn with
+σ = 10 mV/√nfin. The bias block is included because its DAC sets ibias, although it moves
+the UP and DN currents together and adds under 0.03 % of mismatch. Each seed repeats the UP
+and DN DC sweeps over vctrl 0.2 to 0.5 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - figure
+     - meaning
+   * - ``mismatch_seed1_pct`` to ``mismatch_seed8_pct``
+     - UP minus DN current over their mean, at the vctrl where its magnitude is largest,
+       with its sign (positive when UP sinks more than DN sources)
+   * - ``mismatch_pct``
+     - the largest magnitude of the eight, the figure of the stretch row pump_mismatch (3 %)
+   * - ``mismatch_sigma_pct``
+     - standard deviation over the seeds at each vctrl point, the largest over vctrl. From
+       eight seeds it is good to about ±25 %
+   * - ``nominal_mismatch_pct``
+     - the same as ``mismatch_pct`` for the netlist without shifts
+
+The timing decks and the runs behind the PFD use the netlist without shifts. Each seed's
+sweeps start from the nominal sweep's first operating point, given as ``.nodeset``, because
+from scratch each one needed gmin stepping and 2300 to 2900 Newton iterations (failure note
+"Pump mismatch run: each seed's operating point from scratch"). The sixteen seed sweeps then
+take 2.5 to 4.6 CPU seconds a corner, timed by rerunning the decks of each run below, and they
+land within 0.05 percentage points of sweeps from scratch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - seeds 1 to 8 (%)
+     - mismatch_pct
+     - mismatch_sigma_pct
+     - worst × t_on at 0.24 V
+   * - tt
+     - +6.38, −0.82, −1.68, +8.73, −1.32, −4.46, +5.41, −1.45
+     - 8.73 %
+     - 4.62 %
+     - 6.0 ps
+   * - ss_cold
+     - +7.46, −0.77, −2.13, +10.14, −1.54, −5.71, +6.41, −1.88
+     - 10.14 %
+     - 5.44 %
+     - 8.0 ps
+   * - ss_hot
+     - +5.41, +3.20, −1.68, +11.18, +3.48, −3.99, +7.70, −2.03
+     - 11.18 %
+     - 4.81 %
+     - 10.5 ps
+   * - ff_cold
+     - +7.54, −0.45, −0.72, +8.42, −1.55, −3.71, +5.74, −0.91
+     - 8.42 %
+     - 4.46 %
+     - 4.4 ps
+   * - ff_hot
+     - +5.19, −1.48, −1.41, +7.39, −0.91, −3.56, +4.84, −2.43
+     - 7.39 %
+     - 3.87 %
+     - 4.5 ps
+
+The pump misses the stretch row by about three times at every corner, and seed 4 is the worst
+everywhere. That bears out design review case R7, which estimated σ near 6 % and the worst of
+eight seeds near 9 % by hand. At ss_hot the nominal mismatch of 2.9 % adds to the seeds'. The
+last column is the static error that the worst seed alone would give over the PFD's overlap
+(Δi/Icp · t_on), against 10 ps for the whole error. The loop has not been run with a
+mismatch netlist. Where the mismatch comes from, and what resizing the tails, replica and
+mirror does to it, is in failure note "Pump mismatch: sizing tries toward the 3 % stretch
+row". In short, the tails and the replica amplifier can grow cheaply and bring the worst seed
+at tt from 8.7 to about 5.3 %, while the PMOS mirror, whose copy is switched at its gates,
+costs DN speed and net charge as it grows.
 
 Tail and DN bias after cp_en
 ----------------------------

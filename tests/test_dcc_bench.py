@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -162,3 +163,135 @@ def test_run_fails_on_a_bad_deck(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(spice.SimulationError):
         dcc.run_until_settled("broken", pin_deck("0.5").replace("bpin pin", "xpin pin nosuchcell"), VDD)
+
+
+# log check and step retry
+
+LOST = 'doAnalyses: TRAN:  Timestep too small; time = 8.35889e-09, timestep = 5e-24: trouble with node "xdriver.n_m0_d"\n'
+
+
+def test_check_log_tells_a_lost_step():
+    with pytest.raises(dcc.TimestepLost) as lost:
+        dcc.check_log("range_70", "No. of Data Rows : 2573\n" + LOST, None)
+    assert lost.value.at == pytest.approx(8.35889e-9)
+    assert lost.value.at != pytest.approx(5e-24)
+    with pytest.raises(dcc.TimestepLost):
+        dcc.check_log("range_70", LOST, 8.4e-9)
+
+
+def test_check_log_ignores_a_failure_after_the_cut():
+    dcc.check_log("range_70", LOST, 8.3e-9)
+    dcc.check_log("range_70", "Total analysis time (seconds) = 2.9\n", None)
+
+
+def test_check_log_other_errors_are_not_retried():
+    for text in ("Error: unknown subckt: xdcc\n", "Error on line 3", "run simulation(s) aborted\n"):
+        with pytest.raises(spice.SimulationError) as error:
+            dcc.check_log("duty_45", text, 20e-9)
+        assert not isinstance(error.value, dcc.TimestepLost)
+
+
+def fake_run(monkeypatch, failures):
+    """Make run_until_settled raise FAILURES in turn, then return a settled 50 % pin."""
+    decks = []
+    time, pin = clock(lambda start: 0.5)
+    columns = {"v(in)": pin, "v(pin)": pin, "i(vdcc)": np.full_like(time, -20e-6), "i(vbuf)": np.full_like(time, -200e-6)}
+
+    def run(name, body, vdd):
+        decks.append((name, body))
+        if failures:
+            raise failures.pop(0)
+        return time, columns
+
+    monkeypatch.setattr(dcc, "run_until_settled", run)
+    monkeypatch.setattr(dcc, "balance_point", lambda seed, vdd, included: 0.45)
+    monkeypatch.setattr(dcc, "cells", lambda seed: "")
+    return decks
+
+
+def test_lost_step_is_run_again_at_half_the_step(monkeypatch, capsys):
+    decks = fake_run(monkeypatch, [dcc.TimestepLost("range_70: lost", 8.35889e-9)])
+    case = dcc.run_case("range_70", 70, VDD, settle=False)
+    assert [name for name, _ in decks] == ["range_70", "range_70_retry"]
+    assert f"0 {dcc.MAX_STEP}\n" in decks[0][1] and f"0 {dcc.RETRY_STEP}\n" in decks[1][1]
+    assert "time step lost at 8.359 ns" in capsys.readouterr().out
+    assert case["out"] == pytest.approx(50, abs=0.05)
+
+
+def test_other_failures_and_a_second_lost_step_fail(monkeypatch):
+    decks = fake_run(monkeypatch, [spice.SimulationError("duty_45: Error")])
+    with pytest.raises(spice.SimulationError):
+        dcc.run_case("duty_45", 45, VDD)
+    assert len(decks) == 1
+    decks = fake_run(monkeypatch, [dcc.TimestepLost("a", 1e-9), dcc.TimestepLost("b", 2e-9)])
+    with pytest.raises(dcc.TimestepLost):
+        dcc.run_case("duty_45", 45, VDD)
+    assert len(decks) == 2
+
+
+# early stop of the seed loop
+
+def run_main(monkeypatch, capsys, nominal, seeded=50.3, unsettled=()):
+    """Run main with cases whose output duty is NOMINAL[input] without a seed and SEEDED with
+    one. The cases named in UNSETTLED have no settling time."""
+    names = []
+
+    def case(name, duty_pct, vdd, settle=True, seed=None):
+        names.append(name)
+        out = nominal.get(duty_pct, duty_pct - 15) if seed is None else seeded
+        result = {"in": duty_pct - 0.4, "out": out, "dcc_uw": 20.0, "outbuf_uw": 150.0}
+        if not settle:
+            return result
+        if name in unsettled:
+            return {**result, "unsettled": f"{name}: duty still moving at 59.6 ns"}
+        return {**result, "settle_ns": 10.0 + len(names)}
+
+    monkeypatch.setattr(dcc, "run_case", case)
+    dcc.main()
+    text = capsys.readouterr().out
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+    return names, figures, text
+
+
+@pytest.mark.parametrize("nominal, worst", [
+    ({45: 47.7, 55: 50.2}, 47.7), ({45: 50.2, 55: 47.7}, 47.7),
+    ({45: 52.3, 55: 49.9}, 52.3), ({45: 49.9, 55: 52.3}, 52.3),
+    ({45: 28.8, 55: 39.3}, 28.8),
+])
+def test_nominal_miss_stops_the_seed_loop(monkeypatch, capsys, nominal, worst):
+    names, figures, text = run_main(monkeypatch, capsys, nominal)
+    assert names == ["duty_45", "duty_55"]
+    assert figures["duty_pct"] == pytest.approx(worst)
+    assert not dcc.within(figures["duty_pct"], dcc.duty_row())
+    assert figures["settle_ns"] == pytest.approx(12)
+    for name in ("in_45_pct", "in_55_pct", "duty_45_pct", "duty_55_pct", "power_uw", "power_dcc_uw", "power_outbuf_uw"):
+        assert name in figures
+    assert "duty_mismatch_spread_pct" not in figures and "range_pct" not in figures
+    assert "seed loop and the range runs were not run, because the nominal cases" in text
+
+
+@pytest.mark.parametrize("nominal, seeded, worst", [
+    ({45: 50.1, 55: 49.8}, 50.4, 50.4), ({45: 50.1, 55: 49.8}, 49.7, 49.7),
+    ({45: 50.1, 55: 49.8}, 53.0, 53.0),
+])
+def test_nominal_pass_runs_every_seed(monkeypatch, capsys, nominal, seeded, worst):
+    names, figures, text = run_main(monkeypatch, capsys, nominal, seeded)
+    assert len(names) == 2 + 2 * len(dcc.SEEDS) + len(dcc.RANGE_INPUTS)
+    assert figures["duty_pct"] == pytest.approx(worst)
+    assert figures["duty_mismatch_spread_pct"] == pytest.approx(max(worst, 50.1) - min(worst, 49.8))
+    assert figures["range_pct"] == pytest.approx(14.6)
+    assert "not run" not in text
+
+
+def test_unsettled_nominal_case_after_a_miss(monkeypatch, capsys):
+    names, figures, text = run_main(monkeypatch, capsys, {45: 30.1, 55: 40.2}, unsettled=("duty_55",))
+    assert names == ["duty_45", "duty_55"]
+    assert figures["duty_pct"] == pytest.approx(30.1)
+    assert "settle_ns" not in figures
+    assert "settle_ns is not measured, because of duty_55: duty still moving at 59.6 ns" in text
+
+
+@pytest.mark.parametrize("unsettled", [("duty_45",), ("seed_3_55",)])
+def test_unsettled_case_fails_a_passing_run(monkeypatch, capsys, unsettled):
+    with pytest.raises(waveform.MeasurementError, match="still moving"):
+        run_main(monkeypatch, capsys, {45: 50.1, 55: 49.8}, unsettled=unsettled)

@@ -1,0 +1,203 @@
+Duty-cycle corrector
+====================
+
+The DCC (``spice/dcc.sp``) sits between the VCO and the output buffer (``spice/outbuf.sp``)
+and pulls the pin's duty cycle to 50 %. It senses the buffer's output, averages the pin and
+its complement in two RC filters, integrates their difference and moves the edges of a
+delay stage until the two averages agree.
+
+Operation
+---------
+
+The edge-delay stage is an inverter whose pull-up and pull-down each run through a trimmed
+device in parallel with a fixed stack, followed by a restoring inverter. A higher trim
+voltage weakens the PMOS head and strengthens the NMOS foot, so the rising edge of ``out``
+comes earlier and its falling edge later, and the duty goes up. The fixed stacks (80 nm of
+PMOS, 120 nm of NMOS) set the two ends of the trim range.
+
+The detector compares the pin (``sense``) with its complement from a 5-by-4-fin inverter.
+Each goes through 100 kΩ into 20 fF, which leaves about 2 ns of averaging. The integrator is
+a 2 µA NMOS pair with a mirror load, followed by a PMOS common-source stage with a 4 µA sink.
+The 240 fF integrating capacitor sits in series with 10 kΩ to keep the Miller zero away from
+the loop's crossover (failure note "DCC trim ringing from the Miller zero"). A pin duty above
+50 % raises the true average, lifts the first stage's output and pulls the trim down.
+
+With ``dcc_en`` low the first stage's output is tied to vdd, which turns the second stage
+off, and the trim node is held at mid-supply through a transmission gate from a resistor
+divider.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - vdd, vss
+     - supply
+     - 0.7 V ±5 %
+   * - in
+     - in
+     - clock from the VCO's output buffer
+   * - dcc_en
+     - in
+     - low holds the trim at mid-range
+   * - sense
+     - in
+     - the pin, after the output buffer
+   * - out
+     - out
+     - corrected clock into the output buffer
+
+Bench
+-----
+
+``benches/dcc.py`` drives ``in`` from a kit INVx2, whose input is a pulse with 20 ps edges
+at 4.5 GHz, and ties ``dcc_en`` high with a kit TIEHI cell. The output buffer drives 50 fF
+plus 1 fF of wire. The trim and the integrator start at their balance point, which an
+operating point of the same netlist gives for each seed.
+
+Each case runs until the pin's mean level has stopped moving and is then cut, so a case
+lasts between about 30 and 60 ns. The bench runs the nominal 45 % and 55 % inputs, the same
+two inputs with each of five mismatch seeds (threshold shifts on every transistor of the DCC
+and the buffer), and 30 % and 70 % inputs, which ask for more correction than the trim
+gives and so measure its range. Figures are read over the last 20 periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``in_45_pct``, ``in_55_pct``
+     - input duty at ``in`` in the nominal cases
+   * - ``duty_45_pct``, ``duty_55_pct``
+     - pin duty in the nominal cases
+   * - ``duty_pct``
+     - the pin duty farthest from 50 % over the nominal and seeded cases, judged by the row
+       ``duty_cycle``
+   * - ``duty_mismatch_spread_pct``
+     - highest minus lowest pin duty over those cases
+   * - ``settle_ns``
+     - latest time after which the duty stays within 0.2 % of its final value
+   * - ``power_dcc_uw``, ``power_outbuf_uw``, ``power_uw``
+     - supply power of the nominal cases, the larger of the two
+   * - ``range_pct``
+     - the smaller correction reached with the 30 % and 70 % inputs
+   * - ``cpu_s``
+     - CPU seconds of the bench and its simulations
+
+Two special cases make the bench behave differently. When the nominal cases already miss the
+row ``duty_cycle``, the seeds cannot bring the worst case back inside it, so the bench skips
+the seed loop and the range runs, says so, and prints ``duty_pct`` and ``settle_ns`` from the
+nominal cases. The planted fault ``fault_dcc_detector_swapped``, which swaps the detector's
+inputs, ends this way. And a case that loses its time step at the 4 ps limit is run again
+from the start at 2 ps (failure note "DCC bench: time step lost at ff_cold").
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/maklink.toml dcc --corner X`` on copies of
+the working tree, on the schematic with estimated wire loads. CPU is user plus system time
+of the whole command while other benches shared the machine, and it varies from run to run
+by up to 20 % at the same corner. At ff_cold the 70 % range case lost its time step at
+8.359 ns and was run again at 2 ps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - duty_45_pct
+     - duty_55_pct
+     - duty_pct
+     - duty_mismatch_spread_pct
+     - settle_ns
+     - power_uw
+     - range_pct
+     - CPU s
+   * - tt
+     - 50.02
+     - 50.04
+     - 49.53
+     - 0.72
+     - 27.5
+     - 149.1
+     - 15.00
+     - 285
+   * - ss_cold
+     - 49.96
+     - 49.98
+     - 49.47
+     - 0.79
+     - 35.7
+     - 128.7
+     - 17.71
+     - 319
+   * - ss_hot
+     - 50.37
+     - 50.37
+     - 50.66
+     - 0.81
+     - 44.6
+     - 131.0
+     - 19.13
+     - 425
+   * - ff_cold
+     - 49.91
+     - 49.90
+     - 49.40
+     - 0.69
+     - 16.4
+     - 170.5
+     - 10.83
+     - 221
+   * - ff_hot
+     - 50.09
+     - 50.11
+     - 49.62
+     - 0.71
+     - 27.7
+     - 176.9
+     - 14.16
+     - 262
+
+Every corner meets the row ``duty_cycle`` (48 to 52 %). The nominal cases differ by 0.02 %
+at most, so the spread of 0.69 to 0.81 % comes from the mismatch seeds.
+
+With the fault applied, the same command gave the following. Each run stopped after the
+nominal cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - duty_45_pct
+     - duty_55_pct
+     - duty_pct
+     - CPU s
+   * - tt
+     - 28.81
+     - 39.31
+     - 28.81
+     - 41
+   * - ss_cold
+     - 24.82
+     - 36.28
+     - 24.82
+     - 34
+   * - ss_hot
+     - 16.62
+     - 34.27
+     - 16.62
+     - 60
+   * - ff_cold
+     - 33.97
+     - 44.10
+     - 33.97
+     - 24
+   * - ff_hot
+     - 30.00
+     - 73.32
+     - 73.32
+     - 39
+
+At ss_hot the pin's duty was still moving at the end of the 60 ns run, so that run printed no
+settle_ns and said why.

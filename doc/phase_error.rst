@@ -1,0 +1,28 @@
+Static phase error, predicted and simulated
+===========================================
+
+The loop settles where the pump's net charge a reference cycle is zero, so its static phase
+error can be predicted from the pump bench alone. The pump bench drives the pump with the
+transistor PFD from aligned reference and feedback edges and measures the net charge a cycle
+into vctrl at 0.24 and 0.46 V (``net_charge_0p24_ps`` and ``net_charge_0p46_ps``, the charge over
+Icp). That figure holds every term of the budget in the pump notes at once: the turn-on and
+turn-off skew of the two paths, the current mismatch over the overlap, the leakage over a
+period, and the charge that the tail nodes and the DN copy give up while the current steers.
+We take it at the lock vctrl of the loop bench's settling run (a straight line through the two
+points, extended past them where the loop locks outside 0.24 to 0.46 V) and add the PFD
+bench's input skew (``up_dn_skew_ps``). A negative figure means the feedback edge comes first.
+
+``make phase-error`` reads the pump, PFD and loop benches' run folders that a whole
+``signoff run`` leaves in ``build/signoff/maklink/spec`` and writes the table below
+(``maklink/phase_error.py``). Beside the prediction it prints the separate terms, worked out
+from the pump bench's DC currents, its single-pulse timing runs and its leakage, at the lock
+vctrl. The separate terms leave out the steering charge, which is why they do not add up to
+the net charge.
+
+.. include:: phase_error_table.rst
+
+The loop bench's figure comes from its settling run, with a behavioural VCO and divider. A
+difference over 2 ps between the two columns gets a failure note. The first comparison
+differed by 1.9 to 4.6 ps, and the cause was the settling deck, which left out the 1 fF wire
+load on ref_in that the top level has (failure note "Loop bench: the settling run left out the
+wire load on ref_in").

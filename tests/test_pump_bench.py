@@ -1,0 +1,84 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import pump  # noqa: E402
+from maklink import spice, waveform  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_pump_current_mismatch_of_known_currents():
+    sink = np.array([100e-6, 99e-6, 102e-6])
+    source = np.array([100e-6, 101e-6, 98e-6])
+    assert pump.current_mismatch(sink, source) == pytest.approx([0.0, -0.02, 0.04])
+    assert pump.current_mismatch(source, sink) == pytest.approx([0.0, 0.02, -0.04])
+
+
+@pytest.mark.parametrize("sink, source", [
+    ([100e-6, -1e-6], [100e-6, 100e-6]),
+    ([100e-6, 100e-6], [100e-6, 0.0]),
+    ([100e-6, 100e-6], [100e-6]),
+    ([], []),
+])
+def test_pump_current_mismatch_of_wrong_currents_fails(sink, source):
+    with pytest.raises(waveform.MeasurementError):
+        pump.current_mismatch(sink, source)
+
+
+def test_pump_largest_keeps_the_sign_in_either_order():
+    assert pump.largest([1.0, -3.0, 2.0]) == -3.0
+    assert pump.largest([2.0, -3.0, 1.0]) == -3.0
+    assert pump.largest([-0.5, 0.7]) == 0.7
+    assert pump.largest([0.7, -0.5]) == 0.7
+
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
+def test_pump_largest_of_nothing_fails(values):
+    with pytest.raises(waveform.MeasurementError):
+        pump.largest(values)
+
+
+def test_pump_seed_spread_is_the_widest_point():
+    # the seeds spread by a standard deviation of 1 at the second point and 0.5 at the first
+    ratios = [[0.5, 1.0], [-0.5, -1.0], [0.0, 0.0]]
+    assert pump.seed_spread(ratios) == pytest.approx(1.0)
+    assert pump.seed_spread(np.array(ratios)[:, ::-1]) == pytest.approx(1.0)
+    with pytest.raises(waveform.MeasurementError):
+        pump.seed_spread([[0.5, 1.0]])
+
+
+def test_pump_mismatch_run_prints_every_seed_and_names_the_failed_one(monkeypatch, capsys):
+    def sweeps(modes, included, suffix, start):
+        if suffix == "_seed3":
+            raise spice.SimulationError("no convergence")
+        offset = int(suffix.removeprefix("_seed")) * 1e-6
+        return {"up": {"into_vctrl": np.array([-100e-6, -100e-6])},
+                "dn": {"into_vctrl": np.array([100e-6, 100e-6 + offset])}}
+
+    monkeypatch.setattr(pump, "dc_currents", sweeps)
+    monkeypatch.setattr(pump, "mismatch_preamble", lambda seed: "")
+    ratios, failed = pump.mismatch_run({})
+    printed = capsys.readouterr().out
+    assert len(ratios) == len(pump.SEEDS) - 1
+    assert failed == ["mismatch_seed3_pct not measured: no convergence"]
+    assert "mismatch_seed3_pct" not in printed
+    # DN 2 uA above UP at 100 uA reads -1.98 %
+    assert "mismatch_seed2_pct = -1.9802" in printed
+
+
+def test_pump_first_point_keeps_node_voltages_only():
+    found = pump.first_point(CASES / "pump_nodes_good.txt")
+    assert found == {"ibias": pytest.approx(0.356354), "xcp.bp": pytest.approx(0.202183)}
+    assert pump.nodeset_lines(found) == ".nodeset v(ibias)=3.563540e-01 v(xcp.bp)=2.021830e-01\n"
+    assert pump.nodeset_lines(found, per_line=1).count(".nodeset") == 2
+
+
+@pytest.mark.parametrize("name", ["pump_nodes_truncated.txt", "pump_nodes_garbled.txt", "wrdata_empty.txt", "missing.txt"])
+def test_pump_first_point_of_a_bad_file_fails(name):
+    with pytest.raises(spice.SimulationError):
+        pump.first_point(CASES / name)

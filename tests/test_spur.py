@@ -1,0 +1,179 @@
+import math
+
+import numpy as np
+import pytest
+
+from maklink import spur
+from maklink.waveform import MeasurementError
+
+PERIOD = 4e-9
+OMEGA = 2 * np.pi / PERIOD
+
+
+def simulator_axis(stop, seed=3):
+    """A strictly increasing axis with steps of 0.5 to 20 ps, as a variable-step run gives."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(0.5e-12, 20e-12, int(stop / 5e-12))
+    time = np.concatenate(([0.0], np.cumsum(steps)))
+    return time[time <= stop]
+
+
+def vctrl(time, amplitude=300e-6, slope=2e3):
+    """A ramp of SLOPE V/s with a 250 MHz tone of AMPLITUDE and its 2nd and 5th harmonics."""
+    return (0.24 + slope * time + amplitude * np.sin(OMEGA * time + 0.7)
+            + 0.8 * amplitude * np.cos(2 * OMEGA * time) + 0.5 * amplitude * np.sin(5 * OMEGA * time + 0.2))
+
+
+def measured(time, value, start=1.3e-9, cycles=2):
+    grid, samples = spur.resample(time, value, start, PERIOD, cycles)
+    return spur.ripple_amplitude(grid, samples, PERIOD)
+
+
+def test_tone_on_a_ramp_with_harmonics():
+    time = simulator_axis(12e-9)
+    # the ramp moves vctrl by 16 uV a period, which a least-squares line would partly take as tone
+    assert measured(time, vctrl(time)) == pytest.approx(300e-6, rel=2e-3)
+
+
+def test_one_period_and_other_amplitudes():
+    time = simulator_axis(12e-9, seed=5)
+    assert measured(time, vctrl(time, amplitude=40e-6, slope=-5e3), cycles=1) == pytest.approx(40e-6, rel=5e-3)
+
+
+def test_large_drift_is_removed():
+    time = simulator_axis(12e-9)
+    # 0.4 mV a period, larger than the tone
+    assert measured(time, vctrl(time, amplitude=50e-6, slope=1e5)) == pytest.approx(50e-6, rel=5e-3)
+
+
+def test_only_the_reference_frequency_counts():
+    time = simulator_axis(12e-9)
+    # harmonics and a ramp alone give no tone at 250 MHz
+    value = 0.3 + 1e4 * time + 1e-3 * np.cos(2 * OMEGA * time) + 1e-3 * np.sin(3 * OMEGA * time)
+    assert measured(time, value) < 1e-6
+
+
+def test_the_period_given_picks_the_tone():
+    time = simulator_axis(12e-9)
+    grid, samples = spur.resample(time, vctrl(time), 1.3e-9, PERIOD / 2, 4)
+    assert spur.ripple_amplitude(grid, samples, PERIOD / 2) == pytest.approx(0.8 * 300e-6, rel=2e-3)
+
+
+def test_drift_removed_through_period_boundaries():
+    time = np.linspace(0, 2 * PERIOD, 4001)
+    value = 1e5 * time + 100e-6 * np.sin(OMEGA * time)
+    # a least-squares line over all samples would take 15 % of the tone with it
+    assert spur.ripple_amplitude(time, value, PERIOD) == pytest.approx(100e-6, rel=1e-6)
+
+
+def test_spur_against_hand_figure():
+    # 1.5 mV at 3 GHz/V: 1.5e-3 * 3e9 / (2 * 250e6) = 9e-3, so -40.92 dBc
+    assert spur.spur_dbc(1.5e-3, 2 * math.pi * 3e9, 250e6) == pytest.approx(-40.915, abs=1e-3)
+    # 3 mV at 3 GHz/V is about the limit, and the gain's sign does not matter
+    assert spur.spur_dbc(3e-3, -2 * math.pi * 3e9, 250e6) == pytest.approx(-34.895, abs=1e-3)
+
+
+@pytest.mark.parametrize("amplitude, gain", [(0.0, 1e10), (-1e-3, 1e10), (math.nan, 1e10), (1e-3, 0.0), (1e-3, math.inf)])
+def test_spur_needs_a_tone_and_a_gain(amplitude, gain):
+    with pytest.raises(MeasurementError):
+        spur.spur_dbc(amplitude, gain, 250e6)
+
+
+def test_worst_picks_the_highest_in_both_orders():
+    low = {"seed": 1, "spur_dbc": -62.0}
+    high = {"seed": 2, "spur_dbc": -48.5}
+    assert spur.worst([low, high])["seed"] == 2
+    assert spur.worst([high, low])["seed"] == 2
+
+
+@pytest.mark.parametrize("cases", [[], [{"spur_dbc": -50.0}, {"spur_dbc": math.nan}], [{"spur_dbc": None}]])
+def test_worst_refuses_missing_values(cases):
+    with pytest.raises(MeasurementError):
+        spur.worst(cases)
+
+
+def test_offset_cancels_the_charge():
+    # UP lowers vctrl: a late edge adds -84 uA times the delay, an early one -100 uA times it
+    late, early = -84e-6, -100e-6
+    # 0.4 fC out of vctrl: the feedback edge must lead by 0.4 fC / 100 uA = 4 ps
+    assert spur.zero_charge_offset(-0.4e-15, late, early) == pytest.approx(-4e-12)
+    # 0.42 fC into vctrl: it must lag by 0.42 fC / 84 uA = 5 ps
+    assert spur.zero_charge_offset(0.42e-15, late, early) == pytest.approx(5e-12)
+    # a reversed pump swaps the signs of both the charge and the slopes
+    assert spur.zero_charge_offset(0.4e-15, 84e-6, 100e-6) == pytest.approx(-4e-12)
+    assert spur.zero_charge_offset(-0.42e-15, 84e-6, 100e-6) == pytest.approx(5e-12)
+
+
+@pytest.mark.parametrize("late, early", [(-84e-6, 100e-6), (0.0, -100e-6), (-84e-6, math.nan)])
+def test_offset_refuses_slopes_of_no_common_sign(late, early):
+    with pytest.raises(MeasurementError):
+        spur.zero_charge_offset(0.4e-15, late, early)
+
+
+def test_too_short_raises():
+    time = simulator_axis(6e-9)
+    with pytest.raises(MeasurementError):
+        spur.resample(time, vctrl(time), 1.3e-9, PERIOD, 2)
+    with pytest.raises(MeasurementError):
+        spur.ripple_amplitude(np.linspace(0, PERIOD, 9), np.zeros(9), PERIOD)
+
+
+def test_partial_period_raises():
+    time = np.linspace(0, 1.5 * PERIOD, 3001)
+    with pytest.raises(MeasurementError):
+        spur.ripple_amplitude(time, np.sin(OMEGA * time), PERIOD)
+
+
+def test_non_uniform_samples_raise():
+    time = simulator_axis(8e-9)
+    window = (time >= 0) & (time <= PERIOD)
+    with pytest.raises(MeasurementError):
+        spur.ripple_amplitude(time[window], vctrl(time[window]), PERIOD)
+
+
+def test_sparse_waveform_raises():
+    time = np.linspace(0, 12e-9, 50)
+    with pytest.raises(MeasurementError):
+        spur.resample(time, vctrl(time), 1.3e-9, PERIOD, 2)
+
+
+def test_nan_and_backwards_time_raise():
+    time = simulator_axis(12e-9)
+    value = vctrl(time)
+    value[500] = np.nan
+    with pytest.raises(MeasurementError):
+        spur.resample(time, value, 1.3e-9, PERIOD, 2)
+    backwards = time.copy()
+    backwards[[400, 401]] = backwards[[401, 400]]
+    with pytest.raises(MeasurementError):
+        spur.resample(backwards, vctrl(time), 1.3e-9, PERIOD, 2)
+    grid = np.linspace(0, PERIOD, 2001)
+    samples = np.sin(OMEGA * grid)
+    samples[7] = np.nan
+    with pytest.raises(MeasurementError):
+        spur.ripple_amplitude(grid, samples, PERIOD)
+
+
+NETLIST = """* cells
+.subckt cp vdd vss up vctrl
+Nsw vctrl up tail vss nmos_lvt nfin=12 l=20n $ switch
+.ends cp
+.subckt pfd vdd vss ref up
+Ninv up ref vss vss nmos_lvt nfin=2 l=20n
+.ends pfd
+.subckt other a
+.ends other
+"""
+
+
+def test_subcircuits_renamed_for_a_seed():
+    text = spur.rename_subcircuits(NETLIST, ["pfd", "cp"], 4)
+    assert ".subckt pfd_s4 vdd vss ref up" in text and ".ends pfd_s4" in text
+    assert ".subckt cp_s4 vdd vss up vctrl" in text and ".ends cp_s4" in text
+    assert "Nsw vctrl up tail vss" in text
+    assert "other" not in text
+
+
+def test_missing_subcircuit_raises():
+    with pytest.raises(MeasurementError):
+        spur.rename_subcircuits(NETLIST, ["bias"], 1)

@@ -54,7 +54,7 @@ VCO and divider fitted at the corner and ten reference cycles of the whole trans
 started in lock. The timing, the split and the figures at each corner are in the loop bench
 notes (`doc/loop_bench.rst`). The loop model (`maklink/model.py`, `doc/model.rst`) and the
 calibration controller (`rtl/pll_ctrl.sv`, `doc/controller.rst`) are described in their own
-notes, and the pump in `doc/pump.rst`.
+notes, the pump in `doc/pump.rst`, and the duty-cycle corrector in `doc/dcc.rst`.
 
 ![Settling run at tt](doc/img/lock_tt.png)
 
@@ -84,8 +84,10 @@ error and the model's agreement. `make model` fits the loop model at `CORNER` an
 bandwidth, phase margin and cold-start lock for each N. `make logic` runs the controller's
 cocotb bench and reset test in Icarus, which must be installed. `make test` runs the tests of
 the measurement code and the model. `make vco`, `make div`, `make pump`, `make pfd`,
-`make bias` and `make dcc` run the block benches at `CORNER`. `bash .ci/run` is
-what CI runs: it installs the packages, runs `make test`, then `signoff run
+`make bias`, `make dcc` and `make spur` run the block benches at `CORNER`.
+`make phase-error` reads the pump, PFD and loop benches' folders of the last whole `signoff
+run` and writes the predicted static error beside the loop bench's (`doc/phase_error.rst`).
+`bash .ci/run` is what CI runs: it installs the packages, runs `make test`, then `signoff run
 signoff/maklink.toml` whole, and prints `signoff/pending`.
 
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means
@@ -101,4 +103,4 @@ that everything that failed is on the pending list, which is the list of what is
 | `maklink/` | measurement code (edges, duty, phase error, lock, power, charge), the loop model, its fit to the block benches, and the cocotb harness around the controller |
 | `tests/` | tests of the measurement code and the model, the controller's cocotb cases in `tests/logic/`, and inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits, the planted faults and the pending list |
-| `doc/` | design review table, notes on the loop bench, pump, model, controller and bench run time, and design failure notes |
+| `doc/` | design review table, notes on the loop bench, pump, duty-cycle corrector, model, controller and bench run time, and design failure notes |
