@@ -30,12 +30,13 @@ DIV_SEL = 2
 # window where the pump's net charge a cycle is larger, except at tt, where no band locks
 # inside the window near that end. The preset vctrl sits a few tens of mV inside the lock
 # point, so the loop has to pull in. The ss_cold tail is the slowest and gets a longer run.
-# At ff_hot the tail is gone by 450 ns, but the fit over 500 ns came out uncertain and the
-# run was repeated at 750 ns, so it runs to 650 ns at once.
+# At ss_hot 0.9 ps of tail was left at 500 ns, and at ff_hot, where the tail is gone by
+# 450 ns, the fit over 500 ns once came out uncertain. Either repeated the run at 750 ns, so
+# both run to 650 ns at once.
 PRESETS = {
     "tt": {"band": 4, "icp": 36, "vctrl": 0.41, "end": "high"},
     "ss_cold": {"band": 3, "icp": 36, "vctrl": 0.38, "end": "high", "stop": 650e-9},
-    "ss_hot": {"band": 1, "icp": 36, "vctrl": 0.25, "end": "low"},
+    "ss_hot": {"band": 1, "icp": 36, "vctrl": 0.25, "end": "low", "stop": 650e-9},
     "ff_cold": {"band": 10, "icp": 36, "vctrl": 0.275, "end": "low"},
     "ff_hot": {"band": 6, "icp": 36, "vctrl": 0.30, "end": "low", "stop": 650e-9},
 }

@@ -25,7 +25,7 @@ The bench therefore uses the two runs that the specification allows in its place
    0.16 V around the lock point, and the divider turns the integrated phase into an edge
    every 18 cycles. Each fit run lasts 1.5 ns and gives the frequency over an even number of
    periods after the first 0.4 ns. The settling run starts from power-up with vctrl and the
-   top of C1 at the preset, and lasts 500 ns (650 ns at ss_cold and ff_hot), of which the
+   top of C1 at the preset, and lasts 500 ns (650 ns at ss_cold, ss_hot and ff_hot), of which the
    first 60 ns hold the pump off while its bias comes up.
 2. **Transistor run.** The whole transistor loop starts in lock from the state that the
    settling run ends in, with the reference moved 20 ps early, and runs ten reference cycles.
