@@ -511,15 +511,17 @@ about 148 CPU-minutes, where the bench now takes about 21.
 The whole run
 -------------
 
-``bash .ci/run`` on a clean clone of revision cd4c8f7 took 30.9 minutes on 8 cores with
-nothing else running on the machine, and 208 CPU-minutes of user and system time
-(``/usr/bin/time -v`` around it). ``signoff run`` reports 1605 s for its spec check and 235 s
-for the two planted faults, which run after it. Installing and ``make test`` took the rest.
-The whole run before the cuts above took 63.6 minutes and 334 CPU-minutes.
+``bash .ci/run`` on a clean clone of revision 5493435 took 49.1 minutes on 8 cores with
+nothing else running on the machine, and 316 CPU-minutes of user and system time
+(``/usr/bin/time -v`` around it). ``signoff run`` reports 2465 s for its spec check and
+459 s for the three planted faults, which run after it. Installing and ``make test`` took
+the rest. The run of revision cd4c8f7, before the spur bench, the pump's mismatch run and the
+DCC fault were added and before the ss_hot settling run went to 650 ns, took 30.9 minutes and
+208 CPU-minutes, and the run before the cuts above 63.6 minutes and 334 CPU-minutes.
 
 The run's report.json gives the seconds of each check, not of each bench, so every bench
 prints its own CPU as ``cpu_s`` (its own process and every ngspice run it waited for), and the
-table below takes that figure from each bench's command log in the same run.
+table below takes that figure, in minutes, from each bench's command log in the same run.
 
 .. list-table::
    :header-rows: 1
@@ -531,59 +533,63 @@ table below takes that figure from each bench's command log in the same run.
      - ff_cold
      - ff_hot
    * - loop
-     - 21.4
-     - 22.6
-     - 23.6
-     - 21.0
-     - 22.2
+     - 27.9
+     - 30.6
+     - 30.8
+     - 30.8
+     - 34.0
    * - vco
-     - 4.2
-     - 4.3
-     - 3.9
-     - 4.7
-     - 4.1
-   * - dcc
-     - 3.9
-     - 4.0
+     - 6.2
+     - 6.1
+     - 5.7
+     - 6.7
+     - 6.2
+   * - spur
+     - 5.0
+     - 5.3
+     - 4.6
      - 5.6
-     - none printed
+     - 5.0
+   * - dcc
+     - 4.8
+     - 4.8
+     - 6.7
      - 4.2
+     - 6.0
    * - div
-     - 3.2
-     - 3.2
-     - 3.3
-     - 4.1
-     - 4.0
+     - 4.2
+     - 4.4
+     - 4.3
+     - 5.9
+     - 6.0
    * - model
-     - 2.9
+     - 3.9
+     - 3.7
+     - 3.1
+     - 3.5
      - 2.7
-     - 2.0
-     - 2.7
-     - 2.5
    * - pump
-     - 1.5
-     - 1.6
-     - 1.3
+     - 2.0
+     - 2.1
+     - 1.9
+     - 2.0
      - 1.8
-     - 1.3
    * - pfd
-     - 1.0
-     - 1.2
-     - 1.3
-     - 1.1
-     - 1.2
+     - 1.4
+     - 1.6
+     - 1.9
+     - 1.7
+     - 1.8
    * - logic
-     - 0.5 (once)
+     - 0.6 (once)
      -
      -
      -
      -
 
-The DCC bench at ff_cold stops with an error in its 70 % range case before it prints
-``cpu_s`` (the duty-cycle row is pending for that reason). In the fault stage the model bench
-with the pump's outputs swapped took 1.8 to 2.1 CPU-minutes a corner, and the logic bench with
-the wrong search sign 0.4.
-
-The loop bench is more than half of the CPU and the long pole. Its five runs started in the
-first wave of eight and ended 22 to 26 minutes later, while the other benches filled the
-remaining cores. About half of each loop run is the ten cycles of the whole transistor loop.
+The loop bench is half of the CPU and the long pole. Three of its five runs started in the
+first wave of eight and two about 5 minutes later, when the VCO benches ended, and they ran
+28 to 34 minutes each while the other benches filled the remaining cores. About half of each
+loop run is the ten cycles of the whole transistor loop. Over 45 minutes, the whole run is
+above the budget, and the next cuts are the loop bench's and the spur bench's (the spur bench
+takes 5 minutes a corner against the 4 it was given).

@@ -169,7 +169,7 @@ Results
 -------
 
 The figures below come from the loop bench in the whole ``signoff run`` of ``.ci/run`` on a
-clean clone of revision cd4c8f7, whose circuits and benches this revision keeps. The static error, the mean,
+clean clone of revision 5493435. The static error, the mean,
 drift, tail, τ and the UP and DN widths come from the settling run (schematic PFD, pump,
 filter and bias, behavioural VCO and divider). The check figures come from the transistor run
 (whole loop on the schematic), and ``model_error_pct`` from the model against the settling
@@ -189,52 +189,54 @@ first.
      - model_error_pct
    * - tt
      - 1
-     - -3.83 (±0.02)
-     - -4.15, 0.34
-     - -0.23 ps, 58 ns
+     - -1.26 (±0.13)
+     - -1.47, 0.31
+     - -0.18 ps, 55 ns
      - 67.4 / 68.8
-     - +15.3 → -0.4
-     - 9.1
+     - +17.8 → -0.7
+     - 8.7
    * - ss_cold
      - 1
-     - -4.00 (±0.13)
-     - -4.88, 0.45
-     - -0.70 ps, 92 ns
+     - -0.38 (±0.08)
+     - -1.16, 0.46
+     - -0.65 ps, 92 ns
      - 77.9 / 79.1
-     - +12.9 → -4.0
-     - 5.7
+     - +16.6 → -4.3
+     - 6.9
    * - ss_hot
      - 1
-     - -6.37 (±0.15)
-     - -5.20, -1.01
-     - 0.81 ps, 61 ns
-     - 93.5 / 94.4
-     - +9.5 → -2.9
-     - 3.8
+     - -2.13 (±0.05)
+     - -2.02, -0.13
+     - 0.10 ps, 66 ns
+     - 93.1 / 95.2
+     - +13.7 → -2.8
+     - 2.6
    * - ff_cold
      - 1
-     - -4.61 (±0.02)
-     - -4.64, -0.01
-     - -0.00 ps, 31 ns
+     - -2.84 (±0.02)
+     - -2.88, -0.01
+     - -0.00 ps, 30 ns
      - 51.5 / 54.5
-     - +16.7 → -10.5
-     - 3.3
+     - +18.4 → -10.7
+     - 2.3
    * - ff_hot
      - 1
-     - -4.86 (±0.25)
-     - -4.87, -0.00
-     - 0.00 ps, 16 ns
+     - -2.90 (±0.00)
+     - -2.90, -0.00
+     - 0.00 ps, 27 ns
      - 60.5 / 63.5
-     - +16.1 → -5.8
-     - 4.7
+     - +18.0 → -6.0
+     - 3.1
 
-The loop locks at every corner in both runs, the static error lies between −3.8 and −6.4 ps
+The loop locks at every corner in both runs, the static error lies between −0.4 and −2.9 ps
 against the specification's ±10 ps, and the model agrees with the settling run's phase-step
-response within 3.3 to 9.1 %. The transistor run counts exactly 18 VCO cycles between feedback
+response within 2.3 to 8.7 %. The transistor run counts exactly 18 VCO cycles between feedback
 edges and corrects with the right sign, and the offset comes back inside the window within the
-ten cycles. The static error is negative everywhere: the feedback edge comes first, which fits
-the pump bench's negative net charge a cycle at these ends of vctrl (the UP excess must be
-balanced by a longer DN pulse).
+ten cycles. The static error is negative everywhere, so the feedback edge comes first, and it
+lies within 0.6 ps of the error that the pump bench's net charge predicts at the same vctrl
+(static error notes). The earlier runs gave −3.8 to −6.4 ps, because the settling deck left
+out the wire load on ref_in (failure note "Loop bench: the settling run left out the wire load
+on ref_in").
 
 The fit's uncertainty does not cover everything. An earlier ff_cold run with the preset at
 0.26 V instead of 0.275 V settled to the same vctrl (244.8 mV) and gave a final value 0.7 ps
@@ -243,9 +245,9 @@ away. We read the static error as good to about a picosecond.
 CPU time
 --------
 
-CPU minutes of the loop bench a corner, from the bench's own ``cpu_s`` figure in the same CI
-run, with eight bench runs sharing the machine's eight cores. At tt the parts took about
-1 minute for the five VCO fit runs (1.5 ns each), 8 for the 500 ns settling run, half a minute
+CPU minutes of the loop bench a corner, from the bench's own ``cpu_s`` figure in the CI run of
+revision 5493435, with eight bench runs sharing the machine's eight cores. In the CI run of
+revision cd4c8f7 (21.4 CPU-minutes at tt) the parts at tt took about 1 minute for the five VCO fit runs (1.5 ns each), 8 for the 500 ns settling run, half a minute
 for the model comparison, 1.5 for the 5 ns pre-run and 11 for the ten transistor cycles, judged
 from the file times of the run folder.
 
@@ -257,23 +259,24 @@ from the file times of the run folder.
      - CPU minutes
    * - tt
      - 500 ns
-     - 21.4
+     - 27.9
    * - ss_cold
      - 650 ns
-     - 22.6
+     - 30.6
    * - ss_hot
-     - 500 ns
-     - 23.6
+     - 650 ns
+     - 30.8
    * - ff_cold
      - 500 ns
-     - 21.0
+     - 30.8
    * - ff_hot
      - 650 ns
-     - 22.2
+     - 34.0
 
-The ss_cold tail (τ of 87 to 92 ns) needs about 600 ns before the fit pins its final value,
-and at ff_hot, where the tail is gone within 450 ns, a 500 ns run once gave two fits 0.93 ps
-apart and was repeated at 750 ns, so both run 650 ns from the start. A repeat costs the whole
+The ss_cold tail (τ of 87 to 92 ns) needs about 600 ns before the fit pins its final value.
+At ff_hot, where the tail is gone within 450 ns, a 500 ns run once gave two fits 0.93 ps apart,
+and at ss_hot, once ref_in had its wire load, 0.9 ps of tail was left at 500 ns. Each of those
+repeated the run at 750 ns, so all three run 650 ns from the start. A repeat costs the whole
 settling run again, about 8 minutes. The VCO fit runs were 3 ns long and measured from 1 ns. In the stored
 waveforms of the five fit runs of a tt bench run, the frequency over two whole periods from
 0.4 ns already agreed with the 1 to 3 ns figure within 0.005 %, so each fit run now lasts

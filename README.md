@@ -29,24 +29,27 @@ met yet stands in `signoff/pending`.
 | quantity | value | run |
 | --- | --- | --- |
 | lock at N = 18 from preset codes and a 100 ps phase step | locked (1) at all five corners | loop bench, every corner, both runs (schematic) |
-| static phase error, settled | −3.8 to −6.4 ps (feedback before reference) | loop bench, every corner, settling run (schematic, behavioural VCO and divider) |
-| model against transistors on the phase step | 3.3 to 9.1 % (limit 20 %) | loop bench, every corner (model and schematic) |
+| static phase error, settled | −0.4 to −2.9 ps (feedback before reference) | loop bench, every corner, settling run (schematic, behavioural VCO and divider) |
+| model against transistors on the phase step | 2.3 to 8.7 % (limit 20 %) | loop bench, every corner (model and schematic) |
 | power in lock at 4.5 GHz, DCC and output buffer included | 1.94 mW | loop bench at tt, transistor run (schematic) |
 | loop bandwidth after trim, N = 14, 16 and 18 | 11.6 to 13.8 MHz | model bench, every corner (model) |
 | phase margin after trim | 65.8° to 68.7° | model bench, every corner (model) |
 | cold-start lock from reset release, band search and trim included | 2.11 to 2.27 µs | model bench, every corner, controller RTL in Icarus (model) |
 | trim code and abs(dcount) at N = 18 | 36 to 51, 100 to 141 | model bench, every corner (model) |
 | pump net charge a cycle over Icp at vctrl 0.24 and 0.46 V | −2.9 to +1.2 ps | pump bench, every corner (schematic) |
+| static error predicted from the pump's net charge, against the loop bench | within 0.6 ps at every corner | `make phase-error` on the whole run (schematic) |
+| pump UP/DN current mismatch over vctrl 0.2 to 0.5 V, worst of 8 seeds (stretch row, 3 %) | 7.4 to 11.2 %, not met | pump bench, every corner, mismatch run (schematic) |
+| reference spur, worst of 8 seeds at vctrl 0.24 and 0.46 V | −67.4 to −69.7 dBc (limit −35) | spur bench, every corner (schematic, Kvco from the transistor VCO) |
+| output duty into 50 fF at 4.5 GHz, 45 % and 55 % inputs, worst of 5 seeds | 49.4 to 50.7 % | dcc bench, every corner (schematic) |
 | controller bench, 25 cases | 0 failures, 0 unknown outputs after reset | logic bench (RTL in Icarus, model tt plant) |
 | divider count, every div_sel at its lock frequency and at 6.5 GHz | exact | div bench, every corner (schematic) |
 | PFD overlap into the pump's gate load | 70 ps (95 ps at ss_hot) | pfd bench, every corner (schematic) |
 | VCO range within vctrl 0.2 to 0.5 V | 2.45 to 6.70 GHz, 41 % least band overlap | vco bench at tt (schematic) |
-| whole CI (`bash .ci/run`) on 8 cores | 30.9 minutes, 208 CPU-minutes | clean clone, `doc/bench_time.rst` |
+| whole CI (`bash .ci/run`) on 8 cores | 49.1 minutes, 316 CPU-minutes, over the 45 allowed | clean clone, `doc/bench_time.rst` |
 
 Every figure in the table comes from the whole `signoff run` of `bash .ci/run` on a clean
-clone of revision cd4c8f7, whose circuits and benches this revision keeps. The duty-cycle
-corrector holds 48 to 52 % with five mismatch seeds at four corners, and its bench still stops
-at ff_cold. The reference spur and random jitter benches are not built yet.
+clone of revision 5493435. The random jitter estimate and the controller's OpenROAD flow are
+not built yet, and the doubled-wire study is not built yet.
 
 The loop bench runs in the two parts that the specification allows when the whole
 transistor loop would take more than 30 minutes a corner, a settling run with a behavioural
