@@ -95,7 +95,8 @@ def fatal_line(text):
     bad = FATAL.search(text)
     if not bad:
         return None
-    return text[text.rfind("\n", 0, bad.start()) + 1: text.find("\n", bad.end())].strip()
+    end = text.find("\n", bad.end())
+    return text[text.rfind("\n", 0, bad.start()) + 1: end if end >= 0 else len(text)].strip()
 
 
 def measures(text, names):
