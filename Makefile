@@ -3,7 +3,7 @@ CONFIG := signoff/maklink.toml
 PYTHON ?= python3
 BENCHES := loop model vco pump div pfd bias dcc spur
 
-.PHONY: test signoff logic phase-error $(BENCHES)
+.PHONY: test signoff logic phase-error wire2x $(BENCHES)
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -23,3 +23,10 @@ signoff:
 # from the run folders of a whole signoff run
 phase-error:
 	$(PYTHON) -m maklink.phase_error build/signoff/maklink/spec doc/phase_error_table.rst
+
+# doubled-wire study, outside CI: spur, static error and duty at 1x and 2x wire load, at tt
+# and at each row's least-margin corner in a whole run's values.csv
+VALUES ?= build/signoff/maklink/spec/values.csv
+VALUES_RUN ?= the whole signoff run in build/signoff/maklink
+wire2x:
+	$(PYTHON) -m maklink.wire2x --values $(VALUES) --values-run "$(VALUES_RUN)"

@@ -1,4 +1,4 @@
-"""DCC and output buffer bench: output duty at 4.5 GHz for 45 % and 55 % inputs."""
+"""DCC and output buffer bench: output duty at 4.5 GHz for 45 % and 55 % inputs and from the transistor VCO."""
 
 import os
 import re
@@ -42,6 +42,23 @@ DUTY_ROW = "duty_cycle"
 
 balance_points = {}
 
+# The transistor VCO at its 4.5 GHz point, as band code and vctrl (V) for each corner, taken
+# from the VCO bench's duty runs. A case whose VCO runs more than VCO_TOLERANCE off fails.
+VCO_POINTS = {
+    "tt": (4, 0.4375),
+    "ss_cold": (3, 0.4154),
+    "ss_hot": (0, 0.3906),
+    "ff_cold": (8, 0.4341),
+    "ff_hot": (5, 0.4105),
+}
+VCO_TOLERANCE = 0.02
+VCO_STEP = "2p"
+VCO_RETRY_STEP = "1.5p"
+
+# With the ring held for its kick, the VCO's MOS capacitors can make the operating point
+# singular (ff_cold), as in the loop bench. The same solver settings are tried in turn.
+VCO_SOLVER_OPTIONS = ["", "gmin=1e-10 rshunt=1e9 itl1=500", "gmin=1e-10 rshunt=1e8 itl1=500"]
+
 # These inputs ask for 20 % of correction, more than the trim gives on at least one side,
 # so the smaller correction reached is the range.
 RANGE_INPUTS = (30, 70)
@@ -51,6 +68,10 @@ class TimestepLost(spice.SimulationError):
     def __init__(self, message, at):
         super().__init__(message)
         self.at = at
+
+
+class OperatingPointLost(spice.SimulationError):
+    pass
 
 
 def source_width(duty_pct):
@@ -145,12 +166,26 @@ def mean_level(time, value, area, start, stop):
     return (integral(stop) - integral(start)) / (stop - start)
 
 
-def settled_at(time, pin, vdd):
+def periods_level(time, pin, area, rises, end):
+    """Mean of the pin over the last CHECK_PERIODS whole periods (rise to rise) before END,
+    or None if it has not made that many yet."""
+    edges = rises[rises <= end][-(CHECK_PERIODS + 1):]
+    if edges.size < CHECK_PERIODS + 1:
+        return None
+    return mean_level(time, pin, area, edges[0], edges[-1])
+
+
+def settled_at(time, pin, vdd, whole_periods=False):
     """First check time at which the pin's duty counts as settled, or None if no check
-    within the data passes. Each check reads only the waveform before it."""
+    within the data passes. Each check reads only the waveform before it.
+
+    The mean is taken over CHECK_PERIODS of the bench's period, or with WHOLE_PERIODS over the
+    pin's own last whole periods, for a clock whose period is not exactly the bench's.
+    """
     if time.size < 2:
         return None
     area = np.concatenate([[0.0], np.cumsum((pin[1:] + pin[:-1]) / 2 * np.diff(time))])
+    rises = waveform.crossings(time, pin, vdd / 2, "rise") if whole_periods else None
     window = CHECK_PERIODS * PERIOD
     passes = 0
     check = 0
@@ -158,15 +193,20 @@ def settled_at(time, pin, vdd):
         at = FIRST_CHECK + check * CHECK_STEP
         if at > time[-1] or at >= STOP:
             return None
-        now = mean_level(time, pin, area, at - window, at)
-        before = mean_level(time, pin, area, at - CHECK_LAG - window, at - CHECK_LAG)
-        passes = passes + 1 if 100 * abs(now - before) / vdd < CHECK_DRIFT_PCT else 0
+        if whole_periods:
+            now = periods_level(time, pin, area, rises, at)
+            before = periods_level(time, pin, area, rises, at - CHECK_LAG)
+        else:
+            now = mean_level(time, pin, area, at - window, at)
+            before = mean_level(time, pin, area, at - CHECK_LAG - window, at - CHECK_LAG)
+        steady = now is not None and before is not None and 100 * abs(now - before) / vdd < CHECK_DRIFT_PCT
+        passes = passes + 1 if steady else 0
         if passes == CHECK_PASSES:
             return at
         check += 1
 
 
-def run_until_settled(name, body, vdd):
+def run_until_settled(name, body, vdd, whole_periods=False):
     """Run a transient deck and cut it once the pin has settled.
 
     The deck runs uninterrupted and streams its points to a raw file, which we read while it
@@ -197,7 +237,7 @@ def run_until_settled(name, body, vdd):
                     time, pin = time[:-1], columns["v(pin)"][:-1]
                 else:
                     pin = columns["v(pin)"]
-                settled = settled_at(time, pin, vdd)
+                settled = settled_at(time, pin, vdd, whole_periods)
                 if settled is not None or finished:
                     break
                 sleep(POLL_SECONDS)
@@ -236,6 +276,8 @@ def check_log(name, text, settled):
         return
     if when and "timestep too small" in line.lower():
         raise TimestepLost(f"{name}: {line}", float(when.group(1)))
+    if "op failed" in line.lower() or "operating point" in line.lower():
+        raise OperatingPointLost(f"{name}: {line}")
     raise spice.SimulationError(f"{name}: {line}")
 
 
@@ -250,6 +292,101 @@ def transient_deck(title, duty_pct, vdd, included, first, step=MAX_STEP):
 .tran 1p {STOP:.4e} 0 {step}
 .end
 """
+
+
+def vco_deck(band, vctrl, vdd, first, step, options=""):
+    ties = "\n".join(
+        f"xband{bit} 0 vddb band{bit} " + ("TIEHIx1_ASAP7_75t_R" if band >> bit & 1 else "TIELOx1_ASAP7_75t_R")
+        for bit in range(4)
+    )
+    return f"""dcc bench, driven by the VCO in band {band} at {vctrl} V
+{spice.preamble()}.option method=trap {options}
+
+* supplies of the blocks and of the bench's kit cells
+vvco vdd_vco 0 {{vdd}}
+vdcc vdd_dcc 0 {{vdd}}
+vbuf vdd_buf 0 {{vdd}}
+vbench vddb 0 {{vdd}}
+vcontrol vctrl 0 {vctrl:.4f}
+
+* band code, divider select and enable
+{ties}
+xhigh 0 vddb high TIEHIx1_ASAP7_75t_R
+xlow 0 vddb low TIELOx1_ASAP7_75t_R
+xenable 0 vddb enable TIEHIx1_ASAP7_75t_R
+
+* VCO with the divider on out and the corrector on outb, as in the loop
+xvco vdd_vco 0 vctrl band0 band1 band2 band3 out in vco
+xdiv vdd_vco 0 out low high cnt_clk fb div
+xdcc vdd_dcc 0 in enable pin dcc_out dcc
+xoutbuf vdd_buf 0 dcc_out pin outbuf
+
+* top-level wire loads and the pin
+cw_out out 0 {{1e-15*wire_scale}}
+cw_in in 0 {{1e-15*wire_scale}}
+cw_dcc_out dcc_out 0 {{1e-15*wire_scale}}
+cw_pin pin 0 {{1e-15*wire_scale}}
+cpin pin 0 50f
+
+* ring kick, and the corrector preset as in the other cases
+.ic v(xvco.a1)=0 v(xvco.b1)={vdd:.4f}
++ v(xdcc.trim)={vdd / 2:.4f} v(xdcc.first)={first:.4f}
++ v(xdcc.average_true)={vdd / 2:.4f} v(xdcc.average_bar)={vdd / 2:.4f}
+.save {" ".join(SAVED)}
+.tran 1p {STOP:.4e} 0 {step}
+.end
+"""
+
+
+def run_vco_deck(name, band, vctrl, vdd, first, options):
+    """One VCO-driven run; the ring needs a finer step than the kit driver, so a lost time
+    step is run again from the start at VCO_RETRY_STEP."""
+    try:
+        return run_until_settled(name, vco_deck(band, vctrl, vdd, first, VCO_STEP, options), vdd, True)
+    except TimestepLost as error:
+        print(f"{name}: time step lost at {error.at * 1e9:.3f} ns with a {VCO_STEP} limit, "
+              f"run again with {VCO_RETRY_STEP}", flush=True)
+        deck = vco_deck(band, vctrl, vdd, first, VCO_RETRY_STEP, options)
+        return run_until_settled(f"{name}_retry", deck, vdd, True)
+
+
+def run_vco_case(corner_name, vdd):
+    """The corrector fed by the transistor VCO at the corner's 4.5 GHz point."""
+    if corner_name not in VCO_POINTS:
+        raise spice.SimulationError(f"no VCO point for corner {corner_name}")
+    band, vctrl = VCO_POINTS[corner_name]
+    first = balance_point(None, vdd, cells(None))
+
+    errors = []
+    for attempt, options in enumerate(VCO_SOLVER_OPTIONS):
+        name = "vco" if attempt == 0 else f"vco_solver{attempt}"
+        try:
+            time, columns = run_vco_deck(name, band, vctrl, vdd, first, options)
+        except OperatingPointLost as error:
+            errors.append(f"[{options or 'defaults'}] {str(error).splitlines()[0]}")
+            continue
+        if options:
+            print(f"vco: operating point solved with {options}, after {'; '.join(errors)}", flush=True)
+        break
+    else:
+        raise spice.SimulationError("vco: no solver settings solved the operating point: " + "; ".join(errors))
+
+    level = vdd / 2
+    pin_rises = waveform.crossings(time, columns["v(pin)"], level, "rise")
+    if pin_rises.size < WINDOW + 1:
+        raise waveform.MeasurementError(f"vco: the pin toggled {pin_rises.size} times")
+    result = {
+        "band": band,
+        "vctrl": vctrl,
+        "frequency": waveform.frequency(time, columns["v(in)"], level, cycles=WINDOW),
+        "in": 100 * waveform.duty(time, columns["v(in)"], level, cycles=WINDOW),
+        "out": 100 * waveform.duty(time, columns["v(pin)"], level, cycles=WINDOW),
+    }
+    try:
+        result["settle_ns"] = 1e9 * settle_time(time, columns["v(pin)"], level, result["out"])
+    except waveform.MeasurementError as error:
+        result["unsettled"] = f"vco: {error}"
+    return result
 
 
 def cycle_duties(time, value, level):
@@ -354,7 +491,8 @@ def within(duty, bounds):
 
 
 def main():
-    vdd = spice.corner()["vdd"]
+    corner = spice.corner()
+    vdd = corner["vdd"]
     bounds = duty_row()
 
     low = run_case("duty_45", 45, vdd)
@@ -384,6 +522,7 @@ def main():
         else:
             spice.figure("settle_ns", max(settle_ns(case) for case in nominal))
         spice.figure("duty_pct", worst_duty(duties))
+        print("The VCO-driven case was not run either, so vco_duty_pct is not measured.", flush=True)
         return
 
     settles = [settle_ns(low), settle_ns(high)]
@@ -401,6 +540,24 @@ def main():
         case = run_case(f"range_{duty_pct}", duty_pct, vdd, settle=False)
         corrections.append(abs(case["out"] - case["in"]))
     spice.figure("range_pct", min(corrections))
+
+    vco = run_vco_case(corner["name"], vdd)
+    spice.figure("vco_band", vco["band"])
+    spice.figure("vco_vctrl_v", vco["vctrl"])
+    spice.figure("vco_f_ghz", vco["frequency"] / 1e9)
+    spice.figure("vco_in_pct", vco["in"])
+    spice.figure("vco_duty_pct", vco["out"])
+    if "unsettled" in vco:
+        print(f"vco_settle_ns is not measured, because of {vco['unsettled']}.", flush=True)
+    else:
+        spice.figure("vco_settle_ns", vco["settle_ns"])
+    off = vco["frequency"] / FREQUENCY - 1
+    if abs(off) > VCO_TOLERANCE:
+        raise spice.SimulationError(
+            f"the VCO ran at {vco['frequency'] / 1e9:.4f} GHz, {100 * off:+.2f} % from "
+            f"{FREQUENCY / 1e9:g} GHz, so the VCO point for {corner['name']} needs updating"
+        )
+    settle_ns(vco)
 
 
 if __name__ == "__main__":

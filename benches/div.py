@@ -1,15 +1,19 @@
 """Feedback divider bench."""
 
+import re
+import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from time import sleep
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from maklink.spice import SimulationError, corner, cpu_figure, figure, preamble, read_wrdata, run, workdir, wrdata_lines
-from maklink.waveform import MeasurementError, average_power, crossings
+from dcc import read_raw  # noqa: E402
+from maklink.spice import SimulationError, _spiceinit, corner, cpu_figure, fatal_line, figure, preamble, workdir  # noqa: E402
+from maklink.waveform import MeasurementError, average_power, crossings  # noqa: E402
 
 MODULUS = {0: 14, 1: 16, 2: 18, 3: 16}
 LOCK_FREQUENCY = {14: 3.5e9, 16: 4.0e9, 18: 4.5e9}
@@ -22,8 +26,27 @@ STARTUP_CNT_CYCLES = 14
 FB_PERIODS = 3
 STAGE_NODES = ["q0", "q1", "q2_d", "q3", "q4_d"]
 
-# At ff_cold a 4 ps step stops with "Timestep too small" in the clock driver (N = 18 at 7.8 GHz).
-MAX_STEP = 3e-12
+# Step limits. The kit driver of clk loses the time step at ff_cold above 4 ps, and no solver
+# option cleared it, so that corner runs at 4 ps. The power case keeps the earlier bench's
+# 3 ps, because power_uw moves with the step. A case that loses the step is run again from the
+# start at RETRY_STEP, and the bench says so.
+STEP = 6e-12
+FF_COLD_STEP = 4e-12
+POWER_STEP = 3e-12
+RETRY_STEP = 3e-12
+POWER_MODULUS = 18
+POWER_FREQUENCY = 4.5e9
+
+EDGE = 20e-12
+SAVED = ["v(clk)", "v(cnt_clk)", "v(fb)", "i(vblock)"]
+POLL_SECONDS = 0.2
+TIMEOUT_SECONDS = 3600
+
+
+class TimestepLost(SimulationError):
+    def __init__(self, message, at):
+        super().__init__(message)
+        self.at = at
 
 
 def cases(name):
@@ -39,11 +62,17 @@ def cases(name):
     return table
 
 
+def step_limit(corner_name, select, frequency):
+    if MODULUS[select] == POWER_MODULUS and frequency == POWER_FREQUENCY:
+        return POWER_STEP
+    return FF_COLD_STEP if corner_name == "ff_cold" else STEP
+
+
 def ghz(frequency):
     return f"{frequency / 1e9:.1f}".replace(".", "p")
 
 
-def deck(case, select, frequency, start, vdd):
+def deck(case, select, frequency, start, vdd, step):
     period = 1 / frequency
     modulus = MODULUS[select]
     stop = period * (2 * STARTUP_CNT_CYCLES + (FB_PERIODS + 1) * modulus + 4)
@@ -51,6 +80,11 @@ def deck(case, select, frequency, start, vdd):
     # Start with uic from all nodes at zero and the counter forced to START. An operating
     # point with the dynamic stage nodes forced reports a singular matrix.
     initial = " ".join(f"v(xdiv.{node})={vdd if bit == '1' else 0}" for node, bit in zip(STAGE_NODES, start))
+    # The clock is the trapezoid of a pulse source with 20 ps edges, written as an expression
+    # in time. A pulse source sets four breakpoints a period, and ngspice restarts at a tenth
+    # of the step after each one, which cost 16 to 31 % more time points at 3 ps.
+    phase = f"(time-{period:.6e}*floor(time/{period:.6e}))"
+    ramp = f"min({phase}/{EDGE:.0e},({period / 2 + EDGE:.6e}-{phase})/{EDGE:.0e})"
     return f"""* divider {case}
 {preamble()}
 vblock vdd_div 0 {{vdd}}
@@ -58,7 +92,7 @@ vbench vdd 0 {{vdd}}
 vground vss 0 0
 
 * Clock source
-vpulse clk_src 0 pulse(0 {{vdd}} 0 20p 20p {period / 2 - 20e-12:.6e} {period:.6e})
+bclock clk_src 0 v={{vdd}}*max(0,min(1,{ramp}))
 xdrive vss vdd clk_src clk INVx2_ASAP7_75t_R
 cclk clk vss {{1e-15*wire_scale}}
 
@@ -76,16 +110,88 @@ cfb fb vss {{1e-15*wire_scale}}
 
 .ic {initial}
 .option method=trap
-.tran 1p {stop:.6e} 0 {MAX_STEP:.6e} uic
-.control
-run
-{wrdata_lines(f"{case}.txt", ["v(clk)", "v(cnt_clk)", "v(fb)", "i(vblock)"])}.endc
+.save {" ".join(SAVED)}
+.tran 1p {stop:.6e} 0 {step:.6e} uic
 .end
 """
 
 
-def measure(folder, case, select, frequency, vdd):
-    time, wave = read_wrdata(folder / f"{case}.txt", ["v(clk)", "v(cnt_clk)", "v(fb)", "i(vblock)"])
+def window_end(time, fb, frequency, vdd):
+    """A clock period after the last fb rising edge that the count reads, or None while
+    the waveform stops short of it."""
+    edges = crossings(time, fb, vdd / 2)
+    edges = edges[edges > 2 * STARTUP_CNT_CYCLES / frequency]
+    if edges.size < FB_PERIODS + 1:
+        return None
+    end = edges[FB_PERIODS] + 1 / frequency
+    return end if time[-1] >= end else None
+
+
+def check_log(case, text, end):
+    """Raise on an error line in an ngspice log, unless it came after the cut at END."""
+    line = fatal_line(text)
+    if line is None:
+        return
+    when = re.search(r"time = ([-+0-9.eE]+)", line)
+    if end is not None and when and float(when.group(1)) > end:
+        return
+    if when and "timestep too small" in line.lower():
+        raise TimestepLost(f"{case}: {line}", float(when.group(1)))
+    raise SimulationError(f"{case}: {line}")
+
+
+def run_case(folder, case, body, frequency, vdd):
+    """Run a deck and cut it once the counted window is complete.
+
+    ngspice runs without a break into a raw file, which we read while it runs, and the process
+    is killed once the window has ended. The cut depends only on the waveform, so the figures do
+    not depend on how soon the process stops.
+    """
+    _spiceinit(folder)
+    deck_path = folder / f"{case}.sp"
+    raw = folder / f"{case}.raw"
+    log = folder / f"{case}.log"
+    deck_path.write_text(body)
+    raw.unlink(missing_ok=True)
+    end = None
+    with open(folder / f"{case}.out", "w") as output:
+        process = subprocess.Popen(
+            ["ngspice", "-b", deck_path.name, "-r", raw.name, "-o", log.name],
+            cwd=folder, stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT,
+        )
+        try:
+            for _ in range(int(TIMEOUT_SECONDS / POLL_SECONDS)):
+                finished = process.poll() is not None
+                time, columns = read_raw(raw, SAVED, partial=True)
+                if not finished:
+                    # the last point may still be replaced by a repeat at the same time
+                    time, fb = time[:-1], columns["v(fb)"][:-1]
+                else:
+                    fb = columns["v(fb)"]
+                if time.size >= 2:
+                    end = window_end(time, fb, frequency, vdd)
+                if end is not None or finished:
+                    break
+                sleep(POLL_SECONDS)
+            else:
+                raise SimulationError(f"{case}: ngspice ran past {TIMEOUT_SECONDS} s")
+        finally:
+            if process.poll() is None:
+                process.kill()
+            process.wait()
+
+    text = log.read_text(errors="replace") if log.exists() else ""
+    check_log(case, text, end)
+    if end is None and process.returncode != 0:
+        raise SimulationError(f"{case}: ngspice exit {process.returncode}\n{text[-2000:]}")
+    time, columns = read_raw(raw, SAVED)
+    if end is None:
+        return time, columns
+    keep = time <= end
+    return time[keep], {name: column[keep] for name, column in columns.items()}
+
+
+def measure(time, wave, case, select, frequency, vdd):
     modulus = MODULUS[select]
     settle = 2 * STARTUP_CNT_CYCLES / frequency
     clk = crossings(time, wave["v(clk)"], vdd / 2)
@@ -105,10 +211,28 @@ def measure(folder, case, select, frequency, vdd):
     return float(np.mean(counts)), error, power
 
 
-def simulate(folder, item, vdd):
+def simulate(folder, item, vdd, corner_name):
     case, select, frequency, start = item
-    run(case, deck(case, select, frequency, start, vdd), folder=folder)
-    return measure(folder, case, select, frequency, vdd)
+    step = step_limit(corner_name, select, frequency)
+    try:
+        time, wave = run_case(folder, case, deck(case, select, frequency, start, vdd, step), frequency, vdd)
+    except TimestepLost as error:
+        if step <= RETRY_STEP:
+            raise
+        print(f"{case}: time step lost at {error.at * 1e9:.3f} ns with a {step * 1e12:.0f} ps limit, "
+              f"run again with {RETRY_STEP * 1e12:.0f} ps", flush=True)
+        retry = f"{case}_retry"
+        deck_text = deck(retry, select, frequency, start, vdd, RETRY_STEP)
+        time, wave = run_case(folder, retry, deck_text, frequency, vdd)
+    return measure(time, wave, case, select, frequency, vdd)
+
+
+def attempt(folder, item, vdd, corner_name):
+    """Figures of a case, or the error that stopped it."""
+    try:
+        return simulate(folder, item, vdd, corner_name)
+    except (SimulationError, MeasurementError) as error:
+        return error
 
 
 def main():
@@ -119,21 +243,33 @@ def main():
 
     # Two ngspice runs at a time on the shared machine
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(lambda item: simulate(folder, item, vdd), table))
+        results = list(pool.map(lambda item: attempt(folder, item, vdd, settings["name"]), table))
 
     total_error = 0
     power_uw = None
-    for (case, select, frequency, _), (ratio, error, power) in zip(table, results):
+    failed = []
+    for (case, select, frequency, _), result in zip(table, results):
+        if isinstance(result, Exception):
+            print(f"{case} not measured: {result}", file=sys.stderr, flush=True)
+            failed.append(case)
+            continue
+        ratio, error, power = result
         figure(case, ratio)
         total_error += error
-        if MODULUS[select] == 18 and frequency == 4.5e9:
+        if MODULUS[select] == POWER_MODULUS and frequency == POWER_FREQUENCY:
             power_uw = power * 1e6
-    figure("count_error", total_error)
+    if not failed:
+        figure("count_error", total_error)
+    if power_uw is not None:
+        figure("power_uw", power_uw)
+    if failed:
+        raise SimulationError(f"count_error needs every case, and {', '.join(failed)} failed")
     if power_uw is None:
         raise SimulationError("no N = 18 case at 4.5 GHz for power")
-    figure("power_uw", power_uw)
 
 
 if __name__ == "__main__":
-    main()
-    cpu_figure()
+    try:
+        main()
+    finally:
+        cpu_figure()

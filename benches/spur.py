@@ -27,6 +27,11 @@ BANDS = {
     "ff_hot": {0.24: 6, 0.46: 5},
 }
 KVCO_SPAN = 0.03
+# The gain needs two whole periods after the start-up, and every band above runs at 4.2 GHz or
+# more within KVCO_SPAN of its vctrl, so three periods of 250 ps always hold them. The band
+# deck's own stop leaves four periods in the faster bands.
+VCO_STOP = fit.VCO_SETTLE + 3 * 250e-12
+VCO_PERIODS = 2
 
 # Offset run: one edge pair from the operating point, whose net charge came within 2 % of the
 # third pair's at tt. The slope of the charge against the offset comes from nominal cells with
@@ -37,10 +42,14 @@ SLOPE_DELAY = 4e-12
 # Lock run: the first pair settles the pump and the filter, and the ripple is measured over
 # the period from half a period after it, with the second pair in its middle.
 RIPPLE_START = FIRST_EDGE + PERIOD / 2
-MAX_STEP = 20e-12
+# Between the pairs vctrl only relaxes through the filter (about 2 ns), and 50 ps steps there
+# moved the ripple by 0.02 % at most in the cases tried.
+MAX_STEP = 50e-12
 CHARGE_TOLERANCE = 1e-18
-# Steps held to 4 ps from 20 ps before to 200 ps after each reference edge
+# Breakpoints every 4 ps from 20 ps before to 200 ps after each measured edge pair, and every
+# 10 ps around the lock run's first pair, which only settles the pump
 GRID_STEP = 4e-12
+SETTLE_GRID_STEP = 10e-12
 GRID_BEFORE = 20e-12
 GRID_AFTER = 200e-12
 EDGE = 15e-12
@@ -56,28 +65,31 @@ def clock(first_edge):
     return f"pulse({{vdd}} 0 {first_edge:.6e} {EDGE:.0e} {EDGE:.0e} {width:.6e} {PERIOD:.6e})"
 
 
-def step_grid(stop):
-    """A source on a node of its own with a breakpoint every GRID_STEP around each edge pair.
+def step_grid(stop, first_step=GRID_STEP):
+    """A source on a node of its own with breakpoints around each edge pair, FIRST_STEP apart
+    around the first pair and GRID_STEP apart around the others.
 
-    ngspice must land on every breakpoint, so this holds the step to GRID_STEP there while
-    MAX_STEP applies between the pairs. At ff_hot a plain 20 ps limit read three times the
-    ripple of a 4 ps run, because the truncation-error control alone let the steps grow too
-    early in the pulse.
+    ngspice must land on every breakpoint and restarts at a tenth of the gap after each, so
+    this holds the step well under the gap there while MAX_STEP applies between the pairs. At
+    ff_hot a plain 20 ps limit read three times the ripple of a 4 ps run, because the
+    truncation-error control alone let the steps grow too early in the pulse.
     """
     points = ["0 0"]
     level = 0
     edge = FIRST_EDGE
+    spacing = first_step
     while edge < stop:
         time = edge - GRID_BEFORE
         while time < min(edge + GRID_AFTER, stop):
             level = 1 - level
             points.append(f"{time:.6e} {level}")
-            time += GRID_STEP
+            time += spacing
         edge += PERIOD
+        spacing = GRID_STEP
     return f"vgrid grid 0 pwl({' '.join(points)})\nrgrid grid 0 1e6"
 
 
-def lock_deck(seed, vctrl, offset, stop, record, cells, rest, vdd, method="trap"):
+def lock_deck(seed, vctrl, offset, stop, first_step, record, cells, rest, vdd, method="trap"):
     """One seed's PFD, pump, bias and filter, with the feedback edge OFFSET after the reference
     and vctrl free."""
     cell = lambda name: spur.seeded_name(name, seed)
@@ -104,7 +116,7 @@ vmeter out vctrl 0
 {wires}
 
 * time step
-{step_grid(stop)}
+{step_grid(stop, first_step)}
 
 * The PFD starts in reset and the filter at vctrl, as in the pump bench's charge decks. The
 * rest of the pump and bias starts its search from their nominal state at rest, which saves
@@ -121,12 +133,12 @@ run
     return deck, probes
 
 
-def lock_run(folder, name, seed, vctrl, offset, stop, state):
+def lock_run(folder, name, seed, vctrl, offset, stop, state, first_step=GRID_STEP):
     """Time, current into vctrl and vctrl of one lock deck. STATE holds the seeded cells' file,
     the nominal state at rest and vdd."""
     record = folder / f"{name}.txt"
     try:
-        deck, probes = lock_deck(seed, vctrl, offset, stop, record, *state)
+        deck, probes = lock_deck(seed, vctrl, offset, stop, first_step, record, *state)
         spice.run(name, deck, folder)
     except spice.SimulationError as error:
         # At ff_cold trap stopped near the first edge in two of 16 cases, on a kit tie cell's
@@ -134,7 +146,7 @@ def lock_run(folder, name, seed, vctrl, offset, stop, state):
         if "Timestep too small" not in str(error):
             raise
         print(f"{name}: trap stopped on a collapsed time step, so the deck runs again with gear", flush=True)
-        deck, probes = lock_deck(seed, vctrl, offset, stop, record, *state, method="gear")
+        deck, probes = lock_deck(seed, vctrl, offset, stop, first_step, record, *state, method="gear")
         spice.run(f"{name}_gear", deck, folder)
     time, columns = spice.read_wrdata(record, probes)
     return time, columns["i(vmeter)"], columns["v(vctrl)"]
@@ -156,22 +168,46 @@ def charge_slopes(folder, vctrl, state):
 def locked_ripple(folder, seed, vctrl, offset, state):
     """Net charge (C) and ripple amplitude (V) of the measured cycle at OFFSET."""
     stop = RIPPLE_START + PERIOD + 1e-12
-    time, current, vctrl_wave = lock_run(folder, f"spur_s{seed}_lock", seed, vctrl, offset, stop, state)
+    time, current, vctrl_wave = lock_run(folder, f"spur_s{seed}_lock", seed, vctrl, offset, stop, state,
+                                         SETTLE_GRID_STEP)
     left = charge.net_charge(time, current, RIPPLE_START, RIPPLE_START + PERIOD)
     grid, samples = spur.resample(time, vctrl_wave, RIPPLE_START, PERIOD, 1)
     return left, spur.ripple_amplitude(grid, samples, PERIOD)
 
 
+def vco_deck(band, volts, vdd, records):
+    """The model bench's band deck, stopped at VCO_STOP where that comes first.
+
+    The band deck takes its stop from the band alone, so the stop is replaced in its text, and
+    a deck without one such run for each point fails.
+    """
+    deck = fit.vco_deck(band, volts, vdd, records)
+    full = f" {fit.vco_stop(band):.4g} 0 "
+    if deck.count(full) != len(volts):
+        raise spice.SimulationError(f"band deck has no run to {full.strip()} s for each of {len(volts)} points")
+    return deck.replace(full, f" {min(VCO_STOP, fit.vco_stop(band)):.4g} 0 ")
+
+
 def vco_gain(folder, band, vctrl, vdd):
     """Frequency (Hz) at VCTRL and Kvco (rad/s/V), from the frequencies KVCO_SPAN either side."""
-    low, high = fit.measure_band(folder, band, [vctrl - KVCO_SPAN, vctrl + KVCO_SPAN], vdd)
+    volts = [vctrl - KVCO_SPAN, vctrl + KVCO_SPAN]
+    records = [folder / f"vco_b{band}_{k}.txt" for k in range(len(volts))]
+    spice.run(f"spur_vco_b{band}", vco_deck(band, volts, vdd, records), folder)
+    low, high = (spur.leading_frequency(*vco_wave(record), vdd / 2, fit.VCO_SETTLE, VCO_PERIODS)
+                 for record in records)
     return (low + high) / 2, 2 * np.pi * (high - low) / (2 * KVCO_SPAN)
+
+
+def vco_wave(record):
+    time, columns = spice.read_wrdata(record, ["v(vco_out)"])
+    return time, columns["v(vco_out)"]
 
 
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
     folder = spice.workdir()
+    spice.wire_figure()
     cells = spur.seeded_cells(SEEDS, MISMATCH_CELLS, folder)
     failed = []
     cases = []

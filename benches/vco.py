@@ -6,6 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+import numpy as np  # noqa: E402
+
 from maklink import spice, waveform  # noqa: E402
 
 BANDS = range(16)
@@ -14,6 +16,7 @@ MID = 0.35
 REACH_BANDS = (0, 15)
 TARGET_GHZ = 4.5
 PERIODS = 2
+DUTY_PERIODS = 3
 
 # Steps of 2 ps stop with "Timestep too small" at ff_cold in bands 0 to 2, and of 3 ps at tt.
 STEP = 1.5e-12
@@ -56,7 +59,7 @@ vctrl_source vctrl 0 {vctrls[0]}
 Xvco vdd vss vctrl band0 band1 band2 band3 out outb vco
 
 * next stages
-* Until the divider and the DCC exist, out and outb each drive an INVx2 input and 1 fF of wire.
+* out and outb each drive an INVx2 input and 1 fF of wire here, and the duty decks have the loop's loads.
 Xload_out vss vdd_bench out load_out INVx2_ASAP7_75t_R
 Xload_outb vss vdd_bench outb load_outb INVx2_ASAP7_75t_R
 Cwire_out out vss {{1e-15*wire_scale}}
@@ -71,6 +74,80 @@ Cwire_outb outb vss {{1e-15*wire_scale}}
 .endc
 .end
 """
+
+
+def duty_deck(band, vctrl, vdd):
+    stop = 0.1e-9 + (DUTY_PERIODS + 1.5) / (TARGET_GHZ * 1e9)
+    ties = "\n".join(
+        f"Xtie{bit} vss vdd_bench band{bit} "
+        + ("TIEHIx1_ASAP7_75t_R" if band >> bit & 1 else "TIELOx1_ASAP7_75t_R")
+        for bit in range(4)
+    )
+    return f"""maklink vco duty band {band}
+{spice.preamble()}
+vdd_source vdd 0 {{vdd}}
+vbench_source vdd_bench 0 {{vdd}}
+vss_source vss 0 0
+vctrl_source vctrl 0 {vctrl:.5f}
+
+{ties}
+Xtie_high vss vdd_bench high TIEHIx1_ASAP7_75t_R
+Xtie_low vss vdd_bench low TIELOx1_ASAP7_75t_R
+
+Xvco vdd vss vctrl band0 band1 band2 band3 out outb vco
+
+* next stages as in the loop
+Xdiv vdd vss out low high cnt_clk fb div
+Xdcc vdd vss outb high clk_out dcc_out dcc
+Xoutbuf vdd vss dcc_out clk_out outbuf
+Cwire_out out vss {{1e-15*wire_scale}}
+Cwire_outb outb vss {{1e-15*wire_scale}}
+Cwire_dcc_out dcc_out vss {{1e-15*wire_scale}}
+Cwire_clk_out clk_out vss {{1e-15*wire_scale}}
+Cpin clk_out vss 50f
+
+* start kick
+.ic v(xvco.a1)=0 v(xvco.b1)={vdd}
+
+.option method=trap
+.control
+tran {STEP:.3g} {stop:.3g} uic
+{spice.wrdata_lines(f"duty_band{band}.dat", ["v(out)", "v(outb)"])}.endc
+.end
+"""
+
+
+def duty_point(band, vctrl, vdd, folder):
+    """Frequency and the duty of out and outb at one point, over the periods after the first."""
+    spice.run(f"vco_duty_band{band}", duty_deck(band, vctrl, vdd))
+    time, data = spice.read_wrdata(folder / f"duty_band{band}.dat", ["v(out)", "v(outb)"])
+    rises = waveform.crossings(time, data["v(out)"], vdd / 2, "rise")
+    if rises.size < DUTY_PERIODS + 2:
+        raise spice.SimulationError(
+            f"band {band} duty run at {vctrl:.4f} V: {max(rises.size - 2, 0)} periods after the first, need {DUTY_PERIODS}"
+        )
+    start = rises[1]
+    frequency = waveform.frequency(time, data["v(out)"], vdd / 2, start=start)
+    out = waveform.duty(time, data["v(out)"], vdd / 2, start=start)
+    outb = waveform.duty(time, data["v(outb)"], vdd / 2, start=start)
+    return band, vctrl, frequency, out, outb
+
+
+def falling(band_curve):
+    vctrls = sorted(band_curve)
+    return len(vctrls) >= 2 and all(band_curve[a] > band_curve[b] for a, b in zip(vctrls, vctrls[1:]))
+
+
+def target_vctrl(band_curve, target=TARGET_GHZ):
+    """vctrl at which a band's points (vctrl in V to GHz) reach TARGET by linear interpolation,
+    or None if the band does not reach it between its end points."""
+    if not falling(band_curve):
+        raise spice.SimulationError(f"band points {band_curve} do not fall with vctrl")
+    vctrls = sorted(band_curve)
+    frequencies = np.array([band_curve[vctrl] for vctrl in vctrls])
+    if not frequencies[-1] <= target <= frequencies[0]:
+        return None
+    return float(np.interp(target, frequencies[::-1], vctrls[::-1]))
 
 
 def sweep(band, vctrls, vdd, folder):
@@ -142,6 +219,25 @@ def main():
     spice.figure("duty_max_pct", max(duties))
     spice.figure("power_mw", power[(target, MID)])
     spice.figure("band_nearest_4p5_ghz", target)
+
+    # out and outb duty at each band's 4.5 GHz point, with the loop's loads
+    targets = {band: target_vctrl(curve[band]) for band in BANDS if falling(curve[band])}
+    targets = {band: vctrl for band, vctrl in targets.items() if vctrl is not None}
+    if not targets:
+        raise spice.SimulationError(f"no band reaches {TARGET_GHZ} GHz within {WINDOW} V")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        duty_points = list(pool.map(lambda band: duty_point(band, targets[band], vdd, folder), targets))
+
+    with open(folder / "vco_duty_4p5.csv", "w") as table:
+        table.write("band,vctrl_v,frequency_ghz,out_duty_pct,outb_duty_pct\n")
+        for band, vctrl, frequency, out, outb in duty_points:
+            table.write(f"{band},{vctrl:.4f},{frequency / 1e9:.4f},{out * 100:.2f},{outb * 100:.2f}\n")
+    for band, _, frequency, out, outb in duty_points:
+        spice.figure(f"f_4p5_band{band}_ghz", frequency / 1e9)
+        spice.figure(f"duty_4p5_out_band{band}_pct", out * 100)
+        spice.figure(f"duty_4p5_outb_band{band}_pct", outb * 100)
+    spice.figure("duty_4p5_min_pct", 100 * min(min(point[3:]) for point in duty_points))
+    spice.figure("duty_4p5_max_pct", 100 * max(max(point[3:]) for point in duty_points))
 
     # The edges and the overlap assume each band falls monotonically from 0.2 to 0.5 V.
     for band in BANDS:

@@ -22,6 +22,11 @@ the band whose window centre lies nearest 4.5 GHz, at 0.35 V. That is 35 transie
 where the earlier bench ran all 16 bands at seven vctrl values (112 transients). In that
 earlier bench's run at tt every band fell monotonically over its seven points.
 
+Last come the output duty runs, one for each band that reaches 4.5 GHz within the window
+(two or three bands a corner). Each runs the VCO at the vctrl where its band's own points
+cross 4.5 GHz, with the divider on ``out`` and the DCC and the output buffer on ``outb``, for
+0.1 ns plus 4.5 periods (failure note "VCO output duty below 50 %").
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
@@ -40,6 +45,11 @@ earlier bench's run at tt every band fell monotonically over its seven points.
      - duty cycle of ``out`` at vdd/2 over every point run
    * - ``power_mw``, ``band_nearest_4p5_ghz``
      - VCO supply power at 0.35 V in the band whose window centre lies nearest 4.5 GHz
+   * - ``f_4p5_bandN_ghz``, ``duty_4p5_out_bandN_pct``, ``duty_4p5_outb_bandN_pct``
+     - frequency and the duty of ``out`` and ``outb`` at band N's 4.5 GHz point, with the
+       loads of the loop
+   * - ``duty_4p5_min_pct``, ``duty_4p5_max_pct``
+     - lowest and highest of those duties
 
 The chord gain over 0.25 to 0.45 V and its linearity need five points in every band, so the
 bench no longer prints them. It prints every figure first and then fails if a band's gain is
@@ -97,6 +107,18 @@ In the two 1.5 ps runs the duty cycle moved by 0.03 points at most. The power mo
 figures at tt went from 2.4512 to 2.4511 GHz (``f_low_ghz``), 6.7027 to 6.7004 GHz
 (``f_high_ghz``) and 41.02 to 40.99 % (``overlap_min_pct``).
 
+Output duty runs
+~~~~~~~~~~~~~~~~
+
+Each duty deck carries the divider, the DCC and the output buffer as well as the VCO, and
+runs 0.88 ns. Rerun alone from the bench's own folders under ``/usr/bin/time``, the duty decks
+of a corner took 20.8 s of CPU at tt (two bands), 17.9 s at ss_cold, 17.4 s at ss_hot, 37.5 s
+at ff_cold (three bands) and 21.5 s at ff_hot. Started together at tt on two copies of the
+project, both with the differential output stage, the bench without the duty runs took 327 s
+of user plus system time and the bench with them 350 s. The output stage itself costs more,
+because it adds 40 transistors to every run (about 14 to 17 % of the bench, failure note
+"VCO output duty below 50 %").
+
 Divider bench
 -------------
 
@@ -104,15 +126,99 @@ Every case of the divider bench stays: each div_sel at its lock frequency from t
 slowest start state, each div_sel at 6.5 GHz from the lock-up state, and each div_sel at
 7.8 GHz at the fast corners. Each case still runs 14 cnt_clk cycles from that start and then
 counts three whole fb periods. We kept all three, because a counter caught in a wrong cycle
-with three fb edges can give two right periods in a row. Only the step limit changed, from
-1 ps to 3 ps. At ff_cold a 4 ps step stopped with "Timestep too small" in the kit INVx2 that
-drives clk (N = 18 at 7.8 GHz), and 3 ps is three quarters of that, the same margin as in
-the VCO bench.
+with three fb edges can give two right periods in a row.
 
-At 3 ps every count is still exact at all five corners (``count_error`` = 0), and
-``power_uw`` moved by 0.24 % at tt (9.218 to 9.240 µW) and by 0.17 % at ff_cold (10.903 to
-10.921 µW). At ff_cold the step cut the time points of each case by about 2.7 times, but
-each point needs more Newton iterations, so the CPU time fell by about 2.3 times.
+The first cut took the step limit from 1 ps to 3 ps. At 3 ps ``power_uw`` moved by 0.24 % at
+tt (9.218 to 9.240 µW) and by 0.17 % at ff_cold (10.903 to 10.921 µW), and at ff_cold the CPU
+time fell by about 2.3 times. Three further changes cut it again, to 0.34 to 0.52 of the
+CPU that each corner took in the last whole run.
+
+The window ends the run
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Each deck still has the stop time of 4N + 32 clock periods, which leaves room for the fourth
+fb edge after start-up at any phase of the count. ngspice now writes its points to a raw file,
+which the bench reads while the run goes on, and the process is killed once the waveform
+reaches one clock period past that fourth edge. Only the waveform up to that point is
+measured, so the figures do not depend on how soon the process stops, and the cnt_clk check
+covers the same span. Where fb lands after start-up differs by case and corner, and the cut
+saves 4 to 18 clock periods a case. At ss_hot the cases simulate 133 ns in all instead of
+155 ns.
+
+Clock source without breakpoints
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The clock still reaches the divider through the kit INVx2, fed by a trapezoid with 20 ps
+edges. That trapezoid was a pulse source, and ngspice puts a breakpoint at each of its four
+corners and restarts at a tenth of the step after each one. At 3 ps the N = 18 deck at
+7.8 GHz (ff_cold) took 31 % more points than its stop time over the step. The same trapezoid
+is now written as an expression in time, which sets no breakpoints. In scratch runs of
+N = 18 at 4.5 GHz at tt and 3 ps, the points fell from 8958 to 7718 and ``power_uw`` went
+from 9.2395 to 9.2415 µW.
+
+Step limits
+~~~~~~~~~~~
+
+The count cases run at a 6 ps limit, and at 4 ps at ff_cold. The power case (N = 18 at
+4.5 GHz) keeps 3 ps at every corner. At ff_cold every case we tried lost the time step in the
+kit INVx2 at 5 ps, and N = 18 at 7.8 GHz also lost it at 4.5 ps, at 6.5 ns (failure note
+"Divider bench: step limits above 4 ps"). At the other four corners every case counted
+exactly at 6 ps. The power, though, moved with the step (+0.54 % at tt, +0.45 % at ss_hot and
++1.3 % at ff_hot at 6 ps, +0.65 % at ff_cold at 4 ps), which is why the power case keeps 3 ps.
+A case that loses the time step is run again from the start at 3 ps, and the bench prints a
+line saying so. No case needed that in the runs below.
+
+Comparison
+~~~~~~~~~~
+
+Every run below is ``signoff sim signoff/maklink.toml div --corner X`` (schematic with
+estimated wire loads). The earlier figures and CPU (``cpu_s``) come from the command logs of
+the whole run described under "The whole run", which ran eight jobs at once. The present bench ran one ngspice run at a
+time, on a copy of the project whose pool had one worker, on a machine shared with other
+simulations (load average 5 to 7 on 8 cores). In CI the bench still runs two at a time, which
+does not change its CPU. Every count, and so ``count_error``, is unchanged at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``count_error``, earlier / now
+     - ``power_uw``, earlier / now
+     - power change
+     - CPU, earlier / now
+   * - tt
+     - 0 / 0
+     - 9.2395 / 9.2415
+     - +0.02 %
+     - 250 s / 86 s
+   * - ss_cold
+     - 0 / 0
+     - 7.5643 / 7.5697
+     - +0.07 %
+     - 263 s / 104 s
+   * - ss_hot
+     - 0 / 0
+     - 8.1983 / 8.1986
+     - +0.004 %
+     - 256 s / 103 s
+   * - ff_cold
+     - 0 / 0
+     - 10.9205 / 10.942
+     - +0.20 %
+     - 356 s / 187 s
+   * - ff_hot
+     - 0 / 0
+     - 11.9793 / 11.983
+     - +0.03 %
+     - 362 s / 137 s
+
+Run the same way as the present one, the earlier bench took 216 s at tt and 273 s at
+ff_cold. Against those the bench takes 0.40 of its earlier CPU at tt and 0.68 at ff_cold,
+where the count cases cannot go above 4 ps. The time points fell from 61536 to 25451 at
+ss_hot, and each point at the larger step needs a few more Newton iterations. CPU on this
+shared machine moves by about 15 % from run to run (the present bench took 86 s and 98 s in
+two runs at tt). The CPU figures for the divider in the next section are those of the 3 ps
+bench.
 
 PFD bench
 ---------
@@ -453,6 +559,141 @@ time beside other simulations. Started together at tt on two copies, the earlier
 where nearly every case needs the whole 60 ns, the saving is only the shared operating points.
 The earlier bench in that paired run printed the same figures as in the whole run.
 
+Spur bench
+----------
+
+The spur bench runs 40 transient decks a corner. At each of its two vctrl values there is one
+VCO deck with two points, three charge runs of nominal cells, and a charge run and a lock run for
+each of eight seeds. Each PFD and pump deck spends most of its time points in the 220 ps
+around each edge pair, where a breakpoint every 4 ps holds the step under about 2 ps. In the
+earlier bench at tt the lock runs held 18407 time points, the charge runs 9272 and the VCO
+runs 3158 (from the run folders of the clean-clone run of 5493435).
+
+Three cuts keep every case and leave the grid around every measured pair as it was:
+
+* The step limit between the pairs is 50 ps instead of 20 ps. vctrl only relaxes through the
+  filter there, and the resampled ripple allows steps up to 80 ps.
+* Around the lock run's first pair, which only brings the pump to its state after a pulse,
+  the breakpoints are 10 ps apart instead of 4 ps.
+* The VCO runs stop at 0.95 ns instead of 0.81 to 1.42 ns, and each frequency comes from the
+  first two periods after the start-up instead of every whole pair of periods.
+
+Cutting the grid around the measured pairs moved single cases by up to 5 % of their ripple
+(failure note "Spur bench: step grid cuts that moved the ripple"), so it was left alone.
+
+The table compares the bench with the earlier one at every corner. The earlier figures are
+those of the clean-clone run of 5493435, the later ones come from ``signoff sim
+signoff/maklink.toml spur --corner X`` on this revision, both on the schematic with estimated
+wire loads. The change of a case's spur is the largest over the 16 cases, and the same holds
+for the zero-charge offsets and the two Kvco values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - spur_dbc, earlier
+     - spur_dbc, now
+     - largest spur change
+     - largest offset change
+     - largest Kvco change
+     - time points, earlier
+     - time points, now
+   * - tt
+     - −68.853 dBc
+     - −68.866 dBc
+     - 0.12 dB (seed 7, 0.24 V)
+     - 0.0003 ps
+     - 0.14 %
+     - 30837
+     - 25168
+   * - ss_cold
+     - −69.369 dBc
+     - −69.393 dBc
+     - 0.04 dB (seed 7, 0.24 V)
+     - 0.0025 ps
+     - 0.00 %
+     - 30951
+     - 25549
+   * - ss_hot
+     - −67.376 dBc
+     - −67.382 dBc
+     - 0.03 dB (seed 7, 0.24 V)
+     - 0.0011 ps
+     - 0.00 %
+     - 28367
+     - 23430
+   * - ff_cold
+     - −69.745 dBc
+     - −69.758 dBc
+     - 0.22 dB (seed 2, 0.46 V)
+     - 0.0023 ps
+     - 0.08 %
+     - 33277
+     - 26887
+   * - ff_hot
+     - −69.343 dBc
+     - −69.364 dBc
+     - 0.09 dB (seed 2, 0.24 V)
+     - 0.0013 ps
+     - 0.21 %
+     - 30174
+     - 24456
+
+``spur_dbc`` moved by 0.024 dB at most, against a margin of about 32 dB to the −35 dBc
+limit, and no case's spur moved by more than 0.22 dB. The worst case is still seed 4 at
+0.46 V at every corner. At ss_cold and ss_hot the earlier VCO runs held only two whole
+periods after the start-up, so the Kvco figures did not change there. Every corner completed
+with trap in every deck.
+
+The CPU moves with the machine's load by more than the cuts save, so the time points are the
+firmer measure. They fell by 17 to 19 % at every corner. Run one after the other at tt on
+copies of the project, with five to seven simulations of other work on the machine, the
+earlier bench took 273 s (``cpu_s``) and this one 219 s, so the bench takes about 0.8 of its
+earlier CPU. The single runs behind the table took 159 to 264 s a corner under such load,
+where the earlier bench took 273 to 337 s a corner in the whole run. In a run at tt that
+started on an idle machine (the load rose to about 5 during it) the earlier bench took 196 s,
+about 6.4 ms a time point. At that rate the bench now takes about 150 s (ss_hot) to 170 s
+(ff_cold), under 3 CPU-minutes a corner. Under the whole run's load ff_cold would still take
+about 270 s, over the 4 CPU-minutes that the spur bench has there.
+
+The VCO-driven case came after these cuts and is not in the table above. Every time point
+of it carries the VCO's transistors at a 2 ps limit, and it costs about 16 ms of CPU against
+about 2.5 ms in a kit-driven case. Alone at tt it took 315 s for 40 ns, and at ss_hot and
+ff_hot it runs the whole 60 ns. With it the bench took the CPU below (user plus system time
+of ``signoff sim signoff/maklink.toml dcc --corner X`` on copies of the project, two at a
+time on a shared machine), against the figures of the table above without it. The two
+columns come from different runs, so their difference also holds the change in the machine's
+load. The case is over its budget of about 2 CPU-minutes a corner (failure note "DCC bench: the VCO-driven
+case").
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - CPU without the case
+     - CPU with the case
+     - simulated time of the case
+   * - tt
+     - 235 s
+     - 557 s
+     - 40 ns
+   * - ss_cold
+     - 241 s
+     - 630 s
+     - 44 ns
+   * - ss_hot
+     - 272 s
+     - 805 s
+     - 60 ns
+   * - ff_cold
+     - 148 s
+     - 663 s
+     - 15.6 ns at 2 ps, then 28 ns at 1.5 ps
+   * - ff_hot
+     - 191 s
+     - 842 s
+     - 60 ns
+
 VCO and divider CPU a corner
 ----------------------------
 
@@ -484,6 +725,10 @@ script that ran one case at a time and recorded the CPU of each ngspice run.
      - ss_cold, ss_hot, ff_hot
      - 4.5, 4.0, 3.9
      - this bench before its figures moved ahead of its checks (same transients)
+   * - vco, differential output stage and duty runs
+     - tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - 4.6, 6.0, 3.9, 5.2, 6.9
+     - this bench, two benches at a time
    * - div, earlier (1 ps)
      - tt
      - 7.1

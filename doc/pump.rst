@@ -9,9 +9,9 @@ bias block's DAC gives the pump about 100 µA at tt.
 Operation
 ---------
 
-Both halves are NMOS differential pairs on matched 24-fin tails. The tails copy the DAC
-current from the diode Nbiasdiode, and a transmission gate driven by cp_en passes the diode
-voltage to the tail gates (nbias). The UP half steers its tail between vctrl (UP on) and
+Both halves are NMOS differential pairs on matched tails of 96 fins at l=160n. The tails
+copy the DAC current from the diode Nbiasdiode, and a transmission gate driven by cp_en
+passes the diode voltage to the tail gates (nbias). The UP half steers its tail between vctrl (UP on) and
 offn (UP off), so the UP current is sunk straight from vctrl. The DN half steers its tail
 between dnop (DN on) and offn. A small amplifier holds offn at vctrl, so a tail node sits at
 the same voltage whichever side carries the current. During the overlap neither tail draws
@@ -22,7 +22,7 @@ The DN current reaches vctrl through a PMOS mirror. Its input is a symmetric loa
 (tail, switch and load) and a two-stage amplifier set bp so that the replica's diode node,
 bp2, sits at vctrl at the DAC current. When DN is on, dnop then sits at vctrl too, the input
 and output devices of the mirror see the same Vds, and the copy (Noutload and Noutbias)
-delivers the tail current. Over vctrl 0.2 to 0.5 V the UP and DN currents agree to 0.22 %
+delivers the tail current. Over vctrl 0.2 to 0.5 V the UP and DN currents agree to 0.03 %
 at tt.
 
 A plain mirror would be slow, because the tail current alone would have to discharge dnop
@@ -68,9 +68,11 @@ oscillated near 170 MHz (failure note "Replica loop rang after every DN pulse").
 
 Each of up, upb, dn and dnb drives one 12-fin switch and the gates of two NMOS pass devices,
 two PMOS pass devices and two pull-ups of the MUX sizes, real or dummy, so the PFD sees four
-equal loads. They are equal in fins but not quite in charge, because upb's PMOS dummies sit
-at vdd while dnb's real pass devices sit near bp2 and bp. At tt that is worth about 0.05 ps
-of net charge (failure note "Pump: upb's dummy pass devices carry more gate charge than dnb's
+equal loads. dnb's PMOS pass devices conduct with their channels near bp2 and bp, so upb's two
+PMOS dummies have their source on offn, which the buffer holds at vctrl, and their drain tied
+to offn through 1 MΩ. With the source on vdd they inverted fully whenever upb was low and
+moved more charge at each edge than dnb's real devices, which is worth about 0.1 ps of net
+charge at tt (failure note "Pump: upb's dummy pass devices carry more gate charge than dnb's
 real ones").
 
 Static phase error
@@ -145,10 +147,10 @@ What remains at 0.24 V is mostly the turn-on and turn-off skew of the two paths.
 Results at every corner
 -----------------------
 
-The pump as it stands, in the pump bench of the whole ``signoff run`` of ``.ci/run`` on a
-clean clone of revision cd4c8f7, schematic. The net charge is the row ``pump_net_charge`` of
-this project (±5 ps at both vctrl). CPU is the bench's own ``cpu_s`` in that run, with eight
-bench runs sharing the machine.
+The pump as it stands, from ``signoff sim signoff/maklink.toml pump --corner X`` run one
+corner at a time on the schematic. The net charge is the row ``pump_net_charge`` of this
+project (±5 ps at both vctrl). CPU is the bench's own ``cpu_s``, with other simulations
+sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -162,58 +164,122 @@ bench runs sharing the machine.
      - bp_settle_ns
      - CPU
    * - tt
-     - −2.26 / −0.53
-     - 68 ps
-     - 0.22 %
+     - −2.56 / −0.24
+     - 69 ps
+     - 0.03 %
      - 0.08 nA
-     - 1.0 nA
-     - 0.62
-     - 93 s
-   * - ss_cold
-     - −1.17 / +0.44
-     - 79 ps
-     - 0.37 %
-     - 0.04 nA
-     - 0.1 nA
-     - 0.71
-     - 96 s
-   * - ss_hot
-     - −1.54 / +1.17
-     - 94 ps
-     - 2.92 %
-     - 7.12 nA
-     - 13.7 nA
-     - 0.47
-     - 81 s
-   * - ff_cold
-     - −2.74 / −1.33
-     - 52 ps
-     - 0.05 %
-     - 0.05 nA
-     - 0.2 nA
-     - 0.60
-     - 106 s
-   * - ff_hot
-     - −2.94 / −1.24
-     - 62 ps
-     - 0.29 %
-     - 11.08 nA
-     - 35.8 nA
-     - 0.45
+     - 1.2 nA
+     - 1.27
      - 78 s
+   * - ss_cold
+     - −1.65 / +0.41
+     - 79 ps
+     - 0.11 %
+     - 0.04 nA
+     - 0.2 nA
+     - 1.35
+     - 89 s
+   * - ss_hot
+     - −1.65 / +1.22
+     - 94 ps
+     - 3.71 %
+     - 7.11 nA
+     - 16.5 nA
+     - 0.91
+     - 75 s
+   * - ff_cold
+     - −3.00 / −1.05
+     - 52 ps
+     - 0.02 %
+     - 0.05 nA
+     - 0.4 nA
+     - 1.04
+     - 86 s
+   * - ff_hot
+     - −3.19 / −0.88
+     - 62 ps
+     - 0.13 %
+     - 11.07 nA
+     - 42.1 nA
+     - 0.92
+     - 101 s
 
-The mismatch at ss_hot sits at 0.5 V, where the replica loop has only 26 dB of gain left (scratch AC run) and
-dnop lies 8.3 mV below vctrl. It was 2.88 % before the enable change, with the same bench.
+The mismatch at ss_hot sits at 0.5 V, where the replica loop has only about 26 dB of gain
+left (scratch AC run of the pump before the resizing) and dnop lies 10.7 mV below vctrl.
 
-Compared with the figures before the enable change (section below), the static switches in
-the precharge paths slow the DN turn-on by about 1 ps, and the net charge at 0.24 V moved
-from −1.40 to −2.27 ps at tt and from −2.18 to −2.91 ps at ff_hot.
+Sizing for matching
+-------------------
 
-The bench of this change gives every figure of that table except CPU exactly, at every
-corner (``signoff sim signoff/maklink.toml pump --corner X`` on copies of the project,
-schematic). The timing and mismatch figures of the next two sections come from the same
-runs. Their ``cpu_s`` read 115 to 152 s, on a machine that ran about eight simulations at
-once, and the mismatch run's share of that is a few seconds (below).
+The first pump had 24-fin tails at l=40n and missed the stretch row by about three times
+(table below). We made the bias diode and both main tails four times wider and four times
+longer (96 fins at l=160n) and the replica tail the same (48 fins). The width halves each
+tail's threshold spread, and the length keeps the current per fin, so nbias only falls from
+356 to 341 mV at tt. Every device that copies ibias (the replica amplifier's tail, the bp
+sink and the offn buffer's tail and sink) was scaled the same way to keep its current. The
+replica amplifier's inputs went from 8 to 32 fins and its mirror from 2 fins at l=40n to 8
+fins at l=160n. The PMOS mirror stays as it was, because its copy is switched at its gates
+and a larger copy slows the DN turn-on (failure note "Pump mismatch: sizing tries toward the
+3 % stretch row", try T4). The resized devices take 65 fin·µm against 6 before, in a pump of
+about 1360 fin·µm that the MOS capacitors dominate.
+
+The figures before the change come from the pump bench of the whole ``signoff run`` of
+``.ci/run`` on a clean clone of revision 5493435, whose netlists are those of the pump
+before the change. The figures after it come from the runs of the table above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - mismatch_pct, before / after
+     - mismatch_sigma_pct, before / after
+     - net_charge_ps at 0.24 / 0.46 V, before
+     - bp_settle_ns, before / after
+     - current with cp_en low, before / after
+   * - tt
+     - 8.73 / 5.34 %
+     - 4.62 / 2.80 %
+     - −2.26 / −0.53
+     - 0.62 / 1.27
+     - 1.0 / 1.2 nA
+   * - ss_cold
+     - 10.14 / 6.24 %
+     - 5.44 / 3.47 %
+     - −1.17 / +0.44
+     - 0.71 / 1.35
+     - 0.1 / 0.2 nA
+   * - ss_hot
+     - 11.18 / 7.77 %
+     - 4.81 / 3.00 %
+     - −1.54 / +1.17
+     - 0.47 / 0.91
+     - 13.7 / 16.5 nA
+   * - ff_cold
+     - 8.42 / 6.32 %
+     - 4.46 / 2.85 %
+     - −2.74 / −1.33
+     - 0.60 / 1.04
+     - 0.2 / 0.4 nA
+   * - ff_hot
+     - 7.39 / 4.36 %
+     - 3.87 / 2.32 %
+     - −2.94 / −1.24
+     - 0.45 / 0.92
+     - 35.8 / 42.1 nA
+
+The worst seed falls by 25 to 41 % and the spread over the seeds by 36 to 40 % at every
+corner. The net charge moves by −0.5 to +0.4 ps and keeps its margin to the ±5 ps row.
+nbias and bp take about twice as long to settle after cp_en, because the 2-fin pass gate now
+drives 16 times the tail gate capacitance. The current with cp_en low grows by up to 6 nA
+at ff_hot, which we have not traced. At ss_hot the nominal mismatch grew from 2.92 to 3.71 %
+and dnop at 0.5 V sits 10.7 mV below vctrl against 8.3 mV before. The DC currents at code 36
+rose by 0.1 to 3.8 %, most at vctrl 0.2 V, so the pump current at tt now falls by 8.2 % from
+vctrl 0.5 to 0.2 V against 10.0 % before.
+
+The loop benches that carry the pump moved little at tt (``signoff sim signoff/maklink.toml
+model --corner tt`` and ``spur --corner tt`` on the schematic, against the same clean-clone
+run). The model bench gives a bandwidth of 11.97 to 12.56 MHz and a phase margin of 68.5 to
+68.6° over N, 0.07 to 0.11 MHz and under 0.03° from before. The spur bench, whose seeds carry
+the pump's mismatch, gives −68.5 dBc against −68.9 dBc, worst at seed 3 and vctrl 0.46 V.
 
 Timing mismatch
 ---------------
@@ -235,32 +301,45 @@ in magnitude, with its sign. All of them come from the netlist without mismatch.
      - turn-off, UP − DN
      - δup − δdn
    * - tt
-     - −7.14 / −6.75 ps
-     - −4.94 / −6.68 ps
-     - +2.20 / +0.07 ps
+     - −6.76 / −6.39 ps
+     - −5.47 / −8.64 ps
+     - +1.29 / −2.25 ps
    * - ss_cold
-     - −8.66 / −7.65 ps
-     - −7.05 / −8.58 ps
-     - +1.61 / −0.93 ps
+     - −8.38 / −7.50 ps
+     - −7.76 / −10.49 ps
+     - +0.62 / −2.99 ps
    * - ss_hot
-     - −7.95 / −7.27 ps
-     - −6.57 / −10.23 ps
-     - +1.39 / −2.96 ps
+     - −7.61 / −6.96 ps
+     - −7.41 / −12.43 ps
+     - +0.20 / −5.47 ps
    * - ff_cold
-     - −6.06 / −5.95 ps
-     - −3.56 / −4.69 ps
-     - +2.50 / +1.26 ps
+     - −5.72 / −5.66 ps
+     - −3.95 / −6.55 ps
+     - +1.77 / −0.89 ps
    * - ff_hot
-     - −5.57 / −5.79 ps
-     - −3.30 / −5.30 ps
-     - +2.27 / +0.49 ps
+     - −5.43 / −5.47 ps
+     - −3.74 / −7.11 ps
+     - +1.70 / −1.64 ps
 
-DN turns on 5.6 to 8.7 ps after UP, because the copy conducts only once dnop and bpo have
-come down from vdd, and it turns off 3.3 to 10.2 ps after UP as well. Most of that cancels
-in the pulse width. What is left is 1.4 to 2.5 ps at 0.2 V and −3.0 ps at ss_hot and 0.5 V,
-where the DN turn-off is slowest (9.0 ps). The static-error budget allows 2 ps for this term,
-so it is slightly over at tt, ss_hot, ff_cold and ff_hot. The net charge behind the PFD,
-which the project's row holds, already contains it.
+These come from the runs of section "Results at every corner". DN turns on 5.4 to 8.4 ps
+after UP, because the copy conducts only once dnop and bpo have come down from vdd, and it
+turns off 3.7 to 12.4 ps after UP as well. Most of that cancels in the pulse width. What is
+left is +0.2 to +1.8 ps at 0.2 V and −0.9 to −5.5 ps at 0.5 V. The static-error budget
+allows 2 ps for this term, which is kept at 0.2 V at every corner and missed at 0.5 V at tt,
+ss_cold and ss_hot.
+
+Before the tails were resized the same bench gave +1.4 to +2.5 ps at 0.2 V and −3.0 to +1.3
+ps at 0.5 V (the clean-clone run of revision 5493435). At 0.5 V every corner moved by 2.1 to
+2.5 ps, most of it in the UP turn-off, which now comes about 2 ps earlier, and the rest in a
+UP turn-on about 0.4 ps later. The tail node has four times its former drain capacitance,
+and as the current steers the UP current now overshoots at turn-on (141 µA peak at tt and
+0.5 V in a scratch run with the resizing alone, against 108 µA in the clean-clone run) and
+falls faster at turn-off. The delays at half current move, but the charge of the pulse does
+not follow them. Integrated over the pulse at 0.5 V, UP gains 0.08 fC on DN at tt (same
+scratch run) and 0.10 fC at ff_hot, about +0.8 ps at the pump current, which is the opposite
+sign to the delays. Behind the PFD the net charge at 0.46 V moved by −0.03 to +0.36 ps. The
+net charge, which the project's row holds, contains all of this and is the figure to judge
+the static error by.
 
 Mismatch run
 ------------
@@ -293,8 +372,8 @@ The timing decks and the runs behind the PFD use the netlist without shifts. Eac
 sweeps start from the nominal sweep's first operating point, given as ``.nodeset``, because
 from scratch each one needed gmin stepping and 2300 to 2900 Newton iterations (failure note
 "Pump mismatch run: each seed's operating point from scratch"). The sixteen seed sweeps then
-take 2.5 to 4.6 CPU seconds a corner, timed by rerunning the decks of each run below, and they
-land within 0.05 percentage points of sweeps from scratch.
+took 2.5 to 4.6 CPU seconds a corner on the pump before the resizing, timed by rerunning the
+decks of each corner, and landed within 0.05 percentage points of sweeps from scratch.
 
 .. list-table::
    :header-rows: 1
@@ -305,41 +384,45 @@ land within 0.05 percentage points of sweeps from scratch.
      - mismatch_sigma_pct
      - worst × t_on at 0.24 V
    * - tt
-     - +6.38, −0.82, −1.68, +8.73, −1.32, −4.46, +5.41, −1.45
-     - 8.73 %
-     - 4.62 %
-     - 6.0 ps
+     - +5.34, +0.46, −1.07, +4.58, −0.33, −2.93, +3.55, −0.86
+     - 5.34 %
+     - 2.80 %
+     - 3.7 ps
    * - ss_cold
-     - +7.46, −0.77, −2.13, +10.14, −1.54, −5.71, +6.41, −1.88
-     - 10.14 %
-     - 5.44 %
-     - 8.0 ps
+     - +6.24, +1.30, −1.72, +5.17, −0.38, −4.95, +3.86, −1.22
+     - 6.24 %
+     - 3.47 %
+     - 4.9 ps
    * - ss_hot
-     - +5.41, +3.20, −1.68, +11.18, +3.48, −3.99, +7.70, −2.03
-     - 11.18 %
-     - 4.81 %
-     - 10.5 ps
+     - +5.38, +6.51, +1.18, +7.77, +5.32, −2.34, +5.40, +1.85
+     - 7.77 %
+     - 3.00 %
+     - 7.3 ps
    * - ff_cold
-     - +7.54, −0.45, −0.72, +8.42, −1.55, −3.71, +5.74, −0.91
-     - 8.42 %
-     - 4.46 %
-     - 4.4 ps
+     - +6.32, +0.72, −0.52, +4.89, −0.44, −1.82, +4.14, −0.53
+     - 6.32 %
+     - 2.85 %
+     - 3.3 ps
    * - ff_hot
-     - +5.19, −1.48, −1.41, +7.39, −0.91, −3.56, +4.84, −2.43
-     - 7.39 %
-     - 3.87 %
-     - 4.5 ps
+     - +4.36, +0.36, −0.78, +3.94, +0.43, −2.24, +3.19, −1.28
+     - 4.36 %
+     - 2.32 %
+     - 2.7 ps
 
-The pump misses the stretch row by about three times at every corner, and seed 4 is the worst
-everywhere. That bears out design review case R7, which estimated σ near 6 % and the worst of
-eight seeds near 9 % by hand. At ss_hot the nominal mismatch of 2.9 % adds to the seeds'. The
-last column is the static error that the worst seed alone would give over the PFD's overlap
-(Δi/Icp · t_on), against 10 ps for the whole error. The loop has not been run with a
-mismatch netlist. Where the mismatch comes from, and what resizing the tails, replica and
-mirror does to it, is in failure note "Pump mismatch: sizing tries toward the 3 % stretch
-row". In short, the tails and the replica amplifier can grow cheaply and bring the worst seed
-at tt from 8.7 to about 5.3 %, while the PMOS mirror, whose copy is switched at its gates,
-costs DN speed and net charge as it grows.
+These come from the runs of section "Results at every corner". The pump still misses the
+stretch row at every corner, by 1.5 to 2.6 times. Seed 1 is now the worst except at ss_hot,
+where the nominal mismatch of 3.7 % adds to the seeds' and seed 4 is the worst. Before the
+resizing seed 4 was the worst everywhere, with 7.4 to 11.2 % (section "Sizing for
+matching"), which bore out design review case R7's estimate by hand of σ near 6 % and the
+worst of eight seeds near 9 %. The last column is the static error that the worst seed alone
+would give over the PFD's overlap (Δi/Icp · t_on), against 10 ps for the whole error. The
+loop has not been run with a mismatch netlist.
+
+What is left comes mostly from the PMOS mirror (Ndnbias, Noutbias, Nrepbias and the diode
+loads), about 2.9 % of linear σ at tt (failure note "Pump mismatch: sizing tries toward the
+3 % stretch row"). Its copy is switched at its gates, so growing it slows the DN turn-on and
+pushes the net charge at 0.24 V outside ±5 ps. Reaching 3 % needs the copy's switching moved
+off its gates, or a stronger drive for bpo and dnop, which is a change of topology.
 
 Tail and DN bias after cp_en
 ----------------------------
@@ -351,16 +434,19 @@ mean over the last 50 ns. A node still moving by more than half a millivolt ther
 figure, and the bench fails and says so.
 
 nbias used to be passed by an NMOS alone, which would be nearly off with nbias at 0.45 V and
-0.665 V on its gate. With the real DAC current at code 36, nbias sits at 0.37 V at ss_cold
+0.665 V on its gate. With the real DAC current at code 36, nbias sat at 0.37 V at ss_cold
 and settled in 1.22 ns before the change and 0.62 ns after it, with a PMOS added beside the
-NMOS (failure note "Tail-bias pass device at ss_cold").
+NMOS (failure note "Tail-bias pass device at ss_cold"). With the tails at 96 fins and
+l=160n the same pass gate drives 16 times the gate capacitance, and nbias now sits at
+0.36 V and settles in 1.22 ns at ss_cold (0.70 to 1.22 ns over the corners).
 
 cp_en low stops only the two main tails. The replica, its amplifier, the bp sink and the offn
 buffer take their bias from the diode directly and keep running, so bp and bp2 hold their
 levels while the pump is disabled. The DN copy is held off by the pull-ups on dnop and bpo,
 and the paths from the reservoirs to the MUX and the bpo switch pass through static
 transmission gates that cp_en opens, so those pull-ups win even with dn held high. bp then
-settles within 0.45 to 0.71 ns of the enable edge at every corner. An earlier version pulled
+settles within 0.91 to 1.35 ns of the enable edge at every corner (0.45 to 0.71 ns before the
+tails were resized). An earlier version pulled
 bp to vdd while disabled, and after the enable the amplifier had to pull bp and the 2 pF on
 bpr down by about 0.5 V, which took 92 to 194 ns, while the DN copy delivered less than its
 DC current (failure note "The DN bias takes over 100 ns to settle after cp_en at ss_cold").

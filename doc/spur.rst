@@ -27,9 +27,10 @@ same wire capacitance as in the pump bench.
 For each vctrl the bench runs, in this order:
 
 1. **VCO gain.** The model bench's band deck (the transistor VCO with its divider, DCC and
-   output buffer as loads, ``maklink.fit.measure_band``) at vctrl ± 30 mV in the band of the
-   table below. Kvco is the difference of the two frequencies over 60 mV, and ``f_0p24_ghz``
-   is their mean.
+   output buffer as loads, ``maklink.fit.vco_deck``) at vctrl ± 30 mV in the band of the
+   table below. Each frequency comes from the first two whole periods after the 0.2 ns
+   start-up (``maklink.spur.leading_frequency``). Kvco is the difference of the two
+   frequencies over 60 mV, and ``f_0p24_ghz`` is their mean.
 2. **State at rest.** The model bench's operating point of the nominal pump, bias and filter
    with UP and DN off and vctrl held (``maklink.fit.rest_state``).
 3. **Charge slopes.** Nominal cells, with the feedback edge aligned, 4 ps late and 4 ps
@@ -90,10 +91,10 @@ of revision cd4c8f7. The bench prints the band and the frequency it measured.
 Shortcuts and why they hold
 ---------------------------
 
-The bench has about 4 CPU-minutes a corner for 16 cases, and one PFD, pump and bias deck
-costs about 10 ms of CPU a time point, so every run is kept short. The comparisons below come
-from scratch runs of the bench's own decks on the schematic with estimated wire loads, at tt,
-seed 1 and 0.24 V unless stated.
+The bench has about 3 CPU-minutes a corner on an idle core for 16 cases, and one PFD, pump
+and bias deck costs 5 to 8 ms of CPU a time point, so every run is kept short. The
+comparisons below come from scratch runs of the bench's own decks on the schematic with
+estimated wire loads, at tt, seed 1 and 0.24 V unless stated.
 
 * **One deck a seed.** Eight seeds as renamed subcircuits in one deck never reached an
   operating point (failure note "Spur bench: eight seeds in one deck never reached their
@@ -111,10 +112,23 @@ seed 1 and 0.24 V unless stated.
   shrinks to about 1 ps at the edges, and at tt raising the limit from 4 to 20 ps moved the
   lock run's ripple from 110.8 to 108.5 µV. At ff_hot the same 20 ps limit read three times
   the ripple of a 4 ps run (failure note "Spur bench: a plain 20 ps step limit read three
-  times the ripple at ff_hot"). Every deck therefore holds the step to 4 ps from 20 ps before
-  to 200 ps after each reference edge, through a source with a breakpoint every 4 ps on a
-  node of its own, and allows 20 ps between the pairs. On the worst case of that ff_hot run
-  (seed 7, 0.46 V) this read 74.4 µV against 75.3 µV with 4 ps everywhere.
+  times the ripple at ff_hot"). Every deck therefore has a source on a node of its own with
+  a breakpoint every 4 ps from 20 ps before to 200 ps after each measured reference edge.
+  ngspice restarts at a tenth of the gap after each breakpoint, so the step stays under
+  about 2 ps there. On the worst case of that ff_hot run (seed 7, 0.46 V) the grid read
+  74.4 µV against 75.3 µV with 4 ps everywhere.
+* **Coarser steps where nothing is measured.** Between the pairs the step limit is 50 ps,
+  because vctrl only relaxes through the filter there. Against 20 ps this moved the ripple by
+  0.02 % (tt, seed 1, 0.24 V) and 0.002 % (ff_hot, seed 7, 0.46 V). The lock run's first
+  pair only settles the pump, so its breakpoints are 10 ps apart, which moved the same two
+  cases by +0.1 % and +1.0 %. The grid stays at 4 ps around every pair that is measured,
+  because the cuts tried there moved single cases by up to 5 % (failure note "Spur bench:
+  step grid cuts that moved the ripple").
+* **Two VCO periods.** The VCO runs stop at 0.95 ns, or at the band deck's own stop where
+  that is earlier. Every band in the table runs at 4.2 GHz or more at vctrl ± 30 mV, so this
+  holds three rising edges after the start-up. On the waveforms of the earlier bench, which
+  ran up to 1.42 ns and averaged four periods where it had them, the first two periods gave
+  a Kvco within 0.21 % at every corner.
 * **Ripple over the second period.** In a lock run at a 4 ps limit, the ripple over the
   period from 2 ns after the first pair read 109.3 µV, against 110.8 µV over the period from
   3 ns after it (−1.4 %).
@@ -134,9 +148,9 @@ Results
 -------
 
 From ``signoff sim signoff/maklink.toml spur --corner X`` on the schematic with estimated
-wire loads, one run a corner, with the bench as it stands. CPU is user and system time from
-``/usr/bin/time -v`` on a machine running seven other simulations, and every corner is over
-the budget of 240 s (failure note "Spur bench: run time against the 4 CPU-minute budget").
+wire loads, one run a corner, with the bench as it stands. CPU is the bench's ``cpu_s``, on a
+machine running five to seven simulations of other work, so it can vary by 20 % or more with
+the load. The cuts and the CPU on an idle core are in "Bench run time", section "Spur bench".
 
 .. list-table::
    :header-rows: 1
@@ -151,38 +165,38 @@ the budget of 240 s (failure note "Spur bench: run time against the 4 CPU-minute
    * - tt
      - −68.9 dBc
      - seed 4, 0.46 V
-     - 73.5 µV
+     - 73.4 µV
      - 2.45 GHz/V
      - 0.047 fC
-     - 341 s
+     - 222 s
    * - ss_cold
      - −69.4 dBc
      - seed 4, 0.46 V
-     - 71.4 µV
+     - 71.2 µV
      - 2.38 GHz/V
      - 0.042 fC
-     - 362 s
+     - 224 s
    * - ss_hot
      - −67.4 dBc
      - seed 4, 0.46 V
      - 93.3 µV
      - 2.29 GHz/V
      - 0.023 fC
-     - 304 s
+     - 159 s
    * - ff_cold
-     - −69.7 dBc
+     - −69.8 dBc
      - seed 4, 0.46 V
-     - 65.9 µV
+     - 65.8 µV
      - 2.47 GHz/V
      - 0.059 fC
-     - 373 s
+     - 264 s
    * - ff_hot
-     - −69.3 dBc
+     - −69.4 dBc
      - seed 4, 0.46 V
      - 80.1 µV
-     - 2.13 GHz/V
+     - 2.12 GHz/V
      - 0.034 fC
-     - 336 s
+     - 185 s
 
 The ripple at lock is 26 to 93 µV over all 80 cases, against the 3 to 4.4 mV that −35 dBc
 allows at these gains, so the row holds with about 32 dB to spare. With aligned edges the
@@ -226,6 +240,6 @@ Each seed's leftover charge adds its own part to the ripple, about 0.7 mV a femt
      - −128.6 / −127.2 µA
    * - ff_hot
      - 6, 4.558 GHz, −1.42 GHz/V
-     - 5, 4.413 GHz, −2.13 GHz/V
+     - 5, 4.413 GHz, −2.12 GHz/V
      - −117.7 / −121.5 µA
      - −130.2 / −128.5 µA

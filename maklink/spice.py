@@ -3,6 +3,7 @@
 import os
 import re
 import subprocess
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -42,16 +43,60 @@ def workdir():
     return path
 
 
+# Only the doubled-wire study sets this. It replaces the corner's wire_scale in a copy of the
+# header, so the locked corners stay as they are.
+WIRE_OVERRIDE = "MAKLINK_WIRE_SCALE"
+_override_lock = threading.Lock()
+_override_headers = {}
+
+
+def wire_override():
+    """The study's wire-scale multiplier, or None outside it."""
+    text = os.environ.get(WIRE_OVERRIDE)
+    if not text:
+        return None
+    try:
+        value = float(text)
+    except ValueError:
+        raise SimulationError(f"{WIRE_OVERRIDE}={text!r} is not a number") from None
+    if not value > 0:
+        raise SimulationError(f"{WIRE_OVERRIDE}={text!r} must be positive")
+    return value
+
+
+def header():
+    """The corner's header from signoff, or a copy with the study's wire scale."""
+    path = os.environ.get("SIGNOFF_HEADER")
+    if not path or not Path(path).is_file():
+        raise SimulationError(f"missing header {path!r} (run through signoff)")
+    scale = wire_override()
+    if scale is None:
+        return path
+    with _override_lock:
+        if path not in _override_headers:
+            text = Path(path).read_text()
+            line = re.compile(r"^\.param\s+wire_scale\s*=.*$", re.MULTILINE | re.IGNORECASE)
+            if len(line.findall(text)) != 1:
+                raise SimulationError(f"{path} has no single wire_scale line to override")
+            copy = workdir() / "header_wire_override.spice"
+            copy.write_text(line.sub(f".param wire_scale={scale:g}", text))
+            print(f"wire_scale override: {scale:g}, from {WIRE_OVERRIDE}, in place of the corner's", flush=True)
+            _override_headers[path] = str(copy)
+        return _override_headers[path]
+
+
 def preamble():
     """The header and netlist that signoff hands a command bench."""
-    header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise SimulationError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set (run through signoff)")
-    for path in (header, netlist):
-        if not Path(path).is_file():
-            raise SimulationError(f"missing {path}")
-    return f".include {header}\n.include {netlist}\n"
+    if not netlist or not Path(netlist).is_file():
+        raise SimulationError(f"missing netlist {netlist!r} (run through signoff)")
+    return f".include {header()}\n.include {netlist}\n"
+
+
+def wire_figure():
+    """Print the wire scale that the bench's decks use."""
+    scale = wire_override()
+    figure("wire_scale", scale if scale is not None else corner()["wire_scale"])
 
 
 def _spiceinit(folder):

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from maklink import mismatch
-from maklink.waveform import MeasurementError, _check
+from maklink.waveform import MeasurementError, _check, crossings
 
 # The simulator's largest step must stay well under a period for the resampled waveform to
 # hold the pulses' shape.
@@ -65,6 +65,16 @@ def ripple_amplitude(time, value, period):
     phase = 2 * np.pi * (time[:-1] - time[0]) / period
     tone = 2 * np.mean(detrended[:-1] * np.exp(-1j * phase))
     return float(abs(tone))
+
+
+def leading_frequency(time, value, level, start, periods=2):
+    """Frequency (Hz) over the first PERIODS whole periods of VALUE, from its rising crossings
+    of LEVEL at or after START. Raises when the waveform holds fewer."""
+    rises = crossings(time, value, level, "rise")
+    rises = rises[rises >= start]
+    if periods < 1 or rises.size < periods + 1:
+        raise MeasurementError(f"{max(rises.size - 1, 0)} whole periods after {start:.4g} s, {periods} needed")
+    return periods / (rises[periods] - rises[0])
 
 
 def spur_dbc(amplitude, kvco, reference_hz):

@@ -9,7 +9,7 @@ Nenln enl enb vss vss nmos_lvt nfin=2 l=20n $ 2 fins: local copy of cp_en, keeps
 Nenlp enl enb vdd vdd pmos_lvt nfin=2 l=20n $ 2 fins: local copy of cp_en
 
 * tail bias
-Nbiasdiode ibias ibias vss vss nmos_lvt nfin=24 l=40n $ 24 fins: 0.36 V at 100 uA, under 0.45 V at ss_cold
+Nbiasdiode ibias ibias vss vss nmos_lvt nfin=96 l=160n $ 96 fins l=160n: as the tails, 0.34 V at 100 uA, 0.36 V at ss_cold
 Nbiaspassn ibias cp_en nbias vss nmos_lvt nfin=2 l=20n $ 2 fins: with the MOS capacitor filters tail gate kicks
 Nbiaspassp ibias enb nbias vdd pmos_lvt nfin=2 l=20n $ 2 fins: keeps the pass on where high codes leave the NMOS little Vgs at ss_cold
 Nbiasoff nbias enb vss vss nmos_lvt nfin=2 l=20n $ 2 fins: shuts the tails when disabled
@@ -18,12 +18,12 @@ Nbiascap capn nbias vss vss nmos_lvt nfin=200 l=40n $ 200 fins, 20 fF: holds nbi
 * up half
 Nupsw vctrl up tailu vss nmos_lvt nfin=12 l=20n $ 12 fins: 50 mV at 100 uA, leaves the tail 0.15 V at vctrl 0.2 V
 Nupoff offn upb tailu vss nmos_lvt nfin=12 l=20n $ 12 fins: same as the on side
-Nuptail tailu nbias vss vss nmos_lvt nfin=24 l=40n $ 24 fins: 1:1 with the bias diode
+Nuptail tailu nbias vss vss nmos_lvt nfin=96 l=160n $ 96 fins l=160n: 1:1 with the bias diode, wide for matching, long to keep the current per fin
 
 * dn half
 Ndnsw dnop dn taild vss nmos_lvt nfin=12 l=20n $ 12 fins: same as the up switch
 Ndnoff offn dnb taild vss nmos_lvt nfin=12 l=20n $ 12 fins: same as the up switch
-Ndntail taild nbias vss vss nmos_lvt nfin=24 l=40n $ 24 fins: 1:1 with the bias diode
+Ndntail taild nbias vss vss nmos_lvt nfin=96 l=160n $ 96 fins l=160n: same as the up tail
 
 * dn symmetric load
 Ndnload dnop dnop vdd vdd pmos_rvt nfin=2 l=40n $ 2 fins: under 20 uA at 0.535 V, so bp keeps control at the lowest code
@@ -34,7 +34,7 @@ Noutload vctrl dnop vdd vdd pmos_rvt nfin=2 l=40n $ 2 fins: copy of the diode lo
 Noutbias vctrl bpo vdd vdd pmos_rvt nfin=16 l=40n $ 16 fins: copy of the bp load, 10 nA off at ff_hot
 
 * half-branch replica
-Nreptail tailr ibias vss vss nmos_lvt nfin=12 l=40n $ 12 fins: half of a main tail
+Nreptail tailr ibias vss vss nmos_lvt nfin=48 l=160n $ 48 fins l=160n: half of a main tail
 Nrepsw bp2 vdd tailr vss nmos_lvt nfin=6 l=20n $ 6 fins: half of a switch, always on
 Nrepload bp2 bp2 vdd vdd pmos_rvt nfin=1 l=40n $ 1 fin: half of the diode load
 Nrepbias bp2 bp vdd vdd pmos_rvt nfin=8 l=40n $ 8 fins: half of the bp load
@@ -42,15 +42,15 @@ Nbp2capn capn bp2 vss vss nmos_slvt nfin=500 l=40n $ 500 fins, 34 fF at 0.24 V: 
 Nbp2capp capp bp2 vdd vdd pmos_slvt nfin=500 l=40n $ 500 fins: keeps the capacitance at high vctrl
 
 * replica amplifier, first stage
-Nratail rtail ibias vss vss nmos_lvt nfin=1 l=40n $ 1 fin: 4 uA
-Nrainr rmir vctrl rtail vss nmos_slvt nfin=8 l=20n $ 8 fins: slvt for the 0.2 V common mode
-Nraina ramp bp2 rtail vss nmos_slvt nfin=8 l=20n $ 8 fins: matches the other input
-Nramir rmir rmir vdd vdd pmos_lvt nfin=2 l=40n $ 2 fins l=40n: gain
-Nraload ramp rmir vdd vdd pmos_lvt nfin=2 l=40n $ 2 fins l=40n: gain
+Nratail rtail ibias vss vss nmos_lvt nfin=4 l=160n $ 4 fins l=160n: 4 uA off the long diode
+Nrainr rmir vctrl rtail vss nmos_slvt nfin=32 l=20n $ 32 fins: slvt for the 0.2 V common mode, wide for a small offset
+Nraina ramp bp2 rtail vss nmos_slvt nfin=32 l=20n $ 32 fins: matches the other input
+Nramir rmir rmir vdd vdd pmos_lvt nfin=8 l=160n $ 8 fins l=160n: gain, large for a small offset
+Nraload ramp rmir vdd vdd pmos_lvt nfin=8 l=160n $ 8 fins l=160n: same as the mirror diode
 
 * replica amplifier, second stage
 Nraout bp ramp vdd vdd pmos_lvt nfin=16 l=40n $ 16 fins: 8x the mirror, matches the 16 uA sink
-Nrasink bp ibias vss vss nmos_lvt nfin=4 l=40n $ 4 fins: 16 uA, puts the bp pole above the loop crossover
+Nrasink bp ibias vss vss nmos_lvt nfin=16 l=160n $ 16 fins l=160n: 16 uA, puts the bp pole above the loop crossover
 * The series resistor puts a zero under the crossover. With 150 fF alone the loop crossed at
 * 200 MHz with negative phase margin and rang after every DN pulse.
 rrcomp ramp rzero {10e3*res_scale}
@@ -92,13 +92,13 @@ Ndnopen dnop cp_en vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: static
 Nbpoen bpo cp_en vdd vdd pmos_lvt nfin=1 l=20n $ 1 fin: static
 
 * offn buffer
-Nobtail otail ibias vss vss nmos_lvt nfin=2 l=40n $ 2 fins: 8 uA
+Nobtail otail ibias vss vss nmos_lvt nfin=8 l=160n $ 8 fins l=160n: 8 uA off the long diode
 Nobinr omir offn otail vss nmos_slvt nfin=4 l=20n $ 4 fins: slvt for the 0.2 V common mode
 Nobina ogate vctrl otail vss nmos_slvt nfin=4 l=20n $ 4 fins: matches the other input
 Nobmir omir omir vdd vdd pmos_lvt nfin=4 l=40n $ 4 fins l=40n: gain
 Nobload ogate omir vdd vdd pmos_lvt nfin=4 l=40n $ 4 fins l=40n: gain
 Nobout offn ogate vdd vdd pmos_lvt nfin=24 l=20n $ 24 fins: 200 uA at 0.165 V Vsd
-Nobsink offn ibias vss vss nmos_lvt nfin=2 l=40n $ 2 fins, 8 uA: pulls offn back down after the overlap, when no tail draws from it
+Nobsink offn ibias vss vss nmos_lvt nfin=8 l=160n $ 8 fins l=160n, 8 uA: pulls offn back down after the overlap, when no tail draws from it
 cocomp ogate offn {20e-15*cap_scale}
 
 * equal gate loads on up, upb, dn and dnb
@@ -112,8 +112,8 @@ Ndumupbn1 dumn upb offn vss nmos_slvt nfin=6 l=20n $ 6 fins: as the dnop pass n
 Ndumupbn2 dumn upb offn vss nmos_slvt nfin=6 l=20n $ 6 fins: as the bpo pass n
 Ndumupbr1 dump upb vdd vdd pmos_rvt nfin=4 l=20n $ 4 fins: as the dnop pull-up
 Ndumupbr2 dump upb vdd vdd pmos_rvt nfin=4 l=20n $ 4 fins: as the bpo pull-up
-Ndumupbp1 dump upb vdd vdd pmos_slvt nfin=6 l=20n $ 6 fins: as the dnop pass p
-Ndumupbp2 dump upb vdd vdd pmos_slvt nfin=6 l=20n $ 6 fins: as the bpo pass p
+Ndumupbp1 dumpo upb offn vdd pmos_slvt nfin=6 l=20n $ 6 fins on offn: as the dnop pass p, whose channel sits near bp2
+Ndumupbp2 dumpo upb offn vdd pmos_slvt nfin=6 l=20n $ 6 fins on offn: as the bpo pass p, whose channel sits near bp
 Ndumdnp1 dump dn vdd vdd pmos_slvt nfin=6 l=20n $ 6 fins: as the dnop pass p
 Ndumdnp2 dump dn vdd vdd pmos_slvt nfin=6 l=20n $ 6 fins: as the bpo pass p
 Ndumdnbn1 dumn dnb offn vss nmos_slvt nfin=6 l=20n $ 6 fins: as the dnop pass n
@@ -128,6 +128,7 @@ rcapn capn vss {1e6*res_scale}
 rcapp capp vdd {1e6*res_scale}
 rdumn dumn offn {1e6*res_scale}
 rdump dump vdd {1e6*res_scale}
+rdumpo dumpo offn {1e6*res_scale}
 
 * wire loads
 cwenb enb vss {0.15e-15*wire_scale}
@@ -156,5 +157,6 @@ cwcapn capn vss {0.15e-15*wire_scale}
 cwcapp capp vss {0.15e-15*wire_scale}
 cwdumn dumn vss {0.15e-15*wire_scale}
 cwdump dump vss {0.15e-15*wire_scale}
+cwdumpo dumpo vss {0.15e-15*wire_scale}
 
 .ends cp

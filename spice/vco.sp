@@ -209,37 +209,81 @@ Nb4_switch3 b4 switch3 b4_cap3 vss nmos_slvt nfin=48 l=20n
 Nb4_cap3 vdd b4_cap3 vdd vdd pmos_lvt nfin=832 l=20n
 Nb4_clear3 b4_cap3 band3_b vss vss nmos_lvt nfin=8 l=20n
 
-* output and dummy buffers
-Na1_b1p a1_buffer a1 vdd vdd pmos_lvt nfin=4 l=20n  $ 4 fins: under 1 % of the node load
-Na1_b1n a1_buffer a1 vss vss nmos_lvt nfin=4 l=20n
-Na1_b2p out a1_buffer vdd vdd pmos_lvt nfin=6 l=20n  $ 6 fins: drives INVx2 and 1 fF
+* output and dummy stages
+* Each stage compares a ring node with its antiphase partner, so it switches where the two rings
+* cross (near 0.23 V at tt). A vdd inverter on the node alone trips near 0.35 V on the 0 to 0.5 V
+* swing and ran at 41 to 45 % duty (failure note "VCO output duty below 50 %"). The pair is PMOS
+* because an NMOS pair has no headroom there.
+Na1_tail a1_tail vss vdd vdd pmos_lvt nfin=2 l=20n  $ 2 fins: about 23 uA at tt, gate at vss so no bias is needed
+Na1_minus a1_mirror a1 a1_tail vdd pmos_slvt nfin=4 l=20n  $ 4 fins SLVT: headroom for the tail above the 0.23 V crossing
+Na1_plus a1_pair b1 a1_tail vdd pmos_slvt nfin=4 l=20n
+Na1_diode a1_mirror a1_mirror vss vss nmos_lvt nfin=2 l=20n  $ 2 fins: small gate load on the mirror node
+Na1_sink a1_pair a1_mirror vss vss nmos_lvt nfin=2 l=20n
+Na1_b1p a1_buffer a1_pair vdd vdd pmos_lvt nfin=2 l=20n  $ 2 fins: light load on the pair
+Na1_b1n a1_buffer a1_pair vss vss nmos_lvt nfin=2 l=20n
+Na1_b2p out a1_buffer vdd vdd pmos_lvt nfin=6 l=20n  $ 6 fins: drives the divider or the DCC and 1 fF
 Na1_b2n out a1_buffer vss vss nmos_lvt nfin=6 l=20n
-Na2_b1p a2_buffer a2 vdd vdd pmos_lvt nfin=4 l=20n
-Na2_b1n a2_buffer a2 vss vss nmos_lvt nfin=4 l=20n
+Na2_tail a2_tail vss vdd vdd pmos_lvt nfin=2 l=20n
+Na2_minus a2_mirror a2 a2_tail vdd pmos_slvt nfin=4 l=20n
+Na2_plus a2_pair b2 a2_tail vdd pmos_slvt nfin=4 l=20n
+Na2_diode a2_mirror a2_mirror vss vss nmos_lvt nfin=2 l=20n
+Na2_sink a2_pair a2_mirror vss vss nmos_lvt nfin=2 l=20n
+Na2_b1p a2_buffer a2_pair vdd vdd pmos_lvt nfin=2 l=20n
+Na2_b1n a2_buffer a2_pair vss vss nmos_lvt nfin=2 l=20n
 Na2_b2p a2_dummy a2_buffer vdd vdd pmos_lvt nfin=6 l=20n
 Na2_b2n a2_dummy a2_buffer vss vss nmos_lvt nfin=6 l=20n
-Na3_b1p a3_buffer a3 vdd vdd pmos_lvt nfin=4 l=20n
-Na3_b1n a3_buffer a3 vss vss nmos_lvt nfin=4 l=20n
+Na3_tail a3_tail vss vdd vdd pmos_lvt nfin=2 l=20n
+Na3_minus a3_mirror a3 a3_tail vdd pmos_slvt nfin=4 l=20n
+Na3_plus a3_pair b3 a3_tail vdd pmos_slvt nfin=4 l=20n
+Na3_diode a3_mirror a3_mirror vss vss nmos_lvt nfin=2 l=20n
+Na3_sink a3_pair a3_mirror vss vss nmos_lvt nfin=2 l=20n
+Na3_b1p a3_buffer a3_pair vdd vdd pmos_lvt nfin=2 l=20n
+Na3_b1n a3_buffer a3_pair vss vss nmos_lvt nfin=2 l=20n
 Na3_b2p a3_dummy a3_buffer vdd vdd pmos_lvt nfin=6 l=20n
 Na3_b2n a3_dummy a3_buffer vss vss nmos_lvt nfin=6 l=20n
-Na4_b1p a4_buffer a4 vdd vdd pmos_lvt nfin=4 l=20n
-Na4_b1n a4_buffer a4 vss vss nmos_lvt nfin=4 l=20n
+Na4_tail a4_tail vss vdd vdd pmos_lvt nfin=2 l=20n
+Na4_minus a4_mirror a4 a4_tail vdd pmos_slvt nfin=4 l=20n
+Na4_plus a4_pair b4 a4_tail vdd pmos_slvt nfin=4 l=20n
+Na4_diode a4_mirror a4_mirror vss vss nmos_lvt nfin=2 l=20n
+Na4_sink a4_pair a4_mirror vss vss nmos_lvt nfin=2 l=20n
+Na4_b1p a4_buffer a4_pair vdd vdd pmos_lvt nfin=2 l=20n
+Na4_b1n a4_buffer a4_pair vss vss nmos_lvt nfin=2 l=20n
 Na4_b2p a4_dummy a4_buffer vdd vdd pmos_lvt nfin=6 l=20n
 Na4_b2n a4_dummy a4_buffer vss vss nmos_lvt nfin=6 l=20n
-Nb1_b1p b1_buffer b1 vdd vdd pmos_lvt nfin=4 l=20n
-Nb1_b1n b1_buffer b1 vss vss nmos_lvt nfin=4 l=20n
+Nb1_tail b1_tail vss vdd vdd pmos_lvt nfin=2 l=20n
+Nb1_minus b1_mirror b1 b1_tail vdd pmos_slvt nfin=4 l=20n
+Nb1_plus b1_pair a1 b1_tail vdd pmos_slvt nfin=4 l=20n
+Nb1_diode b1_mirror b1_mirror vss vss nmos_lvt nfin=2 l=20n
+Nb1_sink b1_pair b1_mirror vss vss nmos_lvt nfin=2 l=20n
+Nb1_b1p b1_buffer b1_pair vdd vdd pmos_lvt nfin=2 l=20n
+Nb1_b1n b1_buffer b1_pair vss vss nmos_lvt nfin=2 l=20n
 Nb1_b2p outb b1_buffer vdd vdd pmos_lvt nfin=6 l=20n
 Nb1_b2n outb b1_buffer vss vss nmos_lvt nfin=6 l=20n
-Nb2_b1p b2_buffer b2 vdd vdd pmos_lvt nfin=4 l=20n
-Nb2_b1n b2_buffer b2 vss vss nmos_lvt nfin=4 l=20n
+Nb2_tail b2_tail vss vdd vdd pmos_lvt nfin=2 l=20n
+Nb2_minus b2_mirror b2 b2_tail vdd pmos_slvt nfin=4 l=20n
+Nb2_plus b2_pair a2 b2_tail vdd pmos_slvt nfin=4 l=20n
+Nb2_diode b2_mirror b2_mirror vss vss nmos_lvt nfin=2 l=20n
+Nb2_sink b2_pair b2_mirror vss vss nmos_lvt nfin=2 l=20n
+Nb2_b1p b2_buffer b2_pair vdd vdd pmos_lvt nfin=2 l=20n
+Nb2_b1n b2_buffer b2_pair vss vss nmos_lvt nfin=2 l=20n
 Nb2_b2p b2_dummy b2_buffer vdd vdd pmos_lvt nfin=6 l=20n
 Nb2_b2n b2_dummy b2_buffer vss vss nmos_lvt nfin=6 l=20n
-Nb3_b1p b3_buffer b3 vdd vdd pmos_lvt nfin=4 l=20n
-Nb3_b1n b3_buffer b3 vss vss nmos_lvt nfin=4 l=20n
+Nb3_tail b3_tail vss vdd vdd pmos_lvt nfin=2 l=20n
+Nb3_minus b3_mirror b3 b3_tail vdd pmos_slvt nfin=4 l=20n
+Nb3_plus b3_pair a3 b3_tail vdd pmos_slvt nfin=4 l=20n
+Nb3_diode b3_mirror b3_mirror vss vss nmos_lvt nfin=2 l=20n
+Nb3_sink b3_pair b3_mirror vss vss nmos_lvt nfin=2 l=20n
+Nb3_b1p b3_buffer b3_pair vdd vdd pmos_lvt nfin=2 l=20n
+Nb3_b1n b3_buffer b3_pair vss vss nmos_lvt nfin=2 l=20n
 Nb3_b2p b3_dummy b3_buffer vdd vdd pmos_lvt nfin=6 l=20n
 Nb3_b2n b3_dummy b3_buffer vss vss nmos_lvt nfin=6 l=20n
-Nb4_b1p b4_buffer b4 vdd vdd pmos_lvt nfin=4 l=20n
-Nb4_b1n b4_buffer b4 vss vss nmos_lvt nfin=4 l=20n
+Nb4_tail b4_tail vss vdd vdd pmos_lvt nfin=2 l=20n
+Nb4_minus b4_mirror b4 b4_tail vdd pmos_slvt nfin=4 l=20n
+Nb4_plus b4_pair a4 b4_tail vdd pmos_slvt nfin=4 l=20n
+Nb4_diode b4_mirror b4_mirror vss vss nmos_lvt nfin=2 l=20n
+Nb4_sink b4_pair b4_mirror vss vss nmos_lvt nfin=2 l=20n
+Nb4_b1p b4_buffer b4_pair vdd vdd pmos_lvt nfin=2 l=20n
+Nb4_b1n b4_buffer b4_pair vss vss nmos_lvt nfin=2 l=20n
 Nb4_b2p b4_dummy b4_buffer vdd vdd pmos_lvt nfin=6 l=20n
 Nb4_b2n b4_dummy b4_buffer vss vss nmos_lvt nfin=6 l=20n
 
@@ -328,6 +372,30 @@ Cw_b4_cap0 b4_cap0 vss {0.15e-15*wire_scale}
 Cw_b4_cap1 b4_cap1 vss {0.15e-15*wire_scale}
 Cw_b4_cap2 b4_cap2 vss {0.15e-15*wire_scale}
 Cw_b4_cap3 b4_cap3 vss {0.15e-15*wire_scale}
+Cw_a1_tail a1_tail vss {0.15e-15*wire_scale}
+Cw_a1_mirror a1_mirror vss {0.15e-15*wire_scale}
+Cw_a1_pair a1_pair vss {0.15e-15*wire_scale}
+Cw_a2_tail a2_tail vss {0.15e-15*wire_scale}
+Cw_a2_mirror a2_mirror vss {0.15e-15*wire_scale}
+Cw_a2_pair a2_pair vss {0.15e-15*wire_scale}
+Cw_a3_tail a3_tail vss {0.15e-15*wire_scale}
+Cw_a3_mirror a3_mirror vss {0.15e-15*wire_scale}
+Cw_a3_pair a3_pair vss {0.15e-15*wire_scale}
+Cw_a4_tail a4_tail vss {0.15e-15*wire_scale}
+Cw_a4_mirror a4_mirror vss {0.15e-15*wire_scale}
+Cw_a4_pair a4_pair vss {0.15e-15*wire_scale}
+Cw_b1_tail b1_tail vss {0.15e-15*wire_scale}
+Cw_b1_mirror b1_mirror vss {0.15e-15*wire_scale}
+Cw_b1_pair b1_pair vss {0.15e-15*wire_scale}
+Cw_b2_tail b2_tail vss {0.15e-15*wire_scale}
+Cw_b2_mirror b2_mirror vss {0.15e-15*wire_scale}
+Cw_b2_pair b2_pair vss {0.15e-15*wire_scale}
+Cw_b3_tail b3_tail vss {0.15e-15*wire_scale}
+Cw_b3_mirror b3_mirror vss {0.15e-15*wire_scale}
+Cw_b3_pair b3_pair vss {0.15e-15*wire_scale}
+Cw_b4_tail b4_tail vss {0.15e-15*wire_scale}
+Cw_b4_mirror b4_mirror vss {0.15e-15*wire_scale}
+Cw_b4_pair b4_pair vss {0.15e-15*wire_scale}
 Cw_a1_buffer a1_buffer vss {0.15e-15*wire_scale}
 Cw_a2_buffer a2_buffer vss {0.15e-15*wire_scale}
 Cw_a3_buffer a3_buffer vss {0.15e-15*wire_scale}

@@ -246,7 +246,11 @@ def run_main(monkeypatch, capsys, nominal, seeded=50.3, unsettled=()):
             return {**result, "unsettled": f"{name}: duty still moving at 59.6 ns"}
         return {**result, "settle_ns": 10.0 + len(names)}
 
+    def vco_case(corner_name, vdd):
+        return {"band": 4, "vctrl": 0.438, "frequency": 4.5e9, "in": 49.7, "out": 50.2, "settle_ns": 15.0}
+
     monkeypatch.setattr(dcc, "run_case", case)
+    monkeypatch.setattr(dcc, "run_vco_case", vco_case)
     dcc.main()
     text = capsys.readouterr().out
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}

@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -104,3 +105,190 @@ def test_duty_needs_its_periods():
     time, value = clock(0.47, cycles=5)
     with pytest.raises(waveform.MeasurementError, match="need 20 periods"):
         waveform.duty(time, value, VDD / 2, cycles=20)
+
+
+# cut point on the pin's own periods
+
+def shifted_clock(duty_at, period, stop=dcc.STOP, step=1e-12, edge=10e-12):
+    """Clock of PERIOD whose high share in the period from START is DUTY_AT(START)."""
+    time = np.arange(0.0, stop, step)
+    value = np.zeros_like(time)
+    for start in np.arange(0.0, stop, period):
+        fall = start + duty_at(start) * period
+        up = np.clip((time - start + edge / 2) / edge, 0, 1)
+        down = np.clip((fall + edge / 2 - time) / edge, 0, 1)
+        value += VDD * np.minimum(up, down)
+    return time, value
+
+
+def test_periods_level_of_a_40_pct_clock():
+    time, value = shifted_clock(lambda start: 0.4, 1.01 * dcc.PERIOD, stop=5e-9)
+    area = np.concatenate([[0.0], np.cumsum((value[1:] + value[:-1]) / 2 * np.diff(time))])
+    rises = waveform.crossings(time, value, VDD / 2, "rise")
+    assert dcc.periods_level(time, value, area, rises, 4.9e-9) == pytest.approx(0.4 * VDD, abs=1e-4)
+    assert dcc.periods_level(time, value, area, rises, 2e-9) is None
+
+
+@pytest.mark.parametrize("scale", [1.0, 1.02, 1 / 1.02])
+def test_settled_at_on_whole_periods(scale):
+    # The 4 ns step of a 5 ns exponential from 5 % falls below 0.005 % near 36.6 ns,
+    # and five passing checks end at 41 ns, whatever the clock's period.
+    for sign in (1, -1):
+        time, value = shifted_clock(lambda start: 0.5 - sign * 0.05 * np.exp(-start / 5e-9), scale * dcc.PERIOD)
+        assert dcc.settled_at(time, value, VDD, whole_periods=True) == pytest.approx(41e-9, abs=1.01e-9)
+
+
+def test_fixed_window_misses_a_clock_off_the_period():
+    time, value = shifted_clock(lambda start: 0.5, 1.02 * dcc.PERIOD)
+    assert dcc.settled_at(time, value, VDD) is None
+    assert dcc.settled_at(time, value, VDD, whole_periods=True) == pytest.approx(14e-9, abs=1e-12)
+
+
+def test_settled_at_whole_periods_none_while_moving():
+    time, value = shifted_clock(lambda start: 0.45 + 0.1 * start / dcc.STOP, 1.02 * dcc.PERIOD)
+    assert dcc.settled_at(time, value, VDD, whole_periods=True) is None
+
+
+# VCO-driven case in the bench
+
+def run_main(monkeypatch, capsys, nominal=50.1, vco_case=None):
+    """Run main with every kit-driven case at NOMINAL and the VCO case VCO_CASE."""
+    vco_runs = []
+
+    def case(name, duty_pct, vdd, settle=True, seed=None):
+        result = {"in": duty_pct - 0.4, "out": nominal, "dcc_uw": 20.0, "outbuf_uw": 150.0}
+        return {**result, "settle_ns": 12.0} if settle else result
+
+    def vco(corner_name, vdd):
+        vco_runs.append(corner_name)
+        return vco_case
+
+    monkeypatch.setattr(dcc, "run_case", case)
+    monkeypatch.setattr(dcc, "run_vco_case", vco)
+    dcc.main()
+    text = capsys.readouterr().out
+    figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
+    return vco_runs, figures, text
+
+
+GOOD_VCO = {"band": 4, "vctrl": 0.438, "frequency": 4.51e9, "in": 49.71, "out": 50.23, "settle_ns": 15.5}
+
+
+def test_vco_case_figures(monkeypatch, capsys):
+    runs, figures, _ = run_main(monkeypatch, capsys, vco_case=GOOD_VCO)
+    assert runs == ["tt"]
+    assert figures["vco_duty_pct"] == pytest.approx(50.23)
+    assert figures["vco_in_pct"] == pytest.approx(49.71)
+    assert figures["vco_f_ghz"] == pytest.approx(4.51)
+    assert figures["vco_settle_ns"] == pytest.approx(15.5)
+    assert figures["vco_band"] == 4 and figures["vco_vctrl_v"] == pytest.approx(0.438)
+    assert figures["duty_pct"] == pytest.approx(50.1)
+
+
+@pytest.mark.parametrize("frequency", [4.40e9, 4.60e9])
+def test_vco_case_off_frequency_fails_after_its_figures(monkeypatch, capsys, frequency):
+    with pytest.raises(spice.SimulationError, match="needs updating"):
+        run_main(monkeypatch, capsys, vco_case={**GOOD_VCO, "frequency": frequency})
+    text = capsys.readouterr().out
+    assert "vco_duty_pct = 50.23" in text
+    assert f"vco_f_ghz = {frequency / 1e9:g}" in text
+
+
+@pytest.mark.parametrize("frequency", [4.42e9, 4.58e9])
+def test_vco_case_within_two_pct_passes(monkeypatch, capsys, frequency):
+    _, figures, _ = run_main(monkeypatch, capsys, vco_case={**GOOD_VCO, "frequency": frequency})
+    assert figures["vco_f_ghz"] == pytest.approx(frequency / 1e9)
+
+
+def test_unsettled_vco_case_fails(monkeypatch, capsys):
+    unsettled = {key: value for key, value in GOOD_VCO.items() if key != "settle_ns"}
+    unsettled["unsettled"] = "vco: duty still moving at 59.6 ns"
+    with pytest.raises(waveform.MeasurementError, match="still moving"):
+        run_main(monkeypatch, capsys, vco_case=unsettled)
+    text = capsys.readouterr().out
+    assert "vco_duty_pct = 50.23" in text
+    assert "vco_settle_ns is not measured, because of vco: duty still moving" in text
+
+
+def test_vco_case_skipped_when_the_nominal_cases_miss(monkeypatch, capsys):
+    runs, figures, text = run_main(monkeypatch, capsys, nominal=30.0, vco_case=GOOD_VCO)
+    assert runs == []
+    assert "vco_duty_pct" not in figures
+    assert "VCO-driven case was not run either" in text
+
+
+def test_vco_case_needs_a_point_for_the_corner():
+    with pytest.raises(spice.SimulationError, match="no VCO point for corner nokit_slow"):
+        dcc.run_vco_case("nokit_slow", VDD)
+
+
+# VCO-driven run
+
+def fake_vco_runs(monkeypatch, outcomes):
+    """Make each VCO-driven run take the next of OUTCOMES: an error to raise, or the in and pin
+    clocks to return. Returns the decks run, by name."""
+    decks = {}
+
+    def run(name, body, vdd, whole_periods=False):
+        assert whole_periods
+        decks[name] = body
+        outcome = outcomes.pop(0)
+        if isinstance(outcome, Exception):
+            raise outcome
+        return outcome
+
+    monkeypatch.setattr(dcc, "run_until_settled", run)
+    monkeypatch.setattr(dcc, "balance_point", lambda seed, vdd, included: 0.3)
+    monkeypatch.setattr(dcc, "cells", lambda seed: "")
+    monkeypatch.setattr(spice, "preamble", lambda: "")
+    return decks
+
+
+def vco_clocks(frequency=4.45e9, in_duty=0.496, pin_duty=0.501):
+    time, clock_in = shifted_clock(lambda start: in_duty, 1 / frequency, stop=8e-9)
+    _, pin = shifted_clock(lambda start: pin_duty, 1 / frequency, stop=8e-9)
+    return time, {"v(in)": clock_in, "v(pin)": pin}
+
+
+def test_vco_case_measures_in_pin_and_frequency(monkeypatch):
+    decks = fake_vco_runs(monkeypatch, [vco_clocks()])
+    case = dcc.run_vco_case("ss_hot", VDD)
+    band, vctrl = dcc.VCO_POINTS["ss_hot"]
+    assert (case["band"], case["vctrl"]) == (band, vctrl)
+    assert case["frequency"] == pytest.approx(4.45e9, rel=1e-4)
+    assert case["in"] == pytest.approx(49.6, abs=0.02)
+    assert case["out"] == pytest.approx(50.1, abs=0.02)
+    assert "settle_ns" in case
+    assert list(decks) == ["vco"]
+    assert f"vcontrol vctrl 0 {vctrl:.4f}" in decks["vco"] and "0 2p" in decks["vco"]
+
+
+def test_vco_case_tries_the_next_solver_settings(monkeypatch, capsys):
+    lost = dcc.OperatingPointLost("vco: Error: Transient op failed, timestep too small")
+    decks = fake_vco_runs(monkeypatch, [lost, vco_clocks()])
+    dcc.run_vco_case("tt", VDD)
+    assert list(decks) == ["vco", "vco_solver1"]
+    assert dcc.VCO_SOLVER_OPTIONS[1] in decks["vco_solver1"]
+    assert "operating point solved with " + dcc.VCO_SOLVER_OPTIONS[1] in capsys.readouterr().out
+
+
+def test_vco_case_fails_when_no_settings_solve(monkeypatch):
+    lost = [dcc.OperatingPointLost("vco: Error: Transient op failed") for _ in dcc.VCO_SOLVER_OPTIONS]
+    fake_vco_runs(monkeypatch, lost)
+    with pytest.raises(spice.SimulationError, match="no solver settings"):
+        dcc.run_vco_case("tt", VDD)
+
+
+def test_vco_case_runs_again_at_a_finer_step(monkeypatch, capsys):
+    decks = fake_vco_runs(monkeypatch, [dcc.TimestepLost("vco: lost", 5e-9), vco_clocks()])
+    dcc.run_vco_case("ff_cold", VDD)
+    assert list(decks) == ["vco", "vco_retry"]
+    assert "0 1.5p" in decks["vco_retry"]
+    assert "vco: time step lost at 5.000 ns" in capsys.readouterr().out
+
+
+def test_check_log_tells_a_lost_operating_point():
+    with pytest.raises(dcc.OperatingPointLost):
+        dcc.check_log("vco", "Warning: source stepping failed\nError: Transient op failed, timestep too small\n", None)
+    with pytest.raises(dcc.TimestepLost):
+        dcc.check_log("vco", "doAnalyses: TRAN:  Timestep too small; time = 8.3e-09, timestep = 1e-20\n", None)

@@ -1,19 +1,25 @@
 import math
+import re
+import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from maklink import spur
-from maklink.waveform import MeasurementError
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import spur as bench  # noqa: E402
+from maklink import spur  # noqa: E402
+from maklink.waveform import MeasurementError  # noqa: E402
 
 PERIOD = 4e-9
 OMEGA = 2 * np.pi / PERIOD
 
 
-def simulator_axis(stop, seed=3):
-    """A strictly increasing axis with steps of 0.5 to 20 ps, as a variable-step run gives."""
+def simulator_axis(stop, seed=3, longest=20e-12):
+    """A strictly increasing axis with steps of 0.5 ps to LONGEST, as a variable-step run gives."""
     rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.5e-12, 20e-12, int(stop / 5e-12))
+    steps = rng.uniform(0.5e-12, longest, int(stop / 5e-12))
     time = np.concatenate(([0.0], np.cumsum(steps)))
     return time[time <= stop]
 
@@ -32,6 +38,12 @@ def measured(time, value, start=1.3e-9, cycles=2):
 def test_tone_on_a_ramp_with_harmonics():
     time = simulator_axis(12e-9)
     # the ramp moves vctrl by 16 uV a period, which a least-squares line would partly take as tone
+    assert measured(time, vctrl(time)) == pytest.approx(300e-6, rel=2e-3)
+
+
+def test_tone_at_the_bench_step_limit():
+    # the lock run allows 50 ps steps between the edge pairs
+    time = simulator_axis(12e-9, seed=4, longest=50e-12)
     assert measured(time, vctrl(time)) == pytest.approx(300e-6, rel=2e-3)
 
 
@@ -154,6 +166,44 @@ def test_nan_and_backwards_time_raise():
         spur.ripple_amplitude(grid, samples, PERIOD)
 
 
+def ring(time, first, later=None, skew=0.0):
+    """A 0 to 0.7 V sine at 2 GHz up to 0.2 ns, at FIRST Hz after that and at LATER Hz from
+    0.9 ns, whose even periods last SKEW longer and odd ones SKEW shorter."""
+    rate = np.where(time < 0.2e-9, 2e9, np.where((time < 0.9e-9) | (later is None), first, later or 0.0))
+    phase = np.zeros_like(time)
+    for k in range(1, time.size):
+        sign = 1 if int(phase[k - 1]) % 2 == 0 else -1
+        phase[k] = phase[k - 1] + rate[k - 1] / (1 + sign * skew) * (time[k] - time[k - 1])
+    return 0.35 - 0.35 * np.cos(2 * np.pi * phase)
+
+
+def test_leading_frequency_of_a_ring():
+    time = np.arange(0, 1.2e-9, 1.5e-12)
+    assert spur.leading_frequency(time, ring(time, 4.4e9), 0.35, 0.2e-9) == pytest.approx(4.4e9, rel=1e-4)
+    # the start-up and the later periods do not count
+    assert spur.leading_frequency(time, ring(time, 4.4e9, later=3e9), 0.35, 0.2e-9) == pytest.approx(4.4e9, rel=1e-4)
+    assert spur.leading_frequency(time, ring(time, 4.4e9, later=3e9), 0.35, 0.2e-9, 3) < 4.2e9
+
+
+def test_leading_frequency_averages_alternate_periods():
+    time = np.arange(0, 1.2e-9, 0.5e-12)
+    wave = ring(time, 4.4e9, skew=0.05)
+    assert spur.leading_frequency(time, wave, 0.35, 0.2e-9) == pytest.approx(4.4e9, rel=1e-3)
+    assert spur.leading_frequency(time, wave, 0.35, 0.2e-9, 1) != pytest.approx(4.4e9, rel=1e-2)
+
+
+def test_leading_frequency_needs_whole_periods():
+    time = np.arange(0, 0.7e-9, 1.5e-12)
+    with pytest.raises(MeasurementError):
+        spur.leading_frequency(time, ring(time, 4.4e9), 0.35, 0.2e-9, 3)
+    with pytest.raises(MeasurementError):
+        spur.leading_frequency(time, np.full(time.size, 0.7), 0.35, 0.2e-9)
+    wave = ring(time, 4.4e9)
+    wave[300] = np.nan
+    with pytest.raises(MeasurementError):
+        spur.leading_frequency(time, wave, 0.35, 0.2e-9)
+
+
 NETLIST = """* cells
 .subckt cp vdd vss up vctrl
 Nsw vctrl up tail vss nmos_lvt nfin=12 l=20n $ switch
@@ -177,3 +227,38 @@ def test_subcircuits_renamed_for_a_seed():
 def test_missing_subcircuit_raises():
     with pytest.raises(MeasurementError):
         spur.rename_subcircuits(NETLIST, ["bias"], 1)
+
+
+def breakpoints(source):
+    pairs = source.split("pwl(")[1].split(")")[0].split()
+    return np.array([float(time) for time in pairs[::2]])
+
+
+def test_step_grid_around_each_pair():
+    points = breakpoints(bench.step_grid(bench.RIPPLE_START + bench.PERIOD, bench.SETTLE_GRID_STEP))
+    first = points[(points > 0) & (points < 1e-9)]
+    second = points[points > 4e-9]
+    # 10 ps apart around the settling pair, 4 ps around the measured one, none between
+    assert np.diff(first) == pytest.approx(np.full(first.size - 1, 10e-12))
+    assert np.diff(second) == pytest.approx(np.full(second.size - 1, 4e-12))
+    assert first[0] == pytest.approx(180e-12) and 389e-12 < first[-1] < 401e-12
+    assert second[0] == pytest.approx(4.18e-9) and 4.395e-9 < second[-1] < 4.401e-9
+    assert points.size == 1 + first.size + second.size
+
+
+def test_charge_run_grid_is_fine_throughout():
+    points = breakpoints(bench.step_grid(bench.CHARGE_STOP))[1:]
+    assert np.diff(points) == pytest.approx(np.full(points.size - 1, 4e-12))
+    assert points[0] == pytest.approx(180e-12) and 395e-12 < points[-1] < 401e-12
+
+
+def test_vco_runs_stop_after_three_slow_periods(monkeypatch, tmp_path):
+    netlist = tmp_path / "empty.spice"
+    netlist.write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(netlist))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    records = [tmp_path / "low.txt", tmp_path / "high.txt"]
+    stops = lambda band: re.findall(r"^tran \S+ (\S+) 0 ", bench.vco_deck(band, [0.21, 0.27], 0.7, records), re.MULTILINE)
+    # band 6 would run to 1.22 ns and band 0 stops at 0.81 ns on its own
+    assert [float(stop) for stop in stops(6)] == pytest.approx([0.95e-9, 0.95e-9])
+    assert [float(stop) for stop in stops(0)] == pytest.approx([0.8122e-9, 0.8122e-9])

@@ -1,0 +1,40 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import vco  # noqa: E402
+from maklink import spice  # noqa: E402
+
+
+# 4.5 GHz point of a band
+
+def test_target_vctrl_between_end_points():
+    # 5.0 GHz at 0.2 V to 4.0 GHz at 0.5 V crosses 4.5 GHz halfway
+    assert vco.target_vctrl({0.2: 5.0, 0.5: 4.0}) == pytest.approx(0.35, abs=1e-9)
+    assert vco.target_vctrl({0.5: 4.0, 0.2: 5.0}) == pytest.approx(0.35, abs=1e-9)
+
+
+def test_target_vctrl_uses_the_mid_point():
+    # 6 to 4.6 GHz on the first half and 4.6 to 4.0 GHz on the second
+    assert vco.target_vctrl({0.2: 6.0, 0.35: 4.6, 0.5: 4.0}) == pytest.approx(0.375, abs=1e-9)
+    assert vco.target_vctrl({0.2: 4.9, 0.35: 4.7, 0.5: 4.1}) == pytest.approx(0.40, abs=1e-9)
+
+
+def test_target_vctrl_at_an_end_point():
+    assert vco.target_vctrl({0.2: 4.5, 0.5: 3.0}) == pytest.approx(0.2)
+    assert vco.target_vctrl({0.2: 6.0, 0.5: 4.5}) == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("band", [{0.2: 4.4, 0.5: 3.0}, {0.2: 6.0, 0.5: 4.6}])
+def test_target_vctrl_of_a_band_that_misses(band):
+    assert vco.target_vctrl(band) is None
+
+
+@pytest.mark.parametrize("band", [{0.2: 4.0, 0.5: 5.0}, {0.2: 5.0, 0.35: 4.0, 0.5: 4.2}, {0.2: 5.0}, {}])
+def test_target_vctrl_rejects_a_band_that_does_not_fall(band):
+    assert not vco.falling(band)
+    with pytest.raises(spice.SimulationError, match="do not fall"):
+        vco.target_vctrl(band)

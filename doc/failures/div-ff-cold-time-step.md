@@ -4,4 +4,4 @@ The bench `div` stopped at ff_cold in its first case (N = 14 at 3.5 GHz) with "T
 
 The maximum step was a fiftieth of the clock period, 5.7 ps at 3.5 GHz, so ngspice crossed the clock edges in large steps. When the divider switched on the same edge, Newton failed to converge and the step was cut back to nothing. Adding gmin, rshunt or xmu, or tightening the tolerances, only moved the failure to another edge.
 
-The bench now uses a fixed maximum step of 1 ps in every case. With it the ff_cold run completes every case with count_error = 0. A fast corner takes about 8 minutes with two simulations at a time.
+The bench then used a fixed maximum step of 1 ps in every case, which later cuts raised (see "Divider bench: step limit above 1 ps"). With it the ff_cold run completes every case with count_error = 0. A fast corner takes about 8 minutes with two simulations at a time.
