@@ -52,7 +52,18 @@ STEP_ERROR = 100e-12
 STEP_EDGE = 63e-9
 CP_EN_DELAY = 1e-9
 SETTLE_STOP = 500e-9
-SETTLE_STEP = "10p"
+# The settling run steps finely only near the edges that the PFD sees. Breakpoints every
+# GRID_SPACING hold the step under about 16 ps in a window around each reference edge, rising
+# and falling, and around each feedback edge up to the step. Between windows SETTLE_STEP binds.
+# Every feedback edge must come GRID_LEAD after a window opens and GRID_TAIL before it closes,
+# or the run is repeated at FINE_STEP throughout.
+SETTLE_STEP = "50p"
+FINE_STEP = "10p"
+GRID_BEFORE = 350e-12
+GRID_AFTER = 400e-12
+GRID_SPACING = 40e-12
+GRID_LEAD = 50e-12
+GRID_TAIL = 150e-12
 LONGER = 1.5
 CHECK_CYCLES = 10
 CHECK_STEP = 20e-12
@@ -100,12 +111,18 @@ xrefdrv 0 vddb refsrc ref_in INVx1_ASAP7_75t_R
 """
 
 
-def reference_edges(edges, stop):
-    """Reference through a kit inverter, with a rising edge near each of EDGES and then every
-    period after the last of them until STOP."""
+def reference_times(edges, stop):
+    """EDGES and then one every period after the last of them until STOP."""
     edges = list(edges)
     while edges[-1] + PERIOD < stop:
         edges.append(edges[-1] + PERIOD)
+    return edges
+
+
+def reference_edges(edges, stop):
+    """Reference through a kit inverter, with a rising edge near each of EDGES and then every
+    period after the last of them until STOP."""
+    edges = reference_times(edges, stop)
     points = ["0 {vdd}"]
     for edge in edges:
         fall = edge - 17.5e-12
@@ -186,7 +203,74 @@ def reset_edge(fit):
     return STEP_EDGE + STEP_ERROR - DIVIDE / fit[0]
 
 
-def settle_deck(preset, fit, record, probes, stop, state=(), sample=0.0):
+def feedback_times(fit, stop):
+    """Feedback edges, rising and falling, while vctrl stays at the preset: every half divider
+    period of the fitted oscillator, with a rising edge STEP_ERROR after STEP_EDGE."""
+    half = DIVIDE / 2 / fit[0]
+    rise = STEP_EDGE + STEP_ERROR
+    count = int(np.floor(rise / half))
+    return [rise - index * half for index in range(count, -1, -1) if rise - index * half < stop]
+
+
+def grid_windows(fit, stop):
+    """Time windows of fine steps, merged and in order: power-up, the cp_en release, each
+    feedback edge up to the step and each reference edge, rising and falling."""
+    first = reset_edge(fit)
+    centres = [first + CP_EN_DELAY] + feedback_times(fit, STEP_EDGE + STEP_ERROR + PERIOD / 4)
+    for edge in reference_times([first, STEP_EDGE], stop):
+        centres += [edge, edge + PERIOD / 2]
+    windows = [(0.0, 0.3e-9)] + [(centre - GRID_BEFORE, centre + GRID_AFTER) for centre in sorted(centres)]
+    merged = []
+    for begin, end in sorted(windows):
+        if begin >= stop:
+            break
+        if merged and begin <= merged[-1][1] + GRID_SPACING:
+            merged[-1] = (merged[-1][0], max(end, merged[-1][1]))
+        else:
+            merged.append((max(begin, 0.0), min(end, stop)))
+    return merged
+
+
+def time_grid(windows):
+    """A source on a node of its own, whose breakpoints set the step inside WINDOWS."""
+    points = []
+    for begin, end in windows:
+        count = max(int(np.ceil((end - begin) / GRID_SPACING)), 1)
+        points += [begin + index * (end - begin) / count for index in range(count + 1)]
+    points = [point for point in points if point > 0]
+    pairs = [f"{point:.6e} 0" for point in points]
+    lines = "\n+ ".join(" ".join(pairs[i:i + 8]) for i in range(0, len(pairs), 8))
+    return f"""* time grid, breakpoints only
+vgrid grid 0 pwl(0 0
++ {lines})
+"""
+
+
+def outside_windows(edges, windows):
+    """EDGES that do not lie GRID_LEAD inside the start and GRID_TAIL inside the end of one of
+    WINDOWS, which must be in order."""
+    edges = np.asarray(edges, dtype=float)
+    if not windows:
+        raise waveform.MeasurementError("no time grid windows to check the feedback edges against")
+    if not np.all(np.isfinite(edges)):
+        raise waveform.MeasurementError("a feedback edge time is not finite")
+    starts = np.array([begin for begin, _ in windows])
+    ends = np.array([end for _, end in windows])
+    index = np.searchsorted(starts, edges, side="right") - 1
+    inside = (index >= 0) & (edges >= starts[index] + GRID_LEAD) & (edges <= ends[index] - GRID_TAIL)
+    return edges[~inside]
+
+
+def stray_edges(edges, fit, stop):
+    """Feedback EDGES (rising and falling) of a settling run on the time grid that fell
+    outside its windows. The power-up glitch is left out, and so are edges in the last quarter
+    period, which no reference edge follows."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges > 0.3e-9) & (edges < stop - PERIOD / 4)]
+    return outside_windows(edges, grid_windows(fit, stop))
+
+
+def settle_deck(preset, fit, record, probes, stop, state=(), sample=0.0, fine=False):
     pins = codes(preset)
     icp = " ".join(pins[f"icp{i}"] for i in range(6))
     a0, a1, a2 = fit
@@ -196,11 +280,13 @@ def settle_deck(preset, fit, record, probes, stop, state=(), sample=0.0):
     # phase in VCO cycles, so that a feedback edge comes STEP_ERROR after STEP_EDGE, taken
     # modulo the divider so that the phase node stays small
     phase0 = (2 * DIVIDE - a0 * (STEP_EDGE + STEP_ERROR)) % DIVIDE
+    grid = "" if fine else time_grid(grid_windows(fit, stop))
     return f"""loop settling run, behavioural oscillator and divider
 {spice.preamble()}
 {bench_supplies()}
 {reference_edges([first, STEP_EDGE], stop)}
 {pump_enable(first + CP_EN_DELAY)}
+{grid}
 * phase detector, pump, filter and bias on transistors
 xpfd vdd 0 ref_in fb up upb dn dnb pfd
 xcp vdd 0 up upb dn dnb cp_en ibias vctrl cp
@@ -230,12 +316,13 @@ xfbdrv 0 vddb fbn fb INVx1_ASAP7_75t_R
 
 * With trap and the default chgtol, ngspice grows the step into the PFD's femtofarad edges
 * and then fails with a time step too small, so this run, which has no ring, uses gear with a
-* tighter charge tolerance. The step limit binds only between the pump's pulses. At 20 ps the
-* offsets scattered twice as much and the fit of the tail came out uncertain at ff_hot.
-* The run starts from power-up (uic), because the operating point of the PFD latches and
-* the bias loop does not converge at every corner.
+* tighter charge tolerance. A uniform step limit binds only between the pump's pulses. At
+* 20 ps the offsets scattered twice as much and the fit of the tail came out uncertain at
+* ff_hot, and at 40 ps and over without the time grid the run stopped at the first feedback
+* edge that the step jumped into. The run starts from power-up (uic), because the operating
+* point of the PFD latches and the bias loop does not converge at every corner.
 .ic v(vctrl)={vc} v(xfilter.c1top)={vc} v(phase)={phase0:.9e}
-{transient(stop, SETTLE_STEP, record, probes, method='gear', options='chgtol=1e-17 rshunt=1e11', after=samples(state, sample))}"""
+{transient(stop, FINE_STEP if fine else SETTLE_STEP, record, probes, method='gear', options='chgtol=1e-17 rshunt=1e11', after=samples(state, sample))}"""
 
 
 def samples(nodes, time):
@@ -283,8 +370,20 @@ def state_nodes():
 
 
 def settle(folder, preset, fit, vdd, stop=SETTLE_STOP):
-    """Settling run. Returns the figures and the offsets, vctrl and top of C1 at each
-    reference edge from the step on."""
+    """Settling run on the time grid, repeated at FINE_STEP throughout when a feedback edge
+    fell outside the grid's windows."""
+    result, series, strays = settle_run(folder, preset, fit, vdd, stop)
+    if strays.size:
+        print(f"settling run: {strays.size} feedback edges outside the time grid's windows, "
+              f"the first at {strays[0] * 1e9:.3f} ns, run again at a {FINE_STEP} step limit throughout")
+        result, series, _ = settle_run(folder, preset, fit, vdd, stop, fine=True)
+    return result, series
+
+
+def settle_run(folder, preset, fit, vdd, stop, fine=False):
+    """One settling run. Returns the figures, the offsets, vctrl and top of C1 at each
+    reference edge from the step on, and the feedback edges that fell outside the grid's
+    windows."""
     probes = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xfilter.c1top)", "v(up)", "v(dn)"]
     record = "settle.txt"
     # The state of the PFD, pump, filter and bias starts the transistor run in lock. It is
@@ -295,7 +394,7 @@ def settle(folder, preset, fit, vdd, stop=SETTLE_STOP):
     nodes = state_nodes()
     last = STEP_EDGE + PERIOD * np.floor((stop - STEP_EDGE - 1e-9) / PERIOD)
     sample = last + 0.5e-9
-    log = spice.run("loop_settle", settle_deck(preset, fit, record, probes, stop, nodes, sample), folder)
+    log = spice.run("loop_settle", settle_deck(preset, fit, record, probes, stop, nodes, sample, fine), folder)
     measured = spice.measures(log, [f"state{index}" for index in range(len(nodes))])
     state = {node: measured[f"state{index}"] for index, node in enumerate(nodes)}
     time, columns = spice.read_wrdata(folder / record, probes)
@@ -303,6 +402,8 @@ def settle(folder, preset, fit, vdd, stop=SETTLE_STOP):
     begin = reset_edge(fit) - PERIOD / 2
     ref = waveform.crossings(time, columns["v(ref_in)"], vdd / 2, "rise")
     fb = waveform.crossings(time, columns["v(fb)"], vdd / 2, "rise")
+    both = waveform.crossings(time, columns["v(fb)"], vdd / 2, "both")
+    strays = np.array([]) if fine else stray_edges(both, fit, stop)
     ref, fb = ref[ref > begin], fb[fb > begin]
     if ref.size < 2 or fb.size < 2:
         raise waveform.MeasurementError("the settling run has fewer than two reference or feedback edges")
@@ -334,7 +435,7 @@ def settle(folder, preset, fit, vdd, stop=SETTLE_STOP):
     for name in ["up", "dn"]:
         result[f"{name}_width_ps"] = waveform.pulse_width(time, columns[f"v({name})"], vdd / 2, start) * 1e12
     series = {"ref_edges": ref, "offsets": offsets, "vctrl": vctrl, "c1top": c1top, "divide": DIVIDE}
-    return result, series
+    return result, series, strays
 
 
 # ---------------------------------------------------------------------------
@@ -476,6 +577,7 @@ def main():
     preset = PRESETS[corner["name"]]
     folder = spice.workdir()
     failures = []
+    spice.wire_figure()
 
     fit, fitted, residual = fit_vco(folder, preset, vdd)
     spice.figure("fit_f_low_ghz", fitted.min() / 1e9)

@@ -694,6 +694,87 @@ case").
      - 842 s
      - 60 ns
 
+Loop bench
+----------
+
+The loop bench's settling run now steps finely only in windows around the edges that the PFD
+sees, with a 50 ps limit between them in place of a uniform 10 ps (loop bench notes, "Time
+grid of the settling run"). Nothing else in the bench changed. We compared
+``signoff sim signoff/maklink.toml loop --corner X`` on copies of the project at tt, ss_cold,
+ss_hot and ff_cold with the same corners of the whole ``signoff run`` of revision 5493435.
+All of them are schematic runs with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (row limit)
+     - tt before / after
+     - ss_cold before / after
+     - ss_hot before / after
+     - ff_cold before / after
+   * - ``phase_error_ps`` (±10)
+     - -1.260 / -1.236
+     - -0.375 / -0.272
+     - -2.127 / -2.251
+     - -2.841 / -2.936
+   * - ``settle_uncertainty_ps``
+     - 0.126 / 0.027
+     - 0.077 / 0.008
+     - 0.048 / 0.042
+     - 0.023 / 0.026
+   * - ``settle_tau_ns``
+     - 54.56 / 55.54
+     - 92.38 / 95.45
+     - 66.13 / 65.62
+     - 30.43 / 29.49
+   * - ``settle_settled``, ``locked`` (1)
+     - 1, 1 / 1, 1
+     - 1, 1 / 1, 1
+     - 1, 1 / 1, 1
+     - 1, 1 / 1, 1
+   * - ``model_error_pct`` (20)
+     - 8.744 / 8.849
+     - 6.879 / 6.914
+     - 2.557 / 2.635
+     - 2.293 / 2.218
+   * - ``up_width_ps``, ``dn_width_ps``
+     - 67.41, 68.80 / 67.39, 68.79
+     - 77.89, 79.08 / 77.89, 79.09
+     - 93.09, 95.15 / 93.04, 95.20
+     - 51.54, 54.53 / 51.52, 54.51
+   * - ``check_initial_error_ps``, ``check_final_error_ps``
+     - 17.80, -0.68 / 17.82, -0.68
+     - 16.60, -4.28 / 16.70, -4.28
+     - 13.71, -2.85 / 13.59, -2.87
+     - 18.39, -10.71 / 18.30, -10.71
+   * - ``power_mw`` (20 at tt)
+     - 1.93846 / 1.93846
+     - 1.40172 / 1.40172
+     - 1.29577 / 1.29577
+     - 3.02305 / 3.02302
+   * - time points of the settling run
+     - 70,873 / 51,899
+     - 93,215 / 69,052
+     - 88,167 / 64,523
+     - 74,142 / 54,781
+   * - ``cpu_s`` (CI run / copies)
+     - 1672 / 1265
+     - 1838 / 1459
+     - 1851 / 1531
+     - 1849 / 1312
+
+The static error moved by 0.12 ps at most (ss_hot), under 2 % of its 7.7 ps margin to the
+row, τ by 3.3 % at most (ss_cold) and ``model_error_pct`` by 0.11 points at most. Every
+feedback edge fell inside its window at all four corners, so none of the runs was repeated
+at the uniform limit. The settling run has 26 to 27 % fewer time points at each corner.
+
+The ``cpu_s`` pairs above overstate the gain, because the CI run had eight benches on the
+eight cores and the copies ran three at a time beside other simulations. For a fair figure
+we started the earlier bench and this one together at tt on two copies. The earlier bench
+took 1333 s (the same figures as in the CI run) and this one 1220 s, so the bench takes about
+0.92 of its earlier CPU. Judged from the file times of the two runs, the settling run went
+from 491 to 391 s, and the ten transistor cycles, which did not change, took 659 and 648 s.
+
 VCO and divider CPU a corner
 ----------------------------
 

@@ -152,7 +152,7 @@ Cases from the review of the first loop
 
 Each repair was first shown failing by the shortest run we had, then fixed, and the same run
 repeated. The runs are ``signoff sim signoff/maklink.toml BENCH --corner X`` on schematic
-netlists. R8 belongs to the VCO's output stage, which comes with the duty bench.
+netlists.
 
 .. list-table::
    :header-rows: 1
@@ -184,27 +184,35 @@ netlists. R8 belongs to the VCO's output stage, which comes with the duty bench.
        static_phase_error. The error equation in the pump notes gains the sagging-pulse term.
    * - R7
      - The DN output follows the half-size replica through the MUX, so the random mismatch
-       reads near 6 % σ by hand. The pump bench's mismatch run gives a spread of 3.9 to 5.4 %
+       reads near 6 % σ by hand. The pump bench's mismatch run gave a spread of 3.9 to 5.4 %
        over eight seeds and a worst seed of 7.4 to 11.2 % over the corners.
      - high
-     - Seed loop in the pump bench, and larger tails, replica and mirror.
-     - Exists in part: the pump bench's mismatch run (seeds 1 to 8, delvtrand with
-       σ = 10 mV/√nfin on every transistor of the pump and the bias block) prints
-       mismatch_pct for the stretch row pump_mismatch at every corner. The resizing is a study
-       so far (failure note "Pump mismatch: sizing tries toward the 3 % stretch row"): larger
-       tails and replica amplifier bring tt from 8.7 to 5.3 %, and the gate-switched DN copy
-       limits the rest.
+     - Seed loop in the pump bench. The bias diode and the main tails are four times wider
+       and longer (96 fins at l = 160 nm), the replica tail the same (48 fins), and the devices
+       that copy ibias are scaled to keep their currents. The replica amplifier has 32-fin
+       inputs and an 8-fin, 160 nm mirror. The PMOS mirror stays as it was, because its copy
+       is switched at its gates, and growing it slows the DN turn-on and pushes the net
+       charge past ±5 ps. upb's PMOS dummies sit on offn, so that they match dnb's pass
+       devices in charge as well as in fins.
+     - Exists in part: the pump bench (seeds 1 to 8, delvtrand with σ = 10 mV/√nfin on every
+       transistor of the pump and the bias block) prints mismatch_pct at every corner, 4.4 to
+       7.8 % worst of eight seeds with the resized pump, against the 3 % stretch row. The
+       tries toward 3 % are in the failure note "Pump mismatch: sizing tries toward the 3 %
+       stretch row". The rest needs the DN copy's switching moved off its gates, a change of
+       topology that is not built.
    * - R8
      - The VCO's output buffers trip near 0.35 V against a ring swing centred near 0.25 V,
        so vco_out runs at 41.5 to 44.1 % duty. A ring node alone runs at 47.0 to 49.6 % at
        the middle of its own swing, so a stage tripping at the midpoint would still be off.
      - medium-high
-     - A differential first stage on each node pair (a PMOS pair on a1 and b1 with a mirror
-       load), which switches where the two rings cross.
-     - Not built yet. In scratch runs at every corner the proposed stage gave 49.2 to 49.9 %
-       against 41.0 to 45.2 %, moved the bands by under 0.03 % and added about 8 % to the VCO
-       supply (failure note "VCO output duty below 50 %"). The VCO bench prints the output
-       duty of every point it runs.
+     - A differential first stage on each node pair (a PMOS pair on a1 and b1 with an NMOS
+       mirror load and a tail tied on at vss), which switches where the two rings cross. The
+       dummy pairs a2 to a4 and b2 to b4 get the same stage, so every phase keeps its load.
+     - Exists: the VCO bench prints out and outb duty at every band's 4.5 GHz point with the
+       loop's loads (duty_4p5_min_pct and duty_4p5_max_pct), and the DCC bench's case driven
+       by the transistor VCO prints vco_duty_pct for the project row duty_vco_driven, at
+       every corner (failure notes "VCO output duty below 50 %" and "DCC bench: the
+       VCO-driven case").
    * - R9
      - The tail-bias pass device Nbiaspass was read as nearly off at ss_cold (0.22 V of Vgs
        with nbias at 0.45 V), so that nbias would creep for 100 to 200 ns after cp_en. With
@@ -215,7 +223,8 @@ netlists. R8 belongs to the VCO's output stage, which comes with the duty bench.
        same bench showed bp taking 92 to 194 ns to settle after cp_en, because cp_en low
        pulled bp and its reservoir to vdd. cp_en low now stops only the main tails, the
        replica and its amplifier keep running, and static switches open the precharge paths
-       instead. bp settles in 0.45 to 0.71 ns.
+       instead. bp settled in 0.45 to 0.71 ns, and with the resized tails of R7 it settles
+       in 0.91 to 1.35 ns (nbias 0.70 to 1.22 ns).
      - Exists: the pump bench prints nbias_settle_ns and bp_settle_ns at every corner, and
        fails when either does not settle.
    * - R10

@@ -26,7 +26,8 @@ The bench therefore uses the two runs that the specification allows in its place
    every 18 cycles. Each fit run lasts 1.5 ns and gives the frequency over an even number of
    periods after the first 0.4 ns. The settling run starts from power-up with vctrl and the
    top of C1 at the preset, and lasts 500 ns (650 ns at ss_cold, ss_hot and ff_hot), of which the
-   first 60 ns hold the pump off while its bias comes up.
+   first 60 ns hold the pump off while its bias comes up. The time step is fine only around
+   the edges, as described under "Time grid of the settling run" below.
 2. **Transistor run.** The whole transistor loop starts in lock from the state that the
    settling run ends in, with the reference moved 20 ps early, and runs ten reference cycles.
    It shows the right count (exactly 18 VCO cycles between feedback edges), a correction of
@@ -245,52 +246,93 @@ away. We read the static error as good to about a picosecond.
 CPU time
 --------
 
-CPU minutes of the loop bench a corner, from the bench's own ``cpu_s`` figure in the CI run of
-revision 5493435, with eight bench runs sharing the machine's eight cores. In the CI run of
-revision cd4c8f7 (21.4 CPU-minutes at tt) the parts at tt took about 1 minute for the five VCO fit runs (1.5 ns each), 8 for the 500 ns settling run, half a minute
-for the model comparison, 1.5 for the 5 ns pre-run and 11 for the ten transistor cycles, judged
-from the file times of the run folder.
+CPU minutes of the loop bench a corner, from the bench's own ``cpu_s`` figure. The first
+column comes from the CI run of revision 5493435, before the time grid of the settling run,
+with eight bench runs sharing the machine's eight cores. The second comes from
+``signoff sim signoff/maklink.toml loop --corner X`` with the time grid, three such runs at a
+time beside other simulations, so it also holds a lighter load. Started together with the
+earlier bench at tt, the bench took 20.3 CPU-minutes against 22.2, about 0.92 of its earlier
+CPU (bench time notes, "Loop bench", which also compare the figures).
 
 .. list-table::
    :header-rows: 1
 
    * - corner
      - settling run
-     - CPU minutes
+     - CPU minutes, uniform 10 ps
+     - CPU minutes, time grid
    * - tt
      - 500 ns
      - 27.9
+     - 21.1
    * - ss_cold
      - 650 ns
      - 30.6
+     - 24.3
    * - ss_hot
      - 650 ns
      - 30.8
+     - 25.5
    * - ff_cold
      - 500 ns
      - 30.8
+     - 21.9
    * - ff_hot
      - 650 ns
      - 34.0
+     - not run
+
+In the paired tt runs, judged from the file times, the five VCO fit runs took 1.0 minute,
+the settling run 6.5 (8.2 before), the model comparison 0.5, the pre-run 1.7 and the ten
+transistor cycles 10.8. The transistor cycles are now more than half of the bench, and their
+2 ps limit stays (failure note "Loop bench: larger step limits").
 
 The ss_cold tail (τ of 87 to 92 ns) needs about 600 ns before the fit pins its final value.
 At ff_hot, where the tail is gone within 450 ns, a 500 ns run once gave two fits 0.93 ps apart,
 and at ss_hot, once ref_in had its wire load, 0.9 ps of tail was left at 500 ns. Each of those
 repeated the run at 750 ns, so all three run 650 ns from the start. A repeat costs the whole
-settling run again, about 8 minutes. The VCO fit runs were 3 ns long and measured from 1 ns. In the stored
+settling run again. The VCO fit runs were 3 ns long and measured from 1 ns. In the stored
 waveforms of the five fit runs of a tt bench run, the frequency over two whole periods from
 0.4 ns already agreed with the 1 to 3 ns figure within 0.005 %, so each fit run now lasts
 1.5 ns. The pre-run, which only finds the first feedback edge, went from 6 to 5 ns, one
 divider period of a 4 GHz ring after the first 0.3 ns. Larger step limits for the settling and transistor runs
-were tried and are not used (failure note "Loop bench: larger step limits").
+were tried and are not used (failure note "Loop bench: larger step limits"), and so were
+coarser grids and tolerances for the settling run (failure note "Loop: coarser steps between
+the edges of the settling run").
+
+Time grid of the settling run
+-----------------------------
+
+Most of each 4 ns reference period is quiet in the settling run: the PFD's pulses are over
+within about 100 ps of the later edge, and the filter and bias then move slowly. Under the
+uniform 10 ps step limit of the earlier bench, 65 % of the time points of the tt run (CI run
+of revision 5493435) were steps at that limit, between the pulses. The run now has a 50 ps
+limit, and a PWL source on a node of its own (``vgrid``, 0 V throughout) puts a breakpoint
+every 40 ps inside a window around every edge that the PFD sees. After each breakpoint
+ngspice restarts with a tenth of the step and at most doubles it from there, so inside a
+window the step stays under about 16 ps, or smaller where the pulses ask for it. The
+windows run from 350 ps before to 400 ps after each reference edge, rising and falling, and
+the same around each feedback edge from power-up to the step, whose times follow from the
+fitted frequency while vctrl sits at the preset. The first 0.3 ns and the cp_en release get
+a window as well.
+
+After the step the feedback edge has no breakpoint of its own, and it moves with the phase
+error (from −233 to +217 ps over the five corners in the CI run of revision 5493435). The
+bench therefore checks every feedback edge, rising and falling, against the windows. Each
+must come at least 50 ps after a window opens and 150 ps before it closes, which leaves room
+for the pulses. If one does not, the bench says so and repeats the run with the uniform 10 ps
+limit, so a loop that swings wider than the windows costs time rather than accuracy. Without
+windows at the early feedback edges, the run stopped at the first one, and an 80 ps grid
+spacing stopped it after the step (failure note "Loop: coarser steps between the edges of the
+settling run").
 
 Simulator settings
 ------------------
 
 The settling run uses the gear method with ``chgtol`` tightened to 1e-17. With trap and the
-default tolerance, ngspice lets the step grow to the 10 ps limit into the PFD's femtofarad
-edges and then stops with "timestep too small", at a time that moves with any change to the
-deck. Trap with ``chgtol=1e-17`` still stopped once at ff_hot after 46 ns. The settling run has
+default tolerance, ngspice lets the step grow to the 10 ps limit of the earlier bench into
+the PFD's femtofarad edges and then stops with "timestep too small", at a time that moves
+with any change to the deck. Trap with ``chgtol=1e-17`` still stopped once at ff_hot after 46 ns. The settling run has
 no ring, so gear's damping costs nothing there. The VCO fit and the transistor run keep trap.
 The settling run and the VCO fit start from power-up (``uic``). The operating point of the
 PFD latches and the bias loop alone did not converge at any corner once the PFD drivers were

@@ -1,0 +1,82 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import loop  # noqa: E402
+from maklink import waveform  # noqa: E402
+
+PS = 1e-12
+FIT = (4.572e9, -2.65e9, 1.84e9)
+STOP = 120e-9
+
+
+def grid_points(text):
+    numbers = [float(word) for word in text.split("pwl(", 1)[1].replace("+", " ").replace(")", " ").split()]
+    return np.array(numbers[0::2])
+
+
+def test_feedback_times_follow_the_fitted_oscillator():
+    times = np.array(loop.feedback_times(FIT, 70e-9))
+    assert times[-1] == pytest.approx(loop.STEP_EDGE + loop.STEP_ERROR, abs=0.01 * PS)
+    assert np.diff(times) == pytest.approx(loop.DIVIDE / 2 / FIT[0], abs=0.01 * PS)
+    assert 0 <= times[0] < loop.DIVIDE / 2 / FIT[0]
+    assert np.min(np.abs(times - loop.reset_edge(FIT))) < 0.01 * PS
+
+
+def test_windows_hold_every_planned_edge():
+    windows = loop.grid_windows(FIT, STOP)
+    starts = np.array([begin for begin, _ in windows])
+    ends = np.array([end for _, end in windows])
+    assert starts[0] == 0 and ends[-1] <= STOP
+    assert np.all(ends > starts) and np.all(starts[1:] > ends[:-1])
+    planned = [edge + shift for edge in loop.reference_times([loop.reset_edge(FIT), loop.STEP_EDGE], STOP)
+               for shift in (0, loop.PERIOD / 2)]
+    planned += loop.feedback_times(FIT, loop.STEP_EDGE + loop.STEP_ERROR + 1e-12)
+    planned = np.array([edge for edge in planned if loop.GRID_BEFORE < edge < STOP - loop.GRID_AFTER])
+    assert loop.outside_windows(planned, windows).size == 0
+    assert loop.outside_windows(planned - loop.GRID_BEFORE + 60 * PS, windows).size == 0
+    assert loop.outside_windows(planned + loop.GRID_AFTER - 160 * PS, windows).size == 0
+
+
+def test_grid_spacing_inside_windows_only():
+    windows = loop.grid_windows(FIT, STOP)
+    points = grid_points(loop.time_grid(windows))
+    assert np.all(np.diff(points) > 0)
+    # the deck gives times to six digits
+    index = np.searchsorted([begin - 1 * PS for begin, _ in windows], points, side="right") - 1
+    assert np.all([windows[i][0] - PS <= point <= windows[i][1] + PS for i, point in zip(index, points)])
+    gaps = np.diff(points)
+    inside = index[1:] == index[:-1]
+    assert gaps[inside].max() <= loop.GRID_SPACING + 0.2 * PS
+    assert gaps[inside].max() > loop.GRID_SPACING / 2
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_outside_windows_finds_early_and_late_edges(order):
+    windows = [(10e-9, 10.75e-9), (12e-9, 12.75e-9)]
+    inside = [10e-9 + 60 * PS, 10.75e-9 - 160 * PS, 12.3e-9]
+    early = [10e-9 + 40 * PS, 9e-9]
+    late = [12.75e-9 - 140 * PS, 11e-9, 13e-9]
+    edges = (inside + early + late)[::order]
+    strays = loop.outside_windows(sorted(edges), windows)
+    assert sorted(strays) == pytest.approx(sorted(early + late), abs=0.01 * PS)
+
+
+def test_outside_windows_refuses_garbled_input():
+    with pytest.raises(waveform.MeasurementError):
+        loop.outside_windows([10e-9, np.nan], [(9e-9, 11e-9)])
+    with pytest.raises(waveform.MeasurementError):
+        loop.outside_windows([10e-9], [])
+
+
+def test_stray_edges_skip_power_up_and_the_last_quarter_period():
+    stop = 975e-9
+    quiet = loop.STEP_EDGE + 1e-9
+    edges = [0.05e-9, quiet, stop - 3 * PS, loop.STEP_EDGE + loop.STEP_ERROR]
+    assert loop.stray_edges(edges, FIT, stop) == pytest.approx([quiet], abs=0.01 * PS)
+    assert loop.stray_edges(edges[::-1], FIT, stop) == pytest.approx([quiet], abs=0.01 * PS)

@@ -17,4 +17,5 @@ Transistor run (ss_cold deck of the earlier whole run, 10 ns from its operating 
 0.39 ns and 0.11 ns with gear, each time naming a node of the bench's tie cell. One tie cell
 for each code pin, or 2 fF on the tie nets, only moved the stop to 0.22 ns (and the node named
 to the reference driver), so the tie cell is not the cause. At 3 ps the run went through in
-132 s against 168 s at 2 ps, and the bench now uses 3 ps.
+132 s against 168 s at 2 ps. The bench still runs the transistor check at 2 ps, the step of the
+VCO fit runs, because the ring's frequency moves with the step limit.
