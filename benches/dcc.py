@@ -1,12 +1,8 @@
 """DCC and output buffer bench: output duty at 4.5 GHz for 45 % and 55 % inputs and from the transistor VCO."""
 
-import os
-import re
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
-from time import sleep
 
 import numpy as np
 
@@ -36,7 +32,8 @@ CHECK_DRIFT_PCT = 0.005
 CHECK_PASSES = 5
 POLL_SECONDS = 0.5
 TIMEOUT_SECONDS = 3600
-SAVED = ["v(in)", "v(pin)", "i(vdcc)", "i(vbuf)"]
+INTEGRATOR = ("trim", "first", "zero", "average_true", "average_bar")
+SAVED = ["v(in)", "v(pin)", "i(vdcc)", "i(vbuf)"] + [f"v(xdcc.{node})" for node in INTEGRATOR]
 LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "maklink.limits.toml"
 DUTY_ROW = "duty_cycle"
 
@@ -52,8 +49,17 @@ VCO_POINTS = {
     "ff_hot": (5, 0.4105),
 }
 VCO_TOLERANCE = 0.02
+
+# The VCO case's integrator is preset from the nominal cases at the same point of the clock
+# period as its own start, where in falls VCO_LEAD after the ring's kick (31 ps at tt, 40 ps
+# at ss_hot). The averaging nodes ripple by about 16 mV peak to peak, and a preset at their
+# mean kicked the trim by 2.5 mV at tt, which then took the loop's 5 ns time constant to undo.
+VCO_LEAD = 31e-12
 VCO_STEP = "2p"
 VCO_RETRY_STEP = "1.5p"
+# At ff_cold the 2 ps run lost its time step at 15.6 ns in every run so far, so that corner
+# starts at the retry step.
+VCO_FIRST_STEP = {"ff_cold": VCO_RETRY_STEP}
 
 # With the ring held for its kick, the VCO's MOS capacitors can make the operating point
 # singular (ff_cold), as in the loop bench. The same solver settings are tried in turn.
@@ -64,16 +70,6 @@ VCO_SOLVER_OPTIONS = ["", "gmin=1e-10 rshunt=1e9 itl1=500", "gmin=1e-10 rshunt=1
 RANGE_INPUTS = (30, 70)
 
 
-class TimestepLost(spice.SimulationError):
-    def __init__(self, message, at):
-        super().__init__(message)
-        self.at = at
-
-
-class OperatingPointLost(spice.SimulationError):
-    pass
-
-
 def source_width(duty_pct):
     """Pulse width that gives DUTY_PCT at the inverting driver's output."""
     return (1 - duty_pct / 100) * PERIOD - EDGE
@@ -82,7 +78,7 @@ def source_width(duty_pct):
 def cells(seed):
     if seed is None:
         return spice.preamble()
-    return f".include {os.environ['SIGNOFF_HEADER']}\n.include {mismatch.mismatch_netlist(seed, MISMATCH_CELLS)}\n"
+    return f".include {spice.header()}\n.include {mismatch.mismatch_netlist(seed, MISMATCH_CELLS)}\n"
 
 
 def circuit(title, duty_pct, included):
@@ -120,39 +116,6 @@ print v(xdcc.mirror)
 .endc
 .end
 """
-
-
-def read_raw(path, names, partial=False):
-    """Time and named columns of an ngspice binary raw file, up to its last whole point.
-
-    With PARTIAL, a file that ngspice is still writing gives empty columns until its
-    header is complete. Otherwise a missing, empty, garbled or short file raises.
-    """
-    path = Path(path)
-    blob = path.read_bytes() if path.is_file() else b""
-    start = blob.find(b"Binary:\n")
-    if start < 0:
-        if partial:
-            return np.zeros(0), {name: np.zeros(0) for name in names}
-        raise spice.SimulationError(f"{path} is missing or has no binary data")
-    header = blob[:start].decode(errors="replace")
-    count = re.search(r"^No\. Variables:\s*(\d+)", header, re.MULTILINE)
-    listed = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", header.split("Variables:")[-1], re.MULTILINE)
-    if not count or listed != ["time", *names] or int(count.group(1)) != len(listed):
-        raise spice.SimulationError(f"{path} holds {listed}, expected time and {names}")
-    width = 8 * len(listed)
-    body = blob[start + len("Binary:\n"):]
-    data = np.frombuffer(body[: len(body) // width * width], dtype="<f8").reshape(-1, len(listed))
-    if not partial and data.shape[0] < 2:
-        raise spice.SimulationError(f"{path} has fewer than two points")
-    if not np.all(np.isfinite(data)):
-        raise spice.SimulationError(f"{path} has non-finite values")
-    time = data[:, 0]
-    if np.any(np.diff(time) < 0):
-        raise spice.SimulationError(f"{path} has a time axis that runs backwards")
-    keep = np.append(np.diff(time) > 0, True)[: time.size]
-    data = data[keep]
-    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
 
 
 def mean_level(time, value, area, start, stop):
@@ -209,76 +172,45 @@ def settled_at(time, pin, vdd, whole_periods=False):
 def run_until_settled(name, body, vdd, whole_periods=False):
     """Run a transient deck and cut it once the pin has settled.
 
-    The deck runs uninterrupted and streams its points to a raw file, which we read while it
-    runs, and the process is killed once a check passes. We tried pausing ngspice at each
-    check instead, but every resume moved the solution by up to 2e-5 V, and at ff_cold that
-    was enough to lose the time step at the driver inverter. The cut point depends only on
-    the waveform, so the figures do not depend on when the process is stopped.
+    We tried pausing ngspice at each check instead of killing it, but every resume moved the
+    solution by up to 2e-5 V, and at ff_cold that was enough to lose the time step at the
+    driver inverter.
     """
-    folder = spice.workdir()
-    spice._spiceinit(folder)
-    deck = folder / f"{name}.sp"
-    raw = folder / f"{name}.raw"
-    log = folder / f"{name}.log"
-    deck.write_text(body)
-    raw.unlink(missing_ok=True)
-    settled = None
-    with open(folder / f"{name}.out", "w") as output:
-        process = subprocess.Popen(
-            ["ngspice", "-b", deck.name, "-r", raw.name, "-o", log.name],
-            cwd=folder, stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT,
-        )
-        try:
-            for _ in range(int(TIMEOUT_SECONDS / POLL_SECONDS)):
-                finished = process.poll() is not None
-                time, columns = read_raw(raw, SAVED, partial=True)
-                if not finished:
-                    # the last point may still be replaced by a repeat at the same time
-                    time, pin = time[:-1], columns["v(pin)"][:-1]
-                else:
-                    pin = columns["v(pin)"]
-                settled = settled_at(time, pin, vdd, whole_periods)
-                if settled is not None or finished:
-                    break
-                sleep(POLL_SECONDS)
-            else:
-                raise spice.SimulationError(f"{name}: ngspice ran past {TIMEOUT_SECONDS} s")
-        finally:
-            if process.poll() is None:
-                process.kill()
-            process.wait()
+    def cut(time, columns):
+        return settled_at(time, columns["v(pin)"], vdd, whole_periods)
 
-    text = log.read_text(errors="replace") if log.exists() else ""
-    check_log(name, text, settled)
-    if settled is None and process.returncode != 0:
-        raise spice.SimulationError(f"{name}: ngspice exit {process.returncode}\n{text[-2000:]}")
-
-    time, columns = read_raw(raw, SAVED)
-    if settled is None:
-        if time[-1] < STOP * (1 - 1e-6):
-            raise spice.SimulationError(f"{name}: the run ended at {time[-1] * 1e9:.3f} ns")
-        return time, columns
-    keep = time <= settled
-    return time[keep], {key: column[keep] for key, column in columns.items()}
+    time, columns, settled = spice.run_cut(name, body, SAVED, cut, poll_seconds=POLL_SECONDS,
+                                           timeout_seconds=TIMEOUT_SECONDS)
+    if settled is None and time[-1] < STOP * (1 - 1e-6):
+        raise spice.SimulationError(f"{name}: the run ended at {time[-1] * 1e9:.3f} ns")
+    return time, columns
 
 
-def check_log(name, text, settled):
-    """Raise on an error line in an ngspice log, unless it came after the cut at SETTLED.
+def mid_range(vdd, first):
+    """Integrator state with the trim at mid-range and the first stage at its balance point."""
+    return {"trim": vdd / 2, "first": first, "average_true": vdd / 2, "average_bar": vdd / 2}
 
-    A failure after the cut does not count, so that the result does not depend on how soon
-    the process was stopped.
-    """
-    line = spice.fatal_line(text)
-    if line is None:
-        return
-    when = re.search(r"time = ([-+0-9.eE]+)", line)
-    if settled is not None and when and float(when.group(1)) > settled:
-        return
-    if when and "timestep too small" in line.lower():
-        raise TimestepLost(f"{name}: {line}", float(when.group(1)))
-    if "op failed" in line.lower() or "operating point" in line.lower():
-        raise OperatingPointLost(f"{name}: {line}")
-    raise spice.SimulationError(f"{name}: {line}")
+
+def initial(state):
+    return " ".join(f"v(xdcc.{node})={state[node]:.4f}" for node in INTEGRATOR if node in state)
+
+
+def settled_state(time, columns, vdd, start, stop):
+    """Mean of each integrator node at VCO_LEAD before each fall of in from START to STOP."""
+    falls = waveform.crossings(time, columns["v(in)"], vdd / 2, "fall")
+    falls = falls[(falls > start) & (falls <= stop)]
+    if falls.size == 0:
+        raise waveform.MeasurementError(f"in does not fall between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return {node: float(np.mean(np.interp(falls - VCO_LEAD, time, columns[f"v(xdcc.{node})"])))
+            for node in INTEGRATOR}
+
+
+def vco_preset(low, high):
+    """Integrator state of the nominal cases, interpolated linearly to a 50 % input."""
+    if abs(high["in"] - low["in"]) < 1:
+        raise waveform.MeasurementError(f"inputs of {low['in']:.2f} and {high['in']:.2f} % are too close to interpolate")
+    share = (50 - low["in"]) / (high["in"] - low["in"])
+    return {node: low["state"][node] + share * (high["state"][node] - low["state"][node]) for node in INTEGRATOR}
 
 
 def transient_deck(title, duty_pct, vdd, included, first, step=MAX_STEP):
@@ -286,15 +218,14 @@ def transient_deck(title, duty_pct, vdd, included, first, step=MAX_STEP):
 * Preset trim at mid-range with the integrating capacitor charged to the second stage's balance
 * point. The first stage's high gain puts its output at a rail in the operating point, and
 * slewing back from there takes longer than the whole run.
-.ic v(xdcc.trim)={vdd / 2:.4f} v(xdcc.first)={first:.4f}
-+ v(xdcc.average_true)={vdd / 2:.4f} v(xdcc.average_bar)={vdd / 2:.4f}
+.ic {initial(mid_range(vdd, first))}
 .save {" ".join(SAVED)}
 .tran 1p {STOP:.4e} 0 {step}
 .end
 """
 
 
-def vco_deck(band, vctrl, vdd, first, step, options=""):
+def vco_deck(band, vctrl, vdd, preset, step, options=""):
     ties = "\n".join(
         f"xband{bit} 0 vddb band{bit} " + ("TIEHIx1_ASAP7_75t_R" if band >> bit & 1 else "TIELOx1_ASAP7_75t_R")
         for bit in range(4)
@@ -328,41 +259,41 @@ cw_dcc_out dcc_out 0 {{1e-15*wire_scale}}
 cw_pin pin 0 {{1e-15*wire_scale}}
 cpin pin 0 50f
 
-* ring kick, and the corrector preset as in the other cases
-.ic v(xvco.a1)=0 v(xvco.b1)={vdd:.4f}
-+ v(xdcc.trim)={vdd / 2:.4f} v(xdcc.first)={first:.4f}
-+ v(xdcc.average_true)={vdd / 2:.4f} v(xdcc.average_bar)={vdd / 2:.4f}
+* ring kick, and the corrector preset to the nominal cases' settled state
+.ic v(xvco.a1)=0 v(xvco.b1)={vdd:.4f} {initial(preset)}
 .save {" ".join(SAVED)}
 .tran 1p {STOP:.4e} 0 {step}
 .end
 """
 
 
-def run_vco_deck(name, band, vctrl, vdd, first, options):
+def run_vco_deck(name, band, vctrl, vdd, preset, options, step=VCO_STEP):
     """One VCO-driven run; the ring needs a finer step than the kit driver, so a lost time
     step is run again from the start at VCO_RETRY_STEP."""
     try:
-        return run_until_settled(name, vco_deck(band, vctrl, vdd, first, VCO_STEP, options), vdd, True)
-    except TimestepLost as error:
-        print(f"{name}: time step lost at {error.at * 1e9:.3f} ns with a {VCO_STEP} limit, "
+        return run_until_settled(name, vco_deck(band, vctrl, vdd, preset, step, options), vdd, True)
+    except spice.TimestepLost as error:
+        if step == VCO_RETRY_STEP:
+            raise
+        print(f"{name}: time step lost at {error.at * 1e9:.3f} ns with a {step} limit, "
               f"run again with {VCO_RETRY_STEP}", flush=True)
-        deck = vco_deck(band, vctrl, vdd, first, VCO_RETRY_STEP, options)
+        deck = vco_deck(band, vctrl, vdd, preset, VCO_RETRY_STEP, options)
         return run_until_settled(f"{name}_retry", deck, vdd, True)
 
 
-def run_vco_case(corner_name, vdd):
-    """The corrector fed by the transistor VCO at the corner's 4.5 GHz point."""
+def run_vco_case(corner_name, vdd, preset):
+    """The corrector fed by the transistor VCO at the corner's 4.5 GHz point, from PRESET."""
     if corner_name not in VCO_POINTS:
         raise spice.SimulationError(f"no VCO point for corner {corner_name}")
     band, vctrl = VCO_POINTS[corner_name]
-    first = balance_point(None, vdd, cells(None))
 
     errors = []
     for attempt, options in enumerate(VCO_SOLVER_OPTIONS):
         name = "vco" if attempt == 0 else f"vco_solver{attempt}"
         try:
-            time, columns = run_vco_deck(name, band, vctrl, vdd, first, options)
-        except OperatingPointLost as error:
+            step = VCO_FIRST_STEP.get(corner_name, VCO_STEP)
+            time, columns = run_vco_deck(name, band, vctrl, vdd, preset, options, step)
+        except spice.OperatingPointLost as error:
             errors.append(f"[{options or 'defaults'}] {str(error).splitlines()[0]}")
             continue
         if options:
@@ -437,7 +368,7 @@ def run_case(name, duty_pct, vdd, settle=True, seed=None):
     # again from the start at half the step, and the bench says so.
     try:
         time, columns = run_until_settled(name, transient_deck(title, duty_pct, vdd, included, first), vdd)
-    except TimestepLost as error:
+    except spice.TimestepLost as error:
         print(f"{name}: time step lost at {error.at * 1e9:.3f} ns with a {MAX_STEP} limit, "
               f"run again with {RETRY_STEP}", flush=True)
         deck = transient_deck(title, duty_pct, vdd, included, first, RETRY_STEP)
@@ -453,6 +384,7 @@ def run_case(name, duty_pct, vdd, settle=True, seed=None):
         "out": 100 * waveform.duty(time, columns["v(pin)"], level, cycles=WINDOW),
         "dcc_uw": 1e6 * waveform.average_power(time, columns["i(vdcc)"], vdd, start, stop),
         "outbuf_uw": 1e6 * waveform.average_power(time, columns["i(vbuf)"], vdd, start, stop),
+        "state": settled_state(time, columns, vdd, start, stop),
     }
     if settle:
         try:
@@ -491,6 +423,7 @@ def within(duty, bounds):
 
 
 def main():
+    spice.wire_figure()
     corner = spice.corner()
     vdd = corner["vdd"]
     bounds = duty_row()
@@ -541,7 +474,12 @@ def main():
         corrections.append(abs(case["out"] - case["in"]))
     spice.figure("range_pct", min(corrections))
 
-    vco = run_vco_case(corner["name"], vdd)
+    # The VCO case starts from the nominal cases' settled integrator. From mid-range its pin
+    # crept for 40 to 60 ns with a time constant of about 5 ns, at 16 ms of CPU a point.
+    preset = vco_preset(low, high)
+    for node in INTEGRATOR:
+        spice.figure(f"vco_preset_{node}_v", preset[node])
+    vco = run_vco_case(corner["name"], vdd, preset)
     spice.figure("vco_band", vco["band"])
     spice.figure("vco_vctrl_v", vco["vctrl"])
     spice.figure("vco_f_ghz", vco["frequency"] / 1e9)

@@ -1,18 +1,14 @@
 """Feedback divider bench."""
 
-import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
-from time import sleep
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from dcc import read_raw  # noqa: E402
-from maklink.spice import SimulationError, _spiceinit, corner, cpu_figure, fatal_line, figure, preamble, workdir  # noqa: E402
+from maklink.spice import SimulationError, TimestepLost, corner, cpu_figure, figure, preamble, run_cut, workdir  # noqa: E402
 from maklink.waveform import MeasurementError, average_power, crossings  # noqa: E402
 
 MODULUS = {0: 14, 1: 16, 2: 18, 3: 16}
@@ -41,12 +37,6 @@ EDGE = 20e-12
 SAVED = ["v(clk)", "v(cnt_clk)", "v(fb)", "i(vblock)"]
 POLL_SECONDS = 0.2
 TIMEOUT_SECONDS = 3600
-
-
-class TimestepLost(SimulationError):
-    def __init__(self, message, at):
-        super().__init__(message)
-        self.at = at
 
 
 def cases(name):
@@ -127,68 +117,13 @@ def window_end(time, fb, frequency, vdd):
     return end if time[-1] >= end else None
 
 
-def check_log(case, text, end):
-    """Raise on an error line in an ngspice log, unless it came after the cut at END."""
-    line = fatal_line(text)
-    if line is None:
-        return
-    when = re.search(r"time = ([-+0-9.eE]+)", line)
-    if end is not None and when and float(when.group(1)) > end:
-        return
-    if when and "timestep too small" in line.lower():
-        raise TimestepLost(f"{case}: {line}", float(when.group(1)))
-    raise SimulationError(f"{case}: {line}")
-
-
 def run_case(folder, case, body, frequency, vdd):
-    """Run a deck and cut it once the counted window is complete.
+    """Run a deck and cut it once the counted window is complete."""
+    def cut(time, columns):
+        return window_end(time, columns["v(fb)"], frequency, vdd)
 
-    ngspice runs without a break into a raw file, which we read while it runs, and the process
-    is killed once the window has ended. The cut depends only on the waveform, so the figures do
-    not depend on how soon the process stops.
-    """
-    _spiceinit(folder)
-    deck_path = folder / f"{case}.sp"
-    raw = folder / f"{case}.raw"
-    log = folder / f"{case}.log"
-    deck_path.write_text(body)
-    raw.unlink(missing_ok=True)
-    end = None
-    with open(folder / f"{case}.out", "w") as output:
-        process = subprocess.Popen(
-            ["ngspice", "-b", deck_path.name, "-r", raw.name, "-o", log.name],
-            cwd=folder, stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT,
-        )
-        try:
-            for _ in range(int(TIMEOUT_SECONDS / POLL_SECONDS)):
-                finished = process.poll() is not None
-                time, columns = read_raw(raw, SAVED, partial=True)
-                if not finished:
-                    # the last point may still be replaced by a repeat at the same time
-                    time, fb = time[:-1], columns["v(fb)"][:-1]
-                else:
-                    fb = columns["v(fb)"]
-                if time.size >= 2:
-                    end = window_end(time, fb, frequency, vdd)
-                if end is not None or finished:
-                    break
-                sleep(POLL_SECONDS)
-            else:
-                raise SimulationError(f"{case}: ngspice ran past {TIMEOUT_SECONDS} s")
-        finally:
-            if process.poll() is None:
-                process.kill()
-            process.wait()
-
-    text = log.read_text(errors="replace") if log.exists() else ""
-    check_log(case, text, end)
-    if end is None and process.returncode != 0:
-        raise SimulationError(f"{case}: ngspice exit {process.returncode}\n{text[-2000:]}")
-    time, columns = read_raw(raw, SAVED)
-    if end is None:
-        return time, columns
-    keep = time <= end
-    return time[keep], {name: column[keep] for name, column in columns.items()}
+    time, columns, _ = run_cut(case, body, SAVED, cut, folder, POLL_SECONDS, TIMEOUT_SECONDS)
+    return time, columns
 
 
 def measure(time, wave, case, select, frequency, vdd):

@@ -1,7 +1,6 @@
 """Charge pump bench: DC match with a mismatch run, timing, net charge behind the PFD, tail-bias
 settling and power."""
 
-import os
 import sys
 from pathlib import Path
 
@@ -134,7 +133,7 @@ def common(title, enable="high", included=None):
 def mismatch_preamble(seed):
     """The sign-off header and a copy of the netlist with SEED's threshold shifts."""
     netlist = mismatch.mismatch_netlist(seed, MISMATCH_CELLS)
-    return f".include {os.environ['SIGNOFF_HEADER']}\n.include {netlist}\n"
+    return f".include {spice.header()}\n.include {netlist}\n"
 
 
 def first_point(path):

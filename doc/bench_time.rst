@@ -559,6 +559,68 @@ time beside other simulations. Started together at tt on two copies, the earlier
 where nearly every case needs the whole 60 ns, the saving is only the shared operating points.
 The earlier bench in that paired run printed the same figures as in the whole run.
 
+VCO-driven case
+~~~~~~~~~~~~~~~
+
+The VCO-driven case came after these cuts. Every time point of it carries the VCO's
+transistors at a 2 ps limit and costs about 16 to 29 ms of CPU, depending on the machine's
+load, against about 2.5 ms in a kit-driven case. Started from mid-range, the case ran 40 ns
+at tt (315 s of CPU alone) and the whole 60 ns at ss_hot and ff_hot, because the pin crept
+toward its final duty with a time constant of about 5 ns.
+
+The case now starts from the nominal cases' settled integrator, interpolated to a 50 % input
+and sampled at the point of the clock period where the VCO case starts (see the DCC bench's
+description). The table compares ``signoff sim signoff/maklink.toml dcc --corner X`` on copies
+of the project before and after this change (schematic with estimated wire loads). The earlier
+runs went two at a time and the present ones three at a time on a shared machine, and the CPU
+is user plus system time of the whole bench. The time points and the simulated time are the
+firmer measure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - simulated time, earlier / now
+     - time points now
+     - CPU of the case now
+     - CPU of the bench, earlier / now
+   * - tt
+     - 40 ns / 26.1 ns
+     - 13056
+     - 300 s
+     - 557 s / 531 s
+   * - ss_cold
+     - 44 ns / 18.0 ns
+     - 9011
+     - 183 s
+     - 630 s / 416 s
+   * - ss_hot
+     - 60 ns / 29.1 ns
+     - 14540
+     - 390 s
+     - 805 s / 760 s
+   * - ff_cold
+     - 15.6 ns at 2 ps, then 28 ns / 15.6 ns at 2 ps, then 21.0 ns
+     - 7828 and 14028
+     - 410 s
+     - 663 s / 587 s
+   * - ff_hot
+     - 60 ns / 38.1 ns
+     - 19046
+     - 548 s
+     - 842 s / 806 s
+
+The CPU of the case is the wall time from the end of the last range case to the end of the
+bench, when it runs one ngspice process. At tt and ss_hot the same case took 269 s and 261 s in
+scratch runs of the nominal cases and the VCO case alone, so the load moves it by up to about
+50 %. The kit-driven figures are those of the DCC description's results table to its printed
+digits (``range_pct`` at ff_hot prints 14.1549 against 14.16 there), and ``vco_duty_pct`` moved
+by 0.034 % at most (ss_hot, where the earlier run was still creeping at 60 ns). The case is
+still over its budget of about 2 CPU-minutes a corner. The settled test cannot cut before 14
+ns, about 110 s at 16 ms a point, and the remaining error of the preset, 0.03 to 0.15 % of
+duty, still takes the loop 18 to 38 ns to remove (failure note "DCC bench: the VCO-driven
+case").
+
 Spur bench
 ----------
 
@@ -655,44 +717,6 @@ started on an idle machine (the load rose to about 5 during it) the earlier benc
 about 6.4 ms a time point. At that rate the bench now takes about 150 s (ss_hot) to 170 s
 (ff_cold), under 3 CPU-minutes a corner. Under the whole run's load ff_cold would still take
 about 270 s, over the 4 CPU-minutes that the spur bench has there.
-
-The VCO-driven case came after these cuts and is not in the table above. Every time point
-of it carries the VCO's transistors at a 2 ps limit, and it costs about 16 ms of CPU against
-about 2.5 ms in a kit-driven case. Alone at tt it took 315 s for 40 ns, and at ss_hot and
-ff_hot it runs the whole 60 ns. With it the bench took the CPU below (user plus system time
-of ``signoff sim signoff/maklink.toml dcc --corner X`` on copies of the project, two at a
-time on a shared machine), against the figures of the table above without it. The two
-columns come from different runs, so their difference also holds the change in the machine's
-load. The case is over its budget of about 2 CPU-minutes a corner (failure note "DCC bench: the VCO-driven
-case").
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - CPU without the case
-     - CPU with the case
-     - simulated time of the case
-   * - tt
-     - 235 s
-     - 557 s
-     - 40 ns
-   * - ss_cold
-     - 241 s
-     - 630 s
-     - 44 ns
-   * - ss_hot
-     - 272 s
-     - 805 s
-     - 60 ns
-   * - ff_cold
-     - 148 s
-     - 663 s
-     - 15.6 ns at 2 ps, then 28 ns at 1.5 ps
-   * - ff_hot
-     - 191 s
-     - 842 s
-     - 60 ns
 
 Loop bench
 ----------

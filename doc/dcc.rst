@@ -90,13 +90,24 @@ a small table (``VCO_POINTS``), taken from the VCO bench's duty runs:
 
 The band code and the divider select come from kit tie cells, and vctrl from a DC source. The
 divider loads ``out``, and ``outb`` feeds the DCC, whose output buffer drives 50 fF plus 1 fF of
-wire. The trim and the integrator start at the same balance point as in the other cases, and
-the ring starts from a kick (a1 at 0 V, b1 at vdd). The step limit is 2 ps instead of 4 ps,
+wire. The ring starts from a kick (a1 at 0 V, b1 at vdd). The step limit is 2 ps instead of 4 ps,
 to suit the ring. The VCO bench at 2 ps lost the time step only in bands 0 to 2 at ff_cold,
-where the ring runs fastest. A case that loses it here is run again at 1.5 ps, which happens
-at ff_cold. As in the loop bench, the operating point with the ring held for its kick can be
+where the ring runs fastest. A case that loses it here is run again at 1.5 ps. At ff_cold the
+2 ps run lost it at 15.6 ns every time, so that corner starts at 1.5 ps. As in the loop bench, the operating point with the ring held for its kick can be
 singular, so the case tries the loop bench's solver settings in turn and says which one
 solved it.
+
+Each time point of this case costs about six times as much as in a kit-driven case, so it
+does not start from mid-range. The nominal 45 % and 55 % cases run first, and the bench saves
+the integrator's nodes (``trim``, ``first``, ``zero``, ``average_true``, ``average_bar``) in
+them. Over their last 20 periods it takes each node's mean value 31 ps before each fall of
+``in``, which is where the VCO's ``outb`` first falls after the kick at tt. It interpolates
+those values linearly to a 50 % input with the measured ``in_45_pct`` and ``in_55_pct`` and
+presets the VCO case's integrator with the result. The preset is printed as
+``vco_preset_NODE_v``. Sampling at this point of the period, and not the nodes' mean, matters
+because the averaging nodes ripple by about 16 mV peak to peak. A preset at their mean kicked
+the trim by 2.5 mV at tt as soon as the ring started. Since the case starts close to its final
+state, ``vco_settle_ns`` now measures the settling from that preset, not from mid-range.
 
 The case is cut by the same settled test as the others, except that the pin's mean is taken
 over its own last 10 whole periods instead of 10 periods of 4.5 GHz. The VCO runs up to 0.5 %
@@ -134,7 +145,11 @@ lies more than 2 % from 4.5 GHz, because the table then needs new points.
    * - ``vco_duty_pct``
      - pin duty in that case, judged by the row ``duty_vco_driven``
    * - ``vco_settle_ns``
-     - settling time of that case, as ``settle_ns``
+     - settling time of that case from its preset, as ``settle_ns``
+   * - ``vco_preset_trim_v`` and the other ``vco_preset_NODE_v``
+     - the integrator's preset in that case
+   * - ``wire_scale``
+     - the wire scale of the decks
    * - ``cpu_s``
      - CPU seconds of the bench and its simulations
 
@@ -261,10 +276,13 @@ rerun with the fault.
 VCO-driven case
 ~~~~~~~~~~~~~~~
 
-The runs below are the same command with the case in place, on copies of the working tree
-(schematic with estimated wire loads). The kit-driven cases in these runs gave the figures of
-the first table to the printed digits. The CPU column is now the whole bench, two benches at
-a time on a shared machine, and the simulated time is that of the VCO-driven case.
+The runs below are the same command with the case in place and its integrator preset from the
+nominal cases, on copies of the working tree (schematic with estimated wire loads), three
+benches at a time on a shared machine. The earlier figures come from the same command with the
+case starting from mid-range. The kit-driven cases gave the figures of the first table to the
+printed digits, except ``range_pct`` at ff_hot (14.1549 against 14.16), and ``duty_pct``
+matched the bench run time notes to four decimals. The CPU column is the whole bench, and the
+simulated time is that of the VCO-driven case.
 
 .. list-table::
    :header-rows: 1
@@ -272,51 +290,58 @@ a time on a shared machine, and the simulated time is that of the VCO-driven cas
    * - corner
      - vco_f_ghz
      - vco_in_pct
-     - vco_duty_pct
+     - vco_duty_pct, earlier / now
      - vco_settle_ns
-     - simulated time
-     - CPU s
+     - simulated time, earlier / now
+     - CPU s, earlier / now
    * - tt
      - 4.4992
-     - 49.66
-     - 50.01
-     - 15.5
-     - 40 ns
-     - 557
+     - 49.65
+     - 50.01 / 50.01
+     - 0.19
+     - 40 ns / 26.1 ns
+     - 557 / 531
    * - ss_cold
      - 4.4844
      - 49.77
-     - 49.99
-     - 17.2
-     - 44 ns
-     - 630
+     - 49.99 / 49.99
+     - 0.22
+     - 44 ns / 18.0 ns
+     - 630 / 416
    * - ss_hot
      - 4.4977
-     - 49.56
-     - 50.41
-     - 28.9
-     - 60 ns
-     - 805
+     - 49.57
+     - 50.41 / 50.37
+     - 0.22
+     - 60 ns / 29.1 ns
+     - 805 / 760
    * - ff_cold
      - 4.4956
      - 49.63
-     - 49.90
-     - 9.1
-     - 15.6 ns at 2 ps, then 28 ns at 1.5 ps
-     - 663
+     - 49.90 / 49.90
+     - 0.18
+     - 15.6 ns at 2 ps, then 28 ns / 21.0 ns at 1.5 ps
+     - 663 / 587
    * - ff_hot
      - 4.5189
      - 49.39
-     - 50.09
-     - 23.2
-     - 60 ns
-     - 842
+     - 50.09 / 50.09
+     - 0.18
+     - 60 ns / 38.1 ns
+     - 842 / 806
 
-Every corner meets the row ``duty_vco_driven`` (48 to 52 %), and the pin lies within 0.05 % of
-the kit-driven nominal cases at the same corner. At ss_cold and ff_cold the operating point
-needed the second solver settings, and at ff_cold the 2 ps run lost its time step and was run
-again at 1.5 ps (failure note "DCC bench: the VCO-driven case"). At ss_hot and ff_hot the
-settled test never passed five checks in a row (the last checks saw 0.002 to 0.009 % of vdd
-against 0.005 %), so those runs went on to 60 ns. Alone at tt the case took 315 s of CPU, about
-16 ms for each time point, and by their point counts the other corners take about 350 to
-470 s, well over the case's budget of about 2 minutes.
+Every corner meets the row ``duty_vco_driven`` (48 to 52 %), and ``vco_duty_pct`` moved by
+0.034 % at most. That largest move is at ss_hot, where the earlier run was never cut and its
+pin still crept upward at 60 ns. The preset run there passed the settled test from 25 ns on
+and was cut at 29.1 ns. At ss_cold and ff_cold the operating point needed the second solver
+settings, and at ff_cold the 2 ps run again lost its time step at 15.64 ns, before the settled
+test could pass, and was run again at 1.5 ps (failure note "DCC bench: the VCO-driven case").
+``vco_settle_ns`` is now 0.18 to 0.22 ns, because the pin starts within 0.2 % of its final
+duty.
+
+The case took between 183 s (ss_cold) and 548 s (ff_hot) of wall time from the end of the last
+range case to the end of the case, when the bench runs a single ngspice process, so about that
+much CPU. Its simulated time fell to 0.41 to 0.65 of the earlier one (0.75 of the 1.5 ps run at
+ff_cold), but the case is still over its budget of about 2 CPU-minutes at every corner (failure
+note "DCC bench: the VCO-driven case"). With the fault applied, the bench at tt gave the
+figures of the fault table above and skipped the VCO-driven case (34 s of CPU).

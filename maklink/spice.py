@@ -5,11 +5,22 @@ import re
 import subprocess
 import threading
 from pathlib import Path
+from time import sleep
 
 import numpy as np
 
 
 class SimulationError(RuntimeError):
+    pass
+
+
+class TimestepLost(SimulationError):
+    def __init__(self, message, at):
+        super().__init__(message)
+        self.at = at
+
+
+class OperatingPointLost(SimulationError):
     pass
 
 
@@ -99,7 +110,7 @@ def wire_figure():
     figure("wire_scale", scale if scale is not None else corner()["wire_scale"])
 
 
-def _spiceinit(folder):
+def spiceinit(folder):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
     if not osdi.is_file():
         raise SimulationError(f"missing {osdi}")
@@ -115,7 +126,7 @@ def run(name, body, folder=None, timeout=3600):
     """
     folder = Path(folder) if folder else workdir()
     folder.mkdir(parents=True, exist_ok=True)
-    _spiceinit(folder)
+    spiceinit(folder)
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(body if body.endswith("\n") else body + "\n")
@@ -133,6 +144,111 @@ def run(name, body, folder=None, timeout=3600):
     if line is not None:
         raise SimulationError(f"{name}: {line}")
     return text
+
+
+def read_raw(path, names, partial=False):
+    """Time and named columns of an ngspice binary raw file, up to its last whole point.
+
+    With PARTIAL, a file that ngspice is still writing gives empty columns until its
+    header is complete. Otherwise a missing, empty, garbled or short file raises.
+    """
+    path = Path(path)
+    blob = path.read_bytes() if path.is_file() else b""
+    start = blob.find(b"Binary:\n")
+    if start < 0:
+        if partial:
+            return np.zeros(0), {name: np.zeros(0) for name in names}
+        raise SimulationError(f"{path} is missing or has no binary data")
+    header = blob[:start].decode(errors="replace")
+    count = re.search(r"^No\. Variables:\s*(\d+)", header, re.MULTILINE)
+    listed = re.findall(r"^\s+\d+\s+(\S+)\s+\S+", header.split("Variables:")[-1], re.MULTILINE)
+    if not count or listed != ["time", *names] or int(count.group(1)) != len(listed):
+        raise SimulationError(f"{path} holds {listed}, expected time and {names}")
+    width = 8 * len(listed)
+    body = blob[start + len("Binary:\n"):]
+    data = np.frombuffer(body[: len(body) // width * width], dtype="<f8").reshape(-1, len(listed))
+    if not partial and data.shape[0] < 2:
+        raise SimulationError(f"{path} has fewer than two points")
+    if not np.all(np.isfinite(data)):
+        raise SimulationError(f"{path} has non-finite values")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise SimulationError(f"{path} has a time axis that runs backwards")
+    keep = np.append(np.diff(time) > 0, True)[: time.size]
+    data = data[keep]
+    return data[:, 0], {name: data[:, index + 1] for index, name in enumerate(names)}
+
+
+def check_log(name, text, cut):
+    """Raise on an error line in an ngspice log, unless it came after the cut at CUT.
+
+    A failure after the cut does not count, so that the result does not depend on how soon
+    the process was stopped.
+    """
+    line = fatal_line(text)
+    if line is None:
+        return
+    when = re.search(r"time = ([-+0-9.eE]+)", line)
+    if cut is not None and when and float(when.group(1)) > cut:
+        return
+    if when and "timestep too small" in line.lower():
+        raise TimestepLost(f"{name}: {line}", float(when.group(1)))
+    if "op failed" in line.lower() or "operating point" in line.lower():
+        raise OperatingPointLost(f"{name}: {line}")
+    raise SimulationError(f"{name}: {line}")
+
+
+def run_cut(name, body, names, cut, folder=None, poll_seconds=0.5, timeout_seconds=3600):
+    """Run a transient deck that saves NAMES, and stop it once CUT(time, columns) gives a time.
+
+    ngspice runs without a break into a raw file, which we read while it runs, and the process
+    is killed once CUT returns a time instead of None. Returns the time and columns up to that
+    time, and the time (None if the run ended first). The cut depends only on the waveform, so
+    the figures do not depend on how soon the process stops.
+    """
+    folder = Path(folder) if folder else workdir()
+    spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    raw = folder / f"{name}.raw"
+    log = folder / f"{name}.log"
+    deck.write_text(body)
+    raw.unlink(missing_ok=True)
+    at = None
+    with open(folder / f"{name}.out", "w") as output:
+        process = subprocess.Popen(
+            ["ngspice", "-b", deck.name, "-r", raw.name, "-o", log.name],
+            cwd=folder, stdin=subprocess.DEVNULL, stdout=output, stderr=subprocess.STDOUT,
+        )
+        try:
+            for _ in range(int(timeout_seconds / poll_seconds)):
+                finished = process.poll() is not None
+                time, columns = read_raw(raw, names, partial=True)
+                if not finished:
+                    # the last point may still be replaced by a repeat at the same time
+                    time = time[:-1]
+                    columns = {key: column[:-1] for key, column in columns.items()}
+                if time.size >= 2:
+                    at = cut(time, columns)
+                if at is not None or finished:
+                    break
+                sleep(poll_seconds)
+            else:
+                raise SimulationError(f"{name}: ngspice ran past {timeout_seconds} s")
+        finally:
+            if process.poll() is None:
+                process.kill()
+            process.wait()
+
+    text = log.read_text(errors="replace") if log.exists() else ""
+    check_log(name, text, at)
+    if at is None and process.returncode != 0:
+        raise SimulationError(f"{name}: ngspice exit {process.returncode}\n{text[-2000:]}")
+
+    time, columns = read_raw(raw, names)
+    if at is None:
+        return time, columns, None
+    keep = time <= at
+    return time[keep], {key: column[keep] for key, column in columns.items()}, at
 
 
 def fatal_line(text):

@@ -25,20 +25,6 @@ def clock(duty_at, stop=30e-9, step=1e-12, edge=10e-12):
     return time, value
 
 
-def write_raw(path, names, rows, cut=0):
-    """An ngspice binary raw file of ROWS (time first), less CUT bytes at the end."""
-    lines = [
-        "Title: test", "Plotname: Transient Analysis", "Flags: real",
-        f"No. Variables: {len(names) + 1}", "No. Points: 0", "Variables:",
-        "\t0\ttime\ttime",
-        *[f"\t{index + 1}\t{name}\tvoltage" for index, name in enumerate(names)],
-        "Binary:",
-    ]
-    blob = ("\n".join(lines) + "\n").encode() + np.asarray(rows, dtype="<f8").tobytes()
-    path.write_bytes(blob[: len(blob) - cut])
-    return path
-
-
 # cycle duties and settling
 
 def test_cycle_duties_of_known_clock():
@@ -94,108 +80,14 @@ def test_settled_at_none_while_moving():
     assert dcc.settled_at(time, value, VDD) is None
 
 
-# raw file
-
-def test_read_raw_round_trip(tmp_path):
-    rows = [[0, 1, 2], [1e-12, 3, 4], [2e-12, 5, 6], [2e-12, 7, 8], [3e-12, 9, 10]]
-    time, columns = dcc.read_raw(write_raw(tmp_path / "a.raw", ["v(a)", "v(b)"], rows), ["v(a)", "v(b)"])
-    assert time == pytest.approx([0, 1e-12, 2e-12, 3e-12])
-    assert columns["v(a)"] == pytest.approx([1, 3, 7, 9])
-    assert columns["v(b)"] == pytest.approx([2, 4, 8, 10])
-
-
-def test_read_raw_drops_a_partial_point(tmp_path):
-    rows = [[0, 1], [1e-12, 2], [2e-12, 3]]
-    time, columns = dcc.read_raw(write_raw(tmp_path / "a.raw", ["v(a)"], rows, cut=5), ["v(a)"])
-    assert time == pytest.approx([0, 1e-12])
-    assert columns["v(a)"] == pytest.approx([1, 2])
-
-
-def test_read_raw_rejects_bad_files(tmp_path):
-    with pytest.raises(spice.SimulationError):
-        dcc.read_raw(tmp_path / "missing.raw", ["v(a)"])
-    assert dcc.read_raw(tmp_path / "missing.raw", ["v(a)"], partial=True)[0].size == 0
-    header_only = write_raw(tmp_path / "d.raw", ["v(a)"], np.zeros((0, 2)))
-    assert dcc.read_raw(header_only, ["v(a)"], partial=True)[1]["v(a)"].size == 0
-    with pytest.raises(spice.SimulationError, match="fewer than two"):
-        dcc.read_raw(header_only, ["v(a)"])
-    path = write_raw(tmp_path / "a.raw", ["v(a)"], [[0, 1], [1e-12, 2]])
-    with pytest.raises(spice.SimulationError, match="expected"):
-        dcc.read_raw(path, ["v(b)"])
-    with pytest.raises(spice.SimulationError, match="backwards"):
-        dcc.read_raw(write_raw(tmp_path / "b.raw", ["v(a)"], [[1e-12, 1], [0, 2]]), ["v(a)"])
-    with pytest.raises(spice.SimulationError, match="fewer than two"):
-        dcc.read_raw(write_raw(tmp_path / "c.raw", ["v(a)"], [[0, 1]]), ["v(a)"])
-
-
-# ngspice run cut at the settling point
-
-def pin_deck(duty):
-    """Deck with the bench's saved vectors and a behavioural pin of high share DUTY (of time)."""
-    omega = 2 * np.pi / dcc.PERIOD
-    return f"""cut test
-vdcc vdd_dcc 0 {VDD}
-rdcc vdd_dcc 0 10k
-vbuf vdd_buf 0 {VDD}
-rbuf vdd_buf 0 10k
-bin in 0 v = {VDD / 2} * (1 + tanh(40 * sin({omega:.8e} * time)))
-bpin pin 0 v = {VDD / 2} * (1 + tanh(40 * (sin({omega:.8e} * time) - cos({np.pi} * ({duty})))))
-.save {" ".join(dcc.SAVED)}
-.tran 1p {dcc.STOP:.4e} 0 {dcc.MAX_STEP}
-.end
-"""
-
-
-def test_run_is_cut_after_settling(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    time, columns = dcc.run_until_settled("settling", pin_deck("0.5 - 0.05 * exp(-time / 5e-9)"), VDD)
-    assert 40e-9 - 1e-11 <= time[-1] <= 42e-9
-    assert columns["v(pin)"].size == time.size
-
-
-def test_run_goes_to_the_end_while_moving(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    time, _ = dcc.run_until_settled("moving", pin_deck("0.45 + 0.1 * time / 60e-9"), VDD)
-    assert time[-1] == pytest.approx(dcc.STOP)
-
-
-def test_run_fails_on_a_bad_deck(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(spice.SimulationError):
-        dcc.run_until_settled("broken", pin_deck("0.5").replace("bpin pin", "xpin pin nosuchcell"), VDD)
-
-
-# log check and step retry
-
-LOST = 'doAnalyses: TRAN:  Timestep too small; time = 8.35889e-09, timestep = 5e-24: trouble with node "xdriver.n_m0_d"\n'
-
-
-def test_check_log_tells_a_lost_step():
-    with pytest.raises(dcc.TimestepLost) as lost:
-        dcc.check_log("range_70", "No. of Data Rows : 2573\n" + LOST, None)
-    assert lost.value.at == pytest.approx(8.35889e-9)
-    assert lost.value.at != pytest.approx(5e-24)
-    with pytest.raises(dcc.TimestepLost):
-        dcc.check_log("range_70", LOST, 8.4e-9)
-
-
-def test_check_log_ignores_a_failure_after_the_cut():
-    dcc.check_log("range_70", LOST, 8.3e-9)
-    dcc.check_log("range_70", "Total analysis time (seconds) = 2.9\n", None)
-
-
-def test_check_log_other_errors_are_not_retried():
-    for text in ("Error: unknown subckt: xdcc\n", "Error on line 3", "run simulation(s) aborted\n"):
-        with pytest.raises(spice.SimulationError) as error:
-            dcc.check_log("duty_45", text, 20e-9)
-        assert not isinstance(error.value, dcc.TimestepLost)
-
+# step retry
 
 def fake_run(monkeypatch, failures):
     """Make run_until_settled raise FAILURES in turn, then return a settled 50 % pin."""
     decks = []
     time, pin = clock(lambda start: 0.5)
     columns = {"v(in)": pin, "v(pin)": pin, "i(vdcc)": np.full_like(time, -20e-6), "i(vbuf)": np.full_like(time, -200e-6)}
+    columns.update({f"v(xdcc.{node})": np.full_like(time, VDD / 2) for node in dcc.INTEGRATOR})
 
     def run(name, body, vdd):
         decks.append((name, body))
@@ -210,7 +102,7 @@ def fake_run(monkeypatch, failures):
 
 
 def test_lost_step_is_run_again_at_half_the_step(monkeypatch, capsys):
-    decks = fake_run(monkeypatch, [dcc.TimestepLost("range_70: lost", 8.35889e-9)])
+    decks = fake_run(monkeypatch, [spice.TimestepLost("range_70: lost", 8.35889e-9)])
     case = dcc.run_case("range_70", 70, VDD, settle=False)
     assert [name for name, _ in decks] == ["range_70", "range_70_retry"]
     assert f"0 {dcc.MAX_STEP}\n" in decks[0][1] and f"0 {dcc.RETRY_STEP}\n" in decks[1][1]
@@ -223,8 +115,8 @@ def test_other_failures_and_a_second_lost_step_fail(monkeypatch):
     with pytest.raises(spice.SimulationError):
         dcc.run_case("duty_45", 45, VDD)
     assert len(decks) == 1
-    decks = fake_run(monkeypatch, [dcc.TimestepLost("a", 1e-9), dcc.TimestepLost("b", 2e-9)])
-    with pytest.raises(dcc.TimestepLost):
+    decks = fake_run(monkeypatch, [spice.TimestepLost("a", 1e-9), spice.TimestepLost("b", 2e-9)])
+    with pytest.raises(spice.TimestepLost):
         dcc.run_case("duty_45", 45, VDD)
     assert len(decks) == 2
 
@@ -239,14 +131,15 @@ def run_main(monkeypatch, capsys, nominal, seeded=50.3, unsettled=()):
     def case(name, duty_pct, vdd, settle=True, seed=None):
         names.append(name)
         out = nominal.get(duty_pct, duty_pct - 15) if seed is None else seeded
-        result = {"in": duty_pct - 0.4, "out": out, "dcc_uw": 20.0, "outbuf_uw": 150.0}
+        result = {"in": duty_pct - 0.4, "out": out, "dcc_uw": 20.0, "outbuf_uw": 150.0,
+                  "state": {node: 0.35 for node in dcc.INTEGRATOR}}
         if not settle:
             return result
         if name in unsettled:
             return {**result, "unsettled": f"{name}: duty still moving at 59.6 ns"}
         return {**result, "settle_ns": 10.0 + len(names)}
 
-    def vco_case(corner_name, vdd):
+    def vco_case(corner_name, vdd, preset):
         return {"band": 4, "vctrl": 0.438, "frequency": 4.5e9, "in": 49.7, "out": 50.2, "settle_ns": 15.0}
 
     monkeypatch.setattr(dcc, "run_case", case)

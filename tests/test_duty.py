@@ -156,11 +156,12 @@ def run_main(monkeypatch, capsys, nominal=50.1, vco_case=None):
     vco_runs = []
 
     def case(name, duty_pct, vdd, settle=True, seed=None):
-        result = {"in": duty_pct - 0.4, "out": nominal, "dcc_uw": 20.0, "outbuf_uw": 150.0}
+        result = {"in": duty_pct - 0.4, "out": nominal, "dcc_uw": 20.0, "outbuf_uw": 150.0,
+                  "state": {node: duty_pct / 100 for node in dcc.INTEGRATOR}}
         return {**result, "settle_ns": 12.0} if settle else result
 
-    def vco(corner_name, vdd):
-        vco_runs.append(corner_name)
+    def vco(corner_name, vdd, preset):
+        vco_runs.append((corner_name, preset))
         return vco_case
 
     monkeypatch.setattr(dcc, "run_case", case)
@@ -176,13 +177,62 @@ GOOD_VCO = {"band": 4, "vctrl": 0.438, "frequency": 4.51e9, "in": 49.71, "out": 
 
 def test_vco_case_figures(monkeypatch, capsys):
     runs, figures, _ = run_main(monkeypatch, capsys, vco_case=GOOD_VCO)
-    assert runs == ["tt"]
+    assert [corner_name for corner_name, _ in runs] == ["tt"]
     assert figures["vco_duty_pct"] == pytest.approx(50.23)
     assert figures["vco_in_pct"] == pytest.approx(49.71)
     assert figures["vco_f_ghz"] == pytest.approx(4.51)
     assert figures["vco_settle_ns"] == pytest.approx(15.5)
     assert figures["vco_band"] == 4 and figures["vco_vctrl_v"] == pytest.approx(0.438)
     assert figures["duty_pct"] == pytest.approx(50.1)
+
+
+def test_vco_case_starts_from_the_interpolated_nominal_state(monkeypatch, capsys):
+    runs, figures, _ = run_main(monkeypatch, capsys, vco_case=GOOD_VCO)
+    # inputs of 44.6 and 54.6 % put 50 % at 0.54 of the way from 0.45 to 0.55
+    assert runs[0][1] == pytest.approx({node: 0.504 for node in dcc.INTEGRATOR})
+    assert figures["vco_preset_trim_v"] == pytest.approx(0.504)
+    assert figures["wire_scale"] == pytest.approx(1.0)
+
+
+def state_case(in_pct, trim):
+    state = {"trim": trim, "first": 0.43, "zero": 0.34, "average_true": 0.35, "average_bar": 2 * trim}
+    return {"in": in_pct, "state": state}
+
+
+def test_vco_preset_interpolates_in_either_order():
+    low, high = state_case(45.2, 0.30), state_case(55.1, 0.40)
+    for preset in (dcc.vco_preset(low, high), dcc.vco_preset(high, low)):
+        assert preset["trim"] == pytest.approx(0.30 + 4.8 / 9.9 * 0.10)
+        assert preset["average_bar"] == pytest.approx(2 * (0.30 + 4.8 / 9.9 * 0.10))
+        assert preset["first"] == pytest.approx(0.43)
+    outside = dcc.vco_preset(state_case(52.0, 0.30), state_case(56.0, 0.40))
+    assert outside["trim"] == pytest.approx(0.25)
+
+
+def test_vco_preset_needs_distinct_inputs():
+    with pytest.raises(waveform.MeasurementError, match="too close"):
+        dcc.vco_preset(state_case(49.9, 0.30), state_case(50.1, 0.40))
+    with pytest.raises(KeyError):
+        dcc.vco_preset({"in": 45.0, "state": {"trim": 0.3}}, state_case(55.0, 0.4))
+
+
+def test_settled_state_is_taken_ahead_of_the_falls_of_in():
+    time, clock_in = clock(0.45, cycles=40)
+    falls = waveform.crossings(time, clock_in, VDD / 2, "fall")
+    columns = {"v(in)": clock_in}
+    columns.update({f"v(xdcc.{node})": np.full_like(time, 0.1 * index) for index, node in enumerate(dcc.INTEGRATOR)})
+    # trim ramps inside each period, so only the right phase gives the known answer
+    columns["v(xdcc.trim)"] = 0.3 + 0.01 * ((time - 10e-12) % dcc.PERIOD) / dcc.PERIOD
+    start, stop = 10 * dcc.PERIOD, 30 * dcc.PERIOD
+    state = dcc.settled_state(time, columns, VDD, start, stop)
+    lead = falls[5] - 10e-12 - 5 * dcc.PERIOD - dcc.VCO_LEAD
+    assert state["trim"] == pytest.approx(0.3 + 0.01 * lead / dcc.PERIOD, abs=2e-5)
+    assert state["trim"] != pytest.approx(0.3 + 0.01 * (lead + 2 * dcc.VCO_LEAD) / dcc.PERIOD, abs=1e-4)
+    assert state["average_bar"] == pytest.approx(0.1 * dcc.INTEGRATOR.index("average_bar"))
+    with pytest.raises(waveform.MeasurementError, match="does not fall"):
+        dcc.settled_state(time, columns, VDD, stop, stop + 0.1e-9)
+    with pytest.raises(KeyError):
+        dcc.settled_state(time, {"v(in)": clock_in}, VDD, start, stop)
 
 
 @pytest.mark.parametrize("frequency", [4.40e9, 4.60e9])
@@ -219,10 +269,12 @@ def test_vco_case_skipped_when_the_nominal_cases_miss(monkeypatch, capsys):
 
 def test_vco_case_needs_a_point_for_the_corner():
     with pytest.raises(spice.SimulationError, match="no VCO point for corner nokit_slow"):
-        dcc.run_vco_case("nokit_slow", VDD)
+        dcc.run_vco_case("nokit_slow", VDD, PRESET)
 
 
 # VCO-driven run
+
+PRESET = {"trim": 0.3412, "first": 0.4375, "zero": 0.3405, "average_true": 0.3488, "average_bar": 0.3512}
 
 def fake_vco_runs(monkeypatch, outcomes):
     """Make each VCO-driven run take the next of OUTCOMES: an error to raise, or the in and pin
@@ -252,7 +304,7 @@ def vco_clocks(frequency=4.45e9, in_duty=0.496, pin_duty=0.501):
 
 def test_vco_case_measures_in_pin_and_frequency(monkeypatch):
     decks = fake_vco_runs(monkeypatch, [vco_clocks()])
-    case = dcc.run_vco_case("ss_hot", VDD)
+    case = dcc.run_vco_case("ss_hot", VDD, PRESET)
     band, vctrl = dcc.VCO_POINTS["ss_hot"]
     assert (case["band"], case["vctrl"]) == (band, vctrl)
     assert case["frequency"] == pytest.approx(4.45e9, rel=1e-4)
@@ -261,34 +313,42 @@ def test_vco_case_measures_in_pin_and_frequency(monkeypatch):
     assert "settle_ns" in case
     assert list(decks) == ["vco"]
     assert f"vcontrol vctrl 0 {vctrl:.4f}" in decks["vco"] and "0 2p" in decks["vco"]
+    assert ("v(xdcc.trim)=0.3412 v(xdcc.first)=0.4375 v(xdcc.zero)=0.3405 v(xdcc.average_true)=0.3488 "
+            "v(xdcc.average_bar)=0.3512") in decks["vco"]
 
 
 def test_vco_case_tries_the_next_solver_settings(monkeypatch, capsys):
-    lost = dcc.OperatingPointLost("vco: Error: Transient op failed, timestep too small")
+    lost = spice.OperatingPointLost("vco: Error: Transient op failed, timestep too small")
     decks = fake_vco_runs(monkeypatch, [lost, vco_clocks()])
-    dcc.run_vco_case("tt", VDD)
+    dcc.run_vco_case("tt", VDD, PRESET)
     assert list(decks) == ["vco", "vco_solver1"]
     assert dcc.VCO_SOLVER_OPTIONS[1] in decks["vco_solver1"]
     assert "operating point solved with " + dcc.VCO_SOLVER_OPTIONS[1] in capsys.readouterr().out
 
 
 def test_vco_case_fails_when_no_settings_solve(monkeypatch):
-    lost = [dcc.OperatingPointLost("vco: Error: Transient op failed") for _ in dcc.VCO_SOLVER_OPTIONS]
+    lost = [spice.OperatingPointLost("vco: Error: Transient op failed") for _ in dcc.VCO_SOLVER_OPTIONS]
     fake_vco_runs(monkeypatch, lost)
     with pytest.raises(spice.SimulationError, match="no solver settings"):
-        dcc.run_vco_case("tt", VDD)
+        dcc.run_vco_case("tt", VDD, PRESET)
 
 
 def test_vco_case_runs_again_at_a_finer_step(monkeypatch, capsys):
-    decks = fake_vco_runs(monkeypatch, [dcc.TimestepLost("vco: lost", 5e-9), vco_clocks()])
-    dcc.run_vco_case("ff_cold", VDD)
+    decks = fake_vco_runs(monkeypatch, [spice.TimestepLost("vco: lost", 5e-9), vco_clocks()])
+    dcc.run_vco_case("tt", VDD, PRESET)
     assert list(decks) == ["vco", "vco_retry"]
+    assert "0 2p" in decks["vco"]
     assert "0 1.5p" in decks["vco_retry"]
     assert "vco: time step lost at 5.000 ns" in capsys.readouterr().out
 
 
-def test_check_log_tells_a_lost_operating_point():
-    with pytest.raises(dcc.OperatingPointLost):
-        dcc.check_log("vco", "Warning: source stepping failed\nError: Transient op failed, timestep too small\n", None)
-    with pytest.raises(dcc.TimestepLost):
-        dcc.check_log("vco", "doAnalyses: TRAN:  Timestep too small; time = 8.3e-09, timestep = 1e-20\n", None)
+def test_vco_case_at_ff_cold_starts_at_the_finer_step(monkeypatch):
+    decks = fake_vco_runs(monkeypatch, [vco_clocks()])
+    dcc.run_vco_case("ff_cold", VDD, PRESET)
+    assert list(decks) == ["vco"]
+    assert "0 1.5p" in decks["vco"]
+
+    decks = fake_vco_runs(monkeypatch, [spice.TimestepLost("vco: lost", 5e-9)])
+    with pytest.raises(spice.TimestepLost):
+        dcc.run_vco_case("ff_cold", VDD, PRESET)
+    assert list(decks) == ["vco"]
