@@ -121,16 +121,20 @@ def duty_point(band, vctrl, vdd, folder):
     """Frequency and the duty of out and outb at one point, over the periods after the first."""
     spice.run(f"vco_duty_band{band}", duty_deck(band, vctrl, vdd))
     time, data = spice.read_wrdata(folder / f"duty_band{band}.dat", ["v(out)", "v(outb)"])
-    rises = waveform.crossings(time, data["v(out)"], vdd / 2, "rise")
-    if rises.size < DUTY_PERIODS + 2:
-        raise spice.SimulationError(
-            f"band {band} duty run at {vctrl:.4f} V: {max(rises.size - 2, 0)} periods after the first, need {DUTY_PERIODS}"
-        )
-    start = rises[1]
-    frequency = waveform.frequency(time, data["v(out)"], vdd / 2, start=start)
-    out = waveform.duty(time, data["v(out)"], vdd / 2, start=start)
-    outb = waveform.duty(time, data["v(outb)"], vdd / 2, start=start)
+    rises, frequency, out = steady(time, data["v(out)"], vdd, DUTY_PERIODS, f"band {band} duty run at {vctrl:.4f} V")
+    outb = waveform.duty(time, data["v(outb)"], vdd / 2, start=rises[1])
     return band, vctrl, frequency, out, outb
+
+
+def steady(time, out, vdd, periods, where):
+    """Rising edges, frequency and duty of OUT over the periods after the first.
+
+    The first period after the kick runs up to 5 % off, and every later one is steady."""
+    rises = waveform.crossings(time, out, vdd / 2, "rise")
+    if rises.size < periods + 2:
+        raise spice.SimulationError(f"{where}: {max(rises.size - 2, 0)} periods after the first, need {periods}")
+    frequency = waveform.frequency(time, out, vdd / 2, start=rises[1])
+    return rises, frequency, waveform.duty(time, out, vdd / 2, start=rises[1])
 
 
 def falling(band_curve):
@@ -155,17 +159,8 @@ def sweep(band, vctrls, vdd, folder):
     rows = []
     for vctrl in vctrls:
         time, data = spice.read_wrdata(folder / f"band{band}_{vctrl:.2f}.dat", ["v(out)", "i(vdd_source)"])
-        rises = waveform.crossings(time, data["v(out)"], vdd / 2, "rise")
-
-        # The first period after the kick runs up to 5 % off, and every later one is steady.
-        if rises.size < PERIODS + 2:
-            raise spice.SimulationError(
-                f"band {band} at {vctrl} V: {max(rises.size - 2, 0)} periods after the first, need {PERIODS}"
-            )
-        start = rises[1]
-        frequency = waveform.frequency(time, data["v(out)"], vdd / 2, start=start)
-        duty = waveform.duty(time, data["v(out)"], vdd / 2, start=start)
-        power = waveform.average_power(time, data["i(vdd_source)"], vdd, start, rises[-1])
+        rises, frequency, duty = steady(time, data["v(out)"], vdd, PERIODS, f"band {band} at {vctrl} V")
+        power = waveform.average_power(time, data["i(vdd_source)"], vdd, rises[1], rises[-1])
         rows.append((band, vctrl, frequency, power, duty))
     return rows
 

@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
@@ -38,3 +39,29 @@ def test_target_vctrl_rejects_a_band_that_does_not_fall(band):
     assert not vco.falling(band)
     with pytest.raises(spice.SimulationError, match="do not fall"):
         vco.target_vctrl(band)
+
+
+# steady periods after the kick
+
+def square(period, duty, first, count, vdd=0.7, step=1e-13):
+    """A clock whose first period after the kick is FIRST long, then COUNT periods."""
+    edges = [50e-12, 50e-12 + first] + [50e-12 + first + period * (k + 1) for k in range(count)]
+    time = np.arange(0, edges[-1] + period / 2, step)
+    high = np.zeros_like(time)
+    for start, end in zip(edges[:-1], edges[1:]):
+        high[(time >= start) & (time < start + duty * (end - start))] = vdd
+    return time, high
+
+
+def test_steady_skips_the_first_period():
+    time, out = square(222e-12, 0.45, 260e-12, 4)
+    rises, frequency, duty = vco.steady(time, out, 0.7, 2, "test")
+    assert frequency == pytest.approx(1 / 222e-12, rel=1e-3)
+    assert duty == pytest.approx(0.45, abs=2e-3)
+    assert rises[1] == pytest.approx(310e-12, abs=1e-12)
+
+
+def test_steady_needs_enough_periods():
+    time, out = square(222e-12, 0.5, 260e-12, 1)
+    with pytest.raises(spice.SimulationError, match="need 2"):
+        vco.steady(time, out, 0.7, 2, "test")

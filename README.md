@@ -90,6 +90,9 @@ the measurement code and the model. `make vco`, `make div`, `make pump`, `make p
 `make bias`, `make dcc` and `make spur` run the block benches at `CORNER`.
 `make phase-error` reads the pump, PFD and loop benches' folders of the last whole `signoff
 run` and writes the predicted static error beside the loop bench's (`doc/phase_error.rst`).
+`make wire2x` is the layout study, which is not part of CI. It reruns the spur, loop and DCC
+benches with every estimated wire load doubled, at tt and at each row's least-margin corner of
+a whole run (`VALUES=` its `values.csv`), and writes `doc/wire2x.rst`.
 `bash .ci/run` is what CI runs: it installs the packages, runs `make test`, then `signoff run
 signoff/maklink.toml` whole, and prints `signoff/pending`.
 
