@@ -161,10 +161,12 @@ def document(results, bounds, chosen_from, source):
         "benches print the scale they ran at, and the study checks it. The locked corners are not",
         "changed, and CI never sets the override.",
         "",
-        f"Every figure below comes from schematic netlists with estimated wire loads, run as",
+        "Every figure below comes from schematic netlists with estimated wire loads, run as",
         f"``signoff sim signoff/maklink.toml BENCH --corner CORNER`` on {source}, once as is and",
         "once with ``MAKLINK_WIRE_SCALE=2``. Each row runs at tt and at the corner where it had",
-        f"the least margin in {chosen_from}. The margin is the distance to the nearer limit.",
+        f"the least margin in {chosen_from}.",
+        "The margin is the distance to the nearer limit, and the shift is the 2x figure less the",
+        "1x figure.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -191,10 +193,10 @@ def document(results, bounds, chosen_from, source):
             f"     - {corner}",
             f"     - {limit_text(low, high, unit)}",
             f"     - {number(one)} {unit}",
-            f"     - {number(margins[0])}",
+            f"     - {number(margins[0])} {unit}",
             f"     - {number(two)} {unit}",
-            f"     - {number(margins[1])}",
-            f"     - {number(shift)}",
+            f"     - {number(margins[1])} {unit}",
+            f"     - {number(shift)} {unit}",
         ]
         if margins[1] is not None and margins[1] < 0:
             failing.append(f"{row} at {corner} fails at 2x wire ({two:.2f} {unit})")
@@ -214,20 +216,28 @@ def main(argv=None):
     parser.add_argument("--out", default=str(ROOT / "doc" / "wire2x.rst"))
     parser.add_argument("--work", default=str(ROOT / "build" / "wire2x"))
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--no-run", action="store_true", help="write the doc from the runs already in --work")
     args = parser.parse_args(argv)
 
     bounds = limits(args.limits)
     runs = plan(read_values(args.values), bounds)
     work = Path(args.work)
     work.mkdir(parents=True, exist_ok=True)
-    source = revision()
+    stamp = work / "revision.txt"
+    if args.no_run:
+        if not stamp.is_file():
+            raise StudyError(f"no runs in {work} to write the doc from")
+        source = stamp.read_text().strip()
+    else:
+        source = revision()
+        stamp.write_text(source + "\n")
 
-    # one copy and one worker a run
-    jobs = {(bench, corner, scale) for _, bench, corner, scale in runs}
-    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        done = {job: pool.submit(run, *job, work / tag(*job)) for job in sorted(jobs)}
-        for future in done.values():
-            future.result()
+        # one copy and one worker a run
+        jobs = {(bench, corner, scale) for _, bench, corner, scale in runs}
+        with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+            done = {job: pool.submit(run, *job, work / tag(*job)) for job in sorted(jobs)}
+            for future in done.values():
+                future.result()
 
     results, errors = {}, []
     for row, bench, corner, scale in runs:
