@@ -3,6 +3,7 @@
 import math
 import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -37,6 +38,9 @@ OFFSET_STEP = 20e-12
 # Bands measured at each corner. The rest of the bank is interpolated in capacitance.
 # The step is the VCO bench's, which stopped at 2 ps at ff_cold.
 MEASURED_BANDS = [0, 7, 15]
+# ngspice runs of the model at once; the pump DC decks, and then the offset run and the band
+# runs, do not depend on each other
+WORKERS = 3
 VCO_STEP = 1.5e-12
 VCO_SETTLE = 0.2e-9
 VCO_PERIODS = 2
@@ -106,6 +110,12 @@ def pump_dc_deck(code, volts, record, taps=()):
     return "\n".join(lines) + "\n", vectors
 
 
+def parallel(runs):
+    """spice.run on each (name, deck, folder) of RUNS, WORKERS at a time, in order."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        return list(pool.map(lambda job: spice.run(*job), runs))
+
+
 def measure_pump_dc(folder, codes=PUMP_CODES, volts=PUMP_VCTRL, force_taps=True):
     """UP and DN currents (A, positive) for each code and vctrl, the pump's sign, and the taps.
 
@@ -114,11 +124,14 @@ def measure_pump_dc(folder, codes=PUMP_CODES, volts=PUMP_VCTRL, force_taps=True)
     into_vctrl = {}
     taps = {}
     pending = list(TAPS) if force_taps else []
+    jobs = []
     for code in codes:
         mine, pending = pending[:2], pending[2:]
         record = folder / f"pump_dc_c{code}.txt"
         deck, vectors = pump_dc_deck(code, volts, record, mine)
-        spice.run(f"model_pump_dc_c{code}", deck, folder)
+        jobs.append((code, mine, record, vectors, deck))
+    parallel([(f"model_pump_dc_c{code}", deck, folder) for code, _, _, _, deck in jobs])
+    for code, mine, record, vectors, _ in jobs:
         sweep, columns = spice.read_wrdata(record, vectors)
         if sweep.size != len(volts) or not np.allclose(sweep, volts, atol=1e-6):
             raise spice.SimulationError(f"pump DC sweep returned points {sweep}")
@@ -345,10 +358,6 @@ def measure_band(folder, band, volts, vdd):
     return found
 
 
-def measure_bands(folder, bands, volts, vdd):
-    return {band: measure_band(folder, band, volts, vdd) for band in bands}
-
-
 def interpolate_bank(measured):
     """Every band's frequencies from a few measured ones, taking 1/f^2 as a polynomial in the
     band code (the bank is binary, so its capacitance is close to linear in the code)."""
@@ -385,9 +394,12 @@ def measure_corner(folder, corner):
     """Every block measurement the model needs at this corner, as a CornerModel."""
     vdd = corner["vdd"]
     pump = measure_pump_dc(folder)
-    q_offset, t_on, widths, charges = measure_offset(folder, pump["taps"][2], vdd)
     volts = [pump["taps"][tap] for tap in TAPS]
-    measured = measure_bands(folder, MEASURED_BANDS, volts, vdd)
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        offset = pool.submit(measure_offset, folder, pump["taps"][2], vdd)
+        bands = {band: pool.submit(measure_band, folder, band, volts, vdd) for band in MEASURED_BANDS}
+        q_offset, t_on, widths, charges = offset.result()
+        measured = {band: job.result() for band, job in bands.items()}
     rows = interpolate_bank(measured)
     notes = {"measured_bands": {str(band): measured[band] for band in MEASURED_BANDS},
              "up_width_s": widths[0], "dn_width_s": widths[1], "offset_charges_c": charges}

@@ -114,9 +114,15 @@ def spiceinit(folder):
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7/models/osdi/bsimcmg.osdi"
     if not osdi.is_file():
         raise SimulationError(f"missing {osdi}")
-    (folder / ".spiceinit").write_text(
-        "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n" f"osdi {osdi}\n"
-    )
+    text = "set num_threads=1\nset ng_nomodcheck\nset numdgt=10\n" f"osdi {osdi}\n"
+    path = folder / ".spiceinit"
+    # Benches run several decks at once in one folder, so the file is written once and
+    # replaced whole, never truncated under a starting ngspice.
+    if path.is_file() and path.read_text() == text:
+        return
+    partial = folder / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+    partial.write_text(text)
+    os.replace(partial, path)
 
 
 def run(name, body, folder=None, timeout=3600):
