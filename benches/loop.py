@@ -180,10 +180,10 @@ def fit_vco(folder, preset, vdd):
     """Quadratic fit of VCO frequency (Hz) against vctrl about the preset."""
     points = FIT_POINTS[preset["end"]]
     frequencies = []
-    for index, vctrl in enumerate(points):
-        record = f"fit{index}.txt"
-        spice.run(f"loop_fit{index}", fit_deck(preset, vctrl, record), folder)
-        time, columns = spice.read_wrdata(folder / record, ["v(vco_out)"])
+    spice.run_many([(f"loop_fit{index}", fit_deck(preset, vctrl, f"fit{index}.txt"), folder)
+                    for index, vctrl in enumerate(points)])
+    for index in range(len(points)):
+        time, columns = spice.read_wrdata(folder / f"fit{index}.txt", ["v(vco_out)"])
         edges = waveform.crossings(time, columns["v(vco_out)"], vdd / 2, "rise")
         periods = (np.sum(edges >= FIT_START) - 1) // 2 * 2
         frequencies.append(waveform.frequency(time, columns["v(vco_out)"], vdd / 2, start=FIT_START, cycles=periods))

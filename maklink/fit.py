@@ -110,12 +110,6 @@ def pump_dc_deck(code, volts, record, taps=()):
     return "\n".join(lines) + "\n", vectors
 
 
-def parallel(runs):
-    """spice.run on each (name, deck, folder) of RUNS, WORKERS at a time, in order."""
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        return list(pool.map(lambda job: spice.run(*job), runs))
-
-
 def measure_pump_dc(folder, codes=PUMP_CODES, volts=PUMP_VCTRL, force_taps=True):
     """UP and DN currents (A, positive) for each code and vctrl, the pump's sign, and the taps.
 
@@ -130,7 +124,7 @@ def measure_pump_dc(folder, codes=PUMP_CODES, volts=PUMP_VCTRL, force_taps=True)
         record = folder / f"pump_dc_c{code}.txt"
         deck, vectors = pump_dc_deck(code, volts, record, mine)
         jobs.append((code, mine, record, vectors, deck))
-    parallel([(f"model_pump_dc_c{code}", deck, folder) for code, _, _, _, deck in jobs])
+    spice.run_many([(f"model_pump_dc_c{code}", deck, folder) for code, _, _, _, deck in jobs], WORKERS)
     for code, mine, record, vectors, _ in jobs:
         sweep, columns = spice.read_wrdata(record, vectors)
         if sweep.size != len(volts) or not np.allclose(sweep, volts, atol=1e-6):

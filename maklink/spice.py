@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from time import sleep
 
@@ -255,6 +256,12 @@ def run_cut(name, body, names, cut, folder=None, poll_seconds=0.5, timeout_secon
         return time, columns, None
     keep = time <= at
     return time[keep], {key: column[keep] for key, column in columns.items()}, at
+
+
+def run_many(runs, workers=3):
+    """run() on each (name, body, folder) of RUNS, WORKERS at a time; the logs in order."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(lambda job: run(*job), runs))
 
 
 def fatal_line(text):

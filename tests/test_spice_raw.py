@@ -146,3 +146,31 @@ def test_check_log_tells_a_lost_operating_point():
         spice.check_log("vco", "Warning: source stepping failed\nError: Transient op failed, timestep too small\n", None)
     with pytest.raises(spice.TimestepLost):
         spice.check_log("vco", "doAnalyses: TRAN:  Timestep too small; time = 8.3e-09, timestep = 1e-20\n", None)
+
+
+# several decks at once in one folder
+
+def divider_deck(top):
+    return f"""divider test
+vtop top 0 {top}
+rtop top mid 1k
+rbottom mid 0 3k
+.control
+op
+print v(mid)
+.endc
+.end
+"""
+
+
+def test_run_many_keeps_the_order(tmp_path):
+    runs = [(f"divider{index}", divider_deck(top), tmp_path) for index, top in enumerate([0.4, 0.8, 1.2, 1.6])]
+    logs = spice.run_many(runs, workers=3)
+    found = [spice.measures(log, ["v(mid)"])["v(mid)"] for log in logs]
+    assert found == pytest.approx([0.3, 0.6, 0.9, 1.2])
+
+
+def test_run_many_raises_for_a_broken_deck(tmp_path):
+    runs = [("good", divider_deck(0.4), tmp_path), ("bad", divider_deck(0.4).replace("rbottom mid 0 3k", "xbottom mid 0 nosuchcell"), tmp_path)]
+    with pytest.raises(spice.SimulationError):
+        spice.run_many(runs, workers=2)
