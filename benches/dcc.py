@@ -1,6 +1,7 @@
 """DCC and output buffer bench: output duty at 4.5 GHz for 45 % and 55 % inputs and from the transistor VCO."""
 
 import sys
+import threading
 import tomllib
 from pathlib import Path
 
@@ -60,6 +61,10 @@ VCO_RETRY_STEP = "1.5p"
 # At ff_cold the 2 ps run lost its time step at 15.6 ns in every run so far, so that corner
 # starts at the retry step.
 VCO_FIRST_STEP = {"ff_cold": VCO_RETRY_STEP}
+
+# The VCO case runs in its own folder beside the seed loop, because every run rewrites the
+# .spiceinit of its folder and an ngspice that starts meanwhile could read it half written.
+VCO_FOLDER = "vco_case"
 
 # With the ring held for its kick, the VCO's MOS capacitors can make the operating point
 # singular (ff_cold), as in the loop bench. The same solver settings are tried in turn.
@@ -169,7 +174,7 @@ def settled_at(time, pin, vdd, whole_periods=False):
         check += 1
 
 
-def run_until_settled(name, body, vdd, whole_periods=False):
+def run_until_settled(name, body, vdd, whole_periods=False, folder=None, abandon=None):
     """Run a transient deck and cut it once the pin has settled.
 
     We tried pausing ngspice at each check instead of killing it, but every resume moved the
@@ -177,9 +182,11 @@ def run_until_settled(name, body, vdd, whole_periods=False):
     driver inverter.
     """
     def cut(time, columns):
+        if abandon is not None and abandon.is_set():
+            raise spice.SimulationError(f"{name}: stopped, because the rest of the bench failed")
         return settled_at(time, columns["v(pin)"], vdd, whole_periods)
 
-    time, columns, settled = spice.run_cut(name, body, SAVED, cut, poll_seconds=POLL_SECONDS,
+    time, columns, settled = spice.run_cut(name, body, SAVED, cut, folder=folder, poll_seconds=POLL_SECONDS,
                                            timeout_seconds=TIMEOUT_SECONDS)
     if settled is None and time[-1] < STOP * (1 - 1e-6):
         raise spice.SimulationError(f"{name}: the run ended at {time[-1] * 1e9:.3f} ns")
@@ -267,37 +274,47 @@ cpin pin 0 50f
 """
 
 
-def run_vco_deck(name, band, vctrl, vdd, preset, options, step=VCO_STEP):
+def vco_folder():
+    folder = spice.workdir() / VCO_FOLDER
+    folder.mkdir(exist_ok=True)
+    return folder
+
+
+def run_vco_deck(name, band, vctrl, vdd, preset, options, step=VCO_STEP, say=print, abandon=None):
     """One VCO-driven run; the ring needs a finer step than the kit driver, so a lost time
     step is run again from the start at VCO_RETRY_STEP."""
+    folder = vco_folder()
     try:
-        return run_until_settled(name, vco_deck(band, vctrl, vdd, preset, step, options), vdd, True)
+        return run_until_settled(name, vco_deck(band, vctrl, vdd, preset, step, options), vdd, True,
+                                 folder, abandon)
     except spice.TimestepLost as error:
         if step == VCO_RETRY_STEP:
             raise
-        print(f"{name}: time step lost at {error.at * 1e9:.3f} ns with a {step} limit, "
-              f"run again with {VCO_RETRY_STEP}", flush=True)
+        say(f"{name}: time step lost at {error.at * 1e9:.3f} ns with a {step} limit, "
+            f"run again with {VCO_RETRY_STEP}")
         deck = vco_deck(band, vctrl, vdd, preset, VCO_RETRY_STEP, options)
-        return run_until_settled(f"{name}_retry", deck, vdd, True)
+        return run_until_settled(f"{name}_retry", deck, vdd, True, folder, abandon)
 
 
-def run_vco_case(corner_name, vdd, preset):
-    """The corrector fed by the transistor VCO at the corner's 4.5 GHz point, from PRESET."""
+def run_vco_case(corner_name, vdd, low, high, say=print, abandon=None):
+    """The corrector fed by the transistor VCO at the corner's 4.5 GHz point, with its
+    integrator preset from the nominal cases LOW and HIGH."""
     if corner_name not in VCO_POINTS:
         raise spice.SimulationError(f"no VCO point for corner {corner_name}")
     band, vctrl = VCO_POINTS[corner_name]
+    preset = vco_preset(low, high)
 
     errors = []
     for attempt, options in enumerate(VCO_SOLVER_OPTIONS):
         name = "vco" if attempt == 0 else f"vco_solver{attempt}"
         try:
             step = VCO_FIRST_STEP.get(corner_name, VCO_STEP)
-            time, columns = run_vco_deck(name, band, vctrl, vdd, preset, options, step)
+            time, columns = run_vco_deck(name, band, vctrl, vdd, preset, options, step, say, abandon)
         except spice.OperatingPointLost as error:
             errors.append(f"[{options or 'defaults'}] {str(error).splitlines()[0]}")
             continue
         if options:
-            print(f"vco: operating point solved with {options}, after {'; '.join(errors)}", flush=True)
+            say(f"vco: operating point solved with {options}, after {'; '.join(errors)}")
         break
     else:
         raise spice.SimulationError("vco: no solver settings solved the operating point: " + "; ".join(errors))
@@ -309,6 +326,7 @@ def run_vco_case(corner_name, vdd, preset):
     result = {
         "band": band,
         "vctrl": vctrl,
+        "preset": preset,
         "frequency": waveform.frequency(time, columns["v(in)"], level, cycles=WINDOW),
         "in": 100 * waveform.duty(time, columns["v(in)"], level, cycles=WINDOW),
         "out": 100 * waveform.duty(time, columns["v(pin)"], level, cycles=WINDOW),
@@ -318,6 +336,38 @@ def run_vco_case(corner_name, vdd, preset):
     except waveform.MeasurementError as error:
         result["unsettled"] = f"vco: {error}"
     return result
+
+
+class VcoCase(threading.Thread):
+    """run_vco_case in a thread beside the seed loop. Its messages are held and printed
+    with its figures, so the bench's output keeps its order."""
+
+    def __init__(self, corner_name, vdd, low, high):
+        super().__init__(name="vco_case")
+        self.arguments = (corner_name, vdd, low, high)
+        self.messages = []
+        self.abandon = threading.Event()
+        self.result = None
+        self.error = None
+
+    def run(self):
+        try:
+            self.result = run_vco_case(*self.arguments, say=self.messages.append, abandon=self.abandon)
+        except BaseException as error:
+            self.error = error
+
+    def outcome(self):
+        """Wait for the case, print its messages and return its result or raise its error."""
+        self.join()
+        for message in self.messages:
+            print(message, flush=True)
+        if self.error is not None:
+            raise self.error
+        return self.result
+
+    def stop(self):
+        self.abandon.set()
+        self.join()
 
 
 def cycle_duties(time, value, level):
@@ -459,27 +509,36 @@ def main():
         return
 
     settles = [settle_ns(low), settle_ns(high)]
-    for seed in SEEDS:
-        for duty_pct in (45, 55):
-            case = run_case(f"seed_{seed}_{duty_pct}", duty_pct, vdd, seed=seed)
-            duties.append(case["out"])
-            settles.append(settle_ns(case))
-    spice.figure("settle_ns", max(settles))
-    spice.figure("duty_mismatch_spread_pct", max(duties) - min(duties))
-    spice.figure("duty_pct", worst_duty(duties))
 
-    corrections = []
-    for duty_pct in RANGE_INPUTS:
-        case = run_case(f"range_{duty_pct}", duty_pct, vdd, settle=False)
-        corrections.append(abs(case["out"] - case["in"]))
-    spice.figure("range_pct", min(corrections))
+    # The VCO case needs only the nominal cases, so it runs beside the seeds and the range
+    # runs, two ngspice processes at most. balance_points and the run folder's files are the
+    # seed loop's own, and the case keeps its runs in VCO_FOLDER.
+    vco_case = VcoCase(corner["name"], vdd, low, high)
+    vco_case.start()
+    try:
+        for seed in SEEDS:
+            for duty_pct in (45, 55):
+                case = run_case(f"seed_{seed}_{duty_pct}", duty_pct, vdd, seed=seed)
+                duties.append(case["out"])
+                settles.append(settle_ns(case))
+        spice.figure("settle_ns", max(settles))
+        spice.figure("duty_mismatch_spread_pct", max(duties) - min(duties))
+        spice.figure("duty_pct", worst_duty(duties))
 
-    # The VCO case starts from the nominal cases' settled integrator. From mid-range its pin
-    # crept for 40 to 60 ns with a time constant of about 5 ns, at 16 ms of CPU a point.
-    preset = vco_preset(low, high)
+        corrections = []
+        for duty_pct in RANGE_INPUTS:
+            case = run_case(f"range_{duty_pct}", duty_pct, vdd, settle=False)
+            corrections.append(abs(case["out"] - case["in"]))
+        spice.figure("range_pct", min(corrections))
+    except BaseException:
+        vco_case.stop()
+        raise
+
+    # The case starts from the nominal cases' settled integrator. From mid-range its pin crept
+    # for 40 to 60 ns with a time constant of about 5 ns, at 16 ms of CPU a point.
+    vco = vco_case.outcome()
     for node in INTEGRATOR:
-        spice.figure(f"vco_preset_{node}_v", preset[node])
-    vco = run_vco_case(corner["name"], vdd, preset)
+        spice.figure(f"vco_preset_{node}_v", vco["preset"][node])
     spice.figure("vco_band", vco["band"])
     spice.figure("vco_vctrl_v", vco["vctrl"])
     spice.figure("vco_f_ghz", vco["frequency"] / 1e9)

@@ -469,6 +469,15 @@ The earlier bench on a copy of the project at tt took 323 s of user plus system 
 At tt the pump DC decks took 24 s of wall time, the rest and offset decks 33 s, the VCO decks
 94 s and the cold starts 10 s, where the earlier bench took 36, 128, 158 and 12 s.
 
+The decks of the bench do not depend on each other beyond the taps, so the three pump DC decks
+now run at once, and then the offset run with the three band runs, three ngspice processes at
+a time (``maklink.fit.WORKERS``). Each deck is the same, so the figures are the same. On its
+own at tt, with other simulations on the machine, the bench then took 103 s of wall time
+for 199 s of CPU (``signoff sim signoff/maklink.toml model --corner tt``). This matters most
+when the planted fault ``fault_pump_swapped_outputs`` reruns the bench at every corner, two
+corners at a time, after the main run, when most cores are idle. The loop bench's five VCO
+fit runs and its own pump DC decks run three at a time in the same way.
+
 DCC bench
 ---------
 
@@ -620,6 +629,74 @@ still over its budget of about 2 CPU-minutes a corner. The settled test cannot c
 ns, about 110 s at 16 ms a point, and the remaining error of the preset, 0.03 to 0.15 % of
 duty, still takes the loop 18 to 38 ns to remove (failure note "DCC bench: the VCO-driven
 case").
+
+Running the case beside the seed loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The VCO-driven case needs only the nominal cases, so the bench now runs it in a second thread
+beside the seed and range cases (see the DCC bench's description). The decks, their time
+points and every printed figure stay as they were, so the CPU does not change, but the wall
+time falls from the sum of the two branches to the longer one. We ran
+``signoff sim signoff/maklink.toml dcc --corner X`` on copies of the project, one corner at a
+time while other simulations shared the machine (schematic with estimated wire loads). The
+table gives the wall time of the whole command and of its three parts, from the times of the
+files in the run folder: the nominal cases, the seed and range cases that follow them, and
+the VCO-driven case beside those. In series is the sum of the three, or about what the bench
+took before under the same load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - nominal, seeds and range, VCO case
+     - in series
+     - wall time now
+     - ``cpu_s`` now
+     - ``cpu_s`` earlier
+   * - tt
+     - 23 s, 212 s, 266 s
+     - 501 s
+     - 291 s
+     - 504 s
+     - 531 s, 703 s
+   * - ss_cold
+     - 38 s, 231 s, 193 s
+     - 462 s
+     - 273 s
+     - 464 s
+     - 416 s
+   * - ss_hot
+     - 38 s, 302 s, 254 s
+     - 594 s
+     - 343 s
+     - 599 s
+     - 760 s, 773 s
+   * - ff_cold
+     - 19 s, 151 s, 266 s
+     - 436 s
+     - 289 s
+     - 465 s
+     - 587 s
+   * - ff_hot
+     - 29 s, 180 s, 328 s
+     - 537 s
+     - 360 s
+     - 560 s
+     - 806 s
+
+The earlier ``cpu_s`` is that of the table above, and at tt and ss_hot also that of the
+single-scale runs of the doubled-wire study, which ran beside many more simulations (about
+712 s and 787 s of wall time there). The difference between them and the present figures is
+the machine's load, since the bench runs the same decks. Every figure of the five runs is
+that of the earlier runs to the printed digits. The bench's wall time fell to 0.58 to 0.67 of
+the series time. The VCO case is now the longer branch at tt, ff_cold and ff_hot, so the
+wall time there follows its cut, and a shorter case would save wall time only down to the
+seed and range cases (151 to 302 s).
+
+A probe run that measured the VCO's input duty and moved the preset to it made the start
+worse at every corner (failure note "DCC bench: the VCO-driven case"), so the case still
+takes 190 to 330 s of wall time a corner as one ngspice process, and about as much CPU, over
+its budget of about 2 CPU-minutes.
 
 Spur bench
 ----------

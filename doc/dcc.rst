@@ -116,6 +116,16 @@ check. The part of a period that it catches can move the mean by up to about 0.2
 fifty times the test's threshold. The bench prints the frequency of ``outb`` and fails if it
 lies more than 2 % from 4.5 GHz, because the table then needs new points.
 
+The VCO case needs only the nominal cases, so the bench starts it in a second thread as soon
+as they end, and it runs beside the seed cases and the range cases. At most two ngspice
+processes of the bench run at a time. The case keeps its decks, logs and raw files in the
+folder ``vco_case`` inside the run folder, because every run rewrites the ``.spiceinit`` of
+its folder and an ngspice process starting meanwhile could read it half written. Its messages
+(a lost time step, the solver settings that worked) are held and printed with its figures
+after ``range_pct``, so the log reads in the same order as when the cases ran one after
+another. When a seed or range case fails, the bench stops the VCO run at its next poll and
+fails with that case's error.
+
 .. list-table::
    :header-rows: 1
 
@@ -345,3 +355,12 @@ much CPU. Its simulated time fell to 0.41 to 0.65 of the earlier one (0.75 of th
 ff_cold), but the case is still over its budget of about 2 CPU-minutes at every corner (failure
 note "DCC bench: the VCO-driven case"). With the fault applied, the bench at tt gave the
 figures of the fault table above and skipped the VCO-driven case (34 s of CPU).
+
+With the case in its own thread beside the seed and range cases, the same command at all five
+corners, one corner at a time, printed every figure of the tables above to the printed digits,
+with ``vco_duty_pct`` of 50.0116 (tt), 49.9941 (ss_cold), 50.3745 (ss_hot), 49.8990 (ff_cold)
+and 50.0916 % (ff_hot). The VCO case was cut at the same points as before (26, 18, 29, 21 and
+38 ns), and the whole bench took 273 to 360 s of wall time instead of 436 to 594 s for its parts
+in series. The bench run time notes give the times of each corner. With the fault applied and
+the thread in place, the bench at tt again stopped after the nominal cases with ``duty_pct`` of
+28.81 %, failed the row ``duty_cycle``, skipped the VCO-driven case and said so (42 s of CPU).

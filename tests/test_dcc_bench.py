@@ -1,5 +1,6 @@
 import re
 import sys
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -139,8 +140,9 @@ def run_main(monkeypatch, capsys, nominal, seeded=50.3, unsettled=()):
             return {**result, "unsettled": f"{name}: duty still moving at 59.6 ns"}
         return {**result, "settle_ns": 10.0 + len(names)}
 
-    def vco_case(corner_name, vdd, preset):
-        return {"band": 4, "vctrl": 0.438, "frequency": 4.5e9, "in": 49.7, "out": 50.2, "settle_ns": 15.0}
+    def vco_case(corner_name, vdd, low, high, say=print, abandon=None):
+        return {"band": 4, "vctrl": 0.438, "frequency": 4.5e9, "in": 49.7, "out": 50.2, "settle_ns": 15.0,
+                "preset": dcc.vco_preset(low, high)}
 
     monkeypatch.setattr(dcc, "run_case", case)
     monkeypatch.setattr(dcc, "run_vco_case", vco_case)
@@ -192,3 +194,37 @@ def test_unsettled_nominal_case_after_a_miss(monkeypatch, capsys):
 def test_unsettled_case_fails_a_passing_run(monkeypatch, capsys, unsettled):
     with pytest.raises(waveform.MeasurementError, match="still moving"):
         run_main(monkeypatch, capsys, {45: 50.1, 55: 49.8}, unsettled=unsettled)
+
+
+# the VCO case beside the seed loop
+
+def test_abandoned_run_stops_at_its_next_poll(monkeypatch):
+    polls = []
+
+    def run_cut(name, body, names, cut, folder=None, poll_seconds=0.5, timeout_seconds=3600):
+        time = np.linspace(0, 12e-9, 100)
+        pin = np.zeros_like(time)
+        polls.append(cut(time, {"v(pin)": pin}))
+        abandon.set()
+        polls.append(cut(time, {"v(pin)": pin}))
+
+    abandon = threading.Event()
+    monkeypatch.setattr(spice, "run_cut", run_cut)
+    with pytest.raises(spice.SimulationError, match="vco: stopped"):
+        dcc.run_until_settled("vco", "", 0.7, True, Path("nokit_run"), abandon)
+    assert polls == [None]
+
+
+def test_vco_case_thread_holds_its_messages(monkeypatch, capsys):
+    def vco(corner_name, vdd, low, high, say=print, abandon=None):
+        say("vco: first")
+        say("vco: second")
+        return {"corner": corner_name}
+
+    monkeypatch.setattr(dcc, "run_vco_case", vco)
+    case = dcc.VcoCase("tt", 0.7, {}, {})
+    case.start()
+    case.join()
+    assert capsys.readouterr().out == ""
+    assert case.outcome() == {"corner": "tt"}
+    assert capsys.readouterr().out == "vco: first\nvco: second\n"

@@ -160,9 +160,10 @@ def run_main(monkeypatch, capsys, nominal=50.1, vco_case=None):
                   "state": {node: duty_pct / 100 for node in dcc.INTEGRATOR}}
         return {**result, "settle_ns": 12.0} if settle else result
 
-    def vco(corner_name, vdd, preset):
-        vco_runs.append((corner_name, preset))
-        return vco_case
+    def vco(corner_name, vdd, low, high, say=print, abandon=None):
+        vco_runs.append((corner_name, low["in"], high["in"]))
+        say("vco: a message held until the range runs end")
+        return {**vco_case, "preset": dcc.vco_preset(low, high)}
 
     monkeypatch.setattr(dcc, "run_case", case)
     monkeypatch.setattr(dcc, "run_vco_case", vco)
@@ -177,7 +178,7 @@ GOOD_VCO = {"band": 4, "vctrl": 0.438, "frequency": 4.51e9, "in": 49.71, "out": 
 
 def test_vco_case_figures(monkeypatch, capsys):
     runs, figures, _ = run_main(monkeypatch, capsys, vco_case=GOOD_VCO)
-    assert [corner_name for corner_name, _ in runs] == ["tt"]
+    assert [run[0] for run in runs] == ["tt"]
     assert figures["vco_duty_pct"] == pytest.approx(50.23)
     assert figures["vco_in_pct"] == pytest.approx(49.71)
     assert figures["vco_f_ghz"] == pytest.approx(4.51)
@@ -188,10 +189,58 @@ def test_vco_case_figures(monkeypatch, capsys):
 
 def test_vco_case_starts_from_the_interpolated_nominal_state(monkeypatch, capsys):
     runs, figures, _ = run_main(monkeypatch, capsys, vco_case=GOOD_VCO)
+    assert runs[0][1:] == pytest.approx((44.6, 54.6))
     # inputs of 44.6 and 54.6 % put 50 % at 0.54 of the way from 0.45 to 0.55
-    assert runs[0][1] == pytest.approx({node: 0.504 for node in dcc.INTEGRATOR})
     assert figures["vco_preset_trim_v"] == pytest.approx(0.504)
     assert figures["wire_scale"] == pytest.approx(1.0)
+
+
+def test_vco_messages_print_in_place(monkeypatch, capsys):
+    _, _, text = run_main(monkeypatch, capsys, vco_case=GOOD_VCO)
+    order = ["range_pct = ", "vco: a message held", "vco_preset_trim_v = ",
+             "vco_duty_pct = ", "vco_settle_ns = "]
+    places = [text.index(key) for key in order]
+    assert places == sorted(places)
+
+
+def test_seed_failure_stops_the_vco_case(monkeypatch, capsys):
+    stopped = []
+
+    def case(name, duty_pct, vdd, settle=True, seed=None):
+        if seed == 2:
+            raise spice.SimulationError(f"{name}: Error")
+        return {"in": duty_pct - 0.4, "out": 50.1, "dcc_uw": 20.0, "outbuf_uw": 150.0, "settle_ns": 12.0,
+                "state": {node: duty_pct / 100 for node in dcc.INTEGRATOR}}
+
+    def vco(corner_name, vdd, low, high, say=print, abandon=None):
+        assert abandon.wait(10)
+        stopped.append(corner_name)
+        raise spice.SimulationError("vco: stopped")
+
+    monkeypatch.setattr(dcc, "run_case", case)
+    monkeypatch.setattr(dcc, "run_vco_case", vco)
+    with pytest.raises(spice.SimulationError, match="seed_2_45: Error"):
+        dcc.main()
+    assert stopped == ["tt"]
+    assert "vco_" not in capsys.readouterr().out
+
+
+def test_vco_case_error_fails_after_the_range_figures(monkeypatch, capsys):
+    def case(name, duty_pct, vdd, settle=True, seed=None):
+        return {"in": duty_pct - 0.4, "out": 50.1, "dcc_uw": 20.0, "outbuf_uw": 150.0, "settle_ns": 12.0,
+                "state": {node: duty_pct / 100 for node in dcc.INTEGRATOR}}
+
+    def vco(corner_name, vdd, low, high, say=print, abandon=None):
+        say("vco: held message")
+        raise waveform.MeasurementError("vco: the pin toggled 3 times")
+
+    monkeypatch.setattr(dcc, "run_case", case)
+    monkeypatch.setattr(dcc, "run_vco_case", vco)
+    with pytest.raises(waveform.MeasurementError, match="toggled 3 times"):
+        dcc.main()
+    text = capsys.readouterr().out
+    assert text.index("range_pct = ") < text.index("vco: held message")
+    assert "vco_duty_pct" not in text
 
 
 def state_case(in_pct, trim):
@@ -269,20 +318,23 @@ def test_vco_case_skipped_when_the_nominal_cases_miss(monkeypatch, capsys):
 
 def test_vco_case_needs_a_point_for_the_corner():
     with pytest.raises(spice.SimulationError, match="no VCO point for corner nokit_slow"):
-        dcc.run_vco_case("nokit_slow", VDD, PRESET)
+        dcc.run_vco_case("nokit_slow", VDD, LOW, HIGH)
 
 
 # VCO-driven run
 
 PRESET = {"trim": 0.3412, "first": 0.4375, "zero": 0.3405, "average_true": 0.3488, "average_bar": 0.3512}
+LOW = {"in": 44.6, "state": {node: 0.30 for node in dcc.INTEGRATOR}}
+HIGH = {"in": 54.6, "state": {**PRESET, "trim": 0.40}}
+
 
 def fake_vco_runs(monkeypatch, outcomes):
     """Make each VCO-driven run take the next of OUTCOMES: an error to raise, or the in and pin
     clocks to return. Returns the decks run, by name."""
     decks = {}
 
-    def run(name, body, vdd, whole_periods=False):
-        assert whole_periods
+    def run(name, body, vdd, whole_periods=False, folder=None, abandon=None):
+        assert whole_periods and folder.name == dcc.VCO_FOLDER
         decks[name] = body
         outcome = outcomes.pop(0)
         if isinstance(outcome, Exception):
@@ -290,8 +342,7 @@ def fake_vco_runs(monkeypatch, outcomes):
         return outcome
 
     monkeypatch.setattr(dcc, "run_until_settled", run)
-    monkeypatch.setattr(dcc, "balance_point", lambda seed, vdd, included: 0.3)
-    monkeypatch.setattr(dcc, "cells", lambda seed: "")
+    monkeypatch.setattr(dcc, "vco_folder", lambda: Path("nokit_run") / dcc.VCO_FOLDER)
     monkeypatch.setattr(spice, "preamble", lambda: "")
     return decks
 
@@ -304,7 +355,7 @@ def vco_clocks(frequency=4.45e9, in_duty=0.496, pin_duty=0.501):
 
 def test_vco_case_measures_in_pin_and_frequency(monkeypatch):
     decks = fake_vco_runs(monkeypatch, [vco_clocks()])
-    case = dcc.run_vco_case("ss_hot", VDD, PRESET)
+    case = dcc.run_vco_case("ss_hot", VDD, LOW, HIGH)
     band, vctrl = dcc.VCO_POINTS["ss_hot"]
     assert (case["band"], case["vctrl"]) == (band, vctrl)
     assert case["frequency"] == pytest.approx(4.45e9, rel=1e-4)
@@ -313,29 +364,32 @@ def test_vco_case_measures_in_pin_and_frequency(monkeypatch):
     assert "settle_ns" in case
     assert list(decks) == ["vco"]
     assert f"vcontrol vctrl 0 {vctrl:.4f}" in decks["vco"] and "0 2p" in decks["vco"]
-    assert ("v(xdcc.trim)=0.3412 v(xdcc.first)=0.4375 v(xdcc.zero)=0.3405 v(xdcc.average_true)=0.3488 "
-            "v(xdcc.average_bar)=0.3512") in decks["vco"]
+    # 50 % lies 0.54 of the way from 44.6 to 54.6 %
+    assert case["preset"]["trim"] == pytest.approx(0.354)
+    assert "v(xdcc.trim)=0.3540 v(xdcc.first)=0.3742 v(xdcc.zero)=0.3219" in decks["vco"]
 
 
 def test_vco_case_tries_the_next_solver_settings(monkeypatch, capsys):
     lost = spice.OperatingPointLost("vco: Error: Transient op failed, timestep too small")
     decks = fake_vco_runs(monkeypatch, [lost, vco_clocks()])
-    dcc.run_vco_case("tt", VDD, PRESET)
+    messages = []
+    dcc.run_vco_case("tt", VDD, LOW, HIGH, say=messages.append)
     assert list(decks) == ["vco", "vco_solver1"]
     assert dcc.VCO_SOLVER_OPTIONS[1] in decks["vco_solver1"]
-    assert "operating point solved with " + dcc.VCO_SOLVER_OPTIONS[1] in capsys.readouterr().out
+    assert "operating point solved with " + dcc.VCO_SOLVER_OPTIONS[1] in messages[0]
+    assert capsys.readouterr().out == ""
 
 
 def test_vco_case_fails_when_no_settings_solve(monkeypatch):
     lost = [spice.OperatingPointLost("vco: Error: Transient op failed") for _ in dcc.VCO_SOLVER_OPTIONS]
     fake_vco_runs(monkeypatch, lost)
     with pytest.raises(spice.SimulationError, match="no solver settings"):
-        dcc.run_vco_case("tt", VDD, PRESET)
+        dcc.run_vco_case("tt", VDD, LOW, HIGH)
 
 
 def test_vco_case_runs_again_at_a_finer_step(monkeypatch, capsys):
     decks = fake_vco_runs(monkeypatch, [spice.TimestepLost("vco: lost", 5e-9), vco_clocks()])
-    dcc.run_vco_case("tt", VDD, PRESET)
+    dcc.run_vco_case("tt", VDD, LOW, HIGH)
     assert list(decks) == ["vco", "vco_retry"]
     assert "0 2p" in decks["vco"]
     assert "0 1.5p" in decks["vco_retry"]
@@ -344,11 +398,11 @@ def test_vco_case_runs_again_at_a_finer_step(monkeypatch, capsys):
 
 def test_vco_case_at_ff_cold_starts_at_the_finer_step(monkeypatch):
     decks = fake_vco_runs(monkeypatch, [vco_clocks()])
-    dcc.run_vco_case("ff_cold", VDD, PRESET)
+    dcc.run_vco_case("ff_cold", VDD, LOW, HIGH)
     assert list(decks) == ["vco"]
     assert "0 1.5p" in decks["vco"]
 
     decks = fake_vco_runs(monkeypatch, [spice.TimestepLost("vco: lost", 5e-9)])
     with pytest.raises(spice.TimestepLost):
-        dcc.run_vco_case("ff_cold", VDD, PRESET)
+        dcc.run_vco_case("ff_cold", VDD, LOW, HIGH)
     assert list(decks) == ["vco"]
