@@ -938,13 +938,14 @@ about 148 CPU-minutes, where the bench now takes about 21.
 The whole run
 -------------
 
-``bash .ci/run`` on a clean clone of revision 5493435 took 49.1 minutes on 8 cores with
-nothing else running on the machine, and 316 CPU-minutes of user and system time
-(``/usr/bin/time -v`` around it). ``signoff run`` reports 2465 s for its spec check and
-459 s for the three planted faults, which run after it. Installing and ``make test`` took
-the rest. The run of revision cd4c8f7, before the spur bench, the pump's mismatch run and the
-DCC fault were added and before the ss_hot settling run went to 650 ns, took 30.9 minutes and
-208 CPU-minutes, and the run before the cuts above 63.6 minutes and 334 CPU-minutes.
+``bash .ci/run`` on a clean clone of revision 57337ee took 43.2 minutes on 8 cores with
+nothing else running on the machine, and 312 CPU-minutes of user and system time
+(``/usr/bin/time -v`` around it). ``signoff run`` reports 2243 s for its spec check and
+327 s for the three planted faults, which run after it. Installing and ``make test`` took
+the rest. The run of revision 5493435, before the cuts of this section's benches and before
+the resized pump, the VCO's new output stage and the DCC's VCO-driven case, took 49.1 minutes
+and 316 CPU-minutes. The run of cd4c8f7, before the spur bench, the pump's mismatch run and
+the DCC fault, took 30.9 minutes.
 
 The run's report.json gives the seconds of each check, not of each bench, so every bench
 prints its own CPU as ``cpu_s`` (its own process and every ngspice run it waited for), and the
@@ -960,63 +961,65 @@ table below takes that figure, in minutes, from each bench's command log in the 
      - ff_cold
      - ff_hot
    * - loop
-     - 27.9
-     - 30.6
-     - 30.8
-     - 30.8
-     - 34.0
-   * - vco
-     - 6.2
-     - 6.1
-     - 5.7
-     - 6.7
-     - 6.2
-   * - spur
-     - 5.0
-     - 5.3
-     - 4.6
-     - 5.6
-     - 5.0
+     - 24.8
+     - 27.0
+     - 30.9
+     - 25.6
+     - 26.6
    * - dcc
-     - 4.8
-     - 4.8
-     - 6.7
+     - 9.9
+     - 8.4
+     - 11.0
+     - 8.7
+     - 12.1
+   * - vco
+     - 7.2
+     - 7.1
+     - 6.6
+     - 7.9
+     - 7.1
+   * - spur
+     - 4.0
      - 4.2
-     - 6.0
-   * - div
-     - 4.2
+     - 4.0
      - 4.4
-     - 4.3
-     - 5.9
-     - 6.0
+     - 3.8
    * - model
-     - 3.9
-     - 3.7
+     - 3.4
      - 3.1
+     - 3.2
+     - 3.9
      - 3.5
-     - 2.7
-   * - pump
-     - 2.0
+   * - div
+     - 2.2
+     - 2.2
      - 2.1
+     - 4.0
+     - 3.1
+   * - pump
      - 1.9
-     - 2.0
-     - 1.8
-   * - pfd
-     - 1.4
+     - 2.1
      - 1.6
-     - 1.9
+     - 2.0
      - 1.7
+   * - pfd
+     - 1.6
      - 1.8
+     - 1.6
+     - 1.4
+     - 1.5
    * - logic
-     - 0.6 (once)
+     - 0.7 (once)
      -
      -
      -
      -
 
-The loop bench is half of the CPU and the long pole. Three of its five runs started in the
-first wave of eight and two about 5 minutes later, when the VCO benches ended, and they ran
-28 to 34 minutes each while the other benches filled the remaining cores. About half of each
-loop run is the ten cycles of the whole transistor loop. Over 45 minutes, the whole run is
-above the budget, and the next cuts are the loop bench's and the spur bench's (the spur bench
-takes 5 minutes a corner against the 4 it was given).
+The benches add up to 290 CPU-minutes. The loop bench is 46 % of that and still the long
+pole: three of its runs started in the first wave of eight, and two about 6 minutes later when
+the VCO benches ended. The DCC bench grew from about 5 to 8 to 12 minutes a corner with its
+VCO-driven case, whose every time point carries the ring's transistors, and the VCO bench by
+about one minute with its output duty runs and the new output stage. The spur, divider and
+model benches came down. The faults took 5.5 minutes against 7.7, mostly because the pump
+fault's five model runs (two corners at a time) are shorter now that the model bench runs its
+decks three at a time. The run is inside the 45 minutes allowed but over the 30 that the specification aims at.

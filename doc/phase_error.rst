@@ -22,8 +22,9 @@ the net charge.
 .. include:: phase_error_table.rst
 
 The table comes from the whole ``signoff run`` of ``.ci/run`` on a clean clone of revision
-5493435 (schematic benches, the loop's static error from its settling run with a behavioural
-VCO and divider). The prediction and the loop bench agree within 0.6 ps at every corner. A
+57337ee (schematic benches, the loop's static error from its settling run with a behavioural
+VCO and divider). The prediction and the loop bench agree within 0.45 ps at every corner, as
+they did within 0.6 ps in the run of revision 5493435, before the pump was resized. A
 difference over 2 ps gets a failure note. The first comparison, in the CI run of revision
 cd4c8f7, differed by 1.9 to 4.6 ps, and the cause was the settling deck, which left out the
 1 fF wire load on ref_in that the top level has (failure note "Loop bench: the settling run

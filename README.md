@@ -29,27 +29,30 @@ met yet stands in `signoff/pending`.
 | quantity | value | run |
 | --- | --- | --- |
 | lock at N = 18 from preset codes and a 100 ps phase step | locked (1) at all five corners | loop bench, every corner, both runs (schematic) |
-| static phase error, settled | −0.4 to −2.9 ps (feedback before reference) | loop bench, every corner, settling run (schematic, behavioural VCO and divider) |
-| model against transistors on the phase step | 2.3 to 8.7 % (limit 20 %) | loop bench, every corner (model and schematic) |
-| power in lock at 4.5 GHz, DCC and output buffer included | 1.94 mW | loop bench at tt, transistor run (schematic) |
-| loop bandwidth after trim, N = 14, 16 and 18 | 11.6 to 13.8 MHz | model bench, every corner (model) |
+| static phase error, settled | −0.4 to −3.1 ps (feedback before reference) | loop bench, every corner, settling run (schematic, behavioural VCO and divider) |
+| model against transistors on the phase step | 2.4 to 11.2 % (limit 20 %) | loop bench, every corner (model and schematic) |
+| power in lock at 4.5 GHz, DCC and output buffer included | 2.07 mW | loop bench at tt, transistor run (schematic) |
+| loop bandwidth after trim, N = 14, 16 and 18 | 11.6 to 14.0 MHz | model bench, every corner (model) |
 | phase margin after trim | 65.8° to 68.7° | model bench, every corner (model) |
 | cold-start lock from reset release, band search and trim included | 2.11 to 2.27 µs | model bench, every corner, controller RTL in Icarus (model) |
-| trim code and abs(dcount) at N = 18 | 36 to 51, 100 to 141 | model bench, every corner (model) |
-| pump net charge a cycle over Icp at vctrl 0.24 and 0.46 V | −2.9 to +1.2 ps | pump bench, every corner (schematic) |
-| static error predicted from the pump's net charge, against the loop bench | within 0.6 ps at every corner | `make phase-error` on the whole run (schematic) |
-| pump UP/DN current mismatch over vctrl 0.2 to 0.5 V, worst of 8 seeds (stretch row, 3 %) | 7.4 to 11.2 %, not met | pump bench, every corner, mismatch run (schematic) |
-| reference spur, worst of 8 seeds at vctrl 0.24 and 0.46 V | −67.4 to −69.7 dBc (limit −35) | spur bench, every corner (schematic, Kvco from the transistor VCO) |
+| pump net charge a cycle over Icp at vctrl 0.24 and 0.46 V | −3.2 to +1.2 ps | pump bench, every corner (schematic) |
+| static error predicted from the pump's net charge, against the loop bench | within 0.45 ps at every corner | `make phase-error` on the whole run (schematic), `doc/phase_error.rst` |
+| pump UP/DN current mismatch over vctrl 0.2 to 0.5 V, worst of 8 seeds (stretch row, 3 %) | 4.4 to 7.8 %, not met | pump bench, every corner, mismatch run (schematic) |
+| reference spur, worst of 8 seeds at vctrl 0.24 and 0.46 V | −67.5 to −69.2 dBc (limit −35) | spur bench, every corner (schematic, Kvco from the transistor VCO) |
+| VCO out and outb duty at every band's 4.5 GHz point, with the loop's loads | 49.4 to 49.8 % | vco bench, every corner (schematic) |
 | output duty into 50 fF at 4.5 GHz, 45 % and 55 % inputs, worst of 5 seeds | 49.4 to 50.7 % | dcc bench, every corner (schematic) |
+| output duty into 50 fF, DCC driven by the transistor VCO at 4.5 GHz | 49.9 to 50.4 % | dcc bench, every corner (schematic) |
+| with every wire load doubled: spur, static error, duty at tt and the least-margin corner | −64.1 dBc, −3.8 ps, 50.7 % at worst, every row met | `make wire2x` (schematic with doubled wire-load estimates), `doc/wire2x.rst` |
 | controller bench, 25 cases | 0 failures, 0 unknown outputs after reset | logic bench (RTL in Icarus, model tt plant) |
 | divider count, every div_sel at its lock frequency and at 6.5 GHz | exact | div bench, every corner (schematic) |
 | PFD overlap into the pump's gate load | 70 ps (95 ps at ss_hot) | pfd bench, every corner (schematic) |
 | VCO range within vctrl 0.2 to 0.5 V | 2.45 to 6.70 GHz, 41 % least band overlap | vco bench at tt (schematic) |
-| whole CI (`bash .ci/run`) on 8 cores | 49.1 minutes, 316 CPU-minutes, over the 45 allowed | clean clone, `doc/bench_time.rst` |
+| whole CI (`bash .ci/run`) on 8 cores | 43.2 minutes, 312 CPU-minutes (45 allowed, 30 aimed at) | clean clone, `doc/bench_time.rst` |
 
 Every figure in the table comes from the whole `signoff run` of `bash .ci/run` on a clean
-clone of revision 5493435. The random jitter estimate and the controller's OpenROAD flow are
-not built yet, and the doubled-wire study is not built yet.
+clone of revision 57337ee, except the doubled-wire row, which `make wire2x` made on revision
+8e39e26 with the same netlists. The random jitter estimate and the controller's OpenROAD flow
+are not built yet.
 
 The loop bench runs in the two parts that the specification allows when the whole
 transistor loop would take more than 30 minutes a corner, a settling run with a behavioural
