@@ -62,8 +62,8 @@ VCO_RETRY_STEP = "1.5p"
 # starts at the retry step.
 VCO_FIRST_STEP = {"ff_cold": VCO_RETRY_STEP}
 
-# The VCO case runs in its own folder beside the seed loop, because every run rewrites the
-# .spiceinit of its folder and an ngspice that starts meanwhile could read it half written.
+# The VCO case keeps its runs in a folder of their own, apart from the seed loop's that run
+# at the same time.
 VCO_FOLDER = "vco_case"
 
 # With the ring held for its kick, the VCO's MOS capacitors can make the operating point
@@ -283,17 +283,11 @@ def vco_folder():
 def run_vco_deck(name, band, vctrl, vdd, preset, options, step=VCO_STEP, say=print, abandon=None):
     """One VCO-driven run; the ring needs a finer step than the kit driver, so a lost time
     step is run again from the start at VCO_RETRY_STEP."""
-    folder = vco_folder()
-    try:
-        return run_until_settled(name, vco_deck(band, vctrl, vdd, preset, step, options), vdd, True,
-                                 folder, abandon)
-    except spice.TimestepLost as error:
-        if step == VCO_RETRY_STEP:
-            raise
-        say(f"{name}: time step lost at {error.at * 1e9:.3f} ns with a {step} limit, "
-            f"run again with {VCO_RETRY_STEP}")
-        deck = vco_deck(band, vctrl, vdd, preset, VCO_RETRY_STEP, options)
-        return run_until_settled(f"{name}_retry", deck, vdd, True, folder, abandon)
+    def attempt(run_name, limit):
+        deck = vco_deck(band, vctrl, vdd, preset, limit, options)
+        return run_until_settled(run_name, deck, vdd, True, vco_folder(), abandon)
+
+    return spice.retry_at_finer_step(name, attempt, step, VCO_RETRY_STEP, say)
 
 
 def run_vco_case(corner_name, vdd, low, high, say=print, abandon=None):
@@ -416,13 +410,10 @@ def run_case(name, duty_pct, vdd, settle=True, seed=None):
     # The kit driver can lose the time step at a 4 ps limit (ff_cold, 70 % input), and the
     # solver options we tried only cleared it by moving the time points. Such a case is run
     # again from the start at half the step, and the bench says so.
-    try:
-        time, columns = run_until_settled(name, transient_deck(title, duty_pct, vdd, included, first), vdd)
-    except spice.TimestepLost as error:
-        print(f"{name}: time step lost at {error.at * 1e9:.3f} ns with a {MAX_STEP} limit, "
-              f"run again with {RETRY_STEP}", flush=True)
-        deck = transient_deck(title, duty_pct, vdd, included, first, RETRY_STEP)
-        time, columns = run_until_settled(f"{name}_retry", deck, vdd)
+    def attempt(run_name, step):
+        return run_until_settled(run_name, transient_deck(title, duty_pct, vdd, included, first, step), vdd)
+
+    time, columns = spice.retry_at_finer_step(name, attempt, MAX_STEP, RETRY_STEP)
     level = vdd / 2
     pin_rises = waveform.crossings(time, columns["v(pin)"], level, "rise")
     if pin_rises.size < WINDOW + 1:

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from maklink.spice import SimulationError, TimestepLost, corner, cpu_figure, figure, preamble, run_cut, workdir  # noqa: E402
+from maklink.spice import SimulationError, corner, cpu_figure, figure, preamble, retry_at_finer_step, run_cut, workdir  # noqa: E402
 from maklink.waveform import MeasurementError, average_power, crossings  # noqa: E402
 
 MODULUS = {0: 14, 1: 16, 2: 18, 3: 16}
@@ -26,10 +26,10 @@ STAGE_NODES = ["q0", "q1", "q2_d", "q3", "q4_d"]
 # option cleared it, so that corner runs at 4 ps. The power case keeps the earlier bench's
 # 3 ps, because power_uw moves with the step. A case that loses the step is run again from the
 # start at RETRY_STEP, and the bench says so.
-STEP = 6e-12
-FF_COLD_STEP = 4e-12
-POWER_STEP = 3e-12
-RETRY_STEP = 3e-12
+STEP = "6p"
+FF_COLD_STEP = "4p"
+POWER_STEP = "3p"
+RETRY_STEP = "3p"
 POWER_MODULUS = 18
 POWER_FREQUENCY = 4.5e9
 
@@ -101,7 +101,7 @@ cfb fb vss {{1e-15*wire_scale}}
 .ic {initial}
 .option method=trap
 .save {" ".join(SAVED)}
-.tran 1p {stop:.6e} 0 {step:.6e} uic
+.tran 1p {stop:.6e} 0 {step} uic
 .end
 """
 
@@ -148,17 +148,11 @@ def measure(time, wave, case, select, frequency, vdd):
 
 def simulate(folder, item, vdd, corner_name):
     case, select, frequency, start = item
+    def attempt_at(name, step):
+        return run_case(folder, name, deck(name, select, frequency, start, vdd, step), frequency, vdd)
+
     step = step_limit(corner_name, select, frequency)
-    try:
-        time, wave = run_case(folder, case, deck(case, select, frequency, start, vdd, step), frequency, vdd)
-    except TimestepLost as error:
-        if step <= RETRY_STEP:
-            raise
-        print(f"{case}: time step lost at {error.at * 1e9:.3f} ns with a {step * 1e12:.0f} ps limit, "
-              f"run again with {RETRY_STEP * 1e12:.0f} ps", flush=True)
-        retry = f"{case}_retry"
-        deck_text = deck(retry, select, frequency, start, vdd, RETRY_STEP)
-        time, wave = run_case(folder, retry, deck_text, frequency, vdd)
+    time, wave = retry_at_finer_step(case, attempt_at, step, RETRY_STEP)
     return measure(time, wave, case, select, frequency, vdd)
 
 

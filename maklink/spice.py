@@ -147,9 +147,7 @@ def run(name, body, folder=None, timeout=3600):
     text = log.read_text(errors="replace") if log.exists() else ""
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exit {done.returncode}\n{text[-2000:]}{done.stderr[-1000:]}")
-    line = fatal_line(text)
-    if line is not None:
-        raise SimulationError(f"{name}: {line}")
+    check_log(name, text, None)
     return text
 
 
@@ -256,6 +254,23 @@ def run_cut(name, body, names, cut, folder=None, poll_seconds=0.5, timeout_secon
         return time, columns, None
     keep = time <= at
     return time[keep], {key: column[keep] for key, column in columns.items()}, at
+
+
+def say(text):
+    print(text, flush=True)
+
+
+def retry_at_finer_step(name, attempt, step, finer, report=say):
+    """ATTEMPT(name, step), and once more from the start as ATTEMPT(name_retry, finer) when it
+    lost its time step, which REPORT is told. STEP and FINER are step limits as a deck writes
+    them; a run already at FINER is not repeated."""
+    try:
+        return attempt(name, step)
+    except TimestepLost as error:
+        if step == finer:
+            raise
+        report(f"{name}: time step lost at {error.at * 1e9:.3f} ns with a {step} limit, run again with {finer}")
+        return attempt(f"{name}_retry", finer)
 
 
 def run_many(runs, workers=3):

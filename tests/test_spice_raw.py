@@ -174,3 +174,43 @@ def test_run_many_raises_for_a_broken_deck(tmp_path):
     runs = [("good", divider_deck(0.4), tmp_path), ("bad", divider_deck(0.4).replace("rbottom mid 0 3k", "xbottom mid 0 nosuchcell"), tmp_path)]
     with pytest.raises(spice.SimulationError):
         spice.run_many(runs, workers=2)
+
+
+# a lost time step
+
+def test_retry_at_finer_step_runs_once_more(capsys):
+    calls = []
+
+    def attempt(name, step):
+        calls.append((name, step))
+        if step == "4p":
+            raise spice.TimestepLost(f"{name}: lost", 8.359e-9)
+        return "done"
+
+    assert spice.retry_at_finer_step("range_70", attempt, "4p", "2p") == "done"
+    assert calls == [("range_70", "4p"), ("range_70_retry", "2p")]
+    assert "range_70: time step lost at 8.359 ns with a 4p limit, run again with 2p" in capsys.readouterr().out
+
+
+def test_retry_at_finer_step_gives_up_at_the_finer_step():
+    calls = []
+
+    def attempt(name, step):
+        calls.append(step)
+        raise spice.TimestepLost(f"{name}: lost", 1e-9)
+
+    with pytest.raises(spice.TimestepLost):
+        spice.retry_at_finer_step("a", attempt, "2p", "2p")
+    assert calls == ["2p"]
+    with pytest.raises(spice.TimestepLost):
+        spice.retry_at_finer_step("b", attempt, "4p", "2p")
+    assert calls == ["2p", "4p", "2p"]
+
+
+def test_retry_at_finer_step_passes_other_errors():
+    def attempt(name, step):
+        raise spice.SimulationError(f"{name}: singular matrix")
+
+    with pytest.raises(spice.SimulationError, match="singular") as error:
+        spice.retry_at_finer_step("a", attempt, "4p", "2p")
+    assert not isinstance(error.value, spice.TimestepLost)
