@@ -3,7 +3,7 @@ CONFIG := signoff/maklink.toml
 PYTHON ?= python3
 BENCHES := loop model vco pump div pfd bias dcc spur
 
-.PHONY: test signoff logic phase-error wire2x $(BENCHES)
+.PHONY: test signoff logic flow phase-error wire2x $(BENCHES)
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -15,6 +15,10 @@ $(BENCHES):
 # the controller's bench has no corner
 logic:
 	signoff sim $(CONFIG) logic --corner tt
+
+# the controller through the stock ORFS flow, timed at its own slow and fast Liberty corners
+flow:
+	signoff sim $(CONFIG) flow --corner tt
 
 signoff:
 	signoff run $(CONFIG)

@@ -8,6 +8,12 @@ window, and it reads the count only after the counter's done flag has come back 
 two-flop synchroniser, so the 12-bit value is stable when it crosses. The same counter serves
 the band search, the gain measurement and lock detection.
 
+The counter steps in three 4-bit nibbles. Each nibble's carry in is a flop that was set one
+count earlier (the low nibble about to read 15, the low byte about to read 255), so no carry
+runs through more than four bits in one 300 ps cycle. The count equals that of a plain 12-bit
+incrementer at every edge. The layout and its timing are in the controller flow notes
+(``doc/flow.rst``).
+
 At lock cnt_clk runs at N·fref/2, so a window of W reference cycles counts W·N/2. The
 controller compares every count with that target, which keeps all its decisions in whole
 counts and independent of the reference frequency.

@@ -89,6 +89,7 @@ module pll_ctrl #(
 
   logic        en_meta, en_sync, en_delay;
   logic [11:0] count;
+  logic        low_full, middle_full;
   logic        tog_meta, tog_sync, tog_delay;
   logic        wd_ack_meta, wd_ack_sync;
   logic [1:0]  div_meta, div_sync;
@@ -96,18 +97,33 @@ module pll_ctrl #(
   logic [5:0]  wd_limit;
   logic        wd_req;
 
-  // 12 bits hold the longest window (128 cycles of clk_ref at 3.25 GHz is 1664), so no wrap
+  // 12 bits hold the longest window (128 cycles of clk_ref at 3.25 GHz is 1664), so no wrap.
+  // A 12-bit carry does not fit one 300 ps cycle at the slow corner, so the count steps in 4-bit
+  // nibbles whose carries are registered one count ahead: low_full is count[3:0] == 15 and
+  // middle_full is count[7:0] == 255, at every edge. The count itself is that of count + 1.
   always_ff @(posedge cnt_clk or negedge rst_cnt_n)
     if (!rst_cnt_n) begin
-      en_meta  <= 1'b0;
-      en_sync  <= 1'b0;
-      en_delay <= 1'b0;
-      count    <= '0;
+      en_meta     <= 1'b0;
+      en_sync     <= 1'b0;
+      en_delay    <= 1'b0;
+      count       <= '0;
+      low_full    <= 1'b0;
+      middle_full <= 1'b0;
     end else begin
       en_meta  <= count_en;
       en_sync  <= en_meta;
       en_delay <= en_sync;
-      if (en_sync) count <= en_delay ? count + 12'd1 : 12'd1;
+      if (en_sync && en_delay) begin
+        count[3:0]  <= count[3:0] + 4'd1;
+        count[7:4]  <= count[7:4] + {3'b000, low_full};
+        count[11:8] <= count[11:8] + {3'b000, middle_full};
+        low_full    <= count[3:0] == 4'd14;
+        middle_full <= (count[3:0] == 4'd14) && (count[7:4] == 4'd15);
+      end else if (en_sync) begin
+        count       <= 12'd1;
+        low_full    <= 1'b0;
+        middle_full <= 1'b0;
+      end
     end
 
   // 2*N counts of cnt_clk with no edge of clk_ref

@@ -51,8 +51,8 @@ met yet stands in `signoff/pending`.
 
 Every figure in the table comes from the whole `signoff run` of `bash .ci/run` on a clean
 clone of revision 57337ee, except the doubled-wire row, which `make wire2x` made on revision
-8e39e26 with the same netlists. The random jitter estimate and the controller's OpenROAD flow
-are not built yet.
+8e39e26 with the same netlists. The random jitter estimate is not built yet, and the controller's
+OpenROAD flow has its own notes (`doc/flow.rst`).
 
 The loop bench runs in the two parts that the specification allows when the whole
 transistor loop would take more than 30 minutes a corner, a settling run with a behavioural
@@ -91,6 +91,9 @@ bandwidth, phase margin and cold-start lock for each N. `make logic` runs the co
 cocotb bench and reset test in Icarus, which must be installed. `make test` runs the tests of
 the measurement code and the model. `make vco`, `make div`, `make pump`, `make pfd`,
 `make bias`, `make dcc` and `make spur` run the block benches at `CORNER`.
+`make flow` takes the controller through the stock OpenROAD flow for ASAP7 and prints its
+slack at the slow and fast Liberty corners, the router's violations, area and cell count
+(`doc/flow.rst`).
 `make phase-error` reads the pump, PFD and loop benches' folders of the last whole `signoff
 run` and writes the predicted static error beside the loop bench's (`doc/phase_error.rst`).
 `make wire2x` is the layout study, which is not part of CI. It reruns the spur, loop and DCC
