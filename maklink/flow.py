@@ -5,7 +5,7 @@ import math
 import re
 
 SLACK_LINE = re.compile(r"corner (\S+) (setup|hold)_slack_ps (\S+)")
-CHECK_SETUP_WARNING = re.compile(r"Warning: There (?:is|are) \d+ ")
+CHECK_SETUP_WARNING = re.compile(r"(?:Warning: )?There (?:is|are) \d+ ")
 
 # OpenSTA gives a slack of about 1e30 ps when no path of that kind was timed
 NO_PATH_PS = 1e6
