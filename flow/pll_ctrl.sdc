@@ -51,7 +51,7 @@ set_max_delay 300 -ignore_clock_latency -from [get_clocks cnt_clk] -to $to_ref
 set_false_path -hold -from [get_clocks cnt_clk] -to $to_ref
 
 # The count stops one cnt_clk cycle before the done flag falls, and clk_ref loads it two clk_ref
-# cycles after that, so a bound of one clk_ref period leaves more than a cycle in hand.
+# cycles after that at the earliest, so a bound of one clk_ref period leaves a cycle in hand.
 set count_regs [get_cells {count[*}]
 set_max_delay 4000 -ignore_clock_latency -from $count_regs -to [get_cells {meas_count[*}]
 set_false_path -hold -from $count_regs -to [get_cells {meas_count[*}]
