@@ -12,4 +12,4 @@ We tried in turn:
 | whole design in LVT, then SLVT | −143 ps and −60 ps before placement |
 | RVT with SLVT for synthesis and the repair's VT swap, routed | −17.0 ps |
 
-The fix is in the RTL and the flow together. The counter now steps in 4-bit nibbles whose carries are flops set one count ahead, so its deepest path is a 4-bit increment. We compared the old and new RTL in Icarus over 100,000 clk_ref cycles with random bus writes and resets and a cnt_clk period that wandered between 200 and 455 ps (counts up to 2136): the count and every output matched at every edge. With RVT and SLVT cells offered to synthesis and to the repair, the routed slow-corner setup slack is positive (figures in the controller flow notes).
+The fix is in the RTL and the flow together. The counter now steps in 4-bit nibbles whose carries are flops set one count ahead, so its deepest path is a 4-bit increment. We compared the old and new RTL in Icarus over 100,000 clk_ref cycles with random bus writes and resets and a cnt_clk period that wandered between 200 and 455 ps (counts up to 2136): the count and every output matched at every edge. The counter block alone, copied beside a plain 12-bit incrementer under the same enables and reset, was also proved equal to it by k-induction in SymbiYosys (smtbmc), which failed as it should when the low carry was set one count early. With RVT and SLVT cells offered to synthesis and to the repair, the routed slow-corner setup slack is positive (figures in the controller flow notes).
