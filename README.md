@@ -111,6 +111,7 @@ that everything that failed is on the pending list, which is the list of what is
 | --- | --- |
 | `spice/` | one subcircuit a block, and `pll_top.sp` connecting them |
 | `rtl/` | the calibration controller in SystemVerilog |
+| `flow/` | the controller's ORFS design configuration, SDC, post-CTS repair and per-corner timing script |
 | `benches/` | command benches in Python that write and run ngspice decks, and the controller's cocotb bench |
 | `maklink/` | measurement code (edges, duty, phase error, lock, power, charge), the loop model, its fit to the block benches, and the cocotb harness around the controller |
 | `tests/` | tests of the measurement code and the model, the controller's cocotb cases in `tests/logic/`, and inputs in `tests/cases/` |
