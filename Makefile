@@ -3,7 +3,7 @@ CONFIG := signoff/maklink.toml
 PYTHON ?= python3
 BENCHES := loop model vco pump div pfd bias dcc spur
 
-.PHONY: test signoff logic phase-error wire2x $(BENCHES)
+.PHONY: test signoff logic phase-error wire2x datasheet $(BENCHES)
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -30,3 +30,11 @@ VALUES ?= build/signoff/maklink/spec/values.csv
 VALUES_RUN ?= the whole signoff run in build/signoff/maklink
 wire2x:
 	$(PYTHON) -m maklink.wire2x --values $(VALUES) --values-run "$(VALUES_RUN)"
+
+# doc/datasheet.md and its plots from a whole signoff run's tables and run folders, e.g.
+# make datasheet RUN=../clone/build/signoff/maklink REVISION=3e9c89f
+# RUN may also list the folders of several signoff sim runs, which the datasheet then names.
+RUN ?= build/signoff/maklink
+REVISION ?=
+datasheet:
+	$(PYTHON) -m maklink.datasheet --run $(RUN) --revision "$(REVISION)"

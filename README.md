@@ -24,7 +24,8 @@ bias: iref = k·vdd/Rref, pump DAC icp[5:0], force taps for vctrl
 
 Figures from schematic netlists and from the loop model fitted to them, at the five corners
 of the specification. The run that made each one is named beside it. Every row that is not
-met yet stands in `signoff/pending`.
+met yet stands in `signoff/pending`. The datasheet (`doc/datasheet.md`) gives every row at
+every corner with its limit and margin, the pins, modes and registers, the area and the plots.
 
 | quantity | value | run |
 | --- | --- | --- |
@@ -93,6 +94,10 @@ the measurement code and the model. `make vco`, `make div`, `make pump`, `make p
 `make bias`, `make dcc` and `make spur` run the block benches at `CORNER`.
 `make phase-error` reads the pump, PFD and loop benches' folders of the last whole `signoff
 run` and writes the predicted static error beside the loop bench's (`doc/phase_error.rst`).
+`make datasheet RUN=build/signoff/maklink REVISION=...` writes `doc/datasheet.md` and its plots
+in `doc/img/` from the tables and run folders that a whole `signoff run` left, and names that
+run and its revision at the top. RUN can also list the folders of several `signoff sim` runs,
+and the datasheet then says that it comes from a partial run.
 `make wire2x` is the layout study, which is not part of CI. It reruns the spur, loop and DCC
 benches with every estimated wire load doubled, at tt and at each row's least-margin corner of
 a whole run (`VALUES=` its `values.csv`), and writes `doc/wire2x.rst`.
@@ -112,4 +117,4 @@ that everything that failed is on the pending list, which is the list of what is
 | `maklink/` | measurement code (edges, duty, phase error, lock, power, charge), the loop model, its fit to the block benches, and the cocotb harness around the controller |
 | `tests/` | tests of the measurement code and the model, the controller's cocotb cases in `tests/logic/`, and inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits, the planted faults and the pending list |
-| `doc/` | design review table, notes on the loop bench, pump, duty-cycle corrector, model, controller and bench run time, and design failure notes |
+| `doc/` | the generated datasheet, design review table, notes on the loop bench, pump, duty-cycle corrector, model, controller and bench run time, and design failure notes |
