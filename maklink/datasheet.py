@@ -754,23 +754,23 @@ def area_section(config, flow, label, netlists):
 
 
 PLOT_TITLES = {
-    "tuning": ("VCO tuning curves", "the VCO bench"),
-    "lock": ("Lock transient", "the loop bench"),
-    "cold_start": ("Cold start", "the model bench's cold start"),
-    "phase_noise": ("Phase noise by source", "the model bench's phase noise file"),
-    "duty": ("Duty correction", "the DCC bench"),
+    "tuning": ("VCO tuning curves", "The VCO bench is not part of this run."),
+    "lock": ("Lock transient", "The loop bench is not part of this run."),
+    "cold_start": ("Cold start", "The model bench is not part of this run."),
+    "phase_noise": ("Phase noise by source", "No phase noise file of the model bench is in this run."),
+    "duty": ("Duty correction", "The DCC bench is not part of this run."),
 }
 
 
 def plots_section(captions):
     lines = ["## Plots", ""]
     for name in PLOTS:
-        title, part = PLOT_TITLES[name]
+        title, missing = PLOT_TITLES[name]
         lines += [f"### {title}", ""]
         if name in captions:
             lines += [f"![{title}](img/datasheet_{name}.png)", ""] + paragraph(captions[name]) + [""]
         else:
-            lines += paragraph(f"Not run: this run holds no output of {part}.") + [""]
+            lines += paragraph(f"Not run. {missing}") + [""]
     return lines
 
 

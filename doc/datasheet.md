@@ -189,7 +189,7 @@ Not part of this run: `lock_typical`, `lock`, `static_phase_error`, `power`, `mo
 ## Area
 
 Area is reported only, and there is no layout yet, so the analog figure is an estimate from the
-schematic netlists in `spice/` at revision d5edcb9. Each transistor is counted as its fins times
+schematic netlists in `spice/` at revision 643a6bb. Each transistor is counted as its fins times
 the kit's fin pitch (27 nm) by its gates times the contacted gate pitch (54 nm), with one gate
 for each 20 nm of drawn length. The kit has no capacitor device, so we count every capacitor of
 a block at 2 fF/µm², which we assume for a metal-oxide-metal stack. The estimated wire loads are
@@ -227,7 +227,7 @@ only. The shaded strip is the 3.5 to 4.5 GHz output range.
 
 ### Lock transient
 
-Not run: this run holds no output of the loop bench.
+Not run. The loop bench is not part of this run.
 
 ### Cold start
 
@@ -240,7 +240,7 @@ lock flag rises.
 
 ### Phase noise by source
 
-Not run: this run holds no output of the model bench's phase noise file.
+Not run. No phase noise file of the model bench is in this run.
 
 ### Duty correction
 
