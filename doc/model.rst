@@ -363,6 +363,14 @@ The model bench measures the pump's sign itself, so the fault shows in the loop'
 margin of -111.4° for every N (bandwidth unchanged), and no cold start locked. The
 ``[[fault]]`` entry expects phase_margin to fail.
 
+Random jitter
+-------------
+
+After the cold starts the bench estimates the random jitter at each N from the VCO's ISF and
+``.noise`` of the ring, pump, bias and reference inverter, through this model's sampled loop
+at the trimmed codes. It runs four more decks for that, described with the figures in the
+random jitter notes (``doc/jitter.rst``).
+
 Comparison with the transistor loop
 -----------------------------------
 

@@ -446,10 +446,12 @@ def model_bench():
     spice.figure("measure_cpu_s", measured_cpu)
 
     cold_start = _cold_start()
+    cases = []
     for div_sel, divide in DIVIDE.items():
         suffix = f"n{divide}"
         result = cold_start(model, div_sel, folder / f"cold_{suffix}")
         band, icp = int(result["band"]), int(result["icp"])
+        cases.append((div_sel, band, icp))
         spice.figure(f"band_{suffix}", band)
         spice.figure(f"icp_code_{suffix}", icp)
         spice.figure(f"dcount_{suffix}", abs(int(result["dcount"])))
@@ -481,7 +483,18 @@ def model_bench():
             print(f"cold start at N = {divide}: the phase error never stayed within 20 ps with the lock "
                   f"flag high (cal_fail {int(result['cal_fail'])}, lock {int(result['locked'])}), "
                   "so lock_time_us has no value for it")
+
+    # random jitter at the trimmed codes; a failed deck fails the bench after cpu_s
+    from maklink.noise import jitter_bench
+    try:
+        jitter_bench(model, cases, folder, corner)
+        failure = None
+    except (spice.SimulationError, ValueError) as error:
+        failure = f"jitter: {type(error).__name__}: {error}"
+        print(failure)
     spice.figure("cpu_s", _cpu() - started)
+    if failure:
+        raise SystemExit(failure)
 
 
 # ---------------------------------------------------------------------------

@@ -1,0 +1,199 @@
+Random jitter estimate
+======================
+
+ngspice has no periodic noise analysis, and its devices are silent in a transient, so the
+random jitter of maklink is a model estimate. We take the VCO's impulse sensitivity function
+(ISF) from charge kicks in a transient of the transistor ring, the device noise densities from
+``.noise`` at operating points of the ring, pump, bias and reference inverter, and pass every
+source through the loop model's own transfer to the output. Every figure in these notes is such
+an estimate from the ISF and ``.noise``, not a noise simulation. The model bench
+(``maklink/noise.py``, called at the end of ``maklink.fit.model_bench``) prints the figures, and
+the row random_jitter reads ``jitter_ps`` (at most 5 ps rms from 100 kHz to 125 MHz).
+
+The VCO
+-------
+
+ISF from charge kicks
+^^^^^^^^^^^^^^^^^^^^^
+
+The ring runs at its 4.5 GHz point, which is the band that the cold start selects for N = 18
+at the vctrl where the model puts that band on 4.5 GHz. When that band can't reach 4.5 GHz
+inside 0.2 to 0.5 V, the band whose 4.5 GHz vctrl lies nearest the mid tap is used instead. The
+deck is the model bench's own VCO deck (the ring with its divider, the DCC with its buffer into
+50 fF and a kit inverter on cnt_clk), run with trap at 200 steps a cycle from a kicked start.
+
+After 0.8 ns the deck puts 20 triangular kicks of 1 fC (4 ps wide at the base) into a1, two
+cycles and a little more apart, so that their phases step over 1.1 cycles. Two more kicks go
+into the rail, the common source of the ring's PMOS devices. The rising edges of vco_out are
+fitted as
+
+.. math::
+
+   t_n = t_0 + n T + p\,(-1)^n + \sum_k \Delta_k\,[t_n > t_k],
+
+leaving out the first edge after each kick. The alternating term takes up the divider's load,
+which makes alternate periods differ by about 0.3 ps. The step :math:`\Delta_k` over the
+charge gives the sensitivity :math:`h(\phi) = \Delta t / q` in s/C (positive when the edges come
+later), at the phase of the kick after the last rising crossing of a1 through the middle of its
+swing. In scratch runs at tt the second edge after a kick had settled to well under 1 % of its
+step, the first edge was still off by up to 10 %, and 2 fC kicks gave steps within 10 % of
+twice those of 1 fC. The fit leaves 0.4 fs rms at tt against steps of up to 450 fs, and the
+bench fails the ISF when the residual passes 2 % of the largest step. We checked the fit once
+against a kick-free copy of the tt run (same deck without the kick sources, run outside the
+bench): taken as the change of the edge offset to the copy, 21 of the 22 steps agreed with the
+fit within 7 fs and one within 20 fs of 342 fs, 2.5 % rms. The rest is the divider's 18-cycle
+pattern, which the alternating term does not follow, and the copy would cost another 85 s of CPU
+a corner, so the bench keeps the fit.
+
+The other seven ring nodes are copies of a1 shifted in phase, and the latches drive the ring
+nodes themselves, so a1's ISF stands for every node. The bench does not kick them.
+
+Device noise at the cycle's phases
+^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The noise deck holds the eight ring nodes and the rail at their voltages at 12 phases of one
+kick-free cycle of the ISF run, each through a voltage source, and lets the stack and bank nodes
+settle. The header nodes start from the run's own levels, and one ``op`` with a 1 GΩ shunt on
+every node comes first, because the first operating point failed at ff_cold and a shunt kept
+through the noise runs gave false operating points at tt (failure note "Jitter estimate:
+operating points of the ring noise deck"). The bench fails when a device comes out more than
+three times noisier than the floor header, which is how those false points showed. A scratch
+copy of the tt deck at 24 phases gave L(1 MHz) within 0.1 dB of the bench's 12 phases, and 8
+phases were 0.3 dB off. ``.noise`` (default sparse solver, since KLU breaks it) then gives each device's noise
+current into a1 and into the rail at 0.1, 1 and 10 MHz, split into flicker (``1overf``) and the
+rest, which we count as white. The kit's BSIM-CMG cards set no noise parameters, so the model's
+default flicker and thermal noise apply, and ``.noise`` reports both for every device. The reader of
+the noise files fails on a non-finite or negative density, and on device densities that do not
+add up to the file's total, so a device whose noise comes out negative can't read as quiet.
+
+A device that reaches both a1 and the rail (the stage and latch PMOS) carries its current from
+one into the other, so its drift rate is :math:`r = (h_{a1} - h_{rail})\,i`, and a device to
+ground has :math:`r = h_{a1} i`. White noise adds over the cycle as the mean square, and flicker,
+which is slow, only through its mean over the cycle:
+
+.. math::
+
+   S_r = 8 \sum_{d} \overline{(h_{a1} m_d - h_{rail} m'_d)^2}
+         + \sum_{s} \overline{(h_{rail} m'_s)^2},
+   \qquad
+   S_{r,1/f}(f) = 8 \sum_{d} \Bigl(\overline{h_{a1} m_d(f) - h_{rail} m'_d(f)}\Bigr)^2
+         + \sum_{s} \Bigl(h_{rail}\,\overline{m'_s(f)}\Bigr)^2,
+
+with :math:`m_d` and :math:`m'_d` the densities (A/√Hz) of a1's devices into a1 and into the
+rail, and :math:`s` the control and floor headers and the bleeder, which feed the rail alone.
+The flicker sum is fitted with a power law through its three frequencies. The free-running
+timing density is :math:`S_\theta(f) = (S_r + S_{r,1/f}(f)) / (2\pi f)^2` (s²/Hz, one-sided),
+and the phase noise is :math:`L(f) = \tfrac12 (2\pi f_0)^2 S_\theta(f)`.
+
+The ISF is only measured at the 4.5 GHz point, so the same VCO timing density serves N = 14
+and 16 as well.
+
+Loop sources
+------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - noise
+     - to the output
+   * - pump
+     - ``.noise`` of the output current into vctrl held at the lock point, at the trimmed code,
+       with UP and DN both on as in the overlap at lock, and the pump's own bias block (one pump
+       and bias for each N in one deck). The pump devices' share is gated by the overlap
+       :math:`t_{on}` of the model (white density times :math:`t_{on} f_{ref}`, flicker times its
+       square)
+     - :math:`L/(1+L)\cdot T/I_{cp}`
+   * - bias
+     - the bias block's devices (reference amplifier, Rref, the DAC units) in the same run,
+       gated the same way. No bias reaches the VCO: the ring has only vctrl and vdd, and its
+       output stages bias themselves
+     - as the pump
+   * - resistor
+     - 4kTR of the filter's R at the corner's temperature and res_scale (the filter uses an
+       ideal resistor)
+     - through C2's share :math:`C_1/(C_1 + C_2 + sRC_1C_2)`, the VCO's gain and
+       :math:`1/(1+L)`
+   * - reference
+     - ``.noise`` of ref_in from a kit inverter into the PFD, with the inverter's input at its
+       own trip point (a self-biased copy of the cell through a noiseless buffer) and the PFD's
+       nodes held at its reset state. The white part over 1 kHz to 1 THz, sampled once a
+       period, and the flicker part, over the slope of ref_in on the bench's 15 ps edge (a deck
+       of its own)
+     - :math:`L/(1+L)`
+
+:math:`L` is the model's sampled open loop (``maklink.model.sampled_open_loop``) at the lock
+point of each N, at the band and code that the cold start selects, so the VCO's noise is
+high-passed and the others are low-passed with their own transfers. An N whose loop has no
+positive phase margin has no locked noise to speak of, so the bench prints no jitter for it and
+says why. With the planted pump fault no N is stable, and the jitter decks are not run.
+
+The reference figure is on the pessimistic side. At its trip point the inverter's output noise
+is the stationary one with the cell's whole gain, which the output never reaches during a 10 ps
+edge.
+
+Not in the estimate: the PFD's, divider's, DCC's and output buffer's own device noise, and
+supply noise, whose deterministic pushing the design review's R16 covers.
+
+Integration
+-----------
+
+Each source's output timing density is integrated from 100 kHz to 125 MHz on 241 log-spaced
+points, taking it as a power law between points, which is exact for a flat or a 1/f² density.
+``jitter_ps`` is the square root of the sum, and ``jitter_SOURCE_ps`` is each source alone, so
+their squares add up to the total.
+
+What the bench prints
+---------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``jitter_ps``
+     - printed once for each N, so the row holds every value
+   * - ``jitter_nN_ps``, ``jitter_SOURCE_nN_ps``
+     - the total and each source's share at N (SOURCE is vco, pump, resistor, bias or
+       reference)
+   * - ``jitter_worst_n``, ``jitter_SOURCE_ps``
+     - the N with the largest total, and the shares there
+   * - ``vco_pn_1mhz_dbc_hz``, ``vco_pn_10mhz_dbc_hz``
+     - free-running L(f) of the VCO at its 4.5 GHz point
+   * - ``vco_flicker_corner_mhz``, ``vco_supply_share_pct``
+     - where the VCO's 1/f³ part meets its 1/f² part, and the headers' share of the drift
+       rate at 1 MHz
+   * - ``isf_a1_rms_ps_per_fc``, ``isf_a1_dc_ps_per_fc``, ``isf_rail_ps_per_fc``
+     - rms and mean of a1's ISF over the cycle, and the rail's (mean of its kicks)
+   * - ``isf_residual_fs``, ``isf_rail_spread_ps_per_fc``
+     - rms residual of the edge fit, and the spread of the rail kicks
+   * - ``reference_edge_jitter_fs``
+     - rms jitter of one reference edge
+   * - ``jitter_cpu_s``
+     - CPU of the jitter part, its ngspice runs included
+
+The bench also prints the line "random jitter: a model estimate from the VCO's ISF and .noise
+device densities, not a noise simulation", and writes ``phase_noise.csv`` into its run folder:
+a comment line naming the bench, then ``frequency_hz,vco,pump,resistor,bias,reference,total``
+in dBc/Hz, single-sideband at the output, at the worst N.
+
+Results
+-------
+
+Model estimates from the ISF and ``.noise``, each from ``signoff sim signoff/maklink.toml model
+--corner CORNER`` on the schematic netlists of the working tree that added the estimate
+(branch wip-jitter, on revision 3e9c89f).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - jitter N = 14, 16, 18 (ps)
+     - worst N
+     - VCO
+     - pump
+     - resistor
+     - bias
+     - reference
+     - VCO L(1 MHz) (dBc/Hz)
+     - jitter CPU (s)
