@@ -81,6 +81,10 @@ which is slow, only through its mean over the cycle:
 
 with :math:`m_d` and :math:`m'_d` the densities (A/√Hz) of a1's devices into a1 and into the
 rail, and :math:`s` the control and floor headers and the bleeder, which feed the rail alone.
+a1's devices are those whose current into a1 is at least a tenth of their current into the rail.
+The next stage's PMOS and the latch onto b1 have a1 only on their gates, and they belong to
+their own nodes. Counted with a1 as well, their rail noise had raised the white rate by half and
+L(1 MHz) by 1.5 dB in a first version.
 The flicker sum is fitted with a power law through its three frequencies. The free-running
 timing density is :math:`S_\theta(f) = (S_r + S_{r,1/f}(f)) / (2\pi f)^2` (s²/Hz, one-sided),
 and the phase noise is :math:`L(f) = \tfrac12 (2\pi f_0)^2 S_\theta(f)`.

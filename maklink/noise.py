@@ -378,10 +378,15 @@ def vco_timing(isf, noise, frequencies):
             if entry["white"].size != len(isf["phases"]):
                 raise spice.SimulationError("a device is missing from some phases of the ring noise")
 
-    # a1's own devices show at a1; the other stages' devices are a1's, shifted in phase
-    strongest = max(float(np.max(entry["white"] + entry["flicker"].max(axis=1))) for entry in node.values())
+    # a1's own devices, whose current reaches a1 at least as a tenth of what reaches the rail.
+    # The next stage's PMOS and the latch onto b1 have a1 on their gates and only leak into it,
+    # and they count as the other stages' devices, a1's shifted in phase.
+    def size(entry):
+        return float(np.max(entry["white"] + entry["flicker"].max(axis=1))) if entry else 0.0
+
+    strongest = max(size(entry) for entry in node.values())
     mine = {device: entry for device, entry in node.items()
-            if np.max(entry["white"] + entry["flicker"].max(axis=1)) > 1e-4 * strongest}
+            if size(entry) > 1e-4 * strongest and size(entry) >= 0.1 * size(rail.get(device))}
     for device in SUPPLY_DEVICES:
         found = [name for name in rail if name.endswith(f"xvco.{device}")]
         if len(found) != 1:

@@ -395,8 +395,11 @@ def test_vco_timing_adds_the_ring_and_its_supply():
            "phases": np.arange(phases) / phases, "rail": np.array([-100.0, -100.0])}
     flicker = 1e-12 * np.array([math.sqrt(10), 1, 1 / math.sqrt(10)])
     steady = {"white": np.full(3, 1e-11), "flicker": flicker}
-    node = {"n.xvco.na1n1": steady}
+    # the next stage's PMOS only leaks into a1 through its gate, and belongs to its own node
+    foreign = {"white": np.full(3, 2e-15), "flicker": 1e-3 * flicker}
+    node = {"n.xvco.na1n1": steady, "n.xvco.na2p1": foreign}
     rail = {f"n.xvco.{name}": {"white": np.full(3, 2e-11), "flicker": flicker} for name in noise.SUPPLY_DEVICES}
+    rail["n.xvco.na2p1"] = {"white": np.full(3, 1e-11), "flicker": flicker}
     data = {(p, "node"): node for p in range(phases)} | {(p, "rail"): rail for p in range(phases)}
     f = np.array([1e6])
     timing, parts = noise.vco_timing(isf, data, f)
