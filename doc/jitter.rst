@@ -53,18 +53,21 @@ Device noise at the cycle's phases
 
 The noise deck holds the eight ring nodes and the rail at their voltages at 12 phases of one
 kick-free cycle of the ISF run, each through a voltage source, and lets the stack and bank nodes
-settle. The header nodes start from the run's own levels, and one ``op`` with a 1 GΩ shunt on
-every node comes first, because the first operating point failed at ff_cold and a shunt kept
-through the noise runs gave false operating points at tt (failure note "Jitter estimate:
-operating points of the ring noise deck"). The bench fails when a device comes out more than
-three times noisier than the floor header, which is how those false points showed. A scratch
-copy of the tt deck at 24 phases gave L(1 MHz) within 0.1 dB of the bench's 12 phases, and 8
-phases were 0.3 dB off. ``.noise`` (default sparse solver, since KLU breaks it) then gives each device's noise
+settle. ``.noise`` (default sparse solver, since KLU breaks it) then gives each device's noise
 current into a1 and into the rail at 0.1, 1 and 10 MHz, split into flicker (``1overf``) and the
 rest, which we count as white. The kit's BSIM-CMG cards set no noise parameters, so the model's
-default flicker and thermal noise apply, and ``.noise`` reports both for every device. The reader of
-the noise files fails on a non-finite or negative density, and on device densities that do not
-add up to the file's total, so a device whose noise comes out negative can't read as quiet.
+default flicker and thermal noise apply, and ``.noise`` reports both for every device. The
+reader of the noise files fails on a non-finite or negative density, and on device densities
+that do not add up to the file's total, so a device whose noise comes out negative can't read
+as quiet. A scratch copy of the tt deck at 24 phases gave L(1 MHz) within 0.1 dB of the bench's
+12 phases, and 8 phases were 0.3 dB off.
+
+The operating points need care. The deck puts 1 GΩ from every node to ground, without which
+operating points failed at ff_cold, and starts the header nodes from the run's own levels,
+without which that shunt let some phases at tt converge to false points (failure note "Jitter
+estimate: operating points of the ring noise deck"). The bench fails when a device comes out
+more than three times noisier than the floor header, which is how those false points showed.
+The 24-phase tt copy gave the same densities with and without the shunt.
 
 A device that reaches both a1 and the rail (the stage and latch PMOS) carries its current from
 one into the other, so its drift rate is :math:`r = (h_{a1} - h_{rail})\,i`, and a device to

@@ -174,18 +174,14 @@ xvco vdd 0 vctrl {_bits(band, 4)} vco_out vco_outb vco
 hsense_node sense_node 0 vhold_a1 1
 hsense_rail sense_rail 0 vhold_rail 1
 
-* The bank's MOS capacitors leave the matrix singular. With rshunt or a larger gmin throughout,
-* some phases at tt converged with the floor header's mid node at hundreds of kV, so the header
-* nodes start from the run's own levels.
+* The bank's MOS capacitors leave the matrix singular, and at ff_cold operating points failed
+* after gmin and source stepping. 1 GOhm from each node to ground gets them through, but alone
+* it let some phases at tt converge with the floor header's mid node at hundreds of kV, so the
+* header nodes also start from the run's own levels.
 {nodeset}
+.option rshunt=1e9
 .control
 set filetype=ascii
-* At ff_cold the first operating point failed even after gmin and source stepping, while every
-* later one converged. A first op with 1 GOhm from each node to ground gives them a start, and
-* the shunt is then lifted to 1e20 Ohm.
-option rshunt=1e9
-op
-option rshunt=1e20
 {chr(10).join(control)}.endc
 .end
 """
