@@ -187,16 +187,16 @@ in dBc/Hz, single-sideband at the output, at the worst N.
 Results
 -------
 
-Model estimates from the ISF and ``.noise``, each from ``signoff sim signoff/maklink.toml model
---corner CORNER`` on the schematic netlists of the working tree that added the estimate
-(branch wip-jitter, on revision 3e9c89f).
+Model estimates from the ISF and ``.noise``, from ``signoff sim signoff/maklink.toml model
+--corner CORNER`` at each corner on revision c71de08 (schematic netlists), with the model bench's
+decks run two at a time instead of three, which changes no figure. The shares are at the worst
+N, and their squares add up to the square of its total.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - jitter N = 14, 16, 18 (ps)
-     - worst N
+     - jitter at N = 14, 16, 18 (ps)
      - VCO
      - pump
      - resistor
@@ -204,3 +204,117 @@ Model estimates from the ISF and ``.noise``, each from ``signoff sim signoff/mak
      - reference
      - VCO L(1 MHz) (dBc/Hz)
      - jitter CPU (s)
+   * - tt
+     - 0.582, 0.575, 0.569
+     - 0.382
+     - 0.288
+     - 0.316
+     - 0.022
+     - 0.099
+     - −92.9
+     - 127
+   * - ss_cold
+     - 0.663, 0.649, 0.637
+     - 0.434
+     - 0.347
+     - 0.343
+     - 0.023
+     - 0.117
+     - −91.9
+     - 114
+   * - ss_hot
+     - 0.786, 0.778, 0.773
+     - 0.590
+     - 0.340
+     - 0.355
+     - 0.039
+     - 0.160
+     - −89.9
+     - 130
+   * - ff_cold
+     - 0.455, 0.454, 0.449
+     - 0.283
+     - 0.241
+     - 0.255
+     - 0.016
+     - 0.060
+     - −94.6
+     - 167
+   * - ff_hot
+     - 0.542, 0.538, 0.535
+     - 0.410
+     - 0.231
+     - 0.256
+     - 0.021
+     - 0.080
+     - −92.8
+     - 145
+
+N = 14 is the worst N at every corner, by 1 to 4 %. The largest estimate is 0.79 ps at ss_hot,
+well inside the row's 5 ps, and the VCO is the largest source at every corner, followed by the
+resistor and the pump, which lie close together. The free-running L(1 MHz) of −89.9 to −94.6 dBc/Hz meets the
+architecture's budget of −85 dBc/Hz at every corner. The VCO's own figures from the same runs
+are below (ISF values in ps/fC, the rail's from its two kicks).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - band, vctrl (mV)
+     - a1 ISF rms, mean
+     - rail ISF
+     - flicker corner (MHz)
+     - headers' share at 1 MHz (%)
+     - reference edge (fs rms)
+   * - tt
+     - 5, 323
+     - 0.222, −0.059
+     - −0.196
+     - 0.37
+     - 38
+     - 213
+   * - ss_cold
+     - 4, 306
+     - 0.288, −0.070
+     - −0.283
+     - 0.47
+     - 45
+     - 265
+   * - ss_hot
+     - 0, 391
+     - 0.356, −0.106
+     - −0.315
+     - 0.22
+     - 32
+     - 360
+   * - ff_cold
+     - 9, 341
+     - 0.148, −0.058
+     - −0.146
+     - 0.68
+     - 52
+     - 123
+   * - ff_hot
+     - 5, 418
+     - 0.183, −0.044
+     - −0.135
+     - 0.18
+     - 23
+     - 166
+
+The ring's supply headers carry a quarter to a half of the VCO's drift rate at 1 MHz, and their
+share is largest at the cold corners.
+With the planted pump fault (``fault_pump_swapped_outputs``, in a scratch copy with the patch
+applied, ``signoff sim signoff/maklink.toml model --corner tt``) the bench printed, for each N,
+that the loop has no lock point with a positive phase margin, ran none of the jitter decks, and
+left random_jitter without a value beside the failing phase margin.
+
+Run time
+--------
+
+The jitter part took 114 to 167 s of CPU a corner by its own ``jitter_cpu_s`` in the runs
+above, with other simulations sharing the machine. In the same runs the bench's block
+measurements took 95 to 115 s, against 79 s at tt in a quieter run, so the jitter part should
+take about 100 s a corner on a quiet machine. The ISF run is most of it (a kick-free copy of the
+tt run took 88 s alone), and the ring noise deck, which follows it, about 25 s. The pump and reference decks
+run beside the ISF run, two ngspice processes at a time. The fault run above runs none of them.

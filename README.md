@@ -35,6 +35,7 @@ met yet stands in `signoff/pending`.
 | loop bandwidth after trim, N = 14, 16 and 18 | 11.6 to 14.0 MHz | model bench, every corner (model) |
 | phase margin after trim | 65.8° to 68.7° | model bench, every corner (model) |
 | cold-start lock from reset release, band search and trim included | 2.11 to 2.27 µs | model bench, every corner, controller RTL in Icarus (model) |
+| random jitter 100 kHz to 125 MHz, N = 14, 16 and 18 | 0.45 to 0.79 ps rms (limit 5), a model estimate from the ISF and .noise | model bench, every corner, revision c71de08 (model, with the ISF and device noise from schematic runs), `doc/jitter.rst` |
 | pump net charge a cycle over Icp at vctrl 0.24 and 0.46 V | −3.2 to +1.2 ps | pump bench, every corner (schematic) |
 | static error predicted from the pump's net charge, against the loop bench | within 0.45 ps at every corner | `make phase-error` on the whole run (schematic), `doc/phase_error.rst` |
 | pump UP/DN current mismatch over vctrl 0.2 to 0.5 V, worst of 8 seeds (stretch row, 3 %) | 4.4 to 7.8 %, not met | pump bench, every corner, mismatch run (schematic) |
@@ -51,8 +52,9 @@ met yet stands in `signoff/pending`.
 
 Every figure in the table comes from the whole `signoff run` of `bash .ci/run` on a clean
 clone of revision 57337ee, except the doubled-wire row, which `make wire2x` made on revision
-8e39e26 with the same netlists. The random jitter estimate and the controller's OpenROAD flow
-are not built yet.
+8e39e26 with the same netlists, and the random jitter row, which comes from `signoff sim
+signoff/maklink.toml model` at each corner on revision c71de08. The controller's OpenROAD flow
+is not built yet.
 
 The loop bench runs in the two parts that the specification allows when the whole
 transistor loop would take more than 30 minutes a corner, a settling run with a behavioural
@@ -87,8 +89,8 @@ make loop CORNER=tt
 
 `make loop` runs the closed-loop bench at one corner and prints lock, the static phase
 error and the model's agreement. `make model` fits the loop model at `CORNER` and prints
-bandwidth, phase margin and cold-start lock for each N. `make logic` runs the controller's
-cocotb bench and reset test in Icarus, which must be installed. `make test` runs the tests of
+bandwidth, phase margin, cold-start lock and the random jitter estimate for each N. `make
+logic` runs the controller's cocotb bench and reset test in Icarus, which must be installed. `make test` runs the tests of
 the measurement code and the model. `make vco`, `make div`, `make pump`, `make pfd`,
 `make bias`, `make dcc` and `make spur` run the block benches at `CORNER`.
 `make phase-error` reads the pump, PFD and loop benches' folders of the last whole `signoff
@@ -109,7 +111,7 @@ that everything that failed is on the pending list, which is the list of what is
 | `spice/` | one subcircuit a block, and `pll_top.sp` connecting them |
 | `rtl/` | the calibration controller in SystemVerilog |
 | `benches/` | command benches in Python that write and run ngspice decks, and the controller's cocotb bench |
-| `maklink/` | measurement code (edges, duty, phase error, lock, power, charge), the loop model, its fit to the block benches, and the cocotb harness around the controller |
+| `maklink/` | measurement code (edges, duty, phase error, lock, power, charge, ISF and jitter integration), the loop model, its fit to the block benches, the jitter estimate's decks, and the cocotb harness around the controller |
 | `tests/` | tests of the measurement code and the model, the controller's cocotb cases in `tests/logic/`, and inputs in `tests/cases/` |
 | `signoff/` | the sign-off configuration, the locked limits, the planted faults and the pending list |
-| `doc/` | design review table, notes on the loop bench, pump, duty-cycle corrector, model, controller and bench run time, and design failure notes |
+| `doc/` | design review table, notes on the loop bench, pump, duty-cycle corrector, model, random jitter, controller and bench run time, and design failure notes |
