@@ -113,8 +113,8 @@ Loop sources
      - :math:`L/(1+L)\cdot T/I_{cp}`
    * - bias
      - the bias block's devices (reference amplifier, Rref, the DAC units) in the same run,
-       gated the same way. No bias reaches the VCO: the ring has only vctrl and vdd, and its
-       output stages bias themselves
+       gated the same way. No bias reaches the VCO, because the ring has only vctrl and vdd and
+       its output stages bias themselves
      - as the pump
    * - resistor
      - 4kTR of the filter's R at the corner's temperature and res_scale (the filter uses an
@@ -132,15 +132,16 @@ Loop sources
 :math:`L` is the model's sampled open loop (``maklink.model.sampled_open_loop``) at the lock
 point of each N, at the band and code that the cold start selects, so the VCO's noise is
 high-passed and the others are low-passed with their own transfers. An N whose loop has no
-positive phase margin has no locked noise to speak of, so the bench prints no jitter for it and
-says why. With the planted pump fault no N is stable, and the jitter decks are not run.
+positive phase margin has no locked state to take noise from, so the bench prints no jitter for
+it and says why. With the planted pump fault no N is stable, and the jitter decks are not run.
 
 The reference figure is on the pessimistic side. At its trip point the inverter's output noise
 is the stationary one with the cell's whole gain, which the output never reaches during a 10 ps
 edge.
 
 Not in the estimate: the PFD's, divider's, DCC's and output buffer's own device noise, and
-supply noise, whose deterministic pushing the design review's R16 covers.
+supply noise, whose deterministic pushing is finding R16 of "Design review of the architecture" (section "Review
+of the loop at every corner").
 
 Integration
 -----------
