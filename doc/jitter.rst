@@ -140,8 +140,8 @@ is the stationary one with the cell's whole gain, which the output never reaches
 edge.
 
 Not in the estimate: the PFD's, divider's, DCC's and output buffer's own device noise, and
-supply noise, whose deterministic pushing is finding R16 of "Design review of the architecture" (section "Review
-of the loop at every corner").
+supply noise, whose deterministic pushing is finding R16 of "Design review of the
+architecture" (section "Review of the loop at every corner").
 
 Integration
 -----------
