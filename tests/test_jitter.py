@@ -426,3 +426,13 @@ def test_vco_timing_refuses_a_false_operating_point():
     data |= {(p, "rail"): (wild if p == 5 else rail) for p in range(phases)}
     with pytest.raises(spice.SimulationError, match="phase 5"):
         noise.vco_timing(isf, data, np.array([1e6]))
+
+
+def test_isf_point_takes_the_trimmed_band_or_the_nearest_one():
+    model = design_point()
+    band = next(b for b in range(16) if 0.2 <= model.lock_vctrl(b, 4.5e9) <= 0.5)
+    assert noise.isf_point(model, band) == (band, pytest.approx(model.lock_vctrl(band, 4.5e9)))
+    chosen, vctrl = noise.isf_point(model, -1)
+    assert abs(vctrl - model.taps[2]) == pytest.approx(
+        min(abs(model.lock_vctrl(b, 4.5e9) - model.taps[2]) for b in range(16)
+            if math.isfinite(model.lock_vctrl(b, 4.5e9))))
