@@ -66,10 +66,6 @@ VCO_FIRST_STEP = {"ff_cold": VCO_RETRY_STEP}
 # at the same time.
 VCO_FOLDER = "vco_case"
 
-# With the ring held for its kick, the VCO's MOS capacitors can make the operating point
-# singular (ff_cold), as in the loop bench. The same solver settings are tried in turn.
-VCO_SOLVER_OPTIONS = ["", "gmin=1e-10 rshunt=1e9 itl1=500", "gmin=1e-10 rshunt=1e8 itl1=500"]
-
 # These inputs ask for 20 % of correction, more than the trim gives on at least one side,
 # so the smaller correction reached is the range.
 RANGE_INPUTS = (30, 70)
@@ -299,7 +295,7 @@ def run_vco_case(corner_name, vdd, low, high, say=print, abandon=None):
     preset = vco_preset(low, high)
 
     errors = []
-    for attempt, options in enumerate(VCO_SOLVER_OPTIONS):
+    for attempt, options in enumerate(spice.SOLVER_OPTIONS):
         name = "vco" if attempt == 0 else f"vco_solver{attempt}"
         try:
             step = VCO_FIRST_STEP.get(corner_name, VCO_STEP)
@@ -307,8 +303,8 @@ def run_vco_case(corner_name, vdd, low, high, say=print, abandon=None):
         except spice.OperatingPointLost as error:
             errors.append(f"[{options or 'defaults'}] {str(error).splitlines()[0]}")
             continue
-        if options:
-            say(f"vco: operating point solved with {options}, after {'; '.join(errors)}")
+        if errors:
+            say(f"vco: operating point solved with {options or 'the default settings'}, after {'; '.join(errors)}")
         break
     else:
         raise spice.SimulationError("vco: no solver settings solved the operating point: " + "; ".join(errors))

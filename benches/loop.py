@@ -472,18 +472,10 @@ xcount 0 vddb cnt_clk cnt_clk_load INVx1_ASAP7_75t_R
 {transient(stop, CHECK_MAX_STEP, record, probes, start='', options=options)}"""
 
 
-# The VCO's MOS capacitors make the operating point from the settled state singular, and
-# which settings get through it moves with the corner and the state: the defaults at tt,
-# 1 GOhm from every node to ground (0.4 nA on vctrl) with a larger gmin at ss_cold, ss_hot
-# and ff_cold. Each set is tried in turn on the pre-run, and the check keeps the one that
-# worked.
-SOLVER_OPTIONS = ["", "gmin=1e-10 rshunt=1e9 itl1=500", "gmin=1e-10 rshunt=1e8 itl1=500"]
-
-
 def prerun(folder, preset, record, state):
     """The pre-run from the settled state, with the first solver settings that converge."""
     errors = []
-    for options in SOLVER_OPTIONS:
+    for options in spice.SOLVER_OPTIONS:
         try:
             spice.run("loop_prerun", top_deck(preset, 1.0, PRERUN_STOP, record, ["v(xpll.fb)"], state, options), folder)
         except spice.SimulationError as error:

@@ -338,6 +338,18 @@ The settling run and the VCO fit start from power-up (``uic``). The operating po
 PFD latches and the bias loop alone did not converge at any corner once the PFD drivers were
 sized for the pump, and that of a ring is its metastable point, so the VCO fit kicks one ring
 node. The transistor run instead solves its operating point with the settled state held, as
-described above, with ``gmin=1e-10``, ``rshunt=1e9`` and ``itl1=500``.
+described above. The bench tries the solver settings of ``maklink.spice.SOLVER_OPTIONS`` in
+turn on the pre-run and keeps the first that solves it. At tt the defaults solve it, and at
+ss_cold, ss_hot and ff_cold it needs ``gmin=1e-10``, ``rshunt=1e9`` and ``itl1=500``.
+
+With the defaults, ngspice first runs dynamic gmin stepping and then true gmin stepping, and
+both fail on this deck before source stepping solves it. At tt that took 3351 Newton
+iterations and 39 s of CPU, once for the pre-run and once more for the transistor run. With
+``gminsteps=0`` ngspice goes straight to source stepping, which gave the same solution (every
+node within 0.2 mV, the largest on the divider's dynamic nodes) in 376 iterations and 4.7 s.
+At ss_cold the defaults fail altogether, and the second set used to solve the operating point
+by gmin stepping. The same set with ``gminsteps=0`` solved it by source stepping in 11.5 s,
+with every node within 4 µV of the earlier solution. The two sets with ``gminsteps=0`` are
+therefore tried first, and the earlier ones follow them.
 Under ``uic`` the kit inverters' outputs start at 0 V and cross mid-supply within a few ps of
 power-up, so the bench ignores edges before the first planned reference edge.

@@ -273,6 +273,23 @@ def retry_at_finer_step(name, attempt, step, finer, report=say):
         return attempt(f"{name}_retry", finer)
 
 
+# Solver settings tried in turn for an operating point with a ring held for its kick, where
+# the VCO's MOS capacitors can make the matrix singular. The defaults solve it at tt, and
+# 1 GOhm from every node to ground (0.4 nA on vctrl) with a larger gmin at ss_cold, ss_hot and
+# ff_cold.
+# gminsteps=0 skips both gmin stepping methods and goes straight to source stepping. That
+# gave the same solution to within 0.2 mV at tt, where ngspice ends up in source stepping
+# anyway, and at ss_cold, where the second set used to solve by gmin stepping, in a fifth to
+# a tenth of the iterations. Those sets therefore come first.
+SOLVER_OPTIONS = [
+    "gminsteps=0",
+    "gminsteps=0 gmin=1e-10 rshunt=1e9 itl1=500",
+    "",
+    "gmin=1e-10 rshunt=1e9 itl1=500",
+    "gmin=1e-10 rshunt=1e8 itl1=500",
+]
+
+
 def run_many(runs, workers=3):
     """run() on each (name, body, folder) of RUNS, WORKERS at a time; the logs in order."""
     with ThreadPoolExecutor(max_workers=workers) as pool:

@@ -375,13 +375,14 @@ def test_vco_case_tries_the_next_solver_settings(monkeypatch, capsys):
     messages = []
     dcc.run_vco_case("tt", VDD, LOW, HIGH, say=messages.append)
     assert list(decks) == ["vco", "vco_solver1"]
-    assert dcc.VCO_SOLVER_OPTIONS[1] in decks["vco_solver1"]
-    assert "operating point solved with " + dcc.VCO_SOLVER_OPTIONS[1] in messages[0]
+    assert f".option method=trap {spice.SOLVER_OPTIONS[0]}\n" in decks["vco"]
+    assert spice.SOLVER_OPTIONS[1] in decks["vco_solver1"]
+    assert "operating point solved with " + spice.SOLVER_OPTIONS[1] in messages[0]
     assert capsys.readouterr().out == ""
 
 
 def test_vco_case_fails_when_no_settings_solve(monkeypatch):
-    lost = [spice.OperatingPointLost("vco: Error: Transient op failed") for _ in dcc.VCO_SOLVER_OPTIONS]
+    lost = [spice.OperatingPointLost("vco: Error: Transient op failed") for _ in spice.SOLVER_OPTIONS]
     fake_vco_runs(monkeypatch, lost)
     with pytest.raises(spice.SimulationError, match="no solver settings"):
         dcc.run_vco_case("tt", VDD, LOW, HIGH)
