@@ -153,6 +153,15 @@ run
 """
 
 
+def raw_transient(stop, max_step, saved, options=""):
+    """A transient from the operating point for spice.run_cut, which reads SAVED from a raw file."""
+    return f""".option method=trap {options}
+.save {' '.join(saved)}
+.tran 1p {stop:.6e} 0 {max_step}
+.end
+"""
+
+
 # ---------------------------------------------------------------------------
 # fit of the transistor VCO at this corner
 
@@ -442,7 +451,7 @@ def settle_run(folder, preset, fit, vdd, stop, fine=False):
 # ten reference cycles of the whole transistor loop, started in lock
 
 
-def top_deck(preset, first_edge, stop, record, probes, state, options=""):
+def top_deck(preset, first_edge, state, analysis):
     pins = codes(preset)
     half = spice.corner()["vdd"] / 2
     order = ["band0", "band1", "band2", "band3", "icp0", "icp1", "icp2", "icp3", "icp4", "icp5",
@@ -469,39 +478,50 @@ xcount 0 vddb cnt_clk cnt_clk_load INVx1_ASAP7_75t_R
 * into the latched state of its eight inverters and never starts.
 .ic v(xpll.xvco.a1)=0 v(xpll.xvco.b1)={2 * half:.4f}
 .ic v(xpll.xdcc.trim)={half:.4f} v(xpll.xdcc.average_true)={half:.4f} v(xpll.xdcc.average_bar)={half:.4f}
-{transient(stop, CHECK_MAX_STEP, record, probes, start='', options=options)}"""
+{analysis}"""
 
 
-def prerun(folder, preset, record, state):
-    """The pre-run from the settled state, with the first solver settings that converge."""
+def first_feedback_edge(time, columns, vdd):
+    """The first rising edge of fb after the power-up glitch, or None before it."""
+    edges = waveform.crossings(time, columns["v(xpll.fb)"], vdd / 2, "rise")
+    edges = edges[edges > 0.3e-9]
+    return float(edges[0]) if edges.size else None
+
+
+def prerun(folder, preset, vdd, state):
+    """The pre-run from the settled state with the first solver settings that converge, cut
+    once fb has risen. Returns the settings and the time of that edge."""
+    def cut(time, columns):
+        return time[-1] if first_feedback_edge(time, columns, vdd) is not None else None
+
+    saved = ["v(xpll.fb)"]
     errors = []
     for options in spice.SOLVER_OPTIONS:
+        deck = top_deck(preset, 1.0, state, raw_transient(PRERUN_STOP, CHECK_MAX_STEP, saved, options))
         try:
-            spice.run("loop_prerun", top_deck(preset, 1.0, PRERUN_STOP, record, ["v(xpll.fb)"], state, options), folder)
+            time, columns, _ = spice.run_cut("loop_prerun", deck, saved, cut, folder)
         except spice.SimulationError as error:
             errors.append(f"[{options or 'defaults'}] {str(error).splitlines()[0]}")
             continue
         print(f"transistor run: operating point solved with {options or 'the default settings'}")
-        return options
+        edge = first_feedback_edge(time, columns, vdd)
+        if edge is None:
+            raise spice.SimulationError("the divider gave no feedback edge in the pre-run")
+        return options, edge
     raise spice.SimulationError("no solver settings solved the transistor run's operating point: " + "; ".join(errors))
 
 
 def transistor_check(folder, preset, vdd, state, offset):
     """Ten cycles on transistors from the settled state, with the reference moved CHECK_STEP
     early so the loop must correct. Returns count, correction sign, lock and power."""
-    record = "prerun.txt"
-    options = prerun(folder, preset, record, state)
-    time, columns = spice.read_wrdata(folder / record, ["v(xpll.fb)"])
-    edges = waveform.crossings(time, columns["v(xpll.fb)"], vdd / 2, "rise")
-    edges = edges[edges > 0.3e-9]
-    if edges.size == 0:
-        raise spice.SimulationError("the divider gave no feedback edge in the pre-run")
-    first_edge = float(edges[0]) - offset - CHECK_STEP
+    options, edge = prerun(folder, preset, vdd, state)
+    first_edge = edge - offset - CHECK_STEP
 
     probes = ["v(ref_in)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.vco_out)", "i(vsupply)"]
     record = "check.txt"
     stop = first_edge + CHECK_CYCLES * PERIOD + 0.2e-9
-    spice.run("loop_check", top_deck(preset, first_edge, stop, record, probes, state, options), folder)
+    analysis = transient(stop, CHECK_MAX_STEP, record, probes, start="", options=options)
+    spice.run("loop_check", top_deck(preset, first_edge, state, analysis), folder)
     time, columns = spice.read_wrdata(folder / record, probes)
     ref = waveform.crossings(time, columns["v(ref_in)"], vdd / 2, "rise")
     fb = waveform.crossings(time, columns["v(xpll.fb)"], vdd / 2, "rise")

@@ -295,7 +295,11 @@ settling run again. The VCO fit runs were 3 ns long and measured from 1 ns. In t
 waveforms of the five fit runs of a tt bench run, the frequency over two whole periods from
 0.4 ns already agreed with the 1 to 3 ns figure within 0.005 %, so each fit run now lasts
 1.5 ns. The pre-run, which only finds the first feedback edge, went from 6 to 5 ns, one
-divider period of a 4 GHz ring after the first 0.3 ns. Larger step limits for the settling and transistor runs
+divider period of a 4 GHz ring after the first 0.3 ns. It now writes fb to a raw file, which
+the bench reads while it runs, and the process is killed once fb has risen. The edge is taken
+from the points before the kill, so it does not depend on when the process stops. ngspice
+writes the file in blocks of 4 kB (256 points of fb), so the run goes on for up to about
+0.5 ns past the edge before the bench sees it. Larger step limits for the settling and transistor runs
 were tried and are not used (failure note "Loop bench: larger step limits"), and so were
 coarser grids and tolerances for the settling run (failure note "Loop: coarser steps between
 the edges of the settling run").

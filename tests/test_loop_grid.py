@@ -80,3 +80,31 @@ def test_stray_edges_skip_power_up_and_the_last_quarter_period():
     edges = [0.05e-9, quiet, stop - 3 * PS, loop.STEP_EDGE + loop.STEP_ERROR]
     assert loop.stray_edges(edges, FIT, stop) == pytest.approx([quiet], abs=0.01 * PS)
     assert loop.stray_edges(edges[::-1], FIT, stop) == pytest.approx([quiet], abs=0.01 * PS)
+
+
+# first feedback edge of the pre-run
+
+def feedback(time, rise, vdd=0.7):
+    """fb with a power-up glitch at 0.1 ns and one rising edge at RISE."""
+    glitch = np.where(np.abs(time - 0.1e-9) < 0.02e-9, vdd, 0.0)
+    return np.clip((time - rise) / (20 * PS) + 0.5, 0, 1) * vdd + glitch
+
+
+def test_first_feedback_edge_skips_the_power_up_glitch():
+    time = np.arange(0, 5e-9, 2 * PS)
+    columns = {"v(xpll.fb)": feedback(time, 2.345e-9)}
+    assert loop.first_feedback_edge(time, columns, 0.7) == pytest.approx(2.345e-9, abs=0.01 * PS)
+    early = time < 2.3e-9
+    assert loop.first_feedback_edge(time[early], {"v(xpll.fb)": columns["v(xpll.fb)"][early]}, 0.7) is None
+
+
+def test_first_feedback_edge_takes_the_earlier_of_two():
+    time = np.arange(0, 5e-9, 2 * PS)
+    wave = feedback(time, 1.1e-9) - feedback(time, 2.0e-9) + feedback(time, 3.0e-9)
+    assert loop.first_feedback_edge(time, {"v(xpll.fb)": wave}, 0.7) == pytest.approx(1.1e-9, abs=0.01 * PS)
+
+
+def test_first_feedback_edge_needs_its_column():
+    time = np.arange(0, 1e-9, 2 * PS)
+    with pytest.raises(KeyError):
+        loop.first_feedback_edge(time, {"v(fb)": time * 0}, 0.7)
