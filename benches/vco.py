@@ -20,6 +20,8 @@ DUTY_PERIODS = 3
 
 # Steps of 2 ps stop with "Timestep too small" at ff_cold in bands 0 to 2, and of 3 ps at tt.
 STEP = 1.5e-12
+SAVED = ["v(out)", "i(vdd_source)"]
+POLL_SECONDS = 0.1
 
 
 def stop_time(band):
@@ -31,28 +33,19 @@ def points(band):
     return WINDOW + ((MID,) if band in REACH_BANDS else ())
 
 
-def deck(band, vctrls, vdd):
+def deck(band, vctrl, vdd):
     stop = stop_time(band)
     ties = "\n".join(
         f"Xtie{bit} vss vdd_bench band{bit} "
         + ("TIEHIx1_ASAP7_75t_R" if band >> bit & 1 else "TIELOx1_ASAP7_75t_R")
         for bit in range(4)
     )
-    runs = []
-    for vctrl in vctrls:
-        runs.append(
-            f"alter vctrl_source dc = {vctrl}\n"
-            f"tran {STEP:.3g} {stop:.3g} uic\n"
-            + spice.wrdata_lines(f"band{band}_{vctrl:.2f}.dat", ["v(out)", "i(vdd_source)"])
-            + "destroy all"
-        )
-    run_lines = "\n".join(runs)
-    return f"""maklink vco band {band}
+    return f"""maklink vco band {band} at {vctrl:.2f} V
 {spice.preamble()}
 vdd_source vdd 0 {{vdd}}
 vbench_source vdd_bench 0 {{vdd}}
 vss_source vss 0 0
-vctrl_source vctrl 0 {vctrls[0]}
+vctrl_source vctrl 0 {vctrl}
 
 {ties}
 
@@ -69,9 +62,8 @@ Cwire_outb outb vss {{1e-15*wire_scale}}
 .ic v(xvco.a1)=0 v(xvco.b1)={vdd}
 
 .option method=trap
-.control
-{run_lines}
-.endc
+.save {" ".join(SAVED)}
+.tran {STEP:.3g} {stop:.3g} uic
 .end
 """
 
@@ -154,15 +146,31 @@ def target_vctrl(band_curve, target=TARGET_GHZ):
     return float(np.interp(target, frequencies[::-1], vctrls[::-1]))
 
 
-def sweep(band, vctrls, vdd, folder):
-    spice.run(f"vco_band{band}", deck(band, vctrls, vdd))
-    rows = []
-    for vctrl in vctrls:
-        time, data = spice.read_wrdata(folder / f"band{band}_{vctrl:.2f}.dat", ["v(out)", "i(vdd_source)"])
-        rises, frequency, duty = steady(time, data["v(out)"], vdd, PERIODS, f"band {band} at {vctrl} V")
-        power = waveform.average_power(time, data["i(vdd_source)"], vdd, rises[1], rises[-1])
-        rows.append((band, vctrl, frequency, power, duty))
-    return rows
+def measured_span(time, out, vdd):
+    """End of the waveform that a point measures: the first time point at or after the rise
+    that closes PERIODS whole periods after the first rise, or None before that rise."""
+    rises = waveform.crossings(time, out, vdd / 2, "rise")
+    if rises.size < PERIODS + 2:
+        return None
+    return float(time[np.searchsorted(time, rises[PERIODS + 1])])
+
+
+def sweep_point(band, vctrl, vdd, folder):
+    """Frequency, power and duty at one point. The run is cut once its periods are in, and the
+    stop time only bounds a ring that runs slower than expected."""
+    name = f"vco_band{band}_{vctrl:.2f}".replace(".", "p")
+    time, data, _ = spice.run_cut(name, deck(band, vctrl, vdd), SAVED,
+                                  lambda time, columns: measured_span(time, columns["v(out)"], vdd),
+                                  folder, poll_seconds=POLL_SECONDS)
+    rises, frequency, duty = steady(time, data["v(out)"], vdd, PERIODS, f"band {band} at {vctrl} V")
+    power = waveform.average_power(time, data["i(vdd_source)"], vdd, rises[1], rises[-1])
+    return band, vctrl, frequency, power, duty
+
+
+def sweep(jobs, vdd, folder):
+    """sweep_point at each (band, vctrl) of JOBS, two at a time, in order."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(lambda job: sweep_point(*job, vdd, folder), jobs))
 
 
 def overlap_pct(low, high):
@@ -176,9 +184,7 @@ def main():
     vdd = corner["vdd"]
     folder = spice.workdir()
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        parts = pool.map(lambda band: sweep(band, points(band), vdd, folder), BANDS)
-        rows = [row for part in parts for row in part]
+    rows = sweep([(band, vctrl) for band in BANDS for vctrl in points(band)], vdd, folder)
 
     curve = {band: {} for band in BANDS}
     for band, vctrl, frequency, _, _ in rows:
@@ -201,7 +207,7 @@ def main():
     # power at mid vctrl in the band whose window centre lies nearest 4.5 GHz
     target = min(BANDS, key=lambda band: abs((low[band] + high[band]) / 2 - TARGET_GHZ))
     if target not in REACH_BANDS:
-        rows += sweep(target, (MID,), vdd, folder)
+        rows += sweep([(target, MID)], vdd, folder)
     power = {(band, vctrl): watts * 1e3 for band, vctrl, _, watts, _ in rows}
     duties = [duty * 100 for *_, duty in rows]
 

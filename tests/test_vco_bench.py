@@ -65,3 +65,25 @@ def test_steady_needs_enough_periods():
     time, out = square(222e-12, 0.5, 260e-12, 1)
     with pytest.raises(spice.SimulationError, match="need 2"):
         vco.steady(time, out, 0.7, 2, "test")
+
+
+# end of the measured span
+
+def test_measured_span_ends_just_past_the_fourth_rise():
+    time, out = square(222e-12, 0.5, 260e-12, 4, step=1.5e-12)
+    rises = vco.waveform.crossings(time, out, 0.35, "rise")
+    end = vco.measured_span(time, out, 0.7)
+    assert end in time
+    assert rises[3] <= end < rises[3] + 1.5e-12
+    keep = time <= end
+    _, frequency, duty = vco.steady(time[keep], out[keep], 0.7, 2, "test")
+    assert frequency == pytest.approx(1 / 222e-12, rel=1e-2)
+    assert duty == pytest.approx(0.5, abs=1e-2)
+
+
+def test_measured_span_waits_for_the_fourth_rise():
+    time, out = square(222e-12, 0.5, 260e-12, 4, step=1.5e-12)
+    rises = vco.waveform.crossings(time, out, 0.35, "rise")
+    early = time < rises[3] - 1e-12
+    assert vco.measured_span(time[early], out[early], 0.7) is None
+    assert vco.measured_span(time[:2], out[:2], 0.7) is None
