@@ -56,6 +56,10 @@ VCO_TOLERANCE = 0.02
 # at ss_hot). The averaging nodes ripple by about 16 mV peak to peak, and a preset at their
 # mean kicked the trim by 2.5 mV at tt, which then took the loop's 5 ns time constant to undo.
 VCO_LEAD = 31e-12
+# The VCO case is cut at four times the drift of the kit-driven cases, because each of its
+# points costs about six times as much. That cut it at 18 instead of 26 ns at tt and at 23
+# instead of 38 ns at ff_hot, and moved its duty by 0.006 % and 0.025 %.
+VCO_CHECK_DRIFT_PCT = 0.02
 VCO_STEP = "2p"
 VCO_RETRY_STEP = "1.5p"
 # At ff_cold the 2 ps run lost its time step at 15.6 ns in every run so far, so that corner
@@ -139,7 +143,7 @@ def periods_level(time, pin, area, rises, end):
     return mean_level(time, pin, area, edges[0], edges[-1])
 
 
-def settled_at(time, pin, vdd, whole_periods=False):
+def settled_at(time, pin, vdd, whole_periods=False, drift_pct=CHECK_DRIFT_PCT):
     """First check time at which the pin's duty counts as settled, or None if no check
     within the data passes. Each check reads only the waveform before it.
 
@@ -163,14 +167,14 @@ def settled_at(time, pin, vdd, whole_periods=False):
         else:
             now = mean_level(time, pin, area, at - window, at)
             before = mean_level(time, pin, area, at - CHECK_LAG - window, at - CHECK_LAG)
-        steady = now is not None and before is not None and 100 * abs(now - before) / vdd < CHECK_DRIFT_PCT
+        steady = now is not None and before is not None and 100 * abs(now - before) / vdd < drift_pct
         passes = passes + 1 if steady else 0
         if passes == CHECK_PASSES:
             return at
         check += 1
 
 
-def run_until_settled(name, body, vdd, whole_periods=False, folder=None, abandon=None):
+def run_until_settled(name, body, vdd, whole_periods=False, folder=None, abandon=None, drift_pct=CHECK_DRIFT_PCT):
     """Run a transient deck and cut it once the pin has settled.
 
     We tried pausing ngspice at each check instead of killing it, but every resume moved the
@@ -180,7 +184,7 @@ def run_until_settled(name, body, vdd, whole_periods=False, folder=None, abandon
     def cut(time, columns):
         if abandon is not None and abandon.is_set():
             raise spice.SimulationError(f"{name}: stopped, because the rest of the bench failed")
-        return settled_at(time, columns["v(pin)"], vdd, whole_periods)
+        return settled_at(time, columns["v(pin)"], vdd, whole_periods, drift_pct)
 
     time, columns, settled = spice.run_cut(name, body, SAVED, cut, folder=folder, poll_seconds=POLL_SECONDS,
                                            timeout_seconds=TIMEOUT_SECONDS)
@@ -281,7 +285,7 @@ def run_vco_deck(name, band, vctrl, vdd, preset, options, step=VCO_STEP, say=pri
     step is run again from the start at VCO_RETRY_STEP."""
     def attempt(run_name, limit):
         deck = vco_deck(band, vctrl, vdd, preset, limit, options)
-        return run_until_settled(run_name, deck, vdd, True, vco_folder(), abandon)
+        return run_until_settled(run_name, deck, vdd, True, vco_folder(), abandon, VCO_CHECK_DRIFT_PCT)
 
     return spice.retry_at_finer_step(name, attempt, step, VCO_RETRY_STEP, say)
 

@@ -94,8 +94,8 @@ wire. The ring starts from a kick (a1 at 0 V, b1 at vdd). The step limit is 2 ps
 to suit the ring. The VCO bench at 2 ps lost the time step only in bands 0 to 2 at ff_cold,
 where the ring runs fastest. A case that loses it here is run again at 1.5 ps. At ff_cold the
 2 ps run lost it at 15.6 ns every time, so that corner starts at 1.5 ps. As in the loop bench, the operating point with the ring held for its kick can be
-singular, so the case tries the loop bench's solver settings in turn and says which one
-solved it.
+singular, so the case tries the same list of solver settings in turn, source stepping alone
+first, and says which one solved it when the first did not.
 
 Each time point of this case costs about six times as much as in a kit-driven case, so it
 does not start from mid-range. The nominal 45 % and 55 % cases run first, and the bench saves
@@ -109,12 +109,15 @@ because the averaging nodes ripple by about 16 mV peak to peak. A preset at thei
 the trim by 2.5 mV at tt as soon as the ring started. Since the case starts close to its final
 state, ``vco_settle_ns`` now measures the settling from that preset, not from mid-range.
 
-The case is cut by the same settled test as the others, except that the pin's mean is taken
-over its own last 10 whole periods instead of 10 periods of 4.5 GHz. The VCO runs up to 0.5 %
-off 4.5 GHz, and a fixed window then ends at a different place in the clock's period at each
-check. The part of a period that it catches can move the mean by up to about 0.25 % of vdd,
-fifty times the test's threshold. The bench prints the frequency of ``outb`` and fails if it
-lies more than 2 % from 4.5 GHz, because the table then needs new points.
+The case is cut by the same settled test as the others, with two changes. The pin's mean is
+taken over its own last 10 whole periods instead of 10 periods of 4.5 GHz. The VCO runs up to
+0.5 % off 4.5 GHz, and a fixed window then ends at a different place in the clock's period at
+each check. The part of a period that it catches can move the mean by up to about 0.25 % of
+vdd, more than ten times the case's threshold. The case also passes at a drift of 0.02 % of
+vdd instead of 0.005 %, because its points cost six times as much. At tt that cut it at 18 ns
+instead of 26 ns and moved ``vco_duty_pct`` by 0.006 %. The bench prints the frequency of
+``outb`` and fails if it lies more than 2 % from 4.5 GHz, because the table then needs new
+points.
 
 The VCO case needs only the nominal cases, so the bench starts it in a second thread as soon
 as they end, and it runs beside the seed cases and the range cases. At most two ngspice

@@ -138,6 +138,13 @@ def test_settled_at_on_whole_periods(scale):
         assert dcc.settled_at(time, value, VDD, whole_periods=True) == pytest.approx(41e-9, abs=1.01e-9)
 
 
+def test_settled_at_a_larger_drift_cuts_earlier():
+    # At four times the drift the same approach passes about 5 ns * ln 4 earlier, at 34 ns.
+    time, value = shifted_clock(lambda start: 0.5 - 0.05 * np.exp(-start / 5e-9), dcc.PERIOD)
+    assert dcc.settled_at(time, value, VDD, True, dcc.VCO_CHECK_DRIFT_PCT) == pytest.approx(34e-9, abs=1.01e-9)
+    assert dcc.settled_at(time, value, VDD, True) == pytest.approx(41e-9, abs=1.01e-9)
+
+
 def test_fixed_window_misses_a_clock_off_the_period():
     time, value = shifted_clock(lambda start: 0.5, 1.02 * dcc.PERIOD)
     assert dcc.settled_at(time, value, VDD) is None
@@ -333,8 +340,9 @@ def fake_vco_runs(monkeypatch, outcomes):
     clocks to return. Returns the decks run, by name."""
     decks = {}
 
-    def run(name, body, vdd, whole_periods=False, folder=None, abandon=None):
+    def run(name, body, vdd, whole_periods=False, folder=None, abandon=None, drift_pct=dcc.CHECK_DRIFT_PCT):
         assert whole_periods and folder.name == dcc.VCO_FOLDER
+        assert drift_pct == dcc.VCO_CHECK_DRIFT_PCT
         decks[name] = body
         outcome = outcomes.pop(0)
         if isinstance(outcome, Exception):
