@@ -935,6 +935,323 @@ script that ran one case at a time and recorded the CPU of each ngspice run.
 The earlier VCO bench was measured at tt only. At that rate its five corners would take
 about 148 CPU-minutes, where the bench now takes about 21.
 
+Cuts after the clean-clone run of 57337ee
+-----------------------------------------
+
+The cuts in this section came after the clean-clone run of 57337ee. Every run below is
+``signoff sim signoff/maklink.toml BENCH --corner CORNER`` on a copy of the project, on the
+schematic with estimated wire loads. The earlier bench is revision 3e9c89f, and the present
+one is the revision named in each part. Other simulations shared the machine throughout, and
+the load moved between the earlier and the present run of a pair. The bench's ``cpu_s`` in
+two such runs therefore differs by more than the cut at some corners, and we also timed the
+changed decks alone, one after the other under the same load.
+
+Operating points by source stepping
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loop bench's transistor run and the DCC bench's VCO-driven case solve an operating point
+with the ring held for its kick (revision cb7cc8b). With the default settings ngspice tries
+dynamic gmin stepping and then true gmin stepping, and on these decks both fail before source
+stepping solves the operating point. Both now try ``gminsteps=0`` first, which goes straight
+to source stepping (loop bench notes, "Simulator settings").
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - settings before / now
+     - CPU before / now
+     - largest node difference
+   * - loop pre-run at tt
+     - defaults / ``gminsteps=0``
+     - 39.1 s / 4.7 s (3351 / 376 iterations)
+     - 0.16 mV (divider dynamic node)
+   * - loop pre-run at ss_cold
+     - defaults, failed, then the second set / ``gminsteps=0``, failed, then the second set
+       with ``gminsteps=0``
+     - 58.3 s + 12.8 s / 16.3 s + 10.6 s
+     - 3.4 µV
+   * - DCC VCO case at tt
+     - defaults / ``gminsteps=0``
+     - 11.1 s / 0.85 s
+     - 0.17 mV (divider dynamic node)
+
+The CPU is that of the operating point alone, from copies of the bench's own decks stopped
+20 ps into the transient, each pair run one after the other. At ss_cold the failed first
+attempt is part of the pre-run. The transistor run of the loop bench solves the same operating
+point once more with the settings that the pre-run found, so the loop bench saves the
+difference twice. The figures of the transistor run moved by 0.011 ps and 0.001 mV at most at
+tt and ss_cold, and every other figure of the two benches is unchanged (tables below). The
+pump bench's decks and the DCC bench's kit-driven cases finish their dynamic gmin stepping,
+so they keep the defaults.
+
+Loop bench pre-run
+~~~~~~~~~~~~~~~~~~
+
+The pre-run only finds the first feedback edge after the operating point, and it used to run
+its whole 5 ns. It is now cut once fb has risen (revision 284efd1, loop bench notes, "CPU
+time"). The edge lies anywhere from 0.3 to about 4.3 ns, depending on the state in which the
+operating point leaves the counter, so the saving moves from corner to corner. At tt the edge
+comes at 4.314 ns, the same time as before to 0.001 ps, and the transistor run's deck is the
+same as before apart from its ``.option`` line.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - first feedback edge
+     - pre-run CPU, before / now
+   * - tt
+     - 4.314 ns
+     - 110.1 s / 45.1 s
+   * - ss_cold
+     - 1.886 ns
+     - 108 s / 37 s
+
+At tt both pre-runs ran one after the other from copies of the bench's decks, with the
+operating point of each bench's own settings. At ss_cold the figures come from the file times
+of the two bench runs, and they include the failed attempt at the defaults (60 s before, 14 s
+now).
+
+The loop bench as a whole, before and after both changes (revisions 3e9c89f and 284efd1):
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, before / now
+     - ss_cold, before / now
+   * - ``phase_error_ps``, ``model_error_pct``, ``locked``
+     - -0.932, 11.238, 1 / the same
+     - -0.369, 7.306, 1 / the same
+   * - ``check_initial_error_ps``
+     - 18.1165 / 18.1165
+     - 16.6013 / 16.6021
+   * - ``check_final_error_ps``
+     - -0.83720 / -0.83721
+     - -2.4813 / -2.4703
+   * - ``correction_mv``
+     - -0.90072 / -0.90073
+     - -0.93227 / -0.93325
+   * - ``power_mw``
+     - 2.06623 / 2.06623
+     - 1.48939 / 1.48941
+   * - pre-run and transistor run, file times
+     - 65 + 428 s / 43 + 405 s
+     - 108 + 408 s / 37 + 309 s
+   * - settling run, file times (same decks)
+     - 209 s / 312 s
+     - 312 s / 369 s
+   * - ``cpu_s``
+     - 750 / 820
+     - 874 / 764
+
+Every figure of the fit and the settling run, and so ``phase_error_ps`` and
+``model_error_pct``, is unchanged to the printed digits, because their decks did not change.
+The transistor run's deck differs only in its ``.option`` line and starts from the same
+solution, and its figures moved by 0.011 ps and 0.001 mV at most. The settling run, whose deck
+is the same in both, took 49 % longer in the present run at tt and 18 % at ss_cold, which is
+the load of other simulations on the machine, so the ``cpu_s`` pair at tt shows the load rather
+than the cut. The CPU that the two changes save is the difference of the decks timed alone,
+about 72 s at tt and 66 s at ss_cold (39.1 − 4.7 s twice and about 3 s of pre-run at tt, 71.1 −
+26.9 s and 2.2 s of operating point and about 20 s of pre-run at ss_cold, where the first
+feedback edge came 3.1 ns before the old stop). That is about a tenth of the bench.
+
+VCO bench, each point cut after its periods
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each band deck used to run its two or three vctrl points one after the other to the band's
+stop time, which has to hold three periods of the slowest ring seen (band 15 at 0.5 V at
+ss_hot, with a margin of 1.2). At 0.2 V the ring runs up to twice as fast, and at tt every
+point is faster than at ss_hot, so most points ran well past the periods they measure. Every
+point now runs as a deck of its own into a raw file (revision fb4dbec). The bench kills it
+once ``out`` has risen for the fourth time, and measures the two periods after the first
+rise from the points up to the first one at or after that rise. The stop time stays as the
+bound for a ring slower than expected. The duty runs are unchanged.
+
+The points of a run to the fourth rise are those of the earlier run up to that time, so the
+frequency moves only because it is now measured over exactly two periods. After the kick the
+periods from the second on agreed within 0.03 % in the earlier runs. ngspice writes the raw
+file in blocks of 4 kB (170 points), so a run goes on by up to about 0.25 ns before the bench
+sees the rise. ngspice now starts once for each of the 35 points instead of once a band, at
+0.25 s of CPU each time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt, before / now
+     - ff_cold, before / now
+   * - ``f_low_ghz``
+     - 2.45142 / 2.45145
+     - 3.08620 / 3.08625
+   * - ``f_high_ghz``
+     - 6.70009 / 6.70015
+     - 8.6169 / 8.6176
+   * - ``overlap_min_pct``
+     - 41.038 / 41.076
+     - 34.069 / 33.924
+   * - ``f_mid_band0_ghz``, ``f_mid_band15_ghz``
+     - 6.3380, 2.6954 / 6.3377, 2.6955
+     - 8.1975, 3.3874 / 8.1964, 3.3872
+   * - ``kvco_window_min_ghz_per_v``, ``kvco_window_max_ghz_per_v``
+     - 1.5202, 2.6845 / 1.5200, 2.6844
+     - 1.8607, 3.1615 / 1.8607, 3.1592
+   * - ``duty_min_pct``, ``duty_max_pct``
+     - 49.497, 49.839 / 49.495, 49.839
+     - 49.300, 49.784 / 49.295, 49.783
+   * - ``power_mw``
+     - 1.6313 / 1.6322
+     - 2.5886 / 2.5893
+   * - ``cpu_s``
+     - 200 / 192
+     - 271 / 169
+
+The duty runs at the 4.5 GHz points moved by 0.0002 points at most, and their frequencies by
+0.004 %. Every frequency of the sweep stays within 0.015 % of the earlier run at both corners,
+against the 0.5 % to which the bench holds its 1.5 ps step. ``overlap_min_pct`` is a
+difference of band edges over a span, so it moves by more, 0.04 points at tt and 0.145 points
+at ff_cold, where it lies 8.9 points above the row's 25 %. The power moved by 0.06 % at most,
+because it is now averaged over exactly two periods.
+
+The ``cpu_s`` figures come from runs under different load, and at ff_cold the bench took 0.62
+of its earlier CPU. For a fair figure we ran the sweep decks of both benches at tt one band
+after the other, the earlier band deck and then the present point decks of the same band, one
+ngspice process at a time. Leaving out band 5, whose earlier deck held only the power point,
+the earlier decks took 194 s and the present ones 126 s, so the sweep takes about 0.65 of its
+earlier CPU. The duty runs (about 20 s at tt) did not change, and the bench as a whole should
+take about 0.7 of its earlier CPU.
+
+DCC bench, VCO-driven case cut at a larger drift
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The VCO-driven case is cut by the settled test of the kit-driven cases, on the pin's own whole
+periods. It now passes at 0.02 % of vdd of drift over the 4 ns lag instead of 0.005 %
+(revision 3515f84). Each of its points costs about six times as much as a kit-driven one, and
+the case was the longer branch of the bench at three corners. On an exponential approach the
+looser test passes about τ·ln 4 earlier, 7 ns for the loop's 5 ns time constant. We chose the
+value on the stored waveform of the case at tt, where the cut at 0.01, 0.02 and 0.03 % of vdd
+would have come at 23, 18 and 14 ns instead of 26 ns and moved ``vco_duty_pct`` by 0.0007,
+0.006 and 0.018 %. The kit-driven cases keep 0.005 %, because their settling times are printed
+and their thresholds were chosen on the stored runs of all five corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ``vco_duty_pct``, before / now
+     - cut of the case, before / now
+     - time points of the case, before / now
+     - ``cpu_s``, before / now
+   * - tt
+     - 50.0116 / 50.0176
+     - 26.0 / 18.0 ns
+     - 13008 / 9008
+     - 342 / 199
+   * - ff_hot
+     - 50.0916 / 50.1163
+     - 38.0 / 23.0 ns
+     - 19008 / 11508
+     - 352 / 305
+
+Every other figure of the bench is unchanged to the printed digits at both corners, except
+``vco_f_ghz`` and ``vco_in_pct``, which are taken over the last 20 periods before the cut
+(0.001 % and 0.002 % at tt). We hold ``vco_duty_pct`` to 0.03 % of the earlier bench. The row
+``duty_vco_driven`` holds it within 48 to 52 %, and the largest move, at ff_hot, is 1.3 % of
+the 1.88 % between the figure and 52 %. At ff_hot the pin still crept by about 0.002 % a
+nanosecond at 38 ns, so the earlier figure was itself not final. The two ``cpu_s`` figures also
+hold a change of load (the earlier run at tt shared the machine with a loop bench), so the time
+points of the case are the firmer measure.
+
+Order of the jobs in a whole run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+We watched the order in which ``signoff sim`` starts the jobs of several benches, on a copy of
+the project whose bench commands were replaced by a script that logs its bench and corner
+and sleeps for 3 s (``signoff sim signoff/maklink.toml`` with all ten benches and ``-j 8``).
+Every run started the jobs bench by bench in the same order, each bench at its five corners:
+vco, loop, spur, pump, dcc, model, logic, div, pfd and bias. That is the order in which each
+bench first appears in the rows, those of the locked limits file first and then those of
+``signoff/maklink.toml``, with the benches that no row reads at the end. Moving the loop
+bench's ``[[bench]]`` entry to the top of ``signoff/maklink.toml``, listing the benches in
+another order on the command line, and giving the VCO bench fewer ``minutes`` all left the
+order as it was. A row added at the top of the project's own rows, for the bias bench, moved
+that bench up to just after the benches of the locked rows.
+
+The loop bench therefore cannot be put first from ``signoff/maklink.toml``. In a whole run
+the first eight jobs are the VCO bench at five corners and the loop bench at tt, ss_cold and
+ss_hot, and the loop bench at ff_cold and ff_hot starts when the first VCO jobs end, about
+6 minutes later in the clean-clone run of 57337ee. The VCO bench runs two ngspice processes a
+job, so that first wave holds 13 processes on 8 cores. The cut of the VCO bench above ends
+those jobs sooner, and the loop bench's own run time is then the critical path of the whole
+run.
+
+Tried and not used
+~~~~~~~~~~~~~~~~~~
+
+* KLU in place of Sparse 1.3 (``.option klu``). In a VCO fit run of the loop bench at tt the
+  device evaluation took 4.81 of the 5.25 s of analysis, and the matrix factor and solve
+  0.27 s, so KLU took the same time (5.1 s against 4.7 s). The same holds for the settling
+  run (55.0 of 61.2 s in device evaluation over its first 150 ns) and for the transistor run
+  (37.7 of 39.1 s of its operating point).
+* ``.save`` of only the written probes in the transistor run. A 2 ns run at tt took 22.8 s
+  with it and 19.2 s without, which is the machine's load, and it has the same points and
+  iterations.
+* A 2.5 ps step limit for the transistor run. A 12 ns cut of the tt deck ran through in 4833
+  points at 4.07 Newton iterations a point, about 14 % fewer iterations than at 2 ps. The fit
+  runs would have to move to the same step, because the ring's frequency moves with it, and
+  the VCO bench lost the time step at 2 ps at ff_cold and at 3 ps at tt (failure note "VCO
+  bench: largest step that converges"), so the change would need the whole bench at every
+  corner first. We did not try it further.
+* Cutting the settling run at the first passing settled test (failure note "Loop: settling
+  run cut at the first passing settled test").
+
+Estimate for the whole run
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+No whole run has been made with these cuts yet. The estimate below scales each bench's
+``cpu_s`` in the clean-clone run of 57337ee by the share that the cut saved in the runs above.
+That run's eight parallel jobs made every bench take about 1.9 times the CPU that it takes on a
+lightly loaded machine (the loop bench at tt took 24.8 CPU-minutes there and 12.5 in the
+earlier run at tt above), so the loop bench's saving of about 70 s a corner counts as about
+2.2 minutes of the whole run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU-minutes, run of 57337ee
+     - share kept
+     - estimate
+   * - loop
+     - 134.9
+     - 0.92
+     - 124
+   * - dcc
+     - 50.1
+     - 0.80 (the VCO case, about half of the bench, 0.6 to 0.7)
+     - 40
+   * - vco
+     - 35.9
+     - 0.66
+     - 24
+   * - spur, model, div, pump, pfd, logic
+     - 69.0
+     - 1
+     - 69
+   * - all benches
+     - 289.9
+     -
+     - 257
+
+The benches would come to about 257 CPU-minutes, and with the jitter estimate (about 2 minutes
+a corner in the model bench) and the controller's OpenROAD flow with its fault rerun (5 to 10
+minutes) to about 270 to 275, against the roughly 190 that a 30-minute whole run needs. Most
+of the rest is the loop bench, whose ten transistor cycles at a 2 ps step and settling run
+make up about 90 % of it and keep their decks. In the same way the loop bench at ss_hot, about
+31 CPU-minutes as one ngspice process at a time in the run of 57337ee, would still take about
+28 minutes of wall time, over the 20 minutes a bench should take.
+
 The whole run
 -------------
 

@@ -114,8 +114,9 @@ taken over its own last 10 whole periods instead of 10 periods of 4.5 GHz. The V
 0.5 % off 4.5 GHz, and a fixed window then ends at a different place in the clock's period at
 each check. The part of a period that it catches can move the mean by up to about 0.25 % of
 vdd, more than ten times the case's threshold. The case also passes at a drift of 0.02 % of
-vdd instead of 0.005 %, because its points cost six times as much. At tt that cut it at 18 ns
-instead of 26 ns and moved ``vco_duty_pct`` by 0.006 %. The bench prints the frequency of
+vdd instead of 0.005 %, because its points cost six times as much. That cut it at 18 ns
+instead of 26 ns at tt and at 23 ns instead of 38 ns at ff_hot, and moved ``vco_duty_pct`` by
+0.006 % and 0.025 % (bench run time notes, "Cuts after the clean-clone run of 57337ee"). The bench prints the frequency of
 ``outb`` and fails if it lies more than 2 % from 4.5 GHz, because the table then needs new
 points.
 
