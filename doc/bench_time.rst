@@ -975,15 +975,33 @@ to source stepping (loop bench notes, "Simulator settings").
      - defaults / ``gminsteps=0``
      - 11.1 s / 0.85 s
      - 0.17 mV (divider dynamic node)
+   * - DCC VCO case at ss_cold
+     - defaults, failed, then the second set / ``gminsteps=0``, failed, then the second set
+       with ``gminsteps=0``
+     - 12.8 s + 2.7 s / 6.5 s + 2.0 s
+     - 5 µV
+   * - DCC VCO case at ff_cold
+     - the same as at ss_cold
+     - 14.7 s + 2.1 s / 4.4 s + 1.8 s
+     - 81 µV (divider dynamic node)
+   * - DCC VCO case at ff_hot
+     - defaults / ``gminsteps=0``
+     - not timed alone
+     - 6 µV
 
-The CPU is that of the operating point alone, from copies of the bench's own decks stopped
-20 ps into the transient, each pair run one after the other. At ss_cold the failed first
-attempt is part of the pre-run. The transistor run of the loop bench solves the same operating
-point once more with the settings that the pre-run found, so the loop bench saves the
-difference twice. The figures of the transistor run moved by 0.011 ps and 0.001 mV at most at
-tt and ss_cold, and every other figure of the two benches is unchanged (tables below). The
-pump bench's decks and the DCC bench's kit-driven cases finish their dynamic gmin stepping,
-so they keep the defaults.
+The CPU is that of the operating point alone, from copies of the bench's own decks stopped 20
+ps into the transient, each pair run one after the other. At ss_cold and ff_cold the failed
+first attempt is part of the cost. The DCC decks at ss_cold and ff_cold were written by the
+bench's own ``vco_deck`` at each corner's VCO point, with the integrator preset of tt, since no
+DCC run was made at those corners. At ff_hot the solutions are those of the two bench runs
+below, both of which reached source stepping. The transistor run of the loop bench solves the
+same operating point once more with the settings that the pre-run found, so the loop bench
+saves the difference twice. The figures of the transistor run moved by 0.011 ps and 0.001 mV at
+most at tt and ss_cold, and every other figure of the loop bench is unchanged (table below).
+The DCC runs below also hold the cut of the VCO case, and their kit-driven figures are
+unchanged. The DCC bench's kit-driven cases finish their dynamic gmin stepping, so they keep
+the defaults. So do the pump bench's decks, where source stepping alone failed at ss_cold
+(failure note "Pump bench: operating points by source stepping alone").
 
 Loop bench pre-run
 ~~~~~~~~~~~~~~~~~~
