@@ -343,8 +343,9 @@ PFD latches and the bias loop alone did not converge at any corner once the PFD 
 sized for the pump, and that of a ring is its metastable point, so the VCO fit kicks one ring
 node. The transistor run instead solves its operating point with the settled state held, as
 described above. The bench tries the solver settings of ``maklink.spice.SOLVER_OPTIONS`` in
-turn on the pre-run and keeps the first that solves it. At tt the defaults solve it, and at
-ss_cold, ss_hot and ff_cold it needs ``gmin=1e-10``, ``rshunt=1e9`` and ``itl1=500``.
+turn on the pre-run and keeps the first that solves it. Before the list below, the defaults
+solved it at tt, and ss_cold, ss_hot and ff_cold needed ``gmin=1e-10``, ``rshunt=1e9`` and
+``itl1=500``.
 
 With the defaults, ngspice first runs dynamic gmin stepping and then true gmin stepping, and
 both fail on this deck before source stepping solves it. At tt that took 3351 Newton
@@ -354,6 +355,12 @@ node within 0.2 mV, the largest on the divider's dynamic nodes) in 376 iteration
 At ss_cold the defaults fail altogether, and the second set used to solve the operating point
 by gmin stepping. The same set with ``gminsteps=0`` solved it by source stepping in 11.5 s,
 with every node within 4 µV of the earlier solution. The two sets with ``gminsteps=0`` are
-therefore tried first, and the earlier ones follow them.
+therefore tried first, and the earlier ones follow them. At ss_hot source stepping alone now
+solves the operating point without the shunts and the larger gmin, in 29 s against 132 s for
+the failed defaults and the second set. The divider's dynamic nodes start up to 0.19 V from
+where the second set left them, which moves the first feedback edge by 1.6 ps and the last
+offset of the transistor run by 0.46 ps, and every held node starts where it did. ff_cold and
+ff_hot have not yet been run with this list.
+
 Under ``uic`` the kit inverters' outputs start at 0 V and cross mid-supply within a few ps of
 power-up, so the bench ignores edges before the first planned reference edge.

@@ -275,8 +275,7 @@ def retry_at_finer_step(name, attempt, step, finer, report=say):
 
 # Solver settings tried in turn for an operating point with a ring held for its kick, where
 # the VCO's MOS capacitors can make the matrix singular. The defaults solve it at tt, and
-# 1 GOhm from every node to ground (0.4 nA on vctrl) with a larger gmin at ss_cold, ss_hot and
-# ff_cold.
+# elsewhere it can need 1 GOhm from every node to ground (0.4 nA on vctrl) with a larger gmin.
 # gminsteps=0 skips both gmin stepping methods and goes straight to source stepping. That
 # gave the same solution to within 0.2 mV at tt, where ngspice ends up in source stepping
 # anyway, and at ss_cold, where the second set used to solve by gmin stepping, in a fifth to
