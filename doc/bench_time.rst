@@ -1032,15 +1032,20 @@ same as before apart from its ``.option`` line.
    * - ss_hot
      - 0.340 ns
      - 163 s / 29 s
+   * - ff_cold
+     - 1.852 ns
+     - 127 s / 47 s
 
 At tt both pre-runs ran one after the other from copies of the bench's decks, with the
 operating point of each bench's own settings. At ss_cold the figures come from the file times
 of the two bench runs, and they include the failed attempt at the defaults (60 s before, 14 s
 now). At ss_hot the earlier pre-run failed with the defaults and solved with the second set,
-and the present one solved with ``gminsteps=0`` alone.
+and the present one solved with ``gminsteps=0`` alone. The ss_hot and ff_cold figures also come
+from file times.
 
 The loop bench as a whole, before and after both changes (revisions 3e9c89f and 284efd1, the
-ss_hot pair run one after the other):
+ss_hot and ff_cold pairs each run one after the other). ff_hot has not been run with the
+change.
 
 .. list-table::
    :header-rows: 1
@@ -1049,56 +1054,67 @@ ss_hot pair run one after the other):
      - tt, before / now
      - ss_cold, before / now
      - ss_hot, before / now
+     - ff_cold, before / now
    * - ``phase_error_ps``, ``model_error_pct``, ``locked``
      - -0.932, 11.238, 1 / the same
      - -0.369, 7.306, 1 / the same
      - -2.359, 2.652, 1 / the same
+     - -3.110, 2.402, 1 / the same
    * - ``check_initial_error_ps``
      - 18.1165 / 18.1165
      - 16.6013 / 16.6021
      - 13.4996 / 13.4794
+     - 18.1227 / 18.1222
    * - ``check_final_error_ps``
      - -0.83720 / -0.83721
      - -2.4813 / -2.4703
      - -3.6491 / -4.1042
+     - -11.2813 / -11.2759
    * - ``correction_mv``
      - -0.90072 / -0.90073
      - -0.93227 / -0.93325
      - -0.74389 / -0.66850
+     - -0.65436 / -0.65469
    * - ``power_mw``
      - 2.06623 / 2.06623
      - 1.48939 / 1.48941
      - 1.38053 / 1.38025
+     - 3.21571 / 3.21575
    * - pre-run and transistor run, file times
      - 65 + 428 s / 43 + 405 s
      - 108 + 408 s / 37 + 309 s
      - 163 + 544 s / 29 + 472 s
+     - 127 + 562 s / 47 + 386 s
    * - settling run, file times (same decks)
      - 209 s / 312 s
      - 312 s / 369 s
      - 348 s / 330 s
+     - 267 s / 299 s
    * - ``cpu_s``
      - 750 / 820
      - 874 / 764
      - 1122 / 889
+     - 1008 / 790
 
 Every figure of the fit and the settling run, and so ``phase_error_ps`` and
 ``model_error_pct``, is unchanged to the printed digits, because their decks did not change. At
-tt and ss_cold the transistor run's deck differs only in its ``.option`` line and starts from
-the same solution, and its figures moved by 0.011 ps and 0.001 mV at most. At ss_hot the
-transistor run now solves its operating point without the 1 GΩ shunts and the larger gmin of
-the second set, and the divider's dynamic nodes start elsewhere (up to 0.19 V apart), while
-vctrl and every held node start where they did. The first feedback edge came 1.6 ps later,
-``check_final_error_ps`` moved by 0.46 ps and ``correction_mv`` by 0.075 mV, inside the 40 ps
-that the check allows, and ``power_mw`` by 0.02 %. ``locked`` is 1 in every run. The settling
-run, whose deck is the same in both, took 49 % longer in the present run at tt and 18 % at
-ss_cold, which is the load of other simulations on the machine, so the ``cpu_s`` pair at tt
-shows the load rather than the cut. The CPU that the two changes save is the difference of the
-decks timed alone, about 72 s at tt and 66 s at ss_cold (39.1 − 4.7 s twice and about 3 s of
-pre-run at tt, 71.1 − 26.9 s and 2.2 s of operating point and about 20 s of pre-run at ss_cold,
-where the first feedback edge came 3.1 ns before the old stop). At ss_hot, where the pair ran
-under about the same load, the pre-run and transistor run took 206 s less, and the bench 0.79
-of its earlier CPU.
+tt, ss_cold and ff_cold the transistor run's deck differs only in its ``.option`` line and
+starts from the same solution, and its figures moved by 0.011 ps and 0.001 mV at most. At
+ss_hot the transistor run now solves its operating point without the 1 GΩ shunts and the larger
+gmin of the second set, and the divider's dynamic nodes start elsewhere (up to 0.19 V apart),
+while vctrl and every held node start where they did. The first feedback edge came 1.6 ps
+later, ``check_final_error_ps`` moved by 0.46 ps and ``correction_mv`` by 0.075 mV, inside the
+40 ps that the check allows, and ``power_mw`` by 0.02 %. ``locked`` is 1 in every run. The
+settling run, whose deck is the same in both, took 49 % longer in the present run at tt and 18
+% at ss_cold, which is the load of other simulations on the machine, so the ``cpu_s`` pair at
+tt shows the load rather than the cut. The CPU that the two changes save is the difference of
+the decks timed alone, about 72 s at tt and 66 s at ss_cold (39.1 − 4.7 s twice and about 3 s
+of pre-run at tt, 71.1 − 26.9 s and 2.2 s of operating point and about 20 s of pre-run at
+ss_cold, where the first feedback edge came 3.1 ns before the old stop). At ss_hot the pre-run
+and transistor run took 206 s less, and the bench 0.79 of its earlier CPU. At ff_cold the bench
+took 0.78 of its earlier CPU, though the earlier transistor run there, with the same decks
+apart from the operating point, took 176 s longer than the present one, more than its operating
+point can account for, so part of that is load.
 
 VCO bench, each point cut after its periods
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1257,8 +1273,8 @@ No whole run has been made with these cuts yet. The estimate below scales each b
 That run's eight parallel jobs made every bench take about 1.9 times the CPU that it takes on a
 lightly loaded machine (the loop bench at tt took 24.8 CPU-minutes there and 12.5 in the
 earlier run at tt above). The loop bench saved about 70 s a corner at tt and ss_cold and about
-200 s at ss_hot, where the defaults failed first, which counts as 2.2 to 6 minutes a corner in
-the whole run.
+200 s at ss_hot and ff_cold, where the defaults failed first, which counts as 2.2 to 6 minutes
+a corner in the whole run.
 
 .. list-table::
    :header-rows: 1
@@ -1269,8 +1285,8 @@ the whole run.
      - estimate
    * - loop
      - 134.9
-     - 0.89
-     - 120
+     - 0.86
+     - 116
    * - dcc
      - 50.1
      - 0.80 (the VCO case, about half of the bench, 0.6 to 0.7)
@@ -1286,11 +1302,11 @@ the whole run.
    * - all benches
      - 289.9
      -
-     - 253
+     - 249
 
-The benches would come to about 253 CPU-minutes, and with the jitter estimate (about 2 minutes
+The benches would come to about 249 CPU-minutes, and with the jitter estimate (about 2 minutes
 a corner in the model bench) and the controller's OpenROAD flow with its fault rerun (5 to 10
-minutes) to about 265 to 275, against the roughly 190 that a 30-minute whole run needs. Most
+minutes) to about 265 to 270, against the roughly 190 that a 30-minute whole run needs. Most
 of the rest is the loop bench, whose ten transistor cycles at a 2 ps step and settling run
 make up about 90 % of it and keep their decks. In the same way the loop bench at ss_hot, about
 31 CPU-minutes as one ngspice process at a time in the run of 57337ee, would still take about

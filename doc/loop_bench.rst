@@ -359,8 +359,9 @@ therefore tried first, and the earlier ones follow them. At ss_hot source steppi
 solves the operating point without the shunts and the larger gmin, in 29 s against 132 s for
 the failed defaults and the second set. The divider's dynamic nodes start up to 0.19 V from
 where the second set left them, which moves the first feedback edge by 1.6 ps and the last
-offset of the transistor run by 0.46 ps, and every held node starts where it did. ff_cold and
-ff_hot have not yet been run with this list.
+offset of the transistor run by 0.46 ps, and every held node starts where it did. At ff_cold
+the second set with ``gminsteps=0`` solves it, as at ss_cold. ff_hot has not yet been run with
+this list.
 
 Under ``uic`` the kit inverters' outputs start at 0 V and cross mid-supply within a few ps of
 power-up, so the bench ignores edges before the first planned reference edge.
