@@ -295,7 +295,11 @@ settling run again. The VCO fit runs were 3 ns long and measured from 1 ns. In t
 waveforms of the five fit runs of a tt bench run, the frequency over two whole periods from
 0.4 ns already agreed with the 1 to 3 ns figure within 0.005 %, so each fit run now lasts
 1.5 ns. The pre-run, which only finds the first feedback edge, went from 6 to 5 ns, one
-divider period of a 4 GHz ring after the first 0.3 ns. Larger step limits for the settling and transistor runs
+divider period of a 4 GHz ring after the first 0.3 ns. It now writes fb to a raw file, which
+the bench reads while it runs, and the process is killed once fb has risen. The edge is taken
+from the points before the kill, so it does not depend on when the process stops. ngspice
+writes the file in blocks of 4 kB (256 points of fb), so the run goes on for up to about
+0.5 ns past the edge before the bench sees it. Larger step limits for the settling and transistor runs
 were tried and are not used (failure note "Loop bench: larger step limits"), and so were
 coarser grids and tolerances for the settling run (failure note "Loop: coarser steps between
 the edges of the settling run").
@@ -338,6 +342,26 @@ The settling run and the VCO fit start from power-up (``uic``). The operating po
 PFD latches and the bias loop alone did not converge at any corner once the PFD drivers were
 sized for the pump, and that of a ring is its metastable point, so the VCO fit kicks one ring
 node. The transistor run instead solves its operating point with the settled state held, as
-described above, with ``gmin=1e-10``, ``rshunt=1e9`` and ``itl1=500``.
+described above. The bench tries the solver settings of ``maklink.spice.SOLVER_OPTIONS`` in
+turn on the pre-run and keeps the first that solves it. Before the list below, the defaults
+solved it at tt, and ss_cold, ss_hot and ff_cold needed ``gmin=1e-10``, ``rshunt=1e9`` and
+``itl1=500``.
+
+With the defaults, ngspice first runs dynamic gmin stepping and then true gmin stepping, and
+both fail on this deck before source stepping solves it. At tt that took 3351 Newton
+iterations and 39 s of CPU, once for the pre-run and once more for the transistor run. With
+``gminsteps=0`` ngspice goes straight to source stepping, which gave the same solution (every
+node within 0.2 mV, the largest on the divider's dynamic nodes) in 376 iterations and 4.7 s.
+At ss_cold the defaults fail altogether, and the second set used to solve the operating point
+by gmin stepping. The same set with ``gminsteps=0`` solved it by source stepping in 11.5 s,
+with every node within 4 µV of the earlier solution. The two sets with ``gminsteps=0`` are
+therefore tried first, and the earlier ones follow them. At ss_hot source stepping alone now
+solves the operating point without the shunts and the larger gmin, in 29 s against 132 s for
+the failed defaults and the second set. The divider's dynamic nodes start up to 0.19 V from
+where the second set left them, which moves the first feedback edge by 1.6 ps and the last
+offset of the transistor run by 0.46 ps, and every held node starts where it did. At ff_cold
+the second set with ``gminsteps=0`` solves it, as at ss_cold. ff_hot has not yet been run with
+this list.
+
 Under ``uic`` the kit inverters' outputs start at 0 V and cross mid-supply within a few ps of
 power-up, so the bench ignores edges before the first planned reference edge.
