@@ -62,7 +62,7 @@ def test_known_run(config, tmp_path):
     assert "random_jitter" not in values
 
     ran = {"model": {"tt", "ss_cold"}, "pump": {"tt", "ff_hot"}}
-    lines = datasheet.results_section(config, statuses, values, datasheet.read_pending(), "a test run", ran)
+    lines = datasheet.results_section(config, statuses, values, datasheet.read_pending(CASES / "datasheet_pending.txt"), "a test run", ran)
     table = {line.split(" | ")[0].strip("| "): line for line in lines if line.startswith("| ")}
     assert "| 15.2 (0.425) | 10 (0.625) | not run |" in table["loop_bandwidth"]
     assert "| 60 (5) | 52 (−3) |" in table["phase_margin"]
