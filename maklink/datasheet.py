@@ -230,18 +230,23 @@ def read_table(path, rows):
     lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
     if len(lines) < 3 or split_cells(lines[0]) != TABLE_HEADER or set(lines[1]) - set("|-"):
         raise DatasheetError(f"{path}: no table of {', '.join(TABLE_HEADER)} with rows")
-    by_words = {row.about or row.name: row for row in rows}
+    # rows that share their words (lock_typical and lock) come in the configuration's order
+    by_words = {}
+    for row in rows:
+        by_words.setdefault(row.about or row.name, []).append(row)
     found = {}
     for line in lines[2:]:
         cells = split_cells(line)
         if cells is None or len(cells) != len(TABLE_HEADER):
             raise DatasheetError(f"{path}: garbled line {line!r}")
         words, limits, _, unit, _, _, _, status = cells
-        row = by_words.get(words)
-        if row is None:
+        same = by_words.get(words)
+        if same is None:
             raise DatasheetError(f"{path}: no row of the configuration reads {words!r}")
-        if row.name in found:
-            raise DatasheetError(f"{path}: {row.name} is listed twice")
+        left = [row for row in same if row.name not in found]
+        if not left:
+            raise DatasheetError(f"{path}: {same[-1].name} is listed twice")
+        row = left[0]
         if limits != row.signoff_limits() or unit != row.unit:
             raise DatasheetError(f"{path}: {row.name} reads {limits} {unit}, the configuration {row.signoff_limits()} {row.unit}")
         match = STATUS.match(status)

@@ -182,3 +182,11 @@ def test_main_fails_without_a_table(tmp_path):
     with pytest.raises(datasheet.DatasheetError, match="table.md"):
         datasheet.main(["--run", str(run.folders[0]), "--revision", "test", "--out", str(tmp_path / "sheet.md"),
                         "--images", str(tmp_path / "img")])
+
+
+def test_rows_that_share_their_words_follow_the_configuration(config):
+    # lock_typical comes before lock in the limits, and both read the same words
+    statuses = datasheet.read_table(CASES / "datasheet_table_lock_rows.md", config["rows"])
+    assert statuses == {"lock_typical": "met", "lock": "missed"}
+    with pytest.raises(datasheet.DatasheetError, match="listed twice"):
+        datasheet.read_table(CASES / "datasheet_table_lock_thrice.md", config["rows"])
