@@ -975,6 +975,10 @@ to source stepping (loop bench notes, "Simulator settings").
      - defaults, failed, then the second set / ``gminsteps=0``
      - 57.4 s + 74.8 s / 28.8 s
      - 0.19 V on the divider's dynamic nodes, vctrl and the held nodes unchanged
+   * - loop pre-run at ff_hot
+     - defaults / ``gminsteps=0``
+     - 51.2 s / 3.7 s
+     - 9 µV
    * - DCC VCO case at tt
      - defaults / ``gminsteps=0``
      - 11.1 s / 0.85 s
@@ -1044,8 +1048,8 @@ and the present one solved with ``gminsteps=0`` alone. The ss_hot and ff_cold fi
 from file times.
 
 The loop bench as a whole, before and after both changes (revisions 3e9c89f and 284efd1, the
-ss_hot and ff_cold pairs each run one after the other). ff_hot has not been run with the
-change.
+ss_hot and ff_cold pairs each run one after the other). At ff_hot only the present bench was
+run, and its operating point is that of the defaults within 9 µV (table above).
 
 .. list-table::
    :header-rows: 1

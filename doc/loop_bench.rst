@@ -360,8 +360,8 @@ solves the operating point without the shunts and the larger gmin, in 29 s again
 the failed defaults and the second set. The divider's dynamic nodes start up to 0.19 V from
 where the second set left them, which moves the first feedback edge by 1.6 ps and the last
 offset of the transistor run by 0.46 ps, and every held node starts where it did. At ff_cold
-the second set with ``gminsteps=0`` solves it, as at ss_cold. ff_hot has not yet been run with
-this list.
+the second set with ``gminsteps=0`` solves it, as at ss_cold, and at ff_hot ``gminsteps=0``
+alone gives the solution of the defaults within 9 µV in 3.7 s against 51 s.
 
 Under ``uic`` the kit inverters' outputs start at 0 V and cross mid-supply within a few ps of
 power-up, so the bench ignores edges before the first planned reference edge.
