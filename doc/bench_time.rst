@@ -1272,7 +1272,8 @@ Tried and not used
 Estimate for the whole run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-No whole run has been made with these cuts yet. The estimate below scales each bench's
+This estimate was made before the whole run of c381db4 (last section), whose benches took
+less CPU than it expected. It scales each bench's
 ``cpu_s`` in the clean-clone run of 57337ee by the share that the cut saved in the runs above.
 That run's eight parallel jobs made every bench take about 1.9 times the CPU that it takes on a
 lightly loaded machine (the loop bench at tt took 24.8 CPU-minutes there and 12.5 in the
@@ -1319,18 +1320,16 @@ make up about 90 % of it and keep their decks. In the same way the loop bench at
 The whole run
 -------------
 
-``bash .ci/run`` on a clean clone of revision 57337ee took 43.2 minutes on 8 cores with
-nothing else running on the machine, and 312 CPU-minutes of user and system time
-(``/usr/bin/time -v`` around it). ``signoff run`` reports 2243 s for its spec check and
-327 s for the three planted faults, which run after it. Installing and ``make test`` took
-the rest. The run of revision 5493435, before the cuts of this section's benches and before
-the resized pump, the VCO's new output stage and the DCC's VCO-driven case, took 49.1 minutes
-and 316 CPU-minutes. The run of cd4c8f7, before the spur bench, the pump's mismatch run and
-the DCC fault, took 30.9 minutes.
+``bash .ci/run`` on a clean clone of revision c381db4, with the controller's flow, the jitter
+estimate and the cuts above, took 32.9 minutes on 8 cores and 217 CPU-minutes of user and
+system time (``/usr/bin/time -v`` around it, with an empty HOME and nothing else running on the
+machine). ``signoff run`` reports 1629 s for its spec check and 329 s for the four planted
+faults, which run after it, and ends with SIGNOFF PASS. Installing and ``make test`` took the
+rest. The run of 57337ee, before the flow, the jitter estimate and these cuts, took 43.2 minutes
+and 312 CPU-minutes.
 
-The run's report.json gives the seconds of each check, not of each bench, so every bench
-prints its own CPU as ``cpu_s`` (its own process and every ngspice run it waited for), and the
-table below takes that figure, in minutes, from each bench's command log in the same run.
+The table takes each bench's ``cpu_s``, in minutes, from its command log in that run. The model
+bench now carries the jitter estimate, about 2 CPU-minutes a corner.
 
 .. list-table::
    :header-rows: 1
@@ -1342,65 +1341,84 @@ table below takes that figure, in minutes, from each bench's command log in the 
      - ff_cold
      - ff_hot
    * - loop
-     - 24.8
-     - 27.0
-     - 30.9
-     - 25.6
-     - 26.6
+     - 15.4
+     - 17.2
+     - 16.7
+     - 16.1
+     - 16.0
    * - dcc
-     - 9.9
-     - 8.4
-     - 11.0
-     - 8.7
-     - 12.1
-   * - vco
-     - 7.2
-     - 7.1
-     - 6.6
-     - 7.9
-     - 7.1
-   * - spur
-     - 4.0
-     - 4.2
-     - 4.0
-     - 4.4
-     - 3.8
+     - 5.6
+     - 5.6
+     - 6.4
+     - 5.0
+     - 6.0
    * - model
-     - 3.4
-     - 3.1
+     - 4.9
+     - 4.7
+     - 4.2
+     - 4.6
+     - 4.2
+   * - vco
      - 3.2
-     - 3.9
-     - 3.5
-   * - div
-     - 2.2
-     - 2.2
-     - 2.1
-     - 4.0
+     - 3.3
+     - 3.6
      - 3.1
+     - 3.0
+   * - spur
+     - 2.8
+     - 2.8
+     - 2.3
+     - 2.8
+     - 2.4
+   * - div
+     - 1.1
+     - 1.0
+     - 1.0
+     - 2.2
+     - 1.6
    * - pump
-     - 1.9
-     - 2.1
-     - 1.6
-     - 2.0
-     - 1.7
-   * - pfd
-     - 1.6
-     - 1.8
-     - 1.6
-     - 1.4
+     - 1.2
+     - 1.3
+     - 1.3
      - 1.5
+     - 1.2
+   * - pfd
+     - 1.0
+     - 1.1
+     - 1.0
+     - 0.9
+     - 0.9
+   * - flow
+     - 11.9 (once)
+     -
+     -
+     -
+     -
    * - logic
-     - 0.7 (once)
+     - 0.4 (once)
      -
      -
      -
      -
 
-The benches add up to 290 CPU-minutes. The loop bench is 46 % of that and still the long
-pole: three of its runs started in the first wave of eight, and two about 6 minutes later when
-the VCO benches ended. The DCC bench grew from about 5 to 8 to 12 minutes a corner with its
-VCO-driven case, whose every time point carries the ring's transistors, and the VCO bench by
-about one minute with its output duty runs and the new output stage. The spur, divider and
-model benches came down. The faults took 5.5 minutes against 7.7, mostly because the pump
-fault's five model runs (two corners at a time) are shorter now that the model bench runs its
-decks three at a time. The run is inside the 45 minutes allowed but over the 30 that the specification aims at.
+The benches add up to 194 CPU-minutes. Every bench took less CPU than the estimate above
+expected. The loop bench in particular took 15 to 17 CPU-minutes a corner against 25 to 31 in
+the run of 57337ee, partly from its own cuts and partly because the machine was less loaded
+while it ran (the VCO bench, which starts beside it, now ends after about 3 minutes).
+
+The run's folders give each job's start and end. The spec check begins with the VCO bench at
+five corners and the loop bench at tt, ss_cold and ss_hot. The loop bench at ff_cold and ff_hot
+starts when the VCO jobs end, at 2.9 minutes, and the five loop jobs end between 18.1 and 20.9
+minutes, taking 17.5 to 19.9 minutes each. Every other bench has ended by 23.7 minutes, except
+the flow. signoff starts the jobs in the order in which the locked rows name their benches,
+so the flow, whose rows come after the model's and the controller bench's, starts at 20.4
+minutes, after the loop bench at ss_cold, and takes 7.0 minutes (2:10 of it in detailed
+routing on 4 threads). It ends the spec check at 27.5 minutes. The faults then take 5.5
+minutes, of which the flow's fault rerun is the longest.
+
+The run is inside the 45 minutes allowed and 2.9 minutes over the 30 that the specification
+aims at. Started at the beginning of the run, the flow would have ended inside the loop
+benches' time and the spec check near 23.7 minutes, but the order of the jobs follows the locked
+rows and can't be changed from the project's configuration (see "Order of the jobs in a whole
+run" above). What is left is the flow's own time on the critical path twice (its bench and its
+fault), and the loop bench at about 18 minutes of wall time a corner.

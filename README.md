@@ -36,7 +36,7 @@ every corner with its limit and margin, the pins, modes and registers, the area 
 | loop bandwidth after trim, N = 14, 16 and 18 | 11.6 to 14.0 MHz | model bench, every corner (model) |
 | phase margin after trim | 65.8° to 68.7° | model bench, every corner (model) |
 | cold-start lock from reset release, band search and trim included | 2.11 to 2.27 µs | model bench, every corner, controller RTL in Icarus (model) |
-| random jitter 100 kHz to 125 MHz, N = 14, 16 and 18 | 0.45 to 0.79 ps rms (limit 5), a model estimate from the ISF and .noise | model bench, every corner, revision c71de08 (model, with the ISF and device noise from schematic runs), `doc/jitter.rst` |
+| random jitter 100 kHz to 125 MHz, N = 14, 16 and 18 | 0.45 to 0.79 ps rms (limit 5), a model estimate from the ISF and .noise, worst at ss_hot | model bench, every corner (model, with the ISF and device noise from schematic runs), `doc/jitter.rst` |
 | pump net charge a cycle over Icp at vctrl 0.24 and 0.46 V | −3.2 to +1.2 ps | pump bench, every corner (schematic) |
 | static error predicted from the pump's net charge, against the loop bench | within 0.45 ps at every corner | `make phase-error` on the whole run (schematic), `doc/phase_error.rst` |
 | pump UP/DN current mismatch over vctrl 0.2 to 0.5 V, worst of 8 seeds (stretch row, 3 %) | 4.4 to 7.8 %, not met | pump bench, every corner, mismatch run (schematic) |
@@ -46,16 +46,17 @@ every corner with its limit and margin, the pins, modes and registers, the area 
 | output duty into 50 fF, DCC driven by the transistor VCO at 4.5 GHz | 49.9 to 50.4 % | dcc bench, every corner (schematic) |
 | with every wire load doubled: spur, static error, duty at tt and the least-margin corner | −64.1 dBc, −3.8 ps, 50.7 % at worst, every row met | `make wire2x` (schematic with doubled wire-load estimates), `doc/wire2x.rst` |
 | controller bench, 25 cases | 0 failures, 0 unknown outputs after reset | logic bench (RTL in Icarus, model tt plant) |
+| controller through the stock OpenROAD flow, clk_ref 4 ns and cnt_clk 300 ps, 5 % derate | setup slack +21.2 ps (slow) and +143.0 ps (fast), hold slack +54.6 ps (slow) and +21.1 ps (fast), 0 router violations, 2282 cells in 261.8 µm² | flow bench (routed layout with OpenRCX parasitics, kit Liberty at its slow and fast corners), `doc/flow.rst` |
+| planted faults (pump outputs swapped, DCC detector swapped, band search sign, flow repairing only the fast corner) | all four caught; the last gives −128.7 ps of slow-corner setup slack | faults of the same run |
 | divider count, every div_sel at its lock frequency and at 6.5 GHz | exact | div bench, every corner (schematic) |
 | PFD overlap into the pump's gate load | 70 ps (95 ps at ss_hot) | pfd bench, every corner (schematic) |
 | VCO range within vctrl 0.2 to 0.5 V | 2.45 to 6.70 GHz, 41 % least band overlap | vco bench at tt (schematic) |
-| whole CI (`bash .ci/run`) on 8 cores | 43.2 minutes, 312 CPU-minutes (45 allowed, 30 aimed at) | clean clone, `doc/bench_time.rst` |
+| whole CI (`bash .ci/run`) on 8 cores | 32.9 minutes, 217 CPU-minutes, SIGNOFF PASS (45 allowed, 30 aimed at) | clean clone, `doc/bench_time.rst` |
 
 Every figure in the table comes from the whole `signoff run` of `bash .ci/run` on a clean
-clone of revision 57337ee, except the doubled-wire row, which `make wire2x` made on revision
-8e39e26 with the same netlists, and the random jitter row, which comes from `signoff sim
-signoff/maklink.toml model` at each corner on revision c71de08. The controller's OpenROAD flow
-has its own notes (`doc/flow.rst`).
+clone of revision c381db4, except the doubled-wire row, which `make wire2x` made on revision
+8e39e26 with the same analog netlists. The random jitter estimate has its own notes
+(`doc/jitter.rst`), and so has the controller's OpenROAD flow (`doc/flow.rst`).
 
 The loop bench runs in the two parts that the specification allows when the whole
 transistor loop would take more than 30 minutes a corner, a settling run with a behavioural
@@ -65,18 +66,18 @@ notes (`doc/loop_bench.rst`). The loop model (`maklink/model.py`, `doc/model.rst
 calibration controller (`rtl/pll_ctrl.sv`, `doc/controller.rst`) are described in their own
 notes, the pump in `doc/pump.rst`, and the duty-cycle corrector in `doc/dcc.rst`.
 
-![Settling run at tt](doc/img/lock_tt.png)
+![Settling run at tt](doc/img/datasheet_lock.png)
 
-The settling run at tt (`signoff sim signoff/maklink.toml loop --corner tt`, schematic,
-behavioural oscillator and divider fitted to the transistor VCO): the offset of the feedback
-edge after the reference edge at each reference cycle, and vctrl with the top of C1.
+The loop bench's settling run at tt in the whole run of c381db4 (schematic, behavioural
+oscillator and divider fitted to the transistor VCO): the offset of the feedback edge after the
+reference edge at each reference cycle, and vctrl with the top of C1.
 
-![VCO tuning curves at tt](doc/img/tuning_tt.png)
+![VCO tuning curves over the corners](doc/img/datasheet_tuning.png)
 
-Tuning curves of the 16 bands at tt from the VCO bench of the earlier `signoff run`, which
-swept seven vctrl points a band (schematic), with the 3.5 to 4.5 GHz output range shaded. The
-VCO bench now runs only the points its rows read. Both plots are made by `doc/plots.py` from
-the benches' run folders.
+Tuning curves of the 16 bands at every corner from the VCO bench of the same run (schematic),
+with the 3.5 to 4.5 GHz output range shaded. The bench runs each band at vctrl 0.2 and 0.5 V
+(bands 0 and 15 and the band nearest 4.5 GHz at 0.35 V as well), and the lines join those points.
+Both plots are made by `make datasheet` through `doc/plots.py`, with the others of the datasheet.
 
 ## Setting up and running
 
