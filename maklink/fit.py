@@ -50,8 +50,8 @@ FORCE_BITS = {0: (0, 0), 1: (1, 0), 2: (0, 1), 3: (1, 1)}
 GENERATOR = "signoff sim signoff/maklink.toml model --corner {corner} (maklink.fit.model_bench)"
 
 
-def _bits(value, width):
-    return ["hi" if (value >> bit) & 1 else "lo" for bit in range(width)]
+def _bits(value, width, high="hi", low="lo"):
+    return [high if (value >> bit) & 1 else low for bit in range(width)]
 
 
 def _supplies():

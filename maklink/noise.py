@@ -53,10 +53,6 @@ ESTIMATE = ("random jitter: a model estimate from the VCO's ISF and .noise devic
             "not a noise simulation")
 
 
-def _bits(value, width, high="hi", low="lo"):
-    return " ".join(high if (value >> bit) & 1 else low for bit in range(width))
-
-
 # ---------------------------------------------------------------------------
 # ISF from charge kicks
 
@@ -167,7 +163,7 @@ vbench vddb 0 {vdd:.5f}
 xtiehi 0 vddb hi TIEHIx1_ASAP7_75t_R
 xtielo 0 vddb lo TIELOx1_ASAP7_75t_R
 vcontrol vctrl 0 {vctrl:.5f} ac 1
-xvco vdd 0 vctrl {_bits(band, 4)} vco_out vco_outb vco
+xvco vdd 0 vctrl {' '.join(fit._bits(band, 4))} vco_out vco_outb vco
 
 * ring held at the sampled phase, and the currents into a1 and the rail as voltages
 {holds}
@@ -200,7 +196,7 @@ def pump_noise_deck(cases, vdd, record):
             f"* N = {divide}, code {code}",
             f"xtiehi_{name} 0 vddb {high} TIEHIx1_ASAP7_75t_R",
             f"xtielo_{name} 0 vddb {low} TIELOx1_ASAP7_75t_R",
-            f"xbias_{name} vdd 0 {_bits(code, 6, high, low)} {low} {low} ibias_{name} vtap_{name} "
+            f"xbias_{name} vdd 0 {' '.join(fit._bits(code, 6, high, low))} {low} {low} ibias_{name} vtap_{name} "
             f"force_{name} forceb_{name} bias",
             f"xcp_{name} vdd 0 {high} {low} {high} {low} {high} ibias_{name} out_{name} cp",
             f"vmeter_{name} out_{name} held_{name} 0",
