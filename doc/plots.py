@@ -57,10 +57,8 @@ def save(figure, out):
 
 
 def tuning(table, out):
-    rows = list(csv.DictReader(open(need(table))))
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-    for band in sorted({int(row["band"]) for row in rows}):
-        points = sorted((float(r["vctrl_v"]), float(r["frequency_ghz"])) for r in rows if int(r["band"]) == band)
+    for band, points in band_points(table).items():
         axes.plot(*zip(*points), marker=".", linewidth=1, label=str(band) if band % 3 == 0 else None)
     axes.axhspan(3.5, 4.5, color="0.9")
     dress(axes, "vctrl (V)", "frequency (GHz)", title="band", ncol=2)
