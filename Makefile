@@ -3,7 +3,7 @@ CONFIG := signoff/maklink.toml
 PYTHON ?= python3
 BENCHES := loop model vco pump div pfd bias dcc spur
 
-.PHONY: test signoff logic flow phase-error wire2x datasheet $(BENCHES)
+.PHONY: test signoff logic flow phase-error wire2x pushing datasheet $(BENCHES)
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -34,6 +34,12 @@ VALUES ?= build/signoff/maklink/spec/values.csv
 VALUES_RUN ?= the whole signoff run in build/signoff/maklink
 wire2x:
 	$(PYTHON) -m maklink.wire2x --values $(VALUES) --values-run "$(VALUES_RUN)"
+
+# the VCO's supply pushing split by supply group, outside CI, at the 4.5 GHz point that a VCO
+# bench run at the same corner found, e.g. make pushing CORNER=ss_hot VCO_RUN=build/runs/vco/ss_hot
+VCO_RUN ?= build/signoff/maklink.sim.vco/spec/vco/$(CORNER)
+pushing:
+	$(PYTHON) -m maklink.pushing --corner $(CORNER) --vco-run $(VCO_RUN)
 
 # doc/datasheet.md and its plots from a whole signoff run's tables and run folders, e.g.
 # make datasheet RUN=../clone/build/signoff/maklink REVISION=3e9c89f

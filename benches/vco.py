@@ -8,7 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from maklink import spice, waveform  # noqa: E402
+from maklink import jitter, spice, waveform  # noqa: E402
 
 BANDS = range(16)
 WINDOW = (0.2, 0.5)
@@ -68,16 +68,19 @@ Cwire_outb outb vss {{1e-15*wire_scale}}
 """
 
 
-def duty_deck(band, vctrl, vdd):
+def duty_deck(band, vctrl, vdd, supply=None, tag=""):
+    """The loop's loads on out and outb. SUPPLY moves vdd of the VCO and its loads, the tie
+    cells stay on the corner's supply."""
     stop = 0.1e-9 + (DUTY_PERIODS + 1.5) / (TARGET_GHZ * 1e9)
     ties = "\n".join(
         f"Xtie{bit} vss vdd_bench band{bit} "
         + ("TIEHIx1_ASAP7_75t_R" if band >> bit & 1 else "TIELOx1_ASAP7_75t_R")
         for bit in range(4)
     )
-    return f"""maklink vco duty band {band}
+    source = "{vdd}" if supply is None else f"{supply:.5f}"
+    return f"""maklink vco duty band {band}{tag}
 {spice.preamble()}
-vdd_source vdd 0 {{vdd}}
+vdd_source vdd 0 {source}
 vbench_source vdd_bench 0 {{vdd}}
 vss_source vss 0 0
 vctrl_source vctrl 0 {vctrl:.5f}
@@ -104,15 +107,15 @@ Cpin clk_out vss 50f
 .option method=trap
 .control
 tran {STEP:.3g} {stop:.3g} uic
-{spice.wrdata_lines(f"duty_band{band}.dat", ["v(out)", "v(outb)"])}.endc
+{spice.wrdata_lines(f"duty_band{band}{tag}.dat", ["v(out)", "v(outb)"])}.endc
 .end
 """
 
 
-def duty_point(band, vctrl, vdd, folder):
+def duty_point(band, vctrl, vdd, folder, supply=None, tag=""):
     """Frequency and the duty of out and outb at one point, over the periods after the first."""
-    spice.run(f"vco_duty_band{band}", duty_deck(band, vctrl, vdd))
-    time, data = spice.read_wrdata(folder / f"duty_band{band}.dat", ["v(out)", "v(outb)"])
+    spice.run(f"vco_duty_band{band}{tag}", duty_deck(band, vctrl, vdd, supply, tag))
+    time, data = spice.read_wrdata(folder / f"duty_band{band}{tag}.dat", ["v(out)", "v(outb)"])
     rises, frequency, out = steady(time, data["v(out)"], vdd, DUTY_PERIODS, f"band {band} duty run at {vctrl:.4f} V")
     outb = waveform.duty(time, data["v(outb)"], vdd / 2, start=rises[1])
     return band, vctrl, frequency, out, outb
@@ -226,8 +229,14 @@ def main():
     targets = {band: vctrl for band, vctrl in targets.items() if vctrl is not None}
     if not targets:
         raise spice.SimulationError(f"no band reaches {TARGET_GHZ} GHz within {WINDOW} V")
+    # the supply pushing runs share the pool with the duty points
+    supplies = {"_supply_low": vdd * (1 - jitter.SUPPLY_STEP), "_supply_high": vdd * (1 + jitter.SUPPLY_STEP)}
+    jobs = [(band, targets[band], None, "") for band in targets]
+    if target in targets:
+        jobs += [(target, targets[target], supply, tag) for tag, supply in supplies.items()]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        duty_points = list(pool.map(lambda band: duty_point(band, targets[band], vdd, folder), targets))
+        done = list(pool.map(lambda job: duty_point(job[0], job[1], vdd, folder, *job[2:]), jobs))
+    duty_points = done[:len(targets)]
 
     with open(folder / "vco_duty_4p5.csv", "w") as table:
         table.write("band,vctrl_v,frequency_ghz,out_duty_pct,outb_duty_pct\n")
@@ -239,6 +248,23 @@ def main():
         spice.figure(f"duty_4p5_outb_band{band}_pct", outb * 100)
     spice.figure("duty_4p5_min_pct", 100 * min(min(point[3:]) for point in duty_points))
     spice.figure("duty_4p5_max_pct", 100 * max(max(point[3:]) for point in duty_points))
+
+    # supply pushing at the 4.5 GHz point, vctrl held against ground
+    if target in targets:
+        low, high = done[len(targets):]
+        pushing = jitter.supply_pushing(low[2], high[2], *supplies.values())
+        spice.figure("kvdd_band", target)
+        spice.figure("kvdd_vctrl_mv", targets[target] * 1e3)
+        spice.figure("kvdd_vdd_low_mv", supplies["_supply_low"] * 1e3)
+        spice.figure("kvdd_vdd_high_mv", supplies["_supply_high"] * 1e3)
+        spice.figure("kvdd_f_low_ghz", low[2] / 1e9)
+        nominal = next(point[2] for point in duty_points if point[0] == target)
+        spice.figure("kvdd_f_nominal_ghz", nominal / 1e9)
+        spice.figure("kvdd_f_high_ghz", high[2] / 1e9)
+        spice.figure("kvdd_mhz_per_mv", pushing / 1e9)
+    else:
+        print(f"kvdd_mhz_per_mv: band {target}, whose window centre lies nearest {TARGET_GHZ} GHz, does not "
+              f"reach it within {WINDOW} V, so the supply pushing was not run")
 
     # The edges and the overlap assume each band falls monotonically from 0.2 to 0.5 V.
     for band in BANDS:

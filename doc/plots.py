@@ -22,12 +22,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from maklink import spice  # noqa: E402
+from maklink import jitter, spice  # noqa: E402
 
 SIZE = (5, 3.6)
 DPI = 100
 COLD_START_DIVIDES = (14, 16, 18)
-PHASE_NOISE_COLUMNS = ["frequency_hz", "vco", "pump", "resistor", "bias", "reference", "total"]
+PHASE_NOISE_COLUMNS = ["frequency_hz", *jitter.COLUMNS]
 
 
 class PlotInputError(RuntimeError):
@@ -170,9 +170,11 @@ def read_phase_noise(path):
 def phase_noise(folder, out):
     columns = read_phase_noise(Path(folder) / "phase_noise.csv")
     figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
-    for name in PHASE_NOISE_COLUMNS[1:-1]:
+    for name in jitter.SOURCES:
         axes.semilogx(columns["frequency_hz"], columns[name], linewidth=0.9, label=name)
     axes.semilogx(columns["frequency_hz"], columns["total"], color="k", linewidth=1.4, label="total")
+    axes.semilogx(columns["frequency_hz"], columns["supply"], color="0.4", linestyle="--", linewidth=1.1,
+                  label=f"supply, {jitter.SUPPLY_NOISE_V * 1e3:g} mV rms")
     dress(axes, "offset frequency (Hz)", "L(f) (dBc/Hz)", ncol=2)
     axes.grid(alpha=0.15, which="minor")
     save(figure, out)

@@ -758,6 +758,69 @@ def area_section(config, flow, label, netlists):
     return lines
 
 
+SUPPLY_DIVIDES = (14, 16, 18)
+
+
+def corner_figures(run, bench, corners):
+    """Figures of the bench's command log at each corner it ran, by corner."""
+    folder = run.bench(bench)
+    found = {}
+    for corner in corners:
+        if folder is None or not (folder / corner).is_dir():
+            continue
+        try:
+            found[corner] = read_figures(folder / corner / "command.log")
+        except PhaseErrorInputError as error:
+            raise DatasheetError(str(error)) from error
+    return found
+
+
+def supply_section(run, corners, revision):
+    """Supply pushing, the jitter of a flat 1 mV rms on vdd, and the supply noise for 1 ps rms."""
+    vco = corner_figures(run, "vco", corners)
+    model = corner_figures(run, "model", corners)
+    lines = ["## Supply noise", ""]
+    if not vco and not model:
+        return lines + paragraph("Not run. Neither the VCO bench nor the model bench is part of this run.")
+
+    def cell(figures, corner, name, digits=3):
+        if corner not in figures:
+            return "not run"
+        values = figures[corner].get(name)
+        return number(values[-1], digits) if values else "none"
+
+    lines += paragraph(
+        "The ring follows its supply. The VCO bench moves vdd of the VCO and its loads by ±1 % at the",
+        "4.5 GHz point of each corner (the band whose window centre lies nearest 4.5 GHz, at the vctrl",
+        "where it runs at 4.5 GHz), with vctrl held against ground, and gives the slope in MHz/mV.",
+        "The model bench measures the same slope at its own 4.5 GHz point and passes a supply noise of",
+        "1 mV rms, flat from 100 kHz to 125 MHz, through it and the loop's 1/(1 + L) to the output.",
+        "The jitter that follows is deterministic and stands beside the random jitter, not in it, and",
+        "the last column is the flat supply noise that gives 1 ps rms at the worst N.",
+        f"Pushing from the VCO bench of {run.bench_label('vco', revision)} (schematic)." if vco else
+        "The VCO bench is not part of this run.",
+        f"Jitter and tolerated noise from the model bench of {run.bench_label('model', revision)} (model, with the"
+        " ring's pushing from schematic runs)." if model else "The model bench is not part of this run.",
+    ) + [
+        "",
+        "| corner | pushing (MHz/mV) | model bench pushing (MHz/mV) | "
+        + " | ".join(f"jitter at N = {divide} (ps rms)" for divide in SUPPLY_DIVIDES)
+        + " | supply noise for 1 ps (mV rms) |",
+        "| --- | --- | --- | " + " | ".join("---" for _ in SUPPLY_DIVIDES) + " | --- |",
+    ]
+    for corner in corners:
+        if corner not in vco and corner not in model:
+            continue
+        tolerated = [values[-1] for divide in SUPPLY_DIVIDES
+                     for values in [model.get(corner, {}).get(f"supply_noise_for_1ps_n{divide}_mv")] if values]
+        least = number(min(tolerated), 3) if tolerated else ("none" if corner in model else "not run")
+        lines.append(
+            f"| {corner} | {cell(vco, corner, 'kvdd_mhz_per_mv')} | {cell(model, corner, 'supply_pushing_mhz_per_mv')} | "
+            + " | ".join(cell(model, corner, f"supply_jitter_n{divide}_ps") for divide in SUPPLY_DIVIDES)
+            + f" | {least} |")
+    return lines
+
+
 PLOT_TITLES = {
     "tuning": ("VCO tuning curves", "The VCO bench is not part of this run."),
     "lock": ("Lock transient", "The loop bench is not part of this run."),
@@ -806,6 +869,7 @@ def document(run, revision, given, config, statuses, values, pending, flow, capt
     lines += ["", MODES]
     ran = {row.bench: run.corners(row.bench) for row in config["rows"]}
     lines += results_section(config, statuses, values, pending, label, ran)
+    lines += [""] + supply_section(run, config["corners"], revision)
     flow_label = run.bench_label("flow", revision) if run.bench("flow") else label
     lines += [""] + area_section(config, flow, flow_label, clone_revision(ROOT, "spice"))
     lines += [""] + plots_section(captions)

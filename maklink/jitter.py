@@ -11,6 +11,10 @@ BOLTZMANN = 1.380649e-23
 BAND_LOW_HZ = 100e3
 BAND_HIGH_HZ = 125e6
 SOURCES = ("vco", "pump", "resistor", "bias", "reference")
+# The supply term stands beside the random sources and is never part of their total.
+COLUMNS = (*SOURCES, "total", "supply")
+SUPPLY_NOISE_V = 1e-3
+SUPPLY_STEP = 0.01
 
 
 # ISF from charge kicks
@@ -213,6 +217,45 @@ def timing_from_rate(frequencies, rate):
     return np.asarray(rate, dtype=float) / (2 * np.pi * f) ** 2
 
 
+# supply noise
+
+
+def supply_pushing(frequency_low, frequency_high, supply_low, supply_high):
+    """Slope of the ring's frequency with its supply (Hz/V) from a run at each of two supplies."""
+    values = (frequency_low, frequency_high, supply_low, supply_high)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasurementError(f"supply pushing needs two finite frequencies and supplies, got {values}")
+    if not (frequency_low > 0 and frequency_high > 0 and supply_low > 0 and supply_high > 0):
+        raise MeasurementError(f"supply pushing needs positive frequencies and supplies, got {values}")
+    if supply_high == supply_low:
+        raise MeasurementError("supply pushing needs two different supplies")
+    return (frequency_high - frequency_low) / (supply_high - supply_low)
+
+
+def flat_density(frequencies, rms, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
+    """One-sided density (V^2/Hz) that spreads RMS evenly over [LOW, HIGH], zero outside."""
+    f = np.asarray(frequencies, dtype=float)
+    if not (rms > 0 and math.isfinite(rms)) or not 0 < low < high:
+        raise MeasurementError(f"a flat density needs a positive rms and band, got {rms!r} over {low} to {high} Hz")
+    inside = (f >= low * (1 - 1e-9)) & (f <= high * (1 + 1e-9))
+    return np.where(inside, rms ** 2 / (high - low), 0.0)
+
+
+def supply_timing(frequencies, pushing_hz_per_v, carrier_hz, density):
+    """Free-running timing density (s^2/Hz) of a ring whose supply carries DENSITY (V^2/Hz)."""
+    if not (math.isfinite(pushing_hz_per_v) and carrier_hz > 0 and math.isfinite(carrier_hz)):
+        raise MeasurementError(f"supply timing needs a finite pushing and carrier, got {pushing_hz_per_v!r}, "
+                               f"{carrier_hz!r}")
+    return timing_from_rate(frequencies, (pushing_hz_per_v / carrier_hz) ** 2 * np.asarray(density, dtype=float))
+
+
+def tolerated_supply(jitter_s, rms=SUPPLY_NOISE_V, target_s=1e-12):
+    """Flat supply noise (V rms) that gives TARGET_S of jitter, from the JITTER_S that RMS gives."""
+    if not (jitter_s > 0 and math.isfinite(jitter_s)):
+        raise MeasurementError(f"supply jitter {jitter_s!r} must be positive")
+    return rms * target_s / jitter_s
+
+
 # loop transfers
 
 
@@ -274,8 +317,9 @@ def gated(white, flicker, share):
 
 
 def output_densities(point, frequencies, vco_timing, pump_current, bias_current, reference_timing,
-                     celsius):
-    """Output timing density (s^2/Hz) of each source and their sum, at FREQUENCIES."""
+                     celsius, supply_timing):
+    """Output timing density (s^2/Hz) of each source and their sum, at FREQUENCIES, and of the
+    supply, which goes through the VCO's transfer and stays out of the sum."""
     gains = transfers(point, frequencies)
     parts = {
         "vco": gains["vco"] * vco_timing,
@@ -285,15 +329,18 @@ def output_densities(point, frequencies, vco_timing, pump_current, bias_current,
         "reference": gains["reference"] * reference_timing,
     }
     parts["total"] = sum(parts[name] for name in SOURCES)
+    parts["supply"] = gains["vco"] * np.asarray(supply_timing, dtype=float)
     return parts
 
 
 def write_phase_noise(path, frequencies, parts, carrier_hz, writer):
-    """phase_noise.csv: L(f) of each source and the total at the output (dBc/Hz)."""
+    """phase_noise.csv: L(f) of each source, their total and the supply term at the output (dBc/Hz)."""
     lines = [f"# written by {writer}: single-sideband L(f) at the output in dBc/Hz, "
-             f"a model estimate from the ISF and .noise, carrier {carrier_hz / 1e9:.3f} GHz",
-             "frequency_hz," + ",".join(SOURCES) + ",total"]
-    columns = [ssb_dbc(parts[name], carrier_hz) for name in (*SOURCES, "total")]
+             f"a model estimate from the ISF and .noise, carrier {carrier_hz / 1e9:.3f} GHz, "
+             f"supply from {SUPPLY_NOISE_V * 1e3:g} mV rms flat over {BAND_LOW_HZ / 1e3:g} kHz to "
+             f"{BAND_HIGH_HZ / 1e6:g} MHz",
+             "frequency_hz," + ",".join(COLUMNS)]
+    columns = [ssb_dbc(parts[name], carrier_hz) for name in COLUMNS]
     for index, frequency in enumerate(frequencies):
         lines.append(f"{frequency:.6e}," + ",".join(f"{column[index]:.3f}" for column in columns))
     path.write_text("\n".join(lines) + "\n")

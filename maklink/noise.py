@@ -48,9 +48,14 @@ GRID = np.geomspace(jitter.BAND_LOW_HZ, jitter.BAND_HIGH_HZ, 241)
 # two at once: the ISF run is the long pole and the other decks fit beside it
 WORKERS = 2
 TARGET_HZ = 4.5e9
+# two whole periods after fit.VCO_SETTLE, with room for a slower start or a 3 % slower ring
+SUPPLY_PERIODS = 2.8
 WRITER = "signoff sim signoff/maklink.toml model --corner {corner} (maklink.noise.jitter_bench)"
 ESTIMATE = ("random jitter: a model estimate from the VCO's ISF and .noise device densities, "
             "not a noise simulation")
+SUPPLY_NOTE = (f"supply jitter: deterministic, from {jitter.SUPPLY_NOISE_V * 1e3:g} mV rms flat over "
+               f"{jitter.BAND_LOW_HZ / 1e3:g} kHz to {jitter.BAND_HIGH_HZ / 1e6:g} MHz on vdd through the ring's "
+               "measured pushing and the loop's 1/(1 + L), kept out of jitter_ps")
 
 
 # ---------------------------------------------------------------------------
@@ -127,6 +132,33 @@ def measure_isf(time, columns, node, rail, period_guess, vdd):
                for node_name in (*RING_NODES, "rail", *HEADER_NODES)}
     return {"period": period, "table": table, "rail": rail_h, "residual": residual,
             "phases": np.arange(NOISE_PHASES) / NOISE_PHASES, "samples": samples}
+
+
+# ---------------------------------------------------------------------------
+# supply pushing at the ISF point
+
+
+def supply_deck(band, vctrl, vdd, supply, record, period):
+    """The model bench's VCO deck at one vctrl, with the supply of the ring and its loads moved.
+
+    The run stops SUPPLY_PERIODS after the settling time. At the 4.5 GHz point the second period
+    after the kick is already within 0.2 % of the later ones, and the band's own stop time would
+    double the run."""
+    body = fit.vco_deck(band, [vctrl], vdd, [record])
+    line = "vsupply vdd 0 {vdd}\n"
+    tran = re.compile(r"^(tran \S+ )\S+( 0 \S+ uic)$", re.MULTILINE)
+    if body.count(line) != 1 or len(tran.findall(body)) != 1:
+        raise spice.SimulationError("the model bench's VCO deck has no single vsupply and tran line to change")
+    stop = fit.VCO_SETTLE + SUPPLY_PERIODS * period
+    body = tran.sub(lambda match: f"{match.group(1)}{stop:.4g}{match.group(2)}", body)
+    return body.replace(line, f"vsupply vdd 0 {supply:.5f}\n")
+
+
+def supply_frequency(record, supply):
+    """Frequency of vco_out over the deck's whole periods after start-up."""
+    time, columns = spice.read_wrdata(record, ["v(vco_out)"])
+    return waveform.frequency(time, columns["v(vco_out)"], supply / 2, start=fit.VCO_SETTLE,
+                              cycles=fit.VCO_PERIODS)
 
 
 # ---------------------------------------------------------------------------
@@ -460,6 +492,7 @@ def jitter_bench(model, cases, folder, corner):
     folder = Path(folder)
     vdd = corner["vdd"]
     print(ESTIMATE, flush=True)
+    print(SUPPLY_NOTE, flush=True)
 
     points = {}
     for div_sel, band, icp in cases:
@@ -489,6 +522,10 @@ def jitter_bench(model, cases, folder, corner):
             ("jitter_reference_slope", reference_slope_deck(vdd), folder)]
     pump_cases = [(divide, p["code"], p["vctrl"]) for divide, p in points.items()]
     runs.append(("jitter_pump_noise", pump_noise_deck(pump_cases, vdd, pump_record), folder))
+    supplies = {side: vdd * (1 + sign * jitter.SUPPLY_STEP) for side, sign in (("low", -1), ("high", 1))}
+    supply_records = {side: folder / f"supply_{side}.txt" for side in supplies}
+    runs += [(f"jitter_supply_{side}", supply_deck(band, vctrl, vdd, supplies[side], supply_records[side],
+                                                   period_guess), folder) for side in supplies]
     logs = spice.run_many(runs, WORKERS)
 
     time, columns = spice.read_wrdata(isf_record, PROBES)
@@ -522,6 +559,14 @@ def jitter_bench(model, cases, folder, corner):
     spice.figure("vco_flicker_corner_mhz", corner_hz / 1e6)
     spice.figure("vco_supply_share_pct", 100 * parts["supply_share"])
 
+    # supply pushing of the ring and the flat supply noise through it
+    pushed = {side: supply_frequency(supply_records[side], supplies[side]) for side in supplies}
+    pushing = jitter.supply_pushing(pushed["low"], pushed["high"], supplies["low"], supplies["high"])
+    spice.figure("supply_f_low_ghz", pushed["low"] / 1e9)
+    spice.figure("supply_f_high_ghz", pushed["high"] / 1e9)
+    spice.figure("supply_pushing_mhz_per_mv", pushing / 1e9)
+    supply = jitter.supply_timing(GRID, pushing, carrier, jitter.flat_density(GRID, jitter.SUPPLY_NOISE_V))
+
     spectrum, devices = read_noise(reference_record)
     edge_times = spice.measures(logs[2], ["edge_low", "edge_high"])
     slope = SLOPE_SPAN / (edge_times["edge_high"] - edge_times["edge_low"])
@@ -537,13 +582,18 @@ def jitter_bench(model, cases, folder, corner):
     for divide, point in points.items():
         currents = pump_currents(GRID, pump_devices, divide, model.t_on, model.fref)
         densities = jitter.output_densities(point, GRID, vco, currents["pump"], currents["bias"],
-                                            reference, corner["temp"])
-        shares = {name: jitter.rms_jitter(GRID, densities[name]) for name in (*jitter.SOURCES, "total")}
+                                            reference, corner["temp"], supply)
+        shares = {name: jitter.rms_jitter(GRID, densities[name]) for name in jitter.COLUMNS}
         results[divide] = (shares, densities)
         spice.figure("jitter_ps", shares["total"] * 1e12)
         spice.figure(f"jitter_n{divide}_ps", shares["total"] * 1e12)
         for name in jitter.SOURCES:
             spice.figure(f"jitter_{name}_n{divide}_ps", shares[name] * 1e12)
+        tolerated = jitter.tolerated_supply(shares["supply"]) * 1e3
+        spice.figure("supply_jitter_ps", shares["supply"] * 1e12)
+        spice.figure(f"supply_jitter_n{divide}_ps", shares["supply"] * 1e12)
+        spice.figure("supply_noise_for_1ps_mv", tolerated)
+        spice.figure(f"supply_noise_for_1ps_n{divide}_mv", tolerated)
     worst = max(results, key=lambda divide: results[divide][0]["total"])
     spice.figure("jitter_worst_n", worst)
     for name in jitter.SOURCES:

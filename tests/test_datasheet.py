@@ -190,3 +190,46 @@ def test_rows_that_share_their_words_follow_the_configuration(config):
     assert statuses == {"lock_typical": "met", "lock": "missed"}
     with pytest.raises(datasheet.DatasheetError, match="listed twice"):
         datasheet.read_table(CASES / "datasheet_table_lock_thrice.md", config["rows"])
+
+
+def supply_run(folder, benches):
+    spec = folder / "maklink.sim.vco+model" / "spec"
+    for bench, corners in benches.items():
+        for corner, case in corners.items():
+            (spec / bench / corner).mkdir(parents=True)
+            if case:
+                shutil.copy(CASES / case, spec / bench / corner / "command.log")
+    return datasheet.Run([spec.parent])
+
+
+def test_supply_section(tmp_path):
+    # the least tolerated noise is the worst N's (N = 14 here), whichever line comes first
+    run = supply_run(tmp_path, {"vco": {"tt": "datasheet_supply_vco.log", "ss_hot": "datasheet_supply_vco.log"},
+                                "model": {"tt": "datasheet_supply_model.log"}})
+    lines = datasheet.supply_section(run, ["tt", "ss_cold", "ss_hot"], "test")
+    rows = {line.split(" | ")[0].strip("| "): line for line in lines if line.startswith("| ")}
+    assert rows["tt"] == "| tt | 10 | 9.5 | 8 | 6.25 | 5 | 0.125 |"
+    assert rows["ss_hot"] == "| ss_hot | 10 | not run | not run | not run | not run | not run |"
+    assert "ss_cold" not in rows
+    text = "\n".join(lines)
+    assert "`signoff sim signoff/maklink.toml vco model` at revision test" in text
+
+
+def test_supply_section_with_a_figure_missing(tmp_path):
+    run = supply_run(tmp_path, {"model": {"tt": "datasheet_supply_vco.log"}})
+    rows = [line for line in datasheet.supply_section(run, ["tt"], "test") if line.startswith("| tt")]
+    assert rows == ["| tt | not run | none | none | none | none | none |"]
+
+
+def test_supply_section_needs_each_log(tmp_path):
+    run = supply_run(tmp_path, {"vco": {"tt": None}})
+    with pytest.raises(datasheet.DatasheetError, match="command.log"):
+        datasheet.supply_section(run, ["tt"], "test")
+    (run.folders[0] / "spec" / "vco" / "tt" / "command.log").write_text("kvdd_mhz_per_mv = fast\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.supply_section(run, ["tt"], "test")
+
+
+def test_supply_section_of_a_run_without_either_bench(tmp_path):
+    run = make_run(tmp_path)
+    assert datasheet.supply_section(run, ["tt"], "test")[2].startswith("Not run.")

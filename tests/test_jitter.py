@@ -147,10 +147,88 @@ def test_a_loop_with_positive_feedback_has_no_jitter():
 def test_output_densities_add_up(point):
     f = np.geomspace(LOW, HIGH, 20)
     parts = jitter.output_densities(point, f, 1e-34 * (1e6 / f) ** 2, np.full(f.size, 1e-24),
-                                    np.full(f.size, 4e-26), np.full(f.size, 1e-32), 25.0)
+                                    np.full(f.size, 4e-26), np.full(f.size, 1e-32), 25.0,
+                                    3e-34 * (1e6 / f) ** 2)
     total = sum(parts[name] for name in jitter.SOURCES)
     assert parts["total"] == pytest.approx(total)
     assert parts["bias"] == pytest.approx(parts["pump"] * 0.04)
+    # the supply goes through the VCO's transfer and stays out of the total
+    assert parts["supply"] == pytest.approx(3 * parts["vco"])
+
+
+def test_output_densities_need_the_supply(point):
+    f = np.geomspace(LOW, HIGH, 4)
+    flat = np.full(f.size, 1e-32)
+    with pytest.raises(TypeError):
+        jitter.output_densities(point, f, flat, flat, flat, flat, 25.0)
+
+
+# supply noise
+
+
+def test_supply_pushing_slope():
+    # 4.739 GHz at 0.700 V and 4.808 GHz at 0.707 V: 9.857 MHz/mV
+    assert jitter.supply_pushing(4.739e9, 4.808e9, 0.700, 0.707) / 1e9 == pytest.approx(9.857, rel=1e-3)
+    # either order of the two runs gives the same slope, and a falling ring a negative one
+    assert jitter.supply_pushing(4.808e9, 4.739e9, 0.707, 0.700) / 1e9 == pytest.approx(9.857, rel=1e-3)
+    assert jitter.supply_pushing(4.808e9, 4.739e9, 0.700, 0.707) / 1e9 == pytest.approx(-9.857, rel=1e-3)
+
+
+@pytest.mark.parametrize("values", [(4.7e9, 4.8e9, 0.7, 0.7), (math.nan, 4.8e9, 0.693, 0.707),
+                                    (4.7e9, None, 0.693, 0.707), (0.0, 4.8e9, 0.693, 0.707),
+                                    (4.7e9, 4.8e9, -0.693, 0.707)])
+def test_supply_pushing_rejects_bad_runs(values):
+    with pytest.raises(MeasurementError):
+        jitter.supply_pushing(*values)
+
+
+def test_flat_supply_density_holds_its_rms():
+    f = np.geomspace(LOW, HIGH, 50)
+    assert jitter.integrate(f, jitter.flat_density(f, 1e-3)) == pytest.approx(1e-6, rel=1e-9)
+    assert jitter.integrate(f, jitter.flat_density(f, 2e-3)) == pytest.approx(4e-6, rel=1e-9)
+    outside = jitter.flat_density(np.array([1e4, 1e6, 1e9]), 1e-3)
+    assert outside == pytest.approx([0, 1e-6 / (HIGH - LOW), 0])
+    with pytest.raises(MeasurementError):
+        jitter.flat_density(f, 0.0)
+
+
+def test_supply_jitter_of_a_free_running_ring():
+    # 10 MHz/mV at 4.5 GHz with 1 mV rms flat over the band and no loop:
+    # S = (K / f0)^2 Sv / (2 pi f)^2, whose integral is (K / f0)^2 Sv (1/LOW - 1/HIGH) / (4 pi^2)
+    gain, carrier = 1e10, 4.5e9
+    sv = 1e-6 / (HIGH - LOW)
+    f = np.geomspace(LOW, HIGH, 241)
+    timing = jitter.supply_timing(f, gain, carrier, jitter.flat_density(f, 1e-3))
+    expected = math.sqrt((gain / carrier) ** 2 * sv * (1 / LOW - 1 / HIGH)) / (2 * math.pi)
+    assert expected == pytest.approx(1.0e-10, rel=0.01)
+    assert jitter.rms_jitter(f, timing) == pytest.approx(expected, rel=1e-6)
+    # the pushing's sign does not matter, a doubled pushing doubles the jitter
+    assert jitter.rms_jitter(f, jitter.supply_timing(f, -gain, carrier, jitter.flat_density(f, 1e-3))) == \
+        pytest.approx(expected, rel=1e-6)
+    assert jitter.rms_jitter(f, jitter.supply_timing(f, 2 * gain, carrier, jitter.flat_density(f, 1e-3))) == \
+        pytest.approx(2 * expected, rel=1e-6)
+    with pytest.raises(MeasurementError):
+        jitter.supply_timing(f, math.nan, carrier, jitter.flat_density(f, 1e-3))
+
+
+def test_supply_jitter_through_the_loop(point):
+    # the loop's 1/(1 + L) takes out the slow part, so the locked figure lies below the free one
+    # and close to it when only the band above 20 MHz counts
+    f = np.geomspace(LOW, HIGH, 241)
+    timing = jitter.supply_timing(f, 1e10, 4.5e9, jitter.flat_density(f, 1e-3))
+    locked = jitter.output_densities(point, f, timing, timing, timing, timing, 25.0, timing)["supply"]
+    free = jitter.rms_jitter(f, timing)
+    assert jitter.rms_jitter(f, locked) < 0.5 * free
+    assert jitter.rms_jitter(f, locked, 40e6, HIGH) == pytest.approx(jitter.rms_jitter(f, timing, 40e6, HIGH), rel=0.1)
+
+
+def test_tolerated_supply_noise():
+    # 8 ps from 1 mV rms: 1 ps needs 0.125 mV rms
+    assert jitter.tolerated_supply(8e-12) == pytest.approx(0.125e-3)
+    assert jitter.tolerated_supply(0.5e-12, rms=2e-3) == pytest.approx(4e-3)
+    for bad in (0.0, -1e-12, math.nan):
+        with pytest.raises(MeasurementError):
+            jitter.tolerated_supply(bad)
 
 
 # ISF from kicks
@@ -327,15 +405,20 @@ def test_pump_currents_keep_the_pump_and_bias_apart():
 def test_phase_noise_file(tmp_path, point):
     f = np.geomspace(LOW, HIGH, 4)
     parts = {name: np.full(f.size, 1e-32) for name in (*jitter.SOURCES, "total")}
+    parts["supply"] = np.full(f.size, 4e-32)
     path = tmp_path / "phase_noise.csv"
     jitter.write_phase_noise(path, f, parts, 4.5e9, "the model bench")
     lines = path.read_text().splitlines()
     assert lines[0].startswith("# written by the model bench")
-    assert lines[1] == "frequency_hz,vco,pump,resistor,bias,reference,total"
+    assert lines[1] == "frequency_hz,vco,pump,resistor,bias,reference,total,supply"
     values = [float(x) for x in lines[2].split(",")]
     assert values[0] == pytest.approx(1e5)
     assert values[1] == pytest.approx(10 * math.log10(0.5 * (2 * math.pi * 4.5e9) ** 2 * 1e-32), abs=1e-3)
+    assert values[-1] - values[1] == pytest.approx(10 * math.log10(4), abs=1e-3)
     assert len(lines) == 2 + f.size
+    del parts["supply"]
+    with pytest.raises(KeyError):
+        jitter.write_phase_noise(path, f, parts, 4.5e9, "the model bench")
 
 
 # ISF from a synthetic run
@@ -436,3 +519,11 @@ def test_isf_point_takes_the_trimmed_band_or_the_nearest_one():
     assert abs(vctrl - model.taps[2]) == pytest.approx(
         min(abs(model.lock_vctrl(b, 4.5e9) - model.taps[2]) for b in range(16)
             if math.isfinite(model.lock_vctrl(b, 4.5e9))))
+
+
+def test_supply_deck_moves_the_supply_and_ends_early(monkeypatch):
+    monkeypatch.setattr(spice, "preamble", lambda: "* preamble\n")
+    deck = noise.supply_deck(5, 0.3227, 0.7, 0.707, "supply_high.txt", 222e-12)
+    assert "vsupply vdd 0 0.70700\n" in deck and "vbench vddb 0 {vdd}\n" in deck
+    assert f"tran 1.5e-12 {0.2e-9 + noise.SUPPLY_PERIODS * 222e-12:.4g} 0 1.5e-12 uic" in deck
+    assert "alter vcontrol dc = 0.32270" in deck

@@ -15,6 +15,7 @@ def test_phase_noise_file(tmp_path):
     assert columns["vco"][1] == -90
     assert columns["reference"][0] == -110
     assert columns["total"][3] == pytest.approx(-129.54)
+    assert columns["supply"][2] == -85
 
     folder = tmp_path / "tt"
     folder.mkdir()
@@ -32,6 +33,7 @@ def test_garbled_phase_noise_files(tmp_path):
         "falling.csv": lines[:2] + [lines[3], lines[2], lines[4]],
         "ragged.csv": lines[:3] + ["1e6,-90,-100"] + lines[4:],
         "words.csv": lines[:3] + [lines[3].replace("-100", "low")] + lines[4:],
+        "no_supply.csv": [lines[0], lines[1].removesuffix(",supply")] + [line.rsplit(",", 1)[0] for line in lines[2:]],
     }
     for name, text in cases.items():
         (tmp_path / name).write_text("\n".join(text) + "\n")

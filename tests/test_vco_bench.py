@@ -87,3 +87,25 @@ def test_measured_span_waits_for_the_fourth_rise():
     early = time < rises[3] - 1e-12
     assert vco.measured_span(time[early], out[early], 0.7) is None
     assert vco.measured_span(time[:2], out[:2], 0.7) is None
+
+
+# supply pushing
+
+def test_supply_pushing_from_two_runs():
+    # 225 ps at 0.693 V and 215 ps at 0.707 V: (1/215 - 1/225) GHz over 14 mV = 14.76 MHz/mV
+    low = vco.steady(*square(225e-12, 0.5, 260e-12, 4), 0.693, 3, "low")[1]
+    high = vco.steady(*square(215e-12, 0.5, 260e-12, 4), 0.707, 3, "high")[1]
+    expected = (1 / 215e-12 - 1 / 225e-12) / 0.014 / 1e9
+    assert vco.jitter.supply_pushing(low, high, 0.693, 0.707) / 1e9 == pytest.approx(expected, rel=2e-3)
+    assert vco.jitter.supply_pushing(high, low, 0.707, 0.693) / 1e9 == pytest.approx(expected, rel=2e-3)
+    assert expected == pytest.approx(14.76, rel=1e-3)
+
+
+def test_duty_deck_moves_only_the_supply_it_is_given(monkeypatch):
+    monkeypatch.setattr(vco.spice, "preamble", lambda: "* preamble\n")
+    nominal = vco.duty_deck(5, 0.31, 0.7)
+    moved = vco.duty_deck(5, 0.31, 0.7, 0.707, "_supply_high")
+    assert "vdd_source vdd 0 {vdd}\n" in nominal
+    assert "vdd_source vdd 0 0.70700\n" in moved
+    assert "vbench_source vdd_bench 0 {vdd}\n" in moved
+    assert "duty_band5_supply_high.dat" in moved and "duty_band5.dat" in nominal
