@@ -27,6 +27,11 @@ Last come the output duty runs, one for each band that reaches 4.5 GHz within th
 cross 4.5 GHz, with the divider on ``out`` and the DCC and the output buffer on ``outb``, for
 0.1 ns plus 4.5 periods (failure note "VCO output duty below 50 %").
 
+Two more runs of the same form measure the supply pushing. They take the band whose window
+centre lies nearest 4.5 GHz at its 4.5 GHz vctrl, with vdd of the VCO and its loads at 99 % and
+101 % of the corner's supply and vctrl held against ground, and the tie cells on the corner's
+supply. They run in the same pool as the duty runs and took about 7 s of CPU each at tt.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 70
@@ -50,6 +55,11 @@ cross 4.5 GHz, with the divider on ``out`` and the DCC and the output buffer on 
        loads of the loop
    * - ``duty_4p5_min_pct``, ``duty_4p5_max_pct``
      - lowest and highest of those duties
+   * - ``kvdd_mhz_per_mv``, ``kvdd_band``, ``kvdd_vctrl_mv``
+     - slope of the frequency with vdd between 99 % and 101 % of the corner's supply, and the
+       point where it is taken
+   * - ``kvdd_f_low_ghz``, ``kvdd_f_nominal_ghz``, ``kvdd_f_high_ghz``, ``kvdd_vdd_low_mv``, ``kvdd_vdd_high_mv``
+     - the frequencies that the slope comes from, and the two supplies
 
 The chord gain over 0.25 to 0.45 V and its linearity need five points in every band, so the
 bench no longer prints them. It prints every figure first and then fails if a band's gain is

@@ -139,9 +139,9 @@ The reference figure is on the pessimistic side. At its trip point the inverter'
 is the stationary one with the cell's whole gain, which the output never reaches during a 10 ps
 edge.
 
-Not in the estimate: the PFD's, divider's, DCC's and output buffer's own device noise, and
-supply noise, whose deterministic pushing is finding R16 of "Design review of the
-architecture" (section "Review of the loop at every corner").
+Not in the estimate: the PFD's, divider's, DCC's and output buffer's own device noise. Noise on
+vdd is not random device noise of the IP, so it has its own figure beside the estimate (see the
+supply noise notes, ``doc/supply.rst``). It is never added into ``jitter_ps``.
 
 Integration
 -----------
@@ -177,13 +177,17 @@ What the bench prints
      - rms residual of the edge fit, and the spread of the rail kicks
    * - ``reference_edge_jitter_fs``
      - rms jitter of one reference edge
+   * - ``supply_jitter_ps``, ``supply_noise_for_1ps_mv`` and their ``_nN`` forms
+     - jitter from 1 mV rms of flat supply noise, and the supply noise that gives 1 ps rms,
+       each printed once for each N (see the supply noise notes)
    * - ``jitter_cpu_s``
      - CPU of the jitter part, its ngspice runs included
 
 The bench also prints the line "random jitter: a model estimate from the VCO's ISF and .noise
 device densities, not a noise simulation", and writes ``phase_noise.csv`` into its run folder:
-a comment line naming the bench, then ``frequency_hz,vco,pump,resistor,bias,reference,total``
-in dBc/Hz, single-sideband at the output, at the worst N.
+a comment line naming the bench, then ``frequency_hz,vco,pump,resistor,bias,reference,total,supply``
+in dBc/Hz, single-sideband at the output, at the worst N. The total is the random sources' sum
+and leaves the supply column out.
 
 Results
 -------

@@ -7,7 +7,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from maklink import jitter, spice
+from maklink import jitter, spice, waveform
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "spice" / "vco.sp"
@@ -79,12 +79,16 @@ def split_netlist(text):
 
 
 def split_deck(deck, netlist, supplies):
-    """A VCO bench duty deck with its VCO replaced by the split one, each group on its own source."""
+    """A VCO bench duty deck with its VCO replaced by the split one, each group on its own source,
+    whose current the deck writes after out and outb."""
     instance = re.compile(r"^(Xvco\s.+)\s+vco\s*$", re.MULTILINE)
-    if len(instance.findall(deck)) != 1:
-        raise PushingError("the duty deck has no single Xvco instance")
+    record = re.compile(r"^(wrdata \S+ v\(out\) v\(outb\))$", re.MULTILINE)
+    if len(instance.findall(deck)) != 1 or len(record.findall(deck)) != 1:
+        raise PushingError("the duty deck has no single Xvco instance and wrdata line")
     ports = " ".join(f"vdd_{group}" for group in supplies)
     deck = instance.sub(lambda match: f"{match.group(1)} {ports} vco_split", deck)
+    currents = " ".join(f"i(vgroup_{group})" for group in supplies)
+    deck = record.sub(lambda match: f"{match.group(1)} {currents}", deck)
     sources = "\n".join(f"vgroup_{group} vdd_{group} 0 {volts:.5f}" for group, volts in supplies.items())
     anchor = re.compile(r"^vdd_source .*$", re.MULTILINE)
     if len(anchor.findall(deck)) != 1:
@@ -92,12 +96,17 @@ def split_deck(deck, netlist, supplies):
     return anchor.sub(lambda match: f".include {netlist}\n{match.group(0)}\n{sources}", deck)
 
 
-def frequency(name, deck, record, vdd):
+def frequency(name, deck, record, vdd, groups):
+    """Frequency of out and the mean current of each group's source over the steady periods."""
     import vco
 
     spice.run(name, deck, record.parent)
-    time, data = spice.read_wrdata(record, ["v(out)", "v(outb)"])
-    return vco.steady(time, data["v(out)"], vdd, vco.DUTY_PERIODS, name)[1]
+    currents = [f"i(vgroup_{group})" for group in groups]
+    time, data = spice.read_wrdata(record, ["v(out)", "v(outb)", *currents])
+    rises, found, _ = vco.steady(time, data["v(out)"], vdd, vco.DUTY_PERIODS, name)
+    drawn = {group: waveform.average_power(time, data[current], 1.0, rises[1], rises[-1])
+             for group, current in zip(groups, currents)}
+    return found, drawn
 
 
 def bench(band, vctrl, netlist):
@@ -118,7 +127,8 @@ def bench(band, vctrl, netlist):
         deck = split_deck(vco.duty_deck(band, vctrl, vdd, tag=tag), netlist, supplies)
         jobs.append((f"vco_duty_band{band}{tag}", deck, folder / f"duty_band{band}{tag}.dat"))
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        found = dict(zip(cases, pool.map(lambda job: frequency(*job, vdd), jobs)))
+        results = dict(zip(cases, pool.map(lambda job: frequency(*job, vdd, groups), jobs)))
+    found = {case: result[0] for case, result in results.items()}
 
     step = high - vdd
     slopes = {case: (found[case] - found["nominal"]) / step / 1e9 for case in cases if case != "nominal"}
@@ -128,6 +138,8 @@ def bench(band, vctrl, netlist):
     for case, slope in slopes.items():
         spice.figure(f"pushing_f_{case}_ghz", found[case] / 1e9)
         spice.figure(f"pushing_{case}_mhz_per_mv", slope)
+    for group, current in results["nominal"][1].items():
+        spice.figure(f"pushing_current_{group}_ua", current * 1e6)
     total = sum(slopes[group] for group in groups)
     spice.figure("pushing_sum_mhz_per_mv", total)
     spice.figure("pushing_sum_over_all_pct", 100 * total / slopes["all"])

@@ -41,8 +41,10 @@ def test_a_group_with_no_device_fails():
 
 
 def test_the_deck_feeds_each_group_from_its_own_source():
-    deck = "title\nvdd_source vdd 0 {vdd}\nXvco vdd vss vctrl band0 band1 band2 band3 out outb start vco\n.end\n"
+    deck = ("title\nvdd_source vdd 0 {vdd}\nXvco vdd vss vctrl band0 band1 band2 band3 out outb start vco\n"
+            ".control\nwrdata duty_band5.dat v(out) v(outb)\n.endc\n.end\n")
     moved = pushing.split_deck(deck, "/x/vco_split.sp", {"control": 0.7, "floor": 0.707})
+    assert "wrdata duty_band5.dat v(out) v(outb) i(vgroup_control) i(vgroup_floor)\n" in moved
     assert "Xvco vdd vss vctrl band0 band1 band2 band3 out outb start vdd_control vdd_floor vco_split\n" in moved
     assert ".include /x/vco_split.sp\nvdd_source vdd 0 {vdd}\nvgroup_control vdd_control 0 0.70000\n" \
            "vgroup_floor vdd_floor 0 0.70700\n" in moved
