@@ -69,8 +69,8 @@ Cwire_outb outb vss {{1e-15*wire_scale}}
 
 
 def duty_deck(band, vctrl, vdd, supply=None, tag=""):
-    """The loop's loads on out and outb. SUPPLY moves vdd of the VCO and its loads, the tie
-    cells stay on the corner's supply."""
+    """The loop's loads on out and outb. SUPPLY moves vdd of the VCO and its loads, while the
+    tie cells stay on the corner's supply."""
     stop = 0.1e-9 + (DUTY_PERIODS + 1.5) / (TARGET_GHZ * 1e9)
     ties = "\n".join(
         f"Xtie{bit} vss vdd_bench band{bit} "

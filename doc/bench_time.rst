@@ -30,7 +30,8 @@ cross 4.5 GHz, with the divider on ``out`` and the DCC and the output buffer on 
 Two more runs of the same form measure the supply pushing. They take the band whose window
 centre lies nearest 4.5 GHz at its 4.5 GHz vctrl, with vdd of the VCO and its loads at 99 % and
 101 % of the corner's supply and vctrl held against ground, and the tie cells on the corner's
-supply. They run in the same pool as the duty runs and took about 7 s of CPU each at tt.
+supply. They run in the same pool as the duty runs, and scratch copies at tt, ss_hot and ff_cold
+took 5 to 9 s of CPU each on a shared machine.
 
 .. list-table::
    :header-rows: 1

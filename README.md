@@ -56,7 +56,9 @@ every corner with its limit and margin, the pins, modes and registers, the area 
 Every figure in the table comes from the whole `signoff run` of `bash .ci/run` on a clean
 clone of revision c381db4, except the doubled-wire row, which `make wire2x` made on revision
 8e39e26 with the same analog netlists. The random jitter estimate has its own notes
-(`doc/jitter.rst`), and so has the controller's OpenROAD flow (`doc/flow.rst`).
+(`doc/jitter.rst`), and so has the controller's OpenROAD flow (`doc/flow.rst`). The ring's
+supply pushing and the jitter that noise on vdd gives beside the random jitter are in the supply
+noise notes (`doc/supply.rst`).
 
 The loop bench runs in the two parts that the specification allows when the whole
 transistor loop would take more than 30 minutes a corner, a settling run with a behavioural
