@@ -45,6 +45,12 @@ VCO_STEP = 1.5e-12
 VCO_SETTLE = 0.2e-9
 VCO_PERIODS = 2
 
+# The first rising edge after the kick comes within half a period and the next one's period
+# has settled to 0.01 %, so a lock run needs 3.5 periods, at down to 0.95 of the expected
+# frequency because the model's lock vctrl is off by a few mV and the span moves it 1 to 2 %.
+LOCK_PERIODS = 3.5
+LOCK_SLOWEST = 0.95
+
 TARGET_HZ = 12.5e6
 FORCE_BITS = {0: (0, 0), 1: (1, 0), 2: (0, 1), 3: (1, 1)}
 GENERATOR = "signoff sim signoff/maklink.toml model --corner {corner} (maklink.fit.model_bench)"
@@ -290,8 +296,8 @@ def offset_figures(time_axis, columns, vdd, first=OFFSET_FIRST_EDGE, cycles=OFFS
 # oscillator bands
 
 
-def vco_deck(band, volts, vdd, records):
-    stop = vco_stop(band)
+def vco_deck(band, volts, vdd, records, stop=None):
+    stop = stop or vco_stop(band)
     runs = []
     for vctrl, record in zip(volts, records):
         runs.append(f"alter vcontrol dc = {vctrl:.5f}\ntran {VCO_STEP:.3g} {stop:.4g} 0 {VCO_STEP:.3g} uic\n"
@@ -336,20 +342,62 @@ def vco_stop(band):
     return VCO_SETTLE + 2.7 * math.sqrt(inverse) / 0.7
 
 
-def measure_band(folder, band, volts, vdd):
-    records = [folder / f"vco_b{band}_{k}.txt" for k in range(len(volts))]
-    spice.run(f"model_vco_b{band}", vco_deck(band, volts, vdd, records), folder)
+def measure_band(folder, band, volts, vdd, name=None, stop=None, skip=0):
+    """Frequency (Hz) of BAND at each of VOLTS, from one deck whose runs are picked by alter.
+    The periods are counted from the first rising edge after VCO_SETTLE, or with STOP given,
+    from the edge after the first SKIP."""
+    name = name or f"vco_b{band}"
+    records = [folder / f"{name}_{k}.txt" for k in range(len(volts))]
+    spice.run(f"model_{name}", vco_deck(band, volts, vdd, records, stop), folder)
     found = []
     for vctrl, record in zip(volts, records):
         time_axis, columns = spice.read_wrdata(record, ["v(vco_out)"])
-        rises = waveform.crossings(time_axis, columns["v(vco_out)"], vdd / 2, "rise")
-        rises = rises[rises >= VCO_SETTLE]
-        if rises.size < VCO_PERIODS + 1:
-            raise spice.SimulationError(f"band {band} at {vctrl:.3f} V: {max(rises.size - 1, 0)} periods after start-up")
-        # an even number of periods, because alternate periods differ by about 0.2 %
-        periods = (rises.size - 1) // 2 * 2
-        found.append(periods / (rises[periods] - rises[0]))
+        found.append(vco_frequency(time_axis, columns["v(vco_out)"], vdd, skip if stop else None,
+                                   f"band {band} at {vctrl:.3f} V"))
     return found
+
+
+def vco_frequency(time_axis, vco_out, vdd, skip=None, label="the ring"):
+    """Frequency over an even number of periods after the first rising edge past VCO_SETTLE,
+    or past the first SKIP edges."""
+    rises = waveform.crossings(time_axis, vco_out, vdd / 2, "rise")
+    rises = rises[rises >= VCO_SETTLE] if skip is None else rises[skip:]
+    if rises.size < VCO_PERIODS + 1:
+        raise spice.SimulationError(f"{label}: {max(rises.size - 1, 0)} periods after start-up")
+    # an even number of periods, because alternate periods differ by about 0.2 %
+    periods = (rises.size - 1) // 2 * 2
+    return periods / (rises[periods] - rises[0])
+
+
+def lock_gain(folder, band, vctrl, vdd, span=0.02, hz=None):
+    """The ring's gain where a case locks: BAND run by transistors at VCTRL and VCTRL +- SPAN,
+    with the loop's loads. The result's volts and hz are the band's table near lock
+    (CornerModel.near_lock takes them), and kvco_hz_per_v its slope at VCTRL.
+
+    With HZ, the expected frequency there, the runs stop after the periods needed and skip the
+    first edge after the kick in place of the first 0.2 ns."""
+    volts = [vctrl - span, vctrl, vctrl + span]
+    name = f"lock_b{band}_{round(vctrl * 1e4):04d}"
+    stop = LOCK_PERIODS / (LOCK_SLOWEST * hz) if hz else None
+    found = measure_band(Path(folder), band, volts, vdd, name=name, stop=stop, skip=1)
+    return {"band": band, "vctrl": vctrl, **gain_from_points(volts, found, vctrl)}
+
+
+def gain_from_points(volts, hz, vctrl):
+    """Slope (Hz/V) and frequency at VCTRL of the quadratic through three or more measured points."""
+    volts = np.asarray(volts, dtype=float)
+    hz = np.asarray(hz, dtype=float)
+    if volts.ndim != 1 or volts.shape != hz.shape or volts.size < 3:
+        raise ModelError("a gain needs three or more points, each with a vctrl and a frequency")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hz))) or np.any(hz <= 0):
+        raise ModelError(f"measured frequencies {hz.tolist()} must be positive numbers")
+    if np.any(np.diff(volts) <= 0):
+        raise ModelError(f"the points' vctrl {volts.tolist()} must increase")
+    if not volts[0] <= vctrl <= volts[-1]:
+        raise ModelError(f"vctrl {vctrl} lies outside the points {volts[0]} to {volts[-1]}")
+    a2, a1, a0 = np.polyfit(volts - vctrl, hz, 2)
+    return {"volts": volts.tolist(), "hz": hz.tolist(), "kvco_hz_per_v": float(a1), "hz_at_vctrl": float(a0),
+            "curvature_hz_per_v2": float(a2)}
 
 
 def interpolate_bank(measured):
@@ -389,7 +437,7 @@ def measure_corner(folder, corner):
     vdd = corner["vdd"]
     pump = measure_pump_dc(folder)
     volts = [pump["taps"][tap] for tap in TAPS]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=spice.pool_size(WORKERS)) as pool:
         offset = pool.submit(measure_offset, folder, pump["taps"][2], vdd)
         bands = {band: pool.submit(measure_band, folder, band, volts, vdd) for band in MEASURED_BANDS}
         q_offset, t_on, widths, charges = offset.result()

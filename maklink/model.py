@@ -52,18 +52,29 @@ class CornerModel:
     taps: dict
     generator: str = ""
     notes: dict = field(default_factory=dict)
+    lock_tables: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.taps = {int(key): float(value) for key, value in dict(self.taps).items()}
+        try:
+            self.lock_tables = {int(band): {"vctrl": [float(v) for v in table["vctrl"]],
+                                            "hz": [float(f) for f in table["hz"]]}
+                                for band, table in dict(self.lock_tables).items()}
+        except (TypeError, ValueError, KeyError) as exc:
+            raise ModelError(f"lock_tables must map bands to vctrl and hz lists: {exc}") from exc
         self.validate()
         self._up = np.array(self.i_up, dtype=float)
         self._dn = np.array(self.i_dn, dtype=float)
         self._codes = np.array(self.pump_codes, dtype=float)
         self._pump_v = np.array(self.pump_vctrl, dtype=float)
         self._band_v = np.array(self.band_vctrl, dtype=float)
-        degree = min(2, len(self.band_vctrl) - 1)
-        curves = [np.polyfit(self._band_v - self.taps[2], row, degree) for row in self.band_hz]
-        self._curves = [tuple(float(c) for c in np.pad(curve, (3 - curve.size, 0))) for curve in curves]
+        low, high = self.band_vctrl[0] - 0.1, self.band_vctrl[-1] + 0.1
+        self._curves = [_curve(self.band_vctrl, row, self.taps[2], low, high) for row in self.band_hz]
+        # A table measured near lock spans a few tens of mV, too little to trust its curvature
+        # far out, so its band runs straight beyond the outer points.
+        for band, table in self.lock_tables.items():
+            volts = table["vctrl"]
+            self._curves[band] = _curve(volts, table["hz"], float(np.mean(volts)), volts[0], volts[-1])
         self._pump_cache = {}
 
     def validate(self):
@@ -97,12 +108,20 @@ class CornerModel:
             raise ModelError("band_hz must hold 16 rows of positive frequencies, one column for each band_vctrl")
         if sorted(self.taps) != list(TAPS) or not all(0 < v < self.vdd for v in self.taps.values()):
             raise ModelError(f"taps must give voltages inside the supply for 1, 2 and 3, got {self.taps}")
+        for band, table in self.lock_tables.items():
+            if band not in range(BANDS):
+                raise ModelError(f"lock table for band {band}, outside 0..{BANDS - 1}")
+            volts = grid(table["vctrl"], f"the lock table of band {band}", least=3)
+            hz = np.asarray(table["hz"], dtype=float)
+            if hz.shape != volts.shape or not np.all(np.isfinite(hz)) or np.any(hz <= 0):
+                raise ModelError(f"the lock table of band {band} must give a positive frequency at each vctrl")
 
     # storage
 
     def to_json(self, path):
         record = {item.name: getattr(self, item.name) for item in fields(self)}
         record["taps"] = {str(key): value for key, value in self.taps.items()}
+        record["lock_tables"] = {str(key): value for key, value in self.lock_tables.items()}
         Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
     @classmethod
@@ -117,7 +136,7 @@ class CornerModel:
         if not isinstance(record, dict):
             raise ModelError(f"corner model {path} holds no object")
         names = {item.name for item in fields(cls)}
-        required = {item.name for item in fields(cls)} - {"generator", "notes"}
+        required = {item.name for item in fields(cls)} - {"generator", "notes", "lock_tables"}
         missing = required - set(record)
         unknown = set(record) - names
         if missing or unknown:
@@ -133,7 +152,23 @@ class CornerModel:
         for band in range(BANDS):
             mid = self.vco_hz(band, self.taps[2])
             rows.append([frequency * (mid + gain * (f - mid)) for f in self.band_hz[band]])
-        return replace(self, band_hz=rows, notes={**self.notes, "moved": {"gain": gain, "frequency": frequency}})
+        tables = {}
+        for band, table in self.lock_tables.items():
+            mid = self.vco_hz(band, self.taps[2])
+            tables[band] = {"vctrl": table["vctrl"], "hz": [frequency * (mid + gain * (f - mid)) for f in table["hz"]]}
+        return replace(self, band_hz=rows, lock_tables=tables,
+                       notes={**self.notes, "moved": {"gain": gain, "frequency": frequency}})
+
+    def near_lock(self, band, volts, hz):
+        """The same corner with BAND tuned by points measured near lock (vctrl VOLTS, frequency
+        HZ) in place of its row through the force taps. Points already there for the band are
+        kept, so two cases that lock in one band both count."""
+        table = self.lock_tables.get(band, {"vctrl": [], "hz": []})
+        points = dict(zip(table["vctrl"], table["hz"]))
+        points.update(zip((float(v) for v in volts), (float(f) for f in hz)))
+        merged = sorted(points.items())
+        tables = {**self.lock_tables, band: {"vctrl": [v for v, _ in merged], "hz": [f for _, f in merged]}}
+        return replace(self, lock_tables=tables)
 
     # pump
 
@@ -165,18 +200,19 @@ class CornerModel:
     # oscillator
 
     def vco_hz(self, band, vctrl):
-        """VCO frequency of BAND at VCTRL: a quadratic through the band's table, straight beyond it."""
-        a2, a1, a0 = self._curves[band]
-        v = min(max(vctrl, self.band_vctrl[0] - 0.1), self.band_vctrl[-1] + 0.1)
-        x = v - self.taps[2]
+        """VCO frequency of BAND at VCTRL: a quadratic through the band's table, straight beyond it
+        (0.1 V beyond the force taps, or from the outer points of a table near lock)."""
+        a2, a1, a0, centre, low, high = self._curves[band]
+        v = min(max(vctrl, low), high)
+        x = v - centre
         f = a0 + x * (a1 + x * a2) + (a1 + 2 * a2 * x) * (vctrl - v)
         return max(f, 0.05 * a0)
 
     def kvco(self, band, vctrl):
         """Local VCO gain (Hz/V, negative for this ring)."""
-        a2, a1, _ = self._curves[band]
-        v = min(max(vctrl, self.band_vctrl[0] - 0.1), self.band_vctrl[-1] + 0.1)
-        return a1 + 2 * a2 * (v - self.taps[2])
+        a2, a1, _, centre, low, high = self._curves[band]
+        v = min(max(vctrl, low), high)
+        return a1 + 2 * a2 * (v - centre)
 
     def lock_vctrl(self, band, target_hz):
         """vctrl at which BAND runs at TARGET_HZ, or nan where the band can't reach it."""
@@ -185,6 +221,14 @@ class CornerModel:
         if g(low) * g(high) > 0:
             return float("nan")
         return float(brentq(g, low, high, xtol=1e-7))
+
+
+def _curve(volts, hz, centre, low, high):
+    """Quadratic (a2, a1, a0) about CENTRE through a band's table, with the span it holds over."""
+    volts = np.asarray(volts, dtype=float)
+    fitted = np.polyfit(volts - centre, hz, min(2, volts.size - 1))
+    a2, a1, a0 = (float(c) for c in np.pad(fitted, (3 - fitted.size, 0)))
+    return a2, a1, a0, float(centre), float(low), float(high)
 
 
 # filter, as dx/dt = A x + B u with x = (vctrl, top of C1) and u = (pump current, tap voltage)

@@ -289,9 +289,19 @@ SOLVER_OPTIONS = [
 ]
 
 
+def pool_size(workers):
+    """WORKERS, or fewer where MAKLINK_WORKERS caps the decks run at once on a shared machine."""
+    cap = os.environ.get("MAKLINK_WORKERS")
+    if not cap:
+        return workers
+    if not cap.isdigit() or int(cap) < 1:
+        raise SimulationError(f"MAKLINK_WORKERS={cap!r} must be a whole number of 1 or more")
+    return min(workers, int(cap))
+
+
 def run_many(runs, workers=3):
     """run() on each (name, body, folder) of RUNS, WORKERS at a time; the logs in order."""
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=pool_size(workers)) as pool:
         return list(pool.map(lambda job: run(*job), runs))
 
 

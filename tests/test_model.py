@@ -383,3 +383,115 @@ def test_model_error_refuses_a_short_or_broken_run(tmp_path, corner):
     settle["vctrl"][3] = float("nan")
     with pytest.raises(ModelError):
         fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, settle, pump, place)
+
+
+# gain near lock
+
+
+def test_gain_from_points_reads_the_slope_at_vctrl():
+    # f = 4.5 GHz - 2.4 GHz/V (v - 0.33) - 3 GHz/V^2 (v - 0.33)^2, so the slope at 0.35 V is -2.52 GHz/V
+    volts = [0.33, 0.35, 0.37]
+    hz = [4.5e9 - 2.4e9 * (v - 0.33) - 3e9 * (v - 0.33) ** 2 for v in volts]
+    found = fit.gain_from_points(volts, hz, 0.35)
+    assert found["kvco_hz_per_v"] == pytest.approx(-2.52e9, rel=1e-9)
+    assert found["hz_at_vctrl"] == pytest.approx(hz[1], rel=1e-12)
+    assert found["curvature_hz_per_v2"] == pytest.approx(-3e9, rel=1e-6)
+
+
+def test_gain_from_points_is_not_the_chord():
+    # the chord through the outer points gives -2.4 GHz/V at 0.33 V, the slope there is -2.28
+    volts = [0.31, 0.33, 0.35]
+    hz = [4.5e9 - 2.4e9 * (v - 0.33) - 3e9 * (v - 0.33) ** 2 for v in volts]
+    found = fit.gain_from_points(volts, hz, 0.31)
+    assert found["kvco_hz_per_v"] == pytest.approx(-2.28e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("volts, hz, vctrl", [
+    ([0.33, 0.35], [4.5e9, 4.45e9], 0.34),
+    ([0.33, 0.35, 0.37], [4.5e9, float("nan"), 4.4e9], 0.35),
+    ([0.33, 0.35, 0.37], [4.5e9, 0.0, 4.4e9], 0.35),
+    ([0.37, 0.35, 0.33], [4.4e9, 4.45e9, 4.5e9], 0.35),
+    ([0.33, 0.35, 0.37], [4.5e9, 4.45e9, 4.4e9], 0.40),
+])
+def test_gain_from_points_refuses_bad_points(volts, hz, vctrl):
+    with pytest.raises(ModelError):
+        fit.gain_from_points(volts, hz, vctrl)
+
+
+def test_near_lock_takes_the_measured_gain_for_that_band_only(corner):
+    band = band_near_mid(corner, 1)
+    vctrl = corner.lock_vctrl(band, 4e9)
+    volts = [vctrl - 0.02, vctrl, vctrl + 0.02]
+    hz = [4e9 - 1.5e9 * (v - vctrl) for v in volts]
+    local = corner.near_lock(band, volts, hz)
+    assert local.kvco(band, vctrl) == pytest.approx(-1.5e9, rel=1e-9)
+    assert local.lock_vctrl(band, 4e9) == pytest.approx(vctrl, abs=1e-6)
+    assert local.kvco(band + 1, vctrl) == corner.kvco(band + 1, vctrl)
+    # straight beyond the outer points
+    assert local.vco_hz(band, vctrl + 0.1) == pytest.approx(4e9 - 1.5e9 * 0.1, rel=1e-9)
+    assert corner.lock_tables == {}
+
+
+def test_near_lock_keeps_both_cases_in_one_band(corner):
+    band = band_near_mid(corner, 1)
+    slope = lambda v: 4e9 - 2e9 * (v - 0.35) - 4e9 * (v - 0.35) ** 2
+    local = corner.near_lock(band, [0.28, 0.30, 0.32], [slope(v) for v in (0.28, 0.30, 0.32)])
+    local = local.near_lock(band, [0.38, 0.40, 0.42], [slope(v) for v in (0.38, 0.40, 0.42)])
+    assert local.lock_tables[band]["vctrl"] == [0.28, 0.30, 0.32, 0.38, 0.40, 0.42]
+    assert local.kvco(band, 0.30) == pytest.approx(-2e9 + 0.4e9, rel=1e-6)
+    assert local.kvco(band, 0.40) == pytest.approx(-2e9 - 0.4e9, rel=1e-6)
+
+
+def test_lock_tables_survive_json(tmp_path, corner):
+    band = band_near_mid(corner, 1)
+    local = corner.near_lock(band, [0.3, 0.32, 0.34], [4.1e9, 4.05e9, 4.0e9])
+    path = tmp_path / "corner.json"
+    local.to_json(path)
+    again = CornerModel.from_json(path)
+    assert again.lock_tables == local.lock_tables
+    assert again.kvco(band, 0.32) == pytest.approx(local.kvco(band, 0.32), rel=1e-12)
+
+
+@pytest.mark.parametrize("table", [
+    {"vctrl": [0.3, 0.32], "hz": [4.1e9, 4.0e9]},
+    {"vctrl": [0.3, 0.32, 0.34], "hz": [4.1e9, -1.0, 4.0e9]},
+    {"vctrl": [0.34, 0.32, 0.3], "hz": [4.0e9, 4.05e9, 4.1e9]},
+    {"hz": [4.1e9, 4.05e9, 4.0e9]},
+])
+def test_bad_lock_tables_raise(corner, table):
+    with pytest.raises(ModelError):
+        CornerModel(**{**vars_of(corner), "lock_tables": {3: table}})
+
+
+def test_lock_table_outside_the_bank_raises(corner):
+    with pytest.raises(ModelError):
+        CornerModel(**{**vars_of(corner), "lock_tables": {16: {"vctrl": [0.3, 0.32, 0.34], "hz": [4.1e9, 4.05e9, 4.0e9]}}})
+
+
+def test_lock_gain_runs_the_band_at_vctrl_and_either_side(monkeypatch, tmp_path):
+    asked = []
+
+    def measure(folder, band, volts, vdd, name=None, stop=None, skip=0):
+        asked.append((band, list(volts), vdd, name))
+        return [4.5e9 - 2.2e9 * (v - 0.31) for v in volts]
+
+    monkeypatch.setattr(fit, "measure_band", measure)
+    found = fit.lock_gain(tmp_path, 5, 0.31, 0.7)
+    (band, volts, vdd, name), = asked
+    assert (band, vdd) == (5, 0.7)
+    assert volts == pytest.approx([0.29, 0.31, 0.33])
+    assert name != "vco_b5"
+    assert found["kvco_hz_per_v"] == pytest.approx(-2.2e9, rel=1e-9)
+    assert found["volts"] == pytest.approx(volts) and len(found["hz"]) == 3
+
+
+def test_lock_run_frequency_skips_the_kick_and_counts_even_periods():
+    # a kicked first period of 240 ps, then 250 and 252 ps alternating
+    rises = np.cumsum([30e-12, 240e-12, 250e-12, 252e-12, 250e-12, 252e-12, 250e-12])
+    time_axis = np.sort(np.concatenate([rises - 1e-12, rises + 1e-12, rises + 120e-12]))
+    wave = np.where(np.isin(time_axis, rises - 1e-12), 0.0, 0.7)
+    wave[np.isin(time_axis, rises + 120e-12)] = 0.0
+    found = fit.vco_frequency(time_axis, wave, 0.7, skip=1)
+    assert found == pytest.approx(4 / (2 * 250e-12 + 2 * 252e-12), rel=1e-9)
+    with pytest.raises(Exception, match="periods after start-up"):
+        fit.vco_frequency(time_axis[time_axis < rises[3]], wave[time_axis < rises[3]], 0.7, skip=1)

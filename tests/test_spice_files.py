@@ -37,3 +37,17 @@ def test_repeated_time_points_keep_the_last():
     time, columns = read_wrdata(CASES / "wrdata_repeated.txt", ["v(ref)", "v(fb)"])
     assert list(time) == pytest.approx([0.0, 1e-12, 2e-12])
     assert columns["v(ref)"][1] == pytest.approx(0.3)
+
+
+def test_pool_size_is_capped_only_when_asked(monkeypatch):
+    from maklink import spice
+    monkeypatch.delenv("MAKLINK_WORKERS", raising=False)
+    assert spice.pool_size(3) == 3
+    monkeypatch.setenv("MAKLINK_WORKERS", "1")
+    assert spice.pool_size(3) == 1
+    monkeypatch.setenv("MAKLINK_WORKERS", "8")
+    assert spice.pool_size(3) == 3
+    for garbled in ("0", "two", "-1"):
+        monkeypatch.setenv("MAKLINK_WORKERS", garbled)
+        with pytest.raises(spice.SimulationError):
+            spice.pool_size(3)
