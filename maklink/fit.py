@@ -465,6 +465,28 @@ def _cold_start():
     return cold_start
 
 
+def measure_lock_gains(folder, model, cases, vdd, failures):
+    """lock_gain for each case (div_sel, band, ...) at the vctrl where the force-tap table locks it.
+    A case whose gain could not be measured is left out, with the reason added to FAILURES."""
+    runs = {}
+    with ThreadPoolExecutor(max_workers=spice.pool_size(WORKERS)) as pool:
+        for div_sel, band, *_ in cases:
+            target = DIVIDE[div_sel] * model.fref
+            vctrl = model.lock_vctrl(band, target)
+            if math.isfinite(vctrl):
+                runs[div_sel] = pool.submit(lock_gain, folder, band, vctrl, vdd, hz=target)
+            else:
+                failures.append(f"N = {DIVIDE[div_sel]}: band {band} does not reach {target / 1e9:.2f} GHz "
+                                "in the force-tap table, so its gain was not measured")
+        gains = {}
+        for div_sel, job in runs.items():
+            try:
+                gains[div_sel] = job.result()
+            except spice.SimulationError as error:
+                failures.append(f"N = {DIVIDE[div_sel]}: the lock gain run failed: {error}")
+    return gains
+
+
 def model_bench():
     corner = spice.corner()
     folder = spice.workdir()
@@ -493,34 +515,57 @@ def model_bench():
             spice.figure(f"f_b{band}_tap{tap}_ghz", model.band_hz[band][tap - 1] / 1e9)
     spice.figure("measure_cpu_s", measured_cpu)
 
+    # Each case's loop figures come from its own band measured at its lock vctrl. The cold
+    # start and its trim see only the force taps, as the controller does.
     cold_start = _cold_start()
-    cases = []
+    cases, failures = [], []
     for div_sel, divide in DIVIDE.items():
         suffix = f"n{divide}"
         result = cold_start(model, div_sel, folder / f"cold_{suffix}")
         band, icp = int(result["band"]), int(result["icp"])
-        cases.append((div_sel, band, icp))
+        cases.append((div_sel, band, icp, result))
         spice.figure(f"band_{suffix}", band)
         spice.figure(f"icp_code_{suffix}", icp)
         spice.figure(f"dcount_{suffix}", abs(int(result["dcount"])))
         spice.figure(f"cal_fail_{suffix}", int(result["cal_fail"]))
         spice.figure(f"locked_{suffix}", int(result["locked"]))
 
-        figures = loop_figures(model, band, icp, div_sel)
-        spice.figure(f"lock_vctrl_{suffix}_mv", figures["vctrl"] * 1e3)
-        spice.figure(f"icp_{suffix}_ua", figures["icp_a"] * 1e6)
-        spice.figure(f"kvco_{suffix}_ghz_per_v", figures["kvco_hz"] / 1e9)
-        spice.figure("bandwidth_mhz", figures["bandwidth_hz"] / 1e6)
-        spice.figure(f"bandwidth_{suffix}_mhz", figures["bandwidth_hz"] / 1e6)
-        spice.figure("phase_margin_deg", figures["phase_margin_deg"])
-        spice.figure(f"phase_margin_{suffix}_deg", figures["phase_margin_deg"])
+    before = _cpu()
+    gains = measure_lock_gains(folder, model, cases, corner["vdd"], failures)
+    spice.figure("lock_gain_cpu_s", _cpu() - before)
+    local = model
+    for gain in gains.values():
+        local = local.near_lock(gain["band"], gain["volts"], gain["hz"])
+    local.to_json(folder / "near_lock_model.json")
 
-        # the trim constant that would have put this case on 12.5 MHz
-        code = ideal_code(model, band, div_sel, TARGET_HZ)
-        dcount = abs(int(result["dcount"]))
-        if math.isfinite(code) and dcount:
-            spice.figure(f"ideal_code_{suffix}", code)
-            spice.figure(f"ideal_trim_constant_{suffix}", code * dcount / divide)
+    for div_sel, band, icp, result in cases:
+        divide = DIVIDE[div_sel]
+        suffix = f"n{divide}"
+        if div_sel in gains:
+            gain = gains[div_sel]
+            figures = loop_figures(local, band, icp, div_sel)
+            measured = local.kvco(band, figures["vctrl"])
+            taps = model.kvco(band, figures["vctrl"])
+            spice.figure(f"lock_vctrl_{suffix}_mv", figures["vctrl"] * 1e3)
+            spice.figure(f"lock_vctrl_taps_{suffix}_mv", gain["vctrl"] * 1e3)
+            spice.figure(f"lock_hz_taps_error_{suffix}_pct", 100 * (divide * model.fref / gain["hz_at_vctrl"] - 1))
+            spice.figure(f"icp_{suffix}_ua", figures["icp_a"] * 1e6)
+            spice.figure(f"kvco_{suffix}_ghz_per_v", figures["kvco_hz"] / 1e9)
+            spice.figure(f"kvco_taps_{suffix}_ghz_per_v", taps / 1e9)
+            spice.figure(f"kvco_taps_error_{suffix}_pct", 100 * (taps / measured - 1))
+            spice.figure("bandwidth_mhz", figures["bandwidth_hz"] / 1e6)
+            spice.figure(f"bandwidth_{suffix}_mhz", figures["bandwidth_hz"] / 1e6)
+            spice.figure("phase_margin_deg", figures["phase_margin_deg"])
+            spice.figure(f"phase_margin_{suffix}_deg", figures["phase_margin_deg"])
+
+            # the trim constant that would have put this case on 12.5 MHz
+            code = ideal_code(local, band, div_sel, TARGET_HZ)
+            dcount = abs(int(result["dcount"]))
+            if math.isfinite(code) and dcount:
+                spice.figure(f"ideal_code_{suffix}", code)
+                spice.figure(f"ideal_trim_constant_{suffix}", code * dcount / divide)
+        else:
+            print(f"N = {divide}: no gain measured at lock, so its bandwidth and phase margin have no value")
 
         spice.figure(f"final_phase_error_{suffix}_ps", float(result["phase_error_s"]) * 1e12)
         lock_time = float(result["lock_time_s"])
@@ -531,18 +576,19 @@ def model_bench():
             print(f"cold start at N = {divide}: the phase error never stayed within 20 ps with the lock "
                   f"flag high (cal_fail {int(result['cal_fail'])}, lock {int(result['locked'])}), "
                   "so lock_time_us has no value for it")
+    for failure in failures:
+        print(failure)
 
     # random jitter at the trimmed codes; a failed deck fails the bench after cpu_s
     from maklink.noise import jitter_bench
     try:
-        jitter_bench(model, cases, folder, corner)
-        failure = None
+        jitter_bench(local, [case[:3] for case in cases], folder, corner)
     except (spice.SimulationError, ValueError) as error:
-        failure = f"jitter: {type(error).__name__}: {error}"
-        print(failure)
+        failures.append(f"jitter: {type(error).__name__}: {error}")
+        print(failures[-1])
     spice.figure("cpu_s", _cpu() - started)
-    if failure:
-        raise SystemExit(failure)
+    if failures:
+        raise SystemExit("; ".join(failures))
 
 
 # ---------------------------------------------------------------------------

@@ -2,9 +2,10 @@
 
 import math
 
+import control
 import numpy as np
 
-from maklink.model import DIVIDE, CornerModel, loop_figures, sampled_open_loop
+from maklink.model import DIVIDE, CornerModel, loop_figures, respond, sampled_loop
 from maklink.waveform import MeasurementError
 
 BOLTZMANN = 1.380649e-23
@@ -235,6 +236,12 @@ def loop_point(corner: CornerModel, band, icp, div_sel):
     }
 
 
+def loop_system(point):
+    """The model's sampled open loop L(z) at a lock point of loop_point."""
+    return sampled_loop(point["icp_a"], point["kvco_hz"], point["r_ohm"], point["c1_f"], point["c2_f"],
+                        point["divide"], point["period"], point["polarity"])
+
+
 def transfers(point, frequencies):
     """|H|^2 from each source to the output's timing, at FREQUENCIES.
 
@@ -243,19 +250,19 @@ def transfers(point, frequencies):
     pump: current into vctrl (A) to output timing (s), L/(1 + L) T/Icp.
     resistor: voltage in series with R (V) to output timing (s), through C2's share of the
     filter, the VCO's gain and 1/(1 + L).
-    L is the model's sampled open loop at the lock point.
+    L is the model's sampled open loop at the lock point, and H = L/(1 + L) its closed loop.
     """
     f = np.asarray(frequencies, dtype=float)
-    loop = sampled_open_loop(f, point["icp_a"], point["kvco_hz"], point["r_ohm"], point["c1_f"],
-                             point["c2_f"], point["divide"], point["period"], point["polarity"])
-    closed = loop / (1 + loop)
+    loop = loop_system(point)
+    closed = respond(control.feedback(loop, 1), f)
+    rejection = respond(control.feedback(1, loop), f)
     s = 2j * np.pi * f
     r, c1, c2 = point["r_ohm"], point["c1_f"], point["c2_f"]
     carrier = point["divide"] / point["period"]
     share = c1 / (c1 + c2 + s * r * c1 * c2)
-    resistor = abs(point["kvco_hz"]) / carrier * share / s / (1 + loop)
+    resistor = abs(point["kvco_hz"]) / carrier * share / s * rejection
     return {
-        "vco": np.abs(1 / (1 + loop)) ** 2,
+        "vco": np.abs(rejection) ** 2,
         "reference": np.abs(closed) ** 2,
         "pump": np.abs(closed * point["period"] / point["icp_a"]) ** 2,
         "resistor": np.abs(resistor) ** 2,

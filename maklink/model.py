@@ -5,6 +5,7 @@ import math
 from dataclasses import dataclass, field, fields, replace
 from pathlib import Path
 
+import control
 import numpy as np
 from scipy.optimize import brentq
 
@@ -456,42 +457,58 @@ class Plant:
 # open loop
 
 
+def continuous_loop(icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide):
+    """L(s) = Icp Z(s) Kvco / (s N) with Kvco in Hz/V, which is (Icp/2pi) Z(s) Kvco_rad / (s N),
+    as G (1 + s tz) / (s^2 (1 + s tp))."""
+    total = c1_f + c2_f
+    tz = r_ohm * c1_f
+    tp = r_ohm * c1_f * c2_f / total
+    gain = icp_a * abs(kvco_hz) / (divide * total)
+    return control.tf([gain * tz, gain], [tp, 1, 0, 0])
+
+
 def continuous_open_loop(frequency_hz, icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide):
-    """L(s) = Icp Z(s) Kvco / (s N) with Kvco in Hz/V, which is (Icp/2pi) Z(s) Kvco_rad / (s N)."""
     s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
-    z = (1 + s * r_ohm * c1_f) / (s * (c1_f + c2_f + s * r_ohm * c1_f * c2_f))
-    return icp_a * abs(kvco_hz) * z / (s * divide)
+    return continuous_loop(icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide)(s)
 
 
-def sampled_open_loop(frequency_hz, icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide, period, polarity=1):
-    """L(e^jwT) of the sampling PFD: the pump charge of each edge as an impulse into the filter.
+def sampled_loop(icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide, period, polarity=1):
+    """L(z) of the sampling PFD, with the pump charge of each edge as an impulse into the filter.
 
     L(s) = G (1 + s tz) / (s^2 (1 + s tp)) has the impulse response G (t + (tz - tp)(1 - e^(-t/tp))),
-    whose samples give L(z) = T G [T z^-1 / (1 - z^-1)^2 + (tz - tp)(1/(1 - z^-1) - 1/(1 - a z^-1))]
-    with a = e^(-T/tp). POLARITY is -1 for a loop with positive feedback.
+    whose samples give L(z) = T G [T z / (z - 1)^2 + (tz - tp)(z / (z - 1) - z / (z - a))]
+    = T G z ((T + d) z - (a T + d)) / ((z - 1)^2 (z - a)) with a = e^(-T/tp) and d = (tz - tp)(1 - a).
+    POLARITY is -1 for a loop with positive feedback.
     """
     total = c1_f + c2_f
     tz = r_ohm * c1_f
     tp = r_ohm * c1_f * c2_f / total
     gain = polarity * icp_a * abs(kvco_hz) / (divide * total)
     a = math.exp(-period / tp)
-    w = 2 * np.pi * np.asarray(frequency_hz, dtype=float) * period
-    zinv = np.exp(-1j * w)
-    return period * gain * (period * zinv / (1 - zinv) ** 2 + (tz - tp) * (1 / (1 - zinv) - 1 / (1 - a * zinv)))
+    d = (tz - tp) * (1 - a)
+    numerator = [period * gain * (period + d), -period * gain * (a * period + d), 0.0]
+    return control.tf(numerator, np.polymul([1, -2, 1], [1, -a]), period)
 
 
-def crossover(response, low_hz, high_hz):
-    """Unity-gain frequency of RESPONSE(f) and the phase margin there (deg), or nans."""
-    grid = np.geomspace(low_hz, high_hz, 400)
-    magnitude = np.abs(response(grid))
-    below = np.nonzero((magnitude[:-1] >= 1) & (magnitude[1:] < 1))[0]
-    if below.size == 0:
+def respond(system, frequency_hz):
+    """Frequency response of a sampled SYSTEM at FREQUENCY_HZ (z = e^(j 2 pi f T))."""
+    f = np.asarray(frequency_hz, dtype=float)
+    return system(np.exp(2j * np.pi * f * system.dt))
+
+
+def sampled_open_loop(frequency_hz, icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide, period, polarity=1):
+    """L(e^jwT) of sampled_loop."""
+    return respond(sampled_loop(icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide, period, polarity), frequency_hz)
+
+
+def margins(loop):
+    """Unity-gain frequency (Hz) of the open LOOP and its phase margin (deg, -180 to 180), or nans.
+
+    With more than one crossover the one with the least margin counts."""
+    _, margin, _, _, crossing, _ = control.stability_margins(loop)
+    if not (math.isfinite(margin) and math.isfinite(crossing) and crossing > 0):
         return float("nan"), float("nan")
-    k = below[0]
-    fc = brentq(lambda f: abs(response(f)) - 1, grid[k], grid[k + 1], xtol=1.0)
-    margin = 180 + math.degrees(np.angle(response(fc)))
-    margin = (margin + 180) % 360 - 180
-    return float(fc), float(margin)
+    return float(crossing) / (2 * math.pi), float((margin + 180) % 360 - 180)
 
 
 def loop_figures(corner: CornerModel, band, icp, div_sel):
@@ -509,10 +526,8 @@ def loop_figures(corner: CornerModel, band, icp, div_sel):
     period = 1 / corner.fref
     icp_a = 0.5 * (up + dn)
 
-    def response(f):
-        return sampled_open_loop(f, icp_a, kvco, corner.r_ohm, corner.c1_f, corner.c2_f, divide, period, polarity)
-
-    fc, margin = crossover(response, 1e4, 0.499 * corner.fref)
+    loop = sampled_loop(icp_a, kvco, corner.r_ohm, corner.c1_f, corner.c2_f, divide, period, polarity)
+    fc, margin = margins(loop)
     result.update(icp_a=icp_a, kvco_hz=kvco, bandwidth_hz=fc, phase_margin_deg=margin)
     return result
 

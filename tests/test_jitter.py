@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from maklink import jitter, noise, spice
+from maklink import jitter, model, noise, spice
 from maklink.model import design_point
 from maklink.waveform import MeasurementError
 
@@ -121,6 +121,20 @@ def test_reference_and_pump_are_low_passed(point):
     # at low offsets a pump current i looks like a time error i T / Icp
     assert gains["pump"][0] == pytest.approx((point["period"] / point["icp_a"]) ** 2, rel=1e-3)
     assert gains["pump"][1] < 0.05 * gains["pump"][0]
+
+
+def test_transfers_close_the_loop_with_negative_feedback(point):
+    # near the crossover, where |1/(1 + L)| and |1/(1 - L)| differ by far more than 1 %
+    f = np.array([0.5, 1.0, 2.0]) * point["bandwidth_hz"]
+    gains = jitter.transfers(point, f)
+    loop = model.sampled_open_loop(f, point["icp_a"], point["kvco_hz"], point["r_ohm"], point["c1_f"],
+                                   point["c2_f"], point["divide"], point["period"], point["polarity"])
+    assert gains["vco"] == pytest.approx(np.abs(1 / (1 + loop)) ** 2, rel=1e-9)
+    assert gains["reference"] == pytest.approx(np.abs(loop / (1 + loop)) ** 2, rel=1e-9)
+    assert not gains["vco"] == pytest.approx(np.abs(1 / (1 - loop)) ** 2, rel=0.01)
+    # at the crossover with about 68 deg of margin, |1/(1 + L)| is 1 / (2 sin(68 deg / 2))
+    half = math.radians(point["phase_margin_deg"]) / 2
+    assert gains["vco"][1] == pytest.approx(1 / (2 * math.sin(half)) ** 2, rel=1e-3)
 
 
 def test_resistor_transfer_at_its_ends(point):

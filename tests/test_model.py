@@ -1,6 +1,7 @@
 import json
 import math
 
+import control
 import numpy as np
 import pytest
 
@@ -56,20 +57,78 @@ def test_sampled_open_loop_is_the_aliased_continuous_one():
 
 
 def test_design_point_crossover_and_margin():
-    # the design point crosses near 12.5 MHz with about 71 deg in continuous time
+    # the design point crosses at 12.56 MHz with 71.0 deg in continuous time, 12.74 MHz with 68.4 deg sampled
     args = (100e-6, -2.0e9, 6.5e3, 11.8e-12, 0.34e-12, 16)
-    fc_c, pm_c = model.crossover(lambda f: model.continuous_open_loop(f, *args), 1e5, 1.24e8)
-    fc_s, pm_s = model.crossover(lambda f: model.sampled_open_loop(f, *args, period=4e-9), 1e5, 1.24e8)
-    assert 10e6 < fc_c < 15e6
-    assert pm_c == pytest.approx(71, abs=2)
-    assert 60 < pm_s < pm_c
+    fc_c, pm_c = model.margins(model.continuous_loop(*args))
+    fc_s, pm_s = model.margins(model.sampled_loop(*args, period=4e-9))
+    assert fc_c == pytest.approx(12.56e6, rel=2e-3)
+    assert pm_c == pytest.approx(71.0, abs=0.1)
+    assert fc_s == pytest.approx(12.74e6, rel=2e-3)
+    assert pm_s == pytest.approx(68.4, abs=0.1)
 
 
 def test_loop_gain_scales_the_crossover():
     args = (6.5e3, 11.8e-12, 0.34e-12, 16)
-    low, _ = model.crossover(lambda f: model.sampled_open_loop(f, 50e-6, 2e9, *args, period=4e-9), 1e5, 1.24e8)
-    high, _ = model.crossover(lambda f: model.sampled_open_loop(f, 100e-6, 2e9, *args, period=4e-9), 1e5, 1.24e8)
+    low, _ = model.margins(model.sampled_loop(50e-6, 2e9, *args, period=4e-9))
+    high, _ = model.margins(model.sampled_loop(100e-6, 2e9, *args, period=4e-9))
     assert 1.6 < high / low < 2.1
+
+
+def type_two_loop(crossover_hz, margin_deg, total_f=15e-12, divide=16, kvco_hz=2e9):
+    """Pump current and filter whose continuous loop crosses at CROSSOVER_HZ with MARGIN_DEG,
+    the zero and pole placed about the crossover so that the phase peaks there."""
+    w = 2 * math.pi * crossover_hz
+    sine = math.sin(math.radians(margin_deg))
+    ratio = (1 + sine) / (1 - sine)
+    tz, tp = math.sqrt(ratio) / w, 1 / (math.sqrt(ratio) * w)
+    c2 = total_f / ratio
+    c1 = total_f - c2
+    gain = w * w / math.sqrt(ratio)
+    return gain * divide * total_f / kvco_hz, kvco_hz, tz / c1, c1, c2, divide
+
+
+# control warns that it falls back to its frequency-grid method for a loop sampled this fast
+@pytest.mark.filterwarnings("ignore:stability_margins")
+def test_type_two_loop_meets_its_analytic_crossover_and_margin():
+    args = type_two_loop(12.5e6, 60.0)
+    fc, pm = model.margins(model.continuous_loop(*args))
+    assert fc == pytest.approx(12.5e6, rel=1e-6)
+    assert pm == pytest.approx(60.0, abs=1e-4)
+
+    # sampled 2000 times faster than the crossover, the discrete loop is the continuous one
+    fc, pm = model.margins(model.sampled_loop(*args, period=1 / (2000 * 12.5e6)))
+    assert fc == pytest.approx(12.5e6, rel=2e-3)
+    assert pm == pytest.approx(60.0, abs=0.3)
+
+
+@pytest.mark.filterwarnings("ignore:stability_margins")
+def test_type_two_loop_figures_catch_a_doubled_gain_and_a_swapped_sign():
+    icp, *rest = type_two_loop(12.5e6, 60.0)
+    period = 1 / (2000 * 12.5e6)
+    fc, pm = model.margins(model.sampled_loop(2 * icp, *rest, period=period))
+    assert not fc == pytest.approx(12.5e6, rel=0.1)
+    assert not pm == pytest.approx(60.0, abs=1)
+    fc, pm = model.margins(model.sampled_loop(icp, *rest, period=period, polarity=-1))
+    assert fc == pytest.approx(12.5e6, rel=2e-3)
+    assert pm == pytest.approx(60.0 - 180, abs=0.3)
+
+
+def test_sampled_loop_is_the_impulse_invariant_continuous_one():
+    # control's own impulse-invariant sampling of L(s) at 250 MHz, against the closed form
+    args = type_two_loop(12.5e6, 60.0)
+    ours = model.sampled_loop(*args, period=4e-9)
+    theirs = control.sample_system(model.continuous_loop(*args), 4e-9, method="impulse")
+    grid = np.geomspace(1e5, 124e6, 50)
+    assert np.allclose(model.respond(ours, grid), model.respond(theirs, grid), rtol=1e-9, atol=0)
+    assert model.margins(ours) == pytest.approx(model.margins(theirs), rel=1e-6)
+    # the sampling costs phase, which is why the bench reads the sampled loop
+    assert model.margins(ours)[1] < 59
+
+
+def test_margins_without_a_crossover_are_nan():
+    # 1 A of pump keeps |L| near 900 at half the reference, so the loop never crosses
+    fc, pm = model.margins(model.sampled_loop(1.0, 2e9, 5.23e3, 14.6e-12, 0.417e-12, 16, 4e-9))
+    assert math.isnan(fc) and math.isnan(pm)
 
 
 def test_swapped_pump_leaves_no_margin(corner):
