@@ -45,11 +45,12 @@ VCO_STEP = 1.5e-12
 VCO_SETTLE = 0.2e-9
 VCO_PERIODS = 2
 
-# The first rising edge after the kick comes within half a period and the next one's period
-# has settled to 0.01 %, so a lock run needs 3.5 periods, at down to 0.95 of the expected
-# frequency because the model's lock vctrl is off by a few mV and the span moves it 1 to 2 %.
-LOCK_PERIODS = 3.5
-LOCK_SLOWEST = 0.95
+# A lock run measures the second period after the kick. Its rising edge comes by 2.35 periods
+# (the first edge comes 0.14 to 0.34 of a period after the kick), at down to 0.97 of the
+# expected frequency, because the model's lock vctrl is off by a few mV and the span moves
+# the ring by 1 to 2 %.
+LOCK_PERIODS = 2.5
+LOCK_SLOWEST = 0.97
 
 TARGET_HZ = 12.5e6
 FORCE_BITS = {0: (0, 0), 1: (1, 0), 2: (0, 1), 3: (1, 1)}
@@ -342,26 +343,24 @@ def vco_stop(band):
     return VCO_SETTLE + 2.7 * math.sqrt(inverse) / 0.7
 
 
-def measure_band(folder, band, volts, vdd, name=None, stop=None, skip=0):
+def measure_band(folder, band, volts, vdd, name=None, stop=None):
     """Frequency (Hz) of BAND at each of VOLTS, from one deck whose runs are picked by alter.
-    The periods are counted from the first rising edge after VCO_SETTLE, or with STOP given,
-    from the edge after the first SKIP."""
+    With STOP given, each run is a lock run (lock_frequency), else a bank run (vco_frequency)."""
     name = name or f"vco_b{band}"
     records = [folder / f"{name}_{k}.txt" for k in range(len(volts))]
     spice.run(f"model_{name}", vco_deck(band, volts, vdd, records, stop), folder)
     found = []
     for vctrl, record in zip(volts, records):
         time_axis, columns = spice.read_wrdata(record, ["v(vco_out)"])
-        found.append(vco_frequency(time_axis, columns["v(vco_out)"], vdd, skip if stop else None,
-                                   f"band {band} at {vctrl:.3f} V"))
+        measure = lock_frequency if stop else vco_frequency
+        found.append(measure(time_axis, columns["v(vco_out)"], vdd, f"band {band} at {vctrl:.3f} V"))
     return found
 
 
-def vco_frequency(time_axis, vco_out, vdd, skip=None, label="the ring"):
-    """Frequency over an even number of periods after the first rising edge past VCO_SETTLE,
-    or past the first SKIP edges."""
+def vco_frequency(time_axis, vco_out, vdd, label="the ring"):
+    """Frequency over an even number of periods from the first rising edge after VCO_SETTLE."""
     rises = waveform.crossings(time_axis, vco_out, vdd / 2, "rise")
-    rises = rises[rises >= VCO_SETTLE] if skip is None else rises[skip:]
+    rises = rises[rises >= VCO_SETTLE]
     if rises.size < VCO_PERIODS + 1:
         raise spice.SimulationError(f"{label}: {max(rises.size - 1, 0)} periods after start-up")
     # an even number of periods, because alternate periods differ by about 0.2 %
@@ -369,33 +368,47 @@ def vco_frequency(time_axis, vco_out, vdd, skip=None, label="the ring"):
     return periods / (rises[periods] - rises[0])
 
 
-def lock_gain(folder, band, vctrl, vdd, span=0.02, hz=None):
-    """The ring's gain where a case locks: BAND run by transistors at VCTRL and VCTRL +- SPAN,
-    with the loop's loads. The result's volts and hz are the band's table near lock
-    (CornerModel.near_lock takes them), and kvco_hz_per_v its slope at VCTRL.
+def lock_frequency(time_axis, vco_out, vdd, label="the ring"):
+    """1 / the second period after the kick, the first one that has settled.
 
-    With HZ, the expected frequency there, the runs stop after the periods needed and skip the
-    first edge after the kick in place of the first 0.2 ns."""
-    volts = [vctrl - span, vctrl, vctrl + span]
+    Alternate periods differ by about 0.12 % with the divider's load and this is the shorter
+    one, so the frequency reads about 0.06 % high. The parity is the same in every lock run,
+    so the gain between two of them is not affected."""
+    rises = waveform.crossings(time_axis, vco_out, vdd / 2, "rise")
+    if rises.size < 3:
+        raise spice.SimulationError(f"{label}: {max(rises.size - 2, 0)} settled periods after the kick")
+    return 1 / (rises[2] - rises[1])
+
+
+def lock_gain(folder, band, vctrl, vdd, span=0.02, hz=None, centre=True):
+    """The ring's gain where a case locks: BAND run by transistors at VCTRL +- SPAN and, with
+    CENTRE, at VCTRL, with the loop's loads. The result's volts and hz are the band's table near
+    lock (CornerModel.near_lock takes them), and kvco_hz_per_v its slope at VCTRL.
+
+    HZ, the expected frequency there, sizes the runs. Without it they run as long as the bank's
+    runs of the band and count two periods after 0.2 ns."""
+    volts = [vctrl - span, vctrl, vctrl + span] if centre else [vctrl - span, vctrl + span]
     name = f"lock_b{band}_{round(vctrl * 1e4):04d}"
     stop = LOCK_PERIODS / (LOCK_SLOWEST * hz) if hz else None
-    found = measure_band(Path(folder), band, volts, vdd, name=name, stop=stop, skip=1)
+    found = measure_band(Path(folder), band, volts, vdd, name=name, stop=stop)
     return {"band": band, "vctrl": vctrl, **gain_from_points(volts, found, vctrl)}
 
 
 def gain_from_points(volts, hz, vctrl):
-    """Slope (Hz/V) and frequency at VCTRL of the quadratic through three or more measured points."""
+    """Slope (Hz/V) and frequency at VCTRL of the quadratic through three or more measured
+    points, or the line through two."""
     volts = np.asarray(volts, dtype=float)
     hz = np.asarray(hz, dtype=float)
-    if volts.ndim != 1 or volts.shape != hz.shape or volts.size < 3:
-        raise ModelError("a gain needs three or more points, each with a vctrl and a frequency")
+    if volts.ndim != 1 or volts.shape != hz.shape or volts.size < 2:
+        raise ModelError("a gain needs two or more points, each with a vctrl and a frequency")
     if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hz))) or np.any(hz <= 0):
         raise ModelError(f"measured frequencies {hz.tolist()} must be positive numbers")
     if np.any(np.diff(volts) <= 0):
         raise ModelError(f"the points' vctrl {volts.tolist()} must increase")
     if not volts[0] <= vctrl <= volts[-1]:
         raise ModelError(f"vctrl {vctrl} lies outside the points {volts[0]} to {volts[-1]}")
-    a2, a1, a0 = np.polyfit(volts - vctrl, hz, 2)
+    fitted = np.polyfit(volts - vctrl, hz, min(2, volts.size - 1))
+    a2, a1, a0 = np.pad(fitted, (3 - fitted.size, 0))
     return {"volts": volts.tolist(), "hz": hz.tolist(), "kvco_hz_per_v": float(a1), "hz_at_vctrl": float(a0),
             "curvature_hz_per_v2": float(a2)}
 
@@ -468,13 +481,16 @@ def _cold_start():
 def measure_lock_gains(folder, model, cases, vdd, failures):
     """lock_gain for each case (div_sel, band, ...) at the vctrl where the force-tap table locks it.
     A case whose gain could not be measured is left out, with the reason added to FAILURES."""
+    # Only the outer points are run. Their chord is the slope at vctrl of any quadratic through
+    # them and the centre, and the centre's own frequency would move the lock vctrl by under
+    # a millivolt (the curvature gives about 1 MHz over 20 mV), for half as much CPU again.
     runs = {}
     with ThreadPoolExecutor(max_workers=spice.pool_size(WORKERS)) as pool:
         for div_sel, band, *_ in cases:
             target = DIVIDE[div_sel] * model.fref
             vctrl = model.lock_vctrl(band, target)
             if math.isfinite(vctrl):
-                runs[div_sel] = pool.submit(lock_gain, folder, band, vctrl, vdd, hz=target)
+                runs[div_sel] = pool.submit(lock_gain, folder, band, vctrl, vdd, hz=target, centre=False)
             else:
                 failures.append(f"N = {DIVIDE[div_sel]}: band {band} does not reach {target / 1e9:.2f} GHz "
                                 "in the force-tap table, so its gain was not measured")

@@ -2,6 +2,7 @@
 
 import json
 import math
+import warnings
 from dataclasses import dataclass, field, fields, replace
 from pathlib import Path
 
@@ -71,7 +72,7 @@ class CornerModel:
         self._band_v = np.array(self.band_vctrl, dtype=float)
         low, high = self.band_vctrl[0] - 0.1, self.band_vctrl[-1] + 0.1
         self._curves = [_curve(self.band_vctrl, row, self.taps[2], low, high) for row in self.band_hz]
-        # A table measured near lock spans a few tens of mV, too little to trust its curvature
+        # A table measured near lock spans a few tens of mV, too little to trust a curvature
         # far out, so its band runs straight beyond the outer points.
         for band, table in self.lock_tables.items():
             volts = table["vctrl"]
@@ -112,7 +113,7 @@ class CornerModel:
         for band, table in self.lock_tables.items():
             if band not in range(BANDS):
                 raise ModelError(f"lock table for band {band}, outside 0..{BANDS - 1}")
-            volts = grid(table["vctrl"], f"the lock table of band {band}", least=3)
+            volts = grid(table["vctrl"], f"the lock table of band {band}")
             hz = np.asarray(table["hz"], dtype=float)
             if hz.shape != volts.shape or not np.all(np.isfinite(hz)) or np.any(hz <= 0):
                 raise ModelError(f"the lock table of band {band} must give a positive frequency at each vctrl")
@@ -505,7 +506,11 @@ def margins(loop):
     """Unity-gain frequency (Hz) of the open LOOP and its phase margin (deg, -180 to 180), or nans.
 
     With more than one crossover the one with the least margin counts."""
-    _, margin, _, _, crossing, _ = control.stability_margins(loop)
+    # control warns when it falls back to its frequency-grid method, as it does for a loop
+    # with a small gain (the trim's search tries code 1), and that result is the one we want
+    with warnings.catch_warnings():
+        warnings.filterwarnings("ignore", "stability_margins: Falling back", UserWarning)
+        _, margin, _, _, crossing, _ = control.stability_margins(loop)
     if not (math.isfinite(margin) and math.isfinite(crossing) and crossing > 0):
         return float("nan"), float("nan")
     return float(crossing) / (2 * math.pi), float((margin + 180) % 360 - 180)

@@ -5,7 +5,7 @@ import control
 import numpy as np
 import pytest
 
-from maklink import fit, model
+from maklink import fit, model, spice
 from maklink.model import CornerModel, ModelError, Plant
 
 
@@ -466,7 +466,7 @@ def test_gain_from_points_is_not_the_chord():
 
 
 @pytest.mark.parametrize("volts, hz, vctrl", [
-    ([0.33, 0.35], [4.5e9, 4.45e9], 0.34),
+    ([0.33], [4.5e9], 0.33),
     ([0.33, 0.35, 0.37], [4.5e9, float("nan"), 4.4e9], 0.35),
     ([0.33, 0.35, 0.37], [4.5e9, 0.0, 4.4e9], 0.35),
     ([0.37, 0.35, 0.33], [4.4e9, 4.45e9, 4.5e9], 0.35),
@@ -512,7 +512,7 @@ def test_lock_tables_survive_json(tmp_path, corner):
 
 
 @pytest.mark.parametrize("table", [
-    {"vctrl": [0.3, 0.32], "hz": [4.1e9, 4.0e9]},
+    {"vctrl": [0.3], "hz": [4.1e9]},
     {"vctrl": [0.3, 0.32, 0.34], "hz": [4.1e9, -1.0, 4.0e9]},
     {"vctrl": [0.34, 0.32, 0.3], "hz": [4.0e9, 4.05e9, 4.1e9]},
     {"hz": [4.1e9, 4.05e9, 4.0e9]},
@@ -530,7 +530,7 @@ def test_lock_table_outside_the_bank_raises(corner):
 def test_lock_gain_runs_the_band_at_vctrl_and_either_side(monkeypatch, tmp_path):
     asked = []
 
-    def measure(folder, band, volts, vdd, name=None, stop=None, skip=0):
+    def measure(folder, band, volts, vdd, name=None, stop=None):
         asked.append((band, list(volts), vdd, name))
         return [4.5e9 - 2.2e9 * (v - 0.31) for v in volts]
 
@@ -543,14 +543,28 @@ def test_lock_gain_runs_the_band_at_vctrl_and_either_side(monkeypatch, tmp_path)
     assert found["kvco_hz_per_v"] == pytest.approx(-2.2e9, rel=1e-9)
     assert found["volts"] == pytest.approx(volts) and len(found["hz"]) == 3
 
+    asked.clear()
+    found = fit.lock_gain(tmp_path, 5, 0.31, 0.7, hz=4.5e9, centre=False)
+    assert asked[0][1] == pytest.approx([0.29, 0.33])
+    assert found["kvco_hz_per_v"] == pytest.approx(-2.2e9, rel=1e-9)
+    assert found["hz_at_vctrl"] == pytest.approx(4.5e9, rel=1e-12)
 
-def test_lock_run_frequency_skips_the_kick_and_counts_even_periods():
+
+def test_lock_run_frequency_reads_the_second_period():
     # a kicked first period of 240 ps, then 250 and 252 ps alternating
-    rises = np.cumsum([30e-12, 240e-12, 250e-12, 252e-12, 250e-12, 252e-12, 250e-12])
+    rises = np.cumsum([30e-12, 240e-12, 250e-12, 252e-12, 250e-12])
     time_axis = np.sort(np.concatenate([rises - 1e-12, rises + 1e-12, rises + 120e-12]))
     wave = np.where(np.isin(time_axis, rises - 1e-12), 0.0, 0.7)
     wave[np.isin(time_axis, rises + 120e-12)] = 0.0
-    found = fit.vco_frequency(time_axis, wave, 0.7, skip=1)
-    assert found == pytest.approx(4 / (2 * 250e-12 + 2 * 252e-12), rel=1e-9)
-    with pytest.raises(Exception, match="periods after start-up"):
-        fit.vco_frequency(time_axis[time_axis < rises[3]], wave[time_axis < rises[3]], 0.7, skip=1)
+    assert fit.lock_frequency(time_axis, wave, 0.7) == pytest.approx(1 / 250e-12, rel=1e-9)
+    # the bank's runs count two periods from the first edge after 0.2 ns
+    assert fit.vco_frequency(time_axis, wave, 0.7) == pytest.approx(2 / 502e-12, rel=1e-9)
+    short = time_axis < rises[2] - 2e-12
+    with pytest.raises(spice.SimulationError, match="settled periods"):
+        fit.lock_frequency(time_axis[short], wave[short], 0.7)
+
+
+def test_gain_from_two_points_is_their_chord():
+    found = fit.gain_from_points([0.30, 0.34], [4.6e9, 4.5e9], 0.32)
+    assert found["kvco_hz_per_v"] == pytest.approx(-2.5e9, rel=1e-9)
+    assert found["hz_at_vctrl"] == pytest.approx(4.55e9, rel=1e-12)
