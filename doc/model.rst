@@ -66,21 +66,33 @@ the sampled open loop is the z-transform of its impulse response
 ``bandwidth_mhz`` is the frequency where :math:`|L(e^{j\omega T})| = 1` and
 ``phase_margin_deg`` is 180° plus its phase there. :math:`I_{cp}` is the mean of the UP and DN
 currents at the trim code and the lock vctrl (where the band runs at N × 250 MHz), and
-:math:`K_{vco}` is the band's local slope there. The loop's sign enters as the sign of G: a pump
-whose UP raises vctrl turns the loop into positive feedback, and the margin goes negative.
+:math:`K_{vco}` is the slope of the band measured at that vctrl (see "The VCO gain at lock"
+below). The loop's sign enters as the sign of G: a pump whose UP raises vctrl turns the loop
+into positive feedback, and the margin goes negative.
+
+The model builds :math:`L(z)` in closed form as a python-control transfer function with
+``dt`` = T (``maklink.model.sampled_loop``), and ``maklink.model.margins`` takes the crossover
+and the margin from ``control.stability_margins``. Where a loop has more than one crossover,
+the one with the least margin counts. The random jitter estimate uses the same :math:`L(z)`,
+and its closed loops :math:`H = L/(1 + L)` and :math:`1 - H = 1/(1 + L)` come from
+``control.feedback``.
 
 Note that the sampling costs less phase than the ωT/2 of a hold. The double integrator's
 samples alias into a real sum, so only the filter pole's part picks up a lag. For the
 architecture's design point (100 µA, 2 GHz/V, 6.5 kΩ, 11.8 pF, 0.34 pF, N = 16) the continuous
-loop crosses at 12.56 MHz with 71.0°, and the sampled one at 12.74 MHz with 68.4°. The tests
-check the closed form against the aliased sum of :math:`L(s)`, and the time-domain model
-against the z-domain closed loop on a 5 ps step.
+loop crosses at 12.56 MHz with 71.0°, and the sampled one at 12.74 MHz with 68.4°.
+
+The tests check the closed form against control's own impulse-invariant sampling of
+:math:`L(s)` and against the aliased sum, and the time-domain model against the z-domain closed
+loop on a 5 ps step. A type-II loop placed for 12.5 MHz and 60° must give those figures within
+1 ppm continuous and within 0.2 % and 0.3° when sampled 2000 times faster than it crosses, and
+the same loop with twice the gain or the opposite sign must not.
 
 What the model takes from the bench
 -----------------------------------
 
 The model bench measures the blocks itself at its corner, through the netlist that signoff
-hands it, in eight ngspice decks (one thread each, trap except where noted).
+hands it, in eleven ngspice decks (one thread each, trap except where noted).
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +114,9 @@ hands it, in eight ngspice decks (one thread each, trap except where noted).
      - one deck a band, the three taps by ``alter``; the VCO drives the divider, the duty
        corrector with its buffer into 50 fF, and a kit inverter on cnt_clk; 1.5 ps steps, with
        an even number of periods after 0.2 ns
+   * - VCO gain of each N's band at its lock vctrl
+     - after the cold starts, one deck of the same circuit for each N, at the lock vctrl of the
+       force-tap table ±20 mV (``maklink.fit.lock_gain``)
 
 The pump currents are interpolated linearly in vctrl and, as a current a unit, linearly in
 code. In a four-code run at tt the unit current of codes 36 and 52 lay within 1.2 % of the
@@ -149,6 +164,82 @@ start, so a run that never settles inside the window shows by how much. For each
 prints ``ideal_code_nN``, the unrounded code that would put the
 crossover on 12.5 MHz, and ``ideal_trim_constant_nN`` = ideal code × :math:`|\Delta_{count}|` / N, the value
 of the controller's constant A that would have given it.
+
+The VCO gain at lock
+--------------------
+
+The band search and the trim see the ring only through the force taps, as the controller
+does, so the cold start runs on the force-tap table. The loop's bandwidth and margin need the
+gain where each case locks, and the quadratic through the three taps does not give it. The
+ring's tuning curve is closer to an S: its slope is lower near both ends of the window than
+the quadratic's, and higher in the middle. We measured this at tt outside signoff with
+``maklink.fit.lock_gain`` (three points, 20 mV apart) on the netlist and corner model of the
+model bench of the clean-clone CI run of revision c381db4, in the bands that its cold starts
+chose.
+
+.. list-table:: Force-tap slope against the measured slope at tt, revision c381db4
+   :header-rows: 1
+
+   * - N, band
+     - vctrl (mV)
+     - measured (GHz/V)
+     - force-tap fit (GHz/V)
+     - fit error
+   * - 14, 9
+     - 240 / 367 (lock) / 460
+     - -1.543 / -2.234 / -1.958
+     - -1.866 / -2.108 / -2.287
+     - +20.9 % / -5.6 % / +16.8 %
+   * - 16, 7
+     - 240 / 322 (lock) / 460
+     - -1.681 / -2.310 / -2.139
+     - -2.025 / -2.202 / -2.502
+     - +20.4 % / -4.7 % / +17.0 %
+   * - 18, 5
+     - 240 / 323 (lock) / 460
+     - -1.822 / -2.520 / -2.351
+     - -2.192 / -2.400 / -2.743
+     - +20.3 % / -4.8 % / +16.7 %
+
+So after the cold starts the bench takes, for each N, the band that the cold start chose and
+the vctrl where the force-tap table runs it at N × 250 MHz, and runs that band at that vctrl
+±20 mV with the loop's loads (``maklink.fit.lock_gain``). The chord between the two points is
+the gain at lock. The two points then replace the band's row in a copy of the model
+(``CornerModel.near_lock``), as a straight line through them and beyond, and the loop figures,
+the ideal trim code and the jitter estimate read that copy. The bench writes it to
+``near_lock_model.json`` beside ``corner_model.json``, which keeps the force-tap table.
+
+Each lock run stops 2.5 periods of the expected frequency (taken at 0.97 of it) after the kick
+and reads the second period. The first edge comes 0.14 to 0.34 of a period after the kick and
+the first period runs 2 to 7 % short, while the second is within 0.02 % of the fourth.
+Alternate periods differ by about 0.12 % with the divider's load and the second is the shorter
+one, so the frequency reads about 0.06 % high. That moves the lock vctrl by about 1 mV, and it
+does not move the gain, because every lock run reads the same parity. We leave out the centre
+point, since a quadratic through it and the outer two has the outer chord as its slope at
+vctrl. With three points at the bank runs' length the three lock decks took 76 s of CPU at tt,
+and as they run now 27 s.
+
+The bench prints these figures for each N (``nN`` is n14, n16 or n18).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``lock_vctrl_nN_mv``
+     - vctrl where the measured line runs at N × 250 MHz
+   * - ``lock_vctrl_taps_nN_mv``
+     - the same from the force-tap table, where the lock runs are centred
+   * - ``lock_hz_taps_error_nN_pct``
+     - the force-tap table's frequency there against the measured one
+   * - ``kvco_nN_ghz_per_v``
+     - measured gain at lock, which sets bandwidth and margin
+   * - ``kvco_taps_nN_ghz_per_v``
+     - slope of the force-tap quadratic at the same vctrl
+   * - ``kvco_taps_error_nN_pct``
+     - that slope against the measured gain
+   * - ``lock_gain_cpu_s``
+     - CPU of the three lock decks
 
 Results
 -------

@@ -6,7 +6,6 @@ import warnings
 from dataclasses import dataclass, field, fields, replace
 from pathlib import Path
 
-import control
 import numpy as np
 from scipy.optimize import brentq
 
@@ -456,6 +455,8 @@ class Plant:
 
 
 # open loop
+# control is imported where it is used, because it takes over a second of CPU to import and
+# every cocotb run of the plant imports this module.
 
 
 def continuous_loop(icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide):
@@ -465,6 +466,7 @@ def continuous_loop(icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide):
     tz = r_ohm * c1_f
     tp = r_ohm * c1_f * c2_f / total
     gain = icp_a * abs(kvco_hz) / (divide * total)
+    import control
     return control.tf([gain * tz, gain], [tp, 1, 0, 0])
 
 
@@ -488,6 +490,7 @@ def sampled_loop(icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide, period, polarity=1):
     a = math.exp(-period / tp)
     d = (tz - tp) * (1 - a)
     numerator = [period * gain * (period + d), -period * gain * (a * period + d), 0.0]
+    import control
     return control.tf(numerator, np.polymul([1, -2, 1], [1, -a]), period)
 
 
@@ -508,6 +511,7 @@ def margins(loop):
     With more than one crossover the one with the least margin counts."""
     # control warns when it falls back to its frequency-grid method, as it does for a loop
     # with a small gain (the trim's search tries code 1), and that result is the one we want
+    import control
     with warnings.catch_warnings():
         warnings.filterwarnings("ignore", "stability_margins: Falling back", UserWarning)
         _, margin, _, _, crossing, _ = control.stability_margins(loop)
