@@ -216,8 +216,8 @@ Alternate periods differ by about 0.12 % with the divider's load and the second 
 one, so the frequency reads about 0.06 % high. That moves the lock vctrl by about 1 mV, and it
 does not move the gain, because every lock run reads the same parity. We leave out the centre
 point, since a quadratic through it and the outer two has the outer chord as its slope at
-vctrl. With three points at the bank runs' length the three lock decks took 76 s of CPU at tt,
-and as they run now 27 s.
+vctrl. In the bench at tt the three lock decks took 76 s of CPU with three points a band,
+each run 3.5 periods long and read over its second and third periods, and 27 s as they run now.
 
 The bench prints these figures for each N (``nN`` is n14, n16 or n18).
 
@@ -244,8 +244,11 @@ The bench prints these figures for each N (``nN`` is n14, n16 or n18).
 Results
 -------
 
-These figures come from the model, fitted to schematic block runs, in the model bench of the
-whole ``signoff run`` of ``.ci/run`` on a clean clone of revision cd4c8f7, at each corner.
+These figures come from the model, fitted to schematic block runs and to the lock runs, in
+``MAKLINK_WORKERS=1 signoff sim signoff/maklink.toml model --corner X`` at revision 278e0d3,
+one corner at a time. The figures before the change (force-tap gain) come from the model bench
+of the clean-clone CI run of revision c381db4. The band, code and :math:`|\Delta_{count}|` are
+the same in both, because the cold start did not change.
 
 .. list-table::
    :header-rows: 1
@@ -257,107 +260,127 @@ whole ``signoff run`` of ``.ci/run`` on a clean clone of revision cd4c8f7, at ea
      - :math:`|\Delta_{count}|`
      - Icp (µA)
      - lock vctrl (mV)
-     - bandwidth (MHz)
-     - margin (°)
+     - Kvco at lock (GHz/V)
+     - force-tap slope (GHz/V)
+     - bandwidth before / after (MHz)
+     - margin before / after (°)
      - lock (µs)
      - ideal A
    * - tt
      - 14
      - 9
-     - 37
-     - 107
-     - 101.0
-     - 367
-     - 12.49
-     - 68.6
+     - 38
+     - 106
+     - 104.3
+     - 368
+     - -2.240
+     - -2.111 (-5.8 %)
+     - 12.88 / 13.66
+     - 68.5 / 68.2
      - 2.266
-     - 283
+     - 261
    * -
      - 16
      - 7
      - 39
      - 116
-     - 104.7
-     - 322
-     - 11.87
-     - 68.7
+     - 105.7
+     - 324
+     - -2.306
+     - -2.207 (-4.3 %)
+     - 11.96 / 12.51
+     - 68.6 / 68.5
      - 2.258
-     - 300
+     - 283
    * -
      - 18
      - 5
-     - 41
-     - 126
-     - 109.7
-     - 323
-     - 12.04
-     - 68.6
+     - 40
+     - 127
+     - 108.3
+     - 327
+     - -2.530
+     - -2.411 (-4.7 %)
+     - 11.87 / 12.51
+     - 68.7 / 68.5
      - 2.266
-     - 299
+     - 282
    * - ss_cold
      - 14
      - 8
      - 35
-     - 114
-     - 74.8
-     - 339
-     - 11.99
-     - 68.4
+     - 113
+     - 75.2
+     - 343
+     - -2.540
+     - -2.336 (-8.0 %)
+     - 12.05 / 13.10
+     - 68.4 / 67.7
      - 2.266
-     - 298
+     - 268
    * -
      - 16
      - 6
      - 37
-     - 122
-     - 78.1
-     - 301
-     - 11.55
-     - 68.7
+     - 123
+     - 78.7
+     - 306
+     - -2.615
+     - -2.458 (-6.0 %)
+     - 11.61 / 12.38
+     - 68.6 / 68.2
      - 2.258
-     - 308
+     - 288
    * -
      - 18
      - 4
      - 39
      - 133
-     - 82.2
-     - 306
-     - 11.67
-     - 68.6
-     - 2.266
+     - 82.8
      - 312
+     - -2.836
+     - -2.661 (-6.2 %)
+     - 11.73 / 12.55
+     - 68.6 / 68.0
+     - 2.266
+     - 287
    * - ss_hot
      - 14
      - 4
      - 46
      - 87
-     - 93.8
-     - 331
-     - 12.01
-     - 68.4
+     - 96.0
+     - 337
+     - -1.933
+     - -1.881 (-2.7 %)
+     - 12.27 / 12.74
+     - 68.2 / 67.9
      - 2.266
-     - 301
+     - 280
    * -
      - 16
      - 2
-     - 49
-     - 94
-     - 98.8
-     - 330
-     - 11.99
-     - 68.4
-     - 2.258
-     - 304
+     - 48
+     - 95
+     - 99.6
+     - 335
+     - -2.089
+     - -2.034 (-2.6 %)
+     - 12.07 / 12.50
+     - 68.4 / 68.1
+     - 2.106
+     - 285
    * -
      - 18
      - 0
      - 51
-     - 100
-     - 104.3
-     - 391
-     - 13.38
-     - 67.5
+     - 101
+     - 106.5
+     - 392
+     - -2.388
+     - -2.415 (+1.1 %)
+     - 13.66 / 13.52
+     - 67.3 / 67.4
      - 2.266
      - 260
    * - ff_cold
@@ -365,94 +388,114 @@ whole ``signoff run`` of ``.ci/run`` on a clean clone of revision cd4c8f7, at ea
      - 14
      - 35
      - 115
-     - 126.6
-     - 363
-     - 13.00
-     - 65.9
+     - 127.3
+     - 365
+     - -2.315
+     - -2.117 (-8.5 %)
+     - 13.06 / 14.23
+     - 65.9 / 66.1
      - 2.266
-     - 275
+     - 250
    * -
      - 16
      - 11
      - 35
      - 130
-     - 126.7
-     - 368
-     - 12.85
-     - 65.9
+     - 127.4
+     - 369
+     - -2.613
+     - -2.389 (-8.6 %)
+     - 12.91 / 14.07
+     - 65.9 / 66.1
      - 2.258
-     - 276
+     - 250
    * -
      - 18
      - 9
      - 36
      - 141
-     - 129.3
-     - 341
-     - 12.66
-     - 65.8
+     - 130.1
+     - 345
+     - -2.788
+     - -2.593 (-7.0 %)
+     - 12.72 / 13.65
+     - 65.8 / 66.0
      - 2.266
-     - 278
+     - 256
    * - ff_hot
      - 14
      - 10
-     - 47
-     - 85
-     - 164.1
-     - 359
-     - 12.79
-     - 65.9
+     - 46
+     - 86
+     - 163.7
+     - 362
+     - -1.669
+     - -1.611 (-3.5 %)
+     - 12.76 / 13.24
+     - 65.9 / 66.0
      - 2.266
-     - 278
+     - 264
    * -
      - 16
      - 7
      - 47
      - 98
-     - 167.1
+     - 169.3
      - 413
-     - 13.78
-     - 66.1
+     - -1.993
+     - -1.948 (-2.3 %)
+     - 13.95 / 14.26
+     - 66.1 / 66.1
      - 2.258
-     - 257
+     - 248
    * -
      - 18
      - 5
      - 48
      - 107
-     - 170.4
-     - 418
-     - 13.76
-     - 66.1
-     - 2.114
-     - 255
+     - 172.9
+     - 421
+     - -2.166
+     - -2.151 (-0.7 %)
+     - 13.92 / 14.07
+     - 66.1 / 66.1
+     - 2.266
+     - 249
 
-The bandwidth spreads from 11.55 to 13.78 MHz (-8 % to +10 %) and the margin from 65.8° to
-68.7°, inside the specification's 9.375 to 15.625 MHz and 55° at every corner and N. Every
-cold start locks in 2.114 to 2.266 µs, and the model's static error after lock lies between
--2.3 ps (ff_hot) and -0.4 ps (ss_cold), set by :math:`Q_0`. The bench took 2.0 (ss_hot) to
-2.9 (tt) CPU-minutes a corner by its own ``cpu_s`` figure in that run, with eight bench runs
-sharing the machine. About half of that is the three VCO decks.
+
+The bandwidth now spreads from 12.38 to 14.26 MHz and the margin from 66.0° to 68.5°, inside
+the specification's 9.375 to 15.625 MHz and 55° at every corner and N. The force-tap slope was
+low at lock in 14 of the 15 cases, by up to 8.6 % (ff_cold), so the bandwidth moves up by up to
+1.17 MHz. The one exception is ss_hot at N = 18, which locks in band 0 at 392 mV, where the
+tap slope was 1.1 % high. Every cold start locks in 2.106 to 2.266 µs, as before.
+
+The three lock decks took 25.2 (ss_hot) to 38.3 (ff_cold) s of CPU a corner
+(``lock_gain_cpu_s``), and the whole bench 276 (ss_hot) to 360 (ff_cold) s by its ``cpu_s``,
+with other benches sharing the machine. In the same runs the block decks that did not change
+(``measure_cpu_s``) took 0.87 to 1.11 times their CPU in the CI run of c381db4.
 
 The trim constant
 ^^^^^^^^^^^^^^^^^
 
-The controller sets icp = round(A·N/:math:`|\Delta_{count}|`) with A = 285. The ideal A over the fifteen cases
-runs from 255 to 312, and its geometric centre is 285 in the run above (282 in the runs before
-the offset run's change), well within one code step of A, so we keep A = 285. The spread does not come from A. :math:`|\Delta_{count}|`
-measures the chord gain between the 0.25 V and 0.45 V taps, while the loop runs at the local
-gain at its lock vctrl, and the pump current also moves with vctrl. For example, at ff_hot with
-N = 16 the loop locks at 0.41 V, where the gain is above the chord, and crosses at 13.8 MHz.
-Such a case can only be narrowed by measuring the gain about the lock point, not by another A.
+The controller sets icp = round(A·N/:math:`|\Delta_{count}|`) with A = 285.
+:math:`|\Delta_{count}|` measures the chord gain between the 0.25 V and 0.45 V taps, while the
+loop runs at the gain at its lock vctrl, and the pump current also moves with vctrl. With the
+gain measured at lock, the ideal A over the fifteen cases runs from 248 to 288, with its
+geometric centre at 267 (252 to 309 and 282 with the force-tap slope, in the CI run of
+c381db4). We keep A = 285, because every case holds the bandwidth row with 1.4 MHz to spare at
+the top. A = 267 would put the centre of the spread on 12.5 MHz, and it would lower every code
+by about 6 %.
 
 The planted fault
 ^^^^^^^^^^^^^^^^^
 
 ``signoff/faults/fault_pump_swapped_outputs.patch`` swaps UP and DN in the pump's port list.
-The model bench measures the pump's sign itself, so the fault shows in the loop's figures. In a scratch copy with the patch applied,
-``signoff sim signoff/maklink.toml model --corner tt`` measured ``pump_sign = -1`` and a phase
-margin of -111.4° for every N (bandwidth unchanged), and no cold start locked. The
-``[[fault]]`` entry expects phase_margin to fail.
+The model bench measures the pump's sign itself, so the fault shows in the loop's figures. In a
+scratch copy of revision 8eae89d with the patch applied, ``MAKLINK_WORKERS=1 signoff sim
+signoff/maklink.toml model --corner tt`` measured ``pump_sign = -1`` and a phase margin of
+-111.8° at N = 14 and -111.5° at N = 16 and 18, with the bandwidth unchanged. No cold start
+locked, so lock_time_us and jitter_ps had no value either. The ``[[fault]]`` entry expects
+phase_margin to fail.
 
 Random jitter
 -------------

@@ -560,7 +560,6 @@ def model_bench():
         if div_sel in gains:
             gain = gains[div_sel]
             figures = loop_figures(local, band, icp, div_sel)
-            measured = local.kvco(band, figures["vctrl"])
             taps = model.kvco(band, figures["vctrl"])
             spice.figure(f"lock_vctrl_{suffix}_mv", figures["vctrl"] * 1e3)
             spice.figure(f"lock_vctrl_taps_{suffix}_mv", gain["vctrl"] * 1e3)
@@ -568,7 +567,7 @@ def model_bench():
             spice.figure(f"icp_{suffix}_ua", figures["icp_a"] * 1e6)
             spice.figure(f"kvco_{suffix}_ghz_per_v", figures["kvco_hz"] / 1e9)
             spice.figure(f"kvco_taps_{suffix}_ghz_per_v", taps / 1e9)
-            spice.figure(f"kvco_taps_error_{suffix}_pct", 100 * (taps / measured - 1))
+            spice.figure(f"kvco_taps_error_{suffix}_pct", 100 * (taps / figures["kvco_hz"] - 1))
             spice.figure("bandwidth_mhz", figures["bandwidth_hz"] / 1e6)
             spice.figure(f"bandwidth_{suffix}_mhz", figures["bandwidth_hz"] / 1e6)
             spice.figure("phase_margin_deg", figures["phase_margin_deg"])
