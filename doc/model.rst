@@ -472,7 +472,10 @@ tap slope was 1.1 % high. Every cold start locks in 2.106 to 2.266 µs, as befor
 The three lock decks took 25.2 (ss_hot) to 38.3 (ff_cold) s of CPU a corner
 (``lock_gain_cpu_s``), and the whole bench 276 (ss_hot) to 360 (ff_cold) s by its ``cpu_s``,
 with other benches sharing the machine. In the same runs the block decks that did not change
-(``measure_cpu_s``) took 0.87 to 1.11 times their CPU in the CI run of c381db4.
+(``measure_cpu_s``) took 0.87 to 1.11 times their CPU in the CI run of c381db4. At tt the same
+command at revision b8374fc, where python-control is no longer imported by every cocotb run,
+printed the same figures with ``lock_gain_cpu_s`` = 21.3 and ``cpu_s`` = 259 (293 in the CI run
+of c381db4).
 
 The trim constant
 ^^^^^^^^^^^^^^^^^
