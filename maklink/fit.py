@@ -45,6 +45,13 @@ VCO_STEP = 1.5e-12
 VCO_SETTLE = 0.2e-9
 VCO_PERIODS = 2
 
+# A lock run measures the second period after the kick. Its rising edge comes by 2.35 periods
+# (the first edge comes 0.14 to 0.34 of a period after the kick), at down to 0.97 of the
+# expected frequency, because the model's lock vctrl is off by a few mV and the span moves
+# the ring by 1 to 2 %.
+LOCK_PERIODS = 2.5
+LOCK_SLOWEST = 0.97
+
 TARGET_HZ = 12.5e6
 FORCE_BITS = {0: (0, 0), 1: (1, 0), 2: (0, 1), 3: (1, 1)}
 GENERATOR = "signoff sim signoff/maklink.toml model --corner {corner} (maklink.fit.model_bench)"
@@ -290,8 +297,8 @@ def offset_figures(time_axis, columns, vdd, first=OFFSET_FIRST_EDGE, cycles=OFFS
 # oscillator bands
 
 
-def vco_deck(band, volts, vdd, records):
-    stop = vco_stop(band)
+def vco_deck(band, volts, vdd, records, stop=None):
+    stop = stop or vco_stop(band)
     runs = []
     for vctrl, record in zip(volts, records):
         runs.append(f"alter vcontrol dc = {vctrl:.5f}\ntran {VCO_STEP:.3g} {stop:.4g} 0 {VCO_STEP:.3g} uic\n"
@@ -336,20 +343,74 @@ def vco_stop(band):
     return VCO_SETTLE + 2.7 * math.sqrt(inverse) / 0.7
 
 
-def measure_band(folder, band, volts, vdd):
-    records = [folder / f"vco_b{band}_{k}.txt" for k in range(len(volts))]
-    spice.run(f"model_vco_b{band}", vco_deck(band, volts, vdd, records), folder)
+def measure_band(folder, band, volts, vdd, name=None, stop=None):
+    """Frequency (Hz) of BAND at each of VOLTS, from one deck whose runs are picked by alter.
+    With STOP given, each run is a lock run (lock_frequency), else a bank run (vco_frequency)."""
+    name = name or f"vco_b{band}"
+    records = [folder / f"{name}_{k}.txt" for k in range(len(volts))]
+    spice.run(f"model_{name}", vco_deck(band, volts, vdd, records, stop), folder)
     found = []
     for vctrl, record in zip(volts, records):
         time_axis, columns = spice.read_wrdata(record, ["v(vco_out)"])
-        rises = waveform.crossings(time_axis, columns["v(vco_out)"], vdd / 2, "rise")
-        rises = rises[rises >= VCO_SETTLE]
-        if rises.size < VCO_PERIODS + 1:
-            raise spice.SimulationError(f"band {band} at {vctrl:.3f} V: {max(rises.size - 1, 0)} periods after start-up")
-        # an even number of periods, because alternate periods differ by about 0.2 %
-        periods = (rises.size - 1) // 2 * 2
-        found.append(periods / (rises[periods] - rises[0]))
+        measure = lock_frequency if stop else vco_frequency
+        found.append(measure(time_axis, columns["v(vco_out)"], vdd, f"band {band} at {vctrl:.3f} V"))
     return found
+
+
+def vco_frequency(time_axis, vco_out, vdd, label="the ring"):
+    """Frequency over an even number of periods from the first rising edge after VCO_SETTLE."""
+    rises = waveform.crossings(time_axis, vco_out, vdd / 2, "rise")
+    rises = rises[rises >= VCO_SETTLE]
+    if rises.size < VCO_PERIODS + 1:
+        raise spice.SimulationError(f"{label}: {max(rises.size - 1, 0)} periods after start-up")
+    # an even number of periods, because alternate periods differ by about 0.2 %
+    periods = (rises.size - 1) // 2 * 2
+    return periods / (rises[periods] - rises[0])
+
+
+def lock_frequency(time_axis, vco_out, vdd, label="the ring"):
+    """1 / the second period after the kick, the first one that has settled.
+
+    Alternate periods differ by about 0.12 % with the divider's load and this is the shorter
+    one, so the frequency reads about 0.06 % high. The parity is the same in every lock run,
+    so the gain between two of them is not affected."""
+    rises = waveform.crossings(time_axis, vco_out, vdd / 2, "rise")
+    if rises.size < 3:
+        raise spice.SimulationError(f"{label}: {max(rises.size - 2, 0)} settled periods after the kick")
+    return 1 / (rises[2] - rises[1])
+
+
+def lock_gain(folder, band, vctrl, vdd, span=0.02, hz=None, centre=True):
+    """The ring's gain where a case locks: BAND run by transistors at VCTRL +- SPAN and, with
+    CENTRE, at VCTRL, with the loop's loads. The result's volts and hz are the band's table near
+    lock (CornerModel.near_lock takes them), and kvco_hz_per_v its slope at VCTRL.
+
+    HZ, the expected frequency there, sizes the runs. Without it they run as long as the bank's
+    runs of the band and count two periods after 0.2 ns."""
+    volts = [vctrl - span, vctrl, vctrl + span] if centre else [vctrl - span, vctrl + span]
+    name = f"lock_b{band}_{round(vctrl * 1e4):04d}"
+    stop = LOCK_PERIODS / (LOCK_SLOWEST * hz) if hz else None
+    found = measure_band(Path(folder), band, volts, vdd, name=name, stop=stop)
+    return {"band": band, "vctrl": vctrl, **gain_from_points(volts, found, vctrl)}
+
+
+def gain_from_points(volts, hz, vctrl):
+    """Slope (Hz/V) and frequency at VCTRL of the quadratic through three or more measured
+    points, or the line through two."""
+    volts = np.asarray(volts, dtype=float)
+    hz = np.asarray(hz, dtype=float)
+    if volts.ndim != 1 or volts.shape != hz.shape or volts.size < 2:
+        raise ModelError("a gain needs two or more points, each with a vctrl and a frequency")
+    if not (np.all(np.isfinite(volts)) and np.all(np.isfinite(hz))) or np.any(hz <= 0):
+        raise ModelError(f"measured frequencies {hz.tolist()} must be positive numbers")
+    if np.any(np.diff(volts) <= 0):
+        raise ModelError(f"the points' vctrl {volts.tolist()} must increase")
+    if not volts[0] <= vctrl <= volts[-1]:
+        raise ModelError(f"vctrl {vctrl} lies outside the points {volts[0]} to {volts[-1]}")
+    fitted = np.polyfit(volts - vctrl, hz, min(2, volts.size - 1))
+    a2, a1, a0 = np.pad(fitted, (3 - fitted.size, 0))
+    return {"volts": volts.tolist(), "hz": hz.tolist(), "kvco_hz_per_v": float(a1), "hz_at_vctrl": float(a0),
+            "curvature_hz_per_v2": float(a2)}
 
 
 def interpolate_bank(measured):
@@ -389,7 +450,7 @@ def measure_corner(folder, corner):
     vdd = corner["vdd"]
     pump = measure_pump_dc(folder)
     volts = [pump["taps"][tap] for tap in TAPS]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=spice.pool_size(WORKERS)) as pool:
         offset = pool.submit(measure_offset, folder, pump["taps"][2], vdd)
         bands = {band: pool.submit(measure_band, folder, band, volts, vdd) for band in MEASURED_BANDS}
         q_offset, t_on, widths, charges = offset.result()
@@ -415,6 +476,31 @@ def _cold_start():
     except ImportError as exc:
         raise spice.SimulationError(f"the cold start needs maklink.cosim.cold_start, which failed to import: {exc}") from exc
     return cold_start
+
+
+def measure_lock_gains(folder, model, cases, vdd, failures):
+    """lock_gain for each case (div_sel, band, ...) at the vctrl where the force-tap table locks it.
+    A case whose gain could not be measured is left out, with the reason added to FAILURES."""
+    # Only the outer points are run. Their chord is the slope at vctrl of any quadratic through
+    # them and the centre, and the centre's own frequency would move the lock vctrl by under
+    # a millivolt (the curvature gives about 1 MHz over 20 mV), for half as much CPU again.
+    runs = {}
+    with ThreadPoolExecutor(max_workers=spice.pool_size(WORKERS)) as pool:
+        for div_sel, band, *_ in cases:
+            target = DIVIDE[div_sel] * model.fref
+            vctrl = model.lock_vctrl(band, target)
+            if math.isfinite(vctrl):
+                runs[div_sel] = pool.submit(lock_gain, folder, band, vctrl, vdd, hz=target, centre=False)
+            else:
+                failures.append(f"N = {DIVIDE[div_sel]}: band {band} does not reach {target / 1e9:.2f} GHz "
+                                "in the force-tap table, so its gain was not measured")
+        gains = {}
+        for div_sel, job in runs.items():
+            try:
+                gains[div_sel] = job.result()
+            except spice.SimulationError as error:
+                failures.append(f"N = {DIVIDE[div_sel]}: the lock gain run failed: {error}")
+    return gains
 
 
 def model_bench():
@@ -445,34 +531,56 @@ def model_bench():
             spice.figure(f"f_b{band}_tap{tap}_ghz", model.band_hz[band][tap - 1] / 1e9)
     spice.figure("measure_cpu_s", measured_cpu)
 
+    # Each case's loop figures come from its own band measured at its lock vctrl. The cold
+    # start and its trim see only the force taps, as the controller does.
     cold_start = _cold_start()
-    cases = []
+    cases, failures = [], []
     for div_sel, divide in DIVIDE.items():
         suffix = f"n{divide}"
         result = cold_start(model, div_sel, folder / f"cold_{suffix}")
         band, icp = int(result["band"]), int(result["icp"])
-        cases.append((div_sel, band, icp))
+        cases.append((div_sel, band, icp, result))
         spice.figure(f"band_{suffix}", band)
         spice.figure(f"icp_code_{suffix}", icp)
         spice.figure(f"dcount_{suffix}", abs(int(result["dcount"])))
         spice.figure(f"cal_fail_{suffix}", int(result["cal_fail"]))
         spice.figure(f"locked_{suffix}", int(result["locked"]))
 
-        figures = loop_figures(model, band, icp, div_sel)
-        spice.figure(f"lock_vctrl_{suffix}_mv", figures["vctrl"] * 1e3)
-        spice.figure(f"icp_{suffix}_ua", figures["icp_a"] * 1e6)
-        spice.figure(f"kvco_{suffix}_ghz_per_v", figures["kvco_hz"] / 1e9)
-        spice.figure("bandwidth_mhz", figures["bandwidth_hz"] / 1e6)
-        spice.figure(f"bandwidth_{suffix}_mhz", figures["bandwidth_hz"] / 1e6)
-        spice.figure("phase_margin_deg", figures["phase_margin_deg"])
-        spice.figure(f"phase_margin_{suffix}_deg", figures["phase_margin_deg"])
+    before = _cpu()
+    gains = measure_lock_gains(folder, model, cases, corner["vdd"], failures)
+    spice.figure("lock_gain_cpu_s", _cpu() - before)
+    local = model
+    for gain in gains.values():
+        local = local.near_lock(gain["band"], gain["volts"], gain["hz"])
+    local.to_json(folder / "near_lock_model.json")
 
-        # the trim constant that would have put this case on 12.5 MHz
-        code = ideal_code(model, band, div_sel, TARGET_HZ)
-        dcount = abs(int(result["dcount"]))
-        if math.isfinite(code) and dcount:
-            spice.figure(f"ideal_code_{suffix}", code)
-            spice.figure(f"ideal_trim_constant_{suffix}", code * dcount / divide)
+    for div_sel, band, icp, result in cases:
+        divide = DIVIDE[div_sel]
+        suffix = f"n{divide}"
+        if div_sel in gains:
+            gain = gains[div_sel]
+            figures = loop_figures(local, band, icp, div_sel)
+            taps = model.kvco(band, figures["vctrl"])
+            spice.figure(f"lock_vctrl_{suffix}_mv", figures["vctrl"] * 1e3)
+            spice.figure(f"lock_vctrl_taps_{suffix}_mv", gain["vctrl"] * 1e3)
+            spice.figure(f"lock_hz_taps_error_{suffix}_pct", 100 * (divide * model.fref / gain["hz_at_vctrl"] - 1))
+            spice.figure(f"icp_{suffix}_ua", figures["icp_a"] * 1e6)
+            spice.figure(f"kvco_{suffix}_ghz_per_v", figures["kvco_hz"] / 1e9)
+            spice.figure(f"kvco_taps_{suffix}_ghz_per_v", taps / 1e9)
+            spice.figure(f"kvco_taps_error_{suffix}_pct", 100 * (taps / figures["kvco_hz"] - 1))
+            spice.figure("bandwidth_mhz", figures["bandwidth_hz"] / 1e6)
+            spice.figure(f"bandwidth_{suffix}_mhz", figures["bandwidth_hz"] / 1e6)
+            spice.figure("phase_margin_deg", figures["phase_margin_deg"])
+            spice.figure(f"phase_margin_{suffix}_deg", figures["phase_margin_deg"])
+
+            # the trim constant that would have put this case on 12.5 MHz
+            code = ideal_code(local, band, div_sel, TARGET_HZ)
+            dcount = abs(int(result["dcount"]))
+            if math.isfinite(code) and dcount:
+                spice.figure(f"ideal_code_{suffix}", code)
+                spice.figure(f"ideal_trim_constant_{suffix}", code * dcount / divide)
+        else:
+            print(f"N = {divide}: no gain measured at lock, so its bandwidth and phase margin have no value")
 
         spice.figure(f"final_phase_error_{suffix}_ps", float(result["phase_error_s"]) * 1e12)
         lock_time = float(result["lock_time_s"])
@@ -483,18 +591,19 @@ def model_bench():
             print(f"cold start at N = {divide}: the phase error never stayed within 20 ps with the lock "
                   f"flag high (cal_fail {int(result['cal_fail'])}, lock {int(result['locked'])}), "
                   "so lock_time_us has no value for it")
+    for failure in failures:
+        print(failure)
 
     # random jitter at the trimmed codes; a failed deck fails the bench after cpu_s
     from maklink.noise import jitter_bench
     try:
-        jitter_bench(model, cases, folder, corner)
-        failure = None
+        jitter_bench(local, [case[:3] for case in cases], folder, corner)
     except (spice.SimulationError, ValueError) as error:
-        failure = f"jitter: {type(error).__name__}: {error}"
-        print(failure)
+        failures.append(f"jitter: {type(error).__name__}: {error}")
+        print(failures[-1])
     spice.figure("cpu_s", _cpu() - started)
-    if failure:
-        raise SystemExit(failure)
+    if failures:
+        raise SystemExit("; ".join(failures))
 
 
 # ---------------------------------------------------------------------------
