@@ -1,6 +1,7 @@
 """Charge pump bench: DC match with a mismatch run, timing, net charge behind the PFD, tail-bias
 settling and power."""
 
+import re
 import sys
 from pathlib import Path
 
@@ -49,23 +50,43 @@ CHARGE_MEASURED = 1
 CHARGE_STEP = 4e-12
 CHARGE_TOLERANCE = 1e-18
 
-# Enable transient
+# Enable transient. Time points are forced ENABLE_STEP apart for ENABLE_FINE after the edge,
+# and the step may grow to ENABLE_COARSE after that, where the nodes only have to stay put.
 ENABLE_AT = 1e-9
 ENABLE_STOP = 300e-9
 ENABLE_STEP = 100e-12
+ENABLE_FINE = 30e-9
+ENABLE_COARSE = 1e-9
 SETTLE_BAND = 1e-3
 SETTLE_SPAN = 50e-9
 
+# The timing decks and the mismatch run stay at the reset code. The charge decks, the enable
+# deck and the replica step also run at the two ends of the trim's range.
 CODE = 36
+END_CODES = (20, 63)
+
+# Replica loop step: vctrl moves by STEP_SIZE towards mid-window and the loop must carry bp2
+# with it.
+STEP_AT = 2e-9
+STEP_SIZE = 5e-3
+STEP_STOP = 100e-9
+STEP_MAX = 100e-12
+STEP_SPAN = 20e-9
+STEP_BAND = 0.05
 
 
 def tag(value):
     return f"{value:.2f}".rstrip("0").replace(".", "p")
 
 
-def bias_lines():
-    """The bias block at the nominal code with its force released, all from kit tie cells."""
-    icp = " ".join("biashi" if (CODE >> bit) & 1 else "biaslo" for bit in range(6))
+def code_tag(code):
+    """Figure names at the reset code stay as they were. Other codes carry the code."""
+    return "" if code == CODE else f"c{code}_"
+
+
+def bias_lines(code=CODE):
+    """The bias block at CODE with its force released, all from kit tie cells."""
+    icp = " ".join("biashi" if (code >> bit) & 1 else "biaslo" for bit in range(6))
     return (
         "xbiashi 0 vdd biashi TIEHIx1_ASAP7_75t_R\n"
         "xbiaslo 0 vdd biaslo TIELOx1_ASAP7_75t_R\n"
@@ -109,10 +130,10 @@ def drivers(active, pulsed):
     return "\n".join(lines) + "\n"
 
 
-def common(title, enable="high", included=None):
+def common(title, enable="high", included=None, code=CODE):
     """Supplies, cp_en from a tie cell (or left to the caller with ENABLE None), the bias block
-    and the pump. The pump has its own supply, so power_uw is the pump's alone. INCLUDED
-    replaces the sign-off header and netlist."""
+    at CODE and the pump. The pump has its own supply, so power_uw is the pump's alone.
+    INCLUDED replaces the sign-off header and netlist."""
     body = f"{title}\n" + (included or spice.preamble())
     # rshunt and itl1 as in the bias bench: nodes held only by leakage in the bias block and
     # the tie cells otherwise run to NaN at the cold corners' operating point. itl2 lets the
@@ -125,7 +146,7 @@ def common(title, enable="high", included=None):
     elif enable == "low":
         body += "xtie 0 vdd cpen TIELOx1_ASAP7_75t_R\n"
     body += "cwirecpen cpen 0 {1e-15*wire_scale}\n"
-    body += bias_lines()
+    body += bias_lines(code)
     body += "xcp vdut 0 up upb dn dnb cpen ibias out cp\n"
     return body
 
@@ -136,16 +157,17 @@ def mismatch_preamble(seed):
     return f".include {spice.header()}\n.include {netlist}\n"
 
 
-def first_point(path):
-    """Node voltages at the first point of a sweep that wrdata wrote with all vectors. Branch
-    currents and the internal nodes of devices (#) and kit cells (%) are left out."""
+def first_point(path, index=0):
+    """Node voltages at point INDEX (the first by default) of a sweep that wrdata wrote with all
+    vectors. Branch currents and the internal nodes of devices (#) and kit cells (%) are left
+    out."""
     path = Path(path)
     if not path.is_file():
         raise spice.SimulationError(f"missing operating point file {path}")
     lines = path.read_text(errors="replace").splitlines()
-    if len(lines) < 2:
-        raise spice.SimulationError(f"operating point file {path} has no data")
-    names, values = lines[0].split(), lines[1].split()
+    if len(lines) < index + 2:
+        raise spice.SimulationError(f"operating point file {path} has no point {index}")
+    names, values = lines[0].split(), lines[index + 1].split()
     if len(names) != len(values):
         raise spice.SimulationError(f"operating point file {path} has {len(names)} names and {len(values)} values")
     try:
@@ -158,21 +180,33 @@ def first_point(path):
     return found
 
 
+def start_guess(voltages, deck, held=()):
+    """VOLTAGES of the nodes that DECK has, leaving out HELD, as a .nodeset.
+
+    A node inside a kit cell or subcircuit is kept when DECK has its instance. The start must
+    cover the drivers' inner nodes as well, or ngspice falls back to gmin stepping anyway.
+    """
+    instances = {line.split()[0].lower() for line in deck.splitlines() if line[:1] in "xX" and line.split()}
+    tokens = set(re.findall(r"[\w.]+", deck.lower()))
+    return {name: value for name, value in voltages.items() if name not in held
+            and (name.split(".")[0] in instances if "." in name else name in tokens)}
+
+
 def nodeset_lines(voltages, per_line=8):
     items = [f"v({name})={value:.6e}" for name, value in sorted(voltages.items())]
     return "".join(".nodeset " + " ".join(items[k:k + per_line]) + "\n" for k in range(0, len(items), per_line))
 
 
-def dc_currents(modes=tuple(DC_CASES), included=None, suffix="", start=None):
+def dc_currents(modes=tuple(DC_CASES), included=None, suffix="", start=None, code=CODE):
     """Current into vctrl and dnop over the DC vctrl points for each of MODES: UP on, DN on,
-    both off, and both on with cp_en low. Without START each sweep also returns the node
-    voltages of its first point; with it, each sweep begins from START[mode]."""
+    both off, and both on with cp_en low, and the node voltages of each sweep's first point.
+    With START, each sweep begins from START[mode]."""
     found = {}
     vectors = ["i(vc)", "v(xcp.dnop)"]
     for mode in modes:
         active, enable = DC_CASES[mode]
         name = f"dc_{mode}{suffix}"
-        body = common(f"maklink pump DC {mode}{suffix}", enable, included) + drivers(active, False)
+        body = common(f"maklink pump DC {mode}{suffix}", enable, included, code) + drivers(active, False)
         body += "vc out 0 0.35\n"
         if start is not None:
             body += nodeset_lines(start[mode])
@@ -180,26 +214,24 @@ def dc_currents(modes=tuple(DC_CASES), included=None, suffix="", start=None):
         body += f".dc vc {VCTRL_DC[0]} {VCTRL_DC[-1] + step / 2:.3f} {step:.3f}\n"
         path = spice.workdir() / f"{name}.txt"
         nodes = spice.workdir() / f"{name}_nodes.txt"
-        body += ".control\nrun\n" + spice.wrdata_lines(path, vectors)
-        if start is None:
-            body += f"wrdata {nodes} all\n"
-        body += ".endc\n.end\n"
+        body += ".control\nrun\n" + spice.wrdata_lines(path, vectors) + f"wrdata {nodes} all\n.endc\n.end\n"
         spice.run(name, body)
         sweep, columns = spice.read_wrdata(path, vectors)
         if len(sweep) != len(VCTRL_DC) or not np.allclose(sweep, VCTRL_DC, atol=1e-6):
             raise spice.SimulationError(f"DC sweep {name} returned points {sweep}")
         # i(vc) is positive when current flows from the pump into the source
-        found[mode] = {"into_vctrl": columns["i(vc)"], "dnop": columns["v(xcp.dnop)"]}
-        if start is None:
-            found[mode]["start"] = first_point(nodes)
+        found[mode] = {"into_vctrl": columns["i(vc)"], "dnop": columns["v(xcp.dnop)"], "start": first_point(nodes),
+                       "at": {vctrl: first_point(nodes, VCTRL_DC.index(vctrl)) for vctrl in VCTRL_CHARGE}}
     return found
 
 
-def timing_run(vctrl, mode):
-    """UP or DN alone, pulsed through kit inverters into the filter."""
+def timing_run(vctrl, mode, rest):
+    """UP or DN alone, pulsed through kit inverters into the filter. REST is a DC state with
+    both halves off, as a start."""
     name = f"tran_{mode}_{tag(vctrl)}"
     body = common(f"maklink pump {mode} timing at {vctrl} V") + drivers([mode], True)
     body += "vmeas out vctrl 0\n" + filter_lines(vctrl)
+    body += nodeset_lines(start_guess(rest, body, held=("out",)))
     body += f".tran {MAX_STEP:.3e} {TIMING_STOP:.6e} 0 {MAX_STEP:.3e}\n"
     path = spice.workdir() / f"{name}.txt"
     vectors = ["i(vmeas)", f"v({mode})"]
@@ -215,10 +247,11 @@ def clock_source(name, node):
     )
 
 
-def charge_run(vctrl):
-    """The transistor PFD with aligned ref and fb edges drives the pump into the filter."""
-    name = f"charge_{tag(vctrl)}"
-    body = common(f"maklink pump behind the PFD at {vctrl} V")
+def charge_run(vctrl, code, rest):
+    """The transistor PFD with aligned ref and fb edges drives the pump at CODE into the
+    filter. REST is a DC state of the pump and bias with both halves off, as a start."""
+    name = f"charge_{code_tag(code)}{tag(vctrl)}"
+    body = common(f"maklink pump behind the PFD at {vctrl} V, code {code}", code=code)
     body += clock_source("ref", "refin") + clock_source("fb", "fbin")
     body += "xrefdrive 0 vdd refin ref INVx1_ASAP7_75t_R\n"
     body += "xfbdrive 0 vdd fbin fb INVx1_ASAP7_75t_R\n"
@@ -232,6 +265,8 @@ def charge_run(vctrl):
     for line in LINES:
         body += f"cwire{line} {line} 0 {{1e-15*wire_scale}}\n"
     body += "vmeas out vctrl 0\n" + filter_lines(vctrl)
+    # a start for the pump and bias saves the gmin stepping, about half of the deck's time
+    body += nodeset_lines(start_guess(rest, body, held=("out", "up", "upb", "dn", "dnb")))
     stop = FIRST_PULSE + (CHARGE_CYCLES - 0.5) * PERIOD + 50e-12
     body += f".option chgtol={CHARGE_TOLERANCE:.0e}\n"
     body += f".tran {MAX_STEP:.3e} {stop:.6e} 0 {CHARGE_STEP:.3e}\n"
@@ -242,20 +277,66 @@ def charge_run(vctrl):
     return spice.read_wrdata(path, vectors)
 
 
-def enable_run(vctrl):
-    """cp_en rises through a kit inverter with the bias block already running."""
-    body = common("maklink pump enable", enable=None)
+def enable_run(vctrl, code, rest):
+    """cp_en rises through a kit inverter with the bias block at CODE already running. REST is
+    a DC state with cp_en low, as a start."""
+    name = "enable" if code == CODE else f"enable_c{code}"
+    body = common(f"maklink pump enable, code {code}", enable=None, code=code)
     body += (
         f"vcpenin cpenin 0 pulse({{vdd}} 0 {ENABLE_AT:.4e} {EDGE:.3e} {EDGE:.3e} 1 2)\n"
         "xcpendrive 0 vdd cpenin cpen INVx2_ASAP7_75t_R\n"
     )
     body += drivers([], False)
     body += "vmeas out vctrl 0\n" + filter_lines(vctrl)
-    body += f".tran {ENABLE_STEP:.3e} {ENABLE_STOP:.4e} 0 {ENABLE_STEP:.3e}\n"
-    path = spice.workdir() / "enable.txt"
+    body += nodeset_lines(start_guess(rest, body))
+    body += breakpoints(ENABLE_AT - 1e-9, ENABLE_AT + ENABLE_FINE, ENABLE_STEP)
+    body += f".tran {ENABLE_STEP:.3e} {ENABLE_STOP:.4e} 0 {ENABLE_COARSE:.3e}\n"
+    path = spice.workdir() / f"{name}.txt"
     vectors = ["v(cpen)", "v(xcp.nbias)", "v(xcp.bp)"]
     body += ".control\nrun\n" + spice.wrdata_lines(path, vectors) + ".endc\n.end\n"
-    spice.run("enable", body)
+    spice.run(name, body)
+    return spice.read_wrdata(path, vectors)
+
+
+def breakpoints(begin, end, spacing):
+    """A source on a node of its own with a corner every SPACING from BEGIN to END. ngspice
+    lands on each corner, so the time step stays under SPACING there."""
+    count = int(round((end - begin) / spacing))
+    corners = " ".join(f"{begin + k * spacing:.6e} {k % 2}" for k in range(count + 1))
+    return f"vgrid grid 0 pwl(0 0 {corners})\nrgrid grid 0 1e6\n"
+
+
+def driver_nodes(voltages):
+    """The node voltages of the four line drivers, their inputs and outputs."""
+    return {name: value for name, value in voltages.items()
+            if name.startswith("xdrive") or name.removesuffix("in") in LINES}
+
+
+def enable_guess(off, disabled, vdd):
+    """A start for the enable deck: the drivers as in the sweep OFF, the pump and bias with cp_en
+    low as in the sweep DISABLED, and the cp_en inverter as the UP line's, whose input is high
+    as well."""
+    guess = {name: value for name, value in off.items() if not name.startswith(("xcp.", "xbias."))}
+    guess |= {name: value for name, value in disabled.items() if name.startswith(("xcp.", "xbias.")) or name == "ibias"}
+    guess |= {name.replace("xdriveup.", "xcpendrive.", 1): value for name, value in off.items()
+              if name.startswith("xdriveup.")}
+    return guess | {"cpenin": vdd, "cpen": 0.0}
+
+
+def step_run(vctrl, code, rest):
+    """vctrl steps by STEP_SIZE towards mid-window, with the pump enabled and both halves off.
+    vctrl comes from a source here, because the filter would hold it still."""
+    name = f"replica_c{code}_{tag(vctrl)}"
+    target = vctrl + (STEP_SIZE if vctrl < 0.35 else -STEP_SIZE)
+    body = common(f"maklink pump replica loop step at {vctrl} V, code {code}", code=code)
+    body += drivers([], False)
+    body += f"vc out 0 pwl(0 {vctrl} {STEP_AT:.4e} {vctrl} {STEP_AT + EDGE:.4e} {target:.4f})\n"
+    body += nodeset_lines(start_guess(rest, body, held=("out",)))
+    body += f".tran {STEP_MAX:.3e} {STEP_STOP:.4e} 0 {STEP_MAX:.3e}\n"
+    path = spice.workdir() / f"{name}.txt"
+    vectors = ["v(out)", "v(xcp.bp2)", "v(xcp.bp)"]
+    body += ".control\nrun\n" + spice.wrdata_lines(path, vectors) + ".endc\n.end\n"
+    spice.run(name, body)
     return spice.read_wrdata(path, vectors)
 
 
@@ -318,6 +399,22 @@ def seed_spread(ratios):
     return float(np.max(np.std(ratios, axis=0, ddof=1)))
 
 
+def replica_step(time, vctrl, bp2):
+    """Name, unit and value of each figure of the step: the offset of bp2 from vctrl before it,
+    the share of the vctrl step that bp2 takes, its overshoot past its final value and the time
+    from the step until it stays within STEP_BAND of the vctrl step of that value."""
+    before = np.interp(STEP_AT, time, vctrl)
+    moved = float(np.interp(time[-1], time, vctrl)) - before
+    if abs(moved) < STEP_SIZE / 2:
+        raise charge.MeasurementError(f"vctrl moved by {moved * 1e3:.3g} mV, not by a step")
+    start = float(np.interp(STEP_AT, time, bp2))
+    yield "offset", "mv", (start - before) * 1e3
+    final = charge.final_value(time, bp2, STEP_SPAN, STEP_BAND * abs(moved))
+    yield "follow", "pct", (final - start) / moved * 100
+    yield "overshoot", "pct", charge.overshoot(time, bp2, STEP_AT, start, final) * 100
+    yield "settle", "ns", charge.settle_time(time, bp2, STEP_AT, final, STEP_BAND * abs(moved)) * 1e9
+
+
 def mismatch_run(start):
     """UP and DN DC sweeps for each seed, from the nominal sweeps' first points START. Prints
     each seed's worst mismatch over vctrl and returns the mismatch sweeps and the seeds that
@@ -360,9 +457,9 @@ def main():
     on_skews, off_skews, deltas = [], [], []
     for vctrl in VCTRL_TRAN:
         k = at[vctrl]
-        time, up = timing_run(vctrl, "up")
+        time, up = timing_run(vctrl, "up", dc["off"]["start"])
         on_up, off_up = delays(time, up["v(up)"], -up["i(vmeas)"], sink[k] / 2, vdd)
-        time, dn = timing_run(vctrl, "dn")
+        time, dn = timing_run(vctrl, "dn", dc["off"]["start"])
         on_dn, off_dn = delays(time, dn["v(dn)"], dn["i(vmeas)"], source[k] / 2, vdd)
         on_skews.append(on_up - on_dn)
         off_skews.append(off_up - off_dn)
@@ -378,52 +475,83 @@ def main():
     spice.figure("off_delay_up_minus_dn_ps", largest(off_skews) * 1e12)
     spice.figure("delta_up_minus_dn_ps", largest(deltas) * 1e12)
 
+    # DC pump current at the end codes. The sweeps with a half on start from the code's own
+    # state with both off and the drivers of the reset code's sweeps.
+    starts = {CODE: {mode: dc[mode]["start"] for mode in DC_CASES} | {"at": dc["off"]["at"]}}
+    icp = {CODE: (sink + source) / 2}
+    for code in END_CODES:
+        off = dc_currents(("off",), suffix=f"_c{code}", code=code)["off"]
+        guess = {mode: off["start"] | driver_nodes(starts[CODE][mode]) for mode in ("up", "dn")}
+        ends = dc_currents(("up", "dn"), suffix=f"_c{code}", start=guess, code=code)
+        starts[code] = {"off": off["start"], "disabled": starts[CODE]["disabled"], "at": off["at"]}
+        up_end, dn_end = -ends["up"]["into_vctrl"], ends["dn"]["into_vctrl"]
+        icp[code] = (up_end + dn_end) / 2
+        for vctrl in VCTRL_CHARGE:
+            spice.figure(f"i_up_c{code}_{tag(vctrl)}_ua", up_end[at[vctrl]] * 1e6)
+            spice.figure(f"i_dn_c{code}_{tag(vctrl)}_ua", dn_end[at[vctrl]] * 1e6)
+
     # Net charge a cycle behind the PFD, against the DC pump current
     start = FIRST_PULSE + (CHARGE_CYCLES - CHARGE_MEASURED - 0.5) * PERIOD
     per_ps = []
-    for vctrl in VCTRL_CHARGE:
-        time, run = charge_run(vctrl)
-        charges = charge.cycle_charges(time, run["i(vmeas)"], start, PERIOD, CHARGE_MEASURED)
-        icp = (sink[at[vctrl]] + source[at[vctrl]]) / 2
-        net = float(np.mean(charges))
-        spice.figure(f"net_charge_{tag(vctrl)}_fc", net * 1e15)
-        spice.figure(f"net_charge_{tag(vctrl)}_ps", net / icp * 1e12)
-        per_ps.append(net / icp * 1e12)
+    for code in (CODE,) + END_CODES:
+        name = code_tag(code)
+        for vctrl in VCTRL_CHARGE:
+            time, run = charge_run(vctrl, code, starts[code]["at"][vctrl])
+            charges = charge.cycle_charges(time, run["i(vmeas)"], start, PERIOD, CHARGE_MEASURED)
+            net = float(np.mean(charges))
+            net_ps = net / icp[code][at[vctrl]] * 1e12
+            spice.figure(f"net_charge_{name}{tag(vctrl)}_fc", net * 1e15)
+            spice.figure(f"net_charge_{name}{tag(vctrl)}_ps", net_ps)
+            per_ps.append(net_ps)
 
-        # overlap and bp disturbance in the last cycle
-        begin = start + (CHARGE_MEASURED - 1) * PERIOD
-        up_rise, up_fall = one_pulse(time, run["v(up)"], vdd / 2, begin, begin + PERIOD, "up")
-        dn_rise, dn_fall = one_pulse(time, run["v(dn)"], vdd / 2, begin, begin + PERIOD, "dn")
-        spice.figure(f"t_on_{tag(vctrl)}_ps", ((up_fall - up_rise) + (dn_fall - dn_rise)) / 2 * 1e12)
-        bp = run["v(xcp.bp)"]
-        before = np.interp(dn_rise, time, bp)
-        during = (time >= dn_rise) & (time <= dn_fall)
-        if not np.any(during):
-            raise waveform.MeasurementError("no bp sample inside the DN pulse")
-        spice.figure(f"bp_step_{tag(vctrl)}_mv", (np.max(np.abs(bp[during] - before))) * 1e3)
-        if vctrl == VCTRL_CHARGE[0]:
-            power = waveform.average_power(time, run["i(vdut)"], vdd, start, start + CHARGE_MEASURED * PERIOD)
+            # overlap and bp disturbance in the last cycle
+            begin = start + (CHARGE_MEASURED - 1) * PERIOD
+            up_rise, up_fall = one_pulse(time, run["v(up)"], vdd / 2, begin, begin + PERIOD, "up")
+            dn_rise, dn_fall = one_pulse(time, run["v(dn)"], vdd / 2, begin, begin + PERIOD, "dn")
+            spice.figure(f"t_on_{name}{tag(vctrl)}_ps", ((up_fall - up_rise) + (dn_fall - dn_rise)) / 2 * 1e12)
+            bp = run["v(xcp.bp)"]
+            before = np.interp(dn_rise, time, bp)
+            during = (time >= dn_rise) & (time <= dn_fall)
+            if not np.any(during):
+                raise waveform.MeasurementError("no bp sample inside the DN pulse")
+            spice.figure(f"bp_step_{name}{tag(vctrl)}_mv", (np.max(np.abs(bp[during] - before))) * 1e3)
+            if code == CODE and vctrl == VCTRL_CHARGE[0]:
+                power = waveform.average_power(time, run["i(vdut)"], vdd, start, start + CHARGE_MEASURED * PERIOD)
     for value in per_ps:
         spice.figure("net_charge_ps", value)
     spice.figure("power_uw", power * 1e6)
 
     # Tail and DN bias after cp_en. Each node is judged on its own, so one that never settles
     # still leaves the other's figure printed before the bench fails.
-    time, run = enable_run(0.35)
-    edges = waveform.crossings(time, run["v(cpen)"], vdd / 2, "rise")
-    if edges.size != 1:
-        raise waveform.MeasurementError(f"expected one rising edge on cp_en, found {edges.size}")
     failed = []
-    for node in ("nbias", "bp"):
-        wave = run[f"v(xcp.{node})"]
-        try:
-            final = charge.final_value(time, wave, SETTLE_SPAN, SETTLE_BAND / 2)
-            settle = charge.settle_time(time, wave, edges[0], final, SETTLE_BAND)
-        except charge.MeasurementError as error:
-            failed.append(f"{node}_settle_ns not measured: {error}")
-            continue
-        spice.figure(f"{node}_mv", final * 1e3)
-        spice.figure(f"{node}_settle_ns", settle * 1e9)
+    for code in (CODE,) + END_CODES:
+        guess = enable_guess(starts[code]["off"], starts[code]["disabled"], vdd)
+        time, run = enable_run(0.35, code, guess)
+        edges = waveform.crossings(time, run["v(cpen)"], vdd / 2, "rise")
+        if edges.size != 1:
+            raise waveform.MeasurementError(f"expected one rising edge on cp_en, found {edges.size}")
+        for node in ("nbias", "bp"):
+            wave = run[f"v(xcp.{node})"]
+            label = f"{node}_{code_tag(code)}"
+            try:
+                final = charge.final_value(time, wave, SETTLE_SPAN, SETTLE_BAND / 2)
+                settle = charge.settle_time(time, wave, edges[0], final, SETTLE_BAND)
+            except charge.MeasurementError as error:
+                failed.append(f"{label}settle_ns not measured: {error}")
+                continue
+            spice.figure(f"{label}mv", final * 1e3)
+            spice.figure(f"{label}settle_ns", settle * 1e9)
+
+    # Replica loop step at each code
+    for code in (CODE,) + END_CODES:
+        for vctrl in VCTRL_CHARGE:
+            label = f"c{code}_{tag(vctrl)}"
+            time, run = step_run(vctrl, code, starts[code]["at"][vctrl])
+            try:
+                for key, unit, value in replica_step(time, run["v(out)"], run["v(xcp.bp2)"]):
+                    spice.figure(f"replica_{key}_{label}_{unit}", value)
+            except charge.MeasurementError as error:
+                failed.append(f"replica step {label} not fully measured: {error}")
 
     # Mismatch run. mismatch_pct is the worst of every seed, so one seed that fails leaves it
     # out. Each seed's sweeps start from the nominal operating point, because from scratch

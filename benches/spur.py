@@ -211,6 +211,7 @@ def main():
     cells = spur.seeded_cells(SEEDS, MISMATCH_CELLS, folder)
     failed = []
     cases = []
+    errors = []
 
     for vctrl in VCTRL:
         name = tag(vctrl)
@@ -246,11 +247,18 @@ def main():
                 offset = spur.zero_charge_offset(aligned, slope_late, slope_early)
                 spice.figure(f"offset_{case}_ps", offset * 1e12)
                 left, ripple = locked_ripple(subfolder, seed, vctrl, offset, state)
-            except (spice.SimulationError, ValueError) as error:
-                failed.append(f"seed {seed} at {vctrl} V: {error}")
+            except (spice.SimulationError, ValueError) as problem:
+                failed.append(f"seed {seed} at {vctrl} V: {problem}")
                 continue
             spice.figure(f"charge_left_{case}_fc", left * 1e15)
             spice.figure(f"ripple_{case}_uv", ripple * 1e6)
+            try:
+                error = spur.static_error(offset, left, slope_late, slope_early) * 1e12
+            except ValueError as problem:
+                failed.append(f"static error of seed {seed} at {vctrl} V: {problem}")
+            else:
+                spice.figure(f"static_error_{case}_ps", error)
+                errors.append({"seed": seed, "vctrl": vctrl, "static_error_ps": error})
             if kvco is not None:
                 value = spur.spur_dbc(ripple, kvco, REFERENCE_HZ)
                 spice.figure(f"spur_{case}_dbc", value)
@@ -261,11 +269,17 @@ def main():
         spice.figure("worst_seed", worst["seed"])
         spice.figure("worst_vctrl_mv", worst["vctrl"] * 1e3)
         spice.figure("spur_dbc", worst["spur_dbc"])
+    if errors:
+        worst = spur.worst(errors, "static_error_ps", magnitude=True)
+        spice.figure("static_error_worst_seed", worst["seed"])
+        spice.figure("static_error_worst_vctrl_mv", worst["vctrl"] * 1e3)
+        spice.figure("static_error_seeds_ps", worst["static_error_ps"])
     spice.cpu_figure()
     if failed or len(cases) != len(SEEDS) * len(VCTRL):
         for line in failed:
             print(f"not measured: {line}")
-        raise spice.SimulationError(f"spur_dbc is the worst of {len(cases)} of {len(SEEDS) * len(VCTRL)} cases")
+        raise spice.SimulationError(f"spur_dbc is the worst of {len(cases)} and static_error_seeds_ps of "
+                                    f"{len(errors)} of {len(SEEDS) * len(VCTRL)} cases")
 
 
 if __name__ == "__main__":

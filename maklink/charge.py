@@ -53,3 +53,16 @@ def settle_time(time, value, start, target, tolerance):
     t0, t1 = time[last], time[last + 1]
     entry = t0 + (edge - v0) * (t1 - t0) / (v1 - v0) if v1 != v0 else t1
     return float(entry - start)
+
+
+def overshoot(time, value, start, before, final):
+    """Largest excursion of VALUE past FINAL after START, in the direction of the step from
+    BEFORE to FINAL, as a fraction of that step. Zero when VALUE never passes FINAL."""
+    time, value = _check(time, value)
+    step = final - before
+    if not (np.isfinite(step) and step != 0):
+        raise MeasurementError(f"no step from {before} to {final}")
+    if not time[0] <= start < time[-1]:
+        raise MeasurementError(f"start {start:.4g} s lies outside the waveform")
+    past = (value[time >= start] - final) / step
+    return float(max(0.0, np.max(past)))

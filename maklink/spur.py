@@ -84,14 +84,15 @@ def spur_dbc(amplitude, kvco, reference_hz):
     return 20 * math.log10(amplitude * abs(kvco) / (2 * 2 * math.pi * reference_hz))
 
 
-def worst(cases, key="spur_dbc"):
-    """The case with the highest KEY. Raises on no cases or a value that is not a number."""
+def worst(cases, key="spur_dbc", magnitude=False):
+    """The case with the highest KEY, or with the largest KEY in magnitude. Raises on no cases
+    or a value that is not a number."""
     if not cases:
         raise MeasurementError("no cases to pick the worst from")
-    values = [case[key] for case in cases]
+    values = [case.get(key) for case in cases]
     if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
         raise MeasurementError(f"{key} of {values} is not a number in every case")
-    return cases[int(np.argmax(values))]
+    return cases[int(np.argmax(np.abs(values) if magnitude else values))]
 
 
 def zero_charge_offset(charge, slope_late, slope_early):
@@ -105,6 +106,22 @@ def zero_charge_offset(charge, slope_late, slope_early):
         raise MeasurementError(f"charge slopes of {slope_late} and {slope_early} C/s do not share a sign")
     delay = -charge / slope_late
     return delay if delay >= 0 else -charge / slope_early
+
+
+def static_error(offset, charge_left, slope_late, slope_early):
+    """Feedback delay after the reference (s) at which a whole period's net charge is zero.
+
+    OFFSET cancels the first edge pair's charge, and CHARGE_LEFT is what the lock run still
+    puts into vctrl over a whole period at that offset: the leakage between the pulses and the
+    change from the first pair to a settled one. The slope of OFFSET's own side moves it on.
+    """
+    values = (offset, charge_left, slope_late, slope_early)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasurementError(f"no static error from {values}")
+    slope = slope_late if offset >= 0 else slope_early
+    if not (slope_late * slope_early > 0):
+        raise MeasurementError(f"charge slopes of {slope_late} and {slope_early} C/s do not share a sign")
+    return offset - charge_left / slope
 
 
 # ---------------------------------------------------------------------------

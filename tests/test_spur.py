@@ -122,6 +122,45 @@ def test_offset_refuses_slopes_of_no_common_sign(late, early):
         spur.zero_charge_offset(0.4e-15, late, early)
 
 
+def test_static_error_of_a_known_case():
+    # -8 ps cancels the first pair; 0.02 fC still leaves vctrl over the period, which an
+    # early edge at -100 uA cancels with 0.2 ps more lead
+    assert spur.static_error(-8e-12, -0.02e-15, -84e-6, -100e-6) == pytest.approx(-8.2e-12)
+    # the late side's slope on a lagging edge, and charge into vctrl gives more lag
+    assert spur.static_error(5e-12, 0.042e-15, -84e-6, -100e-6) == pytest.approx(5.5e-12)
+    assert spur.static_error(5e-12, -0.042e-15, -84e-6, -100e-6) == pytest.approx(4.5e-12)
+
+
+@pytest.mark.parametrize("values", [
+    (math.nan, 0.0, -84e-6, -100e-6),
+    (-8e-12, None, -84e-6, -100e-6),
+    (-8e-12, 0.0, -84e-6, 100e-6),
+    (-8e-12, 0.0, -84e-6, math.inf),
+])
+def test_static_error_refuses_missing_or_bad_input(values):
+    with pytest.raises(MeasurementError):
+        spur.static_error(*values)
+
+
+def test_largest_error_picks_the_magnitude_with_its_sign_in_both_orders():
+    lead = {"seed": 7, "static_error_ps": -8.2}
+    lag = {"seed": 4, "static_error_ps": 6.6}
+    small = {"seed": 1, "static_error_ps": -0.3}
+    for cases in ([lead, lag, small], [small, lag, lead]):
+        assert spur.worst(cases, "static_error_ps", magnitude=True) is lead
+    bigger_lag = {"seed": 4, "static_error_ps": 8.3}
+    for cases in ([lead, bigger_lag], [bigger_lag, lead]):
+        assert spur.worst(cases, "static_error_ps", magnitude=True) is bigger_lag
+    # the highest value alone would have picked the lagging case
+    assert spur.worst([lead, lag], "static_error_ps")["seed"] == 4
+
+
+@pytest.mark.parametrize("cases", [[], [{"static_error_ps": -8.2}, {"seed": 2}], [{"static_error_ps": math.nan}]])
+def test_largest_error_refuses_missing_cases(cases):
+    with pytest.raises(MeasurementError):
+        spur.worst(cases, "static_error_ps", magnitude=True)
+
+
 def test_too_short_raises():
     time = simulator_axis(6e-9)
     with pytest.raises(MeasurementError):
