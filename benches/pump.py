@@ -48,6 +48,11 @@ DC_CASES = {
 CHARGE_CYCLES = 2
 CHARGE_MEASURED = 1
 CHARGE_STEP = 4e-12
+# Between the pulse pairs vctrl only relaxes, so the step may grow to CHARGE_COARSE there. Time
+# points stay CHARGE_STEP apart from CHARGE_BEFORE ahead of each pair to CHARGE_AFTER behind it.
+CHARGE_COARSE = 50e-12
+CHARGE_BEFORE = 20e-12
+CHARGE_AFTER = 200e-12
 CHARGE_TOLERANCE = 1e-18
 
 # Enable transient. Time points are forced ENABLE_STEP apart for ENABLE_FINE after the edge,
@@ -61,9 +66,11 @@ SETTLE_BAND = 1e-3
 SETTLE_SPAN = 50e-9
 
 # The timing decks and the mismatch run stay at the reset code. The charge decks, the enable
-# deck and the replica step also run at the two ends of the trim's range.
+# deck and the replica step also run at the lowest and highest codes that the trim can select:
+# 24 at the largest gain of the plan (3 GHz/V, N = 14, vdd + 5 %, two counts high), and 63,
+# above which the TRIM state sets cal_fail.
 CODE = 36
-END_CODES = (20, 63)
+END_CODES = (24, 63)
 
 # Replica loop step: vctrl moves by STEP_SIZE towards mid-window and the loop must carry bp2
 # with it.
@@ -268,8 +275,10 @@ def charge_run(vctrl, code, rest):
     # a start for the pump and bias saves the gmin stepping, about half of the deck's time
     body += nodeset_lines(start_guess(rest, body, held=("out", "up", "upb", "dn", "dnb")))
     stop = FIRST_PULSE + (CHARGE_CYCLES - 0.5) * PERIOD + 50e-12
+    pairs = [FIRST_PULSE + k * PERIOD for k in range(CHARGE_CYCLES)]
+    body += breakpoints([(edge - CHARGE_BEFORE, edge + CHARGE_AFTER) for edge in pairs], CHARGE_STEP)
     body += f".option chgtol={CHARGE_TOLERANCE:.0e}\n"
-    body += f".tran {MAX_STEP:.3e} {stop:.6e} 0 {CHARGE_STEP:.3e}\n"
+    body += f".tran {MAX_STEP:.3e} {stop:.6e} 0 {CHARGE_COARSE:.3e}\n"
     path = spice.workdir() / f"{name}.txt"
     vectors = ["i(vmeas)", "v(up)", "v(dn)", "v(xcp.bp)", "i(vdut)"]
     body += ".control\nrun\n" + spice.wrdata_lines(path, vectors) + ".endc\n.end\n"
@@ -277,9 +286,8 @@ def charge_run(vctrl, code, rest):
     return spice.read_wrdata(path, vectors)
 
 
-def enable_run(vctrl, code, rest):
-    """cp_en rises through a kit inverter with the bias block at CODE already running. REST is
-    a DC state with cp_en low, as a start."""
+def enable_run(vctrl, code):
+    """cp_en rises through a kit inverter with the bias block at CODE already running."""
     name = "enable" if code == CODE else f"enable_c{code}"
     body = common(f"maklink pump enable, code {code}", enable=None, code=code)
     body += (
@@ -288,8 +296,7 @@ def enable_run(vctrl, code, rest):
     )
     body += drivers([], False)
     body += "vmeas out vctrl 0\n" + filter_lines(vctrl)
-    body += nodeset_lines(start_guess(rest, body))
-    body += breakpoints(ENABLE_AT - 1e-9, ENABLE_AT + ENABLE_FINE, ENABLE_STEP)
+    body += breakpoints([(ENABLE_AT - 1e-9, ENABLE_AT + ENABLE_FINE)], ENABLE_STEP)
     body += f".tran {ENABLE_STEP:.3e} {ENABLE_STOP:.4e} 0 {ENABLE_COARSE:.3e}\n"
     path = spice.workdir() / f"{name}.txt"
     vectors = ["v(cpen)", "v(xcp.nbias)", "v(xcp.bp)"]
@@ -298,29 +305,21 @@ def enable_run(vctrl, code, rest):
     return spice.read_wrdata(path, vectors)
 
 
-def breakpoints(begin, end, spacing):
-    """A source on a node of its own with a corner every SPACING from BEGIN to END. ngspice
-    lands on each corner, so the time step stays under SPACING there."""
-    count = int(round((end - begin) / spacing))
-    corners = " ".join(f"{begin + k * spacing:.6e} {k % 2}" for k in range(count + 1))
-    return f"vgrid grid 0 pwl(0 0 {corners})\nrgrid grid 0 1e6\n"
+def breakpoints(windows, spacing):
+    """A source on a node of its own with a corner every SPACING inside each of WINDOWS (begin,
+    end). ngspice lands on each corner, so the time step stays under SPACING there."""
+    corners = []
+    for begin, end in windows:
+        count = int(round((end - begin) / spacing))
+        corners += [begin + k * spacing for k in range(count + 1)]
+    points = " ".join(f"{time:.6e} {k % 2}" for k, time in enumerate(corners, start=1))
+    return f"vgrid grid 0 pwl(0 0 {points})\nrgrid grid 0 1e6\n"
 
 
 def driver_nodes(voltages):
     """The node voltages of the four line drivers, their inputs and outputs."""
     return {name: value for name, value in voltages.items()
             if name.startswith("xdrive") or name.removesuffix("in") in LINES}
-
-
-def enable_guess(off, disabled, vdd):
-    """A start for the enable deck: the drivers as in the sweep OFF, the pump and bias with cp_en
-    low as in the sweep DISABLED, and the cp_en inverter as the UP line's, whose input is high
-    as well."""
-    guess = {name: value for name, value in off.items() if not name.startswith(("xcp.", "xbias."))}
-    guess |= {name: value for name, value in disabled.items() if name.startswith(("xcp.", "xbias.")) or name == "ibias"}
-    guess |= {name.replace("xdriveup.", "xcpendrive.", 1): value for name, value in off.items()
-              if name.startswith("xdriveup.")}
-    return guess | {"cpenin": vdd, "cpen": 0.0}
 
 
 def step_run(vctrl, code, rest):
@@ -403,11 +402,12 @@ def replica_step(time, vctrl, bp2):
     """Name, unit and value of each figure of the step: the offset of bp2 from vctrl before it,
     the share of the vctrl step that bp2 takes, its overshoot past its final value and the time
     from the step until it stays within STEP_BAND of the vctrl step of that value."""
-    before = np.interp(STEP_AT, time, vctrl)
-    moved = float(np.interp(time[-1], time, vctrl)) - before
+    ahead = STEP_AT - EDGE
+    before = np.interp(ahead, time, vctrl)
+    moved = float(vctrl[-1]) - before
     if abs(moved) < STEP_SIZE / 2:
         raise charge.MeasurementError(f"vctrl moved by {moved * 1e3:.3g} mV, not by a step")
-    start = float(np.interp(STEP_AT, time, bp2))
+    start = float(np.interp(ahead, time, bp2))
     yield "offset", "mv", (start - before) * 1e3
     final = charge.final_value(time, bp2, STEP_SPAN, STEP_BAND * abs(moved))
     yield "follow", "pct", (final - start) / moved * 100
@@ -477,13 +477,13 @@ def main():
 
     # DC pump current at the end codes. The sweeps with a half on start from the code's own
     # state with both off and the drivers of the reset code's sweeps.
-    starts = {CODE: {mode: dc[mode]["start"] for mode in DC_CASES} | {"at": dc["off"]["at"]}}
+    starts = {CODE: {"at": dc["off"]["at"]}}
     icp = {CODE: (sink + source) / 2}
     for code in END_CODES:
         off = dc_currents(("off",), suffix=f"_c{code}", code=code)["off"]
-        guess = {mode: off["start"] | driver_nodes(starts[CODE][mode]) for mode in ("up", "dn")}
+        guess = {mode: off["start"] | driver_nodes(dc[mode]["start"]) for mode in ("up", "dn")}
         ends = dc_currents(("up", "dn"), suffix=f"_c{code}", start=guess, code=code)
-        starts[code] = {"off": off["start"], "disabled": starts[CODE]["disabled"], "at": off["at"]}
+        starts[code] = {"at": off["at"]}
         up_end, dn_end = -ends["up"]["into_vctrl"], ends["dn"]["into_vctrl"]
         icp[code] = (up_end + dn_end) / 2
         for vctrl in VCTRL_CHARGE:
@@ -525,8 +525,7 @@ def main():
     # still leaves the other's figure printed before the bench fails.
     failed = []
     for code in (CODE,) + END_CODES:
-        guess = enable_guess(starts[code]["off"], starts[code]["disabled"], vdd)
-        time, run = enable_run(0.35, code, guess)
+        time, run = enable_run(0.35, code)
         edges = waveform.crossings(time, run["v(cpen)"], vdd / 2, "rise")
         if edges.size != 1:
             raise waveform.MeasurementError(f"expected one rising edge on cp_en, found {edges.size}")
@@ -566,5 +565,7 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
-    spice.cpu_figure()
+    try:
+        main()
+    finally:
+        spice.cpu_figure()

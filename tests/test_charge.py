@@ -118,3 +118,40 @@ def test_garbled_or_missing_waveforms_fail(time, value):
         charge.net_charge(time, value, 0.0, 1.0)
     with pytest.raises(charge.MeasurementError):
         charge.settle_time(time, value, 0.0, 1.0, 1e-3)
+
+
+def second_order_step(time, start, zeta, frequency, before, final):
+    """Step response of a second-order loop from BEFORE to FINAL at START."""
+    omega = 2 * np.pi * frequency
+    damped = omega * np.sqrt(1 - zeta ** 2)
+    t = np.clip(time - start, 0, None)
+    envelope = np.exp(-zeta * omega * t)
+    shape = 1 - envelope * (np.cos(damped * t) + zeta * omega / damped * np.sin(damped * t))
+    return before + (final - before) * shape
+
+
+def test_overshoot_of_a_known_second_order_step_both_ways():
+    time = np.linspace(0, 200e-9, 200001)
+    zeta = 0.4
+    expected = np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2))
+    rising = second_order_step(time, 2e-9, zeta, 30e6, 0.240, 0.245)
+    falling = second_order_step(time, 2e-9, zeta, 30e6, 0.460, 0.455)
+    assert charge.overshoot(time, rising, 2e-9, 0.240, 0.245) == pytest.approx(expected, rel=1e-3)
+    assert charge.overshoot(time, falling, 2e-9, 0.460, 0.455) == pytest.approx(expected, rel=1e-3)
+
+
+def test_overshoot_of_a_monotonic_step_is_zero():
+    time = np.linspace(0, 100e-9, 10001)
+    value = 0.24 + 5e-3 * (1 - np.exp(-np.clip(time - 2e-9, 0, None) / 5e-9))
+    assert charge.overshoot(time, value, 2e-9, 0.24, value[-1]) == 0.0
+
+
+def test_overshoot_without_a_step_or_outside_the_waveform_fails():
+    time = np.linspace(0, 100e-9, 1001)
+    value = np.full_like(time, 0.24)
+    with pytest.raises(charge.MeasurementError):
+        charge.overshoot(time, value, 2e-9, 0.24, 0.24)
+    with pytest.raises(charge.MeasurementError):
+        charge.overshoot(time, value, 200e-9, 0.24, 0.245)
+    with pytest.raises(charge.MeasurementError):
+        charge.overshoot(time, value, 2e-9, 0.24, float("nan"))

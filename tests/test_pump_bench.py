@@ -82,3 +82,47 @@ def test_pump_first_point_keeps_node_voltages_only():
 def test_pump_first_point_of_a_bad_file_fails(name):
     with pytest.raises(spice.SimulationError):
         pump.first_point(CASES / name)
+
+
+def replica_waveforms(zeta=0.4, follow=1.0, offset=0.2e-3, vctrl=0.24, step=5e-3):
+    time = np.linspace(0, pump.STEP_STOP, 100001)
+    moved = np.where(time < pump.STEP_AT, 0.0, step)
+    t = np.clip(time - pump.STEP_AT, 0, None)
+    omega = 2 * np.pi * 30e6
+    damped = omega * np.sqrt(1 - zeta ** 2)
+    shape = 1 - np.exp(-zeta * omega * t) * (np.cos(damped * t) + zeta * omega / damped * np.sin(damped * t))
+    return time, vctrl + moved, vctrl + offset + follow * step * shape
+
+
+def test_pump_replica_step_of_a_known_loop():
+    zeta = 0.4
+    time, vctrl, bp2 = replica_waveforms(zeta=zeta, follow=0.9)
+    found = {name: value for name, unit, value in pump.replica_step(time, vctrl, bp2)}
+    assert found["offset"] == pytest.approx(0.2, rel=1e-3)
+    assert found["follow"] == pytest.approx(90.0, rel=1e-3)
+    assert found["overshoot"] == pytest.approx(100 * np.exp(-np.pi * zeta / np.sqrt(1 - zeta ** 2)), rel=1e-2)
+    # the envelope falls to the band (5 % of the vctrl step, against 90 % of it) at about
+    # ln(0.9 / 0.05 / sqrt(1 - zeta^2)) / (zeta * omega)
+    omega = 2 * np.pi * 30e6
+    bound = np.log(0.9 / 0.05 / np.sqrt(1 - zeta ** 2)) / (zeta * omega) * 1e9
+    assert 0.5 * bound < found["settle"] <= bound
+
+
+def test_pump_replica_step_down_keeps_its_signs():
+    time, vctrl, bp2 = replica_waveforms(vctrl=0.46, step=-5e-3, offset=-1.5e-3)
+    found = {name: value for name, unit, value in pump.replica_step(time, vctrl, bp2)}
+    assert found["offset"] == pytest.approx(-1.5, rel=1e-3)
+    assert found["follow"] == pytest.approx(100.0, rel=1e-3)
+    assert found["overshoot"] > 0
+
+
+def test_pump_replica_step_without_a_step_or_still_ringing_fails():
+    time, vctrl, bp2 = replica_waveforms()
+    with pytest.raises(waveform.MeasurementError):
+        list(pump.replica_step(time, np.full_like(time, 0.24), bp2))
+    time, vctrl, bp2 = replica_waveforms(zeta=0.02)
+    printed = []
+    with pytest.raises(waveform.MeasurementError):
+        for name, unit, value in pump.replica_step(time, vctrl, bp2):
+            printed.append(name)
+    assert printed == ["offset"]
