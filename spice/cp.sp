@@ -52,8 +52,10 @@ Nraload ramp rmir vdd vdd pmos_lvt nfin=8 l=160n $ 8 fins l=160n: same as the mi
 Nraout bp ramp vdd vdd pmos_lvt nfin=16 l=40n $ 16 fins: 8x the mirror, matches the 16 uA sink
 Nrasink bp ibias vss vss nmos_lvt nfin=16 l=160n $ 16 fins l=160n: 16 uA, puts the bp pole above the loop crossover
 * The series resistor puts a zero under the crossover. With 150 fF alone the loop crossed at
-* 200 MHz with negative phase margin and rang after every DN pulse.
-rrcomp ramp rzero {10e3*res_scale}
+* 200 MHz with negative phase margin and rang after every DN pulse. The crossover moves with
+* the code while this zero and the reservoirs' stay put, and with 10 kOhm the loop still rang
+* 100 ns after a 5 mV step at code 24, so the zero sits at 12 MHz.
+rrcomp ramp rzero {30e3*res_scale}
 crcomp rzero bp {450e-15*cap_scale}
 Nbpcapn capn bp vss vss nmos_lvt nfin=500 l=40n $ 500 fins: 14 fF at 0.19 V, more where bp sits higher
 Nbpcapp capp bp vdd vdd pmos_lvt nfin=500 l=40n $ 500 fins, 50 fF: holds bp against the dnop swing through Ndnbias
