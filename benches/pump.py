@@ -1,5 +1,5 @@
-"""Charge pump bench: DC match with a mismatch run, timing, net charge behind the PFD, tail-bias
-settling and power."""
+"""Charge pump bench: DC match with a mismatch run, timing, and at three codes the net charge
+behind the PFD, tail-bias settling and a replica loop step."""
 
 import re
 import sys
@@ -254,6 +254,17 @@ def clock_source(name, node):
     )
 
 
+def breakpoints(windows, spacing):
+    """A source on a node of its own with a corner every SPACING inside each of WINDOWS (begin,
+    end). ngspice lands on each corner, so the time step stays under SPACING there."""
+    corners = []
+    for begin, end in windows:
+        count = int(round((end - begin) / spacing))
+        corners += [begin + k * spacing for k in range(count + 1)]
+    points = " ".join(f"{time:.6e} {k % 2}" for k, time in enumerate(corners, start=1))
+    return f"vgrid grid 0 pwl(0 0 {points})\nrgrid grid 0 1e6\n"
+
+
 def charge_run(vctrl, code, rest):
     """The transistor PFD with aligned ref and fb edges drives the pump at CODE into the
     filter. REST is a DC state of the pump and bias with both halves off, as a start."""
@@ -303,17 +314,6 @@ def enable_run(vctrl, code):
     body += ".control\nrun\n" + spice.wrdata_lines(path, vectors) + ".endc\n.end\n"
     spice.run(name, body)
     return spice.read_wrdata(path, vectors)
-
-
-def breakpoints(windows, spacing):
-    """A source on a node of its own with a corner every SPACING inside each of WINDOWS (begin,
-    end). ngspice lands on each corner, so the time step stays under SPACING there."""
-    corners = []
-    for begin, end in windows:
-        count = int(round((end - begin) / spacing))
-        corners += [begin + k * spacing for k in range(count + 1)]
-    points = " ".join(f"{time:.6e} {k % 2}" for k, time in enumerate(corners, start=1))
-    return f"vgrid grid 0 pwl(0 0 {points})\nrgrid grid 0 1e6\n"
 
 
 def driver_nodes(voltages):
@@ -400,8 +400,8 @@ def seed_spread(ratios):
 
 def replica_step(time, vctrl, bp2):
     """Name, unit and value of each figure of the step: the offset of bp2 from vctrl before it,
-    the share of the vctrl step that bp2 takes, its overshoot past its final value and the time
-    from the step until it stays within STEP_BAND of the vctrl step of that value."""
+    the share of the vctrl step that bp2 takes, its overshoot past its final value, and the time
+    from the step until it stays within STEP_BAND times the vctrl step of that final value."""
     ahead = STEP_AT - EDGE
     before = np.interp(ahead, time, vctrl)
     moved = float(vctrl[-1]) - before

@@ -29,3 +29,11 @@ difference over 2 ps gets a failure note. The first comparison, in the CI run of
 cd4c8f7, differed by 1.9 to 4.6 ps, and the cause was the settling deck, which left out the
 1 fF wire load on ref_in that the top level has (failure note "Loop bench: the settling run
 left out the wire load on ref_in").
+
+The loop bench and the prediction use nominal devices. The spur bench takes the same sum on
+each of its eight mismatch seeds at vctrl 0.24 and 0.46 V, from the feedback offset that
+cancels a whole period's net charge with the seed's PFD, pump and bias, and prints the worst
+case as ``static_error_seeds_ps`` for the row ``static_error_seeds`` (±10 ps at every corner).
+The method and the figures at every corner are in the spur bench notes, section "Static error
+over the seeds".
+

@@ -40,9 +40,14 @@ that reason (failure note "Precharge reservoir settled above bp"). Before the re
 switched straight onto bp2 and bp. bp then rose by 3.5 to 7 mV for the whole pulse and the DN
 copy ran about 5 % low through the overlap (failure note "DN copy sagged during every pulse").
 
-The replica amplifier is Miller compensated with 450 fF in series with 10 kΩ, and the
-resistor puts a zero below the crossover. With the earlier 150 fF alone the replica loop
-oscillated near 170 MHz (failure note "Replica loop rang after every DN pulse").
+The replica amplifier is Miller compensated with 450 fF in series with 30 kΩ, and the
+resistor puts a zero at about 12 MHz, below the crossover. With the earlier 150 fF alone the
+replica loop oscillated near 170 MHz (failure note "Replica loop rang after every DN pulse").
+The amplifier's tail, the bp sink and the offn buffer all copy ibias, so the loop's crossover
+follows the pump code, while the zero and the corners of the two reservoirs stay where they
+are. With 10 kΩ the loop was well damped at code 63 but still rang 100 ns after a small step
+at code 24, and 30 kΩ damps both ends (section "Trim codes", failure note "Replica loop rang
+at the low trim codes").
 
 .. list-table::
    :header-rows: 1
@@ -93,12 +98,12 @@ at zero phase error over Icp.
 
 The pump bench measures the bracket in one piece. The transistor PFD, fed with aligned ref
 and fb edges through kit inverters, drives the pump into the filter, the bias block supplies
-the current at code 36, and vctrl is preset with ``.ic`` to 0.24 or 0.46 V (C1 holds it
+the current at code 36 (and at the trim's end codes, section "Trim codes"), and vctrl is preset with ``.ic`` to 0.24 or 0.46 V (C1 holds it
 nearly still). The bench integrates the current into vctrl over the second cycle and prints
 it as ``net_charge_0p24_fc`` and ``net_charge_0p46_fc``. Divided by the DC pump current at
 that vctrl, (I_up + I_dn)/2, it gives ``net_charge_0p24_ps`` and ``net_charge_0p46_ps``.
-``net_charge_ps`` prints both, and the project's row ``pump_net_charge`` holds them within
-±5 ps at every corner. ``bp_step_0p24_mv`` and ``bp_step_0p46_mv`` give the largest move of
+``net_charge_ps`` prints both, and the same figures at the end codes, so the project's row
+``pump_net_charge`` holds all six within ±5 ps at every corner. ``bp_step_0p24_mv`` and ``bp_step_0p46_mv`` give the largest move of
 bp during the DN pulse, and ``t_on_0p24_ps`` the overlap that the PFD gives.
 
 Before and after the reservoirs
@@ -147,10 +152,11 @@ What remains at 0.24 V is mostly the turn-on and turn-off skew of the two paths.
 Results at every corner
 -----------------------
 
-The pump as it stands, from ``signoff sim signoff/maklink.toml pump --corner X`` run one
-corner at a time on the schematic. The net charge is the row ``pump_net_charge`` of this
-project (±5 ps at both vctrl). CPU is the bench's own ``cpu_s``, with other simulations
-sharing the machine.
+The pump as it stands, at code 36, from ``signoff sim signoff/maklink.toml pump --corner X``
+run one corner at a time on revision a8bdb3b (schematic with estimated wire loads). The net
+charge at code 36 is part of the row ``pump_net_charge`` of this project, and the end codes
+are in section "Trim codes". CPU is the bench's own ``cpu_s`` for the whole bench, all three
+codes included, with other simulations sharing the machine.
 
 .. list-table::
    :header-rows: 1
@@ -164,48 +170,304 @@ sharing the machine.
      - bp_settle_ns
      - CPU
    * - tt
-     - −2.56 / −0.24
+     - −2.55 / −0.21
      - 69 ps
      - 0.03 %
      - 0.08 nA
      - 1.2 nA
-     - 1.27
-     - 78 s
+     - 0.85
+     - 107 s
    * - ss_cold
-     - −1.65 / +0.41
+     - −1.67 / +0.42
      - 79 ps
      - 0.11 %
      - 0.04 nA
      - 0.2 nA
-     - 1.35
-     - 89 s
+     - 0.78
+     - 146 s
    * - ss_hot
-     - −1.65 / +1.22
+     - −1.66 / +1.23
      - 94 ps
      - 3.71 %
      - 7.11 nA
      - 16.5 nA
-     - 0.91
-     - 75 s
+     - 1.18
+     - 116 s
    * - ff_cold
-     - −3.00 / −1.05
+     - −2.96 / −0.99
      - 52 ps
      - 0.02 %
      - 0.05 nA
      - 0.4 nA
-     - 1.04
-     - 86 s
+     - 0.82
+     - 135 s
    * - ff_hot
-     - −3.19 / −0.88
+     - −3.11 / −0.86
      - 62 ps
      - 0.13 %
      - 11.07 nA
      - 42.1 nA
-     - 0.92
-     - 101 s
+     - 0.95
+     - 112 s
 
-The mismatch at ss_hot sits at 0.5 V, where the replica loop has only about 26 dB of gain
-left (scratch AC run of the pump before the resizing) and dnop lies 10.7 mV below vctrl.
+The timing and mismatch figures of the sections below are those of the same runs. They agree
+with the runs of revision c381db4, from which those sections were first written, within
+0.01 ps and to the printed digits. The replica amplifier's new resistor moved bp_settle_ns
+from 0.91 to 1.35 ns to 0.78 to 1.18 ns.
+
+Trim codes
+----------
+
+The controller sets the code to round(A·N/\|dcount\|) (controller notes, section "Trim"). In
+the model bench of the clean-clone run of c381db4 it picked codes 35 to 51, with 47 and 48 at
+ff_hot (169 to 173 µA) and 51 at ss_hot for N = 18. The plan gives codes 20 to 57 in round
+figures, so we took the ends from the divider itself. The plan's largest gain (3 GHz/V), with
+N = 14, vdd at +5 % and the count two high, gives \|dcount\| = 163 and a quotient of 24, so
+no gain within the plan gives less. A quotient above 63 sets cal_fail, and 1.5 GHz/V at
+N = 18 already gives 70, so every code up to 63 can be reached. The bench runs 24 and 63
+beside the reset code 36. Code 20, the plan's lower end, cannot be set. The first runs took
+it anyway, and there the net charge at 0.24 V missed the row at ss_hot and ff_hot (failure
+note "Pump net charge past −5 ps at code 20").
+
+The amplifier's tail, the bp sink and the offn buffer copy ibias, so they carry 0.67 to 1.75
+times their current at code 36. The charge decks, the cp_en deck and the replica step run at
+all three codes. The timing decks and the mismatch run stay at code 36, where the stretch row
+and the static-error budget are set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 15 50
+
+   * - deck
+     - codes
+     - figures
+   * - DC sweeps, UP on, DN on, both off, both on with cp_en low
+     - 36
+     - ``i_up_0p2_ua`` and the rest of the DC figures, ``leak_na``, ``i_disabled_na``
+   * - DC sweeps, both off, UP on, DN on
+     - 24, 63
+     - ``i_up_c24_0p24_ua``, ``i_dn_c63_0p46_ua`` and so on, the Icp that the net charge is
+       divided by
+   * - timing decks
+     - 36
+     - ``t_on_up_0p2_ps`` to ``delta_up_minus_dn_ps``
+   * - charge decks behind the PFD, 0.24 and 0.46 V
+     - 24, 36, 63
+     - ``net_charge_c24_0p24_ps``, ``net_charge_0p24_ps``, ``net_charge_c63_0p24_ps``, the
+       same in fC, ``t_on`` and ``bp_step``, and ``net_charge_ps`` six times
+   * - cp_en deck
+     - 24, 36, 63
+     - ``bp_c24_settle_ns``, ``bp_settle_ns``, ``nbias_c63_settle_ns`` and so on
+   * - replica step, 0.24 and 0.46 V
+     - 24, 36, 63
+     - ``replica_settle_c24_0p24_ns``, ``replica_overshoot_c36_0p46_pct`` and so on
+   * - mismatch run, 8 seeds
+     - 36
+     - ``mismatch_seed1_pct`` to ``mismatch_sigma_pct``
+
+Figures at code 36 keep the names they had, and those at the end codes carry ``c24_`` or
+``c63_`` after the quantity. The replica step has the code in every name.
+
+With three codes the bench took 107 to 146 s of CPU a corner (section "Results at every
+corner"), against 72 to 92 s for code 36 alone in the clean-clone run of c381db4. Two cuts
+keep it there. The charge decks hold their 4 ps spacing only from 20 ps before to 200 ps after
+each pulse pair, with a source on a node of its own that forces the time points, and step by
+up to 50 ps between the pairs. The charge, timing and step decks also start from the state of
+the DC sweep with both halves off at their own code and vctrl, which saves their gmin
+stepping. At tt and with the earlier 10 kΩ the two cuts moved ``net_charge_0p24_ps`` from
+−2.561 to −2.543 ps and ``net_charge_0p46_ps`` by under 0.001 ps (revisions 4b9e8c6 and
+be604eb), and the timing figures by under 0.01 ps.
+
+Net charge
+^^^^^^^^^^
+
+From the runs of section "Results at every corner". Every value is within the ±5 ps of
+``pump_net_charge``. The least margin is at code 24 and 0.24 V, where the switching charge of
+the budget is divided by the smallest current: −4.59 ps at ff_hot and −4.48 ps at ss_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 24, 0.24 / 0.46 V
+     - code 36
+     - code 63
+     - UP current, code 24 at 0.24 V / code 63 at 0.46 V
+     - CPU
+   * - tt
+     - −4.23 / −1.15
+     - −2.55 / −0.21
+     - +0.74 / +2.45
+     - 64.5 / 168.8 µA
+     - 107 s
+   * - ss_cold
+     - −3.72 / −1.09
+     - −1.67 / +0.42
+     - +2.06 / +3.58
+     - 50.9 / 131.6 µA
+     - 146 s
+   * - ss_hot
+     - −4.48 / −0.54
+     - −1.66 / +1.23
+     - +3.34 / +1.53
+     - 50.9 / 129.5 µA
+     - 116 s
+   * - ff_cold
+     - −4.05 / −1.40
+     - −2.96 / −0.99
+     - −0.86 / +0.52
+     - 84.9 / 225.2 µA
+     - 135 s
+   * - ff_hot
+     - −4.59 / −1.84
+     - −3.11 / −0.86
+     - −0.15 / +1.65
+     - 84.9 / 222.7 µA
+     - 112 s
+
+In femtocoulombs the charge moves much less than the current does. At tt it reads −0.273 fC
+at code 24 and −0.242 fC at code 36 (0.24 V), so the figure in ps grows as 1/Icp towards the
+low codes. At code 63 the charge turns positive at every corner except ff_cold and ff_hot at
+0.24 V.
+
+Replica loop step
+^^^^^^^^^^^^^^^^^
+
+The step deck holds vctrl on a source, because the filter would hold it still, with the pump
+enabled and both halves off. At 2 ns vctrl moves by 5 mV in 15 ps towards mid-window, up from
+0.24 V and down from 0.46 V, and the deck runs to 100 ns. The bench prints four figures for
+each code and vctrl:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - figure
+     - meaning
+   * - ``replica_offset_c24_0p24_mv``
+     - bp2 − vctrl before the step
+   * - ``replica_follow_c24_0p24_pct``
+     - bp2's move over the last 20 ns, as a share of the vctrl step
+   * - ``replica_overshoot_c24_0p24_pct``
+     - largest excursion of bp2 past that final value, as a share of bp2's own move
+   * - ``replica_settle_c24_0p24_ns``
+     - time from the step until bp2 stays within 0.25 mV (5 % of the vctrl step) of its final
+       value
+
+A bp2 that still moves by more than 0.25 mV over the last 20 ns has no final value, so the
+bench prints only the offset for it and fails. With 10 kΩ in the amplifier's zero that
+happened at code 20 at every corner that reached the step, and at code 24 at tt, ss_hot and
+ff_hot. The loop's crossover follows the code while the zero and the reservoirs' corners do
+not, so the loop is less damped towards the low codes. The resistor is now 30 kΩ (failure note
+"Replica loop rang at the low trim codes"). The table gives overshoot and settling at the end
+codes before and after the change, at 0.24 / 0.46 V ("rings" where bp2 had not settled).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 24, 10 kΩ
+     - code 24, 30 kΩ
+     - code 63, 10 kΩ
+     - code 63, 30 kΩ
+   * - tt
+     - 29.9 %, 59.0 ns / rings
+     - 8.0 %, 29.5 ns / 11.8 %, 30.0 ns
+     - 8.1 %, 21.2 ns / 8.7 %, 25.3 ns
+     - 0.3 %, 8.2 ns / 0.4 %, 10.7 ns
+   * - ss_cold
+     - 24.5 %, 55.6 ns / 29.7 %, 52.9 ns
+     - 4.5 %, 9.4 ns / 6.8 %, 23.7 ns
+     - 6.1 %, 19.6 ns / 4.9 %, 11.2 ns
+     - 0.0 %, 7.3 ns / 0.0 %, 12.6 ns
+   * - ss_hot
+     - rings / rings
+     - 10.5 %, 47.1 ns / 9.4 %, 60.6 ns
+     - 8.2 %, 39.7 ns / 0.5 %, 45.1 ns
+     - 0.1 %, 21.1 ns / 0.9 %, 47.5 ns
+   * - ff_cold
+     - 22.2 %, 34.3 ns / 25.7 %, 31.3 ns
+     - 6.3 %, 20.3 ns / 8.1 %, 18.8 ns
+     - 5.6 %, 11.7 ns / 5.9 %, 11.3 ns
+     - 14.4 %, 4.6 ns / 19.9 %, 3.8 ns
+   * - ff_hot
+     - rings / rings
+     - 15.1 %, 35.3 ns / 18.8 %, 34.1 ns
+     - 11.2 %, 23.1 ns / 11.9 %, 26.4 ns
+     - 1.9 %, 9.2 ns / 2.8 %, 10.7 ns
+
+The columns with 30 kΩ come from the runs of section "Results at every corner". With 10 kΩ,
+tt at code 24 comes from the bench on revision be604eb, ss_hot and ff_hot at code 63 from the
+bench on revision 4b9e8c6, and the rest from scratch runs of the bench's step deck on the
+netlist of be604eb, all on the schematic. At code 63 and ff_cold the larger resistor raised
+the overshoot from 6 to 14 to 20 %, a short peak right after the edge, while the settling time
+fell from 11 to 4 to 5 ns. Every case at every code now settles. The table below gives all
+three codes after the change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 24, overshoot and settling at 0.24 / 0.46 V
+     - code 36
+     - code 63
+   * - tt
+     - 8.0 %, 29.5 ns / 11.8 %, 30.0 ns
+     - 3.5 %, 8.2 ns / 5.1 %, 18.7 ns
+     - 0.3 %, 8.2 ns / 0.4 %, 10.7 ns
+   * - ss_cold
+     - 4.5 %, 9.4 ns / 6.8 %, 23.7 ns
+     - 1.6 %, 7.5 ns / 2.0 %, 7.9 ns
+     - 0.0 %, 7.3 ns / 0.0 %, 12.6 ns
+   * - ss_hot
+     - 10.5 %, 47.1 ns / 9.4 %, 60.6 ns
+     - 3.7 %, 14.2 ns / 0.5 %, 30.3 ns
+     - 0.1 %, 21.1 ns / 0.9 %, 47.5 ns
+   * - ff_cold
+     - 6.3 %, 20.3 ns / 8.1 %, 18.8 ns
+     - 2.9 %, 5.6 ns / 3.8 %, 4.1 ns
+     - 14.4 %, 4.6 ns / 19.9 %, 3.8 ns
+   * - ff_hot
+     - 15.1 %, 35.3 ns / 18.8 %, 34.1 ns
+     - 7.8 %, 25.5 ns / 9.7 %, 27.9 ns
+     - 1.9 %, 9.2 ns / 2.8 %, 10.7 ns
+
+The tail and DN bias after cp_en (section "Tail and DN bias after cp_en") at the three codes,
+from the same runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - code 24, nbias / bp settling (ns)
+     - code 36
+     - code 63
+   * - tt
+     - 0.75 / 1.11
+     - 0.84 / 0.85
+     - 1.14 / 1.14
+   * - ss_cold
+     - 1.04 / 1.10
+     - 1.24 / 0.78
+     - 1.67 / 1.11
+   * - ss_hot
+     - 0.88 / 1.17
+     - 0.96 / 1.18
+     - 1.26 / 1.16
+   * - ff_cold
+     - 0.67 / 0.82
+     - 0.78 / 0.82
+     - 0.98 / 1.33
+   * - ff_hot
+     - 0.63 / 1.01
+     - 0.72 / 0.95
+     - 0.99 / 0.76
+
+At code 63 the loop runs out of headroom at 0.46 V and ss_hot. bp2 sits 24 mV below vctrl and
+takes only 48 % of the step, and the DN current there is 6.5 % below the UP current (121.4
+against 129.5 µA). At code 36 bp2 sits 2.7 mV low there. The net charge at 0.46 V stays at
++1.53 ps, but a part trimmed that high at ss_hot would run with that DN deficit over the top of
+the window (failure note "Replica loop out of headroom at code 63 and ss_hot").
 
 Sizing for matching
 -------------------
@@ -427,8 +689,10 @@ off its gates, or a stronger drive for bpo and dnop, which is a change of topolo
 Tail and DN bias after cp_en
 ----------------------------
 
-The bench's last deck raises cp_en through a kit inverter with the bias block already
-running and vctrl on the filter at 0.35 V, and runs 300 ns. ``nbias_settle_ns`` and
+The cp_en deck raises cp_en through a kit inverter with the bias block already running and
+vctrl on the filter at 0.35 V, and runs 300 ns, at each of the three codes. The time points
+are forced 100 ps apart for the first 30 ns after the edge, and the step may grow to 1 ns
+after that, where the nodes only have to stay put. ``nbias_settle_ns`` and
 ``bp_settle_ns`` are the times from the cp_en edge until each node stays within 1 mV of its
 mean over the last 50 ns. A node still moving by more than half a millivolt there has no
 figure, and the bench fails and says so.
@@ -438,15 +702,16 @@ nbias used to be passed by an NMOS alone, which would be nearly off with nbias a
 and settled in 1.22 ns before the change and 0.62 ns after it, with a PMOS added beside the
 NMOS (failure note "Tail-bias pass device at ss_cold"). With the tails at 96 fins and
 l=160n the same pass gate drives 16 times the gate capacitance, and nbias now sits at
-0.36 V and settles in 1.22 ns at ss_cold (0.70 to 1.22 ns over the corners).
+0.36 V and settles in 1.24 ns at ss_cold (0.72 to 1.24 ns over the corners at code 36).
 
 cp_en low stops only the two main tails. The replica, its amplifier, the bp sink and the offn
 buffer take their bias from the diode directly and keep running, so bp and bp2 hold their
 levels while the pump is disabled. The DN copy is held off by the pull-ups on dnop and bpo,
 and the paths from the reservoirs to the MUX and the bpo switch pass through static
 transmission gates that cp_en opens, so those pull-ups win even with dn held high. bp then
-settles within 0.91 to 1.35 ns of the enable edge at every corner (0.45 to 0.71 ns before the
-tails were resized). An earlier version pulled
+settles within 0.78 to 1.18 ns of the enable edge at every corner at code 36, and within 0.76
+to 1.33 ns at codes 24 and 63 (section "Trim codes"). That was 0.91 to 1.35 ns with 10 kΩ in
+the amplifier's zero, and 0.45 to 0.71 ns before the tails were resized. An earlier version pulled
 bp to vdd while disabled, and after the enable the amplifier had to pull bp and the 2 pF on
 bpr down by about 0.5 V, which took 92 to 194 ns, while the DN copy delivered less than its
 DC current (failure note "The DN bias takes over 100 ns to settle after cp_en at ss_cold").

@@ -43,8 +43,9 @@ For each vctrl the bench runs, in this order:
    The lock run then repeats the edge pair with that offset, with vctrl free on the filter,
    for two reference periods. The bench takes the period from half a period after the first
    pair, which holds the second pair in its middle, and prints the charge still left in it
-   (``charge_left_s1_0p24_fc``), the ripple amplitude (``ripple_s1_0p24_uv``) and the spur
-   (``spur_s1_0p24_dbc``).
+   (``charge_left_s1_0p24_fc``), the ripple amplitude (``ripple_s1_0p24_uv``), the spur
+   (``spur_s1_0p24_dbc``) and the static phase error (``static_error_s1_0p24_ps``, section
+   "Static error over the seeds").
 
 The ripple amplitude is the 250 MHz component of vctrl over that whole period
 (``maklink.spur.ripple_amplitude``), after a straight line through vctrl's values at the
@@ -147,10 +148,14 @@ estimated wire loads, at tt, seed 1 and 0.24 V unless stated.
 Results
 -------
 
-From ``signoff sim signoff/maklink.toml spur --corner X`` on the schematic with estimated
-wire loads, one run a corner, with the bench as it stands. CPU is the bench's ``cpu_s``, on a
-machine running five to seven simulations of other work, so it can vary by 20 % or more with
-the load. The cuts and the CPU on an idle core are in "Bench run time", section "Spur bench".
+From ``signoff sim signoff/maklink.toml spur --corner X`` on revision a8bdb3b (schematic with
+estimated wire loads), one run a corner, with the bench as it stands. CPU is the bench's
+``cpu_s``, on a machine running five to seven simulations of other work, so it can vary by
+20 % or more with the load. The cuts and the CPU on an idle core are in "Bench run time",
+section "Spur bench". These runs follow the change of the replica amplifier's zero resistor
+from 10 to 30 kΩ (pump notes, section "Trim codes"). In the clean-clone run of c381db4, before
+it, the spur read −67.49 to −69.24 dBc with the same worst cases, and no corner has moved by
+more than 0.02 dB.
 
 .. list-table::
    :header-rows: 1
@@ -163,49 +168,49 @@ the load. The cuts and the CPU on an idle core are in "Bench run time", section 
      - largest charge left
      - CPU
    * - tt
+     - −68.5 dBc
+     - seed 4, 0.46 V
+     - 76.7 µV
+     - 2.45 GHz/V
+     - 0.046 fC
+     - 146 s
+   * - ss_cold
+     - −69.2 dBc
+     - seed 3, 0.46 V
+     - 72.4 µV
+     - 2.39 GHz/V
+     - 0.043 fC
+     - 146 s
+   * - ss_hot
+     - −67.5 dBc
+     - seed 4, 0.46 V
+     - 92.0 µV
+     - 2.29 GHz/V
+     - 0.020 fC
+     - 169 s
+   * - ff_cold
+     - −68.9 dBc
+     - seed 3, 0.46 V
+     - 72.8 µV
+     - 2.47 GHz/V
+     - 0.061 fC
+     - 200 s
+   * - ff_hot
      - −68.9 dBc
      - seed 4, 0.46 V
-     - 73.4 µV
-     - 2.45 GHz/V
-     - 0.047 fC
-     - 222 s
-   * - ss_cold
-     - −69.4 dBc
-     - seed 4, 0.46 V
-     - 71.2 µV
-     - 2.38 GHz/V
-     - 0.042 fC
-     - 224 s
-   * - ss_hot
-     - −67.4 dBc
-     - seed 4, 0.46 V
-     - 93.3 µV
-     - 2.29 GHz/V
-     - 0.023 fC
-     - 159 s
-   * - ff_cold
-     - −69.8 dBc
-     - seed 4, 0.46 V
-     - 65.8 µV
-     - 2.47 GHz/V
-     - 0.059 fC
-     - 264 s
-   * - ff_hot
-     - −69.4 dBc
-     - seed 4, 0.46 V
-     - 80.1 µV
+     - 84.7 µV
      - 2.12 GHz/V
-     - 0.034 fC
-     - 185 s
+     - 0.039 fC
+     - 159 s
 
-The ripple at lock is 26 to 93 µV over all 80 cases, against the 3 to 4.4 mV that −35 dBc
+The ripple at lock is 33 to 92 µV over all 80 cases, against the 3 to 4.4 mV that −35 dBc
 allows at these gains, so the row holds with about 32 dB to spare. With aligned edges the
 same decks read about 350 µV for 0.47 fC of net charge (tt, seed 1, 0.24 V), so the net
 charge that the loop cancels would set the spur of a loop off lock, not the pulse shape. The
 0.46 V end is the worse at every corner, because Kvco is larger there (2.1 to 2.5 GHz/V
-against 1.4 to 2.0 GHz/V at 0.24 V). Seed 4 is the worst case everywhere. Its aligned charge at
-0.46 V is the most positive of the eight at every corner, so its feedback edge lags by 0.9 to
-6.6 ps.
+against 1.4 to 2.0 GHz/V at 0.24 V). Seed 4 is the worst case at tt, ss_hot and ff_hot, and seed 3 at ss_cold and
+ff_cold. Seed 4's aligned charge at 0.46 V is the most positive of the eight at every corner,
+so its feedback edge lags, by 0.2 to 4.4 ps.
 
 Each seed's leftover charge adds its own part to the ripple, about 0.7 mV a femtocoulomb at
 250 MHz, with a phase of its own, so a leftover of 0.05 fC can move a case by about 35 µV.
@@ -243,3 +248,77 @@ Each seed's leftover charge adds its own part to the ripple, about 0.7 mV a femt
      - 5, 4.413 GHz, −2.12 GHz/V
      - −117.7 / −121.5 µA
      - −130.2 / −128.5 µA
+
+Static error over the seeds
+---------------------------
+
+The loop settles where the net charge over a whole reference period is zero, so each case's
+offset is also the static phase error of a part with that seed's mismatch. The offset from
+step 4 cancels the first pair's charge in a window of 0.8 ns. It leaves out the leakage over
+the rest of the period and the small change from the first pair to a settled one, and both are
+in the charge that the lock run still leaves over its measured period. The bench moves the
+offset on by that charge over the slope of the offset's own side::
+
+    static_error = offset − charge_left / slope
+
+and prints it as ``static_error_s1_0p24_ps`` and so on. It is positive when the feedback edge
+lags, as the loop bench's ``phase_error_ps`` is. The case of the largest magnitude, with its
+sign, is ``static_error_seeds_ps``, and ``static_error_worst_seed`` and
+``static_error_worst_vctrl_mv`` name it. The project's row ``static_error_seeds`` holds it
+within ±10 ps at every corner. For example, at ss_cold in the run of c381db4 seed 7 at 0.24 V
+had an offset of −9.42 ps and left −0.018 fC, which at −71.2 µA on the early side is another
+−0.25 ps, so −9.68 ps.
+
+This is the sum that the phase-error notes use for the loop (the net charge over Icp at the
+lock vctrl, plus the PFD's input skew), taken on each seed. Every deck holds the transistor
+PFD with the seed's own threshold shifts, so the PFD's skew is already in each case's charge,
+and the PFD bench's ``up_dn_skew_ps`` (−0.01 ps at every corner) is not added again. The
+prediction in those notes is a straight line between 0.24 and 0.46 V, so the worse of the two
+ends bounds a lock vctrl between them. The pump runs at code 36 here, as everywhere in this
+bench. At code 24, the lowest that the trim can set, the pump bench's nominal net charge at
+0.24 V is 1.1 to 2.8 ps more negative than at code 36 (pump notes, section "Trim codes").
+Added by hand to the worst seed, that would give about −11.7 ps at ss_cold and −10.1 ps at
+ss_hot, past the row, and −8.2 to −9.7 ps at the other corners. No bench runs the seeds at
+code 24, so the row holds them at code 36 only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - worst seed, c381db4
+     - static_error_seeds_ps
+     - worst case
+     - most positive case
+   * - tt
+     - −7.98 ps (seed 7, 0.24 V)
+     - −7.98
+     - −7.98 ps (seed 7, 0.24 V)
+     - +1.64 ps (seed 4, 0.46 V)
+   * - ss_cold
+     - −9.68 ps (seed 7, 0.24 V)
+     - −9.68
+     - −9.68 ps (seed 7, 0.24 V)
+     - +2.83 ps (seed 4, 0.46 V)
+   * - ss_hot
+     - −7.28 ps (seed 7, 0.24 V)
+     - −7.28
+     - −7.28 ps (seed 7, 0.24 V)
+     - +4.43 ps (seed 4, 0.46 V)
+   * - ff_cold
+     - −8.28 ps (seed 7, 0.46 V)
+     - −8.28
+     - −8.28 ps (seed 7, 0.46 V)
+     - +0.14 ps (seed 4, 0.46 V)
+   * - ff_hot
+     - −6.68 ps (seed 7, 0.24 V)
+     - −6.68
+     - −6.68 ps (seed 7, 0.24 V)
+     - +0.98 ps (seed 4, 0.46 V)
+
+The first column applies the same arithmetic to the figures that the spur bench printed in the
+clean-clone run of c381db4, before the replica amplifier's zero resistor went from 10 to
+30 kΩ. The other columns come from ``signoff sim signoff/maklink.toml spur --corner X`` on
+revision a8bdb3b (schematic with estimated wire loads). Seed 7 is the worst case at every
+corner, and its offset is nearly the same at both vctrl. That points to a timing skew of the
+PFD or of the pump's two paths rather than to a DC current mismatch, although the bench does
+not separate the two.
