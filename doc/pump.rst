@@ -273,7 +273,7 @@ corner"), against 72 to 92 s for code 36 alone in the clean-clone run of c381db4
 keep it there. The charge decks hold their 4 ps spacing only from 20 ps before to 200 ps after
 each pulse pair, with a source on a node of its own that forces the time points, and step by
 up to 50 ps between the pairs. The charge, timing and step decks also start from the state of
-the DC sweep with both halves off at their own code and vctrl, which saves their gmin
+the DC sweep with both halves off at their own code and vctrl, which saves most of their gmin
 stepping. At tt and with the earlier 10 kΩ the two cuts moved ``net_charge_0p24_ps`` from
 −2.561 to −2.543 ps and ``net_charge_0p46_ps`` by under 0.001 ps (revisions 4b9e8c6 and
 be604eb), and the timing figures by under 0.01 ps.
