@@ -319,6 +319,9 @@ The first column applies the same arithmetic to the figures that the spur bench 
 clean-clone run of c381db4, before the replica amplifier's zero resistor went from 10 to
 30 kΩ. The other columns come from ``signoff sim signoff/maklink.toml spur --corner X`` on
 revision a8bdb3b (schematic with estimated wire loads). Seed 7 is the worst case at every
-corner, and its offset is nearly the same at both vctrl. That points to a timing skew of the
-PFD or of the pump's two paths rather than to a DC current mismatch, although the bench does
-not separate the two.
+corner, and the pump's part of that seed sets it. In scratch runs of the bench's charge decks at
+ss_cold and 0.24 V (same revision), seed 7 needed an offset of −8.05 ps with only the pump and
+bias seeded and −2.81 ps with only the PFD seeded, against −9.43 ps with all three and the
+nominal pump's −1.65 ps (pump bench). More margin on this row needs a smaller pump mismatch,
+which is the change of topology that the stretch row ``pump_mismatch`` asks for (pump notes,
+section "Mismatch run").
