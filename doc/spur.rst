@@ -321,7 +321,7 @@ clean-clone run of c381db4, before the replica amplifier's zero resistor went fr
 revision a8bdb3b (schematic with estimated wire loads). Seed 7 is the worst case at every
 corner, and the pump's part of that seed sets it. In scratch runs of the bench's charge decks at
 ss_cold and 0.24 V (same revision), seed 7 needed an offset of −8.05 ps with only the pump and
-bias seeded and −2.81 ps with only the PFD seeded, against −9.43 ps with all three and the
-nominal pump's −1.65 ps (pump bench). More margin on this row needs a smaller pump mismatch,
+bias seeded and −2.81 ps with only the PFD seeded, against −9.43 ps with all three seeded. The
+pump bench reads −1.67 ps for nominal cells there. More margin on this row needs a smaller pump mismatch,
 which is the change of topology that the stretch row ``pump_mismatch`` asks for (pump notes,
 section "Mismatch run").
