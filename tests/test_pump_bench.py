@@ -126,3 +126,16 @@ def test_pump_replica_step_without_a_step_or_still_ringing_fails():
         for name, unit, value in pump.replica_step(time, vctrl, bp2):
             printed.append(name)
     assert printed == ["offset"]
+
+
+def test_pump_start_guess_keeps_the_deck_nodes_only():
+    voltages = {"xcp.bp": 0.2, "xdriveup.n_a_1": 0.7, "xtie.n_h_1": 0.7, "ibias": 0.34, "out": 0.2, "upin": 0.7}
+    deck = "xcp vdut 0 up upb dn dnb cpen ibias out cp\nxdriveup 0 vdd upin up INVx2_ASAP7_75t_R\nvupin upin 0 {vdd}\n"
+    assert pump.start_guess(voltages, deck, held=("out",)) == {"xcp.bp": 0.2, "xdriveup.n_a_1": 0.7, "ibias": 0.34, "upin": 0.7}
+
+
+def test_pump_breakpoints_cover_each_window():
+    text = pump.breakpoints([(1e-9, 1.02e-9), (5e-9, 5.01e-9)], 5e-12)
+    corners = [float(x) for x in text.split("pwl(")[1].split(")")[0].split()[2::2]]
+    assert corners == pytest.approx([1e-9, 1.005e-9, 1.01e-9, 1.015e-9, 1.02e-9, 5e-9, 5.005e-9, 5.01e-9])
+    assert "rgrid grid 0" in text
