@@ -272,7 +272,7 @@ had an offset of −9.42 ps and left −0.018 fC, which at −71.2 µA on the ea
 This is the sum that the phase-error notes use for the loop (the net charge over Icp at the
 lock vctrl, plus the PFD's input skew), taken on each seed. Every deck holds the transistor
 PFD with the seed's own threshold shifts, so the PFD's skew is already in each case's charge,
-and the PFD bench's ``up_dn_skew_ps`` (−0.01 ps at every corner) is not added again. The
+and the PFD bench's ``up_dn_skew_ps`` (−0.006 to −0.014 ps) is not added again. The
 prediction in those notes is a straight line between 0.24 and 0.46 V, so the worse of the two
 ends bounds a lock vctrl between them. The pump runs at code 36 here, as everywhere in this
 bench. At code 24, the lowest that the trim can set, the pump bench's nominal net charge at
