@@ -1,7 +1,7 @@
-"""DCC and output buffer bench: output duty at 4.5 GHz for 45 % and 55 % inputs and from the transistor VCO."""
+"""DCC and output buffer benches: output duty at 4.5 GHz for 45 % and 55 % inputs, from the transistor VCO, and the trim range."""
 
+import argparse
 import sys
-import threading
 import tomllib
 from pathlib import Path
 
@@ -65,10 +65,6 @@ VCO_RETRY_STEP = "1.5p"
 # At ff_cold the 2 ps run lost its time step at 15.6 ns in every run so far, so that corner
 # starts at the retry step.
 VCO_FIRST_STEP = {"ff_cold": VCO_RETRY_STEP}
-
-# The VCO case keeps its runs in a folder of their own, apart from the seed loop's that run
-# at the same time.
-VCO_FOLDER = "vco_case"
 
 # These inputs ask for 20 % of correction, more than the trim gives on at least one side,
 # so the smaller correction reached is the range.
@@ -174,7 +170,7 @@ def settled_at(time, pin, vdd, whole_periods=False, drift_pct=CHECK_DRIFT_PCT):
         check += 1
 
 
-def run_until_settled(name, body, vdd, whole_periods=False, folder=None, abandon=None, drift_pct=CHECK_DRIFT_PCT):
+def run_until_settled(name, body, vdd, whole_periods=False, drift_pct=CHECK_DRIFT_PCT):
     """Run a transient deck and cut it once the pin has settled.
 
     We tried pausing ngspice at each check instead of killing it, but every resume moved the
@@ -182,11 +178,9 @@ def run_until_settled(name, body, vdd, whole_periods=False, folder=None, abandon
     driver inverter.
     """
     def cut(time, columns):
-        if abandon is not None and abandon.is_set():
-            raise spice.SimulationError(f"{name}: stopped, because the rest of the bench failed")
         return settled_at(time, columns["v(pin)"], vdd, whole_periods, drift_pct)
 
-    time, columns, settled = spice.run_cut(name, body, SAVED, cut, folder=folder, poll_seconds=POLL_SECONDS,
+    time, columns, settled = spice.run_cut(name, body, SAVED, cut, poll_seconds=POLL_SECONDS,
                                            timeout_seconds=TIMEOUT_SECONDS)
     if settled is None and time[-1] < STOP * (1 - 1e-6):
         raise spice.SimulationError(f"{name}: the run ended at {time[-1] * 1e9:.3f} ns")
@@ -202,14 +196,27 @@ def initial(state):
     return " ".join(f"v(xdcc.{node})={state[node]:.4f}" for node in INTEGRATOR if node in state)
 
 
+def state_at(time, columns, moments):
+    """Mean of each integrator node over MOMENTS."""
+    return {node: float(np.mean(np.interp(moments, time, columns[f"v(xdcc.{node})"]))) for node in INTEGRATOR}
+
+
 def settled_state(time, columns, vdd, start, stop):
     """Mean of each integrator node at VCO_LEAD before each fall of in from START to STOP."""
     falls = waveform.crossings(time, columns["v(in)"], vdd / 2, "fall")
     falls = falls[(falls > start) & (falls <= stop)]
     if falls.size == 0:
         raise waveform.MeasurementError(f"in does not fall between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
-    return {node: float(np.mean(np.interp(falls - VCO_LEAD, time, columns[f"v(xdcc.{node})"])))
-            for node in INTEGRATOR}
+    return state_at(time, columns, falls - VCO_LEAD)
+
+
+def restart_state(time, columns, start, stop):
+    """Mean of each integrator node at the source's period starts from START to STOP, the
+    point of the period at which every kit-driven deck begins."""
+    moments = np.arange(np.ceil(start / PERIOD), np.floor(stop / PERIOD) + 1) * PERIOD
+    if moments.size == 0:
+        raise waveform.MeasurementError(f"no period starts between {start * 1e9:.3f} and {stop * 1e9:.3f} ns")
+    return state_at(time, columns, moments)
 
 
 def vco_preset(low, high):
@@ -220,12 +227,11 @@ def vco_preset(low, high):
     return {node: low["state"][node] + share * (high["state"][node] - low["state"][node]) for node in INTEGRATOR}
 
 
-def transient_deck(title, duty_pct, vdd, included, first, step=MAX_STEP):
+def transient_deck(title, duty_pct, included, state, step=MAX_STEP):
     return f"""{circuit(title, duty_pct, included)}
-* Preset trim at mid-range with the integrating capacitor charged to the second stage's balance
-* point. The first stage's high gain puts its output at a rail in the operating point, and
-* slewing back from there takes longer than the whole run.
-.ic {initial(mid_range(vdd, first))}
+* Preset integrator. The first stage's high gain puts its output at a rail in the operating
+* point, and slewing back from there takes longer than the whole run.
+.ic {initial(state)}
 .save {" ".join(SAVED)}
 .tran 1p {STOP:.4e} 0 {step}
 .end
@@ -274,23 +280,17 @@ cpin pin 0 50f
 """
 
 
-def vco_folder():
-    folder = spice.workdir() / VCO_FOLDER
-    folder.mkdir(exist_ok=True)
-    return folder
-
-
-def run_vco_deck(name, band, vctrl, vdd, preset, options, step=VCO_STEP, say=print, abandon=None):
+def run_vco_deck(name, band, vctrl, vdd, preset, options, step=VCO_STEP):
     """One VCO-driven run; the ring needs a finer step than the kit driver, so a lost time
     step is run again from the start at VCO_RETRY_STEP."""
     def attempt(run_name, limit):
         deck = vco_deck(band, vctrl, vdd, preset, limit, options)
-        return run_until_settled(run_name, deck, vdd, True, vco_folder(), abandon, VCO_CHECK_DRIFT_PCT)
+        return run_until_settled(run_name, deck, vdd, True, VCO_CHECK_DRIFT_PCT)
 
-    return spice.retry_at_finer_step(name, attempt, step, VCO_RETRY_STEP, say)
+    return spice.retry_at_finer_step(name, attempt, step, VCO_RETRY_STEP)
 
 
-def run_vco_case(corner_name, vdd, low, high, say=print, abandon=None):
+def run_vco_case(corner_name, vdd, low, high):
     """The corrector fed by the transistor VCO at the corner's 4.5 GHz point, with its
     integrator preset from the nominal cases LOW and HIGH."""
     if corner_name not in VCO_POINTS:
@@ -303,12 +303,12 @@ def run_vco_case(corner_name, vdd, low, high, say=print, abandon=None):
         name = "vco" if attempt == 0 else f"vco_solver{attempt}"
         try:
             step = VCO_FIRST_STEP.get(corner_name, VCO_STEP)
-            time, columns = run_vco_deck(name, band, vctrl, vdd, preset, options, step, say, abandon)
+            time, columns = run_vco_deck(name, band, vctrl, vdd, preset, options, step)
         except spice.OperatingPointLost as error:
             errors.append(f"[{options or 'defaults'}] {str(error).splitlines()[0]}")
             continue
         if errors:
-            say(f"vco: operating point solved with {options or 'the default settings'}, after {'; '.join(errors)}")
+            spice.say(f"vco: operating point solved with {options or 'the default settings'}, after {'; '.join(errors)}")
         break
     else:
         raise spice.SimulationError("vco: no solver settings solved the operating point: " + "; ".join(errors))
@@ -330,38 +330,6 @@ def run_vco_case(corner_name, vdd, low, high, say=print, abandon=None):
     except waveform.MeasurementError as error:
         result["unsettled"] = f"vco: {error}"
     return result
-
-
-class VcoCase(threading.Thread):
-    """run_vco_case in a thread beside the seed loop. Its messages are held and printed
-    with its figures, so the bench's output keeps its order."""
-
-    def __init__(self, corner_name, vdd, low, high):
-        super().__init__(name="vco_case")
-        self.arguments = (corner_name, vdd, low, high)
-        self.messages = []
-        self.abandon = threading.Event()
-        self.result = None
-        self.error = None
-
-    def run(self):
-        try:
-            self.result = run_vco_case(*self.arguments, say=self.messages.append, abandon=self.abandon)
-        except BaseException as error:
-            self.error = error
-
-    def outcome(self):
-        """Wait for the case, print its messages and return its result or raise its error."""
-        self.join()
-        for message in self.messages:
-            print(message, flush=True)
-        if self.error is not None:
-            raise self.error
-        return self.result
-
-    def stop(self):
-        self.abandon.set()
-        self.join()
 
 
 def cycle_duties(time, value, level):
@@ -402,16 +370,18 @@ def balance_point(seed, vdd, included):
     return balance_points[seed]
 
 
-def run_case(name, duty_pct, vdd, settle=True, seed=None):
+def run_case(name, duty_pct, vdd, settle=True, seed=None, preset=None):
+    """One kit-driven case, from PRESET or else from mid-range with the first stage at its
+    balance point."""
     title = f"dcc bench, {duty_pct} % input" + ("" if seed is None else f", seed {seed}")
     included = cells(seed)
-    first = balance_point(seed, vdd, included)
+    state = preset if preset is not None else mid_range(vdd, balance_point(seed, vdd, included))
 
     # The kit driver can lose the time step at a 4 ps limit (ff_cold, 70 % input), and the
     # solver options we tried only cleared it by moving the time points. Such a case is run
     # again from the start at half the step, and the bench says so.
     def attempt(run_name, step):
-        return run_until_settled(run_name, transient_deck(title, duty_pct, vdd, included, first, step), vdd)
+        return run_until_settled(run_name, transient_deck(title, duty_pct, included, state, step), vdd)
 
     time, columns = spice.retry_at_finer_step(name, attempt, MAX_STEP, RETRY_STEP)
     level = vdd / 2
@@ -426,6 +396,7 @@ def run_case(name, duty_pct, vdd, settle=True, seed=None):
         "dcc_uw": 1e6 * waveform.average_power(time, columns["i(vdcc)"], vdd, start, stop),
         "outbuf_uw": 1e6 * waveform.average_power(time, columns["i(vbuf)"], vdd, start, stop),
         "state": settled_state(time, columns, vdd, start, stop),
+        "restart": restart_state(time, columns, start, stop),
     }
     if settle:
         try:
@@ -463,18 +434,20 @@ def within(duty, bounds):
     return bounds[0] <= duty <= bounds[1]
 
 
-def main():
-    spice.wire_figure()
-    corner = spice.corner()
-    vdd = corner["vdd"]
-    bounds = duty_row()
-
+def nominal_cases(vdd):
+    """The 45 % and 55 % inputs on the nominal netlist, with their figures printed."""
     low = run_case("duty_45", 45, vdd)
     high = run_case("duty_55", 55, vdd)
     spice.figure("in_45_pct", low["in"])
     spice.figure("in_55_pct", high["in"])
     spice.figure("duty_45_pct", low["out"])
     spice.figure("duty_55_pct", high["out"])
+    return low, high
+
+
+def duty_bench(vdd):
+    bounds = duty_row()
+    low, high = nominal_cases(vdd)
 
     nominal = [low, high]
     power = [case["dcc_uw"] + case["outbuf_uw"] for case in nominal]
@@ -483,51 +456,49 @@ def main():
     spice.figure("power_uw", max(power))
 
     # With the nominal cases already outside the row, the seeds cannot bring the worst case
-    # back inside it, so we skip them and the range runs to keep a failing run short.
+    # back inside it, so we skip them to keep a failing run short.
     duties = [low["out"], high["out"]]
     if not within(worst_duty(duties), bounds):
-        print(f"The seed loop and the range runs were not run, because the nominal cases already "
-              f"miss the duty row ({bounds[0]:g} to {bounds[1]:g} %). duty_pct and settle_ns come "
-              f"from the nominal cases, and duty_mismatch_spread_pct and range_pct are not measured.",
-              flush=True)
+        print(f"The seed loop was not run, because the nominal cases already miss the duty row "
+              f"({bounds[0]:g} to {bounds[1]:g} %). duty_pct and settle_ns come from the nominal cases, "
+              f"and duty_mismatch_spread_pct is not measured.", flush=True)
         unsettled = [case["unsettled"] for case in nominal if "unsettled" in case]
         if unsettled:
             print(f"settle_ns is not measured, because of {' and '.join(unsettled)}.", flush=True)
         else:
             spice.figure("settle_ns", max(settle_ns(case) for case in nominal))
         spice.figure("duty_pct", worst_duty(duties))
-        print("The VCO-driven case was not run either, so vco_duty_pct is not measured.", flush=True)
         return
 
+    # Each seed starts from the nominal case's settled integrator at the same input, which
+    # lies much closer to its own balance than mid-range.
     settles = [settle_ns(low), settle_ns(high)]
+    presets = {45: low["restart"], 55: high["restart"]}
+    for seed in SEEDS:
+        for duty_pct in (45, 55):
+            case = run_case(f"seed_{seed}_{duty_pct}", duty_pct, vdd, seed=seed, preset=presets[duty_pct])
+            duties.append(case["out"])
+            settles.append(settle_ns(case))
+    spice.figure("settle_ns", max(settles))
+    spice.figure("duty_mismatch_spread_pct", max(duties) - min(duties))
+    spice.figure("duty_pct", worst_duty(duties))
 
-    # The VCO case needs only the nominal cases, so it runs beside the seeds and the range
-    # runs, two ngspice processes at most. balance_points and the run folder's files are the
-    # seed loop's own, and the case keeps its runs in VCO_FOLDER.
-    vco_case = VcoCase(corner["name"], vdd, low, high)
-    vco_case.start()
-    try:
-        for seed in SEEDS:
-            for duty_pct in (45, 55):
-                case = run_case(f"seed_{seed}_{duty_pct}", duty_pct, vdd, seed=seed)
-                duties.append(case["out"])
-                settles.append(settle_ns(case))
-        spice.figure("settle_ns", max(settles))
-        spice.figure("duty_mismatch_spread_pct", max(duties) - min(duties))
-        spice.figure("duty_pct", worst_duty(duties))
 
-        corrections = []
-        for duty_pct in RANGE_INPUTS:
-            case = run_case(f"range_{duty_pct}", duty_pct, vdd, settle=False)
-            corrections.append(abs(case["out"] - case["in"]))
-        spice.figure("range_pct", min(corrections))
-    except BaseException:
-        vco_case.stop()
-        raise
+def vco_bench(corner_name, vdd):
+    bounds = duty_row()
+    low, high = nominal_cases(vdd)
+
+    # A preset from nominal cases that miss the row would only lengthen the run.
+    worst = worst_duty([low["out"], high["out"]])
+    if not within(worst, bounds):
+        print(f"The VCO-driven case was not run, because the nominal cases already miss the duty row "
+              f"({bounds[0]:g} to {bounds[1]:g} %, worst {worst:.4f} %), so vco_duty_pct is not measured.",
+              flush=True)
+        return
 
     # The case starts from the nominal cases' settled integrator. From mid-range its pin crept
     # for 40 to 60 ns with a time constant of about 5 ns, at 16 ms of CPU a point.
-    vco = vco_case.outcome()
+    vco = run_vco_case(corner_name, vdd, low, high)
     for node in INTEGRATOR:
         spice.figure(f"vco_preset_{node}_v", vco["preset"][node])
     spice.figure("vco_band", vco["band"])
@@ -543,9 +514,34 @@ def main():
     if abs(off) > VCO_TOLERANCE:
         raise spice.SimulationError(
             f"the VCO ran at {vco['frequency'] / 1e9:.4f} GHz, {100 * off:+.2f} % from "
-            f"{FREQUENCY / 1e9:g} GHz, so the VCO point for {corner['name']} needs updating"
+            f"{FREQUENCY / 1e9:g} GHz, so the VCO point for {corner_name} needs updating"
         )
     settle_ns(vco)
+
+
+def range_bench(vdd):
+    corrections = []
+    for duty_pct in RANGE_INPUTS:
+        case = run_case(f"range_{duty_pct}", duty_pct, vdd, settle=False)
+        corrections.append(abs(case["out"] - case["in"]))
+    spice.figure("range_pct", min(corrections))
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("part", choices=("duty", "vco", "range"),
+                        help="kit-driven cases and seeds, the VCO-driven case, or the trim range")
+    part = parser.parse_args(arguments).part
+
+    spice.wire_figure()
+    corner = spice.corner()
+    vdd = corner["vdd"]
+    if part == "duty":
+        duty_bench(vdd)
+    elif part == "vco":
+        vco_bench(corner["name"], vdd)
+    else:
+        range_bench(vdd)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 """Bench flow: the controller through the stock ORFS flow for asap7, timed at the slow and fast Liberty corners."""
 
 import argparse
+import gzip
 import os
 import shutil
 import subprocess
@@ -22,10 +23,15 @@ DESIGN = Path("asap7") / "pll_ctrl" / "base"
 # each corner is timed with only its own Liberty set loaded, as the platform lists it
 CORNERS = {"slow": "WC_NLDM_LIB_FILES", "fast": "BC_NLDM_LIB_FILES"}
 
+# The bench reads the final database, its SPEF and the report metrics, so the flow stops at
+# the final report and never streams the GDS.
+LAST_STEP = Path("logs") / DESIGN / "6_report.log"
 
-def flow_make(flow_home, work, cores, *arguments, log=None):
+
+def flow_make(flow_home, work, cores, *arguments, log=None, liberty=None):
     command = ["make", "-C", str(flow_home), f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}",
                f"NUM_CORES={cores}", *arguments]
+    command += [f"{variable}={' '.join(files)}" for variable, files in (liberty or {}).items()]
     if log is None:
         return subprocess.run(command, capture_output=True, text=True, check=False)
     with open(log, "w") as stream:
@@ -47,13 +53,37 @@ def library_files(flow_home, work, variable):
     return files
 
 
+def plain_liberty(flow_home, work, folder):
+    """Each corner's Liberty list, with every gzipped file unpacked once into FOLDER.
+
+    Every OpenROAD step reads all 20 files again, and unpacking the gzipped ones costs about
+    0.7 s of the 9 s that a step spends reading them.
+    """
+    target = folder / "liberty"
+    target.mkdir(exist_ok=True)
+    lists = {}
+    for variable in CORNERS.values():
+        files = []
+        for name in library_files(flow_home, work, variable):
+            source = Path(name)
+            if source.suffix != ".gz":
+                files.append(name)
+                continue
+            plain = target / source.stem
+            with gzip.open(source, "rb") as packed, open(plain, "wb") as unpacked:
+                shutil.copyfileobj(packed, unpacked)
+            files.append(str(plain))
+        lists[variable] = files
+    return lists
+
+
 def read_report(path):
     if not path.is_file():
         raise FlowError(f"the flow left no {path}")
     return path.read_text()
 
 
-def time_corner(flow_home, work, folder, corner, variable):
+def start_timing(flow_home, work, folder, corner, files):
     results = work / "results" / DESIGN
     for name in ("6_final.odb", "6_final.spef"):
         if not (results / name).is_file():
@@ -64,26 +94,43 @@ def time_corner(flow_home, work, folder, corner, variable):
                MAKLINK_SPEF=str(results / "6_final.spef"),
                MAKLINK_SDC=str(SDC),
                MAKLINK_CORNER=corner,
-               MAKLINK_LIB_FILES=" ".join(library_files(flow_home, work, variable)))
+               MAKLINK_LIB_FILES=" ".join(files))
     log = folder / f"timing_{corner}.log"
     with open(log, "w") as stream:
-        result = subprocess.run(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
-                                 str(CORNER_TIMING)], env=env, stdout=stream, stderr=subprocess.STDOUT,
-                                check=False)
-    if result.returncode != 0:
-        raise FlowError(f"the {corner} corner's timing run exited with {result.returncode} ({log})")
+        process = subprocess.Popen(["openroad", "-no_init", "-no_splash", "-threads", "1", "-exit",
+                                    str(CORNER_TIMING)], env=env, stdout=stream, stderr=subprocess.STDOUT)
+    return process, log
+
+
+def corner_result(corner, process, log):
+    status = process.wait()
+    if status != 0:
+        raise FlowError(f"the {corner} corner's timing run exited with {status} ({log})")
     return corner_slack(log.read_text(), corner)
 
 
 def measure(flow_home, work, folder, cores):
+    liberty = plain_liberty(flow_home, work, folder)
     log = folder / "flow.log"
-    result = flow_make(flow_home, work, cores, "finish", log=log)
+    result = flow_make(flow_home, work, cores, str(work / LAST_STEP), log=log, liberty=liberty)
     if result.returncode != 0:
         tail = log.read_text().splitlines()[-5:]
         raise FlowError("the flow stopped: " + " | ".join(line.strip() for line in tail) + f" ({log})")
 
+    # both corners at once
+    runs = {}
+    try:
+        for corner, variable in CORNERS.items():
+            runs[corner] = start_timing(flow_home, work, folder, corner, liberty[variable])
+        slacks = {corner: corner_result(corner, *run) for corner, run in runs.items()}
+    finally:
+        for process, _ in runs.values():
+            if process.poll() is None:
+                process.kill()
+                process.wait()
+
     for corner, variable in CORNERS.items():
-        setup, hold = time_corner(flow_home, work, folder, corner, variable)
+        setup, hold = slacks[corner]
         print(f"{corner} corner ({variable}), routed, flow's extracted parasitics:")
         print(f"setup_slack_ns = {setup:.4f}")
         print(f"hold_slack_ns = {hold:.4f}")
@@ -97,15 +144,17 @@ def measure(flow_home, work, folder, cores):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--cores", type=int, default=int(os.environ.get("MAKLINK_FLOW_CORES", 4)),
-                        help="threads of each flow step (default $MAKLINK_FLOW_CORES, or 4)")
+    # In CI the flow starts after most of the simulations, so it takes every core by default.
+    # The routed design does not depend on the thread count.
+    parser.add_argument("--cores", type=int, default=int(os.environ.get("MAKLINK_FLOW_CORES", os.cpu_count() or 1)),
+                        help="threads of each flow step (default $MAKLINK_FLOW_CORES, or every core)")
     args = parser.parse_args()
 
     flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
     if not (flow_home / "Makefile").is_file():
         print(f"flow bench: no ORFS flow at {flow_home}")
         return 2
-    for tool in ("make", "yosys", "openroad", "klayout"):
+    for tool in ("make", "yosys", "openroad"):
         if shutil.which(tool) is None:
             print(f"flow bench: {tool} is not on PATH")
             return 2

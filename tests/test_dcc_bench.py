@@ -1,6 +1,5 @@
 import re
 import sys
-import threading
 from pathlib import Path
 
 import numpy as np
@@ -90,7 +89,7 @@ def fake_run(monkeypatch, failures):
     columns = {"v(in)": pin, "v(pin)": pin, "i(vdcc)": np.full_like(time, -20e-6), "i(vbuf)": np.full_like(time, -200e-6)}
     columns.update({f"v(xdcc.{node})": np.full_like(time, VDD / 2) for node in dcc.INTEGRATOR})
 
-    def run(name, body, vdd):
+    def run(name, body, vdd, whole_periods=False, drift_pct=dcc.CHECK_DRIFT_PCT):
         decks.append((name, body))
         if failures:
             raise failures.pop(0)
@@ -124,29 +123,33 @@ def test_other_failures_and_a_second_lost_step_fail(monkeypatch):
 
 # early stop of the seed loop
 
-def run_main(monkeypatch, capsys, nominal, seeded=50.3, unsettled=()):
-    """Run main with cases whose output duty is NOMINAL[input] without a seed and SEEDED with
-    one. The cases named in UNSETTLED have no settling time."""
+def run_main(monkeypatch, capsys, nominal, seeded=50.3, unsettled=(), part="duty", presets=None):
+    """Run main for PART with cases whose output duty is NOMINAL[input] without a seed and
+    SEEDED with one. The cases named in UNSETTLED have no settling time. Each seed's input
+    and preset go to PRESETS."""
     names = []
 
-    def case(name, duty_pct, vdd, settle=True, seed=None):
+    def case(name, duty_pct, vdd, settle=True, seed=None, preset=None):
         names.append(name)
+        if seed is not None and presets is not None:
+            presets.append((duty_pct, preset))
         out = nominal.get(duty_pct, duty_pct - 15) if seed is None else seeded
         result = {"in": duty_pct - 0.4, "out": out, "dcc_uw": 20.0, "outbuf_uw": 150.0,
-                  "state": {node: 0.35 for node in dcc.INTEGRATOR}}
+                  "state": {node: 0.35 for node in dcc.INTEGRATOR},
+                  "restart": {node: duty_pct / 100 for node in dcc.INTEGRATOR}}
         if not settle:
             return result
         if name in unsettled:
             return {**result, "unsettled": f"{name}: duty still moving at 59.6 ns"}
         return {**result, "settle_ns": 10.0 + len(names)}
 
-    def vco_case(corner_name, vdd, low, high, say=print, abandon=None):
+    def vco_case(corner_name, vdd, low, high):
         return {"band": 4, "vctrl": 0.438, "frequency": 4.5e9, "in": 49.7, "out": 50.2, "settle_ns": 15.0,
                 "preset": dcc.vco_preset(low, high)}
 
     monkeypatch.setattr(dcc, "run_case", case)
     monkeypatch.setattr(dcc, "run_vco_case", vco_case)
-    dcc.main()
+    dcc.main([part])
     text = capsys.readouterr().out
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
     return names, figures, text
@@ -166,7 +169,7 @@ def test_nominal_miss_stops_the_seed_loop(monkeypatch, capsys, nominal, worst):
     for name in ("in_45_pct", "in_55_pct", "duty_45_pct", "duty_55_pct", "power_uw", "power_dcc_uw", "power_outbuf_uw"):
         assert name in figures
     assert "duty_mismatch_spread_pct" not in figures and "range_pct" not in figures
-    assert "seed loop and the range runs were not run, because the nominal cases" in text
+    assert "seed loop was not run, because the nominal cases" in text
 
 
 @pytest.mark.parametrize("nominal, seeded, worst", [
@@ -174,12 +177,16 @@ def test_nominal_miss_stops_the_seed_loop(monkeypatch, capsys, nominal, worst):
     ({45: 50.1, 55: 49.8}, 53.0, 53.0),
 ])
 def test_nominal_pass_runs_every_seed(monkeypatch, capsys, nominal, seeded, worst):
-    names, figures, text = run_main(monkeypatch, capsys, nominal, seeded)
-    assert len(names) == 2 + 2 * len(dcc.SEEDS) + len(dcc.RANGE_INPUTS)
+    presets = []
+    names, figures, text = run_main(monkeypatch, capsys, nominal, seeded, presets=presets)
+    assert len(names) == 2 + 2 * len(dcc.SEEDS)
     assert figures["duty_pct"] == pytest.approx(worst)
     assert figures["duty_mismatch_spread_pct"] == pytest.approx(max(worst, 50.1) - min(worst, 49.8))
-    assert figures["range_pct"] == pytest.approx(14.6)
+    assert "range_pct" not in figures and "vco_duty_pct" not in figures
     assert "not run" not in text
+    assert len(presets) == 2 * len(dcc.SEEDS)
+    assert all(preset["trim"] == pytest.approx(duty_pct / 100) for duty_pct, preset in presets)
+    assert {duty_pct for duty_pct, _ in presets} == {45, 55}
 
 
 def test_unsettled_nominal_case_after_a_miss(monkeypatch, capsys):
@@ -196,35 +203,43 @@ def test_unsettled_case_fails_a_passing_run(monkeypatch, capsys, unsettled):
         run_main(monkeypatch, capsys, {45: 50.1, 55: 49.8}, unsettled=unsettled)
 
 
-# the VCO case beside the seed loop
+# the VCO-driven and range parts
 
-def test_abandoned_run_stops_at_its_next_poll(monkeypatch):
-    polls = []
-
-    def run_cut(name, body, names, cut, folder=None, poll_seconds=0.5, timeout_seconds=3600):
-        time = np.linspace(0, 12e-9, 100)
-        pin = np.zeros_like(time)
-        polls.append(cut(time, {"v(pin)": pin}))
-        abandon.set()
-        polls.append(cut(time, {"v(pin)": pin}))
-
-    abandon = threading.Event()
-    monkeypatch.setattr(spice, "run_cut", run_cut)
-    with pytest.raises(spice.SimulationError, match="vco: stopped"):
-        dcc.run_until_settled("vco", "", 0.7, True, Path("nokit_run"), abandon)
-    assert polls == [None]
+def test_vco_part_runs_the_nominal_cases_and_the_vco_case(monkeypatch, capsys):
+    names, figures, text = run_main(monkeypatch, capsys, {45: 50.1, 55: 49.8}, part="vco")
+    assert names == ["duty_45", "duty_55"]
+    assert figures["vco_duty_pct"] == pytest.approx(50.2)
+    assert figures["vco_preset_trim_v"] == pytest.approx(0.35)
+    assert "duty_pct" not in figures and "settle_ns" not in figures
 
 
-def test_vco_case_thread_holds_its_messages(monkeypatch, capsys):
-    def vco(corner_name, vdd, low, high, say=print, abandon=None):
-        say("vco: first")
-        say("vco: second")
-        return {"corner": corner_name}
+def test_vco_part_after_a_nominal_miss_measures_no_vco_duty(monkeypatch, capsys):
+    names, figures, text = run_main(monkeypatch, capsys, {45: 28.8, 55: 39.3}, part="vco")
+    assert names == ["duty_45", "duty_55"]
+    assert "vco_duty_pct" not in figures
+    assert "VCO-driven case was not run, because the nominal cases already miss" in text
 
-    monkeypatch.setattr(dcc, "run_vco_case", vco)
-    case = dcc.VcoCase("tt", 0.7, {}, {})
-    case.start()
-    case.join()
-    assert capsys.readouterr().out == ""
-    assert case.outcome() == {"corner": "tt"}
-    assert capsys.readouterr().out == "vco: first\nvco: second\n"
+
+def test_range_part_takes_the_smaller_correction(monkeypatch, capsys):
+    names, figures, text = run_main(monkeypatch, capsys, {}, part="range")
+    assert names == ["range_30", "range_70"]
+    assert figures["range_pct"] == pytest.approx(14.6)
+    assert "duty_pct" not in figures
+
+
+# seed presets
+
+def test_restart_state_samples_the_period_starts():
+    time = np.arange(0.0, 20e-9, 1e-12)
+    ripple = 0.35 + 0.008 * np.cos(2 * np.pi * time / dcc.PERIOD)
+    columns = {f"v(xdcc.{node})": ripple + 0.01 * index for index, node in enumerate(dcc.INTEGRATOR)}
+    state = dcc.restart_state(time, columns, 10e-9, 15e-9)
+    for index, node in enumerate(dcc.INTEGRATOR):
+        assert state[node] == pytest.approx(0.358 + 0.01 * index, abs=1e-5)
+
+
+def test_restart_state_without_a_period_start_fails():
+    time = np.arange(0.0, 20e-9, 1e-12)
+    columns = {f"v(xdcc.{node})": np.full_like(time, 0.35) for node in dcc.INTEGRATOR}
+    with pytest.raises(waveform.MeasurementError):
+        dcc.restart_state(time, columns, 10.01e-9, 10.1e-9)

@@ -156,25 +156,25 @@ def test_settled_at_whole_periods_none_while_moving():
     assert dcc.settled_at(time, value, VDD, whole_periods=True) is None
 
 
-# VCO-driven case in the bench
+# VCO-driven bench
 
 def run_main(monkeypatch, capsys, nominal=50.1, vco_case=None):
-    """Run main with every kit-driven case at NOMINAL and the VCO case VCO_CASE."""
+    """Run the VCO part with both nominal cases at NOMINAL and the VCO case VCO_CASE."""
     vco_runs = []
 
-    def case(name, duty_pct, vdd, settle=True, seed=None):
+    def case(name, duty_pct, vdd, settle=True, seed=None, preset=None):
         result = {"in": duty_pct - 0.4, "out": nominal, "dcc_uw": 20.0, "outbuf_uw": 150.0,
                   "state": {node: duty_pct / 100 for node in dcc.INTEGRATOR}}
         return {**result, "settle_ns": 12.0} if settle else result
 
-    def vco(corner_name, vdd, low, high, say=print, abandon=None):
+    def vco(corner_name, vdd, low, high):
         vco_runs.append((corner_name, low["in"], high["in"]))
-        say("vco: a message held until the range runs end")
+        print("vco: a message of the run")
         return {**vco_case, "preset": dcc.vco_preset(low, high)}
 
     monkeypatch.setattr(dcc, "run_case", case)
     monkeypatch.setattr(dcc, "run_vco_case", vco)
-    dcc.main()
+    dcc.main(["vco"])
     text = capsys.readouterr().out
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)$", text, re.MULTILINE)}
     return vco_runs, figures, text
@@ -191,7 +191,8 @@ def test_vco_case_figures(monkeypatch, capsys):
     assert figures["vco_f_ghz"] == pytest.approx(4.51)
     assert figures["vco_settle_ns"] == pytest.approx(15.5)
     assert figures["vco_band"] == 4 and figures["vco_vctrl_v"] == pytest.approx(0.438)
-    assert figures["duty_pct"] == pytest.approx(50.1)
+    assert figures["duty_45_pct"] == pytest.approx(50.1)
+    assert "duty_pct" not in figures and "range_pct" not in figures
 
 
 def test_vco_case_starts_from_the_interpolated_nominal_state(monkeypatch, capsys):
@@ -202,51 +203,42 @@ def test_vco_case_starts_from_the_interpolated_nominal_state(monkeypatch, capsys
     assert figures["wire_scale"] == pytest.approx(1.0)
 
 
-def test_vco_messages_print_in_place(monkeypatch, capsys):
+def test_vco_figures_follow_the_nominal_ones(monkeypatch, capsys):
     _, _, text = run_main(monkeypatch, capsys, vco_case=GOOD_VCO)
-    order = ["range_pct = ", "vco: a message held", "vco_preset_trim_v = ",
+    order = ["duty_55_pct = ", "vco: a message of the run", "vco_preset_trim_v = ",
              "vco_duty_pct = ", "vco_settle_ns = "]
     places = [text.index(key) for key in order]
     assert places == sorted(places)
 
 
-def test_seed_failure_stops_the_vco_case(monkeypatch, capsys):
-    stopped = []
+def test_nominal_failure_stops_before_the_vco_case(monkeypatch, capsys):
+    def case(name, duty_pct, vdd, settle=True, seed=None, preset=None):
+        raise spice.SimulationError(f"{name}: Error")
 
-    def case(name, duty_pct, vdd, settle=True, seed=None):
-        if seed == 2:
-            raise spice.SimulationError(f"{name}: Error")
-        return {"in": duty_pct - 0.4, "out": 50.1, "dcc_uw": 20.0, "outbuf_uw": 150.0, "settle_ns": 12.0,
-                "state": {node: duty_pct / 100 for node in dcc.INTEGRATOR}}
-
-    def vco(corner_name, vdd, low, high, say=print, abandon=None):
-        assert abandon.wait(10)
-        stopped.append(corner_name)
-        raise spice.SimulationError("vco: stopped")
+    def vco(corner_name, vdd, low, high):
+        raise AssertionError("the VCO case ran")
 
     monkeypatch.setattr(dcc, "run_case", case)
     monkeypatch.setattr(dcc, "run_vco_case", vco)
-    with pytest.raises(spice.SimulationError, match="seed_2_45: Error"):
-        dcc.main()
-    assert stopped == ["tt"]
+    with pytest.raises(spice.SimulationError, match="duty_45: Error"):
+        dcc.main(["vco"])
     assert "vco_" not in capsys.readouterr().out
 
 
-def test_vco_case_error_fails_after_the_range_figures(monkeypatch, capsys):
-    def case(name, duty_pct, vdd, settle=True, seed=None):
+def test_vco_case_error_fails_after_the_nominal_figures(monkeypatch, capsys):
+    def case(name, duty_pct, vdd, settle=True, seed=None, preset=None):
         return {"in": duty_pct - 0.4, "out": 50.1, "dcc_uw": 20.0, "outbuf_uw": 150.0, "settle_ns": 12.0,
                 "state": {node: duty_pct / 100 for node in dcc.INTEGRATOR}}
 
-    def vco(corner_name, vdd, low, high, say=print, abandon=None):
-        say("vco: held message")
+    def vco(corner_name, vdd, low, high):
         raise waveform.MeasurementError("vco: the pin toggled 3 times")
 
     monkeypatch.setattr(dcc, "run_case", case)
     monkeypatch.setattr(dcc, "run_vco_case", vco)
     with pytest.raises(waveform.MeasurementError, match="toggled 3 times"):
-        dcc.main()
+        dcc.main(["vco"])
     text = capsys.readouterr().out
-    assert text.index("range_pct = ") < text.index("vco: held message")
+    assert "duty_55_pct = " in text
     assert "vco_duty_pct" not in text
 
 
@@ -320,7 +312,7 @@ def test_vco_case_skipped_when_the_nominal_cases_miss(monkeypatch, capsys):
     runs, figures, text = run_main(monkeypatch, capsys, nominal=30.0, vco_case=GOOD_VCO)
     assert runs == []
     assert "vco_duty_pct" not in figures
-    assert "VCO-driven case was not run either" in text
+    assert "VCO-driven case was not run, because the nominal cases already miss" in text
 
 
 def test_vco_case_needs_a_point_for_the_corner():
@@ -340,8 +332,8 @@ def fake_vco_runs(monkeypatch, outcomes):
     clocks to return. Returns the decks run, by name."""
     decks = {}
 
-    def run(name, body, vdd, whole_periods=False, folder=None, abandon=None, drift_pct=dcc.CHECK_DRIFT_PCT):
-        assert whole_periods and folder.name == dcc.VCO_FOLDER
+    def run(name, body, vdd, whole_periods=False, drift_pct=dcc.CHECK_DRIFT_PCT):
+        assert whole_periods
         assert drift_pct == dcc.VCO_CHECK_DRIFT_PCT
         decks[name] = body
         outcome = outcomes.pop(0)
@@ -350,7 +342,6 @@ def fake_vco_runs(monkeypatch, outcomes):
         return outcome
 
     monkeypatch.setattr(dcc, "run_until_settled", run)
-    monkeypatch.setattr(dcc, "vco_folder", lambda: Path("nokit_run") / dcc.VCO_FOLDER)
     monkeypatch.setattr(spice, "preamble", lambda: "")
     return decks
 
@@ -380,13 +371,11 @@ def test_vco_case_measures_in_pin_and_frequency(monkeypatch):
 def test_vco_case_tries_the_next_solver_settings(monkeypatch, capsys):
     lost = spice.OperatingPointLost("vco: Error: Transient op failed, timestep too small")
     decks = fake_vco_runs(monkeypatch, [lost, vco_clocks()])
-    messages = []
-    dcc.run_vco_case("tt", VDD, LOW, HIGH, say=messages.append)
+    dcc.run_vco_case("tt", VDD, LOW, HIGH)
     assert list(decks) == ["vco", "vco_solver1"]
     assert f".option method=trap {spice.SOLVER_OPTIONS[0]}\n" in decks["vco"]
     assert spice.SOLVER_OPTIONS[1] in decks["vco_solver1"]
-    assert "operating point solved with " + spice.SOLVER_OPTIONS[1] in messages[0]
-    assert capsys.readouterr().out == ""
+    assert "operating point solved with " + spice.SOLVER_OPTIONS[1] in capsys.readouterr().out
 
 
 def test_vco_case_fails_when_no_settings_solve(monkeypatch):
