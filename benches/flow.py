@@ -13,7 +13,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from maklink.flow import FlowError, corner_slack, design_size, route_violations  # noqa: E402
+from maklink.flow import FlowError, corner_slack, design_size, route_violations, without_power  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
 SDC = ROOT / "flow" / "pll_ctrl.sdc"
@@ -53,28 +53,30 @@ def library_files(flow_home, work, variable):
     return files
 
 
-def plain_liberty(flow_home, work, folder):
-    """Each corner's Liberty list, with every gzipped file unpacked once into FOLDER.
+def flow_liberty(flow_home, work, folder):
+    """Each corner's Liberty list as the platform gives it, and the flow's own copies of the
+    same files, unpacked and without their internal_power groups, in FOLDER.
 
-    Every OpenROAD step reads all 20 files again, and unpacking the gzipped ones costs about
-    0.7 s of the 9 s that a step spends reading them.
+    Every OpenROAD step reads all 20 files again, and the internal power tables are more than
+    half of their text. No step of the flow reads them (RECOVER_POWER is off). The leakage
+    groups stay, because the repair's cell swaps weigh leakage: without them the floorplan's
+    repair already took other steps.
     """
     target = folder / "liberty"
     target.mkdir(exist_ok=True)
-    lists = {}
+    platform, copies = {}, {}
     for variable in CORNERS.values():
-        files = []
-        for name in library_files(flow_home, work, variable):
+        platform[variable] = library_files(flow_home, work, variable)
+        copies[variable] = []
+        for name in platform[variable]:
             source = Path(name)
-            if source.suffix != ".gz":
-                files.append(name)
-                continue
-            plain = target / source.stem
-            with gzip.open(source, "rb") as packed, open(plain, "wb") as unpacked:
-                shutil.copyfileobj(packed, unpacked)
-            files.append(str(plain))
-        lists[variable] = files
-    return lists
+            packed = source.suffix == ".gz"
+            copy = target / (source.stem if packed else source.name)
+            with (gzip.open if packed else open)(source, "rt", encoding="latin-1") as text, \
+                    open(copy, "w", encoding="latin-1") as stripped:
+                stripped.writelines(without_power(text, name))
+            copies[variable].append(str(copy))
+    return platform, copies
 
 
 def read_report(path):
@@ -110,18 +112,18 @@ def corner_result(corner, process, log):
 
 
 def measure(flow_home, work, folder, cores):
-    liberty = plain_liberty(flow_home, work, folder)
+    platform, copies = flow_liberty(flow_home, work, folder)
     log = folder / "flow.log"
-    result = flow_make(flow_home, work, cores, str(work / LAST_STEP), log=log, liberty=liberty)
+    result = flow_make(flow_home, work, cores, str(work / LAST_STEP), log=log, liberty=copies)
     if result.returncode != 0:
         tail = log.read_text().splitlines()[-5:]
         raise FlowError("the flow stopped: " + " | ".join(line.strip() for line in tail) + f" ({log})")
 
-    # both corners at once
+    # both corners at once, with the platform's own files
     runs = {}
     try:
         for corner, variable in CORNERS.items():
-            runs[corner] = start_timing(flow_home, work, folder, corner, liberty[variable])
+            runs[corner] = start_timing(flow_home, work, folder, corner, platform[variable])
         slacks = {corner: corner_result(corner, *run) for corner, run in runs.items()}
     finally:
         for process, _ in runs.values():

@@ -19,6 +19,28 @@ class FlowError(RuntimeError):
     pass
 
 
+POWER_GROUP = re.compile(r"\s*internal_power\s*\(")
+
+
+def without_power(lines, source="Liberty"):
+    """The lines of a Liberty file without its internal_power groups."""
+    depth = 0
+    for number, line in enumerate(lines, 1):
+        if depth:
+            depth += line.count("{") - line.count("}")
+            if depth < 0:
+                raise FlowError(f"{source}, line {number}: a power group closes more than it opened")
+            continue
+        if POWER_GROUP.match(line):
+            depth = line.count("{") - line.count("}")
+            if depth < 0:
+                raise FlowError(f"{source}, line {number}: a power group closes more than it opened")
+            continue
+        yield line
+    if depth:
+        raise FlowError(f"{source} ends inside a power group")
+
+
 def corner_slack(text, corner):
     """Worst setup and hold slack in ns from the log of flow/corner_timing.tcl at CORNER."""
     found = {}

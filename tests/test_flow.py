@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from maklink.flow import FlowError, corner_slack, design_size, route_violations
+from maklink.flow import FlowError, corner_slack, design_size, route_violations, without_power
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -101,3 +101,27 @@ def test_design_size_missing_area_fails():
     del metrics["finish__design__instance__area__stdcell"]
     with pytest.raises(FlowError, match="area"):
         design_size(json.dumps(metrics))
+
+
+# Liberty copies for the flow
+
+def test_internal_power_is_dropped_and_timing_and_leakage_kept():
+    lines = case("flow_power_groups.lib").splitlines(keepends=True)
+    text = "".join(without_power(lines))
+    assert "internal_power" not in text and "rise_power" not in text
+    assert 'leakage_power_unit : "1pW";' in text and "cell_leakage_power : 1234.5;" in text
+    assert text.count("leakage_power ()") == 2 and "1269.0" in text
+    assert "cell_rise (delay_template)" in text and 'values ("10.0, 12.0");' in text
+    assert text.count("{") == text.count("}")
+
+
+def test_unclosed_power_group_fails():
+    lines = case("flow_power_groups.lib").splitlines(keepends=True)
+    cut = next(index for index, line in enumerate(lines) if "rise_power" in line)
+    with pytest.raises(FlowError, match="ends inside a power group"):
+        list(without_power(lines[:cut + 1]))
+
+
+def test_power_group_that_closes_too_much_fails():
+    with pytest.raises(FlowError, match="closes more"):
+        list(without_power(["cell (A) {\n", "  internal_power () { } }\n", "}\n"]))
