@@ -59,8 +59,7 @@ def flow_liberty(flow_home, work, folder):
 
     Every OpenROAD step reads all 20 files again, and the internal power tables are more than
     half of their text. No step of the flow reads them (RECOVER_POWER is off). The leakage
-    groups stay, because the repair's cell swaps weigh leakage: without them the floorplan's
-    repair already took other steps.
+    groups stay, because without them the floorplan's repair already took other steps.
     """
     target = folder / "liberty"
     target.mkdir(exist_ok=True)

@@ -1422,3 +1422,206 @@ benches' time and the spec check near 23.7 minutes, but the order of the jobs fo
 rows and can't be changed from the project's configuration (see "Order of the jobs in a whole
 run" above). What is left is the flow's own time on the critical path twice (its bench and its
 fault), and the loop bench at about 18 minutes of wall time a corner.
+
+Cuts after the clean-clone run of c381db4
+-----------------------------------------
+
+The cuts in this section came after the whole run of c381db4 described above, and its run
+folders give the earlier figures, deck times and time points. The present runs are
+``signoff sim signoff/maklink.toml BENCH --corner X``, on revision 91f94cc for the DCC benches
+(whose code c8505b9 keeps) and c8505b9 for the flow, one ngspice process at a time, with
+simulations of other work on the machine (load average 4 to 7 on 8 cores). All of them are
+schematic runs with estimated wire loads.
+
+DCC benches
+~~~~~~~~~~~
+
+In the whole run the DCC bench ran two ngspice processes at once, the VCO-driven case beside
+the seeds, with seven other jobs on the machine. The wall time of each deck, from the times of
+its files in the run folder, shows where the bench's CPU went:
+
+.. list-table::
+   :header-rows: 1
+
+   * - decks
+     - tt
+     - ff_hot
+   * - nominal 45 % and 55 % cases
+     - 33 s
+     - 32 s
+   * - ten seed cases
+     - 181 s
+     - 169 s
+   * - range cases at 30 % and 70 %
+     - 36 s
+     - 58 s
+   * - VCO-driven case
+     - 168 s (9011 points to 18.0 ns)
+     - 206 s (11520 points to 23.0 ns)
+   * - ``cpu_s`` of the bench
+     - 334 s
+     - 359 s
+
+No row reads ``range_pct``, and the VCO-driven case serves only ``duty_vco_driven``, so the
+bench is now three benches (DCC notes, "Bench"). ``dcc`` keeps the nominal and seed cases for
+``duty_cycle``, ``dcc_vco`` runs the nominal cases again for its preset and then the
+VCO-driven case, and ``dcc_range`` holds the range cases. The whole run leaves out a bench that
+no row reads, as it left out the bias bench in the run of c381db4, so ``dcc_range`` costs CI
+nothing and ``range_pct`` is no longer a figure of the whole run. The nominal cases cost about
+17 s of CPU at tt a second time in ``dcc_vco``.
+
+Under ``fault_dcc_detector_swapped`` the earlier bench already stopped after the nominal cases
+at every corner (16 to 34 s of ``cpu_s``, 85 s for the fault's five corners), so the split
+does not shorten the fault. It does move the VCO-driven case behind the flow in the whole run,
+because signoff starts the benches of the locked rows first and ``duty_vco_driven`` is a row
+of the project's own (see "Order of the jobs in a whole run").
+
+The seed cases used to start from mid-range, as the nominal cases do. Each now starts from the
+integrator of the nominal case at the same input, averaged over its last 20 periods at the
+start of the source's period, which is where every deck begins. The seed's figures come from
+the same settled test and the same 20 periods as before. At tt the seed cases used to pass the
+test after 30 to 54 ns, and they now pass after 22 to 40 ns. We ran ``dcc`` at four corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, earlier / now
+     - tt
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - ``duty_pct``
+     - 49.5253 / 49.5226
+     - 50.6614 / 50.6734
+     - 49.3974 / 49.3972
+     - 49.6207 / 49.6241
+   * - largest move of a seed case's duty
+     - 0.0075 % (seed 5, 45 %)
+     - 0.0788 % (seed 5, 45 %)
+     - 0.0044 % (seed 5, 45 %)
+     - 0.0093 % (seed 5, 45 %)
+   * - ``duty_mismatch_spread_pct``
+     - 0.7159 / 0.7197
+     - 0.8082 / 0.8339
+     - 0.6944 / 0.6950
+     - 0.7134 / 0.7094
+   * - ``settle_ns``
+     - 27.51 / 17.07
+     - 44.64 / 34.19
+     - 16.39 / 10.39
+     - 27.74 / 19.51
+   * - simulated time of the twelve cases (ns)
+     - 493 / 359
+     - 711 / 512
+     - 351 / 258
+     - 509 / 333
+   * - time points of the twelve cases
+     - 150,942 / 109,944
+     - 217,685 / 156,766
+     - 107,502 / 79,035
+     - 155,841 / 101,984
+   * - ``cpu_s`` (earlier: all four parts)
+     - 334 / 100
+     - 381 / 146
+     - 302 / 72
+     - 359 / 107
+
+The nominal cases and their figures (``in_45_pct``, ``in_55_pct``, ``duty_45_pct``,
+``duty_55_pct`` and the three power figures) are unchanged to the printed digits at all four
+corners. At tt, ff_cold and ff_hot ``duty_pct`` moved by 0.0034 % at most, and no seed case by
+more than 0.0093 %. At ss_hot seven of the ten seed cases ran the whole 60 ns without passing
+the test in the whole run, and their duty was still creeping. Now only seed 5 at 45 % runs the
+whole 60 ns, and it moved most, from 49.9902 to 50.0690 %. We ran its deck to 120 ns from both
+starts (scratch copies of the whole run's deck at ss_hot, one with the present preset). Both end at 50.061 %, where the earlier start was
+0.071 % short at 60 ns and the present one 0.008 % over, so the present figures at ss_hot are
+the nearer ones. ``duty_pct`` there moved by 0.012 %, 0.9 % of its 1.33 % margin to the 52 %
+limit.
+
+``settle_ns`` is the latest settling time of any case, and it came from a seed case before.
+The seeds now start near their own balance, so it now comes from the nominal cases, which
+still start from mid-range. The twelve cases' time points fell to 0.65 to 0.74 of the earlier
+ones. With the range cases gone as well (36,742 points at tt), the ``dcc`` bench runs 0.59 of
+the kit-driven points of the earlier bench at tt.
+
+The VCO-driven decks of ``dcc_vco`` are those of the earlier bench, and its figures at tt and
+ff_hot are those of the whole run to the printed digits (``vco_duty_pct`` 50.0176 and
+50.1163 %). It took 137 s of CPU at tt and 208 s at ff_hot, of which the VCO-driven case was
+115 s and 176 s of wall time. ``dcc_range`` at tt gave ``range_pct`` of 15.0032 %, as in the
+whole run, in 40 s of CPU.
+
+Taken together, ``dcc`` and ``dcc_vco`` need about 0.8 of the earlier bench's CPU at tt and
+ff_hot. We counted the earlier kit-driven cases by their time points against those of
+``dcc`` (0.59 at tt, 0.53 at ff_hot with the range cases) and the VCO-driven case at its wall
+time in ``dcc_vco``, since its decks did not change. Over five corners that is about 23 of the
+earlier 28.6 CPU-minutes.
+
+With ``fault_dcc_detector_swapped`` applied to a copy of revision 91f94cc, ``dcc`` at tt printed
+``duty_pct`` of 28.8069 %, missed ``duty_cycle`` and stopped after the nominal cases, in 23 s of
+CPU.
+
+Controller flow
+~~~~~~~~~~~~~~~
+
+The flow bench now runs every step on all cores, stops at the final report instead of
+streaming the GDS, hands the flow its own Liberty copies without their internal power tables
+and times both corners at once. Its routed design is the same as before. On 2 threads it took
+393 s of wall time instead of 618 s, and the controller flow notes ("Run time") give the runs.
+
+Divider and PFD benches
+~~~~~~~~~~~~~~~~~~~~~~~
+
+We found no large cut in either. In the whole run of c381db4 every divider deck took 7 to
+19 s, every case feeds ``count_error``, and each run already ends one clock period after its
+fourth fb edge. The count cases run at the 6 ps limit (4 ps at ff_cold, where 5 ps lost the time
+step), and the power case keeps 3 ps because its figure moves with the step. The PFD bench runs
+seven decks of 5.1 to 7.6 ns a corner, each to 50 ps after its own window, at the 1 ps step
+that keeps its gain figures.
+
+Estimate for the next whole run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+signoff gives each job one of 8 slots as a slot frees, in the order of the rows: vco, loop,
+spur, pump, dcc, model, logic and flow for the locked rows, then div, pfd, dcc_vco and the
+benches of rows added after ``duty_vco_driven`` (the start-up bench's). Placed in that order
+with the wall time that each job took in the whole run of c381db4, the jobs start and end as
+they did there (the flow at 20.1 and 27.1 minutes). The estimate replaces those wall times
+with the following and keeps every other bench as it was:
+
+.. list-table::
+   :header-rows: 1
+
+   * - job
+     - minutes at tt, ss_cold, ss_hot, ff_cold, ff_hot
+     - taken from
+   * - dcc
+     - 2.6, 2.7, 3.5, 1.8, 2.2
+     - the run's nominal and seed decks, the seeds scaled by their simulated time above (0.68
+       at tt, 0.66 at ss_hot, 0.69 at ff_cold, 0.59 at ff_hot, and 0.66 at ss_cold, which we
+       did not run)
+   * - dcc_vco
+     - 3.3, 3.0, 2.9, 3.5, 4.0
+     - the run's nominal and VCO-driven decks
+   * - flow
+     - about 5.2 on 4 threads and 4 on 8
+     - the run's 7.0 minutes less about 1.8 minutes that the Liberty copies, the corner timing
+       at once and the missing GDS save on 4 threads, and the estimate for 8 threads in the
+       controller flow notes ("Run time")
+   * - startup
+     - 2 at every corner
+     - the CPU expected of the new bench, not measured here
+
+The flow then starts at 18.6 minutes instead of 20.1 and ends at about 23 to 24, and the spec
+check ends at 26.2 minutes with dcc_vco and the start-up bench last. The faults follow. The
+flow's rerun took 5.5 minutes on 4 threads and should now take about 3.5 to 4, but
+``fault_startup_path_removed`` would rerun the start-up bench at five corners two at a time,
+three rounds of about 2 minutes. With about 0.3 minutes of install and tests, the whole run
+would take about 32.5 minutes.
+
+The placement counts each job as one slot, although the VCO and model benches run two and three
+ngspice processes and the flow now runs on every core, so it leaves out the load that they add
+while they run. The cores are the firmer bound. The spec check of c381db4 kept about 7.1 cores
+busy on average (194 CPU-minutes of benches in 27.1 minutes), so each CPU-minute that a bench
+saves shortens it by about 8 s. The DCC benches save about 5 CPU-minutes over five corners,
+and the start-up bench adds about 10. The whole run can therefore end within 30 minutes only
+if the benches as a whole, the loop bench above all, come down by several more CPU-minutes,
+and if the longest fault rerun ends within about 3.5 minutes of the spec check.

@@ -53,16 +53,45 @@ Bench
 
 ``benches/dcc.py`` drives ``in`` from a kit INVx2, whose input is a pulse with 20 ps edges
 at 4.5 GHz, and ties ``dcc_en`` high with a kit TIEHI cell. The output buffer drives 50 fF
-plus 1 fF of wire. The trim and the integrator start at their balance point, which an
-operating point of the same netlist gives for each seed.
+plus 1 fF of wire. Its cases make up three benches, each run as ``python3 benches/dcc.py
+PART``:
 
-Each case runs until the pin's mean level has stopped moving and is then cut, so a case
-lasts between about 30 and 60 ns. The bench runs the nominal 45 % and 55 % inputs, the same
-two inputs with each of five mismatch seeds (threshold shifts on every transistor of the DCC
-and the buffer), and 30 % and 70 % inputs, which ask for more correction than the trim
-gives and so measure its range. Figures are read over the last 20 periods.
+.. list-table::
+   :header-rows: 1
 
-A last case drives the DCC from the transistor VCO instead of the kit inverter, as in the loop.
+   * - bench
+     - part
+     - cases
+     - row
+   * - ``dcc``
+     - ``duty``
+     - the nominal 45 % and 55 % inputs, then the same two inputs with each of five mismatch
+       seeds (threshold shifts on every transistor of the DCC and the buffer)
+     - ``duty_cycle``
+   * - ``dcc_vco``
+     - ``vco``
+     - the nominal 45 % and 55 % inputs, then the DCC driven by the transistor VCO
+     - ``duty_vco_driven``
+   * - ``dcc_range``
+     - ``range``
+     - 30 % and 70 % inputs, which ask for more correction than the trim gives and so measure
+       its range
+     - none
+
+The whole run leaves ``dcc_range`` out, because no row reads it (``make dcc_range`` runs it).
+``dcc_vco`` runs the nominal cases again for its preset (about 17 s of CPU at tt), so that the
+two benches do not depend on each other and run as separate jobs.
+
+Each case runs until the pin's mean level has stopped moving and is then cut. The nominal and
+range cases start with the trim at mid-range and the first stage at its balance point, which
+an operating point of the same netlist gives, and last between about 20 and 60 ns. Each seed
+case starts from the settled integrator of the nominal case at the same input, sampled at the
+start of the source's period, where every deck begins. The seed then only has to take out its
+own mismatch, and at tt its cut comes after 22 to 40 ns instead of 30 to 54 ns. Figures are
+read over the last 20 periods.
+
+The last case of ``dcc_vco`` drives the DCC from the transistor VCO instead of the kit inverter,
+as in the loop.
 The VCO runs at its 4.5 GHz point for the corner, a band code and vctrl that the bench holds in
 a small table (``VCO_POINTS``), taken from the VCO bench's duty runs:
 
@@ -120,60 +149,66 @@ instead of 26 ns at tt and at 23 ns instead of 38 ns at ff_hot, and moved ``vco_
 ``outb`` and fails if it lies more than 2 % from 4.5 GHz, because the table then needs new
 points.
 
-The VCO case needs only the nominal cases, so the bench starts it in a second thread as soon
-as they end, and it runs beside the seed cases and the range cases. At most two ngspice
-processes of the bench run at a time. The case keeps its decks, logs and raw files in the
-folder ``vco_case`` inside the run folder, because every run rewrites the ``.spiceinit`` of
-its folder and an ngspice process starting meanwhile could read it half written. Its messages
-(a lost time step, the solver settings that worked) are held and printed with its figures
-after ``range_pct``, so the log reads in the same order as when the cases ran one after
-another. When a seed or range case fails, the bench stops the VCO run at its next poll and
-fails with that case's error.
+Each bench runs one ngspice process at a time.
 
 .. list-table::
    :header-rows: 1
 
    * - figure
+     - bench
      - meaning
    * - ``in_45_pct``, ``in_55_pct``
+     - ``dcc``, ``dcc_vco``
      - input duty at ``in`` in the nominal cases
    * - ``duty_45_pct``, ``duty_55_pct``
+     - ``dcc``, ``dcc_vco``
      - pin duty in the nominal cases
    * - ``duty_pct``
+     - ``dcc``
      - the pin duty farthest from 50 % over the nominal and seeded cases, judged by the row
        ``duty_cycle``
    * - ``duty_mismatch_spread_pct``
+     - ``dcc``
      - highest minus lowest pin duty over those cases
    * - ``settle_ns``
-     - latest time after which the duty stays within 0.2 % of its final value
+     - ``dcc``
+     - latest time after which the duty stays within 0.2 % of its final value. The seeds start
+       near their balance, so it comes from the nominal cases, which start from mid-range.
    * - ``power_dcc_uw``, ``power_outbuf_uw``, ``power_uw``
+     - ``dcc``
      - supply power of the nominal cases, the larger of the two
    * - ``range_pct``
+     - ``dcc_range``
      - the smaller correction reached with the 30 % and 70 % inputs
    * - ``vco_band``, ``vco_vctrl_v``
+     - ``dcc_vco``
      - the VCO's band code and vctrl in the VCO-driven case
    * - ``vco_f_ghz``
+     - ``dcc_vco``
      - frequency of ``outb`` in that case
    * - ``vco_in_pct``
+     - ``dcc_vco``
      - duty of ``outb`` into the DCC
    * - ``vco_duty_pct``
+     - ``dcc_vco``
      - pin duty in that case, judged by the row ``duty_vco_driven``
    * - ``vco_settle_ns``
+     - ``dcc_vco``
      - settling time of that case from its preset, as ``settle_ns``
    * - ``vco_preset_trim_v`` and the other ``vco_preset_NODE_v``
+     - ``dcc_vco``
      - the integrator's preset in that case
-   * - ``wire_scale``
-     - the wire scale of the decks
-   * - ``cpu_s``
-     - CPU seconds of the bench and its simulations
+   * - ``wire_scale``, ``cpu_s``
+     - all three
+     - the wire scale of the decks, and CPU seconds of the bench and its simulations
 
-Two special cases make the bench behave differently. When the nominal cases already miss the
-row ``duty_cycle``, the seeds cannot bring the worst case back inside it, so the bench skips
-the seed loop, the range runs and the VCO-driven case, says so, and prints ``duty_pct`` and
-``settle_ns`` from the nominal cases. The planted fault ``fault_dcc_detector_swapped``, which
-swaps the detector's inputs, ends this way. And a case that loses its time step at the 4 ps
-limit is run again from the start at 2 ps (failure note "DCC bench: time step lost at
-ff_cold").
+Two special cases make the benches behave differently. When the nominal cases already miss
+the row ``duty_cycle``, the seeds cannot bring the worst case back inside it, so ``dcc``
+skips the seed loop, says so, and prints ``duty_pct`` and ``settle_ns`` from the nominal cases.
+``dcc_vco`` then skips the VCO-driven case and says so, and ``duty_vco_driven`` fails for want
+of its figure. The planted fault ``fault_dcc_detector_swapped``, which swaps the detector's
+inputs, ends this way. And a case that loses its time step at the 4 ps limit is run again from
+the start at 2 ps (failure note "DCC bench: time step lost at ff_cold").
 
 Results
 -------
@@ -368,3 +403,14 @@ and 50.0916 % (ff_hot). The VCO case was cut at the same points as before (26, 1
 in series. The bench run time notes give the times of each corner. With the fault applied and
 the thread in place, the bench at tt again stopped after the nominal cases with ``duty_pct`` of
 28.81 %, failed the row ``duty_cycle``, skipped the VCO-driven case and said so (42 s of CPU).
+
+Three benches
+~~~~~~~~~~~~~
+
+The split into ``dcc``, ``dcc_vco`` and ``dcc_range``, and the seed cases' start from the
+nominal cases' settled state, came after the runs above. The nominal, range and VCO-driven
+figures stayed the same to the printed digits where we ran them. ``duty_pct`` moved by
+0.0034 % at most at tt, ff_cold and ff_hot, and by 0.012 % at ss_hot, where the earlier seed
+cases had not settled by 60 ns. ``settle_ns`` now comes from the nominal cases (17.07 ns at
+tt). The bench run time notes ("Cuts after the clean-clone run of c381db4") give the runs and
+the CPU of each bench.

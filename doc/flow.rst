@@ -15,8 +15,27 @@ Running it
 ``make flow`` runs ``signoff sim signoff/maklink.toml flow --corner tt``, and CI runs the same
 bench once in ``signoff run`` and once more for its planted fault. The bench starts from an
 empty work folder every time, so a stale result can never stand in for a step that did not
-run. Each step gets 4 threads, or ``MAKLINK_FLOW_CORES`` of them (we used 2 while
-developing). The bench prints:
+run. It runs the flow up to the final report, which writes ``6_final.odb`` and the SPEF, and
+does not stream the GDS, which nothing here reads.
+
+Each step gets every core of the machine, or ``MAKLINK_FLOW_CORES`` of them (we used 2 while
+developing). In a whole run signoff starts the flow after most of the simulations, and
+detailed routing, the longest step, scales with the threads it gets. The thread count does not
+change the layout. The bench at 2 threads wrote the same ``6_final.odb``, byte for byte, as
+the whole run of c381db4 at 4 threads (see "Run time" below).
+
+Every OpenROAD step reads all 20 Liberty files again (two corners, two VTs), and 16 of them
+are gzipped in the platform. The bench writes its own copies into ``liberty/`` in its run
+folder, unpacked and without their ``internal_power`` groups, and the flow reads those in the
+platform's order. Those tables are more than half of the text, and no step of the flow reads
+them, because the flow does not recover power (``RECOVER_POWER`` is 0). The leakage groups
+stay. In a first try that left them out as well, the floorplan's timing repair took other
+steps at once, so some step reads them. In four alternating pairs of OpenROAD sessions that
+only read the 20 files, the copies took 5.4 s of CPU on average and the platform's files
+12.1 s. The power figures of the flow's own final report change, and nothing here reads them.
+The corner timing reads the platform's files.
+
+The bench prints:
 
 .. list-table::
    :header-rows: 1
@@ -158,8 +177,9 @@ Results
 -------
 
 The figures below come from ``MAKLINK_FLOW_CORES=2 signoff sim signoff/maklink.toml flow
---corner tt`` on revision d705d97, with 2 threads a step. Slack is read from the routed
-layout with the flow's OpenRCX parasitics, one Liberty corner at a time, as described above.
+--corner tt`` on revision c8505b9, with 2 threads a step. The whole run of c381db4 and the
+earlier bench on revision d705d97 gave the same figures. Slack is read from the routed layout
+with the flow's OpenRCX parasitics, one Liberty corner at a time, as described above.
 
 .. list-table::
    :header-rows: 1
@@ -185,17 +205,76 @@ layout with the flow's OpenRCX parasitics, one Liberty corner at a time, as desc
      - 261.80 µm²
    * - standard cells (taps and ties included, fill left out)
      - 2282
-   * - CPU time of the bench
-     - 742 s (12.4 CPU-minutes)
-   * - wall time of the bench
-     - 517.5 s (8.6 minutes)
 
 The next worst setup path at the slow corner is the watchdog (div_sync[0] to wd_count[0],
-22.1 ps). Detailed routing takes 3:44 of the run's wall time and 400 of its CPU-seconds, and
-every OpenROAD step spends about 8 s reading the 20 Liberty files of two corners and two VTs
-(failure note "Controller flow: detailed routing took half the run"). CI runs each step on
-4 threads to keep the bench under 8 minutes of wall time. We have not timed that here, since
-development runs were held to 2 threads.
+22.1 ps).
+
+Run time
+--------
+
+The table gives four runs of the bench. The first is the flow bench of the whole run of
+c381db4, on 4 threads beside the other jobs of that run. The others ran one after the other on
+2 threads, with other simulations on the machine (load average 4 to 7 on 8 cores), each with
+``MAKLINK_FLOW_CORES=2 signoff sim signoff/maklink.toml flow --corner tt``. They are the
+earlier bench on a copy of revision 7c9d155, the bench of revision 91f94cc with plain Liberty
+copies, both corners timed at once and no GDS, and the present bench of revision c8505b9,
+whose copies also leave out the internal power.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - threads
+     - wall time
+     - CPU time
+     - detailed routing
+     - global routing
+     - other steps
+   * - whole run, c381db4
+     - 4
+     - 421.2 s
+     - 713.2 s
+     - 129 s
+     - 32 s
+     - 200 s
+   * - earlier bench, 7c9d155
+     - 2
+     - 617.6 s
+     - 827.6 s
+     - 271 s
+     - 57 s
+     - 223 s
+   * - 91f94cc
+     - 2
+     - 570.6 s
+     - 811.0 s
+     - 248 s
+     - 64 s
+     - 203 s
+   * - present bench, c8505b9
+     - 2
+     - 393.1 s
+     - 604.2 s
+     - 197 s
+     - 43 s
+     - 104 s
+
+The step times are those that the flow's log gives for each step. All four runs routed the
+same design. The log also gives the SHA-1 of each step's database, and every one was the same
+in the four runs, up to ``6_final.odb``. The SPEF differed only in its date line, and every
+printed figure was the same. The other steps took half their earlier time, which is the
+Liberty copies, since each of those 14 steps is mostly reading them. The corner timing took
+7 s with both corners at once instead of 13 s, and the GDS stream (3.2 s of KLayout and its
+tech files) is gone. Routing moved between the 2-thread runs with the same threads and the same
+result, so part of the gain there is the machine's load, which was lower in the last run.
+
+Detailed routing is now most of the run. In the whole run it took 129 s on 4 threads and 376
+CPU-seconds. We could not time 8 threads, since our runs were held to 2. If routing kept
+scaling as it did from 2 to 4 threads, 8 threads would bring detailed and global routing to
+about 70 s and 20 s, and the bench to about 4 minutes, but beside the other jobs of a whole run
+it will get fewer cores than that. We left the router's settings alone. It reached 0
+violations in its fourth pass, so its iteration limit never binds, and a route with less
+effort would be a different layout.
 
 Planted fault
 -------------
@@ -222,3 +301,9 @@ python3 benches/flow.py``) gave these figures:
 It routed with 0 violations in 5:42 of wall time and 519 CPU-seconds, so the fault fails
 ``logic_setup_slack`` by its slack and not by a time-out. The slow-corner repair is what
 closes the watchdog and the counter, and the fast corner alone never asks for it.
+
+With the patch applied to copies of revisions 91f94cc and c8505b9, ``MAKLINK_FLOW_CORES=2
+signoff sim signoff/maklink.toml flow --corner tt`` gave the same four slacks, 0 violations and
+2243 cells, and missed ``logic_setup_slack`` at −128.7 ps. It took 448.6 s of wall time and 672
+CPU-seconds on 91f94cc and 388.5 s and 628 CPU-seconds on c8505b9. Both runs wrote the
+``6_final.odb`` of the fault's rerun in the whole run of c381db4 on 4 threads, byte for byte.

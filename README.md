@@ -94,7 +94,8 @@ error and the model's agreement. `make model` fits the loop model at `CORNER` an
 bandwidth, phase margin, cold-start lock and the random jitter estimate for each N. `make
 logic` runs the controller's cocotb bench and reset test in Icarus, which must be installed. `make test` runs the tests of
 the measurement code and the model. `make vco`, `make div`, `make pump`, `make pfd`,
-`make bias`, `make dcc` and `make spur` run the block benches at `CORNER`.
+`make bias`, `make dcc`, `make dcc_vco`, `make dcc_range` and `make spur` run the block
+benches at `CORNER` (`dcc_range`, which no row reads, is not part of CI).
 `make flow` takes the controller through the stock OpenROAD flow for ASAP7 and prints its
 slack at the slow and fast Liberty corners, the router's violations, area and cell count
 (`doc/flow.rst`).
