@@ -1480,55 +1480,63 @@ The seed cases used to start from mid-range, as the nominal cases do. Each now s
 integrator of the nominal case at the same input, averaged over its last 20 periods at the
 start of the source's period, which is where every deck begins. The seed's figures come from
 the same settled test and the same 20 periods as before. At tt the seed cases used to pass the
-test after 30 to 54 ns, and they now pass after 22 to 40 ns. We ran ``dcc`` at four corners.
+test after 30 to 54 ns, and they now pass after 22 to 40 ns. We ran ``dcc`` at every corner.
 
 .. list-table::
    :header-rows: 1
 
    * - figure, earlier / now
      - tt
+     - ss_cold
      - ss_hot
      - ff_cold
      - ff_hot
    * - ``duty_pct``
      - 49.5253 / 49.5226
+     - 49.4727 / 49.4741
      - 50.6614 / 50.6734
      - 49.3974 / 49.3972
      - 49.6207 / 49.6241
    * - largest move of a seed case's duty
      - 0.0075 % (seed 5, 45 %)
+     - 0.0074 % (seed 5, 55 %)
      - 0.0788 % (seed 5, 45 %)
      - 0.0044 % (seed 5, 45 %)
      - 0.0093 % (seed 5, 45 %)
    * - ``duty_mismatch_spread_pct``
      - 0.7159 / 0.7197
+     - 0.7927 / 0.7892
      - 0.8082 / 0.8339
      - 0.6944 / 0.6950
      - 0.7134 / 0.7094
    * - ``settle_ns``
      - 27.51 / 17.07
+     - 35.75 / 22.64
      - 44.64 / 34.19
      - 16.39 / 10.39
      - 27.74 / 19.51
    * - simulated time of the twelve cases (ns)
      - 493 / 359
+     - 510 / 441
      - 711 / 512
      - 351 / 258
      - 509 / 333
    * - time points of the twelve cases
      - 150,942 / 109,944
+     - 156,152 / 135,032
      - 217,685 / 156,766
      - 107,502 / 79,035
      - 155,841 / 101,984
    * - ``cpu_s`` (earlier: all four parts)
      - 334 / 100
+     - 335 / 170
      - 381 / 146
      - 302 / 72
      - 359 / 107
 
 The nominal cases and their figures (``in_45_pct``, ``in_55_pct``, ``duty_45_pct``,
 ``duty_55_pct`` and the three power figures) are unchanged to the printed digits at all four
-corners. At tt, ff_cold and ff_hot ``duty_pct`` moved by 0.0034 % at most, and no seed case by
+corners. At every corner but ss_hot ``duty_pct`` moved by 0.0034 % at most, and no seed case by
 more than 0.0093 %. At ss_hot seven of the ten seed cases ran the whole 60 ns without passing
 the test in the whole run, and their duty was still creeping. Now only seed 5 at 45 % runs the
 whole 60 ns, and it moved most, from 49.9902 to 50.0690 %. We ran its deck to 120 ns from both
@@ -1540,7 +1548,10 @@ limit.
 ``settle_ns`` is the latest settling time of any case, and it came from a seed case before.
 The seeds now start near their own balance, so it now comes from the nominal cases, which
 still start from mid-range. The twelve cases' time points fell to 0.65 to 0.74 of the earlier
-ones. With the range cases gone as well (36,742 points at tt), the ``dcc`` bench runs 0.59 of
+ones, and to 0.86 at ss_cold. There the 45 % cases already started close to their balance from
+mid-range, and seed 1 at 45 % even took longer from the preset (43 ns against 30 ns). The same
+deck with the first stage preset at the seed's own balance point, as from mid-range, took
+46 ns, so the start of that one node is not the cause. With the range cases gone as well (36,742 points at tt), the ``dcc`` bench runs 0.59 of
 the kit-driven points of the earlier bench at tt.
 
 The VCO-driven decks of ``dcc_vco`` are those of the earlier bench, and its figures at tt and
@@ -1552,8 +1563,8 @@ whole run, in 40 s of CPU.
 Taken together, ``dcc`` and ``dcc_vco`` need about 0.8 of the earlier bench's CPU at tt and
 ff_hot. We counted the earlier kit-driven cases by their time points against those of
 ``dcc`` (0.59 at tt, 0.53 at ff_hot with the range cases) and the VCO-driven case at its wall
-time in ``dcc_vco``, since its decks did not change. Over five corners that is about 23 of the
-earlier 28.6 CPU-minutes.
+time in ``dcc_vco``, since its decks did not change. Over five corners that is about 23 to 24 of
+the earlier 28.6 CPU-minutes.
 
 With ``fault_dcc_detector_swapped`` applied to a copy of revision 91f94cc, ``dcc`` at tt printed
 ``duty_pct`` of 28.8069 %, missed ``duty_cycle`` and stopped after the nominal cases, in 23 s of
@@ -1594,10 +1605,9 @@ with the following and keeps every other bench as it was:
      - minutes at tt, ss_cold, ss_hot, ff_cold, ff_hot
      - taken from
    * - dcc
-     - 2.6, 2.7, 3.5, 1.8, 2.2
+     - 2.6, 3.3, 3.5, 1.8, 2.2
      - the run's nominal and seed decks, the seeds scaled by their simulated time above (0.68
-       at tt, 0.66 at ss_hot, 0.69 at ff_cold, 0.59 at ff_hot, and 0.66 at ss_cold, which we
-       did not run)
+       at tt, 0.84 at ss_cold, 0.66 at ss_hot, 0.69 at ff_cold and 0.59 at ff_hot)
    * - dcc_vco
      - 3.3, 3.0, 2.9, 3.5, 4.0
      - the run's nominal and VCO-driven decks
@@ -1610,7 +1620,7 @@ with the following and keeps every other bench as it was:
      - 2 at every corner
      - the CPU expected of the new bench, not measured here
 
-The flow then starts at 18.6 minutes instead of 20.1 and ends at about 23 to 24, and the spec
+The flow then starts at 18.9 minutes instead of 20.1 and ends at about 23 to 24, and the spec
 check ends at 26.2 minutes with dcc_vco and the start-up bench last. The faults follow. The
 flow's rerun took 5.5 minutes on 4 threads and should now take about 3.5 to 4, but
 ``fault_startup_path_removed`` would rerun the start-up bench at five corners two at a time,

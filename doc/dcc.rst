@@ -410,7 +410,7 @@ Three benches
 The split into ``dcc``, ``dcc_vco`` and ``dcc_range``, and the seed cases' start from the
 nominal cases' settled state, came after the runs above. The nominal, range and VCO-driven
 figures stayed the same to the printed digits where we ran them. ``duty_pct`` moved by
-0.0034 % at most at tt, ff_cold and ff_hot, and by 0.012 % at ss_hot, where the earlier seed
-cases had not settled by 60 ns. ``settle_ns`` now comes from the nominal cases (17.07 ns at
+0.0034 % at most at every corner but ss_hot, and by 0.012 % there, where the earlier seed cases
+had not settled by 60 ns. ``settle_ns`` now comes from the nominal cases (17.07 ns at
 tt). The bench run time notes ("Cuts after the clean-clone run of c381db4") give the runs and
 the CPU of each bench.
