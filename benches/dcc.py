@@ -254,7 +254,7 @@ xlow 0 vddb low TIELOx1_ASAP7_75t_R
 xenable 0 vddb enable TIEHIx1_ASAP7_75t_R
 
 * VCO with the divider on out and the corrector on outb, as in the loop
-xvco vdd_vco 0 vctrl band0 band1 band2 band3 out in vco
+xvco vdd_vco 0 vctrl band0 band1 band2 band3 out in low vco
 xdiv vdd_vco 0 out low high cnt_clk fb div
 xdcc vdd_dcc 0 in enable pin dcc_out dcc
 xoutbuf vdd_buf 0 dcc_out pin outbuf

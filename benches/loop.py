@@ -174,7 +174,7 @@ def fit_deck(preset, vctrl, record):
 {bench_supplies()}
 * oscillator with its divider and corrector as loads
 vcontrol vctrl 0 {vctrl}
-xvco vdd 0 vctrl {band} vco_out vco_outb vco
+xvco vdd 0 vctrl {band} vco_out vco_outb lo vco
 xdiv vdd 0 vco_out {pins['div_sel0']} {pins['div_sel1']} cnt_clk fb div
 xdcc vdd 0 vco_outb hi clk_out dcc_out dcc
 xoutbuf vdd 0 dcc_out clk_out outbuf
@@ -462,7 +462,7 @@ def top_deck(preset, first_edge, state, analysis):
 {spice.preamble()}.include {ROOT / 'spice/pll_top.sp'}
 {bench_supplies()}
 {reference(first_edge)}
-xpll vdd 0 ref_in {' '.join(pins[name] for name in order)} hi lo lo hi clk_out cnt_clk pll_top
+xpll vdd 0 ref_in {' '.join(pins[name] for name in order)} hi lo lo hi clk_out cnt_clk lo pll_top
 
 * pin load and the controller's counter clock pin
 cpin clk_out 0 50f

@@ -49,7 +49,8 @@ vctrl_source vctrl 0 {vctrl}
 
 {ties}
 
-Xvco vdd vss vctrl band0 band1 band2 band3 out outb vco
+Xtie_start vss vdd_bench start TIELOx1_ASAP7_75t_R
+Xvco vdd vss vctrl band0 band1 band2 band3 out outb start vco
 
 * next stages
 * out and outb each drive an INVx2 input and 1 fF of wire here, and the duty decks have the loop's loads.
@@ -86,7 +87,7 @@ vctrl_source vctrl 0 {vctrl:.5f}
 Xtie_high vss vdd_bench high TIEHIx1_ASAP7_75t_R
 Xtie_low vss vdd_bench low TIELOx1_ASAP7_75t_R
 
-Xvco vdd vss vctrl band0 band1 band2 band3 out outb vco
+Xvco vdd vss vctrl band0 band1 band2 band3 out outb low vco
 
 * next stages as in the loop
 Xdiv vdd vss out low high cnt_clk fb div

@@ -24,12 +24,12 @@ HOLD_PERIODS = 250
 MAX_PERIODS = 2000
 RESET_PERIODS = 4
 
-OUTPUTS = ("band", "icp", "div_sel", "cp_en", "vforce", "dcc_en", "lock", "rdata")
+OUTPUTS = ("band", "icp", "div_sel", "cp_en", "vforce", "dcc_en", "lock", "start", "rdata")
 
 # registers
 CTRL, DIV, BAND, ICP, STATUS, GAIN_LOW, GAIN_HIGH = range(7)
 CAL_START, RELOCK_EN, DCC_EN, OVERRIDE = 0x01, 0x02, 0x04, 0x08
-LOCK, LOL, CAL_DONE, CAL_FAIL, BUSY = 0x01, 0x02, 0x04, 0x08, 0x10
+LOCK, LOL, CAL_DONE, CAL_FAIL, BUSY, RETRY = 0x01, 0x02, 0x04, 0x08, 0x10, 0x20
 
 
 class CosimError(RuntimeError):
@@ -56,6 +56,11 @@ class Loop:
         self.plant = plant
         self.reference = True
         self.cnt_clk_running = True
+        # The ring is held while start is high. One that latched in phase runs only after this
+        # many releases of start.
+        self.ring_frees_after = 0
+        self.start_releases = 0
+        self._start_high = True
         self.history = []
         self.outputs = {}
         self._time = 0.0
@@ -99,6 +104,10 @@ class Loop:
         await ReadOnly()
         self.outputs = self._sample()
         out = self.outputs
+        if self._start_high and not out["start"]:
+            self.start_releases += 1
+        self._start_high = bool(out["start"])
+        ring_runs = not out["start"] and self.start_releases >= self.ring_frees_after
 
         rises = self.plant.step(out["band"], out["icp"], out["div_sel"], bool(out["cp_en"]),
                                 out["vforce"], reference=reference)
@@ -109,7 +118,7 @@ class Loop:
         events.append((self._ps(start + length / 2), "bus", None))
         # Every cnt_clk pulse ends inside its own period, at the latest on the period's last
         # picosecond, because nothing can be written while the next reference edge is read.
-        if self.cnt_clk_running:
+        if self.cnt_clk_running and ring_runs:
             first = self._ps(start) + 1
             last = self._ps(start + length)
             absolute = [min(max(self._ps(start + t), first), last - 1) for t in rises]
@@ -124,7 +133,8 @@ class Loop:
             "time": start, "reference": reference, "lock": out["lock"], "rdata": out["rdata"], "addr": address,
             "phase_error": self.plant.phase_error, "vctrl": self.plant.vctrl, "band": out["band"],
             "icp": out["icp"], "vforce": out["vforce"], "cp_en": out["cp_en"],
-            "div_sel": out["div_sel"], "dcc_en": out["dcc_en"], "edges": len(rises),
+            "div_sel": out["div_sel"], "dcc_en": out["dcc_en"], "start": out["start"],
+            "edges": len(rises) if self.cnt_clk_running and ring_runs else 0,
         })
 
         now = self._ps(start)

@@ -304,7 +304,7 @@ def vco_deck(band, volts, vdd, records):
 vcontrol vctrl 0 {volts[0]:.5f}
 
 * oscillator with its divider, corrector and buffer as loads
-xvco vdd 0 vctrl {band_bits} vco_out vco_outb vco
+xvco vdd 0 vctrl {band_bits} vco_out vco_outb lo vco
 xdiv vdd 0 vco_out {sel} cnt_clk fb div
 xdcc vdd 0 vco_outb hi clk_out dcc_out dcc
 xoutbuf vdd 0 dcc_out clk_out outbuf

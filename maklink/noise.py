@@ -163,7 +163,7 @@ vbench vddb 0 {vdd:.5f}
 xtiehi 0 vddb hi TIEHIx1_ASAP7_75t_R
 xtielo 0 vddb lo TIELOx1_ASAP7_75t_R
 vcontrol vctrl 0 {vctrl:.5f} ac 1
-xvco vdd 0 vctrl {' '.join(fit._bits(band, 4))} vco_out vco_outb vco
+xvco vdd 0 vctrl {' '.join(fit._bits(band, 4))} vco_out vco_outb lo vco
 
 * ring held at the sampled phase, and the currents into a1 and the rail as voltages
 {holds}

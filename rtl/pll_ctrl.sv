@@ -4,7 +4,9 @@
 // between the 0.25 V and 0.45 V force taps, and sets the pump current to round(A*N/|dcount|)
 // so that the loop bandwidth does not move with the gain. It then closes the loop and watches
 // lock with the same cnt_clk counter, which counts during windows opened from the clk_ref domain
-// and is read only after its done flag has come back through a synchroniser.
+// and is read only after its done flag has come back through a synchroniser. The VCO's start
+// input is held high in reset and BIAS, and a band search that finds cnt_clk stopped goes back
+// through BIAS once, with start high again, before it sets cal_fail.
 
 module pll_ctrl #(
     parameter int unsigned TRIM_A       = 285,
@@ -25,7 +27,8 @@ module pll_ctrl #(
     output logic       cp_en,
     output logic [1:0] vforce,
     output logic       dcc_en,
-    output logic       lock
+    output logic       lock,
+    output logic       start
 );
 
   // window lengths and waits, in clk_ref cycles
@@ -223,19 +226,26 @@ module pll_ctrl #(
           IDLE:
             if (meas_start) begin
               phase       <= SETTLE;
-              phase_timer <= {3'b000, meas_settle};
+              phase_timer <= {3'b000, meas_settle} + 8'(DONE_TIMEOUT);
             end
 
           // The window opens meas_settle cycles after the sequencer asked for it (two at the
-          // least). A late flag from an aborted window must have fallen before it opens.
+          // least). A late flag from an aborted window must have fallen before it opens. A flag
+          // that stays high for DONE_TIMEOUT more cycles was left by a window whose cnt_clk
+          // stopped, so that is a time-out as well.
           SETTLE:
-            if (phase_timer > 8'd2) begin
+            if (phase_timer > 8'(DONE_TIMEOUT + 2)) begin
               phase_timer <= phase_timer - 8'd1;
             end else if (!en_ack_sync) begin
               phase       <= OPEN;
               phase_timer <= meas_window - 8'd1;
               count_en    <= 1'b1;
               ack_seen    <= 1'b0;
+            end else if (phase_timer != 0) begin
+              phase_timer <= phase_timer - 8'd1;
+            end else begin
+              phase        <= IDLE;
+              meas_timeout <= 1'b1;
             end
 
           OPEN: begin
@@ -287,6 +297,7 @@ module pll_ctrl #(
   logic [3:0]  band_q;
   logic [5:0]  icp_q;
   logic        lock_q, lol_q, cal_done_q, cal_fail_q;
+  logic        retried_q;
   logic        busy;
 
   logic [4:0]  n_value;
@@ -394,6 +405,7 @@ module pll_ctrl #(
       lol_q       <= 1'b0;
       cal_done_q  <= 1'b0;
       cal_fail_q  <= 1'b0;
+      retried_q   <= 1'b0;
     end else begin
       meas_start <= 1'b0;
       meas_abort <= 1'b0;
@@ -417,6 +429,7 @@ module pll_ctrl #(
         lock_q     <= 1'b0;
         cal_done_q <= 1'b0;
         cal_fail_q <= 1'b0;
+        retried_q  <= 1'b0;
 
       // The reference stopped for 2*N counts. Counts taken across the gap are wrong, so a
       // running calibration starts again, and a lock is lost.
@@ -432,9 +445,19 @@ module pll_ctrl #(
           state      <= BIAS;
           wait_timer <= 8'(BIAS_WAIT - 1);
           cal_done_q <= 1'b0;
+          retried_q  <= 1'b0;
         end else begin
           state <= HOLD;
         end
+
+      // A ring that woke up with both halves in phase does not run, so the first search window
+      // of a calibration that finds cnt_clk stopped sends it back through BIAS, where start
+      // breaks that state. Only a second stop fails the calibration.
+      end else if (meas_timeout && state == SEARCH && !retried_q) begin
+        state      <= BIAS;
+        wait_timer <= 8'(BIAS_WAIT - 1);
+        meas_abort <= 1'b1;
+        retried_q  <= 1'b1;
 
       // cnt_clk stopped during calibration (a stop in lock is TRACK's)
       end else if (meas_timeout && busy) begin
@@ -585,6 +608,7 @@ module pll_ctrl #(
                 state      <= BIAS;
                 wait_timer <= 8'(BIAS_WAIT - 1);
                 cal_done_q <= 1'b0;
+                retried_q  <= 1'b0;
               end else begin
                 state <= HOLD;
               end
@@ -606,7 +630,9 @@ module pll_ctrl #(
     if (!rst_ref_n) begin
       vforce <= FORCE_MID;
       cp_en  <= 1'b0;
+      start  <= 1'b1;
     end else begin
+      start <= state == BIAS;
       case (state)
         GAIN_LOW:             begin vforce <= FORCE_LOW;  cp_en <= 1'b0; end
         GAIN_HIGH:            begin vforce <= FORCE_HIGH; cp_en <= 1'b0; end
@@ -633,7 +659,7 @@ module pll_ctrl #(
         3'd1:    rdata <= {6'b000000, div_q};
         3'd2:    rdata <= {4'b0000, band_q};
         3'd3:    rdata <= {2'b00, icp_q};
-        3'd4:    rdata <= {3'b000, busy, cal_fail_q, cal_done_q, lol_q, lock_q};
+        3'd4:    rdata <= {2'b00, retried_q, busy, cal_fail_q, cal_done_q, lol_q, lock_q};
         3'd5:    rdata <= gain_abs[7:0];
         3'd6:    rdata <= {4'b0000, gain_abs[11:8]};
         default: rdata <= '0;

@@ -1,7 +1,7 @@
 * maklink top level
 
 .subckt pll_top vdd vss ref_in band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 icp5
-+ div_sel0 div_sel1 cp_en vf0 vf1 dcc_en clk_out cnt_clk
++ div_sel0 div_sel1 cp_en vf0 vf1 dcc_en clk_out cnt_clk start
 
 * phase detector and pump
 xpfd vdd vss ref_in fb up upb dn dnb pfd
@@ -12,7 +12,7 @@ xfilter vdd vss vctrl vtap force forceb filter
 xbias vdd vss icp0 icp1 icp2 icp3 icp4 icp5 vf0 vf1 ibias vtap force forceb bias
 
 * oscillator and divider
-xvco vdd vss vctrl band0 band1 band2 band3 vco_out vco_outb vco
+xvco vdd vss vctrl band0 band1 band2 band3 vco_out vco_outb start vco
 xdiv vdd vss vco_out div_sel0 div_sel1 cnt_clk fb div
 
 * duty-cycle corrector and output buffer

@@ -1,5 +1,5 @@
 * maklink VCO, pseudo-differential four-stage ring with a 4-bit capacitor bank
-.subckt vco vdd vss vctrl band0 band1 band2 band3 out outb
+.subckt vco vdd vss vctrl band0 band1 band2 band3 out outb start
 
 * ring supply headers
 Ncontrol1 rail vctrl control_mid vdd pmos_slvt nfin=48 l=20n  $ 48 fins: sets Kvco near 2.5 GHz/V
@@ -80,6 +80,17 @@ Nb4a4p1 a4 b4 b4a4_pmid vdd pmos_lvt nfin=50 l=20n
 Nb4a4p2 b4a4_pmid b4 rail vdd pmos_lvt nfin=50 l=20n
 Nb4a4n1 a4 b4 b4a4_nmid vss nmos_lvt nfin=50 l=20n
 Nb4a4n2 b4a4_nmid b4 vss vss nmos_lvt nfin=50 l=20n
+
+* start-up path
+* The eight main stages alone form a latch, and they hold both rings in phase (a1 = b1 low,
+* a2 = b2 high) against the antiphase latches. While start is high we pull a1 down and b1 up,
+* which sets a2 high and b2 low, so the ring is released in antiphase and oscillates.
+Nstart_bp start_b start vdd vdd pmos_lvt nfin=2 l=20n  $ 2 fins: drives one gate, static
+Nstart_bn start_b start vss vss nmos_lvt nfin=2 l=20n
+Nstart_a1 a1 start vss vss nmos_lvt nfin=48 l=20n  $ 48 fins: sets a2 high and b2 low at every corner; 24 did not
+Nstart_b1 b1 start_b vdd vdd pmos_lvt nfin=48 l=20n  $ 48 fins: as the pull-down
+Nstart_a1_dummy a1 vdd vdd vdd pmos_lvt nfin=48 l=20n  $ off, matches the pull-up on b1
+Nstart_b1_dummy b1 vss vss vss nmos_lvt nfin=48 l=20n  $ off, matches the pull-down on a1
 
 * band select drivers
 Nband0_bp band0_b band0 vdd vdd pmos_rvt nfin=1 l=20n  $ 1 fin: static level, no speed needed
@@ -332,6 +343,7 @@ Cw_a4b4_pmid a4b4_pmid vss {0.15e-15*wire_scale}
 Cw_a4b4_nmid a4b4_nmid vss {0.15e-15*wire_scale}
 Cw_b4a4_pmid b4a4_pmid vss {0.15e-15*wire_scale}
 Cw_b4a4_nmid b4a4_nmid vss {0.15e-15*wire_scale}
+Cw_start_b start_b vss {0.15e-15*wire_scale}
 Cw_band0_b band0_b vss {0.15e-15*wire_scale}
 Cw_band1_b band1_b vss {0.15e-15*wire_scale}
 Cw_band2_b band2_b vss {0.15e-15*wire_scale}

@@ -7,7 +7,7 @@ from pathlib import Path
 import cocotb
 
 from maklink.cosim import (BAND, BUSY, CAL_DONE, CAL_FAIL, CAL_START, CTRL, DCC_EN, DIV, GAIN_HIGH, GAIN_LOW, ICP,
-                           LOCK, LOL, OVERRIDE, RELOCK_EN, STATUS, power_up, summary, wait_lock)
+                           LOCK, LOL, OVERRIDE, RELOCK_EN, RETRY, STATUS, power_up, summary, wait_lock)
 from maklink.model import DIVIDE, CornerModel, Plant
 
 LOCK_LIMIT_S = 3e-6
@@ -260,15 +260,17 @@ async def reference_step_no_relock(dut):
 
 @cocotb.test()
 async def cnt_clk_stops_in_calibration(dut):
-    """cnt_clk stops during the band search: the done flag times out and cal_fail is set."""
+    """cnt_clk stops during the band search: the done flag times out, the search goes back through
+    BIAS once, and the second time-out sets cal_fail."""
     loop, release = await power_up(dut, Plant(corner()))
     await loop.run(60)
     loop.cnt_clk_running = False
-    failed = await loop.until(lambda l: (l.status() or 0) & CAL_FAIL, 80)
-    assert failed is not None, "cal_fail not set within 80 periods"
+    failed = await loop.until(lambda l: (l.status() or 0) & CAL_FAIL, 140)
+    assert failed is not None, "cal_fail not set within 140 periods"
     await loop.run(100)
     status = await loop.read(STATUS)
     assert status & CAL_FAIL and status & CAL_DONE and not status & LOCK, f"status {status:#04x}"
+    assert status & RETRY and loop.start_releases == 2, f"status {status:#04x}, {loop.start_releases} releases"
 
 
 @cocotb.test()
@@ -282,6 +284,60 @@ async def cnt_clk_stops_in_lock(dut):
     await loop.run(20)
     status = await loop.read(STATUS)
     assert status & LOL and not status & LOCK and not status & CAL_FAIL, f"status {status:#04x}"
+
+
+# ring latched in phase at power-up (R12)
+
+
+def start_pulses(history):
+    """Spans of the start output high after reset release, as (first, last) period indices."""
+    spans = []
+    for index, entry in enumerate(history):
+        if entry["start"] and (index == 0 or not history[index - 1]["start"]):
+            spans.append([index, index])
+        elif entry["start"]:
+            spans[-1][1] = index
+    return [tuple(span) for span in spans]
+
+
+@cocotb.test()
+async def ring_freed_by_retry(dut):
+    """The ring stays latched through the start pulse of the first BIAS: the search times out, the
+    controller goes back through BIAS with start high, and the second release frees the ring."""
+    loop, release = await power_up(dut, Plant(corner()))
+    loop.ring_frees_after = 2
+    assert await wait_lock(loop), "no lock after the retry"
+    result = await summary(loop, release)
+    record("ring_freed_by_retry", result)
+    status = await loop.read(STATUS)
+    assert result["locked"] and not result["cal_fail"], f"status {status:#04x}"
+    assert status & RETRY, f"retry not shown, status {status:#04x}"
+    assert loop.start_releases == 2, f"start released {loop.start_releases} times"
+    spans = start_pulses(loop.history)
+    assert len(spans) == 2, f"start pulses {spans}"
+    # start is high through reset and the bias wait, and low from the search onwards
+    assert loop.history[0]["start"], "start low in reset"
+    for first, last in spans:
+        assert last - first + 1 >= 16, f"start pulse {first} to {last} shorter than the bias wait"
+        assert all(entry["vforce"] == 2 and not entry["cp_en"] for entry in loop.history[first:last + 1])
+    check_band(corner(), result["band"], DIVIDE[1])
+
+
+@cocotb.test()
+async def ring_never_starts(dut):
+    """A ring that stays latched: cal_fail is set after exactly one retry through BIAS."""
+    loop, release = await power_up(dut, Plant(corner()))
+    loop.ring_frees_after = 1000
+    failed = await loop.until(lambda l: (l.status() or 0) & CAL_FAIL, 200)
+    assert failed is not None, "cal_fail not set within 200 periods"
+    await loop.run(100)
+    status = await loop.read(STATUS)
+    assert status & CAL_FAIL and status & CAL_DONE and status & RETRY, f"status {status:#04x}"
+    assert not status & (BUSY | LOCK), f"status {status:#04x}"
+    assert loop.start_releases == 2, f"start released {loop.start_releases} times"
+    assert len(start_pulses(loop.history)) == 2
+    assert not loop.history[-1]["start"], "start high after the failure"
+    record("ring_never_starts", {"periods_to_cal_fail": failed, "start_releases": loop.start_releases})
 
 
 # div_sel writes (R4)
