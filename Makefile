@@ -1,7 +1,7 @@
 CORNER ?= tt
 CONFIG := signoff/maklink.toml
 PYTHON ?= python3
-BENCHES := loop model vco pump div pfd bias dcc spur
+BENCHES := loop model vco pump div pfd bias dcc spur startup
 
 .PHONY: test signoff logic flow phase-error wire2x datasheet $(BENCHES)
 

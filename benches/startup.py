@@ -1,0 +1,179 @@
+"""Start-up bench: supply ramps with no initial condition, and a ring latched in phase, released by start."""
+
+import os
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+import numpy as np  # noqa: E402
+
+from maklink import mismatch, spice, startup, waveform  # noqa: E402
+
+# The controller holds band 8 from reset until the search, and forces vctrl to the mid tap.
+BAND = 8
+EDGE = 20e-12
+TAP_OHMS = 250
+
+# Ramps from 0 V: 0.1 ns is faster than the ring nodes and the rail can follow, 1 ns is about
+# the rail's own settling, and 5 ns is slow enough that every node tracks its DC state. On the
+# slow ramp start is released at 90 % of the supply, so an in-phase state that forms while the
+# supply is still rising is seen as well.
+RAMPS = {"ramp0p1": (0.1e-9, None), "ramp1": (1e-9, None), "ramp5": (5e-9, 0.9)}
+SEEDS = (1, 2)
+MISMATCH_CELLS = ("vco",)
+RELEASE_AFTER_RAMP = 0.2e-9
+
+# latched case: in phase for 0.3 ns with start low, then a 0.5 ns start pulse
+LATCHED_PULSE = (0.3e-9, 0.8e-9)
+
+# a case fails without steady oscillation at out this long after the release
+LIMIT = 3e-9
+
+# 3 ps ran every case at tt, ss_cold and ff_hot; the retry step is the VCO bench's
+MAX_STEP = "3p"
+RETRY_STEP = "1.5p"
+SAVED = ["v(out)"]
+POLL_SECONDS = 0.1
+
+
+def supplies(ramp, vdd):
+    if ramp is None:
+        return f"vsupply vdd 0 {vdd}\nvbench vddb 0 {vdd}\nvtap_source tap_source 0 {vdd / 2:.4f}\n"
+    return (f"vsupply vdd 0 pwl(0 0 {ramp:.4g} {vdd})\nvbench vddb 0 pwl(0 0 {ramp:.4g} {vdd})\n"
+            f"vtap_source tap_source 0 pwl(0 0 {ramp:.4g} {vdd / 2:.4f})\n")
+
+
+def start_drive(rise, fall, high):
+    """Input of the kit inverter that drives start: low (start high) from RISE to FALL, and
+    HIGH after it, which is the supply at that time."""
+    points = [(0, high), (rise, high), (rise + EDGE, 0)] if rise > 0 else [(0, 0)]
+    points += [(fall, 0), (fall + EDGE, high)]
+    return "vstart_drive start_n 0 pwl(" + " ".join(f"{time:.4g} {level:.4g}" for time, level in points) + ")"
+
+
+def deck(title, netlist, ramp, release, start_rise, stop, vdd, initial, step):
+    bits = "\n".join(f"xband{bit} 0 vddb band{bit} " + ("TIEHIx1_ASAP7_75t_R" if BAND >> bit & 1 else "TIELOx1_ASAP7_75t_R")
+                     for bit in range(4))
+    return f"""maklink start-up, {title}
+.include {spice.header()}
+.include {netlist}
+{supplies(ramp, vdd)}
+* band, divider select, DCC enable and the filter's force switches from tie cells
+{bits}
+xhigh 0 vddb high TIEHIx1_ASAP7_75t_R
+xlow 0 vddb low TIELOx1_ASAP7_75t_R
+
+* vctrl held at the mid tap through the filter's force switches, as in BIAS
+rtap tap_source vtap {TAP_OHMS}
+xfilter vdd 0 vctrl vtap high low filter
+
+* start from the controller through a kit inverter
+{start_drive(start_rise, release, vdd * min(1, release / ramp) if ramp else vdd)}
+xstart 0 vddb start_n start INVx1_ASAP7_75t_R
+
+xvco vdd 0 vctrl band0 band1 band2 band3 out outb start vco
+
+* next stages as in the loop
+xdiv vdd 0 out low high cnt_clk fb div
+xdcc vdd 0 outb high clk_out dcc_out dcc
+xoutbuf vdd 0 dcc_out clk_out outbuf
+xcount 0 vddb cnt_clk cnt_clk_load INVx1_ASAP7_75t_R
+cw_out out 0 {{1e-15*wire_scale}}
+cw_outb outb 0 {{1e-15*wire_scale}}
+cw_start start 0 {{1e-15*wire_scale}}
+cw_vctrl vctrl 0 {{3e-15*wire_scale}}
+cw_cnt cnt_clk 0 {{1e-15*wire_scale}}
+cw_dcc dcc_out 0 {{1e-15*wire_scale}}
+cw_clk clk_out 0 {{1e-15*wire_scale}}
+cpin clk_out 0 50f
+{initial}
+.option method=trap rshunt=1e9
+.save {" ".join(SAVED)}
+.tran 1p {stop:.4g} 0 {step}
+.end
+"""
+
+
+def cases(vdd):
+    """(name, seed, ramp, release, start rise, initial conditions) of every case."""
+    listed = []
+    for name, (ramp, share) in RAMPS.items():
+        release = ramp * share if share else ramp + RELEASE_AFTER_RAMP
+        for seed in SEEDS:
+            listed.append((f"{name}_s{seed}", seed, ramp, release, 0.0, ""))
+    high = f"{vdd}"
+    latched = (f".ic v(xvco.a1)=0 v(xvco.b1)=0 v(xvco.a2)={high} v(xvco.b2)={high}\n"
+               f".ic v(xvco.a3)=0 v(xvco.b3)=0 v(xvco.a4)={high} v(xvco.b4)={high}")
+    listed.append(("latched", None, None, LATCHED_PULSE[1], LATCHED_PULSE[0], latched))
+    return listed
+
+
+def run_case(case, netlists, vdd, folder):
+    """Time from the release of start to the first steady cycle at out, None when the ring did
+    not oscillate steadily within LIMIT."""
+    name, seed, ramp, release, start_rise, initial = case
+    netlist = netlists[seed]
+    stop = release + LIMIT
+    title = f"{name}, band {BAND}, start released at {release * 1e9:.3g} ns"
+
+    # the run stops at the first point past the edge that closes the steady cycles
+    def cut(time, columns):
+        found = startup.first_steady_cycle(time, columns["v(out)"], vdd / 2, release)
+        return None if found is None else float(time[np.searchsorted(time, found.end)])
+
+    def attempt(run_name, step):
+        return spice.run_cut(run_name, deck(title, netlist, ramp, release, start_rise, stop, vdd, initial, step),
+                             SAVED, cut, folder, poll_seconds=POLL_SECONDS)
+
+    time, columns, _ = spice.retry_at_finer_step(f"startup_{name}", attempt, MAX_STEP, RETRY_STEP)
+    found = startup.first_steady_cycle(time, columns["v(out)"], vdd / 2, release)
+    return name, None if found is None else found.first - release, found
+
+
+def main():
+    vdd = spice.corner()["vdd"]
+    folder = spice.workdir()
+    failed_runs = []
+    netlists = {seed: mismatch.mismatch_netlist(seed, MISMATCH_CELLS, folder=folder) for seed in SEEDS}
+    netlists[None] = os.environ["SIGNOFF_NETLIST"]
+
+    def guarded(case):
+        try:
+            return run_case(case, netlists, vdd, folder)
+        except (spice.SimulationError, waveform.MeasurementError) as error:
+            failed_runs.append(f"{case[0]}: {error}")
+            return case[0], None, None
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = list(pool.map(guarded, cases(vdd)))
+
+    delays = {}
+    for name, delay, found in results:
+        if any(line.startswith(f"{name}:") for line in failed_runs):
+            continue
+        delays[name] = delay
+        if delay is None:
+            print(f"{name}: no steady oscillation at out within {LIMIT * 1e9:.3g} ns of the release")
+        else:
+            spice.figure(f"{name}_start_ns", delay * 1e9)
+            spice.figure(f"{name}_f_ghz", 1e-9 / found.period)
+
+    if failed_runs:
+        for line in failed_runs:
+            print(f"simulation failed, {line}")
+        spice.cpu_figure()
+        sys.exit(1)
+
+    failures, longest = startup.worst(delays)
+    spice.figure("failures", failures)
+    if longest is None:
+        print("start_worst_ns: no case started")
+    else:
+        spice.figure("start_worst_ns", longest * 1e9)
+
+
+if __name__ == "__main__":
+    main()
+    spice.cpu_figure()

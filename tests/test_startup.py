@@ -1,0 +1,81 @@
+import numpy as np
+import pytest
+
+from maklink import startup
+from maklink.waveform import MeasurementError
+
+STEP = 1e-12
+
+
+def clock(start, period, stop, duty=0.5, high=0.7):
+    """Rail-to-rail clock that starts at START with a rising edge, flat low before it."""
+    time = np.arange(0.0, stop, STEP)
+    phase = ((time - start) / period) % 1.0
+    value = np.where((time >= start) & (phase < duty), high, 0.0)
+    return time, value
+
+
+def test_known_clock():
+    time, value = clock(1.0e-9, 222e-12, 4e-9)
+    found = startup.first_steady_cycle(time, value, 0.35, after=0.5e-9)
+    assert found.first == pytest.approx(1.0e-9, abs=2 * STEP)
+    assert found.period == pytest.approx(222e-12, rel=0.01)
+    assert found.end == pytest.approx(1.0e-9 + 4 * 222e-12, abs=2 * STEP)
+
+
+def test_only_edges_after_the_release_count():
+    time, value = clock(0.2e-9, 200e-12, 4e-9)
+    found = startup.first_steady_cycle(time, value, 0.35, after=1.05e-9)
+    assert found.first == pytest.approx(1.2e-9, abs=2 * STEP)
+
+
+def test_stuck_high_and_low():
+    time = np.arange(0.0, 3e-9, STEP)
+    assert startup.first_steady_cycle(time, np.full(time.size, 0.7), 0.35, after=0.0) is None
+    assert startup.first_steady_cycle(time, np.full(time.size, 0.03), 0.35, after=0.0) is None
+
+
+def test_slow_start_waits_for_steady_periods():
+    # periods of 400, 330, 280 ps, then 250 ps from 2.01 ns on
+    edges = [1.0e-9, 1.4e-9, 1.73e-9, 2.01e-9]
+    edges += [2.01e-9 + 250e-12 * k for k in range(1, 9)]
+    time = np.arange(0.0, 4.4e-9, STEP)
+    value = np.zeros(time.size)
+    for begin, end in zip(edges[:-1], edges[1:]):
+        value[(time >= begin) & (time < (begin + end) / 2)] = 0.7
+    found = startup.first_steady_cycle(time, value, 0.35, after=0.5e-9)
+    assert found.first == pytest.approx(2.01e-9, abs=2 * STEP)
+    assert found.period == pytest.approx(250e-12, rel=0.01)
+
+
+def test_too_few_cycles():
+    time, value = clock(2.5e-9, 250e-12, 3.4e-9)
+    assert startup.first_steady_cycle(time, value, 0.35, after=0.0) is None
+
+
+def test_partial_swing_is_not_a_start():
+    time, value = clock(1.0e-9, 250e-12, 4e-9, high=0.3)
+    assert startup.first_steady_cycle(time, value, 0.35, after=0.0) is None
+
+
+def test_garbled_and_missing_input():
+    time, value = clock(1.0e-9, 250e-12, 3e-9)
+    broken = value.copy()
+    broken[100] = np.nan
+    with pytest.raises(MeasurementError):
+        startup.first_steady_cycle(time, broken, 0.35, after=0.0)
+    with pytest.raises(MeasurementError):
+        startup.first_steady_cycle(time[:-1], value, 0.35, after=0.0)
+    with pytest.raises(MeasurementError):
+        startup.first_steady_cycle(np.array([]), np.array([]), 0.35, after=0.0)
+    with pytest.raises(MeasurementError):
+        startup.first_steady_cycle(time, value, 0.35, after=0.0, cycles=1)
+
+
+def test_worst_in_both_orders():
+    assert startup.worst({"a": 1e-9, "b": 2e-9, "c": None}) == (1, 2e-9)
+    assert startup.worst({"c": None, "b": 2e-9, "a": 1e-9}) == (1, 2e-9)
+    assert startup.worst({"a": 3e-9, "b": 1e-9}) == (0, 3e-9)
+    assert startup.worst({"a": None}) == (1, None)
+    with pytest.raises(MeasurementError):
+        startup.worst({})
