@@ -17,25 +17,31 @@ EDGE = 20e-12
 TAP_OHMS = 250
 
 # Ramps from 0 V: 0.1 ns is faster than the ring nodes and the rail can follow, 1 ns is about
-# the rail's own settling, and 5 ns is slow enough that every node tracks its DC state. On the
+# the rail's own settling, and 4 ns is slow enough that the ring tracks its DC state. On the
 # slow ramp start is released at 90 % of the supply, so an in-phase state that forms while the
-# supply is still rising is seen as well.
-RAMPS = {"ramp0p1": (0.1e-9, None), "ramp1": (1e-9, None), "ramp5": (5e-9, 0.9)}
+# supply is still rising is seen as well. Slower ramps cost CPU and add nothing, since start
+# holds the ring until the release. vctrl lags the fast ramps (0.1 V at the release at tt),
+# because C1 charges through the force switch.
+RAMPS = {"ramp0p1": (0.1e-9, None), "ramp1": (1e-9, None), "ramp4": (4e-9, 0.9)}
 SEEDS = (1, 2)
 MISMATCH_CELLS = ("vco",)
-RELEASE_AFTER_RAMP = 0.2e-9
+RELEASE_AFTER_RAMP = 0.1e-9
 
-# latched case: in phase for 0.3 ns with start low, then a 0.5 ns start pulse
-LATCHED_PULSE = (0.3e-9, 0.8e-9)
+# latched case: in phase for 0.2 ns with start low, then a 0.4 ns start pulse
+LATCHED_PULSE = (0.2e-9, 0.6e-9)
 
 # a case fails without steady oscillation at out this long after the release
 LIMIT = 3e-9
 
-# 3 ps ran every case at tt, ss_cold and ff_hot; the retry step is the VCO bench's
-MAX_STEP = "3p"
-RETRY_STEP = "1.5p"
+# A run that loses its time step goes again at the finer step. At 4 ps most cases lost it at tt
+# and ff_hot, and at ff_cold every case lost it at 3 and 2.5 ps soon after the release, as the
+# VCO bench's fast bands do (failure note "Start-up bench: time step").
+MAX_STEP = {"ff_cold": "2p"}
+DEFAULT_STEP = "3p"
+RETRY_STEP = {"ff_cold": "1.5p"}
+DEFAULT_RETRY_STEP = "2p"
 SAVED = ["v(out)"]
-POLL_SECONDS = 0.1
+POLL_SECONDS = 0.25
 
 
 def supplies(ramp, vdd):
@@ -89,6 +95,7 @@ cw_dcc dcc_out 0 {{1e-15*wire_scale}}
 cw_clk clk_out 0 {{1e-15*wire_scale}}
 cpin clk_out 0 50f
 {initial}
+
 .option method=trap rshunt=1e9
 .save {" ".join(SAVED)}
 .tran 1p {stop:.4g} 0 {step}
@@ -110,7 +117,7 @@ def cases(vdd):
     return listed
 
 
-def run_case(case, netlists, vdd, folder):
+def run_case(case, netlists, vdd, folder, corner_name):
     """Time from the release of start to the first steady cycle at out, None when the ring did
     not oscillate steadily within LIMIT."""
     name, seed, ramp, release, start_rise, initial = case
@@ -127,13 +134,16 @@ def run_case(case, netlists, vdd, folder):
         return spice.run_cut(run_name, deck(title, netlist, ramp, release, start_rise, stop, vdd, initial, step),
                              SAVED, cut, folder, poll_seconds=POLL_SECONDS)
 
-    time, columns, _ = spice.retry_at_finer_step(f"startup_{name}", attempt, MAX_STEP, RETRY_STEP)
+    step = MAX_STEP.get(corner_name, DEFAULT_STEP)
+    finer = RETRY_STEP.get(corner_name, DEFAULT_RETRY_STEP)
+    time, columns, _ = spice.retry_at_finer_step(f"startup_{name}", attempt, step, finer)
     found = startup.first_steady_cycle(time, columns["v(out)"], vdd / 2, release)
     return name, None if found is None else found.first - release, found
 
 
 def main():
-    vdd = spice.corner()["vdd"]
+    corner = spice.corner()
+    vdd = corner["vdd"]
     folder = spice.workdir()
     failed_runs = []
     netlists = {seed: mismatch.mismatch_netlist(seed, MISMATCH_CELLS, folder=folder) for seed in SEEDS}
@@ -141,7 +151,7 @@ def main():
 
     def guarded(case):
         try:
-            return run_case(case, netlists, vdd, folder)
+            return run_case(case, netlists, vdd, folder, corner["name"])
         except (spice.SimulationError, waveform.MeasurementError) as error:
             failed_runs.append(f"{case[0]}: {error}")
             return case[0], None, None
