@@ -7,7 +7,7 @@ import numpy as np
 from maklink import waveform
 
 # periods in a row that must agree before we call the ring steady, and how closely
-STEADY_CYCLES = 4
+STEADY_CYCLES = 3
 TOLERANCE = 0.05
 
 

@@ -87,7 +87,7 @@ Nb4a4n2 b4a4_nmid b4 vss vss nmos_lvt nfin=50 l=20n
 * which sets a2 high and b2 low, so the ring is released in antiphase and oscillates.
 Nstart_bp start_b start vdd vdd pmos_lvt nfin=2 l=20n  $ 2 fins: drives one gate, static
 Nstart_bn start_b start vss vss nmos_lvt nfin=2 l=20n
-Nstart_a1 a1 start vss vss nmos_lvt nfin=48 l=20n  $ 48 fins: sets a2 high and b2 low at every corner; 24 did not
+Nstart_a1 a1 start vss vss nmos_lvt nfin=48 l=20n  $ 48 fins: holds a2 high and b2 low at tt, ss_cold and ff_hot
 Nstart_b1 b1 start_b vdd vdd pmos_lvt nfin=48 l=20n  $ 48 fins: as the pull-down
 Nstart_a1_dummy a1 vdd vdd vdd pmos_lvt nfin=48 l=20n  $ off, matches the pull-up on b1
 Nstart_b1_dummy b1 vss vss vss nmos_lvt nfin=48 l=20n  $ off, matches the pull-down on a1

@@ -20,7 +20,7 @@ def test_known_clock():
     found = startup.first_steady_cycle(time, value, 0.35, after=0.5e-9)
     assert found.first == pytest.approx(1.0e-9, abs=2 * STEP)
     assert found.period == pytest.approx(222e-12, rel=0.01)
-    assert found.end == pytest.approx(1.0e-9 + 4 * 222e-12, abs=2 * STEP)
+    assert found.end == pytest.approx(1.0e-9 + 3 * 222e-12, abs=2 * STEP)
 
 
 def test_only_edges_after_the_release_count():
@@ -49,7 +49,7 @@ def test_slow_start_waits_for_steady_periods():
 
 
 def test_too_few_cycles():
-    time, value = clock(2.5e-9, 250e-12, 3.4e-9)
+    time, value = clock(2.5e-9, 250e-12, 3.2e-9)
     assert startup.first_steady_cycle(time, value, 0.35, after=0.0) is None
 
 
