@@ -24,7 +24,7 @@ Calibration sequence
 After reset release the controller starts a calibration by itself. It forces vctrl to the mid
 tap (vforce = 2) with the pump open (cp_en low) from reset onwards, and then:
 
-1. waits 16 cycles for the bias,
+1. waits 16 cycles for the bias, with the VCO's start input held high,
 2. searches the band at mid vctrl, four successive-approximation counts and one neighbour count,
 3. forces 0.25 V and then 0.45 V and counts 128 cycles at each after 16 cycles of settling,
 4. divides for the trim code (16 cycles, with vctrl back at mid),
@@ -187,6 +187,26 @@ open and fall within 8 clk_ref cycles of closing. Otherwise the window times out
 calibration the time-out sets cal_fail, and in lock it clears lock and sets lol (and
 recalibrates when relock_en is set).
 
+A window also times out when the done flag of an earlier window is still high 8 cycles after
+the new one was due to open. That flag is left behind when cnt_clk stops while a window is
+open, and without this rule the next window would wait for it for ever.
+
+Ring latched at power-up (R12)
+------------------------------
+
+The VCO's eight main stages also form a latch, and the ring can wake up with both halves in
+phase and never run (see the start-up notes, ``doc/startup.rst``). The controller drives the
+VCO's start input, which breaks that state while it is high. start is high in reset and in
+BIAS, and it falls one clk_ref cycle after SEARCH begins, three cycles (12 ns) before the
+first window opens. The start-up bench sees the ring running within 0.41 ns of the release at
+every corner.
+
+If a window of the band search times out, the controller goes back through BIAS once, with
+start high again for the 16 cycles, and searches from band 8 again. The status bit retry is
+set. A second time-out of the same calibration sets cal_fail. The retry is allowed again after
+reset, cal_start, a change of N and a relock from TRACK. Time-outs outside the band search
+fail the calibration at once, because cnt_clk has run by then.
+
 Changing N (R4)
 ---------------
 
@@ -215,7 +235,7 @@ the pump open until software starts a new calibration.
    * - no lock 2 µs after the release
      - in the lock windows
    * - cnt_clk stopped (R3)
-     - at any count of the calibration
+     - at any count of the calibration, and in the band search at its second time-out (R12)
 
 Override
 --------
@@ -271,6 +291,9 @@ Ports
    * - lock
      - out
      - lock flag, also status bit 0, gated low at once by the watchdog
+   * - start
+     - out
+     - VCO start-up, high in reset and in BIAS
 
 The analog outputs come straight from clk_ref flops. The lock output is the AND of a clk_ref
 flop and the watchdog's cnt_clk flop.
@@ -312,7 +335,7 @@ two clk_ref cycles after rst_n rises, and writes before then are lost.
      - trim result, writable with override
    * - 4
      - status
-     - 0 lock, 1 lol, 2 cal_done, 3 cal_fail, 4 busy
+     - 0 lock, 1 lol, 2 cal_done, 3 cal_fail, 4 busy, 5 retry
      - 0x10
      - read, writing 1 to bit 1 clears lol
    * - 5
@@ -327,7 +350,9 @@ two clk_ref cycles after rst_n rises, and writes before then are lost.
      - read only
 
 busy is high from the start of a calibration until lock or failure, so it reads 1 at once
-after reset. cal_done is set at the end of a calibration, whether it locked or failed.
+after reset. cal_done is set at the end of a calibration, whether it locked or failed. retry
+is set when the band search went back through BIAS after a time-out, and stays set through
+the rest of that calibration, also after lock.
 
 Verification
 ------------
@@ -343,6 +368,10 @@ case, and ``unknown_outputs`` from the reset test in ``tests/logic/reset_cases.p
 samples every output bit each 100 ps from the first picosecond of reset until 40 cycles after
 its release, with all inputs driven and cnt_clk running.
 
+The harness holds cnt_clk still while start is high, as the held ring does, so cnt_clk first
+runs in SEARCH. For the latched-ring cases it also keeps cnt_clk still until start has fallen
+a given number of times (``Loop.ring_frees_after``).
+
 The cold-start cases check lock within 3 µs, a settled phase error within 20 ps, the band
 against the nearest band of the model at mid vctrl (within 2 counts), abs(dcount) against the
 model's tap frequencies (within 2.5 counts) and the code against round(A·N/abs(dcount)).
@@ -350,9 +379,10 @@ model's tap frequencies (within 2.5 counts) and the code against round(A·N/abs(
 Results
 -------
 
-These come from ``signoff sim signoff/maklink.toml logic --corner tt`` with the model's tt
-corner as the plant (model figures). It ran 25 cases and printed ``failures = 0`` and
-``unknown_outputs = 0``, in 42 to 68 CPU-seconds over four runs. The slow and fast cases
+These come from ``signoff sim signoff/maklink.toml logic --corner tt`` on revision ff8501f,
+with the model's tt corner as the plant (model figures). It ran 27 cases and printed
+``failures = 0`` and ``unknown_outputs = 0``, in 28.7 CPU-seconds. The cold-start figures
+below are the same as those of the 25 cases before the start output was added. The slow and fast cases
 move the tt corner with ``CornerModel.moved``. The slow end (0.73 of the bank frequency, 0.86
 of the tuning) is the spread that the model bench measured at ss_hot, and the fast end (1.28
 of the bank frequency, 1.07 of the tuning) the spread that it measured at ff_cold.
@@ -442,7 +472,15 @@ Every other case passed as well:
      - the same with relock_en clear: lock stays low for 600 periods, no calibration runs,
        lol stays set and writing 0 does not clear it
    * - cnt_clk_stops_in_calibration
-     - cnt_clk stops during the band search: cal_fail within 80 periods
+     - cnt_clk stops during the band search: one retry through BIAS (retry set, start
+       released twice), then cal_fail within 140 periods
+   * - ring_freed_by_retry
+     - the ring stays latched through the first start pulse and runs after the second: one
+       retry, both start pulses at least the 16 cycles of BIAS with vctrl forced to mid and the
+       pump open, then lock on the nearest band with cal_fail clear and retry set
+   * - ring_never_starts
+     - the ring never runs: cal_fail, cal_done and retry set within 200 periods, busy clear,
+       exactly two start pulses and start low afterwards
    * - cnt_clk_stops_in_lock
      - cnt_clk stops in lock: lock drops, lol is set, cal_fail stays clear
    * - div_write_in_calibration
@@ -461,5 +499,6 @@ Every other case passed as well:
      - the controller sees exactly the cnt_clk edges that the plant returned over 600 periods
 
 With ``signoff/faults/fault_band_search_sign.patch`` applied in a copy of the project, which
-turns the search's comparison round, the same command printed ``failures = 20``. Every cold
-start ended with cal_fail on band 1 or band 15.
+turns the search's comparison round, the same command printed ``failures = 20`` of 25 cases,
+and every cold start ended with cal_fail on band 1 or band 15. On revision dd3f0a2 it printed
+``failures = 21`` of 27.

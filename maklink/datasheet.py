@@ -347,6 +347,7 @@ PINS = {
     "dcc_en": ("in", "low holds the DCC's edge trim at mid-range"),
     "clk_out": ("out", "3.5 to 4.5 GHz into 50 fF, duty corrected to 50 % by the DCC"),
     "cnt_clk": ("out", "VCO/2 from the TSPC stage, the controller's counter clock"),
+    "start": ("in", "high holds the VCO ring in antiphase, released into oscillation when low"),
 }
 
 
@@ -599,6 +600,8 @@ beside the analog blocks.
 | cp_en | 1 | the pump drives vctrl |
 | dcc_en | 0 | the DCC's edge trim is held at mid-range |
 | dcc_en | 1 | the DCC corrects the output duty |
+| start | 1 | the VCO ring is held in antiphase, so it cannot latch with both halves in phase |
+| start | 0 | the ring runs. The controller holds start high in reset and while it waits for the bias |
 
 After reset release the controller calibrates by itself. It waits 16 reference cycles for
 the bias, forces vctrl to 0.35 V with the pump open, and searches the band from the MSB,
@@ -613,7 +616,8 @@ band and icp registers as written. A window that is off by more than 2 counts in
 reference that stops for 2·N counts of cnt_clk, clears lock and sets lol, and the controller
 recalibrates when relock_en is set. Calibration fails (cal_fail) when no band reaches the
 target, when |Δcount| is below 8, when the code would pass 63, when lock is not reached 2 µs
-after release, or when cnt_clk stops.
+after release, or when cnt_clk stops. A band search that finds cnt_clk stopped goes back
+through the bias wait once, with start high again, and fails only at a second time-out.
 
 ## Controller registers
 
@@ -628,7 +632,7 @@ reset release are lost.
 | 1 | div | 1:0 div_sel | 0x01 | read and write, a write of 3 is taken as 1 |
 | 2 | band | 3:0 band | 0x08 | search result, writable with override set |
 | 3 | icp | 5:0 icp | 0x24 | trim result, writable with override set |
-| 4 | status | 0 lock, 1 lol, 2 cal_done, 3 cal_fail, 4 busy | 0x10 | read, a write of 1 to bit 1 clears lol |
+| 4 | status | 0 lock, 1 lol, 2 cal_done, 3 cal_fail, 4 busy, 5 retry | 0x10 | read, a write of 1 to bit 1 clears lol |
 | 5 | gain low | 7:0 of \\|Δcount\\| | 0x00 | read only |
 | 6 | gain high | 3:0 as bits 11:8 of \\|Δcount\\| | 0x00 | read only |
 

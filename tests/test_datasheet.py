@@ -135,7 +135,8 @@ def test_pins_of_the_top_level():
     assert table["icp[5:0]"][0] == "in"
     assert table["vforce[1:0] (vf1, vf0)"][0] == "in"
     assert table["clk_out"][0] == "out"
-    assert len(table) == 11
+    assert table["start"][0] == "in"
+    assert len(table) == 12
 
 
 def test_block_area():

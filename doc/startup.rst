@@ -1,0 +1,178 @@
+VCO start-up
+============
+
+The VCO is two rings of four inverters, crossed at the end (ring b takes a4 and ring a takes
+b4) and held in antiphase by a 50-fin latch at every stage. Followed once around, that is a
+ring of eight inversions, which is also a latch. It has two DC states in which the rings are
+in phase, for example a1 = b1 low, a2 = b2 high, a3 = b3 low and a4 = b4 high. The 200/150-fin
+main stages hold that state against the antiphase latches, so a ring that wakes up there
+never oscillates, cnt_clk never runs and the controller cannot calibrate.
+
+Start-up path
+-------------
+
+The VCO has a start pin (active high, the last port of the subcircuit). While start is high,
+a 48-fin NMOS pulls a1 down and a 48-fin PMOS from vdd pulls b1 up. The main stages still
+fight them, and in a deck run by hand at tt (band 4, schematic) the held ring sat at
+a1 = 0.25 V, b1 = 0.23 V, a2 = 0.50 V and b2 = 0.05 V. That is antiphase from the second stage on, which is the state the benches' kick
+(a1 at 0 V, b1 at vdd) also leads to, and the ring runs once start falls. An off PMOS on a1 and
+an off NMOS on b1 match the drain loads of the two nodes, so the rings stay copies of each
+other and out and outb keep their duty. The inverter that makes the PMOS gate is inside the
+VCO.
+
+The controller drives start (``doc/controller.rst``). It is high in reset and through the
+16 cycles of BIAS, and falls one clk_ref cycle after SEARCH begins, three cycles (12 ns)
+before the first window opens. If a search window still finds cnt_clk stopped, the controller goes
+back through BIAS once with start high again, and sets cal_fail only at a second time-out. In
+the analog top level (``spice/pll_top.sp``) start is a port, and every bench that instantiates
+the VCO alone ties it low with a kit TIELO cell.
+
+The devices add drain capacitance to a1 and b1 and slow the ring a little. The VCO bench
+before and after the change (schematic, every band and vctrl point it runs):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - frequency change
+     - band 4 at 0.2 / 0.5 V
+     - band 8 at 0.2 / 0.5 V
+     - run after, against the whole run of c381db4
+   * - tt
+     - −0.18 % (band 15) to −0.42 % (band 0)
+     - −0.32 / −0.31 %
+     - −0.26 / −0.25 %
+     - ``signoff sim signoff/maklink.toml vco --corner tt``, revision ff8501f
+   * - ss_hot
+     - −0.17 % to −0.42 %
+     - −0.32 / −0.31 %
+     - −0.26 / −0.25 %
+     - same command at ss_hot, revision dd3f0a2
+   * - ff_cold
+     - −0.15 % to −0.41 %
+     - −0.29 / −0.30 %
+     - −0.22 / −0.24 %
+     - same command at ff_cold, revision dd3f0a2
+
+At 4.5 GHz and about 2.5 GHz/V the largest shift is some 8 mV of vctrl. The loop presets and
+the filter, which were sized on the ring before the change, were left as they were.
+
+Start-up bench
+--------------
+
+``benches/startup.py`` (bench ``startup``, ``make startup CORNER=X``) runs the transistor VCO
+with the loads it has in the loop: the divider on out, and the DCC with the output buffer into
+50 fF on outb. The band is 8, the controller's band in BIAS, from tie cells. vctrl is held at
+the mid tap as in BIAS, through the filter cell's force switches from a source at vdd/2 behind
+250 Ω. start comes from a kit inverter driven with 20 ps edges. No case uses ``uic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - start
+     - what it checks
+   * - ramp0p1, two seeds
+     - supply from 0 V in 0.1 ns, start high until 0.1 ns after the ramp
+     - a supply faster than the ring nodes and the rail can follow
+   * - ramp1, two seeds
+     - 1 ns ramp, start high until 0.1 ns after it
+     - a ramp about as long as the rail takes to settle
+   * - ramp4, two seeds
+     - 4 ns ramp, start released at 90 % of the supply
+     - a ramp slow enough for the ring to follow its DC state, released while the supply still
+       rises
+   * - latched
+     - supply at vdd, in-phase state set by ``.ic``, start low for 0.2 ns, then high for 0.4 ns
+     - the state of R12 and its release, on nominal devices
+
+Slower ramps add CPU and nothing else, because start holds the ring until the release. The
+seeds (1 and 2) shift the threshold of every VCO transistor (``maklink.mismatch``, 10 mV over
+the square root of the fins). The fast ramps leave vctrl behind, because C1 charges through the
+force switch, and at tt vctrl is still below 0.1 V when start falls in the 1 ns ramp, so
+those cases start the ring at a higher frequency than the latched case.
+
+A case fails if out shows no steady oscillation within 3 ns of the release. Steady means three
+whole periods in a row, each within 5 % of their mean and each with one falling edge at vdd/2
+(``maklink.startup.first_steady_cycle``). The bench prints the time from the release to the
+first rising edge of those periods for every case (``CASE_start_ns``), their frequency
+(``CASE_f_ghz``), ``failures``, the worst start time and ``cpu_s``. The row
+``startup_failures`` holds failures at 0 at every corner.
+
+Results
+-------
+
+``signoff sim signoff/maklink.toml startup --corner X`` at each corner, revision dd3f0a2,
+schematic. Start times are from the release of start, in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - failures
+     - ramp0p1
+     - ramp1
+     - ramp4
+     - latched
+     - worst
+     - latched frequency (GHz)
+     - cpu_s
+   * - tt
+     - 0
+     - 0.283, 0.282
+     - 0.277, 0.276
+     - 0.305, 0.304
+     - 0.313
+     - 0.313
+     - 3.724
+     - 81.1
+   * - ss_cold
+     - 0
+     - 0.036, 0.030
+     - 0.298, 0.297
+     - 0.327, 0.326
+     - 0.338
+     - 0.338
+     - 3.513
+     - 80.1
+   * - ss_hot
+     - 0
+     - 0.060, 0.058
+     - 0.378, 0.376
+     - 0.056, 0.403
+     - 0.057
+     - 0.403
+     - 2.776
+     - 107.9
+   * - ff_cold
+     - 0
+     - 0.224, 0.223
+     - 0.180, 0.171
+     - 0.244, 0.243
+     - 0.252
+     - 0.252
+     - 4.677
+     - 95.8
+   * - ff_hot
+     - 0
+     - 0.025, 0.275
+     - 0.274, 0.272
+     - 0.297, 0.295
+     - 0.039
+     - 0.297
+     - 3.836
+     - 76.2
+
+The start times fall into two groups, a few tens of ps and about 0.3 ns, because the first
+period after the release is either already within 5 % of the next two or one period short of
+it. The ring runs steadily within 0.41 ns of the release at every corner, well inside the
+12 ns before the first search window.
+
+The bench runs at a 3 ps step limit, and at 2 ps at ff_cold, where larger steps lose the time
+step soon after the release (failure note "Start-up bench: time step, cut and CPU").
+
+With ``signoff/faults/fault_startup_path_removed.patch`` applied to a copy (the two start-up
+devices removed, the pin, the inverter and the dummies left), the bench at tt printed
+``failures = 1``. The latched case showed no oscillation within 3 ns of the release, and the
+six ramp cases started 0.10 to 0.20 ns after it, because their seeds break the symmetry of the
+rings. The latched case is therefore what catches the fault. The fault was run at tt only.

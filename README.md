@@ -51,11 +51,14 @@ every corner with its limit and margin, the pins, modes and registers, the area 
 | divider count, every div_sel at its lock frequency and at 6.5 GHz | exact | div bench, every corner (schematic) |
 | PFD overlap into the pump's gate load | 70 ps (95 ps at ss_hot) | pfd bench, every corner (schematic) |
 | VCO range within vctrl 0.2 to 0.5 V | 2.45 to 6.70 GHz, 41 % least band overlap | vco bench at tt (schematic) |
+| VCO start-up from supply ramps of 0.1, 1 and 4 ns (two seeds each) and from the in-phase latched state | 0 failures, steady oscillation 0.03 to 0.41 ns after start falls | startup bench, every corner (schematic), `doc/startup.rst` |
 | whole CI (`bash .ci/run`) on 8 cores | 32.9 minutes, 217 CPU-minutes, SIGNOFF PASS (45 allowed, 30 aimed at) | clean clone, `doc/bench_time.rst` |
 
 Every figure in the table comes from the whole `signoff run` of `bash .ci/run` on a clean
 clone of revision c381db4, except the doubled-wire row, which `make wire2x` made on revision
-8e39e26 with the same analog netlists. The random jitter estimate has its own notes
+8e39e26 with the same analog netlists, and the start-up row, which comes from `signoff sim
+signoff/maklink.toml startup --corner X` at every corner on revision dd3f0a2. The random
+jitter estimate has its own notes
 (`doc/jitter.rst`), and so has the controller's OpenROAD flow (`doc/flow.rst`).
 
 The loop bench runs in the two parts that the specification allows when the whole
@@ -64,7 +67,8 @@ VCO and divider fitted at the corner and ten reference cycles of the whole trans
 started in lock. The timing, the split and the figures at each corner are in the loop bench
 notes (`doc/loop_bench.rst`). The loop model (`maklink/model.py`, `doc/model.rst`) and the
 calibration controller (`rtl/pll_ctrl.sv`, `doc/controller.rst`) are described in their own
-notes, the pump in `doc/pump.rst`, and the duty-cycle corrector in `doc/dcc.rst`.
+notes, the pump in `doc/pump.rst`, the duty-cycle corrector in `doc/dcc.rst`, and the VCO's
+start-up path and its bench in `doc/startup.rst`.
 
 ![Settling run at tt](doc/img/datasheet_lock.png)
 
@@ -94,7 +98,7 @@ error and the model's agreement. `make model` fits the loop model at `CORNER` an
 bandwidth, phase margin, cold-start lock and the random jitter estimate for each N. `make
 logic` runs the controller's cocotb bench and reset test in Icarus, which must be installed. `make test` runs the tests of
 the measurement code and the model. `make vco`, `make div`, `make pump`, `make pfd`,
-`make bias`, `make dcc` and `make spur` run the block benches at `CORNER`.
+`make bias`, `make dcc`, `make spur` and `make startup` run the block benches at `CORNER`.
 `make flow` takes the controller through the stock OpenROAD flow for ASAP7 and prints its
 slack at the slow and fast Liberty corners, the router's violations, area and cell count
 (`doc/flow.rst`).
