@@ -20,8 +20,8 @@ TAP_OHMS = 250
 # the rail's own settling, and 4 ns is slow enough that the ring tracks its DC state. On the
 # slow ramp start is released at 90 % of the supply, so an in-phase state that forms while the
 # supply is still rising is seen as well. Slower ramps cost CPU and add nothing, since start
-# holds the ring until the release. vctrl lags the fast ramps (0.1 V at the release at tt),
-# because C1 charges through the force switch.
+# holds the ring until the release. vctrl lags the fast ramps (below 0.1 V at the release at
+# tt), because C1 charges through the force switch.
 RAMPS = {"ramp0p1": (0.1e-9, None), "ramp1": (1e-9, None), "ramp4": (4e-9, 0.9)}
 SEEDS = (1, 2)
 MISMATCH_CELLS = ("vco",)
@@ -30,12 +30,16 @@ RELEASE_AFTER_RAMP = 0.1e-9
 # latched case: in phase for 0.2 ns with start low, then a 0.4 ns start pulse
 LATCHED_PULSE = (0.2e-9, 0.6e-9)
 
+# The high ring nodes are set near the rail (0.42 V at tt), not at vdd. With vdd there the
+# operating point failed at ss_hot without the start-up devices.
+LATCHED_HIGH = 0.6
+
 # a case fails without steady oscillation at out this long after the release
 LIMIT = 3e-9
 
 # A run that loses its time step goes again at the finer step. At 4 ps most cases lost it at tt
-# and ff_hot, and at ff_cold every case lost it at 3 and 2.5 ps soon after the release, as the
-# VCO bench's fast bands do (failure note "Start-up bench: time step").
+# and ff_hot, and at ff_cold every case lost it at 3 ps soon after the release, as the VCO
+# bench's fast bands do (failure note "Start-up bench: time step, cut and CPU").
 MAX_STEP = {"ff_cold": "2p"}
 DEFAULT_STEP = "3p"
 RETRY_STEP = {"ff_cold": "1.5p"}
@@ -93,6 +97,7 @@ cw_vctrl vctrl 0 {{3e-15*wire_scale}}
 cw_cnt cnt_clk 0 {{1e-15*wire_scale}}
 cw_dcc dcc_out 0 {{1e-15*wire_scale}}
 cw_clk clk_out 0 {{1e-15*wire_scale}}
+cw_fb fb 0 {{1e-15*wire_scale}}
 cpin clk_out 0 50f
 {initial}
 
@@ -110,7 +115,7 @@ def cases(vdd):
         release = ramp * share if share else ramp + RELEASE_AFTER_RAMP
         for seed in SEEDS:
             listed.append((f"{name}_s{seed}", seed, ramp, release, 0.0, ""))
-    high = f"{vdd}"
+    high = f"{LATCHED_HIGH * vdd:.4f}"
     latched = (f".ic v(xvco.a1)=0 v(xvco.b1)=0 v(xvco.a2)={high} v(xvco.b2)={high}\n"
                f".ic v(xvco.a3)=0 v(xvco.b3)=0 v(xvco.a4)={high} v(xvco.b4)={high}")
     listed.append(("latched", None, None, LATCHED_PULSE[1], LATCHED_PULSE[0], latched))
@@ -118,8 +123,8 @@ def cases(vdd):
 
 
 def run_case(case, netlists, vdd, folder, corner_name):
-    """Time from the release of start to the first steady cycle at out, None when the ring did
-    not oscillate steadily within LIMIT."""
+    """The case's name, the time from the release of start to the first steady cycle at out and
+    that cycle (both None when the ring did not oscillate steadily within LIMIT)."""
     name, seed, ramp, release, start_rise, initial = case
     netlist = netlists[seed]
     stop = release + LIMIT
