@@ -30,9 +30,10 @@ RELEASE_AFTER_RAMP = 0.1e-9
 # latched case: in phase for 0.2 ns with start low, then a 0.4 ns start pulse
 LATCHED_PULSE = (0.2e-9, 0.6e-9)
 
-# The high ring nodes are set near the rail (0.42 V at tt), not at vdd. With vdd there the
-# operating point failed at ss_hot without the start-up devices.
-LATCHED_HIGH = 0.6
+# a1 and b1 held low for the operating point set the in-phase state, and the solver finds the
+# rest of the ring. With the other six nodes held as well (high ones at vdd or at 0.6 vdd) the
+# operating point failed at ss_hot, with or without the start-up devices.
+LATCHED = ".ic v(xvco.a1)=0 v(xvco.b1)=0"
 
 # a case fails without steady oscillation at out this long after the release
 LIMIT = 3e-9
@@ -108,17 +109,14 @@ cpin clk_out 0 50f
 """
 
 
-def cases(vdd):
+def cases():
     """(name, seed, ramp, release, start rise, initial conditions) of every case."""
     listed = []
     for name, (ramp, share) in RAMPS.items():
         release = ramp * share if share else ramp + RELEASE_AFTER_RAMP
         for seed in SEEDS:
             listed.append((f"{name}_s{seed}", seed, ramp, release, 0.0, ""))
-    high = f"{LATCHED_HIGH * vdd:.4f}"
-    latched = (f".ic v(xvco.a1)=0 v(xvco.b1)=0 v(xvco.a2)={high} v(xvco.b2)={high}\n"
-               f".ic v(xvco.a3)=0 v(xvco.b3)=0 v(xvco.a4)={high} v(xvco.b4)={high}")
-    listed.append(("latched", None, None, LATCHED_PULSE[1], LATCHED_PULSE[0], latched))
+    listed.append(("latched", None, None, LATCHED_PULSE[1], LATCHED_PULSE[0], LATCHED))
     return listed
 
 
@@ -162,7 +160,7 @@ def main():
             return case[0], None, None
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(guarded, cases(vdd)))
+        results = list(pool.map(guarded, cases()))
 
     delays = {}
     for name, delay, found in results:
