@@ -40,7 +40,8 @@ LIMIT = 3e-9
 
 # A run that loses its time step goes again at the finer step. At 4 ps most cases lost it at tt
 # and ff_hot, and at ff_cold every case lost it at 3 ps soon after the release, as the VCO
-# bench's fast bands do (failure note "Start-up bench: time step, cut and CPU").
+# bench's fast bands do (failure note "Start-up bench: time step, cut, operating point and
+# CPU").
 MAX_STEP = {"ff_cold": "2p"}
 DEFAULT_STEP = "3p"
 RETRY_STEP = {"ff_cold": "1.5p"}

@@ -83,7 +83,8 @@ the mid tap as in BIAS, through the filter cell's force switches from a source a
      - a ramp slow enough for the ring to follow its DC state, released while the supply still
        rises
    * - latched
-     - supply at vdd, in-phase state set by ``.ic``, start low for 0.2 ns, then high for 0.4 ns
+     - supply at vdd, a1 and b1 held low for the operating point (``.ic``), which gives the
+       in-phase state, then start low for 0.2 ns and high for 0.4 ns
      - the state of R12 and its release, on nominal devices
 
 Slower ramps add CPU and nothing else, because start holds the ring until the release. The
@@ -102,7 +103,7 @@ first rising edge of those periods for every case (``CASE_start_ns``), their fre
 Results
 -------
 
-``signoff sim signoff/maklink.toml startup --corner X`` at each corner, revision dd3f0a2,
+``signoff sim signoff/maklink.toml startup --corner X`` at each corner, revision d77a2c8,
 schematic. Start times are from the release of start, in ns.
 
 .. list-table::
@@ -122,19 +123,19 @@ schematic. Start times are from the release of start, in ns.
      - 0.283, 0.282
      - 0.277, 0.276
      - 0.305, 0.304
-     - 0.313
-     - 0.313
+     - 0.312
+     - 0.312
      - 3.724
-     - 81.1
+     - 87.4
    * - ss_cold
      - 0
      - 0.036, 0.030
      - 0.298, 0.297
      - 0.327, 0.326
-     - 0.338
-     - 0.338
+     - 0.335
+     - 0.335
      - 3.513
-     - 80.1
+     - 79.1
    * - ss_hot
      - 0
      - 0.060, 0.058
@@ -143,16 +144,16 @@ schematic. Start times are from the release of start, in ns.
      - 0.057
      - 0.403
      - 2.776
-     - 107.9
+     - 96.1
    * - ff_cold
      - 0
      - 0.224, 0.223
      - 0.180, 0.171
      - 0.244, 0.243
-     - 0.252
-     - 0.252
+     - 0.250
+     - 0.250
      - 4.677
-     - 95.8
+     - 143.0
    * - ff_hot
      - 0
      - 0.025, 0.275
@@ -161,18 +162,23 @@ schematic. Start times are from the release of start, in ns.
      - 0.039
      - 0.297
      - 3.836
-     - 76.2
+     - 103.3
 
 The start times fall into two groups, a few tens of ps and about 0.3 ns, because the first
 period after the release is either already within 5 % of the next two or one period short of
 it. The ring runs steadily within 0.41 ns of the release at every corner, well inside the
 12 ns before the first search window.
 
-The bench runs at a 3 ps step limit, and at 2 ps at ff_cold, where larger steps lose the time
-step soon after the release (failure note "Start-up bench: time step, cut and CPU").
+cpu_s depends on how busy the machine is. These runs shared it with other benches, and the
+same ramp cases took 95.8 CPU-seconds at ff_cold and 76.2 at ff_hot on revision dd3f0a2, on a
+quieter machine, against 143.0 and 103.3 here. ff_cold costs most, because it runs at a 2 ps
+step limit, where larger steps lose the time step soon after the release (failure note
+"Start-up bench: time step, cut, operating point and CPU"). The other corners run at 3 ps.
 
 With ``signoff/faults/fault_startup_path_removed.patch`` applied to a copy (the two start-up
-devices removed, the pin, the inverter and the dummies left), the bench at tt printed
-``failures = 1``. The latched case showed no oscillation within 3 ns of the release, and the
-six ramp cases started 0.10 to 0.20 ns after it, because their seeds break the symmetry of the
-rings. The latched case is therefore what catches the fault. The fault was run at tt only.
+devices removed, the pin, the inverter and the dummies left), the bench printed
+``failures = 1`` at tt and at ss_hot (revision d77a2c8), and at ff_cold (revision dd3f0a2,
+where the latched case still held all eight ring nodes for its operating point). Each time
+the latched case showed no oscillation within 3 ns of the release, while the six ramp cases
+started 0.02 to 0.33 ns after it, because their seeds break the symmetry of the rings. The
+latched case is therefore what catches the fault.

@@ -57,7 +57,7 @@ every corner with its limit and margin, the pins, modes and registers, the area 
 Every figure in the table comes from the whole `signoff run` of `bash .ci/run` on a clean
 clone of revision c381db4, except the doubled-wire row, which `make wire2x` made on revision
 8e39e26 with the same analog netlists, and the start-up row, which comes from `signoff sim
-signoff/maklink.toml startup --corner X` at every corner on revision dd3f0a2. The random
+signoff/maklink.toml startup --corner X` at every corner on revision d77a2c8. The random
 jitter estimate has its own notes
 (`doc/jitter.rst`), and so has the controller's OpenROAD flow (`doc/flow.rst`).
 

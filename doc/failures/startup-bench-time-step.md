@@ -1,4 +1,4 @@
-# Start-up bench: time step, cut and CPU
+# Start-up bench: time step, cut, operating point and CPU
 
 The first run at tt printed a failure for all seven cases. Each run was cut at the rising
 edge that closes the steady cycles, and the waveform kept up to that time no longer held the
@@ -18,3 +18,9 @@ names is not the cause. 1 fF of wire on the tie nets, gmin = 1e-10 and itl4 = 10
 either (whole bench at ff_cold each). The latched case ran at 2 ps and at 1.5 ps. The VCO bench
 runs at 1.5 ps in its fast bands for the same reason. The bench now runs at 3 ps, and at 2 ps at ff_cold, and a run
 that loses its step goes again at 2 ps (1.5 ps at ff_cold).
+
+The latched case first held all eight ring nodes for its operating point, the high ones at
+vdd. With the start-up devices removed that operating point failed at ss_hot with every solver
+setting the project uses (``spice.SOLVER_OPTIONS``), and with the high nodes at 0.6 vdd it
+failed at ss_hot with the devices in place. Holding only a1 and b1 low sets the same in-phase
+state. It solved at every corner with the devices, and at tt and ss_hot without them.
