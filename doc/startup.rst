@@ -11,21 +11,21 @@ never oscillates, cnt_clk never runs and the controller cannot calibrate.
 Start-up path
 -------------
 
-The VCO has a start pin (active high, the last port of the subcircuit). While start is high,
-a 48-fin NMOS pulls a1 down and a 48-fin PMOS from vdd pulls b1 up. The main stages still
-fight them, and in a deck run by hand at tt (band 4, schematic) the held ring sat at
-a1 = 0.25 V, b1 = 0.23 V, a2 = 0.50 V and b2 = 0.05 V. That is antiphase from the second stage on, which is the state the benches' kick
-(a1 at 0 V, b1 at vdd) also leads to, and the ring runs once start falls. An off PMOS on a1 and
-an off NMOS on b1 match the drain loads of the two nodes, so the rings stay copies of each
-other and out and outb keep their duty. The inverter that makes the PMOS gate is inside the
-VCO.
+The VCO has a start pin (active high, the last port of the subcircuit). While start is high, a
+48-fin NMOS pulls a1 down and a 48-fin PMOS from vdd pulls b1 up. The main stages still fight
+them, and in a deck run by hand at tt (band 4, schematic) the held ring sat at a1 = 0.25 V, b1 =
+0.23 V, a2 = 0.50 V and b2 = 0.05 V. That is antiphase from the second stage on, which is the
+state the benches' kick (a1 at 0 V, b1 at vdd) also leads to, and the ring runs once start
+falls. An off PMOS on a1 and an off NMOS on b1 match the drain loads of the two nodes, so the
+rings stay copies of each other and out and outb keep their duty. The inverter that makes the
+PMOS gate is inside the VCO.
 
-The controller drives start (``doc/controller.rst``). It is high in reset and through the
-16 cycles of BIAS, and falls one clk_ref cycle after SEARCH begins, three cycles (12 ns)
-before the first window opens. If a search window still finds cnt_clk stopped, the controller goes
-back through BIAS once with start high again, and sets cal_fail only at a second time-out. In
-the analog top level (``spice/pll_top.sp``) start is a port, and every bench that instantiates
-the VCO alone ties it low with a kit TIELO cell.
+The controller drives start (``doc/controller.rst``). It is high in reset and through the 16
+cycles of BIAS, and falls one clk_ref cycle after SEARCH begins, three cycles (12 ns) before the
+first window opens. If a search window still finds cnt_clk stopped, the controller goes back
+through BIAS once with start high again, and sets cal_fail only at a second time-out. In the
+analog top level (``spice/pll_top.sp``) start is a port, and every bench that instantiates the
+VCO alone ties it low with a kit TIELO cell.
 
 The devices add drain capacitance to a1 and b1 and slow the ring a little. The VCO bench
 before and after the change (schematic, every band and vctrl point it runs):

@@ -13,11 +13,11 @@ Steps of 4 ps would have saved about a third of the held part of each run, but t
 time step in most cases at tt and ff_hot and in every case at ff_cold. At ff_cold every case
 also lost it at 3 ps soon after the release, and the latched case lost it at 2.5 ps, with gear
 at 4 ps and with reltol = 1e-4. ngspice named a node inside a kit tie cell each time, and the
-tap node once the tie cells were replaced by sources in a copy of the deck, so the node it
-names is not the cause. 1 fF of wire on the tie nets, gmin = 1e-10 and itl4 = 100 did not help
-either (whole bench at ff_cold each). The latched case ran at 2 ps and at 1.5 ps. The VCO bench
-runs at 1.5 ps in its fast bands for the same reason. The bench now runs at 3 ps, and at 2 ps at ff_cold, and a run
-that loses its step goes again at 2 ps (1.5 ps at ff_cold).
+tap node once the tie cells were replaced by sources in a copy of the deck, so the node it names
+is not the cause. 1 fF of wire on the tie nets, gmin = 1e-10 and itl4 = 100 did not help either
+(whole bench at ff_cold each). The latched case ran at 2 ps and at 1.5 ps. The VCO bench runs at
+1.5 ps in its fast bands for the same reason. The bench now runs at 3 ps, and at 2 ps at
+ff_cold, and a run that loses its step goes again at 2 ps (1.5 ps at ff_cold).
 
 The latched case first held all eight ring nodes for its operating point, the high ones at
 vdd. With the start-up devices removed that operating point failed at ss_hot with every solver
