@@ -450,9 +450,9 @@ module pll_ctrl #(
           state <= HOLD;
         end
 
-      // A ring that woke up with both halves in phase does not run, so the first search window
-      // of a calibration that finds cnt_clk stopped sends it back through BIAS, where start
-      // breaks that state. Only a second stop fails the calibration.
+      // A ring that woke up with both halves in phase does not run. A search window that finds
+      // cnt_clk stopped therefore sends the calibration back through BIAS once, where start
+      // breaks that state, and only a second stop fails it.
       end else if (meas_timeout && state == SEARCH && !retried_q) begin
         state      <= BIAS;
         wait_timer <= 8'(BIAS_WAIT - 1);
