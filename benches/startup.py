@@ -17,12 +17,12 @@ EDGE = 20e-12
 TAP_OHMS = 250
 
 # Ramps from 0 V: 0.1 ns is faster than the ring nodes and the rail can follow, 1 ns is about
-# the rail's own settling, and 4 ns is slow enough that the ring tracks its DC state. On the
+# the rail's own settling, and 3 ns is slow enough that the ring tracks its DC state. On the
 # slow ramp start is released at 90 % of the supply, so an in-phase state that forms while the
 # supply is still rising is seen as well. Slower ramps cost CPU and add nothing, since start
 # holds the ring until the release. vctrl lags the fast ramps (below 0.1 V at the release at
 # tt), because C1 charges through the force switch.
-RAMPS = {"ramp0p1": (0.1e-9, None), "ramp1": (1e-9, None), "ramp4": (4e-9, 0.9)}
+RAMPS = {"ramp0p1": (0.1e-9, None), "ramp1": (1e-9, None), "ramp3": (3e-9, 0.9)}
 SEEDS = (1, 2)
 MISMATCH_CELLS = ("vco",)
 RELEASE_AFTER_RAMP = 0.1e-9
