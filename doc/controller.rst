@@ -198,7 +198,7 @@ The VCO's eight main stages also form a latch, and the ring can wake up with bot
 phase and never run (see the start-up notes, ``doc/startup.rst``). The controller drives the
 VCO's start input, which breaks that state while it is high. start is high in reset and in
 BIAS, and it falls one clk_ref cycle after SEARCH begins, three cycles (12 ns) before the
-first window opens. The start-up bench sees the ring running within 0.41 ns of the release at
+first window opens. The start-up bench sees the ring running within 0.40 ns of the release at
 every corner.
 
 If a window of the band search times out, the controller goes back through BIAS once, with

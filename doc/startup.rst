@@ -78,8 +78,8 @@ the mid tap as in BIAS, through the filter cell's force switches from a source a
    * - ramp1, two seeds
      - 1 ns ramp, start high until 0.1 ns after it
      - a ramp about as long as the rail takes to settle
-   * - ramp4, two seeds
-     - 4 ns ramp, start released at 90 % of the supply
+   * - ramp3, two seeds
+     - 3 ns ramp, start released at 90 % of the supply
      - a ramp slow enough for the ring to follow its DC state, released while the supply still
        rises
    * - latched
@@ -103,7 +103,7 @@ first rising edge of those periods for every case (``CASE_start_ns``), their fre
 Results
 -------
 
-``signoff sim signoff/maklink.toml startup --corner X`` at each corner, revision d77a2c8,
+``signoff sim signoff/maklink.toml startup --corner X`` at each corner, revision c518505,
 schematic. Start times are from the release of start, in ns.
 
 .. list-table::
@@ -113,7 +113,7 @@ schematic. Start times are from the release of start, in ns.
      - failures
      - ramp0p1
      - ramp1
-     - ramp4
+     - ramp3
      - latched
      - worst
      - latched frequency (GHz)
@@ -122,63 +122,64 @@ schematic. Start times are from the release of start, in ns.
      - 0
      - 0.283, 0.282
      - 0.277, 0.276
-     - 0.305, 0.304
+     - 0.299, 0.298
      - 0.312
      - 0.312
      - 3.724
-     - 87.4
+     - 80.0
    * - ss_cold
      - 0
      - 0.036, 0.030
      - 0.298, 0.297
-     - 0.327, 0.326
+     - 0.320, 0.319
      - 0.335
      - 0.335
      - 3.513
-     - 79.1
+     - 75.5
    * - ss_hot
      - 0
      - 0.060, 0.058
      - 0.378, 0.376
-     - 0.056, 0.403
+     - 0.055, 0.396
      - 0.057
-     - 0.403
+     - 0.396
      - 2.776
-     - 96.1
+     - 99.5
    * - ff_cold
      - 0
      - 0.224, 0.223
      - 0.180, 0.171
-     - 0.244, 0.243
+     - 0.240, 0.239
      - 0.250
      - 0.250
      - 4.677
-     - 143.0
+     - 95.8
    * - ff_hot
      - 0
      - 0.025, 0.275
      - 0.274, 0.272
-     - 0.297, 0.295
+     - 0.291, 0.290
      - 0.039
-     - 0.297
+     - 0.291
      - 3.836
-     - 103.3
+     - 53.5
 
 The start times fall into two groups, a few tens of ps and about 0.3 ns, because the first
 period after the release is either already within 5 % of the next two or one period short of
-it. The ring runs steadily within 0.41 ns of the release at every corner, well inside the
+it. The ring runs steadily within 0.40 ns of the release at every corner, well inside the
 12 ns before the first search window.
 
 cpu_s depends on how busy the machine is. These runs shared it with other benches, and the
-same ramp cases took 95.8 CPU-seconds at ff_cold and 76.2 at ff_hot on revision dd3f0a2, on a
-quieter machine, against 143.0 and 103.3 here. ff_cold costs most, because it runs at a 2 ps
-step limit, where larger steps lose the time step soon after the release (failure note
-"Start-up bench: time step, cut, operating point and CPU"). The other corners run at 3 ps.
+same command at ff_cold took 117.6 CPU-seconds in a run a few minutes earlier, when the
+machine was busier, against 95.8 here. ff_cold costs most, because it runs at a 2 ps step
+limit, where larger steps lose the time step soon after the release (failure note "Start-up
+bench: time step, cut, operating point and CPU"). The other corners run at 3 ps.
 
 With ``signoff/faults/fault_startup_path_removed.patch`` applied to a copy (the two start-up
 devices removed, the pin, the inverter and the dummies left), the bench printed
-``failures = 1`` at tt and at ss_hot (revision d77a2c8), and at ff_cold (revision dd3f0a2,
-where the latched case still held all eight ring nodes for its operating point). Each time
-the latched case showed no oscillation within 3 ns of the release, while the six ramp cases
-started 0.02 to 0.33 ns after it, because their seeds break the symmetry of the rings. The
-latched case is therefore what catches the fault.
+``failures = 1`` at tt (revision c518505). The latched case showed no oscillation within 3 ns
+of the release, while the six ramp cases started 0.11 to 0.20 ns after it, because their
+seeds break the symmetry of the rings. The latched case is therefore what catches the fault.
+Earlier versions of the bench caught it the same way at ss_hot (revision d77a2c8, 4 ns slow
+ramp) and at ff_cold (revision dd3f0a2, 4 ns slow ramp, all eight ring nodes held for the
+latched operating point).

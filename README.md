@@ -51,13 +51,13 @@ every corner with its limit and margin, the pins, modes and registers, the area 
 | divider count, every div_sel at its lock frequency and at 6.5 GHz | exact | div bench, every corner (schematic) |
 | PFD overlap into the pump's gate load | 70 ps (95 ps at ss_hot) | pfd bench, every corner (schematic) |
 | VCO range within vctrl 0.2 to 0.5 V | 2.45 to 6.70 GHz, 41 % least band overlap | vco bench at tt (schematic) |
-| VCO start-up from supply ramps of 0.1, 1 and 4 ns (two seeds each) and from the in-phase latched state | 0 failures, steady oscillation 0.03 to 0.41 ns after start falls | startup bench, every corner (schematic), `doc/startup.rst` |
+| VCO start-up from supply ramps of 0.1, 1 and 3 ns (two seeds each) and from the in-phase latched state | 0 failures, steady oscillation 0.03 to 0.40 ns after start falls | startup bench, every corner (schematic), `doc/startup.rst` |
 | whole CI (`bash .ci/run`) on 8 cores | 32.9 minutes, 217 CPU-minutes, SIGNOFF PASS (45 allowed, 30 aimed at) | clean clone, `doc/bench_time.rst` |
 
 Every figure in the table comes from the whole `signoff run` of `bash .ci/run` on a clean
 clone of revision c381db4, except the doubled-wire row, which `make wire2x` made on revision
 8e39e26 with the same analog netlists, and the start-up row, which comes from `signoff sim
-signoff/maklink.toml startup --corner X` at every corner on revision d77a2c8. The random
+signoff/maklink.toml startup --corner X` at every corner on revision c518505. The random
 jitter estimate has its own notes
 (`doc/jitter.rst`), and so has the controller's OpenROAD flow (`doc/flow.rst`).
 

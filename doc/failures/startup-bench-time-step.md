@@ -7,7 +7,8 @@ time point after that edge.
 
 With 3 ps steps the bench took 105.5 CPU-seconds at tt and 129.8 at ss_hot, over the 120
 allowed a corner. Three steady cycles in place of four, a 4 ns slow ramp in place of 5 ns, a
-shorter latched pulse and a slower poll of the raw file brought ss_hot to 107.9.
+shorter latched pulse and a slower poll of the raw file brought ss_hot to 107.9. ff_cold then
+took 143.0 on a busy machine, and a 3 ns slow ramp brought it to 95.8 to 117.6.
 
 Steps of 4 ps would have saved about a third of the held part of each run, but they lost the
 time step in most cases at tt and ff_hot and in every case at ff_cold. At ff_cold every case
