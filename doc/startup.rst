@@ -177,9 +177,7 @@ bench: time step, cut, operating point and CPU"). The other corners run at 3 ps.
 
 With ``signoff/faults/fault_startup_path_removed.patch`` applied to a copy (the two start-up
 devices removed, the pin, the inverter and the dummies left), the bench printed
-``failures = 1`` at tt (revision c518505). The latched case showed no oscillation within 3 ns
-of the release, while the six ramp cases started 0.11 to 0.20 ns after it, because their
-seeds break the symmetry of the rings. The latched case is therefore what catches the fault.
-Earlier versions of the bench caught it the same way at ss_hot (revision d77a2c8, 4 ns slow
-ramp) and at ff_cold (revision dd3f0a2, 4 ns slow ramp, all eight ring nodes held for the
-latched operating point).
+``failures = 1`` at tt, ss_hot and ff_cold (revision c518505). Each time the latched case
+showed no oscillation within 3 ns of the release, while the six ramp cases started 0.02 to
+0.32 ns after it, because their seeds break the symmetry of the rings. The latched case is
+therefore what catches the fault. The fault was not run at ss_cold and ff_hot.
