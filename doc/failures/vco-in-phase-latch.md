@@ -38,4 +38,5 @@ preset and filter of the project. The start-up devices moved the tuning curves b
 −0.42 % at tt (start-up notes).
 
 The start-up bench checks the fix at every corner. With the two start-up devices removed
-(`signoff/faults/fault_startup_path_removed.patch`) its latched case stays stuck at tt.
+(`signoff/faults/fault_startup_path_removed.patch`) its latched case stays stuck at tt,
+ss_hot and ff_cold.
