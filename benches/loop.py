@@ -19,33 +19,28 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from maklink import spice, waveform  # noqa: E402
+from maklink.model import DIVIDE  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
-DIVIDE = 18
-DIV_SEL = 2
 
-# Preset band and vctrl for each corner. The band puts 4.5 GHz near the end of the vctrl
-# window where the pump's net charge a cycle is larger, except at tt, where no band locks
-# inside the window near that end. The preset vctrl sits a few tens of mV inside the lock
-# point, so the loop has to pull in. The ss_cold tail is the slowest and gets a longer run.
-# At ss_hot 0.9 ps of tail was left at 500 ns, and at ff_hot, where the tail is gone by
-# 450 ns, the fit over 500 ns once came out uncertain. Either repeated the run at 750 ns, so
-# both run to 650 ns at once.
+# Preset divider, band, pump code, vctrl and phase step for each corner. Every corner runs its
+# own N and step sign, so that CI covers both signs and all three N. A positive step puts the
+# reference edge first (feedback minus reference is +100 ps at the step).
 PRESETS = {
-    "tt": {"band": 4, "icp": 36, "vctrl": 0.41, "end": "high"},
-    "ss_cold": {"band": 3, "icp": 36, "vctrl": 0.38, "end": "high", "stop": 650e-9},
-    "ss_hot": {"band": 1, "icp": 36, "vctrl": 0.25, "end": "low", "stop": 650e-9},
-    "ff_cold": {"band": 10, "icp": 36, "vctrl": 0.275, "end": "low"},
-    "ff_hot": {"band": 6, "icp": 36, "vctrl": 0.30, "end": "low", "stop": 650e-9},
+    "tt": {"divide": 18, "band": 4, "icp": 36, "vctrl": 0.41, "step": 100e-12},
+    "ss_cold": {"divide": 14, "band": 3, "icp": 36, "vctrl": 0.38, "step": -100e-12, "stop": 650e-9},
+    "ss_hot": {"divide": 16, "band": 1, "icp": 36, "vctrl": 0.25, "step": 100e-12, "stop": 650e-9},
+    "ff_cold": {"divide": 16, "band": 10, "icp": 36, "vctrl": 0.275, "step": 100e-12},
+    "ff_hot": {"divide": 14, "band": 6, "icp": 36, "vctrl": 0.30, "step": -100e-12, "stop": 650e-9},
 }
-FIT_POINTS = {
-    "low": [0.20, 0.24, 0.28, 0.32, 0.36],
-    "high": [0.34, 0.38, 0.42, 0.46, 0.50],
-}
+FIT_SPAN = [-0.08, -0.04, 0.0, 0.04, 0.08]
 
-STEP_ERROR = 100e-12
+# A case outside CI, for example MAKLINK_LOOP_CASE="divide=14 band=8 vctrl=0.43 step_ps=-100",
+# replaces those keys of the corner's preset.
+CASE_OVERRIDE = "MAKLINK_LOOP_CASE"
+
 # The pump's bias, replica and reservoirs come up from power-up with cp_en low for about 60 ns
 # before the reset pair. With the step at 7 ns the pump was still settling through the first
 # 40 ns of the response, and its net charge a cycle drifted by about 10 fC.
@@ -86,8 +81,27 @@ def bits(value, width, prefix):
 
 
 def codes(preset):
+    div_sel = {divide: key for key, divide in DIVIDE.items()}[preset["divide"]]
     return {**bits(preset["band"], 4, "band"), **bits(preset["icp"], 6, "icp"),
-            **bits(DIV_SEL, 2, "div_sel"), "vf0": "lo", "vf1": "lo", "dcc_en": "hi"}
+            **bits(div_sel, 2, "div_sel"), "vf0": "lo", "vf1": "lo", "dcc_en": "hi"}
+
+
+def case(name):
+    """The corner's preset, with the keys of CASE_OVERRIDE replaced."""
+    preset = dict(PRESETS[name])
+    for item in os.environ.get(CASE_OVERRIDE, "").split():
+        key, _, text = item.partition("=")
+        if key in ("divide", "band", "icp"):
+            preset[key] = int(text)
+        elif key == "vctrl":
+            preset[key] = float(text)
+        elif key == "step_ps":
+            preset["step"] = float(text) * 1e-12
+        else:
+            raise SystemExit(f"{CASE_OVERRIDE}: unknown key in {item!r}")
+    if preset["divide"] not in DIVIDE.values():
+        raise SystemExit(f"{CASE_OVERRIDE}: no div_sel gives N = {preset['divide']}")
+    return preset
 
 
 def bench_supplies():
@@ -166,14 +180,17 @@ def raw_transient(stop, max_step, saved, options=""):
 # fit of the transistor VCO at this corner
 
 
-def fit_deck(preset, vctrl, record):
+def fit_deck(preset, points, records):
     pins = codes(preset)
     band = " ".join(pins[f"band{i}"] for i in range(4))
-    return f"""loop vco fit at {vctrl} V
+    runs = "\n".join(f"alter vcontrol dc = {vctrl:.5f}\ntran 1p {FIT_STOP:.6e} 0 {CHECK_MAX_STEP} uic\n"
+                     + spice.wrdata_lines(record, ["v(vco_out)"]) + "destroy all"
+                     for vctrl, record in zip(points, records))
+    return f"""loop vco fit around {preset['vctrl']} V
 {spice.preamble()}
 {bench_supplies()}
 * oscillator with its divider and corrector as loads
-vcontrol vctrl 0 {vctrl}
+vcontrol vctrl 0 {points[0]}
 xvco vdd 0 vctrl {band} vco_out vco_outb vco
 xdiv vdd 0 vco_out {pins['div_sel0']} {pins['div_sel1']} cnt_clk fb div
 xdcc vdd 0 vco_outb hi clk_out dcc_out dcc
@@ -182,21 +199,27 @@ cw_out vco_out 0 {{1e-15*wire_scale}}
 cw_outb vco_outb 0 {{1e-15*wire_scale}}
 cpin clk_out 0 50f
 .ic v(xvco.a1)=0
-{transient(FIT_STOP, CHECK_MAX_STEP, record, ['v(vco_out)'])}"""
+.option method=trap
+
+.control
+{runs}
+.endc
+.end
+"""
 
 
 def fit_vco(folder, preset, vdd):
-    """Quadratic fit of VCO frequency (Hz) against vctrl about the preset."""
-    points = FIT_POINTS[preset["end"]]
+    """Quadratic fit of VCO frequency (Hz) against vctrl about the preset, from one deck."""
+    points = [preset["vctrl"] + offset for offset in FIT_SPAN]
+    records = [f"fit{index}.txt" for index in range(len(points))]
+    spice.run("loop_fit", fit_deck(preset, points, records), folder)
     frequencies = []
-    spice.run_many([(f"loop_fit{index}", fit_deck(preset, vctrl, f"fit{index}.txt"), folder)
-                    for index, vctrl in enumerate(points)])
-    for index in range(len(points)):
-        time, columns = spice.read_wrdata(folder / f"fit{index}.txt", ["v(vco_out)"])
+    for record in records:
+        time, columns = spice.read_wrdata(folder / record, ["v(vco_out)"])
         edges = waveform.crossings(time, columns["v(vco_out)"], vdd / 2, "rise")
         periods = (np.sum(edges >= FIT_START) - 1) // 2 * 2
         frequencies.append(waveform.frequency(time, columns["v(vco_out)"], vdd / 2, start=FIT_START, cycles=periods))
-    offsets = np.array(points) - preset["vctrl"]
+    offsets = np.array(FIT_SPAN)
     coefficients = np.polyfit(offsets, frequencies, 2)
     residual = np.max(np.abs(np.polyval(coefficients, offsets) - frequencies) / frequencies)
     return coefficients[::-1], np.array(frequencies), residual
@@ -206,26 +229,26 @@ def fit_vco(folder, preset, vdd):
 # settling run: transistor PFD, pump, filter and bias around the fitted oscillator
 
 
-def reset_edge(fit):
-    """The feedback edges come every DIVIDE/a0 while the pump is held off, so the first
-    reference edge is placed on the first feedback edge, one such interval before the step."""
-    return STEP_EDGE + STEP_ERROR - DIVIDE / fit[0]
+def reset_edge(preset, fit):
+    """The feedback edges come every N/a0 while the pump is held off, so the first reference
+    edge is placed on the first feedback edge, one such interval before the step."""
+    return STEP_EDGE + preset["step"] - preset["divide"] / fit[0]
 
 
-def feedback_times(fit, stop):
+def feedback_times(preset, fit, stop):
     """Feedback edges, rising and falling, while vctrl stays at the preset: every half divider
-    period of the fitted oscillator, with a rising edge STEP_ERROR after STEP_EDGE."""
-    half = DIVIDE / 2 / fit[0]
-    rise = STEP_EDGE + STEP_ERROR
+    period of the fitted oscillator, with a rising edge the preset's step after STEP_EDGE."""
+    half = preset["divide"] / 2 / fit[0]
+    rise = STEP_EDGE + preset["step"]
     count = int(np.floor(rise / half))
     return [rise - index * half for index in range(count, -1, -1) if rise - index * half < stop]
 
 
-def grid_windows(fit, stop):
+def grid_windows(preset, fit, stop):
     """Time windows of fine steps, merged and in order: power-up, the cp_en release, each
     feedback edge up to the step and each reference edge, rising and falling."""
-    first = reset_edge(fit)
-    centres = [first + CP_EN_DELAY] + feedback_times(fit, STEP_EDGE + STEP_ERROR + PERIOD / 4)
+    first = reset_edge(preset, fit)
+    centres = [first + CP_EN_DELAY] + feedback_times(preset, fit, STEP_EDGE + preset["step"] + PERIOD / 4)
     for edge in reference_times([first, STEP_EDGE], stop):
         centres += [edge, edge + PERIOD / 2]
     windows = [(0.0, 0.3e-9)] + [(centre - GRID_BEFORE, centre + GRID_AFTER) for centre in sorted(centres)]
@@ -270,13 +293,13 @@ def outside_windows(edges, windows):
     return edges[~inside]
 
 
-def stray_edges(edges, fit, stop):
+def stray_edges(edges, preset, fit, stop):
     """Feedback EDGES (rising and falling) of a settling run on the time grid that fell
     outside its windows. The power-up glitch is left out, and so are edges in the last quarter
     period, which no reference edge follows."""
     edges = np.asarray(edges, dtype=float)
     edges = edges[(edges > 0.3e-9) & (edges < stop - PERIOD / 4)]
-    return outside_windows(edges, grid_windows(fit, stop))
+    return outside_windows(edges, grid_windows(preset, fit, stop))
 
 
 def settle_deck(preset, fit, record, probes, stop, state=(), sample=0.0, fine=False):
@@ -284,12 +307,13 @@ def settle_deck(preset, fit, record, probes, stop, state=(), sample=0.0, fine=Fa
     icp = " ".join(pins[f"icp{i}"] for i in range(6))
     a0, a1, a2 = fit
     vc = preset["vctrl"]
-    nominal = DIVIDE * REFERENCE_HZ
-    first = reset_edge(fit)
-    # phase in VCO cycles, so that a feedback edge comes STEP_ERROR after STEP_EDGE, taken
+    divide = preset["divide"]
+    nominal = divide * REFERENCE_HZ
+    first = reset_edge(preset, fit)
+    # phase in VCO cycles, so that a feedback edge comes the step after STEP_EDGE, taken
     # modulo the divider so that the phase node stays small
-    phase0 = (2 * DIVIDE - a0 * (STEP_EDGE + STEP_ERROR)) % DIVIDE
-    grid = "" if fine else time_grid(grid_windows(fit, stop))
+    phase0 = (2 * divide - a0 * (STEP_EDGE + preset["step"])) % divide
+    grid = "" if fine else time_grid(grid_windows(preset, fit, stop))
     return f"""loop settling run, behavioural oscillator and divider
 {spice.preamble()}
 {bench_supplies()}
@@ -319,8 +343,8 @@ cw_vtap vtap 0 {{3e-15*wire_scale}}
 bvco 0 phase i = 1e-12*({a0 - nominal:.9e} + {a1:.9e}*(v(vctrl)-{vc}) + {a2:.9e}*(v(vctrl)-{vc})*(v(vctrl)-{vc}))
 cphase phase 0 1p
 
-* behavioural divider by {DIVIDE}, inverted here and restored by a kit inverter
-bdivide fbn 0 v = {{vdd}}/2*(1 - tanh(60*sin(2*pi*({nominal:.6e}*time + v(phase))/{DIVIDE})))
+* behavioural divider by {divide}, inverted here and restored by a kit inverter
+bdivide fbn 0 v = {{vdd}}/2*(1 - tanh(60*sin(2*pi*({nominal:.6e}*time + v(phase))/{divide})))
 xfbdrv 0 vddb fbn fb INVx1_ASAP7_75t_R
 
 * With trap and the default chgtol, ngspice grows the step into the PFD's femtofarad edges
@@ -408,11 +432,11 @@ def settle_run(folder, preset, fit, vdd, stop, fine=False):
     state = {node: measured[f"state{index}"] for index, node in enumerate(nodes)}
     time, columns = spice.read_wrdata(folder / record, probes)
     # edges from the power-up glitch are left out
-    begin = reset_edge(fit) - PERIOD / 2
+    begin = reset_edge(preset, fit) - PERIOD / 2
     ref = waveform.crossings(time, columns["v(ref_in)"], vdd / 2, "rise")
     fb = waveform.crossings(time, columns["v(fb)"], vdd / 2, "rise")
     both = waveform.crossings(time, columns["v(fb)"], vdd / 2, "both")
-    strays = np.array([]) if fine else stray_edges(both, fit, stop)
+    strays = np.array([]) if fine else stray_edges(both, preset, fit, stop)
     ref, fb = ref[ref > begin], fb[fb > begin]
     if ref.size < 2 or fb.size < 2:
         raise waveform.MeasurementError("the settling run has fewer than two reference or feedback edges")
@@ -443,7 +467,7 @@ def settle_run(folder, preset, fit, vdd, stop, fine=False):
     start = ref[-CHECK_CYCLES - 1]
     for name in ["up", "dn"]:
         result[f"{name}_width_ps"] = waveform.pulse_width(time, columns[f"v({name})"], vdd / 2, start) * 1e12
-    series = {"ref_edges": ref, "offsets": offsets, "vctrl": vctrl, "c1top": c1top, "divide": DIVIDE}
+    series = {"ref_edges": ref, "offsets": offsets, "vctrl": vctrl, "c1top": c1top, "divide": preset["divide"]}
     return result, series, strays
 
 
@@ -538,7 +562,7 @@ def transistor_check(folder, preset, vdd, state, offset):
     # the reference leads, so UP wins, vctrl falls and the feedback edge moves earlier
     drop = np.interp(ref[2], time, vctrl_wave) - np.interp(ref[0] - 50e-12, time, vctrl_wave)
     result = {
-        "count_errors": int(sum(abs(count - DIVIDE) for count in counts)),
+        "count_errors": int(sum(abs(count - preset["divide"]) for count in counts)),
         "cycles": len(counts),
         "check_initial_error_ps": float(offsets[0]) * 1e12,
         "check_final_error_ps": float(offsets[-1]) * 1e12,
@@ -586,7 +610,7 @@ def main():
 
     corner = spice.corner()
     vdd = corner["vdd"]
-    preset = PRESETS[corner["name"]]
+    preset = case(corner["name"])
     folder = spice.workdir()
     failures = []
     spice.wire_figure()

@@ -13,6 +13,7 @@ from maklink import waveform  # noqa: E402
 PS = 1e-12
 FIT = (4.572e9, -2.65e9, 1.84e9)
 STOP = 120e-9
+CASES = [{"divide": 18, "step": 100 * PS}, {"divide": 14, "step": -100 * PS}]
 
 
 def grid_points(text):
@@ -20,23 +21,27 @@ def grid_points(text):
     return np.array(numbers[0::2])
 
 
-def test_feedback_times_follow_the_fitted_oscillator():
-    times = np.array(loop.feedback_times(FIT, 70e-9))
-    assert times[-1] == pytest.approx(loop.STEP_EDGE + loop.STEP_ERROR, abs=0.01 * PS)
-    assert np.diff(times) == pytest.approx(loop.DIVIDE / 2 / FIT[0], abs=0.01 * PS)
-    assert 0 <= times[0] < loop.DIVIDE / 2 / FIT[0]
-    assert np.min(np.abs(times - loop.reset_edge(FIT))) < 0.01 * PS
+@pytest.mark.parametrize("preset", CASES)
+def test_feedback_times_follow_the_fitted_oscillator(preset):
+    times = np.array(loop.feedback_times(preset, FIT, 70e-9))
+    half = preset["divide"] / 2 / FIT[0]
+    assert times[-1] == pytest.approx(loop.STEP_EDGE + preset["step"], abs=0.01 * PS)
+    assert np.diff(times) == pytest.approx(half, abs=0.01 * PS)
+    assert 0 <= times[0] < half
+    assert np.min(np.abs(times - loop.reset_edge(preset, FIT))) < 0.01 * PS
 
 
-def test_windows_hold_every_planned_edge():
-    windows = loop.grid_windows(FIT, STOP)
+@pytest.mark.parametrize("preset", CASES)
+def test_windows_hold_every_planned_edge(preset):
+    windows = loop.grid_windows(preset, FIT, STOP)
     starts = np.array([begin for begin, _ in windows])
     ends = np.array([end for _, end in windows])
     assert starts[0] == 0 and ends[-1] <= STOP
     assert np.all(ends > starts) and np.all(starts[1:] > ends[:-1])
-    planned = [edge + shift for edge in loop.reference_times([loop.reset_edge(FIT), loop.STEP_EDGE], STOP)
+    first = loop.reset_edge(preset, FIT)
+    planned = [edge + shift for edge in loop.reference_times([first, loop.STEP_EDGE], STOP)
                for shift in (0, loop.PERIOD / 2)]
-    planned += loop.feedback_times(FIT, loop.STEP_EDGE + loop.STEP_ERROR + 1e-12)
+    planned += loop.feedback_times(preset, FIT, loop.STEP_EDGE + preset["step"] + 1e-12)
     planned = np.array([edge for edge in planned if loop.GRID_BEFORE < edge < STOP - loop.GRID_AFTER])
     assert loop.outside_windows(planned, windows).size == 0
     assert loop.outside_windows(planned - loop.GRID_BEFORE + 60 * PS, windows).size == 0
@@ -44,7 +49,7 @@ def test_windows_hold_every_planned_edge():
 
 
 def test_grid_spacing_inside_windows_only():
-    windows = loop.grid_windows(FIT, STOP)
+    windows = loop.grid_windows(CASES[0], FIT, STOP)
     points = grid_points(loop.time_grid(windows))
     assert np.all(np.diff(points) > 0)
     # the deck gives times to six digits
@@ -74,12 +79,27 @@ def test_outside_windows_refuses_garbled_input():
         loop.outside_windows([10e-9], [])
 
 
-def test_stray_edges_skip_power_up_and_the_last_quarter_period():
+@pytest.mark.parametrize("preset", CASES)
+def test_stray_edges_skip_power_up_and_the_last_quarter_period(preset):
     stop = 975e-9
     quiet = loop.STEP_EDGE + 1e-9
-    edges = [0.05e-9, quiet, stop - 3 * PS, loop.STEP_EDGE + loop.STEP_ERROR]
-    assert loop.stray_edges(edges, FIT, stop) == pytest.approx([quiet], abs=0.01 * PS)
-    assert loop.stray_edges(edges[::-1], FIT, stop) == pytest.approx([quiet], abs=0.01 * PS)
+    edges = [0.05e-9, quiet, stop - 3 * PS, loop.STEP_EDGE + preset["step"]]
+    assert loop.stray_edges(edges, preset, FIT, stop) == pytest.approx([quiet], abs=0.01 * PS)
+    assert loop.stray_edges(edges[::-1], preset, FIT, stop) == pytest.approx([quiet], abs=0.01 * PS)
+
+
+def test_case_override(monkeypatch):
+    monkeypatch.setenv(loop.CASE_OVERRIDE, "divide=14 band=8 vctrl=0.43 step_ps=-100")
+    preset = loop.case("tt")
+    assert (preset["divide"], preset["band"], preset["icp"]) == (14, 8, loop.PRESETS["tt"]["icp"])
+    assert preset["vctrl"] == 0.43 and preset["step"] == pytest.approx(-100 * PS)
+    assert loop.codes(preset)["div_sel0"] == "lo" and loop.codes(preset)["div_sel1"] == "lo"
+    monkeypatch.setenv(loop.CASE_OVERRIDE, "divide=15")
+    with pytest.raises(SystemExit):
+        loop.case("tt")
+    monkeypatch.setenv(loop.CASE_OVERRIDE, "gain=2")
+    with pytest.raises(SystemExit):
+        loop.case("tt")
 
 
 # first feedback edge of the pre-run
