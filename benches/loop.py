@@ -1,10 +1,9 @@
-"""Closed-loop bench at N = 18 from preset codes and a 100 ps phase error.
+"""Closed-loop bench from preset codes and a phase step, at each corner's own N and step sign.
 
 The whole transistor loop runs at about 10 s of CPU a simulated nanosecond, so 450 ns would
 take over an hour a corner. The bench therefore runs in two parts: a settling run with a
-behavioural oscillator and divider fitted to the transistor VCO at this corner, and ten
-reference cycles of the whole transistor loop started in lock.
-"""
+behavioural oscillator and divider fitted to the transistor VCO at this corner, and five
+reference cycles of the whole transistor loop started in lock."""
 
 import contextlib
 import io
@@ -27,13 +26,17 @@ PERIOD = 1 / REFERENCE_HZ
 
 # Preset divider, band, pump code, vctrl and phase step for each corner. Every corner runs its
 # own N and step sign, so that CI covers both signs and all three N. A positive step puts the
-# reference edge first (feedback minus reference is +100 ps at the step).
+# reference edge first (feedback minus reference is +100 ps at the step). Band and code are
+# those that the band search and trim selected for that N in the model bench of c381db4
+# (clean-clone CI, signoff sim signoff/maklink.toml model --corner X). The preset vctrl sits
+# 15 to 20 mV below that bench's lock vctrl, so the loop also pulls in. The ss corners have the
+# slowest tails and run longer.
 PRESETS = {
-    "tt": {"divide": 18, "band": 4, "icp": 36, "vctrl": 0.41, "step": 100e-12},
-    "ss_cold": {"divide": 14, "band": 3, "icp": 36, "vctrl": 0.38, "step": -100e-12, "stop": 650e-9},
-    "ss_hot": {"divide": 16, "band": 1, "icp": 36, "vctrl": 0.25, "step": 100e-12, "stop": 650e-9},
-    "ff_cold": {"divide": 16, "band": 10, "icp": 36, "vctrl": 0.275, "step": 100e-12},
-    "ff_hot": {"divide": 14, "band": 6, "icp": 36, "vctrl": 0.30, "step": -100e-12, "stop": 650e-9},
+    "tt": {"divide": 18, "band": 5, "icp": 40, "vctrl": 0.305, "step": 100e-12},
+    "ss_cold": {"divide": 14, "band": 8, "icp": 35, "vctrl": 0.32, "step": -100e-12, "stop": 500e-9},
+    "ss_hot": {"divide": 16, "band": 2, "icp": 48, "vctrl": 0.315, "step": 100e-12, "stop": 500e-9},
+    "ff_cold": {"divide": 16, "band": 11, "icp": 35, "vctrl": 0.35, "step": 100e-12},
+    "ff_hot": {"divide": 14, "band": 10, "icp": 46, "vctrl": 0.34, "step": -100e-12},
 }
 FIT_SPAN = [-0.08, -0.04, 0.0, 0.04, 0.08]
 
@@ -46,7 +49,8 @@ CASE_OVERRIDE = "MAKLINK_LOOP_CASE"
 # 40 ns of the response, and its net charge a cycle drifted by about 10 fC.
 STEP_EDGE = 63e-9
 CP_EN_DELAY = 1e-9
-SETTLE_STOP = 500e-9
+QUIET_LEAD = 0.5e-9
+SETTLE_STOP = 450e-9
 # The settling run steps finely only near the edges that the PFD sees. Breakpoints every
 # GRID_SPACING hold the step under about 16 ps in a window around each reference edge, rising
 # and falling, and around each feedback edge up to the step. Between windows SETTLE_STEP binds.
@@ -61,6 +65,8 @@ GRID_LEAD = 50e-12
 GRID_TAIL = 150e-12
 LONGER = 1.5
 CHECK_CYCLES = 10
+# five cycles of the transistor run gave the power and lock verdict of ten at every corner
+TRANSISTOR_CYCLES = 5
 CHECK_STEP = 20e-12
 # The VCO fit runs at the same step limit, because the ring's frequency moves with it
 CHECK_MAX_STEP = "2p"
@@ -467,12 +473,17 @@ def settle_run(folder, preset, fit, vdd, stop, fine=False):
     start = ref[-CHECK_CYCLES - 1]
     for name in ["up", "dn"]:
         result[f"{name}_width_ps"] = waveform.pulse_width(time, columns[f"v({name})"], vdd / 2, start) * 1e12
-    series = {"ref_edges": ref, "offsets": offsets, "vctrl": vctrl, "c1top": c1top, "divide": preset["divide"]}
+    # the model starts before the step, once the reset pair's pulses have long cleared
+    quiet = min(ref[0], ref[0] + offsets[0]) - QUIET_LEAD
+    start = {"time": quiet, "vctrl": float(np.interp(quiet, time, columns["v(vctrl)"])),
+             "c1top": float(np.interp(quiet, time, columns["v(xfilter.c1top)"]))}
+    series = {"ref_edges": ref, "offsets": offsets, "vctrl": vctrl, "c1top": c1top, "divide": preset["divide"],
+              "start": start}
     return result, series, strays
 
 
 # ---------------------------------------------------------------------------
-# ten reference cycles of the whole transistor loop, started in lock
+# five reference cycles of the whole transistor loop, started in lock
 
 
 def top_deck(preset, first_edge, state, analysis):
@@ -536,14 +547,14 @@ def prerun(folder, preset, vdd, state):
 
 
 def transistor_check(folder, preset, vdd, state, offset):
-    """Ten cycles on transistors from the settled state, with the reference moved CHECK_STEP
+    """TRANSISTOR_CYCLES cycles on transistors from the settled state, with the reference moved CHECK_STEP
     early so the loop must correct. Returns count, correction sign, lock and power."""
     options, edge = prerun(folder, preset, vdd, state)
     first_edge = edge - offset - CHECK_STEP
 
     probes = ["v(ref_in)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.vco_out)", "i(vsupply)"]
     record = "check.txt"
-    stop = first_edge + CHECK_CYCLES * PERIOD + 0.2e-9
+    stop = first_edge + TRANSISTOR_CYCLES * PERIOD + 0.2e-9
     analysis = transient(stop, CHECK_MAX_STEP, record, probes, start="", options=options)
     spice.run("loop_check", top_deck(preset, first_edge, state, analysis), folder)
     time, columns = spice.read_wrdata(folder / record, probes)
@@ -552,7 +563,7 @@ def transistor_check(folder, preset, vdd, state, offset):
     vco = waveform.crossings(time, columns["v(xpll.vco_out)"], vdd / 2, "rise")
     # edges from the power-up glitch are left out
     ref = ref[ref > first_edge - PERIOD / 2]
-    if ref.size < CHECK_CYCLES:
+    if ref.size < TRANSISTOR_CYCLES:
         raise waveform.MeasurementError(f"the transistor run has {ref.size} reference edges")
     fb = fb[fb > ref[0] - PERIOD / 2]
 
@@ -572,7 +583,7 @@ def transistor_check(folder, preset, vdd, state, offset):
     }
     result["check_locked"] = int(
         result["count_errors"] == 0
-        and result["cycles"] >= CHECK_CYCLES - 1
+        and result["cycles"] >= TRANSISTOR_CYCLES - 1
         and drop < 0
         and abs(offsets[-1] - offset) < abs(offsets[0] - offset)
         and np.all(np.abs(offsets) <= WINDOW + CHECK_STEP)

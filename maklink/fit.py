@@ -9,7 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from maklink import spice, waveform
-from maklink.model import BANDS, DIVIDE, TAPS, CornerModel, ModelError, loop_figures, ideal_code, phase_step_response
+from maklink.model import (BANDS, DIVIDE, TAPS, CornerModel, ModelError, Plant, loop_figures, ideal_code,
+                           phase_step_response)
 
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
@@ -501,13 +502,27 @@ def model_bench():
 # model against the transistor loop's settling run
 
 
+def quiet_start(model, band, code, start, to_reference, to_feedback):
+    """vctrl and top of C1 at the first reference edge, from START (vctrl, top of C1) at a quiet
+    instant TO_REFERENCE before it, with the PFD reset. A feedback edge TO_FEEDBACK after the
+    quiet instant and before the reference edge turns DN on from there, as the model's PFD does."""
+    if not (to_reference > 0 and to_feedback > 0):
+        raise ModelError("the model's start is not before both edges of the first pair")
+    plant = Plant(model, vctrl=start[0], c1top=start[1], band=band)
+    plant.vctrl, plant.c1top = plant._advance(min(to_reference, to_feedback), 0.0, 0, 0.0)
+    if to_feedback < to_reference:
+        _, dn = model.pump_current(plant.vctrl, code)
+        plant.vctrl, plant.c1top = plant._advance(to_reference - to_feedback, model.pump_sign * dn, 0, 0.0)
+    return plant.vctrl, plant.c1top
+
+
 def loop_model_error(folder, preset, vco_fit, settle, pump=None, corner=None):
     """Model against the transistor settling run on the same phase step.
 
-    The model starts from the state of the run's first full reference cycle (phase error,
-    vctrl, top of C1) with the preset band and code, and the run's fitted oscillator.
-    model_error_pct is the largest difference of the phase error over the response, as a
-    share of the largest phase error of the transistor run.
+    The model starts from the run's state at a quiet instant before the step, with the PFD
+    reset, and runs to each of the run's reference edges from the step on with the preset band
+    and code and the run's fitted oscillator. model_error_pct is the largest difference of the
+    phase error over the response, as a share of the largest phase error of the transistor run.
     """
     folder = Path(folder)
     corner = corner or spice.corner()
@@ -522,6 +537,9 @@ def loop_model_error(folder, preset, vco_fit, settle, pump=None, corner=None):
         raise ModelError("the settling run must give ten or more reference edges with offset, vctrl and C1")
     if not (np.all(np.isfinite(offsets)) and np.all(np.isfinite(vctrl)) and np.all(np.isfinite(c1top))):
         raise ModelError("the settling run's arrays hold non-finite values")
+    start = settle.get("start")
+    if start is None or not all(math.isfinite(start[name]) for name in ("time", "vctrl", "c1top")):
+        raise ModelError("the settling run gives no quiet state to start the model from")
     divide = int(settle.get("divide", 18))
     div_sel = {value: key for key, value in DIVIDE.items()}[divide]
 
@@ -538,7 +556,9 @@ def loop_model_error(folder, preset, vco_fit, settle, pump=None, corner=None):
     # no offset charge here, so the overlap time given has no effect
     model = build_model(corner, pump, 0.0, 60e-12, volts, [curve] * BANDS)
     band = int(preset["band"])
-    response = phase_step_response(model, band, code, div_sel, offsets.size, offsets[0], vctrl[0], c1top[0])
+    to_reference = float(settle["ref_edges"][0]) - start["time"]
+    first = quiet_start(model, band, code, (start["vctrl"], start["c1top"]), to_reference, to_reference + offsets[0])
+    response = phase_step_response(model, band, code, div_sel, offsets.size, offsets[0], *first)
 
     difference = np.abs(response - offsets)
     scale = float(np.max(np.abs(offsets)))

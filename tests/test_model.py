@@ -339,10 +339,25 @@ def test_offset_deck_holds_the_rest_state_instead_of_uic(monkeypatch):
 # model against a settling run
 
 
-def settle_from(corner_model, band, icp, cycles, phase_error, vctrl, c1top):
-    offsets = model.phase_step_response(corner_model, band, icp, 2, cycles, phase_error, vctrl, c1top)
-    return {"ref_edges": np.arange(cycles) * 4e-9, "offsets": offsets,
-            "vctrl": np.full(cycles, vctrl), "c1top": np.full(cycles, c1top), "divide": 18}
+def settle_from(corner_model, band, icp, cycles, step, vctrl, c1top):
+    """The model's own response to STEP from rest, as the bench hands a settling run over. A
+    feedback edge that leads is reached from a quiet period before it, with DN on from there."""
+    period = 1 / corner_model.fref
+    if step >= 0:
+        offsets = model.phase_step_response(corner_model, band, icp, 2, cycles, step, vctrl, c1top)
+        quiet = -0.5e-9
+    else:
+        plant = model.Plant(corner_model, vctrl=vctrl, c1top=c1top, phase_error=period + step, band=band, div_sel=2)
+        plant.step(band, icp, 2, True, 0, reference=False)
+        offsets = []
+        for _ in range(cycles):
+            plant.step(band, icp, 2, True, 0)
+            offsets.append(plant.phase_error)
+        offsets = np.array(offsets)
+        quiet = -period
+    return {"ref_edges": np.arange(cycles) * period, "offsets": offsets,
+            "vctrl": np.full(cycles, vctrl), "c1top": np.full(cycles, c1top), "divide": 18,
+            "start": {"time": quiet, "vctrl": vctrl, "c1top": c1top}}
 
 
 def bench_inputs(corner):
@@ -357,21 +372,38 @@ def bench_inputs(corner):
     return band, vctrl, (coefficients, vctrl), pump, place
 
 
-def test_model_error_is_small_against_itself(tmp_path):
+@pytest.mark.parametrize("step", [100e-12, -100e-12])
+def test_model_error_is_small_against_itself(tmp_path, step):
     corner = CornerModel(**{**vars_of(model.design_point()), "r_ohm": fit.R_OHM, "c1_f": fit.C1_F, "c2_f": fit.C2_F})
     band, vctrl, vco_fit, pump, place = bench_inputs(corner)
-    settle = settle_from(corner, band, 36, 100, 100e-12, vctrl, vctrl)
+    settle = settle_from(corner, band, 36, 100, step, vctrl, vctrl)
+    assert settle["offsets"][0] == pytest.approx(step, abs=1e-12)
     result = fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, settle, pump, place)
     assert result["model_error_pct"] < 2
 
 
-def test_model_error_catches_a_doubled_gain(tmp_path):
+@pytest.mark.parametrize("step", [100e-12, -100e-12])
+def test_model_error_catches_a_doubled_gain(tmp_path, step):
     corner = CornerModel(**{**vars_of(model.design_point()), "r_ohm": fit.R_OHM, "c1_f": fit.C1_F, "c2_f": fit.C2_F})
     band, vctrl, vco_fit, pump, place = bench_inputs(corner)
     doubled = corner.moved(gain=2.0)
-    settle = settle_from(doubled, band, 36, 100, 100e-12, vctrl, vctrl)
+    settle = settle_from(doubled, band, 36, 100, step, vctrl, vctrl)
     result = fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, settle, pump, place)
     assert result["model_error_pct"] > 20
+
+
+def test_model_error_counts_the_dn_charge_before_a_leading_feedback_edge(tmp_path):
+    corner = CornerModel(**{**vars_of(model.design_point()), "r_ohm": fit.R_OHM, "c1_f": fit.C1_F, "c2_f": fit.C2_F})
+    band, vctrl, vco_fit, pump, place = bench_inputs(corner)
+    settle = settle_from(corner, band, 36, 40, -100e-12, vctrl, vctrl)
+    # the same run with its start moved to the reference edge leaves out 100 ps of DN
+    late = {**settle, "start": {"time": -1e-12, "vctrl": vctrl, "c1top": vctrl}}
+    with pytest.raises(ModelError):
+        fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, late, pump, place)
+    first = fit.quiet_start(corner, band, 36, (vctrl, vctrl), 4e-9, 4e-9 - 100e-12)
+    _, dn = corner.pump_current(vctrl, 36)
+    charge = (first[0] * fit.C2_F + first[1] * fit.C1_F) - vctrl * (fit.C1_F + fit.C2_F)
+    assert charge == pytest.approx(dn * 100e-12, rel=0.01)
 
 
 def test_model_error_refuses_a_short_or_broken_run(tmp_path, corner):
@@ -381,5 +413,9 @@ def test_model_error_refuses_a_short_or_broken_run(tmp_path, corner):
         fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, settle, pump, place)
     settle = settle_from(corner, band, 36, 20, 100e-12, vctrl, vctrl)
     settle["vctrl"][3] = float("nan")
+    with pytest.raises(ModelError):
+        fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, settle, pump, place)
+    settle = settle_from(corner, band, 36, 20, 100e-12, vctrl, vctrl)
+    del settle["start"]
     with pytest.raises(ModelError):
         fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, settle, pump, place)
