@@ -591,18 +591,26 @@ def transistor_check(folder, preset, vdd, state, offset):
     return result
 
 
-def model_comparison(folder, preset, fit, series):
-    """The loop model against the settling run. The model prints its own figures, and
+def model_comparison(folder, preset, fit, series, vdd):
+    """The corner model's VCO gain at the preset against the bench's fit, and the loop model
+    with that table against the settling run. The model prints its own figures, and
     model_error_pct is added here when it did not."""
     from maklink import fit as model_fit
 
-    compare = getattr(model_fit, "loop_model_error", None)
-    if compare is None:
-        raise AttributeError("maklink.fit has no loop_model_error")
+    for name in ("lock_gain", "loop_model_error"):
+        if not hasattr(model_fit, name):
+            raise AttributeError(f"maklink.fit has no {name}")
+
+    # the model's table at the preset band, three points around the preset vctrl
+    lock = model_fit.lock_gain(folder, preset["band"], preset["vctrl"], vdd, hz=float(fit[0]))
+    spice.figure("kvco_fit_ghz_per_v", fit[1] / 1e9)
+    spice.figure("kvco_model_ghz_per_v", lock["kvco_hz_per_v"] / 1e9)
+    spice.figure("kvco_error_pct", 100 * abs(lock["kvco_hz_per_v"] - fit[1]) / abs(fit[1]))
+
     buffer = io.StringIO()
     with contextlib.redirect_stdout(buffer):
         codes_and_vctrl = {name: preset[name] for name in ("band", "icp", "vctrl")}
-        result = compare(folder, codes_and_vctrl, (np.array(fit), preset["vctrl"]), series)
+        result = model_fit.loop_model_error(folder, codes_and_vctrl, lock, series)
     printed = buffer.getvalue()
     sys.stdout.write(printed)
     if not re.search(r"^model_error_pct\s*=", printed, re.MULTILINE):
@@ -653,7 +661,7 @@ def main():
 
     # a missing or failing model fails the bench, but only after every other figure
     try:
-        model_comparison(folder, preset, fit, series)
+        model_comparison(folder, preset, fit, series, vdd)
     except Exception as error:  # noqa: BLE001
         traceback.print_exc()
         print(f"loop model: no comparison, {type(error).__name__}: {error}")

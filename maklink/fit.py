@@ -516,19 +516,19 @@ def quiet_start(model, band, code, start, to_reference, to_feedback):
     return plant.vctrl, plant.c1top
 
 
-def loop_model_error(folder, preset, vco_fit, settle, pump=None, corner=None):
+def loop_model_error(folder, preset, lock, settle, pump=None, corner=None):
     """Model against the transistor settling run on the same phase step.
 
     The model starts from the run's state at a quiet instant before the step, with the PFD
     reset, and runs to each of the run's reference edges from the step on with the preset band
-    and code and the run's fitted oscillator. model_error_pct is the largest difference of the
-    phase error over the response, as a share of the largest phase error of the transistor run.
+    and code. Its oscillator is the corner model's table near lock (LOCK, from lock_gain).
+    model_error_pct is the largest difference of the phase error over the response, as a share
+    of the largest phase error of the transistor run.
     """
     folder = Path(folder)
     corner = corner or spice.corner()
-    coefficients, centre = vco_fit
-    coefficients = [float(c) for c in coefficients]
     code = int(preset["icp"])
+    band = int(preset["band"])
 
     offsets = np.asarray(settle["offsets"], dtype=float)
     vctrl = np.asarray(settle["vctrl"], dtype=float)
@@ -550,12 +550,11 @@ def loop_model_error(folder, preset, vco_fit, settle, pump=None, corner=None):
         scale = corner["vdd"] / 0.7
         pump = {**pump, "taps": {1: 0.25 * scale, 2: 0.35 * scale, 3: 0.45 * scale}}
 
-    # only the preset band is used, so every row of the bank holds the fitted curve
-    volts = [centre - 0.1, centre, centre + 0.1]
-    curve = [coefficients[0] + coefficients[1] * (v - centre) + coefficients[2] * (v - centre) ** 2 for v in volts]
-    # no offset charge here, so the overlap time given has no effect
-    model = build_model(corner, pump, 0.0, 60e-12, volts, [curve] * BANDS)
-    band = int(preset["band"])
+    # Only the preset band is used, and its table near lock replaces its row. The other rows
+    # hold the same points so that the bank is valid. No offset charge here, so the overlap
+    # time given has no effect.
+    model = build_model(corner, pump, 0.0, 60e-12, lock["volts"], [lock["hz"]] * BANDS)
+    model = model.near_lock(band, lock["volts"], lock["hz"])
     to_reference = float(settle["ref_edges"][0]) - start["time"]
     first = quiet_start(model, band, code, (start["vctrl"], start["c1top"]), to_reference, to_reference + offsets[0])
     response = phase_step_response(model, band, code, div_sel, offsets.size, offsets[0], *first)

@@ -363,43 +363,42 @@ def settle_from(corner_model, band, icp, cycles, step, vctrl, c1top):
 def bench_inputs(corner):
     band = band_near_mid(corner, 2)
     vctrl = corner.lock_vctrl(band, 18 * corner.fref)
-    coefficients = [corner.vco_hz(band, vctrl), corner.kvco(band, vctrl), 0.0]
-    slope = (corner.kvco(band, vctrl + 1e-3) - corner.kvco(band, vctrl - 1e-3)) / 2e-3
-    coefficients[2] = slope / 2
+    volts = [vctrl - 0.02, vctrl, vctrl + 0.02]
+    lock = {"volts": volts, "hz": [corner.vco_hz(band, v) for v in volts]}
     pump = {"codes": corner.pump_codes, "vctrl": corner.pump_vctrl, "i_up": corner.i_up,
             "i_dn": corner.i_dn, "sign": 1, "taps": corner.taps}
     place = {"name": "tt", "vdd": 0.7, "res_scale": corner.r_ohm / fit.R_OHM, "cap_scale": corner.c1_f / fit.C1_F}
-    return band, vctrl, (coefficients, vctrl), pump, place
+    return band, vctrl, lock, pump, place
 
 
 @pytest.mark.parametrize("step", [100e-12, -100e-12])
 def test_model_error_is_small_against_itself(tmp_path, step):
     corner = CornerModel(**{**vars_of(model.design_point()), "r_ohm": fit.R_OHM, "c1_f": fit.C1_F, "c2_f": fit.C2_F})
-    band, vctrl, vco_fit, pump, place = bench_inputs(corner)
+    band, vctrl, lock, pump, place = bench_inputs(corner)
     settle = settle_from(corner, band, 36, 100, step, vctrl, vctrl)
     assert settle["offsets"][0] == pytest.approx(step, abs=1e-12)
-    result = fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, settle, pump, place)
+    result = fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, lock, settle, pump, place)
     assert result["model_error_pct"] < 2
 
 
 @pytest.mark.parametrize("step", [100e-12, -100e-12])
 def test_model_error_catches_a_doubled_gain(tmp_path, step):
     corner = CornerModel(**{**vars_of(model.design_point()), "r_ohm": fit.R_OHM, "c1_f": fit.C1_F, "c2_f": fit.C2_F})
-    band, vctrl, vco_fit, pump, place = bench_inputs(corner)
+    band, vctrl, lock, pump, place = bench_inputs(corner)
     doubled = corner.moved(gain=2.0)
     settle = settle_from(doubled, band, 36, 100, step, vctrl, vctrl)
-    result = fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, settle, pump, place)
+    result = fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, lock, settle, pump, place)
     assert result["model_error_pct"] > 20
 
 
 def test_model_error_counts_the_dn_charge_before_a_leading_feedback_edge(tmp_path):
     corner = CornerModel(**{**vars_of(model.design_point()), "r_ohm": fit.R_OHM, "c1_f": fit.C1_F, "c2_f": fit.C2_F})
-    band, vctrl, vco_fit, pump, place = bench_inputs(corner)
+    band, vctrl, lock, pump, place = bench_inputs(corner)
     settle = settle_from(corner, band, 36, 40, -100e-12, vctrl, vctrl)
     # the same run with its start moved to the reference edge leaves out 100 ps of DN
     late = {**settle, "start": {"time": -1e-12, "vctrl": vctrl, "c1top": vctrl}}
     with pytest.raises(ModelError):
-        fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, late, pump, place)
+        fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, lock, late, pump, place)
     first = fit.quiet_start(corner, band, 36, (vctrl, vctrl), 4e-9, 4e-9 - 100e-12)
     _, dn = corner.pump_current(vctrl, 36)
     charge = (first[0] * fit.C2_F + first[1] * fit.C1_F) - vctrl * (fit.C1_F + fit.C2_F)
@@ -407,15 +406,15 @@ def test_model_error_counts_the_dn_charge_before_a_leading_feedback_edge(tmp_pat
 
 
 def test_model_error_refuses_a_short_or_broken_run(tmp_path, corner):
-    band, vctrl, vco_fit, pump, place = bench_inputs(corner)
+    band, vctrl, lock, pump, place = bench_inputs(corner)
     settle = settle_from(corner, band, 36, 5, 100e-12, vctrl, vctrl)
     with pytest.raises(ModelError):
-        fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, settle, pump, place)
+        fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, lock, settle, pump, place)
     settle = settle_from(corner, band, 36, 20, 100e-12, vctrl, vctrl)
     settle["vctrl"][3] = float("nan")
     with pytest.raises(ModelError):
-        fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, settle, pump, place)
+        fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, lock, settle, pump, place)
     settle = settle_from(corner, band, 36, 20, 100e-12, vctrl, vctrl)
     del settle["start"]
     with pytest.raises(ModelError):
-        fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, vco_fit, settle, pump, place)
+        fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, lock, settle, pump, place)
