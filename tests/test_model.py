@@ -1,6 +1,7 @@
 import json
 import math
 
+import control
 import numpy as np
 import pytest
 
@@ -56,20 +57,78 @@ def test_sampled_open_loop_is_the_aliased_continuous_one():
 
 
 def test_design_point_crossover_and_margin():
-    # the design point crosses near 12.5 MHz with about 71 deg in continuous time
+    # the design point crosses at 12.56 MHz with 71.0 deg in continuous time, 12.74 MHz with 68.4 deg sampled
     args = (100e-6, -2.0e9, 6.5e3, 11.8e-12, 0.34e-12, 16)
-    fc_c, pm_c = model.crossover(lambda f: model.continuous_open_loop(f, *args), 1e5, 1.24e8)
-    fc_s, pm_s = model.crossover(lambda f: model.sampled_open_loop(f, *args, period=4e-9), 1e5, 1.24e8)
-    assert 10e6 < fc_c < 15e6
-    assert pm_c == pytest.approx(71, abs=2)
-    assert 60 < pm_s < pm_c
+    fc_c, pm_c = model.margins(model.continuous_loop(*args))
+    fc_s, pm_s = model.margins(model.sampled_loop(*args, period=4e-9))
+    assert fc_c == pytest.approx(12.56e6, rel=2e-3)
+    assert pm_c == pytest.approx(71.0, abs=0.1)
+    assert fc_s == pytest.approx(12.74e6, rel=2e-3)
+    assert pm_s == pytest.approx(68.4, abs=0.1)
 
 
 def test_loop_gain_scales_the_crossover():
     args = (6.5e3, 11.8e-12, 0.34e-12, 16)
-    low, _ = model.crossover(lambda f: model.sampled_open_loop(f, 50e-6, 2e9, *args, period=4e-9), 1e5, 1.24e8)
-    high, _ = model.crossover(lambda f: model.sampled_open_loop(f, 100e-6, 2e9, *args, period=4e-9), 1e5, 1.24e8)
+    low, _ = model.margins(model.sampled_loop(50e-6, 2e9, *args, period=4e-9))
+    high, _ = model.margins(model.sampled_loop(100e-6, 2e9, *args, period=4e-9))
     assert 1.6 < high / low < 2.1
+
+
+def type_two_loop(crossover_hz, margin_deg, total_f=15e-12, divide=16, kvco_hz=2e9):
+    """Pump current and filter whose continuous loop crosses at CROSSOVER_HZ with MARGIN_DEG,
+    the zero and pole placed about the crossover so that the phase peaks there."""
+    w = 2 * math.pi * crossover_hz
+    sine = math.sin(math.radians(margin_deg))
+    ratio = (1 + sine) / (1 - sine)
+    tz, tp = math.sqrt(ratio) / w, 1 / (math.sqrt(ratio) * w)
+    c2 = total_f / ratio
+    c1 = total_f - c2
+    gain = w * w / math.sqrt(ratio)
+    return gain * divide * total_f / kvco_hz, kvco_hz, tz / c1, c1, c2, divide
+
+
+# control warns that it falls back to its frequency-grid method for a loop sampled this fast
+@pytest.mark.filterwarnings("ignore:stability_margins")
+def test_type_two_loop_meets_its_analytic_crossover_and_margin():
+    args = type_two_loop(12.5e6, 60.0)
+    fc, pm = model.margins(model.continuous_loop(*args))
+    assert fc == pytest.approx(12.5e6, rel=1e-6)
+    assert pm == pytest.approx(60.0, abs=1e-4)
+
+    # sampled 2000 times faster than the crossover, the discrete loop is the continuous one
+    fc, pm = model.margins(model.sampled_loop(*args, period=1 / (2000 * 12.5e6)))
+    assert fc == pytest.approx(12.5e6, rel=2e-3)
+    assert pm == pytest.approx(60.0, abs=0.3)
+
+
+@pytest.mark.filterwarnings("ignore:stability_margins")
+def test_type_two_loop_figures_catch_a_doubled_gain_and_a_swapped_sign():
+    icp, *rest = type_two_loop(12.5e6, 60.0)
+    period = 1 / (2000 * 12.5e6)
+    fc, pm = model.margins(model.sampled_loop(2 * icp, *rest, period=period))
+    assert not fc == pytest.approx(12.5e6, rel=0.1)
+    assert not pm == pytest.approx(60.0, abs=1)
+    fc, pm = model.margins(model.sampled_loop(icp, *rest, period=period, polarity=-1))
+    assert fc == pytest.approx(12.5e6, rel=2e-3)
+    assert pm == pytest.approx(60.0 - 180, abs=0.3)
+
+
+def test_sampled_loop_is_the_impulse_invariant_continuous_one():
+    # control's own impulse-invariant sampling of L(s) at 250 MHz, against the closed form
+    args = type_two_loop(12.5e6, 60.0)
+    ours = model.sampled_loop(*args, period=4e-9)
+    theirs = control.sample_system(model.continuous_loop(*args), 4e-9, method="impulse")
+    grid = np.geomspace(1e5, 124e6, 50)
+    assert np.allclose(model.respond(ours, grid), model.respond(theirs, grid), rtol=1e-9, atol=0)
+    assert model.margins(ours) == pytest.approx(model.margins(theirs), rel=1e-6)
+    # the sampling costs phase, which is why the bench reads the sampled loop
+    assert model.margins(ours)[1] < 59
+
+
+def test_margins_without_a_crossover_are_nan():
+    # 1 A of pump keeps |L| near 900 at half the reference, so the loop never crosses
+    fc, pm = model.margins(model.sampled_loop(1.0, 2e9, 5.23e3, 14.6e-12, 0.417e-12, 16, 4e-9))
+    assert math.isnan(fc) and math.isnan(pm)
 
 
 def test_swapped_pump_leaves_no_margin(corner):
@@ -418,3 +477,115 @@ def test_model_error_refuses_a_short_or_broken_run(tmp_path, corner):
     del settle["start"]
     with pytest.raises(ModelError):
         fit.loop_model_error(tmp_path, {"band": band, "icp": 36, "vctrl": vctrl}, lock, settle, pump, place)
+
+
+# gain near lock
+
+
+def test_gain_from_points_reads_the_slope_at_vctrl():
+    # f = 4.5 GHz - 2.4 GHz/V (v - 0.33) - 3 GHz/V^2 (v - 0.33)^2, so the slope at 0.35 V is -2.52 GHz/V
+    volts = [0.33, 0.35, 0.37]
+    hz = [4.5e9 - 2.4e9 * (v - 0.33) - 3e9 * (v - 0.33) ** 2 for v in volts]
+    found = fit.gain_from_points(volts, hz, 0.35)
+    assert found["kvco_hz_per_v"] == pytest.approx(-2.52e9, rel=1e-9)
+    assert found["hz_at_vctrl"] == pytest.approx(hz[1], rel=1e-12)
+    assert found["curvature_hz_per_v2"] == pytest.approx(-3e9, rel=1e-6)
+
+
+def test_gain_from_points_is_not_the_chord():
+    # the chord through the outer points gives -2.4 GHz/V at 0.33 V, the slope there is -2.28
+    volts = [0.31, 0.33, 0.35]
+    hz = [4.5e9 - 2.4e9 * (v - 0.33) - 3e9 * (v - 0.33) ** 2 for v in volts]
+    found = fit.gain_from_points(volts, hz, 0.31)
+    assert found["kvco_hz_per_v"] == pytest.approx(-2.28e9, rel=1e-9)
+
+
+@pytest.mark.parametrize("volts, hz, vctrl", [
+    ([0.33, 0.35], [4.5e9, 4.45e9], 0.34),
+    ([0.33, 0.35, 0.37], [4.5e9, float("nan"), 4.4e9], 0.35),
+    ([0.33, 0.35, 0.37], [4.5e9, 0.0, 4.4e9], 0.35),
+    ([0.37, 0.35, 0.33], [4.4e9, 4.45e9, 4.5e9], 0.35),
+    ([0.33, 0.35, 0.37], [4.5e9, 4.45e9, 4.4e9], 0.40),
+])
+def test_gain_from_points_refuses_bad_points(volts, hz, vctrl):
+    with pytest.raises(ModelError):
+        fit.gain_from_points(volts, hz, vctrl)
+
+
+def test_near_lock_takes_the_measured_gain_for_that_band_only(corner):
+    band = band_near_mid(corner, 1)
+    vctrl = corner.lock_vctrl(band, 4e9)
+    volts = [vctrl - 0.02, vctrl, vctrl + 0.02]
+    hz = [4e9 - 1.5e9 * (v - vctrl) for v in volts]
+    local = corner.near_lock(band, volts, hz)
+    assert local.kvco(band, vctrl) == pytest.approx(-1.5e9, rel=1e-9)
+    assert local.lock_vctrl(band, 4e9) == pytest.approx(vctrl, abs=1e-6)
+    assert local.kvco(band + 1, vctrl) == corner.kvco(band + 1, vctrl)
+    # straight beyond the outer points
+    assert local.vco_hz(band, vctrl + 0.1) == pytest.approx(4e9 - 1.5e9 * 0.1, rel=1e-9)
+    assert corner.lock_tables == {}
+
+
+def test_near_lock_keeps_both_cases_in_one_band(corner):
+    band = band_near_mid(corner, 1)
+    slope = lambda v: 4e9 - 2e9 * (v - 0.35) - 4e9 * (v - 0.35) ** 2
+    local = corner.near_lock(band, [0.28, 0.30, 0.32], [slope(v) for v in (0.28, 0.30, 0.32)])
+    local = local.near_lock(band, [0.38, 0.40, 0.42], [slope(v) for v in (0.38, 0.40, 0.42)])
+    assert local.lock_tables[band]["vctrl"] == [0.28, 0.30, 0.32, 0.38, 0.40, 0.42]
+    assert local.kvco(band, 0.30) == pytest.approx(-2e9 + 0.4e9, rel=1e-6)
+    assert local.kvco(band, 0.40) == pytest.approx(-2e9 - 0.4e9, rel=1e-6)
+
+
+def test_lock_tables_survive_json(tmp_path, corner):
+    band = band_near_mid(corner, 1)
+    local = corner.near_lock(band, [0.3, 0.32, 0.34], [4.1e9, 4.05e9, 4.0e9])
+    path = tmp_path / "corner.json"
+    local.to_json(path)
+    again = CornerModel.from_json(path)
+    assert again.lock_tables == local.lock_tables
+    assert again.kvco(band, 0.32) == pytest.approx(local.kvco(band, 0.32), rel=1e-12)
+
+
+@pytest.mark.parametrize("table", [
+    {"vctrl": [0.3, 0.32], "hz": [4.1e9, 4.0e9]},
+    {"vctrl": [0.3, 0.32, 0.34], "hz": [4.1e9, -1.0, 4.0e9]},
+    {"vctrl": [0.34, 0.32, 0.3], "hz": [4.0e9, 4.05e9, 4.1e9]},
+    {"hz": [4.1e9, 4.05e9, 4.0e9]},
+])
+def test_bad_lock_tables_raise(corner, table):
+    with pytest.raises(ModelError):
+        CornerModel(**{**vars_of(corner), "lock_tables": {3: table}})
+
+
+def test_lock_table_outside_the_bank_raises(corner):
+    with pytest.raises(ModelError):
+        CornerModel(**{**vars_of(corner), "lock_tables": {16: {"vctrl": [0.3, 0.32, 0.34], "hz": [4.1e9, 4.05e9, 4.0e9]}}})
+
+
+def test_lock_gain_runs_the_band_at_vctrl_and_either_side(monkeypatch, tmp_path):
+    asked = []
+
+    def measure(folder, band, volts, vdd, name=None, stop=None, skip=0):
+        asked.append((band, list(volts), vdd, name))
+        return [4.5e9 - 2.2e9 * (v - 0.31) for v in volts]
+
+    monkeypatch.setattr(fit, "measure_band", measure)
+    found = fit.lock_gain(tmp_path, 5, 0.31, 0.7)
+    (band, volts, vdd, name), = asked
+    assert (band, vdd) == (5, 0.7)
+    assert volts == pytest.approx([0.29, 0.31, 0.33])
+    assert name != "vco_b5"
+    assert found["kvco_hz_per_v"] == pytest.approx(-2.2e9, rel=1e-9)
+    assert found["volts"] == pytest.approx(volts) and len(found["hz"]) == 3
+
+
+def test_lock_run_frequency_skips_the_kick_and_counts_even_periods():
+    # a kicked first period of 240 ps, then 250 and 252 ps alternating
+    rises = np.cumsum([30e-12, 240e-12, 250e-12, 252e-12, 250e-12, 252e-12, 250e-12])
+    time_axis = np.sort(np.concatenate([rises - 1e-12, rises + 1e-12, rises + 120e-12]))
+    wave = np.where(np.isin(time_axis, rises - 1e-12), 0.0, 0.7)
+    wave[np.isin(time_axis, rises + 120e-12)] = 0.0
+    found = fit.vco_frequency(time_axis, wave, 0.7, skip=1)
+    assert found == pytest.approx(4 / (2 * 250e-12 + 2 * 252e-12), rel=1e-9)
+    with pytest.raises(Exception, match="periods after start-up"):
+        fit.vco_frequency(time_axis[time_axis < rises[3]], wave[time_axis < rises[3]], 0.7, skip=1)
