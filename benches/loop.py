@@ -2,7 +2,7 @@
 
 The whole transistor loop runs at about 10 s of CPU a simulated nanosecond, so 450 ns would
 take over an hour a corner. The bench therefore runs in two parts: a settling run with a
-behavioural oscillator and divider fitted to the transistor VCO at this corner, and five
+behavioural oscillator and divider fitted to the transistor VCO at this corner, and four
 reference cycles of the whole transistor loop started in lock."""
 
 import contextlib
@@ -29,19 +29,19 @@ PERIOD = 1 / REFERENCE_HZ
 # reference edge first (feedback minus reference is +100 ps at the step). Band and code are
 # those that the band search and trim selected for that N in the model bench of c381db4
 # (clean-clone CI, signoff sim signoff/maklink.toml model --corner X). The preset vctrl sits
-# 15 to 20 mV below that bench's lock vctrl, so the loop also pulls in. The ss corners have the
-# slowest tails and run longer.
+# 13 to 20 mV below the lock vctrl, so the loop also pulls in, and each run is long enough for
+# its tail at that distance.
 PRESETS = {
-    "tt": {"divide": 18, "band": 5, "icp": 40, "vctrl": 0.305, "step": 100e-12},
-    "ss_cold": {"divide": 14, "band": 8, "icp": 35, "vctrl": 0.32, "step": -100e-12, "stop": 500e-9},
+    "tt": {"divide": 18, "band": 5, "icp": 40, "vctrl": 0.305, "step": 100e-12, "stop": 450e-9},
+    "ss_cold": {"divide": 14, "band": 8, "icp": 35, "vctrl": 0.33, "step": -100e-12, "stop": 500e-9},
     "ss_hot": {"divide": 16, "band": 2, "icp": 48, "vctrl": 0.315, "step": 100e-12, "stop": 500e-9},
-    "ff_cold": {"divide": 16, "band": 11, "icp": 35, "vctrl": 0.35, "step": 100e-12},
-    "ff_hot": {"divide": 14, "band": 10, "icp": 46, "vctrl": 0.34, "step": -100e-12},
+    "ff_cold": {"divide": 16, "band": 11, "icp": 35, "vctrl": 0.35, "step": 100e-12, "stop": 450e-9},
+    "ff_hot": {"divide": 14, "band": 10, "icp": 46, "vctrl": 0.34, "step": -100e-12, "stop": 400e-9},
 }
 FIT_SPAN = [-0.08, -0.04, 0.0, 0.04, 0.08]
 
 # A case outside CI, for example MAKLINK_LOOP_CASE="divide=14 band=8 vctrl=0.43 step_ps=-100",
-# replaces those keys of the corner's preset.
+# replaces those keys of the corner's preset (stop_ns sets the settling run's length).
 CASE_OVERRIDE = "MAKLINK_LOOP_CASE"
 
 # The pump's bias, replica and reservoirs come up from power-up with cp_en low for about 60 ns
@@ -50,7 +50,6 @@ CASE_OVERRIDE = "MAKLINK_LOOP_CASE"
 STEP_EDGE = 63e-9
 CP_EN_DELAY = 1e-9
 QUIET_LEAD = 0.5e-9
-SETTLE_STOP = 450e-9
 # The settling run steps finely only near the edges that the PFD sees. Breakpoints every
 # GRID_SPACING hold the step under about 16 ps in a window around each reference edge, rising
 # and falling, and around each feedback edge up to the step. Between windows SETTLE_STEP binds.
@@ -65,8 +64,8 @@ GRID_LEAD = 50e-12
 GRID_TAIL = 150e-12
 LONGER = 1.5
 CHECK_CYCLES = 10
-# five cycles of the transistor run gave the power and lock verdict of ten at every corner
-TRANSISTOR_CYCLES = 5
+# Four cycles of the transistor run gave the power and lock verdict of ten at every corner
+TRANSISTOR_CYCLES = 4
 CHECK_STEP = 20e-12
 # The VCO fit runs at the same step limit, because the ring's frequency moves with it
 CHECK_MAX_STEP = "2p"
@@ -103,6 +102,8 @@ def case(name):
             preset[key] = float(text)
         elif key == "step_ps":
             preset["step"] = float(text) * 1e-12
+        elif key == "stop_ns":
+            preset["stop"] = float(text) * 1e-9
         else:
             raise SystemExit(f"{CASE_OVERRIDE}: unknown key in {item!r}")
     if preset["divide"] not in DIVIDE.values():
@@ -215,7 +216,7 @@ cpin clk_out 0 50f
 
 
 def fit_vco(folder, preset, vdd):
-    """Quadratic fit of VCO frequency (Hz) against vctrl about the preset, from one deck."""
+    """Cubic fit of VCO frequency (Hz) against vctrl about the preset, from one deck."""
     points = [preset["vctrl"] + offset for offset in FIT_SPAN]
     records = [f"fit{index}.txt" for index in range(len(points))]
     spice.run("loop_fit", fit_deck(preset, points, records), folder)
@@ -226,7 +227,8 @@ def fit_vco(folder, preset, vdd):
         periods = (np.sum(edges >= FIT_START) - 1) // 2 * 2
         frequencies.append(waveform.frequency(time, columns["v(vco_out)"], vdd / 2, start=FIT_START, cycles=periods))
     offsets = np.array(FIT_SPAN)
-    coefficients = np.polyfit(offsets, frequencies, 2)
+    # A quadratic through these points gave a slope 5 % under the ring's own at ss_cold
+    coefficients = np.polyfit(offsets, frequencies, 3)
     residual = np.max(np.abs(np.polyval(coefficients, offsets) - frequencies) / frequencies)
     return coefficients[::-1], np.array(frequencies), residual
 
@@ -311,7 +313,7 @@ def stray_edges(edges, preset, fit, stop):
 def settle_deck(preset, fit, record, probes, stop, state=(), sample=0.0, fine=False):
     pins = codes(preset)
     icp = " ".join(pins[f"icp{i}"] for i in range(6))
-    a0, a1, a2 = fit
+    a0, a1, a2, a3 = fit
     vc = preset["vctrl"]
     divide = preset["divide"]
     nominal = divide * REFERENCE_HZ
@@ -346,7 +348,7 @@ cw_vtap vtap 0 {{3e-15*wire_scale}}
 * behavioural oscillator fitted to the transistor VCO. Its phase is the nominal ramp plus
 * an excess phase in cycles, the voltage on a 1 pF integrator fed with the frequency error
 * in pA. A node that carried the whole phase would grow past the solver's tolerance.
-bvco 0 phase i = 1e-12*({a0 - nominal:.9e} + {a1:.9e}*(v(vctrl)-{vc}) + {a2:.9e}*(v(vctrl)-{vc})*(v(vctrl)-{vc}))
+bvco 0 phase i = 1e-12*({a0 - nominal:.9e} + (v(vctrl)-{vc})*({a1:.9e} + (v(vctrl)-{vc})*({a2:.9e} + {a3:.9e}*(v(vctrl)-{vc}))))
 cphase phase 0 1p
 
 * behavioural divider by {divide}, inverted here and restored by a kit inverter
@@ -408,7 +410,7 @@ def state_nodes():
     return nets
 
 
-def settle(folder, preset, fit, vdd, stop=SETTLE_STOP):
+def settle(folder, preset, fit, vdd, stop):
     """Settling run on the time grid, repeated at FINE_STEP throughout when a feedback edge
     fell outside the grid's windows."""
     result, series, strays = settle_run(folder, preset, fit, vdd, stop)
@@ -483,7 +485,7 @@ def settle_run(folder, preset, fit, vdd, stop, fine=False):
 
 
 # ---------------------------------------------------------------------------
-# five reference cycles of the whole transistor loop, started in lock
+# four reference cycles of the whole transistor loop, started in lock
 
 
 def top_deck(preset, first_edge, state, analysis):
@@ -641,7 +643,7 @@ def main():
     spice.figure("preset_vctrl_mv", preset["vctrl"] * 1e3)
 
     # settling run, once more and longer when the tail outlasts it
-    stop = preset.get("stop", SETTLE_STOP)
+    stop = preset["stop"]
     settling, series = settle(folder, preset, fit, vdd, stop)
     if not settling.get("settled", False):
         print(f"settling run: not settled after {settling['stop_ns']:.0f} ns, run {LONGER} times longer")

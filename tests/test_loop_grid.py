@@ -11,7 +11,7 @@ import loop  # noqa: E402
 from maklink import waveform  # noqa: E402
 
 PS = 1e-12
-FIT = (4.572e9, -2.65e9, 1.84e9)
+FIT = (4.572e9, -2.65e9, 1.84e9, 4.1e9)
 STOP = 120e-9
 CASES = [{"divide": 18, "step": 100 * PS}, {"divide": 14, "step": -100 * PS}]
 
@@ -128,3 +128,16 @@ def test_first_feedback_edge_needs_its_column():
     time = np.arange(0, 1e-9, 2 * PS)
     with pytest.raises(KeyError):
         loop.first_feedback_edge(time, {"v(fb)": time * 0}, 0.7)
+
+
+def test_settle_deck_oscillator_is_the_fitted_cubic(monkeypatch):
+    monkeypatch.setattr(loop.spice, "preamble", lambda: "* preamble\n")
+    preset = {**CASES[0], "band": 5, "icp": 40, "vctrl": 0.3}
+    deck = loop.settle_deck(preset, FIT, "settle.txt", ["v(vctrl)"], STOP)
+    line = next(line for line in deck.splitlines() if line.startswith("bvco"))
+    expression = line.split("i = ", 1)[1]
+    nominal = preset["divide"] * loop.REFERENCE_HZ
+    for vctrl in (0.25, 0.3, 0.37):
+        found = eval(expression.replace("v(vctrl)", repr(vctrl))) * 1e12 + nominal
+        expected = sum(c * (vctrl - 0.3) ** k for k, c in enumerate(FIT))
+        assert found == pytest.approx(expected, rel=1e-9)
