@@ -29,7 +29,7 @@ PERIOD = 1 / REFERENCE_HZ
 # reference edge first (feedback minus reference is +100 ps at the step). Band and code are
 # those that the band search and trim selected for that N in the model bench of c381db4
 # (clean-clone CI, signoff sim signoff/maklink.toml model --corner X). The preset vctrl sits
-# 13 to 20 mV below the lock vctrl, so the loop also pulls in, and each run is long enough for
+# 12 to 21 mV below the lock vctrl, so the loop also pulls in, and each run is long enough for
 # its tail at that distance.
 PRESETS = {
     "tt": {"divide": 18, "band": 5, "icp": 40, "vctrl": 0.305, "step": 100e-12, "stop": 450e-9},
@@ -549,7 +549,7 @@ def prerun(folder, preset, vdd, state):
 
 
 def transistor_check(folder, preset, vdd, state, offset):
-    """TRANSISTOR_CYCLES cycles on transistors from the settled state, with the reference moved CHECK_STEP
+    """A few cycles on transistors from the settled state, with the reference moved CHECK_STEP
     early so the loop must correct. Returns count, correction sign, lock and power."""
     options, edge = prerun(folder, preset, vdd, state)
     first_edge = edge - offset - CHECK_STEP

@@ -1,11 +1,57 @@
 Loop bench
 ==========
 
-The loop bench (``benches/loop.py``, bench ``loop``) closes the PLL at N = 18 from preset
-codes (band, icp) and a preset vctrl, with a 100 ps phase error at the PFD inputs, and prints
-``locked``, ``phase_error_ps``, ``power_mw`` and the loop model's ``model_error_pct``. The
-reference comes through a kit inverter (INVx1) from a source with 15 ps edges, the static codes
-come from kit tie cells, and clk_out carries the 50 fF pin load.
+The loop bench (``benches/loop.py``, bench ``loop``) closes the PLL from preset codes (band,
+icp) and a preset vctrl, with a 100 ps phase step at the PFD inputs, and prints ``locked``,
+``phase_error_ps``, ``power_mw``, the loop model's ``model_error_pct`` and the VCO gain
+comparison ``kvco_error_pct``. The reference comes through a kit inverter (INVx1) from a source
+with 15 ps edges, the static codes come from kit tie cells, and clk_out carries the 50 fF pin
+load.
+
+Cases by corner
+---------------
+
+Each corner runs its own divider ratio and step sign, so that CI sees steps of both signs and
+every N without running more cases. Offsets are feedback edge minus reference edge. A positive
+step puts the reference edge first, so the PFD answers with UP and vctrl falls. A negative
+step puts the feedback edge first, and DN raises vctrl. The measured offset at the step is
+about 15 ps more positive than the step, from the kit inverters and the PFD inputs (the reset
+pair, which is placed at zero, reads +15 ps at every corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - N
+     - step (ps)
+     - edge first
+   * - tt
+     - 18
+     - +100
+     - reference
+   * - ss_cold
+     - 14
+     - −100
+     - feedback
+   * - ss_hot
+     - 16
+     - +100
+     - reference
+   * - ff_cold
+     - 16
+     - +100
+     - reference
+   * - ff_hot
+     - 14
+     - −100
+     - feedback
+
+The power row reads tt, which runs at N = 18 (4.5 GHz). A case outside CI can be run by
+replacing keys of the corner's preset through the environment, for example
+
+.. code-block:: sh
+
+   MAKLINK_LOOP_CASE="divide=14 band=8 icp=36 vctrl=0.43 step_ps=-100 stop_ns=500" make loop CORNER=tt
 
 Timing the whole transistor loop
 --------------------------------
@@ -20,27 +66,28 @@ over the 30 minutes a corner that the specification allows for one run.
 The bench therefore uses the two runs that the specification allows in its place.
 
 1. **Settling run.** The PFD, pump, filter and bias are transistors. The oscillator and the
-   divider are behavioural: the VCO's frequency is a quadratic in vctrl, fitted at this corner
-   to five short runs of the transistor VCO (with its divider and corrector as loads) over
-   0.16 V around the lock point, and the divider turns the integrated phase into an edge
-   every 18 cycles. Each fit run lasts 1.5 ns and gives the frequency over an even number of
-   periods after the first 0.4 ns. The settling run starts from power-up with vctrl and the
-   top of C1 at the preset, and lasts 500 ns (650 ns at ss_cold, ss_hot and ff_hot), of which the
-   first 60 ns hold the pump off while its bias comes up. The time step is fine only around
-   the edges, as described under "Time grid of the settling run" below.
+   divider are behavioural. The VCO's frequency is a cubic in vctrl, fitted at this corner to
+   five short runs of the transistor VCO (with its divider and corrector as loads) from 80 mV
+   below to 80 mV above the preset, and the divider turns the integrated phase into an edge
+   every N cycles. The five fit runs share one deck. Each lasts 1.5 ns and gives the frequency
+   over an even number of periods after the first 0.4 ns. The settling run starts from power-up
+   with vctrl and the top of C1 at the preset and lasts 400 to 500 ns (see "Presets"), of
+   which the first 60 ns hold the pump off while its bias comes up. The time step is fine only
+   around the edges, as described under "Time grid of the settling run" below.
 2. **Transistor run.** The whole transistor loop starts in lock from the state that the
-   settling run ends in, with the reference moved 20 ps early, and runs ten reference cycles.
-   It shows the right count (exactly 18 VCO cycles between feedback edges), a correction of
-   the right sign (vctrl falls while the reference leads, and the offset shrinks), every
-   offset within the lock window plus the 20 ps step, and it gives ``power_mw``.
+   settling run ends in, with the reference moved 20 ps early, and runs four reference cycles.
+   It shows the right count (exactly N VCO cycles between feedback edges), a correction of the
+   right sign (vctrl falls while the reference leads, and the offset shrinks), every offset
+   within the lock window plus the 20 ps step, and it gives ``power_mw``.
 
 ``locked`` is 1 only when both runs pass. The ``settle_`` figures, ``up_width_ps``,
 ``dn_width_ps`` and ``phase_error_ps`` come from the settling run, and the ``check_``
 figures, ``count_errors``, ``correction_mv``, ``vco_ghz`` and ``power_mw`` from the transistor
-run. After the settling run the bench hands its offsets, vctrl and top of C1 at every
-reference edge, with the preset and the fitted VCO, to the loop model
-(``maklink.fit.loop_model_error``), which prints ``model_error_pct``. When that function is
-missing or fails, the bench prints every other figure and then exits with an error.
+run. After the settling run the bench measures the corner model's VCO table at the preset and
+hands it, with the run's offsets and its state before the step, to the loop model
+(``maklink.fit.loop_model_error``), which prints ``model_error_pct`` (see "Model
+comparison"). When that part is missing or fails, the bench prints every other figure and then
+exits with an error.
 
 Reset of the PFD and the phase step
 -----------------------------------
@@ -50,8 +97,8 @@ from the start would move vctrl before the first comparison. The settling run th
 cp_en low through the first pair of edges. cp_en comes from a kit inverter driven by a
 source with 15 ps edges. The first reference edge is placed on the first feedback edge, so
 the pair resets the PFD with both pulses short, and cp_en rises 1 ns later. The second
-reference edge comes at 63 ns, 100 ps ahead of the next feedback edge, and this is the
-phase step. While cp_en is low the oscillator runs at its preset frequency, so the bench
+reference edge comes at 63 ns, 100 ps ahead of the next feedback edge or 100 ps after it
+(see "Cases by corner"), and this is the phase step. While cp_en is low the oscillator runs at its preset frequency, so the bench
 places the first reference edge from the fitted frequency, and the reference source is a PWL
 with that first edge set apart from the periodic train that follows.
 
@@ -113,69 +160,147 @@ its final value at -5.46 ps, so a drift test alone would have rejected the run, 
 would have carried 2.5 ps of tail. Those offsets are kept as the test case
 ``tests/cases/loop_settle_ss_hot_before.txt``.
 
+Model comparison
+----------------
+
+The loop model (``maklink/model.py``) is compared with the settling run on the same step.
+The model is built from the corner's pump table (the model bench's DC decks at codes 20, 40
+and 63, run again in the loop bench's folder) and the filter at the corner's scale. Its VCO
+is the corner model's own table near lock, not the bench's cubic: ``fit.lock_gain`` runs the
+preset band at the preset vctrl and 20 mV either side, with the loop's loads, and
+``CornerModel.near_lock`` makes those points the band's table. The bench prints the gain of
+that table at the preset (``kvco_model_ghz_per_v``), the gain of its own cubic there
+(``kvco_fit_ghz_per_v``) and the difference as a share of the cubic's
+(``kvco_error_pct``, row ``model_gain_agreement``, at most 3 %). The settling run's
+behavioural VCO keeps the cubic.
+
+The model starts from a quiet instant 0.5 ns before the earlier edge of the step's pair. The
+reset pair's pulses have cleared about 3.5 ns before, the PFD is reset, and the bench hands
+over vctrl and the top of C1 there. The model then holds the filter quiet up to the first edge
+of the pair. When the feedback edge comes first, the model's own DN current runs from that
+edge to the reference edge, and the model's PFD takes it from there as in every later cycle.
+``model_error_pct`` is the largest difference of the phase error over the response, as a
+share of the largest phase error of the transistor run.
+
+Earlier versions started the model at the reference edge of the step as it arrived at the
+PFD's input, with vctrl and C1 sampled there, and took the DN charge since the feedback edge
+as already in vctrl. That holds only when the reference leads. When the feedback edge leads,
+the pump's DN pulse starts a PFD delay after the feedback edge and runs on past the sampled
+instant. In the case below vctrl had risen by 4 mV at the reference edge, and by 20 mV once the
+pair had cleared.
+
+.. list-table:: The step with the feedback edge first, tt, N = 14, band 8, code 36, preset 0.43 V, 500 ns
+   :header-rows: 1
+
+   * - start of the model
+     - model_error_pct
+     - worst difference (ps)
+     - phase_error_ps
+   * - at the reference edge (revision e9e0a62)
+     - 43.3
+     - 60.6
+     - −0.90
+   * - quiet instant, the bench's fit as the VCO (revision 2bc8356)
+     - 35.5
+     - 49.6
+     - −0.67
+   * - quiet instant, the corner model's table (revision 9620ea9)
+     - 37.2
+     - 50.9
+     - −0.90
+
+Each row is ``signoff sim signoff/maklink.toml loop --corner tt`` with
+``MAKLINK_LOOP_CASE="divide=14 band=8 icp=36 vctrl=0.43 step_ps=-100 stop_ns=500"`` on an
+export of the revision named (schematic, estimated wire loads). At e9e0a62 the code and the
+500 ns were the preset's own, and at 2bc8356 the run kept its default of 450 ns. The rest of
+the difference is the pump, not the start. The charge that the settling run puts into vctrl
+and C1 over each edge pair, taken between quiet instants, exceeds 100 µA times the offset by
+6.1 to 7.5 fC on each of the first three pairs after the step, is back to zero by the sixth
+and then runs 1.4 to 1.9 fC short while the offset is 120 to 140 ps. The model takes the
+pump's DC currents, so its ring slows later in the first cycles and its offset runs up to 50 ps
+further (failure note "Loop: model against a step with the feedback edge first"). Of the two
+CI cases with the feedback edge first, ff_hot meets the row and ss_cold misses it (see
+"Results").
+
 Presets
 -------
 
-Each corner's band puts 4.5 GHz near the end of the vctrl window where the pump's net charge
-a cycle is larger, so the static error is shown where it is worst. The net charge comes from
-the pump bench (``signoff sim signoff/maklink.toml pump --corner X``, driven by the transistor
-PFD, schematic). The band was chosen from short runs of the transistor VCO with the loop
-bench's loads at vctrl 0.22, 0.26, 0.35, 0.44 and 0.48 V, and the lock vctrl below is where
-the settling run ended. We take the net charge rather than the DC UP and DN currents because
-the charge is what moves vctrl at lock. The preset vctrl sits 21 to 30 mV inside the lock
-point, so the loop also has to pull in. icp is code 36 (100 µA at tt) at every corner.
+Each corner's preset is the band and pump code that the band search and trim of the model
+bench selected for that corner's N, so the loop bench runs the part as the controller leaves it.
+The codes come from the model bench of the clean-clone CI run of revision c381db4
+(``signoff sim signoff/maklink.toml model --corner X``, figures ``band_nN`` and
+``icp_code_nN``). The preset vctrl sits below the lock vctrl, so the loop also pulls in, and
+the settling run lasts as long as the tail at that distance needs. The settling runs under
+"Results" ended 12 to 21 mV above the preset.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
+     - N
      - band
+     - icp code
      - preset vctrl (V)
-     - lock vctrl (V)
-     - net charge at 0.24 / 0.46 V (ps)
-     - end and reason
+     - lock vctrl, model bench (mV)
+     - lock vctrl, settling run (mV)
+     - settling run (ns)
    * - tt
-     - 4
-     - 0.41
-     - 0.438
-     - -1.55 / +0.23
-     - high: the low end is larger, but band 6 locks at 0.195 V, outside the window, and
-       band 5 at 0.33 V
+     - 18
+     - 5
+     - 40
+     - 0.305
+     - 322.7
+     - 326.2
+     - 450
    * - ss_cold
-     - 3
-     - 0.38
-     - 0.410
-     - -0.35 / +1.27
-     - high, the larger; band 4 would lock at mid window (0.30 V)
+     - 14
+     - 8
+     - 35
+     - 0.33
+     - 338.7
+     - 341.8
+     - 500
    * - ss_hot
-     - 1
-     - 0.25
-     - 0.221
-     - -1.72 / +1.25
-     - low, the larger; band 0 locks at 0.39 V and no band reaches 0.46 V
+     - 16
+     - 2
+     - 48
+     - 0.315
+     - 330.7
+     - 333.5
+     - 500
    * - ff_cold
-     - 10
-     - 0.275
-     - 0.245
-     - -1.98 / -0.63
-     - low, the larger
+     - 16
+     - 11
+     - 35
+     - 0.35
+     - 368.5
+     - 368.2
+     - 450
    * - ff_hot
-     - 6
-     - 0.30
-     - 0.279
-     - -2.97 / -1.17
-     - low, the larger; band 5 would lock at 0.42 V
+     - 14
+     - 10
+     - 46
+     - 0.34
+     - 359.3
+     - 360.5
+     - 400
+
+The earlier presets ran every corner at N = 18 and code 36, with the band that put 4.5 GHz
+near the end of the vctrl window where the pump's net charge a cycle is larger, so that the
+static error was shown where it is worst. The trimmed bands lock near mid window instead. The
+net charge at both ends of the window is held by the pump bench's own row
+(``pump_net_charge``, at vctrl 0.24 and 0.46 V).
 
 Results
 -------
 
-The figures below come from the loop bench in the whole ``signoff run`` of ``.ci/run`` on a
-clean clone of revision 5493435. The static error, the mean,
-drift, tail, τ and the UP and DN widths come from the settling run (schematic PFD, pump,
-filter and bias, behavioural VCO and divider). The check figures come from the transistor run
-(whole loop on the schematic), and ``model_error_pct`` from the model against the settling
-run. Offsets are feedback minus reference, so a negative error means the feedback edge comes
-first.
+The figures below come from ``signoff sim signoff/maklink.toml loop --corner X`` at each
+corner, on exports of revision 9620ea9 (the bench of this note), two corners at a time beside
+other simulations. The static error, the tail and the UP and DN widths come from the settling
+run (schematic PFD, pump, filter and bias, behavioural VCO and divider). The check figures and
+the power come from the transistor run (whole loop on the schematic), ``model_error_pct`` from
+the model against the settling run, and the gains from short runs of the transistor VCO.
+Every figure uses estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -183,126 +308,180 @@ first.
    * - corner
      - locked
      - phase_error_ps (±uncertainty)
-     - last-window mean, drift (ps)
      - tail left, τ
-     - UP / DN width (ps)
      - transistor run, first → last offset (ps)
+     - power_mw
      - model_error_pct
+     - kvco fit / model (GHz/V)
+     - kvco_error_pct
    * - tt
      - 1
-     - -1.26 (±0.13)
-     - -1.47, 0.31
-     - -0.18 ps, 55 ns
-     - 67.4 / 68.8
-     - +17.8 → -0.7
-     - 8.7
+     - −1.25 (±0.22)
+     - −0.48 ps, 59 ns
+     - +17.8 → +0.6
+     - 2.11
+     - 5.6
+     - −2.416 / −2.414
+     - 0.05
    * - ss_cold
      - 1
-     - -0.38 (±0.08)
-     - -1.16, 0.46
-     - -0.65 ps, 92 ns
-     - 77.9 / 79.1
-     - +16.6 → -4.3
-     - 6.9
+     - −0.81 (±0.18)
+     - −1.27 ps, 94 ns
+     - +16.2 → +1.2
+     - 1.45
+     - 21.8
+     - −2.530 / −2.533
+     - 0.14
    * - ss_hot
      - 1
-     - -2.13 (±0.05)
-     - -2.02, -0.13
-     - 0.10 ps, 66 ns
-     - 93.1 / 95.2
-     - +13.7 → -2.8
-     - 2.6
+     - +1.67 (±0.08)
+     - −1.67 ps, 91 ns
+     - +17.5 → +2.5
+     - 1.42
+     - 11.3
+     - −2.016 / −2.016
+     - 0.02
    * - ff_cold
      - 1
-     - -2.84 (±0.02)
-     - -2.88, -0.01
-     - -0.00 ps, 30 ns
-     - 51.5 / 54.5
-     - +18.4 → -10.7
-     - 2.3
+     - −1.98 (±0.00)
+     - 0.00 ps, 29 ns
+     - +19.2 → −1.0
+     - 3.12
+     - 13.0
+     - −2.590 / −2.578
+     - 0.44
    * - ff_hot
      - 1
-     - -2.90 (±0.00)
-     - -2.90, -0.00
-     - 0.00 ps, 27 ns
-     - 60.5 / 63.5
-     - +18.0 → -6.0
-     - 3.1
+     - −1.19 (±0.01)
+     - 0.00 ps, 28 ns
+     - +19.7 → +0.9
+     - 2.98
+     - 8.2
+     - −1.615 / −1.617
+     - 0.14
 
-The loop locks at every corner in both runs, the static error lies between −0.4 and −2.9 ps
-against the specification's ±10 ps, and the model agrees with the settling run's phase-step
-response within 2.3 to 8.7 %. The transistor run counts exactly 18 VCO cycles between feedback
-edges and corrects with the right sign, and the offset comes back inside the window within the
-ten cycles. The static error is negative everywhere, so the feedback edge comes first, and it
-lies within 0.6 ps of the error that the pump bench's net charge predicts at the same vctrl
-(static error notes). The earlier runs gave −3.8 to −6.4 ps, because the settling deck left
-out the wire load on ref_in (failure note "Loop bench: the settling run left out the wire load
-on ref_in").
+The loop locks at every corner in both runs, with steps of both signs and at every N. The
+static error lies between −2.0 and +1.7 ps against the specification's ±10 ps. At ss_hot the
+fit still had 1.7 ps of tail to take off the last-window mean (−0.40 ps), so that figure is the
+least certain. The transistor run counts exactly N VCO cycles between feedback edges at every
+corner, corrects with the right sign and ends within 2.5 ps of the settled offset. The power at
+tt is 2.11 mW, against 2.07 mW at code 36 before. The corner model's gain at the preset agrees
+with the bench's cubic within 0.02 to 0.44 %.
 
-The fit's uncertainty does not cover everything. An earlier ff_cold run with the preset at
-0.26 V instead of 0.275 V settled to the same vctrl (244.8 mV) and gave a final value 0.7 ps
-away. We read the static error as good to about a picosecond.
+The model agrees with the settling run within 5.6 to 13.0 % where the reference edge leads
+and within 8.2 % at ff_hot, where the feedback edge leads. At ss_cold, where the feedback
+edge also leads, it gives 21.8 % and misses the row's 20 %. The cause is the pump's charge over
+the first pairs after the step, which the model's DC currents do not follow (see "Model
+comparison" and the failure note "Loop: model against a step with the feedback edge
+first").
 
 CPU time
 --------
 
-CPU minutes of the loop bench a corner, from the bench's own ``cpu_s`` figure. The first
-column comes from the CI run of revision 5493435, before the time grid of the settling run,
-with eight bench runs sharing the machine's eight cores. The second comes from
-``signoff sim signoff/maklink.toml loop --corner X`` with the time grid, three such runs at a
-time beside other simulations, so it also holds a lighter load. Started together with the
-earlier bench at tt, the bench took 20.3 CPU-minutes against 22.2, about 0.92 of its earlier
-CPU (bench time notes, "Loop bench", which also compare the figures).
+The bench took 15.4 to 17.2 CPU-minutes a corner in the clean-clone CI run of revision
+c381db4, about 80 of its 217. It now takes 7.4 to 11.8, 48 in all, with the corner model's VCO
+table and the gain comparison included. The figures are the bench's own ``cpu_s``, from the
+runs under "Results" for this revision and from the command logs of that CI run for the
+earlier bench. The two sets ran under different loads (eight benches at once in CI, two of
+ours beside other simulations here), and a shared machine moves such figures by up to 20 %.
 
 .. list-table::
    :header-rows: 1
 
    * - corner
-     - settling run
-     - CPU minutes, uniform 10 ps
-     - CPU minutes, time grid
+     - c381db4, CI (min)
+     - 9620ea9 (min)
+     - settling run, before → now (ns)
    * - tt
-     - 500 ns
-     - 27.9
-     - 21.1
+     - 15.4
+     - 11.4
+     - 500 → 450
    * - ss_cold
-     - 650 ns
-     - 30.6
-     - 24.3
+     - 17.2
+     - 11.8
+     - 650 → 500
    * - ss_hot
-     - 650 ns
-     - 30.8
-     - 25.5
+     - 16.7
+     - 8.1
+     - 650 → 500
    * - ff_cold
-     - 500 ns
-     - 30.8
-     - 21.9
+     - 16.1
+     - 9.2
+     - 500 → 450
    * - ff_hot
-     - 650 ns
-     - 34.0
-     - not run
+     - 16.0
+     - 7.4
+     - 650 → 400
 
-In the paired tt runs, judged from the file times, the five VCO fit runs took 1.0 minute,
-the settling run 6.5 (8.2 before), the model comparison 0.5, the pre-run 1.7 and the ten
-transistor cycles 10.8. The transistor cycles are now more than half of the bench, and their
-2 ps limit stays (failure note "Loop bench: larger step limits").
+In the tt run, judged from the file times, the five VCO fit runs took 0.8 minutes, the
+settling run 5.7, the corner model's VCO table 0.4, the pump decks for the model 0.3, the
+pre-run 1.0 and the four transistor cycles 4.1. Two cuts and one change of form:
 
-The ss_cold tail (τ of 87 to 92 ns) needs about 600 ns before the fit pins its final value.
-At ff_hot, where the tail is gone within 450 ns, a 500 ns run once gave two fits 0.93 ps apart,
-and at ss_hot, once ref_in had its wire load, 0.9 ps of tail was left at 500 ns. Each of those
-repeated the run at 750 ns, so all three run 650 ns from the start. A repeat costs the whole
-settling run again. The VCO fit runs were 3 ns long and measured from 1 ns. In the stored
-waveforms of the five fit runs of a tt bench run, the frequency over two whole periods from
-0.4 ns already agreed with the 1 to 3 ns figure within 0.005 %, so each fit run now lasts
-1.5 ns. The pre-run, which only finds the first feedback edge, went from 6 to 5 ns, one
-divider period of a 4 GHz ring after the first 0.3 ns. It now writes fb to a raw file, which
-the bench reads while it runs, and the process is killed once fb has risen. The edge is taken
-from the points before the kill, so it does not depend on when the process stops. ngspice
-writes the file in blocks of 4 kB (256 points of fb), so the run goes on for up to about
-0.5 ns past the edge before the bench sees it. Larger step limits for the settling and transistor runs
-were tried and are not used (failure note "Loop bench: larger step limits"), and so were
-coarser grids and tolerances for the settling run (failure note "Loop: coarser steps between
-the edges of the settling run").
+1. **Four transistor cycles instead of ten.** The transistor run's stop is four reference
+   periods after its first reference edge. We applied the bench's own checks to the first
+   four cycles of the stored ten-cycle waveforms of every corner of the CI run of c381db4.
+   The lock verdict was the same at every corner and the power moved by at most 0.01 % (table
+   below). The offset still shrinks over the four cycles at every corner.
+2. **Settling runs for the new presets.** The presets now sit 13 to 20 mV from lock instead
+   of 21 to 30 mV, so their tails are smaller, and the runs last 400 ns at ff_hot, 450 ns at
+   tt and ff_cold and 500 ns at ss_cold and ss_hot (650 ns at three corners before). The
+   settled test still decides, and a run that has not settled is repeated 1.5 times longer.
+   The earlier bench's stored offsets, cut at these lengths, already pass the settled test at
+   tt (−0.68 ps at 450 ns against −0.91 ps at 500 ns), ff_cold (−2.67 ps at 450 ns against
+   −3.11 ps) and ss_hot (−2.34 ps at 500 ns against −2.36 ps at 650 ns), and the ff_hot case
+   of this bench gave −1.19 ps at 400 ns and −1.18 ps at 450 ns in a scratch run. At tt a cut
+   to 400 ns would have moved the figure by 0.46 ps, and at ss_cold 450 ns passes only by the
+   bent-tail rule, so neither is shorter.
+3. **One deck for the five fit runs.** The five points run one after another in one ngspice
+   process, which reads the netlist and models once. At tt with band 4 at 0.34 to 0.50 V (the
+   points of the CI run's tt case) it gave the same frequencies to six digits as the five
+   decks of that run (4.34918 to 4.76577 GHz), and so it did at ss_cold with band 3 at the same
+   points (4.28037 to 4.70661 GHz). The CPU stayed within the machine's scatter (31.5 s
+   against 39.7 s for the same points as five decks run in turn at tt, 56.8 s against 47.9 s
+   at ss_cold), so this is no cut. It keeps the fit to one process while the benches share
+   the cores.
+
+.. list-table:: The transistor run's checks on the first four and on all ten cycles of the CI run of c381db4
+   :header-rows: 1
+
+   * - corner
+     - offsets over ten cycles, first → last (ps)
+     - over four cycles (ps)
+     - power, ten / four cycles (mW)
+     - locked, ten / four
+   * - tt
+     - +18.1 → −0.8
+     - +18.1 → +4.6
+     - 2.0662 / 2.0661
+     - 1 / 1
+   * - ss_cold
+     - +16.6 → −2.5
+     - +16.6 → +2.7
+     - 1.4894 / 1.4893
+     - 1 / 1
+   * - ss_hot
+     - +13.5 → −4.1
+     - +13.5 → +4.1
+     - 1.3802 / 1.3802
+     - 1 / 1
+   * - ff_cold
+     - +18.1 → −11.3
+     - +18.1 → −0.7
+     - 3.2157 / 3.2161
+     - 1 / 1
+   * - ff_hot
+     - +17.9 → −6.5
+     - +17.9 → +3.5
+     - 2.9428 / 2.9427
+     - 1 / 1
+
+The rest stays. The transistor run keeps its 2 ps step limit and the settling run its grid
+and tolerances (failure notes "Loop bench: larger step limits" and "Loop: coarser steps
+between the edges of the settling run"). The pre-run still has to find the first feedback
+edge, because the divider starts from whatever count the operating point gives, and its
+5 ns stop, its cut once fb has risen and its solver settings are those of the earlier bench.
+The VCO fit runs last 1.5 ns and measure from 0.4 ns, which at N = 14 (3.5 GHz) leaves just the
+two whole periods that the fit needs.
 
 Time grid of the settling run
 -----------------------------

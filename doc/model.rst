@@ -374,12 +374,13 @@ random jitter notes (``doc/jitter.rst``).
 Comparison with the transistor loop
 -----------------------------------
 
-``maklink.fit.loop_model_error`` is called by the loop bench after its settling run at N = 18.
-It measures the pump's currents at the preset code over vctrl 0.2 to 0.5 V by DC (one deck,
-about 10 s of CPU), takes the settling run's own quadratic VCO fit for the preset band, and
-starts the model from the state of the run's first full reference cycle: its phase error,
-vctrl and top of C1. The model then runs for as many reference cycles as the settling run
-has, and
+``maklink.fit.loop_model_error`` is called by the loop bench after its settling run, at each
+corner's own N and step sign. It measures the pump's currents at codes 20, 40 and 63 over
+vctrl 0.2 to 0.5 V by DC, takes the corner model's table near lock for the preset band (from
+``lock_gain`` at the preset vctrl), and starts the model from a quiet instant before the step
+with the PFD reset: vctrl and the top of C1 there, and the step's offset. When the feedback
+edge comes first, the model's DN current runs from it to the reference edge. The model then
+runs for as many reference cycles as the settling run has, and
 
 .. math::
 

@@ -60,7 +60,7 @@ clone of revision c381db4, except the doubled-wire row, which `make wire2x` made
 
 The loop bench runs in the two parts that the specification allows when the whole
 transistor loop would take more than 30 minutes a corner, a settling run with a behavioural
-VCO and divider fitted at the corner and ten reference cycles of the whole transistor loop
+VCO and divider fitted at the corner and four reference cycles of the whole transistor loop
 started in lock. The timing, the split and the figures at each corner are in the loop bench
 notes (`doc/loop_bench.rst`). The loop model (`maklink/model.py`, `doc/model.rst`) and the
 calibration controller (`rtl/pll_ctrl.sv`, `doc/controller.rst`) are described in their own
