@@ -66,21 +66,33 @@ the sampled open loop is the z-transform of its impulse response
 ``bandwidth_mhz`` is the frequency where :math:`|L(e^{j\omega T})| = 1` and
 ``phase_margin_deg`` is 180° plus its phase there. :math:`I_{cp}` is the mean of the UP and DN
 currents at the trim code and the lock vctrl (where the band runs at N × 250 MHz), and
-:math:`K_{vco}` is the band's local slope there. The loop's sign enters as the sign of G: a pump
-whose UP raises vctrl turns the loop into positive feedback, and the margin goes negative.
+:math:`K_{vco}` is the slope of the band measured at that vctrl (see "The VCO gain at lock"
+below). The loop's sign enters as the sign of G: a pump whose UP raises vctrl turns the loop
+into positive feedback, and the margin goes negative.
+
+The model builds :math:`L(z)` in closed form as a python-control transfer function with
+``dt`` = T (``maklink.model.sampled_loop``), and ``maklink.model.margins`` takes the crossover
+and the margin from ``control.stability_margins``. Where a loop has more than one crossover,
+the one with the least margin counts. The random jitter estimate uses the same :math:`L(z)`,
+and its closed loops :math:`H = L/(1 + L)` and :math:`1 - H = 1/(1 + L)` come from
+``control.feedback``.
 
 Note that the sampling costs less phase than the ωT/2 of a hold. The double integrator's
 samples alias into a real sum, so only the filter pole's part picks up a lag. For the
 architecture's design point (100 µA, 2 GHz/V, 6.5 kΩ, 11.8 pF, 0.34 pF, N = 16) the continuous
-loop crosses at 12.56 MHz with 71.0°, and the sampled one at 12.74 MHz with 68.4°. The tests
-check the closed form against the aliased sum of :math:`L(s)`, and the time-domain model
-against the z-domain closed loop on a 5 ps step.
+loop crosses at 12.56 MHz with 71.0°, and the sampled one at 12.74 MHz with 68.4°.
+
+The tests check the closed form against control's own impulse-invariant sampling of
+:math:`L(s)` and against the aliased sum, and the time-domain model against the z-domain closed
+loop on a 5 ps step. A type-II loop placed for 12.5 MHz and 60° must give those figures within
+1 ppm continuous and within 0.2 % and 0.3° when sampled 2000 times faster than it crosses, and
+the same loop with twice the gain or the opposite sign must not.
 
 What the model takes from the bench
 -----------------------------------
 
 The model bench measures the blocks itself at its corner, through the netlist that signoff
-hands it, in eight ngspice decks (one thread each, trap except where noted).
+hands it, in eleven ngspice decks (one thread each, trap except where noted).
 
 .. list-table::
    :header-rows: 1
@@ -102,6 +114,9 @@ hands it, in eight ngspice decks (one thread each, trap except where noted).
      - one deck a band, the three taps by ``alter``; the VCO drives the divider, the duty
        corrector with its buffer into 50 fF, and a kit inverter on cnt_clk; 1.5 ps steps, with
        an even number of periods after 0.2 ns
+   * - VCO gain of each N's band at its lock vctrl
+     - after the cold starts, one deck of the same circuit for each N, at the lock vctrl of the
+       force-tap table ±20 mV (``maklink.fit.lock_gain``)
 
 The pump currents are interpolated linearly in vctrl and, as a current a unit, linearly in
 code. In a four-code run at tt the unit current of codes 36 and 52 lay within 1.2 % of the
@@ -150,11 +165,90 @@ prints ``ideal_code_nN``, the unrounded code that would put the
 crossover on 12.5 MHz, and ``ideal_trim_constant_nN`` = ideal code × :math:`|\Delta_{count}|` / N, the value
 of the controller's constant A that would have given it.
 
+The VCO gain at lock
+--------------------
+
+The band search and the trim see the ring only through the force taps, as the controller
+does, so the cold start runs on the force-tap table. The loop's bandwidth and margin need the
+gain where each case locks, and the quadratic through the three taps does not give it. The
+ring's tuning curve is closer to an S: its slope is lower near both ends of the window than
+the quadratic's, and higher in the middle. We measured this at tt outside signoff with
+``maklink.fit.lock_gain`` (three points, 20 mV apart) on the netlist and corner model of the
+model bench of the clean-clone CI run of revision c381db4, in the bands that its cold starts
+chose.
+
+.. list-table:: Force-tap slope against the measured slope at tt, revision c381db4
+   :header-rows: 1
+
+   * - N, band
+     - vctrl (mV)
+     - measured (GHz/V)
+     - force-tap fit (GHz/V)
+     - fit error
+   * - 14, 9
+     - 240 / 367 (lock) / 460
+     - -1.543 / -2.234 / -1.958
+     - -1.866 / -2.108 / -2.287
+     - +20.9 % / -5.6 % / +16.8 %
+   * - 16, 7
+     - 240 / 322 (lock) / 460
+     - -1.681 / -2.310 / -2.139
+     - -2.025 / -2.202 / -2.502
+     - +20.4 % / -4.7 % / +17.0 %
+   * - 18, 5
+     - 240 / 323 (lock) / 460
+     - -1.822 / -2.520 / -2.351
+     - -2.192 / -2.400 / -2.743
+     - +20.3 % / -4.8 % / +16.7 %
+
+So after the cold starts the bench takes, for each N, the band that the cold start chose and
+the vctrl where the force-tap table runs it at N × 250 MHz, and runs that band at that vctrl
+±20 mV with the loop's loads (``maklink.fit.lock_gain``). The chord between the two points is
+the gain at lock. The two points then replace the band's row in a copy of the model
+(``CornerModel.near_lock``), as a straight line through them and beyond, and the loop figures,
+the ideal trim code and the jitter estimate read that copy. The bench writes it to
+``near_lock_model.json`` beside ``corner_model.json``, which keeps the force-tap table.
+
+Each lock run stops 2.5 periods of the expected frequency (taken at 0.97 of it) after the kick
+and reads the second period. The first edge comes 0.14 to 0.34 of a period after the kick and
+the first period runs 2 to 7 % short, while the second is within 0.02 % of the fourth.
+Alternate periods differ by about 0.12 % with the divider's load and the second is the shorter
+one, so the frequency reads about 0.06 % high. That moves the lock vctrl by about 1 mV, and it
+does not move the gain, because every lock run reads the same parity. We leave out the centre
+point, since a quadratic through it and the outer two has the outer chord as its slope at
+vctrl. In the bench at tt the three lock decks took 76 s of CPU with three points a band,
+each run 3.5 periods long and read over its second and third periods, and 27 s as they run now.
+
+The bench prints these figures for each N (``nN`` is n14, n16 or n18).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - meaning
+   * - ``lock_vctrl_nN_mv``
+     - vctrl where the measured line runs at N × 250 MHz
+   * - ``lock_vctrl_taps_nN_mv``
+     - the same from the force-tap table, where the lock runs are centred
+   * - ``lock_hz_taps_error_nN_pct``
+     - the force-tap table's frequency there against the measured one
+   * - ``kvco_nN_ghz_per_v``
+     - measured gain at lock, which sets bandwidth and margin
+   * - ``kvco_taps_nN_ghz_per_v``
+     - slope of the force-tap quadratic at the same vctrl
+   * - ``kvco_taps_error_nN_pct``
+     - that slope against the measured gain
+   * - ``lock_gain_cpu_s``
+     - CPU of the three lock decks
+
 Results
 -------
 
-These figures come from the model, fitted to schematic block runs, in the model bench of the
-whole ``signoff run`` of ``.ci/run`` on a clean clone of revision cd4c8f7, at each corner.
+These figures come from the model, fitted to schematic block runs and to the lock runs, in
+``MAKLINK_WORKERS=1 signoff sim signoff/maklink.toml model --corner X`` at revision 278e0d3,
+one corner at a time. The figures before the change (force-tap gain) come from the model bench
+of the clean-clone CI run of revision c381db4. The band, code and :math:`|\Delta_{count}|` are
+the same in both, because the cold start did not change.
 
 .. list-table::
    :header-rows: 1
@@ -166,107 +260,127 @@ whole ``signoff run`` of ``.ci/run`` on a clean clone of revision cd4c8f7, at ea
      - :math:`|\Delta_{count}|`
      - Icp (µA)
      - lock vctrl (mV)
-     - bandwidth (MHz)
-     - margin (°)
+     - Kvco at lock (GHz/V)
+     - force-tap slope (GHz/V)
+     - bandwidth before / after (MHz)
+     - margin before / after (°)
      - lock (µs)
      - ideal A
    * - tt
      - 14
      - 9
-     - 37
-     - 107
-     - 101.0
-     - 367
-     - 12.49
-     - 68.6
+     - 38
+     - 106
+     - 104.3
+     - 368
+     - -2.240
+     - -2.111 (-5.8 %)
+     - 12.88 / 13.66
+     - 68.5 / 68.2
      - 2.266
-     - 283
+     - 261
    * -
      - 16
      - 7
      - 39
      - 116
-     - 104.7
-     - 322
-     - 11.87
-     - 68.7
+     - 105.7
+     - 324
+     - -2.306
+     - -2.207 (-4.3 %)
+     - 11.96 / 12.51
+     - 68.6 / 68.5
      - 2.258
-     - 300
+     - 283
    * -
      - 18
      - 5
-     - 41
-     - 126
-     - 109.7
-     - 323
-     - 12.04
-     - 68.6
+     - 40
+     - 127
+     - 108.3
+     - 327
+     - -2.530
+     - -2.411 (-4.7 %)
+     - 11.87 / 12.51
+     - 68.7 / 68.5
      - 2.266
-     - 299
+     - 282
    * - ss_cold
      - 14
      - 8
      - 35
-     - 114
-     - 74.8
-     - 339
-     - 11.99
-     - 68.4
+     - 113
+     - 75.2
+     - 343
+     - -2.540
+     - -2.336 (-8.0 %)
+     - 12.05 / 13.10
+     - 68.4 / 67.7
      - 2.266
-     - 298
+     - 268
    * -
      - 16
      - 6
      - 37
-     - 122
-     - 78.1
-     - 301
-     - 11.55
-     - 68.7
+     - 123
+     - 78.7
+     - 306
+     - -2.615
+     - -2.458 (-6.0 %)
+     - 11.61 / 12.38
+     - 68.6 / 68.2
      - 2.258
-     - 308
+     - 288
    * -
      - 18
      - 4
      - 39
      - 133
-     - 82.2
-     - 306
-     - 11.67
-     - 68.6
-     - 2.266
+     - 82.8
      - 312
+     - -2.836
+     - -2.661 (-6.2 %)
+     - 11.73 / 12.55
+     - 68.6 / 68.0
+     - 2.266
+     - 287
    * - ss_hot
      - 14
      - 4
      - 46
      - 87
-     - 93.8
-     - 331
-     - 12.01
-     - 68.4
+     - 96.0
+     - 337
+     - -1.933
+     - -1.881 (-2.7 %)
+     - 12.27 / 12.74
+     - 68.2 / 67.9
      - 2.266
-     - 301
+     - 280
    * -
      - 16
      - 2
-     - 49
-     - 94
-     - 98.8
-     - 330
-     - 11.99
-     - 68.4
-     - 2.258
-     - 304
+     - 48
+     - 95
+     - 99.6
+     - 335
+     - -2.089
+     - -2.034 (-2.6 %)
+     - 12.07 / 12.50
+     - 68.4 / 68.1
+     - 2.106
+     - 285
    * -
      - 18
      - 0
      - 51
-     - 100
-     - 104.3
-     - 391
-     - 13.38
-     - 67.5
+     - 101
+     - 106.5
+     - 392
+     - -2.388
+     - -2.415 (+1.1 %)
+     - 13.66 / 13.52
+     - 67.3 / 67.4
      - 2.266
      - 260
    * - ff_cold
@@ -274,94 +388,117 @@ whole ``signoff run`` of ``.ci/run`` on a clean clone of revision cd4c8f7, at ea
      - 14
      - 35
      - 115
-     - 126.6
-     - 363
-     - 13.00
-     - 65.9
+     - 127.3
+     - 365
+     - -2.315
+     - -2.117 (-8.5 %)
+     - 13.06 / 14.23
+     - 65.9 / 66.1
      - 2.266
-     - 275
+     - 250
    * -
      - 16
      - 11
      - 35
      - 130
-     - 126.7
-     - 368
-     - 12.85
-     - 65.9
+     - 127.4
+     - 369
+     - -2.613
+     - -2.389 (-8.6 %)
+     - 12.91 / 14.07
+     - 65.9 / 66.1
      - 2.258
-     - 276
+     - 250
    * -
      - 18
      - 9
      - 36
      - 141
-     - 129.3
-     - 341
-     - 12.66
-     - 65.8
+     - 130.1
+     - 345
+     - -2.788
+     - -2.593 (-7.0 %)
+     - 12.72 / 13.65
+     - 65.8 / 66.0
      - 2.266
-     - 278
+     - 256
    * - ff_hot
      - 14
      - 10
-     - 47
-     - 85
-     - 164.1
-     - 359
-     - 12.79
-     - 65.9
+     - 46
+     - 86
+     - 163.7
+     - 362
+     - -1.669
+     - -1.611 (-3.5 %)
+     - 12.76 / 13.24
+     - 65.9 / 66.0
      - 2.266
-     - 278
+     - 264
    * -
      - 16
      - 7
      - 47
      - 98
-     - 167.1
+     - 169.3
      - 413
-     - 13.78
-     - 66.1
+     - -1.993
+     - -1.948 (-2.3 %)
+     - 13.95 / 14.26
+     - 66.1 / 66.1
      - 2.258
-     - 257
+     - 248
    * -
      - 18
      - 5
      - 48
      - 107
-     - 170.4
-     - 418
-     - 13.76
-     - 66.1
-     - 2.114
-     - 255
+     - 172.9
+     - 421
+     - -2.166
+     - -2.151 (-0.7 %)
+     - 13.92 / 14.07
+     - 66.1 / 66.1
+     - 2.266
+     - 249
 
-The bandwidth spreads from 11.55 to 13.78 MHz (-8 % to +10 %) and the margin from 65.8° to
-68.7°, inside the specification's 9.375 to 15.625 MHz and 55° at every corner and N. Every
-cold start locks in 2.114 to 2.266 µs, and the model's static error after lock lies between
--2.3 ps (ff_hot) and -0.4 ps (ss_cold), set by :math:`Q_0`. The bench took 2.0 (ss_hot) to
-2.9 (tt) CPU-minutes a corner by its own ``cpu_s`` figure in that run, with eight bench runs
-sharing the machine. About half of that is the three VCO decks.
+
+The bandwidth now spreads from 12.38 to 14.26 MHz and the margin from 66.0° to 68.5°, inside
+the specification's 9.375 to 15.625 MHz and 55° at every corner and N. The force-tap slope was
+low at lock in 14 of the 15 cases, by up to 8.6 % (ff_cold), so the bandwidth moves up by up to
+1.17 MHz. The one exception is ss_hot at N = 18, which locks in band 0 at 392 mV, where the
+tap slope was 1.1 % high. Every cold start locks in 2.106 to 2.266 µs, as before.
+
+The three lock decks took 25.2 (ss_hot) to 38.3 (ff_cold) s of CPU a corner
+(``lock_gain_cpu_s``), and the whole bench 276 (ss_hot) to 360 (ff_cold) s by its ``cpu_s``,
+with other benches sharing the machine. In the same runs the block decks that did not change
+(``measure_cpu_s``) took 0.87 to 1.11 times their CPU in the CI run of c381db4. At tt the same
+command at revision b8374fc, where python-control is no longer imported by every cocotb run,
+printed the same figures with ``lock_gain_cpu_s`` = 21.3 and ``cpu_s`` = 259 (293 in the CI run
+of c381db4).
 
 The trim constant
 ^^^^^^^^^^^^^^^^^
 
-The controller sets icp = round(A·N/:math:`|\Delta_{count}|`) with A = 285. The ideal A over the fifteen cases
-runs from 255 to 312, and its geometric centre is 285 in the run above (282 in the runs before
-the offset run's change), well within one code step of A, so we keep A = 285. The spread does not come from A. :math:`|\Delta_{count}|`
-measures the chord gain between the 0.25 V and 0.45 V taps, while the loop runs at the local
-gain at its lock vctrl, and the pump current also moves with vctrl. For example, at ff_hot with
-N = 16 the loop locks at 0.41 V, where the gain is above the chord, and crosses at 13.8 MHz.
-Such a case can only be narrowed by measuring the gain about the lock point, not by another A.
+The controller sets icp = round(A·N/:math:`|\Delta_{count}|`) with A = 285.
+:math:`|\Delta_{count}|` measures the chord gain between the 0.25 V and 0.45 V taps, while the
+loop runs at the gain at its lock vctrl, and the pump current also moves with vctrl. With the
+gain measured at lock, the ideal A over the fifteen cases runs from 248 to 288, with its
+geometric centre at 267 (252 to 309 and 282 with the force-tap slope, in the CI run of
+c381db4). We keep A = 285, because every case holds the bandwidth row with 1.4 MHz to spare at
+the top. A = 267 would put the centre of the spread on 12.5 MHz, and it would lower every code
+by about 6 %.
 
 The planted fault
 ^^^^^^^^^^^^^^^^^
 
 ``signoff/faults/fault_pump_swapped_outputs.patch`` swaps UP and DN in the pump's port list.
-The model bench measures the pump's sign itself, so the fault shows in the loop's figures. In a scratch copy with the patch applied,
-``signoff sim signoff/maklink.toml model --corner tt`` measured ``pump_sign = -1`` and a phase
-margin of -111.4° for every N (bandwidth unchanged), and no cold start locked. The
-``[[fault]]`` entry expects phase_margin to fail.
+The model bench measures the pump's sign itself, so the fault shows in the loop's figures. In a
+scratch copy of revision 8eae89d with the patch applied, ``MAKLINK_WORKERS=1 signoff sim
+signoff/maklink.toml model --corner tt`` measured ``pump_sign = -1`` and a phase margin of
+-111.8° at N = 14 and -111.5° at N = 16 and 18, with the bandwidth unchanged. No cold start
+locked, so lock_time_us and jitter_ps had no value either. The ``[[fault]]`` entry expects
+phase_margin to fail.
 
 Random jitter
 -------------
