@@ -603,8 +603,10 @@ def model_comparison(folder, preset, fit, series, vdd):
         if not hasattr(model_fit, name):
             raise AttributeError(f"maklink.fit has no {name}")
 
-    # the model's table at the preset band, three points around the preset vctrl
-    lock = model_fit.lock_gain(folder, preset["band"], preset["vctrl"], vdd, hz=float(fit[0]))
+    # The model's table at the preset band, three points around the preset vctrl. Run without
+    # the expected frequency, because the short runs that it selects read the frequency about
+    # 0.06 % high, which moved model_error_pct at ss_cold from 21.8 to 26.9 %.
+    lock = model_fit.lock_gain(folder, preset["band"], preset["vctrl"], vdd)
     spice.figure("kvco_fit_ghz_per_v", fit[1] / 1e9)
     spice.figure("kvco_model_ghz_per_v", lock["kvco_hz_per_v"] / 1e9)
     spice.figure("kvco_error_pct", 100 * abs(lock["kvco_hz_per_v"] - fit[1]) / abs(fit[1]))

@@ -174,6 +174,23 @@ that table at the preset (``kvco_model_ghz_per_v``), the gain of its own cubic t
 (``kvco_error_pct``, row ``model_gain_agreement``, at most 3 %). The settling run's
 behavioural VCO keeps the cubic.
 
+Before ``lock_gain``, the corner model tuned each band by a quadratic through the three force
+taps. At these presets that table's gain is 2.5 to 8.5 % off the bench's cubic, which the row
+would have caught at three corners, and the table near lock is within half a percent.
+
+.. list-table:: VCO gain at the preset (GHz/V)
+   :header-rows: 1
+
+   * - corner
+     - bench's cubic
+     - force-tap table, model bench of c381db4
+     - table near lock
+KVCO_ROWS
+
+The force-tap column is ``CornerModel.kvco`` of the ``corner_model.json`` that the model bench
+of the clean-clone CI run of c381db4 wrote, at each preset band and vctrl. The other two come
+from the runs under "Results".
+
 The model starts from a quiet instant 0.5 ns before the earlier edge of the step's pair. The
 reset pair's pulses have cleared about 3.5 ns before, the PFD is reset, and the bench hands
 over vctrl and the top of C1 there. The model then holds the filter quiet up to the first edge
