@@ -170,9 +170,15 @@ is the corner model's own table near lock, not the bench's cubic: ``fit.lock_gai
 preset band at the preset vctrl and 20 mV either side, with the loop's loads, and
 ``CornerModel.near_lock`` makes those points the band's table. The bench prints the gain of
 that table at the preset (``kvco_model_ghz_per_v``), the gain of its own cubic there
-(``kvco_fit_ghz_per_v``) and the difference as a share of the cubic's
-(``kvco_error_pct``, row ``model_gain_agreement``, at most 3 %). The settling run's
-behavioural VCO keeps the cubic.
+(``kvco_fit_ghz_per_v``) and the difference as a share of the cubic's (``kvco_error_pct``,
+row ``model_gain_agreement``, at most 3 %). The settling run's behavioural VCO keeps the
+cubic.
+
+The bench gives ``lock_gain`` no expected frequency, so its runs have the length of the model
+bench's band runs. The shorter runs that it makes with one read the frequency about 0.06 %
+high, and at ss_cold that alone moved ``model_error_pct`` from 21.8 to 26.9 % (both worked
+out on the stored settling run of ``signoff sim signoff/maklink.toml loop --corner ss_cold``
+at revision 8b0aff8).
 
 Before ``lock_gain``, the corner model tuned each band by a quadratic through the three force
 taps. At these presets that table's gain is 2.5 to 8.5 % off the bench's cubic, which the row
@@ -185,7 +191,26 @@ would have caught at three corners, and the table near lock is within half a per
      - bench's cubic
      - force-tap table, model bench of c381db4
      - table near lock
-KVCO_ROWS
+   * - tt
+     - −2.416
+     - −2.355 (2.5 %)
+     - −2.411 (0.17 %)
+   * - ss_cold
+     - −2.530
+     - −2.316 (8.5 %)
+     - −2.533 (0.14 %)
+   * - ss_hot
+     - −2.016
+     - −1.954 (3.0 %)
+     - −2.016 (0.02 %)
+   * - ff_cold
+     - −2.590
+     - −2.385 (7.9 %)
+     - −2.581 (0.32 %)
+   * - ff_hot
+     - −1.615
+     - −1.572 (2.7 %)
+     - −1.617 (0.14 %)
 
 The force-tap column is ``CornerModel.kvco`` of the ``corner_model.json`` that the model bench
 of the clean-clone CI run of c381db4 wrote, at each preset band and vctrl. The other two come
@@ -312,7 +337,7 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/maklink.toml loop --corner X`` at each
-corner, on exports of revision 9620ea9 (the bench of this note), two corners at a time beside
+corner, on exports of revision c9e59dd (the bench of this note), two corners at a time beside
 other simulations. The static error, the tail and the UP and DN widths come from the settling
 run (schematic PFD, pump, filter and bias, behavioural VCO and divider). The check figures and
 the power come from the transistor run (whole loop on the schematic), ``model_error_pct`` from
@@ -338,8 +363,8 @@ Every figure uses estimated wire loads.
      - +17.8 → +0.6
      - 2.11
      - 5.6
-     - −2.416 / −2.414
-     - 0.05
+     - −2.416 / −2.411
+     - 0.17
    * - ss_cold
      - 1
      - −0.81 (±0.18)
@@ -364,9 +389,9 @@ Every figure uses estimated wire loads.
      - 0.00 ps, 29 ns
      - +19.2 → −1.0
      - 3.12
-     - 13.0
-     - −2.590 / −2.578
-     - 0.44
+     - 13.2
+     - −2.590 / −2.581
+     - 0.32
    * - ff_hot
      - 1
      - −1.19 (±0.01)
@@ -383,20 +408,22 @@ fit still had 1.7 ps of tail to take off the last-window mean (−0.40 ps), so t
 least certain. The transistor run counts exactly N VCO cycles between feedback edges at every
 corner, corrects with the right sign and ends within 2.5 ps of the settled offset. The power at
 tt is 2.11 mW, against 2.07 mW at code 36 before. The corner model's gain at the preset agrees
-with the bench's cubic within 0.02 to 0.44 %.
+with the bench's cubic within 0.02 to 0.32 %.
 
-The model agrees with the settling run within 5.6 to 13.0 % where the reference edge leads
+The model agrees with the settling run within 5.6 to 13.2 % where the reference edge leads
 and within 8.2 % at ff_hot, where the feedback edge leads. At ss_cold, where the feedback
 edge also leads, it gives 21.8 % and misses the row's 20 %. The cause is the pump's charge over
 the first pairs after the step, which the model's DC currents do not follow (see "Model
 comparison" and the failure note "Loop: model against a step with the feedback edge
-first").
+first"). The same ss_cold case with the replica amplifier's Miller zero resistor at 30 kΩ
+instead of 10 kΩ (``spice/cp.sp`` of revision a8bdb3b in place of this revision's, on a
+scratch export of c9e59dd) gave 6.4 %.
 
 CPU time
 --------
 
 The bench took 15.4 to 17.2 CPU-minutes a corner in the clean-clone CI run of revision
-c381db4, about 80 of its 217. It now takes 7.4 to 11.8, 48 in all, with the corner model's VCO
+c381db4, about 80 of its 217. It now takes 8.9 to 10.8, 50 in all, with the corner model's VCO
 table and the gain comparison included. The figures are the bench's own ``cpu_s``, from the
 runs under "Results" for this revision and from the command logs of that CI run for the
 earlier bench. The two sets ran under different loads (eight benches at once in CI, two of
@@ -407,32 +434,32 @@ ours beside other simulations here), and a shared machine moves such figures by 
 
    * - corner
      - c381db4, CI (min)
-     - 9620ea9 (min)
+     - c9e59dd (min)
      - settling run, before → now (ns)
    * - tt
      - 15.4
-     - 11.4
+     - 10.7
      - 500 → 450
    * - ss_cold
      - 17.2
-     - 11.8
+     - 10.8
      - 650 → 500
    * - ss_hot
      - 16.7
-     - 8.1
+     - 8.9
      - 650 → 500
    * - ff_cold
      - 16.1
-     - 9.2
+     - 10.4
      - 500 → 450
    * - ff_hot
      - 16.0
-     - 7.4
+     - 9.1
      - 650 → 400
 
-In the tt run, judged from the file times, the five VCO fit runs took 0.8 minutes, the
-settling run 5.7, the corner model's VCO table 0.4, the pump decks for the model 0.3, the
-pre-run 1.0 and the four transistor cycles 4.1. Two cuts and one change of form:
+In the tt run, judged from the file times, the five VCO fit runs took 0.7 minutes, the
+settling run 5.1, the corner model's VCO table 0.4, the pump decks for the model 0.3, the
+pre-run 0.9 and the four transistor cycles 3.4. Two cuts and one change of form:
 
 1. **Four transistor cycles instead of ten.** The transistor run's stop is four reference
    periods after its first reference edge. We applied the bench's own checks to the first
