@@ -262,7 +262,9 @@ and then runs 1.4 to 1.9 fC short while the offset is 120 to 140 ps. The model t
 pump's DC currents, so its ring slows later in the first cycles and its offset runs up to 50 ps
 further (failure note "Loop: model against a step with the feedback edge first"). Of the two
 CI cases with the feedback edge first, ff_hot meets the row and ss_cold misses it (see
-"Results").
+"Results"). With the replica amplifier's Miller zero resistor at 30 kΩ instead of 10 kΩ (``spice/cp.sp``
+of revision a8bdb3b on a scratch export of c9e59dd), which damps the ringing of the pump's
+replica loop, the same case gave 7.7 % (worst difference 11.5 ps).
 
 Presets
 -------
@@ -406,7 +408,7 @@ The loop locks at every corner in both runs, with steps of both signs and at eve
 static error lies between −2.0 and +1.7 ps against the specification's ±10 ps. At ss_hot the
 fit still had 1.7 ps of tail to take off the last-window mean (−0.40 ps), so that figure is the
 least certain. The transistor run counts exactly N VCO cycles between feedback edges at every
-corner, corrects with the right sign and ends within 2.5 ps of the settled offset. The power at
+corner, corrects with the right sign and ends within 2.1 ps of the settled offset. The power at
 tt is 2.11 mW, against 2.07 mW at code 36 before. The corner model's gain at the preset agrees
 with the bench's cubic within 0.02 to 0.32 %.
 
