@@ -1,10 +1,9 @@
-"""Closed-loop bench at N = 18 from preset codes and a 100 ps phase error.
+"""Closed-loop bench from preset codes and a phase step, at each corner's own N and step sign.
 
 The whole transistor loop runs at about 10 s of CPU a simulated nanosecond, so 450 ns would
 take over an hour a corner. The bench therefore runs in two parts: a settling run with a
-behavioural oscillator and divider fitted to the transistor VCO at this corner, and ten
-reference cycles of the whole transistor loop started in lock.
-"""
+behavioural oscillator and divider fitted to the transistor VCO at this corner, and four
+reference cycles of the whole transistor loop started in lock."""
 
 import contextlib
 import io
@@ -19,39 +18,38 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from maklink import spice, waveform  # noqa: E402
+from maklink.model import DIVIDE  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 REFERENCE_HZ = 250e6
 PERIOD = 1 / REFERENCE_HZ
-DIVIDE = 18
-DIV_SEL = 2
 
-# Preset band and vctrl for each corner. The band puts 4.5 GHz near the end of the vctrl
-# window where the pump's net charge a cycle is larger, except at tt, where no band locks
-# inside the window near that end. The preset vctrl sits a few tens of mV inside the lock
-# point, so the loop has to pull in. The ss_cold tail is the slowest and gets a longer run.
-# At ss_hot 0.9 ps of tail was left at 500 ns, and at ff_hot, where the tail is gone by
-# 450 ns, the fit over 500 ns once came out uncertain. Either repeated the run at 750 ns, so
-# both run to 650 ns at once.
+# Preset divider, band, pump code, vctrl and phase step for each corner. Every corner runs its
+# own N and step sign, so that CI covers both signs and all three N. A positive step puts the
+# reference edge first (feedback minus reference is +100 ps at the step). Band and code are
+# those that the band search and trim selected for that N in the model bench of c381db4
+# (clean-clone CI, signoff sim signoff/maklink.toml model --corner X). The preset vctrl sits
+# 12 to 21 mV below the lock vctrl, so the loop also pulls in, and each run is long enough for
+# its tail at that distance.
 PRESETS = {
-    "tt": {"band": 4, "icp": 36, "vctrl": 0.41, "end": "high"},
-    "ss_cold": {"band": 3, "icp": 36, "vctrl": 0.38, "end": "high", "stop": 650e-9},
-    "ss_hot": {"band": 1, "icp": 36, "vctrl": 0.25, "end": "low", "stop": 650e-9},
-    "ff_cold": {"band": 10, "icp": 36, "vctrl": 0.275, "end": "low"},
-    "ff_hot": {"band": 6, "icp": 36, "vctrl": 0.30, "end": "low", "stop": 650e-9},
+    "tt": {"divide": 18, "band": 5, "icp": 40, "vctrl": 0.305, "step": 100e-12, "stop": 450e-9},
+    "ss_cold": {"divide": 14, "band": 8, "icp": 35, "vctrl": 0.33, "step": -100e-12, "stop": 500e-9},
+    "ss_hot": {"divide": 16, "band": 2, "icp": 48, "vctrl": 0.315, "step": 100e-12, "stop": 500e-9},
+    "ff_cold": {"divide": 16, "band": 11, "icp": 35, "vctrl": 0.35, "step": 100e-12, "stop": 450e-9},
+    "ff_hot": {"divide": 14, "band": 10, "icp": 46, "vctrl": 0.34, "step": -100e-12, "stop": 400e-9},
 }
-FIT_POINTS = {
-    "low": [0.20, 0.24, 0.28, 0.32, 0.36],
-    "high": [0.34, 0.38, 0.42, 0.46, 0.50],
-}
+FIT_SPAN = [-0.08, -0.04, 0.0, 0.04, 0.08]
 
-STEP_ERROR = 100e-12
+# A case outside CI, for example MAKLINK_LOOP_CASE="divide=14 band=8 vctrl=0.43 step_ps=-100",
+# replaces those keys of the corner's preset (stop_ns sets the settling run's length).
+CASE_OVERRIDE = "MAKLINK_LOOP_CASE"
+
 # The pump's bias, replica and reservoirs come up from power-up with cp_en low for about 60 ns
 # before the reset pair. With the step at 7 ns the pump was still settling through the first
 # 40 ns of the response, and its net charge a cycle drifted by about 10 fC.
 STEP_EDGE = 63e-9
 CP_EN_DELAY = 1e-9
-SETTLE_STOP = 500e-9
+QUIET_LEAD = 0.5e-9
 # The settling run steps finely only near the edges that the PFD sees. Breakpoints every
 # GRID_SPACING hold the step under about 16 ps in a window around each reference edge, rising
 # and falling, and around each feedback edge up to the step. Between windows SETTLE_STEP binds.
@@ -66,6 +64,8 @@ GRID_LEAD = 50e-12
 GRID_TAIL = 150e-12
 LONGER = 1.5
 CHECK_CYCLES = 10
+# Four cycles of the transistor run gave the power and lock verdict of ten at every corner
+TRANSISTOR_CYCLES = 4
 CHECK_STEP = 20e-12
 # The VCO fit runs at the same step limit, because the ring's frequency moves with it
 CHECK_MAX_STEP = "2p"
@@ -86,8 +86,29 @@ def bits(value, width, prefix):
 
 
 def codes(preset):
+    div_sel = {divide: key for key, divide in DIVIDE.items()}[preset["divide"]]
     return {**bits(preset["band"], 4, "band"), **bits(preset["icp"], 6, "icp"),
-            **bits(DIV_SEL, 2, "div_sel"), "vf0": "lo", "vf1": "lo", "dcc_en": "hi"}
+            **bits(div_sel, 2, "div_sel"), "vf0": "lo", "vf1": "lo", "dcc_en": "hi"}
+
+
+def case(name):
+    """The corner's preset, with the keys of CASE_OVERRIDE replaced."""
+    preset = dict(PRESETS[name])
+    for item in os.environ.get(CASE_OVERRIDE, "").split():
+        key, _, text = item.partition("=")
+        if key in ("divide", "band", "icp"):
+            preset[key] = int(text)
+        elif key == "vctrl":
+            preset[key] = float(text)
+        elif key == "step_ps":
+            preset["step"] = float(text) * 1e-12
+        elif key == "stop_ns":
+            preset["stop"] = float(text) * 1e-9
+        else:
+            raise SystemExit(f"{CASE_OVERRIDE}: unknown key in {item!r}")
+    if preset["divide"] not in DIVIDE.values():
+        raise SystemExit(f"{CASE_OVERRIDE}: no div_sel gives N = {preset['divide']}")
+    return preset
 
 
 def bench_supplies():
@@ -166,14 +187,17 @@ def raw_transient(stop, max_step, saved, options=""):
 # fit of the transistor VCO at this corner
 
 
-def fit_deck(preset, vctrl, record):
+def fit_deck(preset, points, records):
     pins = codes(preset)
     band = " ".join(pins[f"band{i}"] for i in range(4))
-    return f"""loop vco fit at {vctrl} V
+    runs = "\n".join(f"alter vcontrol dc = {vctrl:.5f}\ntran 1p {FIT_STOP:.6e} 0 {CHECK_MAX_STEP} uic\n"
+                     + spice.wrdata_lines(record, ["v(vco_out)"]) + "destroy all"
+                     for vctrl, record in zip(points, records))
+    return f"""loop vco fit around {preset['vctrl']} V
 {spice.preamble()}
 {bench_supplies()}
 * oscillator with its divider and corrector as loads
-vcontrol vctrl 0 {vctrl}
+vcontrol vctrl 0 {points[0]}
 xvco vdd 0 vctrl {band} vco_out vco_outb lo vco
 xdiv vdd 0 vco_out {pins['div_sel0']} {pins['div_sel1']} cnt_clk fb div
 xdcc vdd 0 vco_outb hi clk_out dcc_out dcc
@@ -182,22 +206,29 @@ cw_out vco_out 0 {{1e-15*wire_scale}}
 cw_outb vco_outb 0 {{1e-15*wire_scale}}
 cpin clk_out 0 50f
 .ic v(xvco.a1)=0
-{transient(FIT_STOP, CHECK_MAX_STEP, record, ['v(vco_out)'])}"""
+.option method=trap
+
+.control
+{runs}
+.endc
+.end
+"""
 
 
 def fit_vco(folder, preset, vdd):
-    """Quadratic fit of VCO frequency (Hz) against vctrl about the preset."""
-    points = FIT_POINTS[preset["end"]]
+    """Cubic fit of VCO frequency (Hz) against vctrl about the preset, from one deck."""
+    points = [preset["vctrl"] + offset for offset in FIT_SPAN]
+    records = [f"fit{index}.txt" for index in range(len(points))]
+    spice.run("loop_fit", fit_deck(preset, points, records), folder)
     frequencies = []
-    spice.run_many([(f"loop_fit{index}", fit_deck(preset, vctrl, f"fit{index}.txt"), folder)
-                    for index, vctrl in enumerate(points)])
-    for index in range(len(points)):
-        time, columns = spice.read_wrdata(folder / f"fit{index}.txt", ["v(vco_out)"])
+    for record in records:
+        time, columns = spice.read_wrdata(folder / record, ["v(vco_out)"])
         edges = waveform.crossings(time, columns["v(vco_out)"], vdd / 2, "rise")
         periods = (np.sum(edges >= FIT_START) - 1) // 2 * 2
         frequencies.append(waveform.frequency(time, columns["v(vco_out)"], vdd / 2, start=FIT_START, cycles=periods))
-    offsets = np.array(points) - preset["vctrl"]
-    coefficients = np.polyfit(offsets, frequencies, 2)
+    offsets = np.array(FIT_SPAN)
+    # A quadratic through these points gave a slope 5 % under the ring's own at ss_cold
+    coefficients = np.polyfit(offsets, frequencies, 3)
     residual = np.max(np.abs(np.polyval(coefficients, offsets) - frequencies) / frequencies)
     return coefficients[::-1], np.array(frequencies), residual
 
@@ -206,26 +237,26 @@ def fit_vco(folder, preset, vdd):
 # settling run: transistor PFD, pump, filter and bias around the fitted oscillator
 
 
-def reset_edge(fit):
-    """The feedback edges come every DIVIDE/a0 while the pump is held off, so the first
-    reference edge is placed on the first feedback edge, one such interval before the step."""
-    return STEP_EDGE + STEP_ERROR - DIVIDE / fit[0]
+def reset_edge(preset, fit):
+    """The feedback edges come every N/a0 while the pump is held off, so the first reference
+    edge is placed on the first feedback edge, one such interval before the step."""
+    return STEP_EDGE + preset["step"] - preset["divide"] / fit[0]
 
 
-def feedback_times(fit, stop):
+def feedback_times(preset, fit, stop):
     """Feedback edges, rising and falling, while vctrl stays at the preset: every half divider
-    period of the fitted oscillator, with a rising edge STEP_ERROR after STEP_EDGE."""
-    half = DIVIDE / 2 / fit[0]
-    rise = STEP_EDGE + STEP_ERROR
+    period of the fitted oscillator, with a rising edge the preset's step after STEP_EDGE."""
+    half = preset["divide"] / 2 / fit[0]
+    rise = STEP_EDGE + preset["step"]
     count = int(np.floor(rise / half))
     return [rise - index * half for index in range(count, -1, -1) if rise - index * half < stop]
 
 
-def grid_windows(fit, stop):
+def grid_windows(preset, fit, stop):
     """Time windows of fine steps, merged and in order: power-up, the cp_en release, each
     feedback edge up to the step and each reference edge, rising and falling."""
-    first = reset_edge(fit)
-    centres = [first + CP_EN_DELAY] + feedback_times(fit, STEP_EDGE + STEP_ERROR + PERIOD / 4)
+    first = reset_edge(preset, fit)
+    centres = [first + CP_EN_DELAY] + feedback_times(preset, fit, STEP_EDGE + preset["step"] + PERIOD / 4)
     for edge in reference_times([first, STEP_EDGE], stop):
         centres += [edge, edge + PERIOD / 2]
     windows = [(0.0, 0.3e-9)] + [(centre - GRID_BEFORE, centre + GRID_AFTER) for centre in sorted(centres)]
@@ -270,26 +301,27 @@ def outside_windows(edges, windows):
     return edges[~inside]
 
 
-def stray_edges(edges, fit, stop):
+def stray_edges(edges, preset, fit, stop):
     """Feedback EDGES (rising and falling) of a settling run on the time grid that fell
     outside its windows. The power-up glitch is left out, and so are edges in the last quarter
     period, which no reference edge follows."""
     edges = np.asarray(edges, dtype=float)
     edges = edges[(edges > 0.3e-9) & (edges < stop - PERIOD / 4)]
-    return outside_windows(edges, grid_windows(fit, stop))
+    return outside_windows(edges, grid_windows(preset, fit, stop))
 
 
 def settle_deck(preset, fit, record, probes, stop, state=(), sample=0.0, fine=False):
     pins = codes(preset)
     icp = " ".join(pins[f"icp{i}"] for i in range(6))
-    a0, a1, a2 = fit
+    a0, a1, a2, a3 = fit
     vc = preset["vctrl"]
-    nominal = DIVIDE * REFERENCE_HZ
-    first = reset_edge(fit)
-    # phase in VCO cycles, so that a feedback edge comes STEP_ERROR after STEP_EDGE, taken
+    divide = preset["divide"]
+    nominal = divide * REFERENCE_HZ
+    first = reset_edge(preset, fit)
+    # phase in VCO cycles, so that a feedback edge comes the step after STEP_EDGE, taken
     # modulo the divider so that the phase node stays small
-    phase0 = (2 * DIVIDE - a0 * (STEP_EDGE + STEP_ERROR)) % DIVIDE
-    grid = "" if fine else time_grid(grid_windows(fit, stop))
+    phase0 = (2 * divide - a0 * (STEP_EDGE + preset["step"])) % divide
+    grid = "" if fine else time_grid(grid_windows(preset, fit, stop))
     return f"""loop settling run, behavioural oscillator and divider
 {spice.preamble()}
 {bench_supplies()}
@@ -316,11 +348,11 @@ cw_vtap vtap 0 {{3e-15*wire_scale}}
 * behavioural oscillator fitted to the transistor VCO. Its phase is the nominal ramp plus
 * an excess phase in cycles, the voltage on a 1 pF integrator fed with the frequency error
 * in pA. A node that carried the whole phase would grow past the solver's tolerance.
-bvco 0 phase i = 1e-12*({a0 - nominal:.9e} + {a1:.9e}*(v(vctrl)-{vc}) + {a2:.9e}*(v(vctrl)-{vc})*(v(vctrl)-{vc}))
+bvco 0 phase i = 1e-12*({a0 - nominal:.9e} + (v(vctrl)-{vc})*({a1:.9e} + (v(vctrl)-{vc})*({a2:.9e} + {a3:.9e}*(v(vctrl)-{vc}))))
 cphase phase 0 1p
 
-* behavioural divider by {DIVIDE}, inverted here and restored by a kit inverter
-bdivide fbn 0 v = {{vdd}}/2*(1 - tanh(60*sin(2*pi*({nominal:.6e}*time + v(phase))/{DIVIDE})))
+* behavioural divider by {divide}, inverted here and restored by a kit inverter
+bdivide fbn 0 v = {{vdd}}/2*(1 - tanh(60*sin(2*pi*({nominal:.6e}*time + v(phase))/{divide})))
 xfbdrv 0 vddb fbn fb INVx1_ASAP7_75t_R
 
 * With trap and the default chgtol, ngspice grows the step into the PFD's femtofarad edges
@@ -378,7 +410,7 @@ def state_nodes():
     return nets
 
 
-def settle(folder, preset, fit, vdd, stop=SETTLE_STOP):
+def settle(folder, preset, fit, vdd, stop):
     """Settling run on the time grid, repeated at FINE_STEP throughout when a feedback edge
     fell outside the grid's windows."""
     result, series, strays = settle_run(folder, preset, fit, vdd, stop)
@@ -408,11 +440,11 @@ def settle_run(folder, preset, fit, vdd, stop, fine=False):
     state = {node: measured[f"state{index}"] for index, node in enumerate(nodes)}
     time, columns = spice.read_wrdata(folder / record, probes)
     # edges from the power-up glitch are left out
-    begin = reset_edge(fit) - PERIOD / 2
+    begin = reset_edge(preset, fit) - PERIOD / 2
     ref = waveform.crossings(time, columns["v(ref_in)"], vdd / 2, "rise")
     fb = waveform.crossings(time, columns["v(fb)"], vdd / 2, "rise")
     both = waveform.crossings(time, columns["v(fb)"], vdd / 2, "both")
-    strays = np.array([]) if fine else stray_edges(both, fit, stop)
+    strays = np.array([]) if fine else stray_edges(both, preset, fit, stop)
     ref, fb = ref[ref > begin], fb[fb > begin]
     if ref.size < 2 or fb.size < 2:
         raise waveform.MeasurementError("the settling run has fewer than two reference or feedback edges")
@@ -443,12 +475,17 @@ def settle_run(folder, preset, fit, vdd, stop, fine=False):
     start = ref[-CHECK_CYCLES - 1]
     for name in ["up", "dn"]:
         result[f"{name}_width_ps"] = waveform.pulse_width(time, columns[f"v({name})"], vdd / 2, start) * 1e12
-    series = {"ref_edges": ref, "offsets": offsets, "vctrl": vctrl, "c1top": c1top, "divide": DIVIDE}
+    # the model starts before the step, once the reset pair's pulses have long cleared
+    quiet = min(ref[0], ref[0] + offsets[0]) - QUIET_LEAD
+    start = {"time": quiet, "vctrl": float(np.interp(quiet, time, columns["v(vctrl)"])),
+             "c1top": float(np.interp(quiet, time, columns["v(xfilter.c1top)"]))}
+    series = {"ref_edges": ref, "offsets": offsets, "vctrl": vctrl, "c1top": c1top, "divide": preset["divide"],
+              "start": start}
     return result, series, strays
 
 
 # ---------------------------------------------------------------------------
-# ten reference cycles of the whole transistor loop, started in lock
+# four reference cycles of the whole transistor loop, started in lock
 
 
 def top_deck(preset, first_edge, state, analysis):
@@ -512,14 +549,14 @@ def prerun(folder, preset, vdd, state):
 
 
 def transistor_check(folder, preset, vdd, state, offset):
-    """Ten cycles on transistors from the settled state, with the reference moved CHECK_STEP
+    """A few cycles on transistors from the settled state, with the reference moved CHECK_STEP
     early so the loop must correct. Returns count, correction sign, lock and power."""
     options, edge = prerun(folder, preset, vdd, state)
     first_edge = edge - offset - CHECK_STEP
 
     probes = ["v(ref_in)", "v(xpll.fb)", "v(xpll.vctrl)", "v(xpll.vco_out)", "i(vsupply)"]
     record = "check.txt"
-    stop = first_edge + CHECK_CYCLES * PERIOD + 0.2e-9
+    stop = first_edge + TRANSISTOR_CYCLES * PERIOD + 0.2e-9
     analysis = transient(stop, CHECK_MAX_STEP, record, probes, start="", options=options)
     spice.run("loop_check", top_deck(preset, first_edge, state, analysis), folder)
     time, columns = spice.read_wrdata(folder / record, probes)
@@ -528,7 +565,7 @@ def transistor_check(folder, preset, vdd, state, offset):
     vco = waveform.crossings(time, columns["v(xpll.vco_out)"], vdd / 2, "rise")
     # edges from the power-up glitch are left out
     ref = ref[ref > first_edge - PERIOD / 2]
-    if ref.size < CHECK_CYCLES:
+    if ref.size < TRANSISTOR_CYCLES:
         raise waveform.MeasurementError(f"the transistor run has {ref.size} reference edges")
     fb = fb[fb > ref[0] - PERIOD / 2]
 
@@ -538,7 +575,7 @@ def transistor_check(folder, preset, vdd, state, offset):
     # the reference leads, so UP wins, vctrl falls and the feedback edge moves earlier
     drop = np.interp(ref[2], time, vctrl_wave) - np.interp(ref[0] - 50e-12, time, vctrl_wave)
     result = {
-        "count_errors": int(sum(abs(count - DIVIDE) for count in counts)),
+        "count_errors": int(sum(abs(count - preset["divide"]) for count in counts)),
         "cycles": len(counts),
         "check_initial_error_ps": float(offsets[0]) * 1e12,
         "check_final_error_ps": float(offsets[-1]) * 1e12,
@@ -548,7 +585,7 @@ def transistor_check(folder, preset, vdd, state, offset):
     }
     result["check_locked"] = int(
         result["count_errors"] == 0
-        and result["cycles"] >= CHECK_CYCLES - 1
+        and result["cycles"] >= TRANSISTOR_CYCLES - 1
         and drop < 0
         and abs(offsets[-1] - offset) < abs(offsets[0] - offset)
         and np.all(np.abs(offsets) <= WINDOW + CHECK_STEP)
@@ -556,18 +593,28 @@ def transistor_check(folder, preset, vdd, state, offset):
     return result
 
 
-def model_comparison(folder, preset, fit, series):
-    """The loop model against the settling run. The model prints its own figures, and
+def model_comparison(folder, preset, fit, series, vdd):
+    """The corner model's VCO gain at the preset against the bench's fit, and the loop model
+    with that table against the settling run. The model prints its own figures, and
     model_error_pct is added here when it did not."""
     from maklink import fit as model_fit
 
-    compare = getattr(model_fit, "loop_model_error", None)
-    if compare is None:
-        raise AttributeError("maklink.fit has no loop_model_error")
+    for name in ("lock_gain", "loop_model_error"):
+        if not hasattr(model_fit, name):
+            raise AttributeError(f"maklink.fit has no {name}")
+
+    # The model's table at the preset band, three points around the preset vctrl. Run without
+    # the expected frequency, because the short runs that it selects read the frequency about
+    # 0.06 % high, which moved model_error_pct at ss_cold from 21.8 to 26.9 %.
+    lock = model_fit.lock_gain(folder, preset["band"], preset["vctrl"], vdd)
+    spice.figure("kvco_fit_ghz_per_v", fit[1] / 1e9)
+    spice.figure("kvco_model_ghz_per_v", lock["kvco_hz_per_v"] / 1e9)
+    spice.figure("kvco_error_pct", 100 * abs(lock["kvco_hz_per_v"] - fit[1]) / abs(fit[1]))
+
     buffer = io.StringIO()
     with contextlib.redirect_stdout(buffer):
         codes_and_vctrl = {name: preset[name] for name in ("band", "icp", "vctrl")}
-        result = compare(folder, codes_and_vctrl, (np.array(fit), preset["vctrl"]), series)
+        result = model_fit.loop_model_error(folder, codes_and_vctrl, lock, series)
     printed = buffer.getvalue()
     sys.stdout.write(printed)
     if not re.search(r"^model_error_pct\s*=", printed, re.MULTILINE):
@@ -586,7 +633,7 @@ def main():
 
     corner = spice.corner()
     vdd = corner["vdd"]
-    preset = PRESETS[corner["name"]]
+    preset = case(corner["name"])
     folder = spice.workdir()
     failures = []
     spice.wire_figure()
@@ -598,7 +645,7 @@ def main():
     spice.figure("preset_vctrl_mv", preset["vctrl"] * 1e3)
 
     # settling run, once more and longer when the tail outlasts it
-    stop = preset.get("stop", SETTLE_STOP)
+    stop = preset["stop"]
     settling, series = settle(folder, preset, fit, vdd, stop)
     if not settling.get("settled", False):
         print(f"settling run: not settled after {settling['stop_ns']:.0f} ns, run {LONGER} times longer")
@@ -618,7 +665,7 @@ def main():
 
     # a missing or failing model fails the bench, but only after every other figure
     try:
-        model_comparison(folder, preset, fit, series)
+        model_comparison(folder, preset, fit, series, vdd)
     except Exception as error:  # noqa: BLE001
         traceback.print_exc()
         print(f"loop model: no comparison, {type(error).__name__}: {error}")
