@@ -110,14 +110,16 @@ cpin clk_out 0 50f
 """
 
 
-def cases():
-    """(name, seed, ramp, release, start rise, initial conditions) of every case."""
+def cases(group):
+    """(name, seed, ramp, release, start rise, initial conditions) of the ramps or of the latched
+    start."""
+    if group == "latched":
+        return [("latched", None, None, LATCHED_PULSE[1], LATCHED_PULSE[0], LATCHED)]
     listed = []
     for name, (ramp, share) in RAMPS.items():
         release = ramp * share if share else ramp + RELEASE_AFTER_RAMP
         for seed in SEEDS:
             listed.append((f"{name}_s{seed}", seed, ramp, release, 0.0, ""))
-    listed.append(("latched", None, None, LATCHED_PULSE[1], LATCHED_PULSE[0], LATCHED))
     return listed
 
 
@@ -145,7 +147,7 @@ def run_case(case, netlists, vdd, folder, corner_name):
     return name, None if found is None else found.first - release, found
 
 
-def main():
+def main(group):
     corner = spice.corner()
     vdd = corner["vdd"]
     folder = spice.workdir()
@@ -161,7 +163,7 @@ def main():
             return case[0], None, None
 
     with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(guarded, cases()))
+        results = list(pool.map(guarded, cases(group)))
 
     delays = {}
     for name, delay, found in results:
@@ -188,6 +190,12 @@ def main():
         spice.figure("start_worst_ns", longest * 1e9)
 
 
+# The latched start is a bench of its own, so that a fault of the start-up path reruns one
+# short case at each corner.
+GROUPS = ("ramps", "latched")
+
 if __name__ == "__main__":
-    main()
+    if len(sys.argv) != 2 or sys.argv[1] not in GROUPS:
+        sys.exit(f"usage: startup.py {'|'.join(GROUPS)}")
+    main(sys.argv[1])
     spice.cpu_figure()

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before design by reviewers who had no part in it, working concrete
 cases by hand. A second reading of the plan added cases R1 to R5, and a review of the first
 closed loop (every netlist and bench read, and a clean-clone run of the whole CI) added R6 to
-R10. R11 came from the DCC bench at ff_cold. Each row gives the failing case, its severity,
-the fix, and the test or run that covers it. The last column says plainly whether that test exists yet.
+R10. R11 came from the DCC bench at ff_cold, and a review of the loop at every corner added R12
+to R17. Each row gives the failing case, its severity, the fix, and the test or run that
+covers it. The last column says plainly whether that test exists yet.
 
 Findings on the plan
 --------------------
@@ -250,3 +251,132 @@ netlists.
        says so. Solver options (gmin, abstol, reltol, itl4, xmu, gear) only moved the failure.
      - Exists: the dcc bench prints every figure at all five corners, and
        fault_dcc_detector_swapped fails duty_cycle at every corner.
+
+Cases from the review of the loop at every corner
+-------------------------------------------------
+
+A clean-clone run of the whole CI at 3e9c89f, a reading of every netlist and bench, and short
+runs outside the project found R12 to R17. Each was first shown by a run of the form below,
+then repaired, and shown again. The runs are ``signoff sim signoff/maklink.toml BENCH --corner
+X`` on schematic netlists with estimated wire loads unless a row says otherwise, and the
+revision of each is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - The eight inverters of the VCO form a latch when followed once around, and the
+       200/150-fin stages hold the two rings in phase against the 50-fin antiphase latches.
+       A deck run by hand at tt (7c9d155, band 4, vctrl 0.35 V, divider and DCC as loads)
+       started in phase with no ``uic`` stayed stuck for all 8 ns (a1 = b1 = 30.2 mV, out at
+       0.700 V). If a part wakes up there, cnt_clk never runs and the controller can only set
+       cal_fail. A 2 ns supply ramp with no initial condition oscillated in the same deck, so
+       the review's ramp hang was not reproduced.
+     - high
+     - A start pin on the VCO. While it is high, a 48-fin NMOS pulls a1 down and a 48-fin
+       PMOS pulls b1 up, with matching off devices on the other node. The controller holds
+       start high in reset and BIAS, and a search window that times out on cnt_clk goes back
+       through BIAS once before cal_fail. The devices slow the ring by 0.15 to 0.42 %.
+       ``startup`` (c518505) gives ``failures`` = 0 at all five corners, the worst start
+       0.25 to 0.40 ns after the release.
+     - Exists: the start-up bench (three supply ramps with two mismatch seeds each, and the
+       latched start) and the row ``startup_failures`` at every corner. The planted fault
+       ``fault_startup_path_removed`` gives ``failures`` = 1 (the latched case) at tt,
+       ss_hot and ff_cold. The logic bench has the cases ``ring_freed_by_retry`` and
+       ``ring_never_starts``.
+   * - R13
+     - The model fitted one quadratic through the three force taps of each band. The ring's
+       tuning curve is closer to an S, so that quadratic is too steep at the window's ends
+       and too shallow where the loop locks. ``fit.lock_gain`` run at tt on the netlist of
+       c381db4 (bands 9, 7 and 5, which the cold start selects) put the quadratic's slope
+       16.7 to 20.9 % above the measured slope at 0.24 and 0.46 V, and 4.7 to 5.6 % below it
+       at each N's lock vctrl, so the tt bandwidths of that run (12.88, 11.96 and 11.87 MHz)
+       were 4.4 to 5.7 % low. The loop bench built its model from its own fit of the ring,
+       so model_agreement could not see it.
+     - high
+     - The band search and the trim still see only the force taps, as the controller does.
+       After each cold start the model bench runs the selected band at the lock vctrl
+       ±20 mV with the loop's loads, and the bandwidth, margin, ideal trim code and jitter
+       estimate use those points as the band's table. The loop, its margins and its closed
+       loops are python-control systems. ``model`` (278e0d3) at every corner gives
+       bandwidths of 12.38 to 14.26 MHz and margins of 65.97 to 68.55°, with the bands and
+       codes unchanged. The loop bench compares its own fit's gain at the preset with the
+       model's (``kvco_error_pct``): at each corner's preset the force-tap table of c381db4 was 2.5 to 8.5 % off the bench's fit, and the table near lock is 0.02 to 0.32 % off (``loop``, c9e59dd).
+     - Exists: the model bench prints ``kvco_nNN_ghz_per_v`` beside the force-tap slope at
+       every corner and N, loop_bandwidth and phase_margin come from the measured gain, and
+       the project row ``model_gain_agreement`` holds the loop bench's gain comparison
+       within 3 % at every corner. Tests check the sampled loop against a type-II loop of
+       known crossover and margin.
+   * - R14
+     - Every pump run was at code 36, while the trim selects 35 to 51 and can select 24 to
+       63. The replica amplifier's currents grow with the code and its compensation does
+       not. Scratch runs of the pump bench's new replica step deck (a 5 mV step of vctrl)
+       on the netlist of be604eb, and the bench itself at tt, found the replica loop at
+       code 24 overshooting by 22 to 30 % and still ringing at 100 ns at ss_hot and ff_hot,
+       and at code 63 overshooting by 0.5 to 11.9 %. The loop bench ran code 36 at every
+       corner, where the trimmed part carries codes 35 to 48 at its N.
+     - medium-high
+     - The replica amplifier's Miller zero resistor goes from 10 to 30 kΩ. At code 24 the
+       overshoot is then 4.5 to 18.8 % with settling in 9 to 61 ns, and at code 63 0 to
+       20 % with settling in 4 to 48 ns (``pump``, a8bdb3b). The net charge holds ±5 ps at
+       codes 24, 36 and 63 at every corner (−4.59 to +3.58 ps). Each corner's loop bench
+       is preset at the band and code that the model bench of c381db4 selected for its N.
+     - Exists: the pump bench runs the charge decks, the cp_en deck and the replica step at
+       codes 24, 36 and 63 at every corner, and ``pump_net_charge`` judges all six net
+       charges. Not covered: code 63 at ss_hot and 0.46 V, where the replica runs out of
+       headroom and DN is 6.5 % below UP (the net charge is +1.53 ps there), and code 20,
+       which the trim cannot set (−5.49 ps at ss_hot).
+   * - R15
+     - The static error row read the loop run on nominal devices, but the spur bench's own
+       eight seeds put the zero-charge feedback offset at −8.23 ps (ff_hot, seed 7). With
+       the leftover charge of the lock run added, the worst seed's static error is −7.98,
+       −9.68, −7.28, −8.28 and −6.68 ps at tt, ss_cold, ss_hot, ff_cold and ff_hot
+       (figures printed by the run of c381db4, same arithmetic).
+     - medium-high
+     - The spur bench prints ``static_error_seeds_ps`` and the project row holds it within
+       ±10 ps. It holds at every corner, but only by 0.32 ps at ss_cold. Split at ss_cold,
+       seed 7 needs −8.05 ps with the pump and bias seeded alone and −2.81 ps with the PFD
+       alone, so the margin rests on the pump's mismatch (the stretch row's topology change).
+     - Exists: ``static_error_seeds`` at every corner (``spur``, a8bdb3b). Not covered: the
+       seeds at code 24, where the nominal net charge is more negative. Added by hand it
+       would give about −11.7 ps at ss_cold and −10.1 ps at ss_hot, and no bench runs it.
+   * - R16
+     - The ring follows its supply three to four times as hard as vctrl. At tt the VCO bench
+       (6739e58) runs its 4.5 GHz point at 4.4743, 4.5383 and 4.6017 GHz at 693, 700 and
+       707 mV, 9.10 MHz/mV against a tuning gain of 2.40 MHz/mV there. Split by supply
+       group at tt, ss_hot and ff_cold, the floor header gives 96 to 140 % of it, and the
+       MOS capacitors and band drivers on vdd take 0.7 to 4.7 MHz/mV off.
+     - high for a link PHY
+     - Measured and stated, not repaired. The VCO bench prints ``kvdd_mhz_per_mv`` at every
+       corner (7.66 to 11.08), the model bench the jitter from 1 mV rms of flat supply noise
+       from 100 kHz to 125 MHz (9.2 to 14.3 ps rms) and the supply noise that gives 1 ps rms
+       (0.070 to 0.109 mV), and the datasheet states them. The regulated ring supply that
+       removes it must also carry the capacitors' plates and the band drivers, and its
+       requirements are in the supply noise notes.
+     - Exists: the figures at every corner. The regulator is not built, and the item stays
+       in the pending list.
+   * - R17
+     - The model comparison started the model at the reference edge as it reached the PFD,
+       with the DN charge since the feedback edge counted as already in vctrl. That holds
+       only when the reference leads. The loop bench at tt with N = 14, band 8, preset
+       0.43 V, code 36 and a −100 ps step (e9e0a62, the case set through
+       ``MAKLINK_LOOP_CASE``) locked with −0.90 ps of static error, but read
+       ``model_error_pct`` 43.3 % (worst difference 60.6 ps on a −84.8 ps start).
+     - high
+     - The model starts at a quiet instant 0.5 ns before the earlier edge of the step's pair,
+       with the PFD reset, and when the feedback edge comes first its own DN current runs
+       from that edge (``fit.quiet_start``). That alone gave 35.5 %: the rest was the
+       pump's replica loop ringing after the step, which put 6.1 to 7.5 fC more than Icp
+       times the offset into the filter over the first three pairs and about 15 % less
+       over the next ten. With the 30 kΩ compensation of R14 the same case gives 7.7 %
+       (worst difference 11.5 ps). Each corner's loop bench now has its own N and step
+       sign: +100 ps at N = 18 at tt, −100 ps at N = 14 at ss_cold and ff_hot, and +100 ps
+       at N = 16 at ss_hot and ff_cold. RESULT_R17
+     - Exists: model_agreement at every corner on steps of both signs and at all three N,
+       and tests of the quiet start for steps of both signs.

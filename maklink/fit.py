@@ -41,7 +41,7 @@ OFFSET_STEP = 20e-12
 MEASURED_BANDS = [0, 7, 15]
 # ngspice runs of the model at once; the pump DC decks, and then the offset run and the band
 # runs, do not depend on each other
-WORKERS = 3
+WORKERS = 4
 VCO_STEP = 1.5e-12
 VCO_SETTLE = 0.2e-9
 VCO_PERIODS = 2
@@ -547,9 +547,16 @@ def model_bench():
         spice.figure(f"cal_fail_{suffix}", int(result["cal_fail"]))
         spice.figure(f"locked_{suffix}", int(result["locked"]))
 
-    before = _cpu()
-    gains = measure_lock_gains(folder, model, cases, corner["vdd"], failures)
-    spice.figure("lock_gain_cpu_s", _cpu() - before)
+    # A reversed pump has no lock point at any N, so the gain runs are left out and each case
+    # keeps the force-tap table, whose margins then show the fault.
+    if model.pump_sign > 0:
+        before = _cpu()
+        gains = measure_lock_gains(folder, model, cases, corner["vdd"], failures)
+        spice.figure("lock_gain_cpu_s", _cpu() - before)
+    else:
+        gains = {}
+        print("lock gain: the pump's sign is reversed, so no case has a lock point and no gain was "
+              "measured; each case's bandwidth and phase margin come from the force-tap table")
     local = model
     for gain in gains.values():
         local = local.near_lock(gain["band"], gain["volts"], gain["hz"])
@@ -580,6 +587,12 @@ def model_bench():
             if math.isfinite(code) and dcount:
                 spice.figure(f"ideal_code_{suffix}", code)
                 spice.figure(f"ideal_trim_constant_{suffix}", code * dcount / divide)
+        elif model.pump_sign < 0:
+            figures = loop_figures(model, band, icp, div_sel)
+            spice.figure("bandwidth_mhz", figures["bandwidth_hz"] / 1e6)
+            spice.figure(f"bandwidth_{suffix}_mhz", figures["bandwidth_hz"] / 1e6)
+            spice.figure("phase_margin_deg", figures["phase_margin_deg"])
+            spice.figure(f"phase_margin_{suffix}_deg", figures["phase_margin_deg"])
         else:
             print(f"N = {divide}: no gain measured at lock, so its bandwidth and phase margin have no value")
 
