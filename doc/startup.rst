@@ -60,7 +60,7 @@ the filter, which were sized on the ring before the change, were left as they we
 Start-up bench
 --------------
 
-``benches/startup.py`` (bench ``startup``, ``make startup CORNER=X``) runs the transistor VCO
+``benches/startup.py`` runs the transistor VCO
 with the loads it has in the loop: the divider on out, and the DCC with the output buffer into
 50 fF on outb. The band is 8, the controller's band in BIAS, from tie cells. vctrl is held at
 the mid tap as in BIAS, through the filter cell's force switches from a source at vdd/2 behind
@@ -97,8 +97,14 @@ A case fails if out shows no steady oscillation within 3 ns of the release. Stea
 whole periods in a row, each within 5 % of their mean and each with one falling edge at vdd/2
 (``maklink.startup.first_steady_cycle``). The bench prints the time from the release to the
 first rising edge of those periods for every case (``CASE_start_ns``), their frequency
-(``CASE_f_ghz``), ``failures``, the worst start time and ``cpu_s``. The row
-``startup_failures`` holds failures at 0 at every corner.
+(``CASE_f_ghz``), ``failures``, the worst start time and ``cpu_s``.
+
+The ramps and the latched start are two benches. Bench ``startup`` (``make startup CORNER=X``)
+runs the six ramp cases, and the row ``startup_failures`` holds its failures at 0 at every
+corner. Bench ``startup_latch`` (``make startup_latch CORNER=X``) runs the latched case alone,
+and the row ``startup_latched`` holds its failures at 0. signoff reruns a planted fault's row at
+one corner after another, so the fault of the start-up path (below) is aimed at the short
+bench. The table below comes from the single bench that ran all seven cases.
 
 Results
 -------
