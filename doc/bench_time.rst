@@ -184,7 +184,7 @@ Comparison
 
 Every run below is ``signoff sim signoff/maklink.toml div --corner X`` (schematic with
 estimated wire loads). The earlier figures and CPU (``cpu_s``) come from the command logs of
-the whole run described under "The whole run", which ran eight jobs at once. The present bench ran one ngspice run at a
+the whole run described under "The whole run" (of c381db4), which ran eight jobs at once. The present bench ran one ngspice run at a
 time, on a copy of the project whose pool had one worker, on a machine shared with other
 simulations (load average 5 to 7 on 8 cores). In CI the bench still runs two at a time, which
 does not change its CPU. Every count, and so ``count_error``, is unchanged at every corner.
@@ -482,12 +482,13 @@ At tt the pump DC decks took 24 s of wall time, the rest and offset decks 33 s, 
 
 The decks of the bench do not depend on each other beyond the taps, so the three pump DC decks
 now run at once, and then the offset run with the three band runs, three ngspice processes at
-a time (``maklink.fit.WORKERS``). Each deck is the same, so the figures are the same. On its
-own at tt, with other simulations on the machine, the bench then took 103 s of wall time
-for 199 s of CPU (``signoff sim signoff/maklink.toml model --corner tt``). This matters most
-when the planted fault ``fault_pump_swapped_outputs`` reruns the bench at every corner, two
-corners at a time, after the main run, when most cores are idle. The loop bench's five VCO
-fit runs and its own pump DC decks run three at a time in the same way.
+a time (``maklink.fit.WORKERS``, since raised to four, see "The whole run of b7e8b2a"). Each
+deck is the same, so the figures are the same. On its own at tt, with other simulations on the
+machine, the bench then took 103 s of wall time for 199 s of CPU (``signoff sim
+signoff/maklink.toml model --corner tt``). This matters most when the planted fault
+``fault_pump_swapped_outputs`` reruns the bench at every corner after the main run, one corner
+after another, when most cores are idle. The loop bench's five VCO fit runs and its own pump DC
+decks ran three at a time in the same way.
 
 DCC bench
 ---------
@@ -1331,6 +1332,9 @@ make up about 90 % of it and keep their decks. In the same way the loop bench at
 The whole run
 -------------
 
+This section is the whole run of c381db4. The runs after the start-up, model, loop, pump and
+supply repairs are in "The whole run of b7e8b2a" at the end.
+
 ``bash .ci/run`` on a clean clone of revision c381db4, with the controller's flow, the jitter
 estimate and the cuts above, took 32.9 minutes on 8 cores and 217 CPU-minutes of user and
 system time (``/usr/bin/time -v`` around it, with an empty HOME and nothing else running on the
@@ -1634,8 +1638,9 @@ with the following and keeps every other bench as it was:
 The flow then starts at 18.9 minutes instead of 20.1 and ends at about 23 to 24, and the spec
 check ends at 26.2 minutes with dcc_vco and the start-up bench last. The faults follow. The
 flow's rerun took 5.5 minutes on 4 threads and should now take about 3.5 to 4, but
-``fault_startup_path_removed`` would rerun the start-up bench at five corners two at a time,
-three rounds of about 2 minutes. With about 0.3 minutes of install and tests, the whole run
+``fault_startup_path_removed`` would rerun the start-up bench at five corners, which this
+estimate took as two at a time, three rounds of about 2 minutes (signoff runs them one after
+another, as the next section shows). With about 0.3 minutes of install and tests, the whole run
 would take about 32.5 minutes.
 
 The placement counts each job as one slot, although the VCO and model benches run two and three
@@ -1646,3 +1651,152 @@ saves shortens it by about 8 s. The DCC benches save about 5 CPU-minutes over fi
 and the start-up bench adds about 10. The whole run can therefore end within 30 minutes only
 if the benches as a whole, the loop bench above all, come down by several more CPU-minutes,
 and if the longest fault rerun ends within about 3.5 minutes of the spec check.
+
+The whole run of b7e8b2a
+------------------------
+
+Two whole runs were made after the repairs of the review of the loop at every corner, both
+``bash .ci/run`` on a clean clone with an empty HOME and nothing else running on the machine,
+under ``/usr/bin/time -v``. Both ended with SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - revision
+     - whole run
+     - CPU-minutes
+     - spec check
+     - faults
+   * - 931f947
+     - 32.2 minutes
+     - 221
+     - 1425 s
+     - 488 s
+   * - b7e8b2a
+     - 18.1 minutes
+     - 133
+     - 864 s
+     - 209 s
+
+The run of 931f947 showed where the faults' time goes. signoff starts every planted fault at
+once, but reruns a fault's row at one corner after another, and prepares the next corner's
+folder while the present one runs. The model bench under ``fault_pump_swapped_outputs`` took
+88 to 117 s a corner there, so that fault ended 8.1 minutes after the spec check. Three changes
+came between the two runs:
+
+- The model bench runs its decks four at a time (``maklink.fit.WORKERS``), so the offset deck
+  and the three band decks start together. Its figures are unchanged, and at ss_hot it read a
+  bandwidth of 13.42 MHz and a margin of 67.43° as before.
+- With the pump's sign reversed the model bench makes no gain runs, because no N has a lock
+  point, and takes each case's margin from the force-tap table. Under the fault on a copy at tt
+  it printed a phase margin of −111.5° in 43 s of wall time.
+- The latched start is a bench of its own (``startup_latch``, 0.1 to 0.3 CPU-minutes a
+  corner), and the start-up fault is aimed at it.
+
+The project's rows were also put in the order of their benches' length, since signoff starts
+the benches in the order of the rows. In the run of b7e8b2a the faults took 3.5 minutes, and the
+flow's rerun and the model bench's five corners ended within 10 s of each other.
+
+These changes do not explain most of the difference between the two runs. The PFD and divider
+benches, which did not change, took about a third less CPU than in the run of c381db4 (PFD 0.6
+against 0.9 to 1.1 CPU-minutes a corner, divider 0.8 to 1.4 against 1.0 to 2.2), the VCO bench,
+which gained its supply runs, 2.2 to 2.6 against 3.0 to 3.6, and the loop bench 5.8 to 6.9
+against 8.9 to 10.8 in its own runs of c9e59dd, two at a time beside other work.
+The machine's speed moved that much between runs made an hour apart, so we read the 30-minute
+aim as met in the run of b7e8b2a and at risk on a slow day, with the run of 931f947 as the
+figure for such a day.
+
+The table gives each bench's ``cpu_s`` in the run of b7e8b2a, in minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - loop
+     - 6.7
+     - 6.9
+     - 6.1
+     - 6.7
+     - 5.8
+   * - model
+     - 3.3
+     - 3.4
+     - 3.1
+     - 3.4
+     - 3.0
+   * - vco
+     - 2.2
+     - 2.4
+     - 2.6
+     - 2.2
+     - 2.2
+   * - spur
+     - 1.6
+     - 1.7
+     - 1.5
+     - 2.0
+     - 1.8
+   * - pump
+     - 1.3
+     - 1.6
+     - 1.4
+     - 1.5
+     - 1.2
+   * - dcc
+     - 1.2
+     - 1.5
+     - 1.7
+     - 0.9
+     - 1.1
+   * - dcc_vco
+     - 1.3
+     - 1.3
+     - 1.5
+     - 1.5
+     - 1.8
+   * - div
+     - 0.8
+     - 0.9
+     - 0.8
+     - 1.4
+     - 1.1
+   * - pfd
+     - 0.6
+     - 0.6
+     - 0.6
+     - 0.6
+     - 0.6
+   * - startup
+     - 0.6
+     - 0.6
+     - 0.6
+     - 0.7
+     - 0.5
+   * - startup_latch
+     - 0.2
+     - 0.2
+     - 0.3
+     - 0.2
+     - 0.1
+   * - flow
+     - 10.2 (once)
+     -
+     -
+     -
+     -
+   * - logic
+     - 0.3 (once)
+     -
+     -
+     -
+     -
+
+The spec check started the VCO bench at five corners and the loop bench at three. The loop
+jobs took 5.9 to 7.5 minutes of wall time and ended by 9.0 minutes. The flow started at 9.2
+minutes and took 5.0 minutes, and the PFD bench at ff_hot ended the spec check at 14.4 minutes.
+Under the faults the model bench took 73 to 91 CPU-s a corner.

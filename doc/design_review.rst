@@ -284,11 +284,13 @@ revision of each is named.
        start high in reset and BIAS, and a search window that times out on cnt_clk goes back
        through BIAS once before cal_fail. The devices slow the ring by 0.15 to 0.42 %.
        ``startup`` (c518505) gives ``failures`` = 0 at all five corners, the worst start
-       0.25 to 0.40 ns after the release.
+       0.25 to 0.40 ns after the release, and so does the whole run of b7e8b2a, where the
+       ramps and the latched start are two benches.
      - Exists: the start-up bench (three supply ramps with two mismatch seeds each, and the
        latched start) and the row ``startup_failures`` at every corner. The planted fault
        ``fault_startup_path_removed`` gives ``failures`` = 1 (the latched case) at tt,
-       ss_hot and ff_cold. The logic bench has the cases ``ring_freed_by_retry`` and
+       ss_hot and ff_cold, and fails ``startup_latched`` at every corner in the whole run of
+       b7e8b2a. The logic bench has the cases ``ring_freed_by_retry`` and
        ``ring_never_starts``.
    * - R13
      - The model fitted one quadratic through the three force taps of each band. The ring's
@@ -306,8 +308,9 @@ revision of each is named.
        estimate use those points as the band's table. The loop, its margins and its closed
        loops are python-control systems. ``model`` (278e0d3) at every corner gives
        bandwidths of 12.38 to 14.26 MHz and margins of 65.97 to 68.55°, with the bands and
-       codes unchanged. The loop bench compares its own fit's gain at the preset with the
-       model's (``kvco_error_pct``): at each corner's preset the force-tap table of c381db4 was 2.5 to 8.5 % off the bench's fit, and the table near lock is 0.02 to 0.32 % off (``loop``, c9e59dd).
+       codes unchanged, and the whole run of b7e8b2a 12.10 to 14.15 MHz and 66.0 to 68.6°. The loop bench compares its own fit's gain at the preset with the
+       model's (``kvco_error_pct``): at each corner's preset the force-tap table of c381db4 was 2.5 to 8.5 % off the bench's fit, and the table near lock is 0.02 to 0.32 % off (``loop``, c9e59dd), 0.04 to 0.21 % in the
+       whole run of b7e8b2a.
      - Exists: the model bench prints ``kvco_nNN_ghz_per_v`` beside the force-tap slope at
        every corner and N, loop_bandwidth and phase_margin come from the measured gain, and
        the project row ``model_gain_agreement`` holds the loop bench's gain comparison
@@ -340,7 +343,8 @@ revision of each is named.
        (figures printed by the run of c381db4, same arithmetic).
      - medium-high
      - The spur bench prints ``static_error_seeds_ps`` and the project row holds it within
-       ±10 ps. It holds at every corner, but only by 0.32 ps at ss_cold. Split at ss_cold,
+       ±10 ps. It holds at every corner (−9.68 to −6.68 ps in the whole run of b7e8b2a),
+       but only by 0.32 ps at ss_cold. Split at ss_cold,
        seed 7 needs −8.05 ps with the pump and bias seeded alone and −2.81 ps with the PFD
        alone, so the margin rests on the pump's mismatch (the stretch row's topology change).
      - Exists: ``static_error_seeds`` at every corner (``spur``, a8bdb3b). Not covered: the
@@ -354,9 +358,9 @@ revision of each is named.
        MOS capacitors and band drivers on vdd take 0.7 to 4.7 MHz/mV off.
      - high for a link PHY
      - Measured and stated, not repaired. The VCO bench prints ``kvdd_mhz_per_mv`` at every
-       corner (7.66 to 11.08), the model bench the jitter from 1 mV rms of flat supply noise
-       from 100 kHz to 125 MHz (9.2 to 14.3 ps rms) and the supply noise that gives 1 ps rms
-       (0.070 to 0.109 mV), and the datasheet states them. The regulated ring supply that
+       corner (7.63 to 11.0 in the whole run of b7e8b2a), the model bench the jitter from
+       1 mV rms of flat supply noise from 100 kHz to 125 MHz (9.1 to 14.1 ps rms) and the
+       supply noise that gives 1 ps rms (0.071 to 0.109 mV), and the datasheet states them. The regulated ring supply that
        removes it must also carry the capacitors' plates and the band drivers, and its
        requirements are in the supply noise notes.
      - Exists: the figures at every corner. The regulator is not built, and the item stays
@@ -377,6 +381,7 @@ revision of each is named.
        over the next ten. With the 30 kΩ compensation of R14 the same case gives 7.7 %
        (worst difference 11.5 ps). Each corner's loop bench now has its own N and step
        sign: +100 ps at N = 18 at tt, −100 ps at N = 14 at ss_cold and ff_hot, and +100 ps
-       at N = 16 at ss_hot and ff_cold. RESULT_R17
+       at N = 16 at ss_hot and ff_cold. In the whole run of b7e8b2a ``model_error_pct`` reads
+       2.7, 6.7, 5.7, 4.7 and 4.3 % at tt, ss_cold, ss_hot, ff_cold and ff_hot.
      - Exists: model_agreement at every corner on steps of both signs and at all three N,
        and tests of the quiet start for steps of both signs.

@@ -209,6 +209,12 @@ with the flow's OpenRCX parasitics, one Liberty corner at a time, as described a
 The next worst setup path at the slow corner is the watchdog (div_sync[0] to wd_count[0],
 22.1 ps).
 
+The controller then gained its start output and the retry of a search that times out on
+cnt_clk. The flow bench of the whole run of b7e8b2a, on every thread of the machine, routed that
+RTL with 0 violations into 2236 cells and 256.74 µm², with setup slack of 20.6 ps (slow) and
+142.1 ps (fast) and hold slack of 44.1 ps (slow) and 20.5 ps (fast). It took 10.2 CPU-minutes
+and 297 s of wall time.
+
 Run time
 --------
 

@@ -421,6 +421,51 @@ first"). The same ss_cold case with the replica amplifier's Miller zero resistor
 instead of 10 kΩ (``spice/cp.sp`` of revision a8bdb3b in place of this revision's, on a
 scratch export of c9e59dd) gave 6.4 %.
 
+That resistor is in the design since, and in the whole run of b7e8b2a the bench met every row at
+every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - case
+     - ``phase_error_ps``
+     - ``model_error_pct``
+     - ``kvco_error_pct``
+     - ``cpu_s`` (minutes)
+   * - tt
+     - N = 18, +100 ps
+     - −1.36
+     - 2.7
+     - 0.21
+     - 6.7
+   * - ss_cold
+     - N = 14, −100 ps
+     - −0.92
+     - 6.7
+     - 0.05
+     - 6.9
+   * - ss_hot
+     - N = 16, +100 ps
+     - +1.52
+     - 5.7
+     - 0.08
+     - 6.1
+   * - ff_cold
+     - N = 16, +100 ps
+     - −2.00
+     - 4.7
+     - 0.10
+     - 6.7
+   * - ff_hot
+     - N = 14, −100 ps
+     - −1.23
+     - 4.3
+     - 0.04
+     - 5.8
+
+The power at tt was 2.11 mW.
+
 CPU time
 --------
 

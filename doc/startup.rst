@@ -187,3 +187,8 @@ devices removed, the pin, the inverter and the dummies left), the bench printed
 showed no oscillation within 3 ns of the release, while the six ramp cases started 0.02 to
 0.32 ns after it, because their seeds break the symmetry of the rings. The latched case is
 therefore what catches the fault. The fault was not run at ss_cold and ff_hot.
+
+In the whole run of b7e8b2a the fault reruns ``startup_latch`` at every corner, and the latched
+case stays stuck at all five. The same run holds ``startup_failures`` and ``startup_latched`` at 0
+at every corner on the unpatched design, with steady oscillation 0.03 to 0.40 ns after start
+falls.
