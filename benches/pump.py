@@ -255,14 +255,12 @@ def clock_source(name, node):
 
 
 def breakpoints(windows, spacing):
-    """A source on a node of its own with a corner every SPACING inside each of WINDOWS (begin,
-    end). ngspice lands on each corner, so the time step stays under SPACING there."""
+    """The grid source with a corner every SPACING inside each of WINDOWS (begin, end)."""
     corners = []
     for begin, end in windows:
         count = int(round((end - begin) / spacing))
         corners += [begin + k * spacing for k in range(count + 1)]
-    points = " ".join(f"{time:.6e} {k % 2}" for k, time in enumerate(corners, start=1))
-    return f"vgrid grid 0 pwl(0 0 {points})\nrgrid grid 0 1e6\n"
+    return spice.breakpoint_source(corners) + "\n"
 
 
 def charge_run(vctrl, code, rest):

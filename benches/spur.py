@@ -74,19 +74,17 @@ def step_grid(stop, first_step=GRID_STEP):
     ff_hot a plain 20 ps limit read three times the ripple of a 4 ps run, because the
     truncation-error control alone let the steps grow too early in the pulse.
     """
-    points = ["0 0"]
-    level = 0
+    corners = []
     edge = FIRST_EDGE
     spacing = first_step
     while edge < stop:
         time = edge - GRID_BEFORE
         while time < min(edge + GRID_AFTER, stop):
-            level = 1 - level
-            points.append(f"{time:.6e} {level}")
+            corners.append(time)
             time += spacing
         edge += PERIOD
         spacing = GRID_STEP
-    return f"vgrid grid 0 pwl({' '.join(points)})\nrgrid grid 0 1e6"
+    return spice.breakpoint_source(corners)
 
 
 def lock_deck(seed, vctrl, offset, stop, first_step, record, cells, rest, vdd, method="trap"):

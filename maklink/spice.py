@@ -358,6 +358,13 @@ def read_wrdata(path, names):
     return data[:, 0], {name: data[:, i + 1] for i, name in enumerate(names)}
 
 
+def breakpoint_source(times):
+    """A source on a node of its own, vgrid, with a corner at each of TIMES. ngspice lands on
+    every corner, so the time step stays under their spacing where they are close."""
+    points = " ".join(f"{time:.6e} {index % 2}" for index, time in enumerate(times, start=1))
+    return f"vgrid grid 0 pwl(0 0 {points})\nrgrid grid 0 1e6"
+
+
 def wrdata_lines(path, vectors):
     """Control lines that write VECTORS to PATH in the form read_wrdata expects."""
     return (
