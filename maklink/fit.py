@@ -565,36 +565,33 @@ def model_bench():
     for div_sel, band, icp, result in cases:
         divide = DIVIDE[div_sel]
         suffix = f"n{divide}"
-        if div_sel in gains:
-            gain = gains[div_sel]
+        gain = gains.get(div_sel)
+        if gain is None and model.pump_sign > 0:
+            print(f"N = {divide}: no gain measured at lock, so its bandwidth and phase margin have no value")
+        else:
+            # with the pump reversed, local is still the force-tap table
             figures = loop_figures(local, band, icp, div_sel)
-            taps = model.kvco(band, figures["vctrl"])
-            spice.figure(f"lock_vctrl_{suffix}_mv", figures["vctrl"] * 1e3)
-            spice.figure(f"lock_vctrl_taps_{suffix}_mv", gain["vctrl"] * 1e3)
-            spice.figure(f"lock_hz_taps_error_{suffix}_pct", 100 * (divide * model.fref / gain["hz_at_vctrl"] - 1))
-            spice.figure(f"icp_{suffix}_ua", figures["icp_a"] * 1e6)
-            spice.figure(f"kvco_{suffix}_ghz_per_v", figures["kvco_hz"] / 1e9)
-            spice.figure(f"kvco_taps_{suffix}_ghz_per_v", taps / 1e9)
-            spice.figure(f"kvco_taps_error_{suffix}_pct", 100 * (taps / figures["kvco_hz"] - 1))
+            if gain is not None:
+                taps = model.kvco(band, figures["vctrl"])
+                spice.figure(f"lock_vctrl_{suffix}_mv", figures["vctrl"] * 1e3)
+                spice.figure(f"lock_vctrl_taps_{suffix}_mv", gain["vctrl"] * 1e3)
+                spice.figure(f"lock_hz_taps_error_{suffix}_pct", 100 * (divide * model.fref / gain["hz_at_vctrl"] - 1))
+                spice.figure(f"icp_{suffix}_ua", figures["icp_a"] * 1e6)
+                spice.figure(f"kvco_{suffix}_ghz_per_v", figures["kvco_hz"] / 1e9)
+                spice.figure(f"kvco_taps_{suffix}_ghz_per_v", taps / 1e9)
+                spice.figure(f"kvco_taps_error_{suffix}_pct", 100 * (taps / figures["kvco_hz"] - 1))
             spice.figure("bandwidth_mhz", figures["bandwidth_hz"] / 1e6)
             spice.figure(f"bandwidth_{suffix}_mhz", figures["bandwidth_hz"] / 1e6)
             spice.figure("phase_margin_deg", figures["phase_margin_deg"])
             spice.figure(f"phase_margin_{suffix}_deg", figures["phase_margin_deg"])
 
             # the trim constant that would have put this case on 12.5 MHz
-            code = ideal_code(local, band, div_sel, TARGET_HZ)
-            dcount = abs(int(result["dcount"]))
-            if math.isfinite(code) and dcount:
-                spice.figure(f"ideal_code_{suffix}", code)
-                spice.figure(f"ideal_trim_constant_{suffix}", code * dcount / divide)
-        elif model.pump_sign < 0:
-            figures = loop_figures(model, band, icp, div_sel)
-            spice.figure("bandwidth_mhz", figures["bandwidth_hz"] / 1e6)
-            spice.figure(f"bandwidth_{suffix}_mhz", figures["bandwidth_hz"] / 1e6)
-            spice.figure("phase_margin_deg", figures["phase_margin_deg"])
-            spice.figure(f"phase_margin_{suffix}_deg", figures["phase_margin_deg"])
-        else:
-            print(f"N = {divide}: no gain measured at lock, so its bandwidth and phase margin have no value")
+            if gain is not None:
+                code = ideal_code(local, band, div_sel, TARGET_HZ)
+                dcount = abs(int(result["dcount"]))
+                if math.isfinite(code) and dcount:
+                    spice.figure(f"ideal_code_{suffix}", code)
+                    spice.figure(f"ideal_trim_constant_{suffix}", code * dcount / divide)
 
         spice.figure(f"final_phase_error_{suffix}_ps", float(result["phase_error_s"]) * 1e12)
         lock_time = float(result["lock_time_s"])
