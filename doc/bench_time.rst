@@ -1800,3 +1800,7 @@ The spec check started the VCO bench at five corners and the loop bench at three
 jobs took 5.9 to 7.5 minutes of wall time and ended by 9.0 minutes. The flow started at 9.2
 minutes and took 5.0 minutes, and the PFD bench at ff_hot ended the spec check at 14.4 minutes.
 Under the faults the model bench took 73 to 91 CPU-s a corner.
+
+The same CI on a clean clone of a4752eb, which changes only how the pump, spur and model benches
+write their grid source and print their figures, ended with SIGNOFF PASS in 19.5 minutes and
+143 CPU-minutes (925 s of spec check, 231 s of faults), with every row's range as above.
