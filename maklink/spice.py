@@ -289,6 +289,17 @@ SOLVER_OPTIONS = [
 ]
 
 
+def regulator_nodeset(instance, vring, vdd):
+    """A .nodeset line that starts the operating point of vreg INSTANCE (whose rail is the net
+    VRING) near its running state. Without it the solver often loses the operating point of a
+    deck that holds the ring for its kick, because vring only reaches ground through the pass
+    device and the MOS capacitors of the ring and the rail."""
+    guesses = {vring: 0.45, f"{instance}.gate": vdd - 0.2, f"{instance}.coren": 0.23,
+               f"{instance}.corep": 0.23, f"{instance}.refraw": 0.27, f"{instance}.vref": 0.27,
+               f"{instance}.detect": 0.0}
+    return ".nodeset " + " ".join(f"v({node})={value:.3f}" for node, value in guesses.items())
+
+
 def pool_size(workers):
     """WORKERS, or fewer where MAKLINK_WORKERS caps the decks run at once on a shared machine."""
     cap = os.environ.get("MAKLINK_WORKERS")

@@ -1,7 +1,7 @@
 * maklink top level
 
 .subckt pll_top vdd vss ref_in band0 band1 band2 band3 icp0 icp1 icp2 icp3 icp4 icp5
-+ div_sel0 div_sel1 cp_en vf0 vf1 dcc_en clk_out cnt_clk start
++ div_sel0 div_sel1 cp_en vf0 vf1 dcc_en clk_out cnt_clk start ring_en
 
 * phase detector and pump
 xpfd vdd vss ref_in fb up upb dn dnb pfd
@@ -11,8 +11,9 @@ xcp vdd vss up upb dn dnb cp_en ibias vctrl cp
 xfilter vdd vss vctrl vtap force forceb filter
 xbias vdd vss icp0 icp1 icp2 icp3 icp4 icp5 vf0 vf1 ibias vtap force forceb bias
 
-* oscillator and divider
-xvco vdd vss vctrl band0 band1 band2 band3 vco_out vco_outb start vco
+* ring supply, oscillator and divider
+xvreg vdd vss vctrl ring_en start vring vreg
+xvco vdd vss vring band0 band1 band2 band3 vco_out vco_outb start vco
 xdiv vdd vss vco_out div_sel0 div_sel1 cnt_clk fb div
 
 * duty-cycle corrector and output buffer
@@ -38,5 +39,7 @@ cw_forceb forceb vss {1e-15*wire_scale}
 cw_vctrl vctrl vss {3e-15*wire_scale}
 cw_ibias ibias vss {3e-15*wire_scale}
 cw_vtap vtap vss {3e-15*wire_scale}
+cw_vring vring vss {3e-15*wire_scale}
+cw_ring_en ring_en vss {1e-15*wire_scale}
 
 .ends pll_top

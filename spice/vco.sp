@@ -1,83 +1,76 @@
 * maklink VCO, pseudo-differential four-stage ring with a 4-bit capacitor bank
-.subckt vco vdd vss vctrl band0 band1 band2 band3 out outb start
+.subckt vco vdd vss vring band0 band1 band2 band3 out outb start
 
-* ring supply headers
-Ncontrol1 rail vctrl control_mid vdd pmos_slvt nfin=48 l=20n  $ 48 fins: sets Kvco near 2.5 GHz/V
-Ncontrol2 control_mid vctrl vdd vdd pmos_slvt nfin=48 l=20n
-Nfloor1 rail vss floor_mid vdd pmos_lvt nfin=170 l=20n  $ 170 fins: floor current, rail near 0.5 V
-Nfloor2 floor_mid vss vdd vdd pmos_lvt nfin=170 l=20n
-
-* rail bleeder
-* The bleeder takes over the gain where the control header nears cut-off at high vctrl, so the gain stays closer to its chord across the tuning range.
-Nbleed1 rail vctrl bleed_mid vss nmos_slvt nfin=24 l=20n  $ 24 fins: half the control header
-Nbleed2 bleed_mid vctrl vss vss nmos_slvt nfin=24 l=20n
+* The ring, its latches and start pull-up, the load capacitors' plates, the bank and the band
+* drivers all run from vring, which vreg regulates and vctrl tunes. Only the output stages and
+* the start inverter stay on vdd.
 
 * main ring
 * Ring b takes a4 and ring a takes b4, so the loop of eight inversions only runs with the latches holding the two rings in antiphase.
-Na1p1 a1 b4 a1_pmid vdd pmos_lvt nfin=200 l=20n  $ 200 fins: 1.5 mW ring, noise set by power
-Na1p2 a1_pmid b4 rail vdd pmos_lvt nfin=200 l=20n
+Na1p1 a1 b4 a1_pmid vring pmos_lvt nfin=200 l=20n  $ 200 fins: 1.5 mW ring, noise set by power
+Na1p2 a1_pmid b4 vring vring pmos_lvt nfin=200 l=20n
 Na1n1 a1 b4 a1_nmid vss nmos_lvt nfin=150 l=20n  $ 150 fins: balances the PMOS at rail level
 Na1n2 a1_nmid b4 vss vss nmos_lvt nfin=150 l=20n
-Na2p1 a2 a1 a2_pmid vdd pmos_lvt nfin=200 l=20n
-Na2p2 a2_pmid a1 rail vdd pmos_lvt nfin=200 l=20n
+Na2p1 a2 a1 a2_pmid vring pmos_lvt nfin=200 l=20n
+Na2p2 a2_pmid a1 vring vring pmos_lvt nfin=200 l=20n
 Na2n1 a2 a1 a2_nmid vss nmos_lvt nfin=150 l=20n
 Na2n2 a2_nmid a1 vss vss nmos_lvt nfin=150 l=20n
-Na3p1 a3 a2 a3_pmid vdd pmos_lvt nfin=200 l=20n
-Na3p2 a3_pmid a2 rail vdd pmos_lvt nfin=200 l=20n
+Na3p1 a3 a2 a3_pmid vring pmos_lvt nfin=200 l=20n
+Na3p2 a3_pmid a2 vring vring pmos_lvt nfin=200 l=20n
 Na3n1 a3 a2 a3_nmid vss nmos_lvt nfin=150 l=20n
 Na3n2 a3_nmid a2 vss vss nmos_lvt nfin=150 l=20n
-Na4p1 a4 a3 a4_pmid vdd pmos_lvt nfin=200 l=20n
-Na4p2 a4_pmid a3 rail vdd pmos_lvt nfin=200 l=20n
+Na4p1 a4 a3 a4_pmid vring pmos_lvt nfin=200 l=20n
+Na4p2 a4_pmid a3 vring vring pmos_lvt nfin=200 l=20n
 Na4n1 a4 a3 a4_nmid vss nmos_lvt nfin=150 l=20n
 Na4n2 a4_nmid a3 vss vss nmos_lvt nfin=150 l=20n
-Nb1p1 b1 a4 b1_pmid vdd pmos_lvt nfin=200 l=20n
-Nb1p2 b1_pmid a4 rail vdd pmos_lvt nfin=200 l=20n
+Nb1p1 b1 a4 b1_pmid vring pmos_lvt nfin=200 l=20n
+Nb1p2 b1_pmid a4 vring vring pmos_lvt nfin=200 l=20n
 Nb1n1 b1 a4 b1_nmid vss nmos_lvt nfin=150 l=20n
 Nb1n2 b1_nmid a4 vss vss nmos_lvt nfin=150 l=20n
-Nb2p1 b2 b1 b2_pmid vdd pmos_lvt nfin=200 l=20n
-Nb2p2 b2_pmid b1 rail vdd pmos_lvt nfin=200 l=20n
+Nb2p1 b2 b1 b2_pmid vring pmos_lvt nfin=200 l=20n
+Nb2p2 b2_pmid b1 vring vring pmos_lvt nfin=200 l=20n
 Nb2n1 b2 b1 b2_nmid vss nmos_lvt nfin=150 l=20n
 Nb2n2 b2_nmid b1 vss vss nmos_lvt nfin=150 l=20n
-Nb3p1 b3 b2 b3_pmid vdd pmos_lvt nfin=200 l=20n
-Nb3p2 b3_pmid b2 rail vdd pmos_lvt nfin=200 l=20n
+Nb3p1 b3 b2 b3_pmid vring pmos_lvt nfin=200 l=20n
+Nb3p2 b3_pmid b2 vring vring pmos_lvt nfin=200 l=20n
 Nb3n1 b3 b2 b3_nmid vss nmos_lvt nfin=150 l=20n
 Nb3n2 b3_nmid b2 vss vss nmos_lvt nfin=150 l=20n
-Nb4p1 b4 b3 b4_pmid vdd pmos_lvt nfin=200 l=20n
-Nb4p2 b4_pmid b3 rail vdd pmos_lvt nfin=200 l=20n
+Nb4p1 b4 b3 b4_pmid vring pmos_lvt nfin=200 l=20n
+Nb4p2 b4_pmid b3 vring vring pmos_lvt nfin=200 l=20n
 Nb4n1 b4 b3 b4_nmid vss nmos_lvt nfin=150 l=20n
 Nb4n2 b4_nmid b3 vss vss nmos_lvt nfin=150 l=20n
 
 * antiphase latches
-Na1b1p1 b1 a1 a1b1_pmid vdd pmos_lvt nfin=50 l=20n  $ 50 fins: a quarter of the main stage
-Na1b1p2 a1b1_pmid a1 rail vdd pmos_lvt nfin=50 l=20n
+Na1b1p1 b1 a1 a1b1_pmid vring pmos_lvt nfin=50 l=20n  $ 50 fins: a quarter of the main stage
+Na1b1p2 a1b1_pmid a1 vring vring pmos_lvt nfin=50 l=20n
 Na1b1n1 b1 a1 a1b1_nmid vss nmos_lvt nfin=50 l=20n  $ 50 fins: a third of the main stage
 Na1b1n2 a1b1_nmid a1 vss vss nmos_lvt nfin=50 l=20n
-Nb1a1p1 a1 b1 b1a1_pmid vdd pmos_lvt nfin=50 l=20n
-Nb1a1p2 b1a1_pmid b1 rail vdd pmos_lvt nfin=50 l=20n
+Nb1a1p1 a1 b1 b1a1_pmid vring pmos_lvt nfin=50 l=20n
+Nb1a1p2 b1a1_pmid b1 vring vring pmos_lvt nfin=50 l=20n
 Nb1a1n1 a1 b1 b1a1_nmid vss nmos_lvt nfin=50 l=20n
 Nb1a1n2 b1a1_nmid b1 vss vss nmos_lvt nfin=50 l=20n
-Na2b2p1 b2 a2 a2b2_pmid vdd pmos_lvt nfin=50 l=20n
-Na2b2p2 a2b2_pmid a2 rail vdd pmos_lvt nfin=50 l=20n
+Na2b2p1 b2 a2 a2b2_pmid vring pmos_lvt nfin=50 l=20n
+Na2b2p2 a2b2_pmid a2 vring vring pmos_lvt nfin=50 l=20n
 Na2b2n1 b2 a2 a2b2_nmid vss nmos_lvt nfin=50 l=20n
 Na2b2n2 a2b2_nmid a2 vss vss nmos_lvt nfin=50 l=20n
-Nb2a2p1 a2 b2 b2a2_pmid vdd pmos_lvt nfin=50 l=20n
-Nb2a2p2 b2a2_pmid b2 rail vdd pmos_lvt nfin=50 l=20n
+Nb2a2p1 a2 b2 b2a2_pmid vring pmos_lvt nfin=50 l=20n
+Nb2a2p2 b2a2_pmid b2 vring vring pmos_lvt nfin=50 l=20n
 Nb2a2n1 a2 b2 b2a2_nmid vss nmos_lvt nfin=50 l=20n
 Nb2a2n2 b2a2_nmid b2 vss vss nmos_lvt nfin=50 l=20n
-Na3b3p1 b3 a3 a3b3_pmid vdd pmos_lvt nfin=50 l=20n
-Na3b3p2 a3b3_pmid a3 rail vdd pmos_lvt nfin=50 l=20n
+Na3b3p1 b3 a3 a3b3_pmid vring pmos_lvt nfin=50 l=20n
+Na3b3p2 a3b3_pmid a3 vring vring pmos_lvt nfin=50 l=20n
 Na3b3n1 b3 a3 a3b3_nmid vss nmos_lvt nfin=50 l=20n
 Na3b3n2 a3b3_nmid a3 vss vss nmos_lvt nfin=50 l=20n
-Nb3a3p1 a3 b3 b3a3_pmid vdd pmos_lvt nfin=50 l=20n
-Nb3a3p2 b3a3_pmid b3 rail vdd pmos_lvt nfin=50 l=20n
+Nb3a3p1 a3 b3 b3a3_pmid vring pmos_lvt nfin=50 l=20n
+Nb3a3p2 b3a3_pmid b3 vring vring pmos_lvt nfin=50 l=20n
 Nb3a3n1 a3 b3 b3a3_nmid vss nmos_lvt nfin=50 l=20n
 Nb3a3n2 b3a3_nmid b3 vss vss nmos_lvt nfin=50 l=20n
-Na4b4p1 b4 a4 a4b4_pmid vdd pmos_lvt nfin=50 l=20n
-Na4b4p2 a4b4_pmid a4 rail vdd pmos_lvt nfin=50 l=20n
+Na4b4p1 b4 a4 a4b4_pmid vring pmos_lvt nfin=50 l=20n
+Na4b4p2 a4b4_pmid a4 vring vring pmos_lvt nfin=50 l=20n
 Na4b4n1 b4 a4 a4b4_nmid vss nmos_lvt nfin=50 l=20n
 Na4b4n2 a4b4_nmid a4 vss vss nmos_lvt nfin=50 l=20n
-Nb4a4p1 a4 b4 b4a4_pmid vdd pmos_lvt nfin=50 l=20n
-Nb4a4p2 b4a4_pmid b4 rail vdd pmos_lvt nfin=50 l=20n
+Nb4a4p1 a4 b4 b4a4_pmid vring pmos_lvt nfin=50 l=20n
+Nb4a4p2 b4a4_pmid b4 vring vring pmos_lvt nfin=50 l=20n
 Nb4a4n1 a4 b4 b4a4_nmid vss nmos_lvt nfin=50 l=20n
 Nb4a4n2 b4a4_nmid b4 vss vss nmos_lvt nfin=50 l=20n
 
@@ -88,136 +81,136 @@ Nb4a4n2 b4a4_nmid b4 vss vss nmos_lvt nfin=50 l=20n
 Nstart_bp start_b start vdd vdd pmos_lvt nfin=2 l=20n  $ 2 fins: drives one gate, static
 Nstart_bn start_b start vss vss nmos_lvt nfin=2 l=20n
 Nstart_a1 a1 start vss vss nmos_lvt nfin=48 l=20n  $ 48 fins: holds a2 high and b2 low at tt, ss_cold and ff_hot
-Nstart_b1 b1 start_b vdd vdd pmos_lvt nfin=48 l=20n  $ 48 fins: as the pull-down
-Nstart_a1_dummy a1 vdd vdd vdd pmos_lvt nfin=48 l=20n  $ off, matches the pull-up on b1
+Nstart_b1 b1 start_b vring vring pmos_lvt nfin=48 l=20n  $ 48 fins: as the pull-down
+Nstart_a1_dummy a1 vdd vring vring pmos_lvt nfin=48 l=20n  $ off, matches the pull-up on b1
 Nstart_b1_dummy b1 vss vss vss nmos_lvt nfin=48 l=20n  $ off, matches the pull-down on a1
 
 * band select drivers
-Nband0_bp band0_b band0 vdd vdd pmos_rvt nfin=1 l=20n  $ 1 fin: static level, no speed needed
+Nband0_bp band0_b band0 vring vring pmos_rvt nfin=1 l=20n  $ 1 fin: static level, no speed needed
 Nband0_bn band0_b band0 vss vss nmos_rvt nfin=1 l=20n
-Nband0_sp switch0 band0_b vdd vdd pmos_rvt nfin=4 l=20n  $ 4 fins: 32 switch gates
+Nband0_sp switch0 band0_b vring vring pmos_rvt nfin=4 l=20n  $ 4 fins: 32 switch gates
 Nband0_sn switch0 band0_b vss vss nmos_rvt nfin=4 l=20n
-Nband1_bp band1_b band1 vdd vdd pmos_rvt nfin=1 l=20n
+Nband1_bp band1_b band1 vring vring pmos_rvt nfin=1 l=20n
 Nband1_bn band1_b band1 vss vss nmos_rvt nfin=1 l=20n
-Nband1_sp switch1 band1_b vdd vdd pmos_rvt nfin=4 l=20n
+Nband1_sp switch1 band1_b vring vring pmos_rvt nfin=4 l=20n
 Nband1_sn switch1 band1_b vss vss nmos_rvt nfin=4 l=20n
-Nband2_bp band2_b band2 vdd vdd pmos_rvt nfin=1 l=20n
+Nband2_bp band2_b band2 vring vring pmos_rvt nfin=1 l=20n
 Nband2_bn band2_b band2 vss vss nmos_rvt nfin=1 l=20n
-Nband2_sp switch2 band2_b vdd vdd pmos_rvt nfin=4 l=20n
+Nband2_sp switch2 band2_b vring vring pmos_rvt nfin=4 l=20n
 Nband2_sn switch2 band2_b vss vss nmos_rvt nfin=4 l=20n
-Nband3_bp band3_b band3 vdd vdd pmos_rvt nfin=1 l=20n
+Nband3_bp band3_b band3 vring vring pmos_rvt nfin=1 l=20n
 Nband3_bn band3_b band3 vss vss nmos_rvt nfin=1 l=20n
-Nband3_sp switch3 band3_b vdd vdd pmos_rvt nfin=4 l=20n
+Nband3_sp switch3 band3_b vring vring pmos_rvt nfin=4 l=20n
 Nband3_sn switch3 band3_b vss vss nmos_rvt nfin=4 l=20n
 
 * fixed load
-* PMOS gate capacitors to vdd stay inverted over the ring swing and follow the process instead of the passive spread.
-Na1_load vdd a1 vdd vdd pmos_lvt nfin=240 l=20n  $ 240 fins: band 0 near 6.3 GHz
-Na2_load vdd a2 vdd vdd pmos_lvt nfin=240 l=20n
-Na3_load vdd a3 vdd vdd pmos_lvt nfin=240 l=20n
-Na4_load vdd a4 vdd vdd pmos_lvt nfin=240 l=20n
-Nb1_load vdd b1 vdd vdd pmos_lvt nfin=240 l=20n
-Nb2_load vdd b2 vdd vdd pmos_lvt nfin=240 l=20n
-Nb3_load vdd b3 vdd vdd pmos_lvt nfin=240 l=20n
-Nb4_load vdd b4 vdd vdd pmos_lvt nfin=240 l=20n
+* PMOS gate capacitors to vring stay inverted over most of the ring swing and follow the process instead of the passive spread.
+Na1_load vring a1 vring vring pmos_lvt nfin=240 l=20n  $ 240 fins: band 0 near 6.3 GHz
+Na2_load vring a2 vring vring pmos_lvt nfin=240 l=20n
+Na3_load vring a3 vring vring pmos_lvt nfin=240 l=20n
+Na4_load vring a4 vring vring pmos_lvt nfin=240 l=20n
+Nb1_load vring b1 vring vring pmos_lvt nfin=240 l=20n
+Nb2_load vring b2 vring vring pmos_lvt nfin=240 l=20n
+Nb3_load vring b3 vring vring pmos_lvt nfin=240 l=20n
+Nb4_load vring b4 vring vring pmos_lvt nfin=240 l=20n
 
 * capacitor bank
 * An open bit's bottom plates are pulled to vss, so the off-state load does not depend on leakage.
 Na1_switch0 a1 switch0 a1_cap0 vss nmos_slvt nfin=6 l=20n  $ 6 fins a unit: RC under 5 ps
-Na1_cap0 vdd a1_cap0 vdd vdd pmos_lvt nfin=104 l=20n  $ 104 fins a unit: about 9 % step at band 0
+Na1_cap0 vring a1_cap0 vring vring pmos_lvt nfin=104 l=20n  $ 104 fins a unit: about 9 % step at band 0
 Na1_clear0 a1_cap0 band0_b vss vss nmos_lvt nfin=1 l=20n  $ 1 fin a unit: holds an open bottom plate at vss
 Na1_switch1 a1 switch1 a1_cap1 vss nmos_slvt nfin=12 l=20n
-Na1_cap1 vdd a1_cap1 vdd vdd pmos_lvt nfin=208 l=20n
+Na1_cap1 vring a1_cap1 vring vring pmos_lvt nfin=208 l=20n
 Na1_clear1 a1_cap1 band1_b vss vss nmos_lvt nfin=2 l=20n
 Na1_switch2 a1 switch2 a1_cap2 vss nmos_slvt nfin=24 l=20n
-Na1_cap2 vdd a1_cap2 vdd vdd pmos_lvt nfin=416 l=20n
+Na1_cap2 vring a1_cap2 vring vring pmos_lvt nfin=416 l=20n
 Na1_clear2 a1_cap2 band2_b vss vss nmos_lvt nfin=4 l=20n
 Na1_switch3 a1 switch3 a1_cap3 vss nmos_slvt nfin=48 l=20n
-Na1_cap3 vdd a1_cap3 vdd vdd pmos_lvt nfin=832 l=20n
+Na1_cap3 vring a1_cap3 vring vring pmos_lvt nfin=832 l=20n
 Na1_clear3 a1_cap3 band3_b vss vss nmos_lvt nfin=8 l=20n
 Na2_switch0 a2 switch0 a2_cap0 vss nmos_slvt nfin=6 l=20n
-Na2_cap0 vdd a2_cap0 vdd vdd pmos_lvt nfin=104 l=20n
+Na2_cap0 vring a2_cap0 vring vring pmos_lvt nfin=104 l=20n
 Na2_clear0 a2_cap0 band0_b vss vss nmos_lvt nfin=1 l=20n
 Na2_switch1 a2 switch1 a2_cap1 vss nmos_slvt nfin=12 l=20n
-Na2_cap1 vdd a2_cap1 vdd vdd pmos_lvt nfin=208 l=20n
+Na2_cap1 vring a2_cap1 vring vring pmos_lvt nfin=208 l=20n
 Na2_clear1 a2_cap1 band1_b vss vss nmos_lvt nfin=2 l=20n
 Na2_switch2 a2 switch2 a2_cap2 vss nmos_slvt nfin=24 l=20n
-Na2_cap2 vdd a2_cap2 vdd vdd pmos_lvt nfin=416 l=20n
+Na2_cap2 vring a2_cap2 vring vring pmos_lvt nfin=416 l=20n
 Na2_clear2 a2_cap2 band2_b vss vss nmos_lvt nfin=4 l=20n
 Na2_switch3 a2 switch3 a2_cap3 vss nmos_slvt nfin=48 l=20n
-Na2_cap3 vdd a2_cap3 vdd vdd pmos_lvt nfin=832 l=20n
+Na2_cap3 vring a2_cap3 vring vring pmos_lvt nfin=832 l=20n
 Na2_clear3 a2_cap3 band3_b vss vss nmos_lvt nfin=8 l=20n
 Na3_switch0 a3 switch0 a3_cap0 vss nmos_slvt nfin=6 l=20n
-Na3_cap0 vdd a3_cap0 vdd vdd pmos_lvt nfin=104 l=20n
+Na3_cap0 vring a3_cap0 vring vring pmos_lvt nfin=104 l=20n
 Na3_clear0 a3_cap0 band0_b vss vss nmos_lvt nfin=1 l=20n
 Na3_switch1 a3 switch1 a3_cap1 vss nmos_slvt nfin=12 l=20n
-Na3_cap1 vdd a3_cap1 vdd vdd pmos_lvt nfin=208 l=20n
+Na3_cap1 vring a3_cap1 vring vring pmos_lvt nfin=208 l=20n
 Na3_clear1 a3_cap1 band1_b vss vss nmos_lvt nfin=2 l=20n
 Na3_switch2 a3 switch2 a3_cap2 vss nmos_slvt nfin=24 l=20n
-Na3_cap2 vdd a3_cap2 vdd vdd pmos_lvt nfin=416 l=20n
+Na3_cap2 vring a3_cap2 vring vring pmos_lvt nfin=416 l=20n
 Na3_clear2 a3_cap2 band2_b vss vss nmos_lvt nfin=4 l=20n
 Na3_switch3 a3 switch3 a3_cap3 vss nmos_slvt nfin=48 l=20n
-Na3_cap3 vdd a3_cap3 vdd vdd pmos_lvt nfin=832 l=20n
+Na3_cap3 vring a3_cap3 vring vring pmos_lvt nfin=832 l=20n
 Na3_clear3 a3_cap3 band3_b vss vss nmos_lvt nfin=8 l=20n
 Na4_switch0 a4 switch0 a4_cap0 vss nmos_slvt nfin=6 l=20n
-Na4_cap0 vdd a4_cap0 vdd vdd pmos_lvt nfin=104 l=20n
+Na4_cap0 vring a4_cap0 vring vring pmos_lvt nfin=104 l=20n
 Na4_clear0 a4_cap0 band0_b vss vss nmos_lvt nfin=1 l=20n
 Na4_switch1 a4 switch1 a4_cap1 vss nmos_slvt nfin=12 l=20n
-Na4_cap1 vdd a4_cap1 vdd vdd pmos_lvt nfin=208 l=20n
+Na4_cap1 vring a4_cap1 vring vring pmos_lvt nfin=208 l=20n
 Na4_clear1 a4_cap1 band1_b vss vss nmos_lvt nfin=2 l=20n
 Na4_switch2 a4 switch2 a4_cap2 vss nmos_slvt nfin=24 l=20n
-Na4_cap2 vdd a4_cap2 vdd vdd pmos_lvt nfin=416 l=20n
+Na4_cap2 vring a4_cap2 vring vring pmos_lvt nfin=416 l=20n
 Na4_clear2 a4_cap2 band2_b vss vss nmos_lvt nfin=4 l=20n
 Na4_switch3 a4 switch3 a4_cap3 vss nmos_slvt nfin=48 l=20n
-Na4_cap3 vdd a4_cap3 vdd vdd pmos_lvt nfin=832 l=20n
+Na4_cap3 vring a4_cap3 vring vring pmos_lvt nfin=832 l=20n
 Na4_clear3 a4_cap3 band3_b vss vss nmos_lvt nfin=8 l=20n
 Nb1_switch0 b1 switch0 b1_cap0 vss nmos_slvt nfin=6 l=20n
-Nb1_cap0 vdd b1_cap0 vdd vdd pmos_lvt nfin=104 l=20n
+Nb1_cap0 vring b1_cap0 vring vring pmos_lvt nfin=104 l=20n
 Nb1_clear0 b1_cap0 band0_b vss vss nmos_lvt nfin=1 l=20n
 Nb1_switch1 b1 switch1 b1_cap1 vss nmos_slvt nfin=12 l=20n
-Nb1_cap1 vdd b1_cap1 vdd vdd pmos_lvt nfin=208 l=20n
+Nb1_cap1 vring b1_cap1 vring vring pmos_lvt nfin=208 l=20n
 Nb1_clear1 b1_cap1 band1_b vss vss nmos_lvt nfin=2 l=20n
 Nb1_switch2 b1 switch2 b1_cap2 vss nmos_slvt nfin=24 l=20n
-Nb1_cap2 vdd b1_cap2 vdd vdd pmos_lvt nfin=416 l=20n
+Nb1_cap2 vring b1_cap2 vring vring pmos_lvt nfin=416 l=20n
 Nb1_clear2 b1_cap2 band2_b vss vss nmos_lvt nfin=4 l=20n
 Nb1_switch3 b1 switch3 b1_cap3 vss nmos_slvt nfin=48 l=20n
-Nb1_cap3 vdd b1_cap3 vdd vdd pmos_lvt nfin=832 l=20n
+Nb1_cap3 vring b1_cap3 vring vring pmos_lvt nfin=832 l=20n
 Nb1_clear3 b1_cap3 band3_b vss vss nmos_lvt nfin=8 l=20n
 Nb2_switch0 b2 switch0 b2_cap0 vss nmos_slvt nfin=6 l=20n
-Nb2_cap0 vdd b2_cap0 vdd vdd pmos_lvt nfin=104 l=20n
+Nb2_cap0 vring b2_cap0 vring vring pmos_lvt nfin=104 l=20n
 Nb2_clear0 b2_cap0 band0_b vss vss nmos_lvt nfin=1 l=20n
 Nb2_switch1 b2 switch1 b2_cap1 vss nmos_slvt nfin=12 l=20n
-Nb2_cap1 vdd b2_cap1 vdd vdd pmos_lvt nfin=208 l=20n
+Nb2_cap1 vring b2_cap1 vring vring pmos_lvt nfin=208 l=20n
 Nb2_clear1 b2_cap1 band1_b vss vss nmos_lvt nfin=2 l=20n
 Nb2_switch2 b2 switch2 b2_cap2 vss nmos_slvt nfin=24 l=20n
-Nb2_cap2 vdd b2_cap2 vdd vdd pmos_lvt nfin=416 l=20n
+Nb2_cap2 vring b2_cap2 vring vring pmos_lvt nfin=416 l=20n
 Nb2_clear2 b2_cap2 band2_b vss vss nmos_lvt nfin=4 l=20n
 Nb2_switch3 b2 switch3 b2_cap3 vss nmos_slvt nfin=48 l=20n
-Nb2_cap3 vdd b2_cap3 vdd vdd pmos_lvt nfin=832 l=20n
+Nb2_cap3 vring b2_cap3 vring vring pmos_lvt nfin=832 l=20n
 Nb2_clear3 b2_cap3 band3_b vss vss nmos_lvt nfin=8 l=20n
 Nb3_switch0 b3 switch0 b3_cap0 vss nmos_slvt nfin=6 l=20n
-Nb3_cap0 vdd b3_cap0 vdd vdd pmos_lvt nfin=104 l=20n
+Nb3_cap0 vring b3_cap0 vring vring pmos_lvt nfin=104 l=20n
 Nb3_clear0 b3_cap0 band0_b vss vss nmos_lvt nfin=1 l=20n
 Nb3_switch1 b3 switch1 b3_cap1 vss nmos_slvt nfin=12 l=20n
-Nb3_cap1 vdd b3_cap1 vdd vdd pmos_lvt nfin=208 l=20n
+Nb3_cap1 vring b3_cap1 vring vring pmos_lvt nfin=208 l=20n
 Nb3_clear1 b3_cap1 band1_b vss vss nmos_lvt nfin=2 l=20n
 Nb3_switch2 b3 switch2 b3_cap2 vss nmos_slvt nfin=24 l=20n
-Nb3_cap2 vdd b3_cap2 vdd vdd pmos_lvt nfin=416 l=20n
+Nb3_cap2 vring b3_cap2 vring vring pmos_lvt nfin=416 l=20n
 Nb3_clear2 b3_cap2 band2_b vss vss nmos_lvt nfin=4 l=20n
 Nb3_switch3 b3 switch3 b3_cap3 vss nmos_slvt nfin=48 l=20n
-Nb3_cap3 vdd b3_cap3 vdd vdd pmos_lvt nfin=832 l=20n
+Nb3_cap3 vring b3_cap3 vring vring pmos_lvt nfin=832 l=20n
 Nb3_clear3 b3_cap3 band3_b vss vss nmos_lvt nfin=8 l=20n
 Nb4_switch0 b4 switch0 b4_cap0 vss nmos_slvt nfin=6 l=20n
-Nb4_cap0 vdd b4_cap0 vdd vdd pmos_lvt nfin=104 l=20n
+Nb4_cap0 vring b4_cap0 vring vring pmos_lvt nfin=104 l=20n
 Nb4_clear0 b4_cap0 band0_b vss vss nmos_lvt nfin=1 l=20n
 Nb4_switch1 b4 switch1 b4_cap1 vss nmos_slvt nfin=12 l=20n
-Nb4_cap1 vdd b4_cap1 vdd vdd pmos_lvt nfin=208 l=20n
+Nb4_cap1 vring b4_cap1 vring vring pmos_lvt nfin=208 l=20n
 Nb4_clear1 b4_cap1 band1_b vss vss nmos_lvt nfin=2 l=20n
 Nb4_switch2 b4 switch2 b4_cap2 vss nmos_slvt nfin=24 l=20n
-Nb4_cap2 vdd b4_cap2 vdd vdd pmos_lvt nfin=416 l=20n
+Nb4_cap2 vring b4_cap2 vring vring pmos_lvt nfin=416 l=20n
 Nb4_clear2 b4_cap2 band2_b vss vss nmos_lvt nfin=4 l=20n
 Nb4_switch3 b4 switch3 b4_cap3 vss nmos_slvt nfin=48 l=20n
-Nb4_cap3 vdd b4_cap3 vdd vdd pmos_lvt nfin=832 l=20n
+Nb4_cap3 vring b4_cap3 vring vring pmos_lvt nfin=832 l=20n
 Nb4_clear3 b4_cap3 band3_b vss vss nmos_lvt nfin=8 l=20n
 
 * output and dummy stages
@@ -299,10 +292,6 @@ Nb4_b2p b4_dummy b4_buffer vdd vdd pmos_lvt nfin=6 l=20n
 Nb4_b2n b4_dummy b4_buffer vss vss nmos_lvt nfin=6 l=20n
 
 * wire load
-Cw_rail rail vss {0.15e-15*wire_scale}
-Cw_control_mid control_mid vss {0.15e-15*wire_scale}
-Cw_floor_mid floor_mid vss {0.15e-15*wire_scale}
-Cw_bleed_mid bleed_mid vss {0.15e-15*wire_scale}
 Cw_a1 a1 vss {0.15e-15*wire_scale}
 Cw_a2 a2 vss {0.15e-15*wire_scale}
 Cw_a3 a3 vss {0.15e-15*wire_scale}
