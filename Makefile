@@ -1,7 +1,7 @@
 CORNER ?= tt
 CONFIG := signoff/maklink.toml
 PYTHON ?= python3
-BENCHES := loop model vco pump div pfd bias dcc dcc_vco dcc_range spur startup startup_latch
+BENCHES := loop model vco pump div pfd bias dcc dcc_vco dcc_range spur startup startup_latch supply
 
 .PHONY: test signoff logic flow phase-error wire2x pushing datasheet $(BENCHES)
 

@@ -17,23 +17,29 @@ EDGE = 20e-12
 TAP_OHMS = 250
 
 # Ramps from 0 V: 0.1 ns is faster than the ring nodes and the rail can follow, 1 ns is about
-# the rail's own settling, and 3 ns is slow enough that the ring tracks its DC state. On the
-# slow ramp start is released at 90 % of the supply, so an in-phase state that forms while the
-# supply is still rising is seen as well. Slower ramps cost CPU and add nothing, since start
-# holds the ring until the release. vctrl lags the fast ramps (below 0.1 V at the release at
-# tt), because C1 charges through the force switch.
-RAMPS = {"ramp0p1": (0.1e-9, None), "ramp1": (1e-9, None), "ramp3": (3e-9, 0.9)}
+# the rail's own settling, and 3 ns is slow enough that the ring tracks its DC state. Slower ramps
+# cost CPU and add nothing, since start holds the ring until the release. Start is released 64 ns
+# after the ramp, when the controller's BIAS wait (16 cycles of clk_ref) ends, because reset holds
+# start high through the ramp. The regulator needs about 20 to 40 ns to bring its filtered
+# reference and vring up, so an earlier release is not a case the part meets (failure note
+# "Start-up bench: the regulator's reference after a supply ramp"). vctrl lags the fast ramps,
+# because C1 charges through the force switch.
+RAMPS = {"ramp0p1": 0.1e-9, "ramp1": 1e-9, "ramp3": 3e-9}
 SEEDS = (1, 2)
-MISMATCH_CELLS = ("vco",)
-RELEASE_AFTER_RAMP = 0.1e-9
+MISMATCH_CELLS = ("vreg", "vco")
+RELEASE_AFTER_RAMP = 64e-9
 
 # latched case: in phase for 0.2 ns with start low, then a 0.4 ns start pulse
 LATCHED_PULSE = (0.2e-9, 0.6e-9)
 
-# a1 and b1 held low for the operating point set the in-phase state, and the solver finds the
-# rest of the ring. With the other six nodes held as well (high ones at vdd or at 0.6 vdd) the
-# operating point failed at ss_hot, with or without the start-up devices.
-LATCHED = ".ic v(xvco.a1)=0 v(xvco.b1)=0"
+# The operating point holds every ring node in the in-phase state and vring near its level.
+# With a1 and b1 alone held low, as before the regulator, it failed at tt under every solver
+# setting, and without vring held it still failed at ss_cold. Holding vring leaves the
+# reference a few mV off for the 0.5 us of its filter. At tt that put vring 2.9 mV and the
+# ring 1.5 % above the run without the hold, which does not matter to this case.
+IN_PHASE_LOW = ("a1", "b1", "a3", "b3")
+IN_PHASE_HIGH = ("a2", "b2", "a4", "b4")
+RING_HIGH = 0.45
 
 # a case fails without steady oscillation at out this long after the release
 LIMIT = 3e-9
@@ -46,7 +52,7 @@ MAX_STEP = {"ff_cold": "2p"}
 DEFAULT_STEP = "3p"
 RETRY_STEP = {"ff_cold": "1.5p"}
 DEFAULT_RETRY_STEP = "2p"
-SAVED = ["v(out)"]
+SAVED = ["v(out)", "v(vring)"]
 POLL_SECONDS = 0.25
 
 
@@ -65,7 +71,7 @@ def start_drive(rise, fall, high):
     return "vstart_drive start_n 0 pwl(" + " ".join(f"{time:.4g} {level:.4g}" for time, level in points) + ")"
 
 
-def deck(title, netlist, ramp, release, start_rise, stop, vdd, initial, step):
+def deck(title, netlist, ramp, release, start_rise, stop, vdd, initial, step, options=""):
     bits = "\n".join(f"xband{bit} 0 vddb band{bit} " + ("TIEHIx1_ASAP7_75t_R" if BAND >> bit & 1 else "TIELOx1_ASAP7_75t_R")
                      for bit in range(4))
     return f"""maklink start-up, {title}
@@ -85,7 +91,9 @@ xfilter vdd 0 vctrl vtap high low filter
 {start_drive(start_rise, release, vdd * min(1, release / ramp) if ramp else vdd)}
 xstart 0 vddb start_n start INVx1_ASAP7_75t_R
 
-xvco vdd 0 vctrl band0 band1 band2 band3 out outb start vco
+* ring supply, enabled by a tie cell, and the ring on it
+xvreg vdd 0 vctrl high start vring vreg
+xvco vdd 0 vring band0 band1 band2 band3 out outb start vco
 
 * next stages as in the loop
 xdiv vdd 0 out low high cnt_clk fb div
@@ -96,6 +104,7 @@ cw_out out 0 {{1e-15*wire_scale}}
 cw_outb outb 0 {{1e-15*wire_scale}}
 cw_start start 0 {{1e-15*wire_scale}}
 cw_vctrl vctrl 0 {{3e-15*wire_scale}}
+cw_vring vring 0 {{3e-15*wire_scale}}
 cw_cnt cnt_clk 0 {{1e-15*wire_scale}}
 cw_dcc dcc_out 0 {{1e-15*wire_scale}}
 cw_clk clk_out 0 {{1e-15*wire_scale}}
@@ -103,29 +112,38 @@ cw_fb fb 0 {{1e-15*wire_scale}}
 cpin clk_out 0 50f
 {initial}
 
-.option method=trap rshunt=1e9
+.option method=trap rshunt=1e9 {options}
 .save {" ".join(SAVED)}
 .tran 1p {stop:.4g} 0 {step}
 .end
 """
 
 
-def cases(group):
+def latched_state(vdd):
+    """Initial condition of the in-phase ring and the regulator's nodeset."""
+    held = [f"v(xvco.{node})=0" for node in IN_PHASE_LOW]
+    held += [f"v({node})={RING_HIGH}" for node in [f"xvco.{name}" for name in IN_PHASE_HIGH] + ["vring"]]
+    return ".ic " + " ".join(held) + "\n" + spice.regulator_nodeset("xvreg", "vring", vdd)
+
+
+def cases(group, vdd):
     """(name, seed, ramp, release, start rise, initial conditions) of the ramps or of the latched
     start."""
     if group == "latched":
-        return [("latched", None, None, LATCHED_PULSE[1], LATCHED_PULSE[0], LATCHED)]
+        held = latched_state(vdd)
+        return [("latched", None, None, LATCHED_PULSE[1], LATCHED_PULSE[0], held)]
     listed = []
-    for name, (ramp, share) in RAMPS.items():
-        release = ramp * share if share else ramp + RELEASE_AFTER_RAMP
+    for name, ramp in RAMPS.items():
+        release = ramp + RELEASE_AFTER_RAMP
         for seed in SEEDS:
             listed.append((f"{name}_s{seed}", seed, ramp, release, 0.0, ""))
     return listed
 
 
 def run_case(case, netlists, vdd, folder, corner_name):
-    """The case's name, the time from the release of start to the first steady cycle at out and
-    that cycle (both None when the ring did not oscillate steadily within LIMIT)."""
+    """The case's name, the time from the release of start to the first steady cycle at out, that
+    cycle (both None when the ring did not oscillate steadily within LIMIT), and vring at the
+    release and over that cycle, or at the end of a run without one."""
     name, seed, ramp, release, start_rise, initial = case
     netlist = netlists[seed]
     stop = release + LIMIT
@@ -136,15 +154,33 @@ def run_case(case, netlists, vdd, folder, corner_name):
         found = startup.first_steady_cycle(time, columns["v(out)"], vdd / 2, release)
         return None if found is None else float(time[np.searchsorted(time, found.end)])
 
-    def attempt(run_name, step):
-        return spice.run_cut(run_name, deck(title, netlist, ramp, release, start_rise, stop, vdd, initial, step),
-                             SAVED, cut, folder, poll_seconds=POLL_SECONDS)
-
     step = MAX_STEP.get(corner_name, DEFAULT_STEP)
     finer = RETRY_STEP.get(corner_name, DEFAULT_RETRY_STEP)
-    time, columns, _ = spice.retry_at_finer_step(f"startup_{name}", attempt, step, finer)
+    errors = []
+    for index, options in enumerate(spice.SOLVER_OPTIONS):
+        def attempt(run_name, limit):
+            body = deck(title, netlist, ramp, release, start_rise, stop, vdd, initial, limit, options)
+            return spice.run_cut(run_name, body, SAVED, cut, folder, poll_seconds=POLL_SECONDS)
+
+        try:
+            time, columns, _ = spice.retry_at_finer_step(f"startup_{name}" + (f"_solver{index}" if index else ""),
+                                                        attempt, step, finer)
+        except spice.OperatingPointLost as error:
+            errors.append(f"[{options or 'defaults'}] {str(error).splitlines()[0]}")
+            continue
+        if errors:
+            spice.say(f"{name}: operating point solved with {options or 'the default settings'}, after {'; '.join(errors)}")
+        break
+    else:
+        raise spice.SimulationError(f"{name}: no solver settings solved the operating point: " + "; ".join(errors))
+
     found = startup.first_steady_cycle(time, columns["v(out)"], vdd / 2, release)
-    return name, None if found is None else found.first - release, found
+    rail = {"release": float(np.interp(release, time, columns["v(vring)"]))}
+    if found is None:
+        rail["end"] = float(columns["v(vring)"][-1])
+        return name, None, None, rail
+    rail["steady"] = startup.mean_level(time, columns["v(vring)"], found.first, found.first + found.period)
+    return name, found.first - release, found, rail
 
 
 def main(group):
@@ -160,21 +196,24 @@ def main(group):
             return run_case(case, netlists, vdd, folder, corner["name"])
         except (spice.SimulationError, waveform.MeasurementError) as error:
             failed_runs.append(f"{case[0]}: {error}")
-            return case[0], None, None
+            return case[0], None, None, None
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        results = list(pool.map(guarded, cases(group)))
+    with ThreadPoolExecutor(max_workers=spice.pool_size(2)) as pool:
+        results = list(pool.map(guarded, cases(group, vdd)))
 
     delays = {}
-    for name, delay, found in results:
+    for name, delay, found, rail in results:
         if any(line.startswith(f"{name}:") for line in failed_runs):
             continue
         delays[name] = delay
+        spice.figure(f"{name}_vring_release_mv", rail["release"] * 1e3)
         if delay is None:
-            print(f"{name}: no steady oscillation at out within {LIMIT * 1e9:.3g} ns of the release")
+            print(f"{name}: no steady oscillation at out within {LIMIT * 1e9:.3g} ns of the release, "
+                  f"vring {rail['end'] * 1e3:.1f} mV at the end of the run")
         else:
             spice.figure(f"{name}_start_ns", delay * 1e9)
             spice.figure(f"{name}_f_ghz", 1e-9 / found.period)
+            spice.figure(f"{name}_vring_mv", rail["steady"] * 1e3)
 
     if failed_runs:
         for line in failed_runs:

@@ -5,6 +5,7 @@
     python3 doc/plots.py cold_start RUN/model/tt doc/img/cold_start_tt.png
     python3 doc/plots.py phase_noise RUN/model/ss_hot doc/img/phase_noise_ss_hot.png
     python3 doc/plots.py duty RUN/dcc/tt doc/img/duty_tt.png
+    python3 doc/plots.py rejection RUN/supply doc/img/rejection.png
 """
 
 import csv
@@ -28,6 +29,7 @@ SIZE = (5, 3.6)
 DPI = 100
 COLD_START_DIVIDES = (14, 16, 18)
 PHASE_NOISE_COLUMNS = ["frequency_hz", *jitter.COLUMNS]
+REJECTION_COLUMNS = ["frequency_hz", "rejection_light_db", "rejection_heavy_db"]
 
 
 class PlotInputError(RuntimeError):
@@ -148,23 +150,36 @@ def cold_start(folder, out):
     save(figure, out)
 
 
+def spectrum_columns(path, lines, names):
+    """Columns NAMES of a header line and rows of numbers, the first a rising frequency."""
+    if [word.strip() for word in lines[0].split(",")] != names:
+        raise PlotInputError(f"{path}: the header is not {','.join(names)}")
+    try:
+        data = np.array([[float(word) for word in line.split(",")] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise PlotInputError(f"{path}: a row that is not numbers") from error
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(names) or not np.all(np.isfinite(data)):
+        raise PlotInputError(f"{path}: fewer than two rows, or ragged or non-finite rows")
+    frequency = data[:, 0]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise PlotInputError(f"{path}: frequencies must be positive and rising")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
 def read_phase_noise(path):
     """Columns of a phase noise file: a comment line, the header, then rows of numbers."""
     lines = need(path).read_text().splitlines()
     if len(lines) < 4 or not lines[0].startswith("#"):
         raise PlotInputError(f"{path}: no comment line, header and two rows")
-    if [word.strip() for word in lines[1].split(",")] != PHASE_NOISE_COLUMNS:
-        raise PlotInputError(f"{path}: the header is not {','.join(PHASE_NOISE_COLUMNS)}")
-    try:
-        data = np.array([[float(word) for word in line.split(",")] for line in lines[2:] if line.strip()])
-    except ValueError as error:
-        raise PlotInputError(f"{path}: a row that is not numbers") from error
-    if data.ndim != 2 or data.shape[1] != len(PHASE_NOISE_COLUMNS) or not np.all(np.isfinite(data)):
-        raise PlotInputError(f"{path}: ragged or non-finite rows")
-    frequency = data[:, 0]
-    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
-        raise PlotInputError(f"{path}: frequencies must be positive and rising")
-    return {name: data[:, index] for index, name in enumerate(PHASE_NOISE_COLUMNS)}
+    return spectrum_columns(path, lines[1:], PHASE_NOISE_COLUMNS)
+
+
+def read_rejection(path):
+    """Columns of the supply bench's supply_rejection.csv: the header, then rows of numbers."""
+    lines = need(path).read_text().splitlines()
+    if not lines:
+        raise PlotInputError(f"{path} is empty")
+    return spectrum_columns(path, lines, REJECTION_COLUMNS)
 
 
 def phase_noise(folder, out):
@@ -178,6 +193,36 @@ def phase_noise(folder, out):
     dress(axes, "offset frequency (Hz)", "L(f) (dBc/Hz)", ncol=2)
     axes.grid(alpha=0.15, which="minor")
     save(figure, out)
+
+
+def rejection_corners(tables, out):
+    """The ring regulator's rejection at each corner of TABLES ({corner: supply_rejection.csv}),
+    a colour a corner, the heaviest load solid and the lightest dashed."""
+    if not tables:
+        raise PlotInputError("no corner of the supply bench to plot")
+    figure, axes = plt.subplots(figsize=SIZE, dpi=DPI)
+    for index, (corner, table) in enumerate(tables.items()):
+        columns = read_rejection(table)
+        colour = f"C{index}"
+        axes.semilogx(columns["frequency_hz"], columns["rejection_heavy_db"], color=colour, linewidth=1, label=corner)
+        axes.semilogx(columns["frequency_hz"], columns["rejection_light_db"], color=colour, linestyle="--", linewidth=1)
+
+    # legend entries for the two loads
+    axes.plot([], [], color="0.3", linewidth=1, label="heaviest load")
+    axes.plot([], [], color="0.3", linestyle="--", linewidth=1, label="lightest load")
+
+    axes.axvspan(jitter.BAND_LOW_HZ, jitter.BAND_HIGH_HZ, color="0.9", zorder=0)
+    dress(axes, "frequency (Hz)", "rejection (dB)", ncol=2)
+    axes.grid(alpha=0.15, which="minor")
+    save(figure, out)
+
+
+def rejection(folder, out):
+    """rejection_corners for every corner folder of the supply bench's FOLDER."""
+    corners = sorted(path for path in Path(folder).iterdir() if path.is_dir()) if Path(folder).is_dir() else []
+    if not corners:
+        raise PlotInputError(f"{folder} holds no corner folder of the supply bench")
+    rejection_corners({path.name: path / "supply_rejection.csv" for path in corners}, out)
 
 
 def duty_case(folder, name):
@@ -216,5 +261,6 @@ def header_vdd(folder):
 
 
 if __name__ == "__main__":
-    commands = {"tuning": tuning, "lock": lock, "cold_start": cold_start, "phase_noise": phase_noise, "duty": duty}
+    commands = {"tuning": tuning, "lock": lock, "cold_start": cold_start, "phase_noise": phase_noise, "duty": duty,
+                "rejection": rejection}
     commands[sys.argv[1]](sys.argv[2], sys.argv[3])

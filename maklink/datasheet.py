@@ -12,6 +12,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from maklink import jitter
 from maklink.phase_error import PhaseErrorInputError, read_figures
 from maklink.wire2x import margin
 
@@ -50,7 +51,7 @@ ROW_SOURCES = {
 
 UNITS = {"us": "µs"}
 
-PLOTS = ("tuning", "lock", "cold_start", "phase_noise", "duty")
+PLOTS = ("tuning", "lock", "cold_start", "phase_noise", "rejection", "duty")
 
 # plots from one corner of a bench, tt where it ran
 CORNER_PLOTS = (
@@ -347,7 +348,8 @@ PINS = {
     "dcc_en": ("in", "low holds the DCC's edge trim at mid-range"),
     "clk_out": ("out", "3.5 to 4.5 GHz into 50 fF, duty corrected to 50 % by the DCC"),
     "cnt_clk": ("out", "VCO/2 from the TSPC stage, the controller's counter clock"),
-    "start": ("in", "high holds the VCO ring in antiphase, released into oscillation when low"),
+    "start": ("in", "high holds the VCO ring in antiphase, released into oscillation when low, and charges the ring supply's reference filter"),
+    "ring_en": ("in", "low turns the ring supply regulator off"),
 }
 
 
@@ -559,6 +561,21 @@ def make_plots(run, config, values, images, revision):
             f"Single-sideband phase noise L(f) by source at {corner}, {chosen}, from the model bench of "
             f"{run.bench_label('model', revision)}. It is a model estimate from the ISF and .noise of the schematic blocks, since ngspice "
             "has no periodic noise analysis."
+        )
+
+    supply = run.bench("supply")
+    ran = [corner for corner in corners if (supply / corner).is_dir()] if supply else []
+    if supply and not ran:
+        raise DatasheetError(f"{supply} holds no corner folder")
+    if ran:
+        plots.rejection_corners({corner: supply / corner / "supply_rejection.csv" for corner in ran},
+                                images / "datasheet_rejection.png")
+        captions["rejection"] = (
+            f"Rejection from vdd to the ring supply against frequency at {', '.join(ran)} from the supply bench of "
+            f"{run.bench_label('supply', revision)}. It comes from AC runs of the regulator on the schematic with "
+            "the ring's mean current and capacitance as its load, solid at the heaviest load that the bands draw "
+            f"and dashed at the lightest. The shaded strip is the {jitter.BAND_LOW_HZ / 1e3:g} kHz to "
+            f"{jitter.BAND_HIGH_HZ / 1e6:g} MHz band of the supply jitter row."
         )
 
     for name in PLOTS:
@@ -830,6 +847,7 @@ PLOT_TITLES = {
     "lock": ("Lock transient", "The loop bench is not part of this run."),
     "cold_start": ("Cold start", "The model bench is not part of this run."),
     "phase_noise": ("Phase noise by source", "No phase noise file of the model bench is in this run."),
+    "rejection": ("Ring supply rejection", "The supply bench is not part of this run."),
     "duty": ("Duty correction", "The DCC bench is not part of this run."),
 }
 

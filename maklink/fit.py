@@ -37,23 +37,59 @@ OFFSET_AVERAGED = 4
 OFFSET_STEP = 20e-12
 
 # Bands measured at each corner. The rest of the bank is interpolated in capacitance.
-# The step is the VCO bench's, which stopped at 2 ps at ff_cold.
 MEASURED_BANDS = [0, 7, 15]
 # ngspice runs of the model at once; the pump DC decks, and then the offset run and the band
 # runs, do not depend on each other
 WORKERS = 4
+# The step is the VCO bench's, which stopped at 2 ps at ff_cold.
 VCO_STEP = 1.5e-12
-VCO_SETTLE = 0.2e-9
 VCO_PERIODS = 2
 
-# A lock run measures the second period after the kick. Its rising edge comes by 2.35 periods
-# (the first edge comes 0.14 to 0.34 of a period after the kick), at down to 0.97 of the
-# expected frequency, because the model's lock vctrl is off by a few mV and the span moves
-# the ring by 1 to 2 %.
-LOCK_PERIODS = 2.5
-LOCK_SLOWEST = 0.97
+# Every ring run starts from an operating point with the ring held (a1 low, b1 high) and the
+# regulator running. Once released, the ring draws 1 to 3 mA that the operating point did not
+# have, and vring takes about 1 ns (tt) to 2 ns (ss_hot) to recover from the dip. Each run is
+# cut once three double periods in a row agree within SETTLE_SHARE, and read over those six
+# periods. A run that has not settled by SETTLE_LIMIT fails. VCO_SETTLE is a safe bound for
+# decks with a fixed stop.
+SETTLE_SHARE = 1e-4
+SETTLED_PAIRS = 3
+SETTLE_LIMIT = 6e-9
+VCO_SETTLE = 2.5e-9
+RING_METER = "vmeter_ring"
+# The bank only places the bands and the force-tap gains, so its runs stop at 0.05 %, which
+# the earlier kicked runs also held, and take about a third less time.
+BANK_SHARE = 5e-4
+# Solver settings for a held start, in the order tried. KLU with gmin stepping and 1 GOhm on
+# every node solved eleven of twelve held starts over the five corners in 1 to 4 s, where the
+# sparse solver's sets each failed somewhere, and 10 GOhm solved the twelfth (band 0 at ss_hot).
+# The shunts pull the reference filter's node down by their own current through its resistor,
+# which vreg passes on to vring. With the filter at 1 MOhm the ring ran 0.3 % slower with 1 GOhm
+# than with 10 GOhm (ss_hot), so 10 GOhm comes first, the points of one gain always share one set
+# (ring_group), and the sets without a shunt come last.
+HELD_OPTIONS = ["klu gmin=1e-10 rshunt=1e10 itl1=500", "klu gmin=1e-10 rshunt=1e11 itl1=500",
+                "klu gmin=1e-10 rshunt=1e9 itl1=500", "klu gminsteps=0 gmin=1e-10 rshunt=1e10 itl1=500",
+                "klu gmin=1e-11 rshunt=1e10 itl1=500", "gmin=1e-10 rshunt=1e9", "gminsteps=0", ""]
+
+# regulator AC run: points a decade, lowest and highest frequency
+REGULATOR_SWEEP = (10, 1e3, 3e9)
+# The operating point of vreg alone failed with the defaults at ss_cold, ss_hot, ff_cold and
+# ff_hot, and 1 GOhm shunts solved it at ff_cold. In an AC run the shunts only load the
+# reference filter's node, 10^4 times above its 100 kOhm.
+SMALL_OPTIONS = ["", "klu gmin=1e-10 rshunt=1e9 itl1=500", "gmin=1e-10 rshunt=1e9",
+                 "klu gmin=1e-10 rshunt=1e10 itl1=500", "gminsteps=0"]
+# The single pole is fitted from a quarter to eight times the loop's crossover, above the
+# reference filter's doublet and below the rail's second pole.
+POLE_FIT_BAND = (0.25, 8.0)
+# vreg alone must hold its rail this close to the ring run's. With the ring's current as a
+# resistor its rail settles with the reference, which the held start leaves where the held ring
+# put it, and at ff_hot the two lay 12.5 to 14.1 mV apart. A false operating point lay 270 mV off.
+REGULATOR_LEVEL_V = 0.05
+# the ring's capacitance on vring, held in its in-phase latched state
+RING_CAPACITANCE_HZ = 1e7
 
 TARGET_HZ = 12.5e6
+# reference periods that a cold start may run before it counts as failed (maklink.cosim.MAX_PERIODS)
+COLD_START_LIMIT_PERIODS = 2000
 FORCE_BITS = {0: (0, 0), 1: (1, 0), 2: (0, 1), 3: (1, 1)}
 GENERATOR = "signoff sim signoff/maklink.toml model --corner {corner} (maklink.fit.model_bench)"
 
@@ -298,25 +334,24 @@ def offset_figures(time_axis, columns, vdd, first=OFFSET_FIRST_EDGE, cycles=OFFS
 # oscillator bands
 
 
-def vco_deck(band, volts, vdd, records, stop=None):
-    stop = stop or vco_stop(band)
-    runs = []
-    for vctrl, record in zip(volts, records):
-        runs.append(f"alter vcontrol dc = {vctrl:.5f}\ntran {VCO_STEP:.3g} {stop:.4g} 0 {VCO_STEP:.3g} uic\n"
-                    + spice.wrdata_lines(record, ["v(vco_out)"]) + "destroy all")
+def vco_circuit(band, vctrl, vdd, meter=False, state=None):
+    """The ring and its regulator at VCTRL with the loop's loads, held for its operating point.
+    With METER, an ammeter sits between the regulator's rail (vring) and the ring (vring_ring).
+    STATE (node to volts) of an earlier run starts the regulator's operating point."""
     band_bits = " ".join(_bits(band, 4))
     sel = " ".join(_bits(2, 2))
-    return f"""maklink model vco band {band}
-{spice.preamble()}
-{_supplies()}
-vcontrol vctrl 0 {volts[0]:.5f}
+    ring = "vring_ring" if meter else "vring"
+    ammeter = f"{RING_METER} vring vring_ring 0\n" if meter else ""
+    return f"""vcontrol vctrl 0 {vctrl:.5f}
 
-* oscillator with its divider, corrector and buffer as loads
-xvco vdd 0 vctrl {band_bits} vco_out vco_outb lo vco
-xdiv vdd 0 vco_out {sel} cnt_clk fb div
+* ring supply and oscillator, with the divider, corrector and buffer as loads
+xvreg vdd 0 vctrl hi lo vring vreg
+xvco vdd 0 {ring} {band_bits} vco_out vco_outb lo vco
+{ammeter}xdiv vdd 0 vco_out {sel} cnt_clk fb div
 xdcc vdd 0 vco_outb hi clk_out dcc_out dcc
 xoutbuf vdd 0 dcc_out clk_out outbuf
 xcount 0 vddb cnt_clk cnt_clk_load INVx1_ASAP7_75t_R
+cw_vring vring 0 {{3e-15*wire_scale}}
 cw_out vco_out 0 {{1e-15*wire_scale}}
 cw_outb vco_outb 0 {{1e-15*wire_scale}}
 cw_cnt cnt_clk 0 {{1e-15*wire_scale}}
@@ -325,9 +360,24 @@ cw_dcc dcc_out 0 {{1e-15*wire_scale}}
 cw_clk clk_out 0 {{1e-15*wire_scale}}
 cpin clk_out 0 50f
 
-* start kick
+* ring held for the operating point, released at the start of the run
 .ic v(xvco.a1)=0 v(xvco.b1)={vdd}
+{regulator_start(vdd, state)}
+"""
 
+
+def vco_deck(band, volts, vdd, records, stop=None):
+    """BAND at each of VOLTS by alter, each run from its own held operating point, writing
+    v(vco_out) to its record. Every run lasts STOP, by default the band's vco_stop."""
+    stop = stop or vco_stop(band)
+    runs = []
+    for vctrl, record in zip(volts, records):
+        runs.append(f"alter vcontrol dc = {vctrl:.5f}\ntran {VCO_STEP:.3g} {stop:.4g} 0 {VCO_STEP:.3g}\n"
+                    + spice.wrdata_lines(record, ["v(vco_out)"]) + "destroy all")
+    return f"""maklink model vco band {band}
+{spice.preamble()}
+{_supplies()}
+{vco_circuit(band, volts[0], vdd)}
 .option method=trap
 .control
 {chr(10).join(runs)}
@@ -337,62 +387,420 @@ cpin clk_out 0 50f
 
 
 def vco_stop(band):
-    # 2.7 periods after start-up at 0.7 of the band's frequency at tt (6.3 GHz for band 0 to
+    # 2.7 periods after VCO_SETTLE at 0.7 of the band's frequency at tt (6.3 GHz for band 0 to
     # 2.7 GHz for band 15, even in 1/f^2), which leaves two whole ones at the slowest corner
-    # (ss_hot, 0.73 of tt). The ring starts within its first period.
     inverse = 1 / 6.3e9 ** 2 + band / 15 * (1 / 2.7e9 ** 2 - 1 / 6.3e9 ** 2)
     return VCO_SETTLE + 2.7 * math.sqrt(inverse) / 0.7
 
 
-def measure_band(folder, band, volts, vdd, name=None, stop=None):
-    """Frequency (Hz) of BAND at each of VOLTS, from one deck whose runs are picked by alter.
-    With STOP given, each run is a lock run (lock_frequency), else a bank run (vco_frequency)."""
+RING_PROBES = ["v(vco_out)", "v(vring)", f"i({RING_METER})"]
+_regulator_nodes = {}
+
+
+def regulator_nodes():
+    """Nodes inside vreg in the bench's netlist, other than its ports."""
+    netlist = os.environ.get("SIGNOFF_NETLIST", "")
+    if netlist not in _regulator_nodes:
+        if not Path(netlist).is_file():
+            raise spice.SimulationError(f"missing netlist {netlist!r}")
+        lines, inside, ports, nodes = [], False, set(), set()
+        for line in Path(netlist).read_text().lower().splitlines():
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        for words in (line.split() for line in lines):
+            if not words:
+                continue
+            if words[0] == ".subckt" and words[1] == "vreg":
+                inside, ports = True, set(words[2:])
+            elif inside and words[0] == ".ends":
+                break
+            elif inside and words[0][0] == "n":
+                nodes.update(words[1:5])
+            elif inside and words[0][0] in "rc":
+                nodes.update(words[1:3])
+        if not inside:
+            raise spice.SimulationError(f"no subcircuit vreg in {netlist}")
+        _regulator_nodes[netlist] = sorted(nodes - ports - {"0"})
+    return _regulator_nodes[netlist]
+
+
+def regulator_probes():
+    return [f"v(xvreg.{node})" for node in regulator_nodes()]
+
+
+def regulator_start(vdd, state=None):
+    """The .nodeset that starts vreg's operating point: STATE, the rail and vreg's nodes from a
+    settled ring run at the same corner, or spice.regulator_nodeset's guesses without one. The
+    regulator alone has a second operating point with vring near 160 mV (tt), into which it fell
+    from the guesses at one point."""
+    if not state:
+        return spice.regulator_nodeset("xvreg", "vring", vdd)
+    items = [f"v({node})={value:.5f}" for node, value in sorted(state.items())]
+    return "\n".join(".nodeset " + " ".join(items[k:k + 6]) for k in range(0, len(items), 6))
+
+
+# the regulator's state in the last settled ring run, which starts the next operating points
+_regulator_state = {}
+
+
+def ring_run_deck(band, vctrl, vdd, options="", step=VCO_STEP, state=None):
+    """One held start of BAND at VCTRL for spice.run_cut, with the ammeter in the rail."""
+    return f"""maklink model ring band {band} at {vctrl:.4f} V
+{spice.preamble()}
+{_supplies()}
+{vco_circuit(band, vctrl, vdd, meter=True, state=state)}
+.option method=trap {options}
+.save {" ".join(RING_PROBES + regulator_probes())}
+.tran {step:.3g} {SETTLE_LIMIT:.4g} 0 {step:.3g}
+.end
+"""
+
+
+# the solver settings that last solved a held start, tried first by the next group
+_solver = {"first": 0}
+
+
+def solver_order():
+    """HELD_OPTIONS, the settings that solved the last group first."""
+    first = _solver["first"]
+    return [first] + [index for index in range(len(HELD_OPTIONS)) if index != first]
+
+
+def run_held(name, make, probes, cut, folder, options=None):
+    """spice.run_cut of MAKE(options). Without OPTIONS, HELD_OPTIONS are tried in turn until the
+    operating point solves. Returns the run and the settings that solved it."""
+    order = solver_order() if options is None else [HELD_OPTIONS.index(options)]
+    errors = []
+    for index in order:
+        try:
+            found = spice.run_cut(name, make(HELD_OPTIONS[index]), probes, cut, folder)
+        except spice.OperatingPointLost as error:
+            errors.append(f"[{HELD_OPTIONS[index] or 'defaults'}] {str(error).splitlines()[0]}")
+            continue
+        if options is None:
+            _solver["first"] = index
+        if errors:
+            spice.say(f"{name}: operating point solved with {HELD_OPTIONS[index] or 'the default settings'} after "
+                      f"{len(errors)} other settings failed")
+        return found, HELD_OPTIONS[index]
+    raise spice.OperatingPointLost(f"{name}: no solver settings solved the operating point: " + "; ".join(errors))
+
+
+def settled_window(edges, share=SETTLE_SHARE, pairs=SETTLED_PAIRS):
+    """Indices (first, last) into the rising EDGES of the first PAIRS double periods in a row
+    that lie within SHARE of their mean, or None. Periods are taken two at a time, because
+    alternate ones differ with the divider's load."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise waveform.MeasurementError("edges must be increasing times")
+    for first in range(0, edges.size - 2 * pairs):
+        double = edges[first + 2:first + 2 * pairs + 1:2] - edges[first:first + 2 * pairs - 1:2]
+        if np.ptp(double) < share * np.mean(double):
+            return first, first + 2 * pairs
+    return None
+
+
+def settled_cut(vdd, share=SETTLE_SHARE):
+    """run_cut's test: a quarter period after the end of the settled window."""
+    def cut(time, columns):
+        edges = waveform.crossings(time, columns["v(vco_out)"], vdd / 2, "rise")
+        window = settled_window(edges, share)
+        if window is None:
+            return None
+        end = edges[window[1]]
+        return float(end + 0.25 * (end - edges[window[1] - 1]))
+    return cut
+
+
+def mean_level(time, value, begin, end):
+    """Time average of VALUE over [BEGIN, END], with the ends interpolated."""
+    inside = (time > begin) & (time < end)
+    points = np.concatenate([[begin], time[inside], [end]])
+    return float(np.trapezoid(np.interp(points, time, value), points) / (end - begin))
+
+
+def settled_point(time, columns, vdd, label="the ring", share=SETTLE_SHARE):
+    """Frequency (Hz) over the settled window, with the mean of vring (V), the ring's current
+    (A, from the regulator) and the time the window starts (s)."""
+    edges = waveform.crossings(time, columns["v(vco_out)"], vdd / 2, "rise")
+    window = settled_window(edges, share)
+    if window is None:
+        raise waveform.MeasurementError(f"{label}: not settled within {time[-1] * 1e9:.2f} ns "
+                                        f"({max(edges.size - 1, 0)} periods)")
+    begin, end = edges[window[0]], edges[window[1]]
+    state = {name[2:-1]: mean_level(time, column, begin, end) for name, column in columns.items()
+             if name.startswith("v(xvreg.") or name == "v(vring)"}
+    return {"hz": (window[1] - window[0]) / (end - begin),
+            "vring": mean_level(time, columns["v(vring)"], begin, end),
+            "current": mean_level(time, columns[f"i({RING_METER})"], begin, end),
+            "settled_s": float(begin), "state": state}
+
+
+def ring_point(folder, name, band, vctrl, vdd, step=VCO_STEP, share=SETTLE_SHARE, options=None):
+    """The frequency, vring and current of BAND at VCTRL from a held start, settled to SHARE,
+    with the solver settings that solved it."""
+    state = _regulator_state.get(vdd)
+    (time, columns, _), used = run_held(name, lambda chosen: ring_run_deck(band, vctrl, vdd, chosen, step, state),
+                                        RING_PROBES + regulator_probes(), settled_cut(vdd, share), Path(folder),
+                                        options)
+    point = settled_point(time, columns, vdd, f"band {band} at {vctrl:.4f} V", share)
+    _regulator_state[vdd] = point["state"]
+    return {**point, "options": used}
+
+
+def ring_group(folder, jobs, vdd, step=VCO_STEP, share=SETTLE_SHARE, mixed=False):
+    """ring_point for each (name, band, vctrl) of JOBS, in order, every one with the same solver
+    settings. A shunt moves the ring, which cancels in a gain only when every point carries the
+    same one. The first point picks the settings, and where a later one does not solve with them,
+    the group starts again with the next settings. With MIXED, which only the bank takes, a group
+    that no one set solves takes each point's own first settings that solve it. Each point names
+    its settings."""
+    errors = []
+    for index in solver_order():
+        options = HELD_OPTIONS[index]
+        points = []
+        try:
+            for name, band, vctrl in jobs:
+                points.append(ring_point(folder, name, band, vctrl, vdd, step, share, options))
+        except spice.OperatingPointLost as error:
+            errors.append(str(error).splitlines()[0])
+            continue
+        _solver["first"] = index
+        if errors:
+            spice.say(f"{jobs[0][0]}: group solved with {options or 'the default settings'} after " + "; ".join(errors))
+        return points
+    if mixed:
+        spice.say(f"{jobs[0][0]}: no one set of solver settings solved every point of the group, so each point "
+                  "takes its own")
+        return [ring_point(folder, name, band, vctrl, vdd, step, share) for name, band, vctrl in jobs]
+    raise spice.OperatingPointLost(f"{jobs[0][0]}: no solver settings solved every point of the group: "
+                                   + "; ".join(errors))
+
+
+def ring_groups(folder, groups, vdd, step=VCO_STEP, share=SETTLE_SHARE, extra=(), mixed=False):
+    """ring_group for each list of jobs in GROUPS, WORKERS groups at a time, with the (function,
+    arguments) of EXTRA run beside them. Returns the points of each group, then EXTRA's results."""
+    with ThreadPoolExecutor(max_workers=spice.pool_size(WORKERS)) as pool:
+        others = [pool.submit(function, *arguments) for function, *arguments in extra]
+        runs = [pool.submit(ring_group, folder, jobs, vdd, step, share, mixed) for jobs in groups]
+        return [run.result() for run in runs], [other.result() for other in others]
+
+
+def ring_points(folder, jobs, vdd, step=VCO_STEP):
+    """ring_group of JOBS."""
+    return ring_group(folder, jobs, vdd, step)
+
+
+def measure_band(folder, band, volts, vdd, name=None):
+    """Settled frequency (Hz) of BAND at each of VOLTS."""
     name = name or f"vco_b{band}"
-    records = [folder / f"{name}_{k}.txt" for k in range(len(volts))]
-    spice.run(f"model_{name}", vco_deck(band, volts, vdd, records, stop), folder)
-    found = []
-    for vctrl, record in zip(volts, records):
-        time_axis, columns = spice.read_wrdata(record, ["v(vco_out)"])
-        measure = lock_frequency if stop else vco_frequency
-        found.append(measure(time_axis, columns["v(vco_out)"], vdd, f"band {band} at {vctrl:.3f} V"))
-    return found
+    points = ring_points(folder, [(f"model_{name}_{k}", band, v) for k, v in enumerate(volts)], vdd)
+    return [point["hz"] for point in points]
 
 
-def vco_frequency(time_axis, vco_out, vdd, label="the ring"):
-    """Frequency over an even number of periods from the first rising edge after VCO_SETTLE."""
-    rises = waveform.crossings(time_axis, vco_out, vdd / 2, "rise")
-    rises = rises[rises >= VCO_SETTLE]
-    if rises.size < VCO_PERIODS + 1:
-        raise spice.SimulationError(f"{label}: {max(rises.size - 1, 0)} periods after start-up")
-    # an even number of periods, because alternate periods differ by about 0.2 %
-    periods = (rises.size - 1) // 2 * 2
-    return periods / (rises[periods] - rises[0])
+def lock_volts(vctrl, span=0.02, centre=False):
+    """The points of a lock gain run. By default only the outer two, whose chord is the slope at
+    VCTRL of any quadratic through them and the centre."""
+    return [vctrl - span, vctrl, vctrl + span] if centre else [vctrl - span, vctrl + span]
 
 
-def lock_frequency(time_axis, vco_out, vdd, label="the ring"):
-    """1 / the second period after the kick, the first one that has settled.
-
-    Alternate periods differ by about 0.12 % with the divider's load and this is the shorter
-    one, so the frequency reads about 0.06 % high. The parity is the same in every lock run,
-    so the gain between two of them is not affected."""
-    rises = waveform.crossings(time_axis, vco_out, vdd / 2, "rise")
-    if rises.size < 3:
-        raise spice.SimulationError(f"{label}: {max(rises.size - 2, 0)} settled periods after the kick")
-    return 1 / (rises[2] - rises[1])
+def lock_result(band, vctrl, volts, points):
+    """The band's table near lock from ring POINTS at VOLTS: volts and hz (CornerModel.near_lock
+    takes them), kvco_hz_per_v its slope at VCTRL, and vring and the ring's current there."""
+    share = (vctrl - volts[0]) / (volts[-1] - volts[0])
+    at = {key: points[0][key] + share * (points[-1][key] - points[0][key]) for key in ("vring", "current")}
+    return {"band": band, "vctrl": vctrl, **gain_from_points(volts, [point["hz"] for point in points], vctrl),
+            **at, "settled_s": max(point["settled_s"] for point in points), "options": points[0].get("options", ""),
+            "mixed": len({point.get("options", "") for point in points}) > 1, "state": points[0].get("state")}
 
 
-def lock_gain(folder, band, vctrl, vdd, span=0.02, hz=None, centre=True):
-    """The ring's gain where a case locks: BAND run by transistors at VCTRL +- SPAN and, with
-    CENTRE, at VCTRL, with the loop's loads. The result's volts and hz are the band's table near
-    lock (CornerModel.near_lock takes them), and kvco_hz_per_v its slope at VCTRL.
+def lock_gain(folder, band, vctrl, vdd, span=0.02, centre=False):
+    """The ring's gain where a case locks, from BAND run by transistors at lock_volts with the
+    loop's loads."""
+    volts = lock_volts(vctrl, span, centre)
+    tag = f"lock_b{band}_{round(vctrl * 1e4):04d}"
+    points = ring_points(folder, [(f"model_{tag}_{k}", band, v) for k, v in enumerate(volts)], vdd)
+    return lock_result(band, vctrl, volts, points)
 
-    HZ, the expected frequency there, sizes the runs. Without it they run as long as the bank's
-    runs of the band and count two periods after 0.2 ns."""
-    volts = [vctrl - span, vctrl, vctrl + span] if centre else [vctrl - span, vctrl + span]
-    name = f"lock_b{band}_{round(vctrl * 1e4):04d}"
-    stop = LOCK_PERIODS / (LOCK_SLOWEST * hz) if hz else None
-    found = measure_band(Path(folder), band, volts, vdd, name=name, stop=stop)
-    return {"band": band, "vctrl": vctrl, **gain_from_points(volts, found, vctrl)}
+
+# ---------------------------------------------------------------------------
+# regulator between vctrl and the ring
+
+
+def run_small(name, make, folder):
+    """spice.run of MAKE(options) with each of SMALL_OPTIONS in turn until one runs. Returns
+    the log and the settings."""
+    errors = []
+    for options in SMALL_OPTIONS:
+        try:
+            return spice.run(name, make(options), folder), options
+        except spice.SimulationError as error:
+            errors.append(f"[{options or 'defaults'}] {str(error).splitlines()[0]}")
+    raise spice.SimulationError(f"{name}: no solver settings ran the deck: " + "; ".join(errors))
+
+
+def ring_capacitance_deck(band, vring, vdd, options=""):
+    """The ring on a rail source at VRING, its eight nodes held in the in-phase latched state,
+    for the capacitance it puts on vring."""
+    held = {"a1": 0.0, "a2": vring, "a3": 0.0, "a4": vring, "b1": 0.0, "b2": vring, "b3": 0.0, "b4": vring}
+    holds = "\n".join(f"vhold_{node} xvco.{node} 0 {value:.5f}" for node, value in held.items())
+    return f"""maklink model ring capacitance on vring, band {band}
+{spice.preamble()}
+{_supplies()}
+vrail vring 0 {vring:.5f} ac 1
+xvco vdd 0 vring {" ".join(_bits(band, 4))} vco_out vco_outb lo vco
+{holds}
+cpin vco_out 0 1f
+{f".option {options}" if options else ""}
+.control
+ac lin 1 {RING_CAPACITANCE_HZ:.4g} {RING_CAPACITANCE_HZ:.4g}
+let ring_capacitance = -imag(i(vrail))/(2*pi*{RING_CAPACITANCE_HZ:.4g})
+print ring_capacitance
+.endc
+.end
+"""
+
+
+def regulator_deck(vctrl, resistance, capacitance, vdd, record, options="", state=None):
+    """vreg alone at VCTRL, loaded by the ring's mean current as RESISTANCE and its CAPACITANCE,
+    with the AC transfer from vctrl to vring written to RECORD, its operating point started from
+    the ring run's STATE. The log prints the rail's level as vring_dc."""
+    points, low, high = REGULATOR_SWEEP
+    return f"""maklink model regulator from vctrl to vring
+{spice.preamble()}
+{_supplies()}
+vcontrol vctrl 0 {vctrl:.5f} ac 1
+xvreg vdd 0 vctrl hi lo vring vreg
+cw_vring vring 0 {{3e-15*wire_scale}}
+rring vring 0 {resistance:.6g}
+cring vring 0 {capacitance:.6g}
+{regulator_start(vdd, state)}
+{f".option {options}" if options else ""}
+.control
+op
+let vring_dc = v(vring)
+print vring_dc
+ac dec {points} {low:g} {high:g}
+let gain_re = real(v(vring))
+let gain_im = imag(v(vring))
+{spice.wrdata_lines(record, ["gain_re", "gain_im"])}.endc
+.end
+"""
+
+
+def read_transfer(record):
+    """Frequencies and the complex transfer of a regulator_deck record."""
+    frequency, columns = spice.read_wrdata(record, ["gain_re", "gain_im"])
+    if frequency.size < 10 or frequency[0] <= 0:
+        raise spice.SimulationError(f"{record}: the regulator's AC run gave {frequency.size} points")
+    return frequency, columns["gain_re"] + 1j * columns["gain_im"]
+
+
+def regulator_fit(frequency, transfer, crossover_hz=TARGET_HZ, band=POLE_FIT_BAND):
+    """The regulator's transfer from vctrl to vring as DC gain, a reference-filter doublet and a
+    single pole:
+
+        H(s) = H0 (m + (1 - m) / (1 + s ts)) / (1 + s tp)
+
+    The pole and the midband gain H0 m come from a least-squares fit of the complex response
+    between BAND times the crossover, and ts from where the gain passes the geometric mean of
+    H0 and H0 m. The errors are those of the whole form against the run at the crossover."""
+    frequency = np.asarray(frequency, dtype=float)
+    transfer = np.asarray(transfer, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != transfer.shape or frequency.size < 10:
+        raise ModelError("a regulator response needs ten or more frequencies, each with a value")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(transfer))) or np.any(np.diff(frequency) <= 0):
+        raise ModelError("the regulator's frequencies must increase and its values be finite")
+    low, high = crossover_hz * band[0], crossover_hz * band[1]
+    if frequency[0] > crossover_hz / 1e3 or frequency[-1] < high:
+        raise ModelError(f"the regulator's response must run from {crossover_hz / 1e3:g} Hz to {high:g} Hz")
+    dc = transfer[0]
+    if abs(dc) == 0:
+        raise ModelError("the regulator passes nothing from vctrl to vring")
+
+    inside = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(inside) < 3:
+        raise ModelError("too few points of the regulator's response around the crossover")
+    below = frequency < low
+    share, slow_s = 1.0, 0.0
+    # The doublet's tail still reaches into the band, so the pole is fitted again with the
+    # doublet taken out, until both stop moving.
+    for _ in range(4):
+        f = frequency[inside]
+        h = transfer[inside] / regulator_response(f, 1.0, share, slow_s, math.inf) * share
+        # H0 m / H = 1 + j f / fp is linear in (1 / (H0 m), 1 / (H0 m fp)) for each complex point
+        rows = np.column_stack([h, 1j * f * h])
+        matrix = np.vstack([rows.real, rows.imag])
+        target = np.concatenate([np.ones(f.size), np.zeros(f.size)])
+        (inverse_gain, inverse_product), *_ = np.linalg.lstsq(matrix, target, rcond=None)
+        pole_hz = inverse_gain / inverse_product
+        if not (pole_hz > 0 and math.isfinite(pole_hz)):
+            raise ModelError(f"the regulator's response gives no pole near the crossover ({pole_hz} Hz)")
+        share = float(np.real(1 / inverse_gain / dc))
+        if not 0 < share <= 1.5:
+            raise ModelError(f"the regulator's midband gain is {share:.3f} of its DC gain")
+
+        # the doublet's gain passes the geometric mean of its ends at f = 1 / (2 pi ts sqrt(m))
+        slow_s = 0.0
+        if abs(share - 1) > 1e-3:
+            level = np.log(np.abs(transfer[below])) - math.log(abs(dc) * math.sqrt(share))
+            change = np.nonzero(np.sign(level[:-1]) != np.sign(level[1:]))[0]
+            if not change.size:
+                raise ModelError("the regulator's gain does not pass between its DC and midband values")
+            k = change[0]
+            x = np.log(frequency[below][k:k + 2])
+            corner_hz = math.exp(x[0] - level[k] * (x[1] - x[0]) / (level[k + 1] - level[k]))
+            slow_s = 1 / (2 * math.pi * corner_hz * math.sqrt(share))
+    fitted = regulator_response(crossover_hz, dc, share, slow_s, pole_hz)
+    at = math.log(crossover_hz)
+    measured = complex(np.interp(at, np.log(frequency), transfer.real), np.interp(at, np.log(frequency), transfer.imag))
+    return {"dc_gain": float(np.real(dc)), "midband": share, "slow_s": slow_s, "pole_hz": float(pole_hz),
+            "error_pct": 100 * abs(fitted / measured - 1),
+            "phase_error_deg": math.degrees(np.angle(fitted / measured))}
+
+
+def regulator_response(frequency, dc, midband, slow_s, pole_hz):
+    """regulator_fit's form at FREQUENCY (Hz)."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return dc * (midband + (1 - midband) / (1 + s * slow_s)) / (1 + s / (2 * np.pi * pole_hz))
+
+
+def measure_regulator(folder, name, band, vctrl, vring, current, vdd, state=None):
+    """The regulator's fitted response at VCTRL with the ring of BAND as its load: its mean
+    CURRENT at VRING as a resistance, and its capacitance held at VRING. STATE, the ring run's
+    rail and vreg nodes, starts the operating point."""
+    if not (current > 0 and vring > 0):
+        raise spice.SimulationError(f"{name}: the ring draws {current} A at {vring} V")
+    folder = Path(folder)
+    log, _ = run_small(f"{name}_ring_c", lambda options: ring_capacitance_deck(band, vring, vdd, options), folder)
+    capacitance = spice.measures(log, ["ring_capacitance"])["ring_capacitance"]
+    if not 0 < capacitance < 1e-9:
+        raise spice.SimulationError(f"{name}: the ring's capacitance on vring came out as {capacitance} F")
+    # The operating point of vreg alone can settle away from regulation, so a rail far from the
+    # ring run's, or no gain, counts as failed.
+    record = folder / f"{name}_ac.txt"
+    errors = []
+    for options in SMALL_OPTIONS:
+        try:
+            log = spice.run(name, regulator_deck(vctrl, vring / current, capacitance, vdd, record, options, state),
+                            folder)
+            level = spice.measures(log, ["vring_dc"])["vring_dc"]
+            frequency, transfer = read_transfer(record)
+            if abs(level - vring) > REGULATOR_LEVEL_V or not 0.02 < abs(transfer[0]) < 1:
+                raise spice.SimulationError(f"rail at {level * 1e3:.1f} mV against {vring * 1e3:.1f} mV in the "
+                                            f"ring run, gain {abs(transfer[0]):.4f}")
+            fit = regulator_fit(frequency, transfer)
+            break
+        except (spice.SimulationError, ModelError) as error:
+            errors.append(f"[{options or 'defaults'}] {str(error).splitlines()[0]}")
+    else:
+        raise spice.SimulationError(f"{name}: no solver settings gave a regulating operating point: " + "; ".join(errors))
+    if errors:
+        spice.say(f"{name}: solved with {options or 'the default settings'} after " + "; ".join(errors))
+    return {**fit, "capacitance_f": capacitance, "resistance_ohm": vring / current, "options": options,
+            "vring_dc": level}
 
 
 def gain_from_points(volts, hz, vctrl):
@@ -451,14 +859,17 @@ def measure_corner(folder, corner):
     vdd = corner["vdd"]
     pump = measure_pump_dc(folder)
     volts = [pump["taps"][tap] for tap in TAPS]
-    with ThreadPoolExecutor(max_workers=spice.pool_size(WORKERS)) as pool:
-        offset = pool.submit(measure_offset, folder, pump["taps"][2], vdd)
-        bands = {band: pool.submit(measure_band, folder, band, volts, vdd) for band in MEASURED_BANDS}
-        q_offset, t_on, widths, charges = offset.result()
-        measured = {band: job.result() for band, job in bands.items()}
+    groups = [[(f"model_vco_b{band}_{k}", band, v) for k, v in enumerate(volts)] for band in MEASURED_BANDS]
+    # the bank only places the bands, so its points may take settings of their own
+    found, (offset,) = ring_groups(folder, groups, vdd, share=BANK_SHARE,
+                                   extra=[(measure_offset, folder, pump["taps"][2], vdd)], mixed=True)
+    q_offset, t_on, widths, charges = offset
+    measured = {band: [point["hz"] for point in points] for band, points in zip(MEASURED_BANDS, found)}
     rows = interpolate_bank(measured)
     notes = {"measured_bands": {str(band): measured[band] for band in MEASURED_BANDS},
-             "up_width_s": widths[0], "dn_width_s": widths[1], "offset_charges_c": charges}
+             "up_width_s": widths[0], "dn_width_s": widths[1], "offset_charges_c": charges,
+             "bank_settled_s": max(point["settled_s"] for points in found for point in points),
+             "bank_options": sorted({point["options"] for points in found for point in points})}
     return build_model(corner, pump, q_offset, t_on, volts, rows, notes)
 
 
@@ -482,26 +893,57 @@ def _cold_start():
 def measure_lock_gains(folder, model, cases, vdd, failures):
     """lock_gain for each case (div_sel, band, ...) at the vctrl where the force-tap table locks it.
     A case whose gain could not be measured is left out, with the reason added to FAILURES."""
-    # Only the outer points are run. Their chord is the slope at vctrl of any quadratic through
-    # them and the centre, and the centre's own frequency would move the lock vctrl by under
-    # a millivolt (the curvature gives about 1 MHz over 20 mV), for half as much CPU again.
     runs = {}
     with ThreadPoolExecutor(max_workers=spice.pool_size(WORKERS)) as pool:
         for div_sel, band, *_ in cases:
             target = DIVIDE[div_sel] * model.fref
             vctrl = model.lock_vctrl(band, target)
-            if math.isfinite(vctrl):
-                runs[div_sel] = pool.submit(lock_gain, folder, band, vctrl, vdd, hz=target, centre=False)
-            else:
+            if not math.isfinite(vctrl):
                 failures.append(f"N = {DIVIDE[div_sel]}: band {band} does not reach {target / 1e9:.2f} GHz "
                                 "in the force-tap table, so its gain was not measured")
+                continue
+            volts = lock_volts(vctrl)
+            tag = f"lock_b{band}_{round(vctrl * 1e4):04d}"
+            jobs = [(f"model_{tag}_{k}", band, v) for k, v in enumerate(volts)]
+            runs[div_sel] = (band, vctrl, volts, pool.submit(ring_group, folder, jobs, vdd))
         gains = {}
-        for div_sel, job in runs.items():
+        for div_sel, (band, vctrl, volts, job) in runs.items():
             try:
-                gains[div_sel] = job.result()
-            except spice.SimulationError as error:
+                gains[div_sel] = lock_result(band, vctrl, volts, job.result())
+            except (spice.SimulationError, waveform.MeasurementError) as error:
                 failures.append(f"N = {DIVIDE[div_sel]}: the lock gain run failed: {error}")
     return gains
+
+
+def measure_regulators(folder, gains, vdd, failures):
+    """measure_regulator at each case's lock point, from its lock runs. A case whose regulator
+    could not be measured is left out, with the reason added to FAILURES."""
+    found = {}
+    for div_sel, gain in gains.items():
+        name = f"model_vreg_n{DIVIDE[div_sel]}"
+        try:
+            found[div_sel] = measure_regulator(folder, name, gain["band"], gain["vctrl"], gain["vring"],
+                                               gain["current"], vdd, gain.get("state"))
+        except (spice.SimulationError, ModelError) as error:
+            failures.append(f"N = {DIVIDE[div_sel]}: the regulator's AC run failed: {error}")
+    return found
+
+
+def run_cold_starts(cold_start, model, folder, prefix):
+    """cold_start at each N on MODEL, as (div_sel, band, icp, result)."""
+    cases = []
+    for div_sel, divide in DIVIDE.items():
+        result = cold_start(model, div_sel, folder / f"{prefix}_n{divide}")
+        cases.append((div_sel, int(result["band"]), int(result["icp"]), result))
+    return cases
+
+
+def with_regulators(model, gains, regulators):
+    """MODEL with the regulator measured at each case's lock point, at that case's band."""
+    for div_sel, regulator in regulators.items():
+        model = model.with_regulator(gains[div_sel]["band"], regulator["pole_hz"], regulator["midband"],
+                                     regulator["slow_s"])
+    return model
 
 
 def model_bench():
@@ -533,34 +975,62 @@ def model_bench():
     spice.figure("measure_cpu_s", measured_cpu)
 
     # Each case's loop figures come from its own band measured at its lock vctrl. The cold
-    # start and its trim see only the force taps, as the controller does.
+    # start and its trim see only the force taps, as the controller does. The regulator is
+    # measured at each lock point, so a first cold start finds the points and a second one
+    # runs with the regulators in the plant. A case whose band moves is measured again there.
     cold_start = _cold_start()
-    cases, failures = [], []
-    for div_sel, divide in DIVIDE.items():
-        suffix = f"n{divide}"
-        result = cold_start(model, div_sel, folder / f"cold_{suffix}")
-        band, icp = int(result["band"]), int(result["icp"])
-        cases.append((div_sel, band, icp, result))
+    failures = []
+    cases = run_cold_starts(cold_start, model, folder, "cold_first")
+    gains, regulators = {}, {}
+    if model.pump_sign > 0:
+        before = _cpu()
+        gains = measure_lock_gains(folder, model, cases, corner["vdd"], failures)
+        spice.figure("lock_gain_cpu_s", _cpu() - before)
+        before = _cpu()
+        regulators = measure_regulators(folder, gains, corner["vdd"], failures)
+        regulated = with_regulators(model, gains, regulators)
+        cases = run_cold_starts(cold_start, regulated, folder, "cold")
+        moved = [case for case in cases if case[0] in gains and case[1] != gains[case[0]]["band"]]
+        if moved:
+            print("cold start: the band moved with the regulator in the plant at N = "
+                  + ", ".join(str(DIVIDE[case[0]]) for case in moved) + ", measured again there")
+            again = measure_lock_gains(folder, model, moved, corner["vdd"], failures)
+            gains.update(again)
+            regulators.update(measure_regulators(folder, again, corner["vdd"], failures))
+        spice.figure("regulator_cold_start_cpu_s", _cpu() - before)
+    else:
+        print("lock gain: the pump's sign is reversed, so no case has a lock point and no gain or "
+              "regulator was measured; each case's bandwidth and phase margin come from the force-tap table")
+    for div_sel, band, icp, result in cases:
+        suffix = f"n{DIVIDE[div_sel]}"
         spice.figure(f"band_{suffix}", band)
         spice.figure(f"icp_code_{suffix}", icp)
         spice.figure(f"dcount_{suffix}", abs(int(result["dcount"])))
         spice.figure(f"cal_fail_{suffix}", int(result["cal_fail"]))
         spice.figure(f"locked_{suffix}", int(result["locked"]))
 
-    # A reversed pump has no lock point at any N, so the gain runs are left out and each case
-    # keeps the force-tap table, whose margins then show the fault.
-    if model.pump_sign > 0:
-        before = _cpu()
-        gains = measure_lock_gains(folder, model, cases, corner["vdd"], failures)
-        spice.figure("lock_gain_cpu_s", _cpu() - before)
-    else:
-        gains = {}
-        print("lock gain: the pump's sign is reversed, so no case has a lock point and no gain was "
-              "measured; each case's bandwidth and phase margin come from the force-tap table")
-    local = model
+    local = with_regulators(model, gains, regulators)
     for gain in gains.values():
         local = local.near_lock(gain["band"], gain["volts"], gain["hz"])
     local.to_json(folder / "near_lock_model.json")
+
+    for div_sel, regulator in regulators.items():
+        suffix = f"n{DIVIDE[div_sel]}"
+        gain = gains[div_sel]
+        spice.figure(f"vring_{suffix}_mv", gain["vring"] * 1e3)
+        spice.figure(f"ring_current_{suffix}_ma", gain["current"] * 1e3)
+        spice.figure(f"ring_capacitance_{suffix}_pf", regulator["capacitance_f"] * 1e12)
+        spice.figure(f"regulator_dc_gain_{suffix}", regulator["dc_gain"])
+        spice.figure(f"regulator_midband_{suffix}", regulator["midband"])
+        spice.figure(f"regulator_slow_{suffix}_us", regulator["slow_s"] * 1e6)
+        spice.figure("regulator_pole_mhz", regulator["pole_hz"] / 1e6)
+        spice.figure(f"regulator_pole_{suffix}_mhz", regulator["pole_hz"] / 1e6)
+        spice.figure("regulator_fit_error_pct", regulator["error_pct"])
+        spice.figure(f"regulator_fit_error_{suffix}_pct", regulator["error_pct"])
+        spice.figure(f"regulator_fit_phase_{suffix}_deg", regulator["phase_error_deg"])
+        spice.figure(f"ring_settled_{suffix}_ns", gain["settled_s"] * 1e9)
+        spice.figure(f"lock_gain_mixed_{suffix}", int(gain["mixed"]))
+    spice.figure("bank_settled_ns", model.notes["bank_settled_s"] * 1e9)
 
     for div_sel, band, icp, result in cases:
         divide = DIVIDE[div_sel]
@@ -568,6 +1038,8 @@ def model_bench():
         gain = gains.get(div_sel)
         if gain is None and model.pump_sign > 0:
             print(f"N = {divide}: no gain measured at lock, so its bandwidth and phase margin have no value")
+        elif div_sel not in regulators and model.pump_sign > 0:
+            print(f"N = {divide}: no regulator measured at lock, so its bandwidth and phase margin have no value")
         else:
             # with the pump reversed, local is still the force-tap table
             figures = loop_figures(local, band, icp, div_sel)
@@ -578,6 +1050,7 @@ def model_bench():
                 spice.figure(f"lock_hz_taps_error_{suffix}_pct", 100 * (divide * model.fref / gain["hz_at_vctrl"] - 1))
                 spice.figure(f"icp_{suffix}_ua", figures["icp_a"] * 1e6)
                 spice.figure(f"kvco_{suffix}_ghz_per_v", figures["kvco_hz"] / 1e9)
+                spice.figure(f"kvco_loop_{suffix}_ghz_per_v", figures["kvco_loop_hz"] / 1e9)
                 spice.figure(f"kvco_taps_{suffix}_ghz_per_v", taps / 1e9)
                 spice.figure(f"kvco_taps_error_{suffix}_pct", 100 * (taps / figures["kvco_hz"] - 1))
             spice.figure("bandwidth_mhz", figures["bandwidth_hz"] / 1e6)
@@ -599,9 +1072,14 @@ def model_bench():
             spice.figure("lock_time_us", lock_time * 1e6)
             spice.figure(f"lock_time_{suffix}_us", lock_time * 1e6)
         else:
+            # A missing figure leaves the row to the cases that locked, so the cold start's own
+            # limit stands for a lock that never came.
+            limit = COLD_START_LIMIT_PERIODS / model.fref
             print(f"cold start at N = {divide}: the phase error never stayed within 20 ps with the lock "
-                  f"flag high (cal_fail {int(result['cal_fail'])}, lock {int(result['locked'])}), "
-                  "so lock_time_us has no value for it")
+                  f"flag high (cal_fail {int(result['cal_fail'])}, lock {int(result['locked'])}), so its "
+                  f"lock time is given as the cold start's limit of {limit * 1e6:g} us, which it exceeds")
+            spice.figure("lock_time_us", limit * 1e6)
+            spice.figure(f"lock_time_{suffix}_us", limit * 1e6)
     for failure in failures:
         print(failure)
 
@@ -622,25 +1100,30 @@ def model_bench():
 
 
 def quiet_start(model, band, code, start, to_reference, to_feedback):
-    """vctrl and top of C1 at the first reference edge, from START (vctrl, top of C1) at a quiet
-    instant TO_REFERENCE before it, with the PFD reset. A feedback edge TO_FEEDBACK after the
-    quiet instant and before the reference edge turns DN on from there, as the model's PFD does."""
+    """The plant's state (vctrl, top of C1 and, with a regulator, its two states) at the first
+    reference edge, from START (vctrl and top of C1, and the regulator's states where they have
+    not settled at vctrl) at a quiet instant TO_REFERENCE before it, with the PFD reset. A
+    feedback edge TO_FEEDBACK after the quiet instant and before the reference edge turns DN on
+    from there, as the model's PFD does."""
     if not (to_reference > 0 and to_feedback > 0):
         raise ModelError("the model's start is not before both edges of the first pair")
     plant = Plant(model, vctrl=start[0], c1top=start[1], band=band)
-    plant.vctrl, plant.c1top = plant._advance(min(to_reference, to_feedback), 0.0, 0, 0.0)
+    if len(start) > 2 and len(plant.state) > 2:
+        plant.state = plant.state[:2] + tuple(float(value) for value in start[2:4])
+    plant.drift(min(to_reference, to_feedback))
     if to_feedback < to_reference:
         _, dn = model.pump_current(plant.vctrl, code)
-        plant.vctrl, plant.c1top = plant._advance(to_reference - to_feedback, model.pump_sign * dn, 0, 0.0)
-    return plant.vctrl, plant.c1top
+        plant.drift(to_reference - to_feedback, model.pump_sign * dn)
+    return plant.state
 
 
-def loop_model_error(folder, preset, lock, settle, pump=None, corner=None):
+def loop_model_error(folder, preset, lock, settle, pump=None, corner=None, regulator=None):
     """Model against the transistor settling run on the same phase step.
 
     The model starts from the run's state at a quiet instant before the step, with the PFD
     reset, and runs to each of the run's reference edges from the step on with the preset band
-    and code. Its oscillator is the corner model's table near lock (LOCK, from lock_gain).
+    and code. Its oscillator is the corner model's table near lock (LOCK, from lock_gain),
+    behind the REGULATOR measured there (measure_regulator) where one is given.
     model_error_pct is the largest difference of the phase error over the response, as a share
     of the largest phase error of the transistor run.
     """
@@ -674,9 +1157,12 @@ def loop_model_error(folder, preset, lock, settle, pump=None, corner=None):
     # time given has no effect.
     model = build_model(corner, pump, 0.0, 60e-12, lock["volts"], [lock["hz"]] * BANDS)
     model = model.near_lock(band, lock["volts"], lock["hz"])
+    if regulator is not None:
+        model = model.with_regulator(band, regulator["pole_hz"], regulator["midband"], regulator["slow_s"])
     to_reference = float(settle["ref_edges"][0]) - start["time"]
-    first = quiet_start(model, band, code, (start["vctrl"], start["c1top"]), to_reference, to_reference + offsets[0])
-    response = phase_step_response(model, band, code, div_sel, offsets.size, offsets[0], *first)
+    begin = (start["vctrl"], start["c1top"], *start.get("rail", ()))
+    first = quiet_start(model, band, code, begin, to_reference, to_reference + offsets[0])
+    response = phase_step_response(model, band, code, div_sel, offsets.size, offsets[0], *first[:2], rail=first[2:])
 
     difference = np.abs(response - offsets)
     scale = float(np.max(np.abs(offsets)))

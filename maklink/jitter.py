@@ -11,7 +11,7 @@ from maklink.waveform import MeasurementError
 BOLTZMANN = 1.380649e-23
 BAND_LOW_HZ = 100e3
 BAND_HIGH_HZ = 125e6
-SOURCES = ("vco", "pump", "resistor", "bias", "reference")
+SOURCES = ("vco", "pump", "resistor", "bias", "reference", "regulator")
 # The supply term stands beside the random sources and is never part of their total.
 COLUMNS = (*SOURCES, "total", "supply")
 SUPPLY_NOISE_V = 1e-3
@@ -130,13 +130,6 @@ def rate_densities(sensitivity, node, rail, rail_sensitivity):
     return float(white), np.asarray(flicker, dtype=float)
 
 
-def supply_densities(rail, rail_sensitivity):
-    """Rate densities (1/Hz) of the devices that only feed the ring's supply rail."""
-    white = sum(np.mean((rail_sensitivity * d["white"]) ** 2) for d in rail.values())
-    flicker = sum(np.mean(rail_sensitivity * d["flicker"], axis=0) ** 2 for d in rail.values())
-    return float(white), np.asarray(flicker, dtype=float)
-
-
 def power_law(frequencies, values):
     """Least-squares fit of VALUES = a (1 MHz / f)^gamma; returns a and gamma."""
     frequencies = np.asarray(frequencies, dtype=float)
@@ -221,16 +214,41 @@ def timing_from_rate(frequencies, rate):
 # supply noise
 
 
+def _slope(frequency_low, frequency_high, volts_low, volts_high, what):
+    values = (frequency_low, frequency_high, volts_low, volts_high)
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+        raise MeasurementError(f"{what} needs two finite frequencies and voltages, got {values}")
+    if not (frequency_low > 0 and frequency_high > 0):
+        raise MeasurementError(f"{what} needs positive frequencies, got {values}")
+    if volts_high == volts_low:
+        raise MeasurementError(f"{what} needs two different voltages")
+    return (frequency_high - frequency_low) / (volts_high - volts_low)
+
+
 def supply_pushing(frequency_low, frequency_high, supply_low, supply_high):
     """Slope of the ring's frequency with its supply (Hz/V) from a run at each of two supplies."""
-    values = (frequency_low, frequency_high, supply_low, supply_high)
+    if not (isinstance(supply_low, (int, float)) and isinstance(supply_high, (int, float))
+            and supply_low > 0 and supply_high > 0):
+        raise MeasurementError(f"supply pushing needs positive supplies, got {supply_low!r} and {supply_high!r}")
+    return _slope(frequency_low, frequency_high, supply_low, supply_high, "supply pushing")
+
+
+def rail_sensitivity(frequency_low, frequency_high, rail_low, rail_high):
+    """Slope of the ring's frequency with vring (Hz/V) from two runs at nearby vctrl, where only
+    the rail moves."""
+    if not (isinstance(rail_low, (int, float)) and isinstance(rail_high, (int, float))
+            and rail_low > 0 and rail_high > 0):
+        raise MeasurementError(f"the rail sensitivity needs positive rail levels, got {rail_low!r} and {rail_high!r}")
+    return _slope(frequency_low, frequency_high, rail_low, rail_high, "the rail sensitivity")
+
+
+def direct_pushing(pushing, sensitivity, line):
+    """The part of the static PUSHING (Hz/V) that does not pass through vring: the whole slope
+    less the rail's SENSITIVITY (Hz/V) times its static change per volt of vdd (LINE)."""
+    values = (pushing, sensitivity, line)
     if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
-        raise MeasurementError(f"supply pushing needs two finite frequencies and supplies, got {values}")
-    if not (frequency_low > 0 and frequency_high > 0 and supply_low > 0 and supply_high > 0):
-        raise MeasurementError(f"supply pushing needs positive frequencies and supplies, got {values}")
-    if supply_high == supply_low:
-        raise MeasurementError("supply pushing needs two different supplies")
-    return (frequency_high - frequency_low) / (supply_high - supply_low)
+        raise MeasurementError(f"the direct pushing needs finite slopes, got {values}")
+    return pushing - sensitivity * line
 
 
 def flat_density(frequencies, rms, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
@@ -243,11 +261,23 @@ def flat_density(frequencies, rms, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
 
 
 def supply_timing(frequencies, pushing_hz_per_v, carrier_hz, density):
-    """Free-running timing density (s^2/Hz) of a ring whose supply carries DENSITY (V^2/Hz)."""
-    if not (math.isfinite(pushing_hz_per_v) and carrier_hz > 0 and math.isfinite(carrier_hz)):
+    """Free-running timing density (s^2/Hz) of a ring whose frequency follows a noise voltage of
+    DENSITY (V^2/Hz) by PUSHING_HZ_PER_V, a number or one complex gain at each frequency."""
+    gain = np.asarray(pushing_hz_per_v)
+    if not (np.all(np.isfinite(gain)) and carrier_hz > 0 and math.isfinite(carrier_hz)):
         raise MeasurementError(f"supply timing needs a finite pushing and carrier, got {pushing_hz_per_v!r}, "
                                f"{carrier_hz!r}")
-    return timing_from_rate(frequencies, (pushing_hz_per_v / carrier_hz) ** 2 * np.asarray(density, dtype=float))
+    return timing_from_rate(frequencies, np.abs(gain / carrier_hz) ** 2 * np.asarray(density, dtype=float))
+
+
+def supply_gain(rejection, sensitivity, direct):
+    """Frequency per volt of vdd (Hz/V, complex) at each point of REJECTION (vring/vdd): the
+    rail's share through the regulator plus the DIRECT paths. Both come from the same vdd, so
+    they add as amplitudes."""
+    rejection = np.asarray(rejection)
+    if not (np.all(np.isfinite(rejection)) and math.isfinite(sensitivity) and math.isfinite(direct)):
+        raise MeasurementError("the supply gain needs a finite rejection, sensitivity and direct pushing")
+    return sensitivity * rejection + direct
 
 
 def tolerated_supply(jitter_s, rms=SUPPLY_NOISE_V, target_s=1e-12):
@@ -255,6 +285,56 @@ def tolerated_supply(jitter_s, rms=SUPPLY_NOISE_V, target_s=1e-12):
     if not (jitter_s > 0 and math.isfinite(jitter_s)):
         raise MeasurementError(f"supply jitter {jitter_s!r} must be positive")
     return rms * target_s / jitter_s
+
+
+# AC and .noise sweeps on the jitter grid
+
+
+def _sweep(frequencies, values, grid):
+    f = np.asarray(frequencies, dtype=float)
+    grid = np.asarray(grid, dtype=float)
+    if f.ndim != 1 or f.size < 2 or np.shape(values) != f.shape:
+        raise MeasurementError("a sweep needs two or more frequencies, each with a value")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(values))):
+        raise MeasurementError("the sweep holds non-finite values")
+    if f[0] <= 0 or np.any(np.diff(f) <= 0):
+        raise MeasurementError("the sweep's frequencies must be positive and increasing")
+    if grid.min() < f[0] * (1 - 1e-9) or grid.max() > f[-1] * (1 + 1e-9):
+        raise MeasurementError(f"the sweep {f[0]:.4g} to {f[-1]:.4g} Hz does not cover the grid "
+                               f"{grid.min():.4g} to {grid.max():.4g} Hz")
+    return np.log(f), np.log(np.clip(grid, f[0], f[-1]))
+
+
+def density_on_grid(grid, frequencies, density):
+    """A positive DENSITY swept at FREQUENCIES, at GRID, straight in log-log between points."""
+    density = np.asarray(density, dtype=float)
+    known, wanted = _sweep(frequencies, density, grid)
+    if np.any(density <= 0):
+        raise MeasurementError("a swept density must be positive")
+    return np.exp(np.interp(wanted, known, np.log(density)))
+
+
+def response_on_grid(grid, frequencies, response):
+    """A complex RESPONSE swept at FREQUENCIES, at GRID, its gain in dB and its unwrapped phase
+    each straight in log f between points."""
+    response = np.asarray(response, dtype=complex)
+    known, wanted = _sweep(frequencies, response, grid)
+    if np.any(response == 0):
+        raise MeasurementError("a swept response must not be zero")
+    gain = np.interp(wanted, known, np.log(np.abs(response)))
+    phase = np.interp(wanted, known, np.unwrap(np.angle(response)))
+    return np.exp(gain + 1j * phase)
+
+
+def worst_rejection(frequencies, rejection, low=BAND_LOW_HZ, high=BAND_HIGH_HZ):
+    """The least rejection over [LOW, HIGH]: the largest |REJECTION| in dB and its frequency."""
+    f = np.asarray(frequencies, dtype=float)
+    magnitude = np.abs(np.asarray(rejection))
+    inside = (f >= low * (1 - 1e-9)) & (f <= high * (1 + 1e-9))
+    if f.shape != magnitude.shape or not np.any(inside) or not np.all(np.isfinite(magnitude[inside])):
+        raise MeasurementError("the rejection has no finite point in the band")
+    index = np.flatnonzero(inside)[np.argmax(magnitude[inside])]
+    return 20 * math.log10(magnitude[index]), float(f[index])
 
 
 # loop transfers
@@ -280,9 +360,10 @@ def loop_point(corner: CornerModel, band, icp, div_sel):
 
 
 def loop_system(point):
-    """The model's sampled open loop L(z) at a lock point of loop_point."""
-    return sampled_loop(point["icp_a"], point["kvco_hz"], point["r_ohm"], point["c1_f"], point["c2_f"],
-                        point["divide"], point["period"], point["polarity"])
+    """The model's sampled open loop L(z) at a lock point of loop_point, with the ring's gain as
+    the loop sees it through the regulator (its midband share) and the regulator's pole."""
+    return sampled_loop(point["icp_a"], point["kvco_loop_hz"], point["r_ohm"], point["c1_f"], point["c2_f"],
+                        point["divide"], point["period"], point["polarity"], point["pole_hz"])
 
 
 def transfers(point, frequencies):
@@ -292,7 +373,7 @@ def transfers(point, frequencies):
     reference: reference edge timing to output timing, L/(1 + L).
     pump: current into vctrl (A) to output timing (s), L/(1 + L) T/Icp.
     resistor: voltage in series with R (V) to output timing (s), through C2's share of the
-    filter, the VCO's gain and 1/(1 + L).
+    filter, the regulator, the VCO's gain and 1/(1 + L).
     L is the model's sampled open loop at the lock point, and H = L/(1 + L) its closed loop.
     """
     f = np.asarray(frequencies, dtype=float)
@@ -303,7 +384,8 @@ def transfers(point, frequencies):
     r, c1, c2 = point["r_ohm"], point["c1_f"], point["c2_f"]
     carrier = point["divide"] / point["period"]
     share = c1 / (c1 + c2 + s * r * c1 * c2)
-    resistor = abs(point["kvco_hz"]) / carrier * share / s * rejection
+    rail = 1 / (1 + s / (2 * np.pi * point["pole_hz"]))
+    resistor = abs(point["kvco_loop_hz"]) / carrier * share * rail / s * rejection
     return {
         "vco": np.abs(rejection) ** 2,
         "reference": np.abs(closed) ** 2,
@@ -324,9 +406,10 @@ def gated(white, flicker, share):
 
 
 def output_densities(point, frequencies, vco_timing, pump_current, bias_current, reference_timing,
-                     celsius, supply_timing):
+                     regulator_timing, celsius, supply_timing):
     """Output timing density (s^2/Hz) of each source and their sum, at FREQUENCIES, and of the
-    supply, which goes through the VCO's transfer and stays out of the sum."""
+    supply, which goes through the VCO's transfer and stays out of the sum. The regulator's
+    noise moves the ring as its own noise does."""
     gains = transfers(point, frequencies)
     parts = {
         "vco": gains["vco"] * vco_timing,
@@ -334,6 +417,7 @@ def output_densities(point, frequencies, vco_timing, pump_current, bias_current,
         "resistor": gains["resistor"] * resistor_density(point["r_ohm"], celsius),
         "bias": gains["pump"] * bias_current,
         "reference": gains["reference"] * reference_timing,
+        "regulator": gains["vco"] * np.asarray(regulator_timing, dtype=float),
     }
     parts["total"] = sum(parts[name] for name in SOURCES)
     parts["supply"] = gains["vco"] * np.asarray(supply_timing, dtype=float)

@@ -25,6 +25,10 @@ FORCE_VCTRL_OHM = 1500.0
 # integration steps a reference period, besides the pulse and feedback edges
 SUBSTEPS = 40
 
+REGULATOR_KEYS = ("pole_hz", "midband", "slow_s")
+# The doublet's state stays in a plant whose band has none, where it carries no weight
+NO_DOUBLET_S = 1e-6
+
 
 class ModelError(ValueError):
     pass
@@ -54,6 +58,7 @@ class CornerModel:
     generator: str = ""
     notes: dict = field(default_factory=dict)
     lock_tables: dict = field(default_factory=dict)
+    regulators: dict = field(default_factory=dict)
 
     def __post_init__(self):
         self.taps = {int(key): float(value) for key, value in dict(self.taps).items()}
@@ -63,6 +68,11 @@ class CornerModel:
                                 for band, table in dict(self.lock_tables).items()}
         except (TypeError, ValueError, KeyError) as exc:
             raise ModelError(f"lock_tables must map bands to vctrl and hz lists: {exc}") from exc
+        try:
+            self.regulators = {int(band): {key: float(entry[key]) for key in REGULATOR_KEYS}
+                               for band, entry in dict(self.regulators).items()}
+        except (TypeError, ValueError, KeyError) as exc:
+            raise ModelError(f"regulators must map bands to {', '.join(REGULATOR_KEYS)}: {exc}") from exc
         self.validate()
         self._up = np.array(self.i_up, dtype=float)
         self._dn = np.array(self.i_dn, dtype=float)
@@ -116,6 +126,13 @@ class CornerModel:
             hz = np.asarray(table["hz"], dtype=float)
             if hz.shape != volts.shape or not np.all(np.isfinite(hz)) or np.any(hz <= 0):
                 raise ModelError(f"the lock table of band {band} must give a positive frequency at each vctrl")
+        for band, entry in self.regulators.items():
+            if band not in range(BANDS):
+                raise ModelError(f"regulator for band {band}, outside 0..{BANDS - 1}")
+            if not (math.isfinite(entry["pole_hz"]) and entry["pole_hz"] > 0):
+                raise ModelError(f"the regulator of band {band} needs a positive pole, got {entry['pole_hz']}")
+            if not 0 < entry["midband"] <= 1.5 or not (math.isfinite(entry["slow_s"]) and entry["slow_s"] >= 0):
+                raise ModelError(f"the regulator of band {band} has midband {entry['midband']} and slow_s {entry['slow_s']}")
 
     # storage
 
@@ -123,6 +140,7 @@ class CornerModel:
         record = {item.name: getattr(self, item.name) for item in fields(self)}
         record["taps"] = {str(key): value for key, value in self.taps.items()}
         record["lock_tables"] = {str(key): value for key, value in self.lock_tables.items()}
+        record["regulators"] = {str(key): value for key, value in self.regulators.items()}
         Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
     @classmethod
@@ -137,7 +155,7 @@ class CornerModel:
         if not isinstance(record, dict):
             raise ModelError(f"corner model {path} holds no object")
         names = {item.name for item in fields(cls)}
-        required = {item.name for item in fields(cls)} - {"generator", "notes", "lock_tables"}
+        required = {item.name for item in fields(cls)} - {"generator", "notes", "lock_tables", "regulators"}
         missing = required - set(record)
         unknown = set(record) - names
         if missing or unknown:
@@ -170,6 +188,21 @@ class CornerModel:
         merged = sorted(points.items())
         tables = {**self.lock_tables, band: {"vctrl": [v for v, _ in merged], "hz": [f for _, f in merged]}}
         return replace(self, lock_tables=tables)
+
+    def with_regulator(self, band, pole_hz, midband, slow_s):
+        """The same corner with the regulator's response from vctrl to vring measured at BAND's
+        lock point: a single pole, and the reference filter's doublet as the share MIDBAND of the
+        DC gain that is left above 1 / (2 pi SLOW_S)."""
+        entry = {"pole_hz": float(pole_hz), "midband": float(midband), "slow_s": float(slow_s)}
+        return replace(self, regulators={**self.regulators, int(band): entry})
+
+    def regulator(self, band):
+        """(pole_hz, midband, slow_s) of BAND, from the nearest band measured, or None without any."""
+        if not self.regulators:
+            return None
+        nearest = min(self.regulators, key=lambda measured: (abs(measured - band), measured))
+        entry = self.regulators[nearest]
+        return entry["pole_hz"], entry["midband"], entry["slow_s"]
 
     # pump
 
@@ -232,41 +265,64 @@ def _curve(volts, hz, centre, low, high):
     return a2, a1, a0, float(centre), float(low), float(high)
 
 
-# filter, as dx/dt = A x + B u with x = (vctrl, top of C1) and u = (pump current, tap voltage)
+# filter, as dx/dt = A x + B u with x = (vctrl, top of C1) and u = (pump current, tap voltage).
+# With a regulator, x gains the rail's fast state, which follows vctrl through the pole, and the
+# doublet's slow state, which follows the fast one.
 
 
-def _filter_matrices(corner, vforce):
+def _filter_matrices(corner, vforce, regulator=None):
     r, c1, c2 = corner.r_ohm, corner.c1_f, corner.c2_f
     g1 = 1 / FORCE_C1_OHM if vforce else 0.0
     g2 = 1 / FORCE_VCTRL_OHM if vforce else 0.0
-    a = np.array([[-(1 / r + g2) / c2, 1 / (r * c2)],
-                  [1 / (r * c1), -(1 / r + g1) / c1]])
-    b = np.array([[1 / c2, g2 / c2],
-                  [0.0, g1 / c1]])
+    size = 2 if regulator is None else 4
+    a = np.zeros((size, size))
+    b = np.zeros((size, 2))
+    a[:2, :2] = [[-(1 / r + g2) / c2, 1 / (r * c2)],
+                 [1 / (r * c1), -(1 / r + g1) / c1]]
+    b[:2] = [[1 / c2, g2 / c2],
+             [0.0, g1 / c1]]
+    if regulator is not None:
+        fast = 1 / (2 * math.pi * regulator[0])
+        slow = regulator[2] if regulator[2] > 0 else NO_DOUBLET_S
+        a[2, 0], a[2, 2] = 1 / fast, -1 / fast
+        a[3, 2], a[3, 3] = 1 / slow, -1 / slow
     return a, b
 
 
 _modes = {}
 
 
-def _discrete(corner, vforce, span):
-    """Phi = e^(A t) and Gamma = integral of e^(A s) B over t, from A's eigenvectors (A is 2 x 2 with
-    real eigenvalues, one of them zero while nothing forces the filter)."""
-    key = (corner.r_ohm, corner.c1_f, corner.c2_f, bool(vforce))
+def _discrete(corner, vforce, span, regulator=None):
+    """Phi = e^(A t) and Gamma = integral of e^(A s) B over t, from A's eigenvectors (A has real
+    eigenvalues, one of them zero while nothing forces the filter). Where the eigenvectors are
+    nearly parallel, as when the rail's pole meets the filter's, the matrix exponential is used."""
+    key = (corner.r_ohm, corner.c1_f, corner.c2_f, bool(vforce), regulator)
     if key not in _modes:
         if len(_modes) > 64:
             _modes.clear()
-        a, b = _filter_matrices(corner, vforce)
+        a, b = _filter_matrices(corner, vforce, regulator)
         values, vectors = np.linalg.eig(a)
-        _modes[key] = (values.real, vectors.real, np.linalg.inv(vectors.real), b)
+        if np.all(np.abs(values.imag) < 1e-9 * np.max(np.abs(values))) and np.linalg.cond(vectors.real) < 1e8:
+            _modes[key] = (values.real, vectors.real, np.linalg.inv(vectors.real), b)
+        else:
+            _modes[key] = (None, a, None, b)
     values, vectors, inverse, b = _modes[key]
-    z = values * span
-    growth = np.exp(z)
-    # (e^z - 1) / z, and 1 at z = 0
-    ramp = np.where(np.abs(z) > 1e-9, np.expm1(z) / np.where(z == 0, 1, z), 1 + z / 2) * span
-    phi = vectors @ np.diag(growth) @ inverse
-    gamma = vectors @ np.diag(ramp) @ inverse @ b
-    return tuple(float(x) for x in phi.ravel()), tuple(float(x) for x in gamma.ravel())
+    if values is None:
+        from scipy.linalg import expm
+        size = vectors.shape[0]
+        block = np.zeros((size + 2, size + 2))
+        block[:size, :size] = vectors * span
+        block[:size, size:] = b * span
+        whole = expm(block)
+        phi, gamma = whole[:size, :size], whole[:size, size:]
+    else:
+        z = values * span
+        growth = np.exp(z)
+        # (e^z - 1) / z, and 1 at z = 0
+        ramp = np.where(np.abs(z) > 1e-9, np.expm1(z) / np.where(z == 0, 1, z), 1 + z / 2) * span
+        phi = vectors @ np.diag(growth) @ inverse
+        gamma = vectors @ np.diag(ramp) @ inverse @ b
+    return tuple(map(tuple, phi.tolist())), tuple(map(tuple, gamma.tolist()))
 
 
 class Plant:
@@ -283,15 +339,16 @@ class Plant:
                  phase_error: float = 0.0, band: int = 8, div_sel: int = 1):
         self.corner = corner
         self.reference_period = 1 / corner.fref
-        self.vctrl = corner.taps[2] if vctrl is None else float(vctrl)
-        self.c1top = self.vctrl if c1top is None else float(c1top)
+        start = corner.taps[2] if vctrl is None else float(vctrl)
+        # the regulator's states start settled at vctrl
+        self.state = (start, start if c1top is None else float(c1top)) + ((start, start) if corner.regulators else ())
         self.band = band
         self.divide = DIVIDE[div_sel]
         self.phase_error = float(phase_error)
         self._cache = {}
 
         # divider phase in VCO cycles since the last feedback edge, and the PFD state
-        f = corner.vco_hz(band, self.vctrl)
+        f = corner.vco_hz(band, self.drive())
         self._up = False
         self._dn = False
         self._clear_at = None
@@ -306,8 +363,37 @@ class Plant:
         self._carry = []
 
     @property
+    def vctrl(self):
+        return self.state[0]
+
+    @vctrl.setter
+    def vctrl(self, value):
+        self.state = (float(value),) + self.state[1:]
+
+    @property
+    def c1top(self):
+        return self.state[1]
+
+    @c1top.setter
+    def c1top(self, value):
+        self.state = (self.state[0], float(value)) + self.state[2:]
+
+    def drive(self, state=None):
+        """The vctrl that the ring follows: vctrl itself, or with a regulator its fast state
+        and the doublet's slow one, weighted by the midband share."""
+        state = self.state if state is None else state
+        if len(state) == 2:
+            return state[0]
+        midband = self.corner.regulator(self.band)[1]
+        return midband * state[2] + (1 - midband) * state[3]
+
+    @property
     def vco_hz(self):
-        return self.corner.vco_hz(self.band, self.vctrl)
+        return self.corner.vco_hz(self.band, self.drive())
+
+    def drift(self, span, current=0.0):
+        """Advance the filter and regulator alone by SPAN at a constant CURRENT into vctrl."""
+        self.state = self._advance(span, current, 0, 0.0)
 
     def shift_reference(self, seconds: float) -> None:
         """Phase step of the reference: a positive step delays the reference edges.
@@ -343,18 +429,21 @@ class Plant:
         return sign * ((dn if self._dn else 0.0) - (up if self._up else 0.0))
 
     def _advance(self, span, current, vforce, tap):
-        """Filter state after SPAN seconds at constant CURRENT, exactly."""
-        key = (round(span * 1e18), vforce)
+        """Filter and regulator state after SPAN seconds at constant CURRENT, exactly."""
+        regulator = self.corner.regulator(self.band)
+        key = (round(span * 1e18), vforce, regulator)
         if key not in self._cache:
             if len(self._cache) > 4096:
                 self._cache.clear()
-            self._cache[key] = _discrete(self.corner, vforce, span)
-        (p11, p12, p21, p22), (g11, g12, g21, g22) = self._cache[key]
-        # plain floats: numpy's BLAS would start a thread pool for each 2 x 2 product
-        v = p11 * self.vctrl + p12 * self.c1top + g11 * current + g12 * tap
-        v1 = p21 * self.vctrl + p22 * self.c1top + g21 * current + g22 * tap
+            self._cache[key] = _discrete(self.corner, vforce, span, regulator)
+        phi, gamma = self._cache[key]
+        # plain floats: numpy's BLAS would start a thread pool for each small product
+        state = self.state
+        found = [sum(p * x for p, x in zip(row, state)) + g[0] * current + g[1] * tap for row, g in zip(phi, gamma)]
         top = self.corner.vdd
-        return min(max(v, 0.0), top), min(max(v1, 0.0), top)
+        found[0] = min(max(found[0], 0.0), top)
+        found[1] = min(max(found[1], 0.0), top)
+        return tuple(found)
 
     def _set_feedback(self, time):
         self._dn = True
@@ -398,8 +487,8 @@ class Plant:
                 end = max(self._clear_at, time + 1e-16)
             current = self._flow(icp, cp_en)
             state = self._advance(end - time, current, vforce, tap)
-            f0 = self.corner.vco_hz(band, self.vctrl)
-            f1 = self.corner.vco_hz(band, state[0])
+            f0 = self.corner.vco_hz(band, self.drive())
+            f1 = self.corner.vco_hz(band, self.drive(state))
             gained = 0.5 * (f0 + f1) * (end - time)
 
             if self._cycles + gained >= self.divide:
@@ -408,13 +497,13 @@ class Plant:
                 hit = time + min(max(share, 0.0), 1.0) * (end - time)
                 for _ in range(2):
                     state = self._advance(hit - time, current, vforce, tap)
-                    f1 = self.corner.vco_hz(band, state[0])
+                    f1 = self.corner.vco_hz(band, self.drive(state))
                     gained = 0.5 * (f0 + f1) * (hit - time)
                     slope = max(f1, 1.0)
                     hit = min(max(hit + (self.divide - self._cycles - gained) / slope, time), end)
                 state = self._advance(hit - time, current, vforce, tap)
                 counts += self._count_edges(time, hit, self.divide)
-                self.vctrl, self.c1top = state
+                self.state = state
                 time = hit
                 self._cycles = 0.0
                 self._next_count = 2
@@ -424,7 +513,7 @@ class Plant:
 
             counts += self._count_edges(time, end, self._cycles + gained)
             self._cycles += gained
-            self.vctrl, self.c1top = state
+            self.state = state
             time = end
             if self._clear_at is not None and time >= self._clear_at:
                 self._up = self._dn = False
@@ -459,28 +548,37 @@ class Plant:
 # every cocotb run of the plant imports this module.
 
 
-def continuous_loop(icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide):
+def continuous_loop(icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide, pole_hz=math.inf):
     """L(s) = Icp Z(s) Kvco / (s N) with Kvco in Hz/V, which is (Icp/2pi) Z(s) Kvco_rad / (s N),
-    as G (1 + s tz) / (s^2 (1 + s tp))."""
+    as G (1 + s tz) / (s^2 (1 + s tp)), times 1 / (1 + s tr) for a regulator pole at POLE_HZ."""
     total = c1_f + c2_f
     tz = r_ohm * c1_f
     tp = r_ohm * c1_f * c2_f / total
     gain = icp_a * abs(kvco_hz) / (divide * total)
+    tr = 1 / (2 * math.pi * pole_hz)
     import control
-    return control.tf([gain * tz, gain], [tp, 1, 0, 0])
+    return control.tf([gain * tz, gain], np.polymul([tp, 1, 0, 0], [tr, 1]))
 
 
-def continuous_open_loop(frequency_hz, icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide):
+def continuous_open_loop(frequency_hz, icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide, pole_hz=math.inf):
     s = 2j * np.pi * np.asarray(frequency_hz, dtype=float)
-    return continuous_loop(icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide)(s)
+    return continuous_loop(icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide, pole_hz)(s)
 
 
-def sampled_loop(icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide, period, polarity=1):
+def sampled_loop(icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide, period, polarity=1, pole_hz=math.inf):
     """L(z) of the sampling PFD, with the pump charge of each edge as an impulse into the filter.
 
     L(s) = G (1 + s tz) / (s^2 (1 + s tp)) has the impulse response G (t + (tz - tp)(1 - e^(-t/tp))),
     whose samples give L(z) = T G [T z / (z - 1)^2 + (tz - tp)(z / (z - 1) - z / (z - a))]
     = T G z ((T + d) z - (a T + d)) / ((z - 1)^2 (z - a)) with a = e^(-T/tp) and d = (tz - tp)(1 - a).
+
+    A regulator pole at POLE_HZ (tr = 1 / (2 pi POLE_HZ)) between vctrl and the ring gives
+    L(s) = G (1 + s tz) / (s^2 (1 + s tp)(1 + s tr)). Its partial fractions are
+    G [1/s^2 + c0/s + c1/(s + 1/tp) + c2/(s + 1/tr)] with c0 = tz - tp - tr,
+    c1 = tp (tp - tz) / (tp - tr) and c2 = tr (tr - tz) / (tr - tp), so the impulse response
+    G (t + c0 + c1 e^(-t/tp) + c2 e^(-t/tr)) gains one exponential, c0 + c1 + c2 = 0 keeps it at
+    zero for t = 0, and L(z) = T G [T z / (z - 1)^2 + c0 z / (z - 1) + c1 z / (z - a) + c2 z / (z - b)]
+    with b = e^(-T/tr). As tr goes to zero, c2 vanishes and c0 = -c1 = tz - tp as above.
     POLARITY is -1 for a loop with positive feedback.
     """
     total = c1_f + c2_f
@@ -488,10 +586,34 @@ def sampled_loop(icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide, period, polarity=1):
     tp = r_ohm * c1_f * c2_f / total
     gain = polarity * icp_a * abs(kvco_hz) / (divide * total)
     a = math.exp(-period / tp)
-    d = (tz - tp) * (1 - a)
-    numerator = [period * gain * (period + d), -period * gain * (a * period + d), 0.0]
     import control
-    return control.tf(numerator, np.polymul([1, -2, 1], [1, -a]), period)
+    if not math.isfinite(pole_hz):
+        d = (tz - tp) * (1 - a)
+        numerator = [period * gain * (period + d), -period * gain * (a * period + d), 0.0]
+        return control.tf(numerator, np.polymul([1, -2, 1], [1, -a]), period)
+
+    tr = 1 / (2 * math.pi * pole_hz)
+    # the two lags may not coincide, and a part in a million moves nothing that we print
+    if abs(tr - tp) < 1e-6 * tp:
+        tr = tp * (1 + 1e-6)
+    b = math.exp(-period / tr)
+    c0 = tz - tp - tr
+    c1 = tp * (tp - tz) / (tp - tr)
+    c2 = tr * (tr - tz) / (tr - tp)
+    # each term over the common denominator (z - 1)^2 (z - a)(z - b), times its own z
+    single, double, filter_lag, rail_lag = [1, -1], [1, -2, 1], [1, -a], [1, -b]
+    terms = [(period, filter_lag, rail_lag), (c0, single, filter_lag, rail_lag),
+             (c1, double, rail_lag), (c2, double, filter_lag)]
+    numerator = np.zeros(5)
+    for weight, *factors in terms:
+        product = np.array([1.0, 0.0])
+        for factor in factors:
+            product = np.polymul(product, factor)
+        numerator[-product.size:] += weight * product
+    # z^4 carries c0 + c1 + c2, which is zero
+    numerator = period * gain * numerator[1:]
+    denominator = np.polymul(np.polymul(double, filter_lag), rail_lag)
+    return control.tf(numerator, denominator, period)
 
 
 def respond(system, frequency_hz):
@@ -500,9 +622,11 @@ def respond(system, frequency_hz):
     return system(np.exp(2j * np.pi * f * system.dt))
 
 
-def sampled_open_loop(frequency_hz, icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide, period, polarity=1):
+def sampled_open_loop(frequency_hz, icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide, period, polarity=1,
+                      pole_hz=math.inf):
     """L(e^jwT) of sampled_loop."""
-    return respond(sampled_loop(icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide, period, polarity), frequency_hz)
+    return respond(sampled_loop(icp_a, kvco_hz, r_ohm, c1_f, c2_f, divide, period, polarity, pole_hz),
+                   frequency_hz)
 
 
 def margins(loop):
@@ -521,10 +645,15 @@ def margins(loop):
 
 
 def loop_figures(corner: CornerModel, band, icp, div_sel):
-    """Bandwidth and phase margin of the sampled loop at the lock point of BAND with code ICP."""
+    """Bandwidth and phase margin of the sampled loop at the lock point of BAND with code ICP.
+
+    With a regulator, the ring sees the midband share of the band's static gain at the
+    crossover, because the reference filter's doublet lies far below it, and the rail's pole."""
     divide = DIVIDE[div_sel]
     vctrl = corner.lock_vctrl(band, divide * corner.fref)
-    result = {"vctrl": vctrl, "icp_a": float("nan"), "kvco_hz": float("nan"),
+    pole_hz, midband, _ = corner.regulator(band) or (math.inf, 1.0, 0.0)
+    result = {"vctrl": vctrl, "icp_a": float("nan"), "kvco_hz": float("nan"), "kvco_loop_hz": float("nan"),
+              "pole_hz": pole_hz, "midband": midband,
               "bandwidth_hz": float("nan"), "phase_margin_deg": float("nan")}
     if not math.isfinite(vctrl) or icp <= 0:
         return result
@@ -535,9 +664,10 @@ def loop_figures(corner: CornerModel, band, icp, div_sel):
     period = 1 / corner.fref
     icp_a = 0.5 * (up + dn)
 
-    loop = sampled_loop(icp_a, kvco, corner.r_ohm, corner.c1_f, corner.c2_f, divide, period, polarity)
+    loop = sampled_loop(icp_a, kvco * midband, corner.r_ohm, corner.c1_f, corner.c2_f, divide, period, polarity,
+                        pole_hz)
     fc, margin = margins(loop)
-    result.update(icp_a=icp_a, kvco_hz=kvco, bandwidth_hz=fc, phase_margin_deg=margin)
+    result.update(icp_a=icp_a, kvco_hz=kvco, kvco_loop_hz=kvco * midband, bandwidth_hz=fc, phase_margin_deg=margin)
     return result
 
 
@@ -559,10 +689,13 @@ def ideal_code(corner: CornerModel, band, div_sel, target_hz=12.5e6):
 # phase-step response
 
 
-def phase_step_response(corner: CornerModel, band, icp, div_sel, cycles, phase_error, vctrl, c1top):
+def phase_step_response(corner: CornerModel, band, icp, div_sel, cycles, phase_error, vctrl, c1top, rail=()):
     """Phase error (s) at each of CYCLES reference edges, the first being PHASE_ERROR, from the
-    given vctrl and top of C1, with the pump enabled and vctrl released."""
+    given vctrl and top of C1, with the pump enabled and vctrl released. RAIL holds the
+    regulator's states where they have not settled at vctrl."""
     plant = Plant(corner, vctrl=vctrl, c1top=c1top, phase_error=phase_error, band=band, div_sel=div_sel)
+    if rail:
+        plant.state = plant.state[:2] + tuple(rail)
     errors = []
     for _ in range(cycles):
         plant.step(band, icp, div_sel, True, 0)

@@ -1,7 +1,8 @@
-"""ISF and .noise decks for the random jitter estimate, and the model bench's jitter figures."""
+"""ISF, .noise and regulator decks of the jitter estimate, and the model bench's jitter figures."""
 
 import math
 import re
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -10,9 +11,6 @@ from maklink import fit, jitter, spice, waveform
 from maklink.model import DIVIDE
 
 RING_NODES = ("a1", "a2", "a3", "a4", "b1", "b2", "b3", "b4")
-HEADER_NODES = ("control_mid", "floor_mid", "bleed_mid")
-# the ring's supply headers and bleeder in the VCO netlist, which feed the rail alone
-SUPPLY_DEVICES = ("ncontrol1", "ncontrol2", "nfloor1", "nfloor2", "nbleed1", "nbleed2")
 FLICKER = "1overf"
 COMPONENTS = {FLICKER, "corl", "id", "igb", "igbd", "igbs", "igd", "igs", "rd", "rg", "rs", "thermal"}
 
@@ -24,49 +22,153 @@ NODE_KICKS = 20
 RAIL_KICKS = 2
 KICK_CHARGE = 1e-15
 KICK_WIDTH = 2e-12
-KICK_START = 0.8e-9
 KICK_CYCLES = 2
-# The node kicks step over 1.1 cycles, so the phases still cover the cycle when the model's
-# frequency is off by 0.5 %.
+# The node kicks step over 1.1 cycles, so the phases still cover the cycle when the period they
+# are spaced by is off by 0.5 %.
 NODE_SPAN = 1.1
-SETTLE = 0.3e-9
+# The first kick comes KICK_LEAD periods after the later end of the level runs' windows.
+KICK_LEAD = 2
 # the fit leaves under 1 fs rms at tt, against steps of up to 450 fs
 FIT_SHARE = 0.02
 STEPS_PER_CYCLE = 200
-PROBES = ["v(vco_out)"] + [f"v(xvco.{node})" for node in (*RING_NODES, "rail", *HEADER_NODES)]
+
+# Level runs at the ISF point, at vdd + 1 % and at vctrl moved by RAIL_STEP toward the mid tap
+# (about 3 mV of vring), cut once settled. The ISF run, before its first kick, gives the centre
+# point over the same spans.
+RAIL_STEP = 0.02
 
 # .noise
 NOISE_PHASES = 12
 NOISE_HZ = (1e5, 1e6, 1e7)
 NOISE_SWEEP = (1, 1e5, 1e7)
 WHITE_INDEX = 1
-NOISE_BOUND = 3
+# a device noisier than this many times the median of the strongest one is a false operating point
+NOISE_BOUND = 10
 REFERENCE_SWEEP = (5, 1e3, 1e12)
 # the slope of ref_in is taken over 70 mV about its middle (control-mode meas has no deriv)
 SLOPE_SPAN = 0.07
+# regulator AC and .noise, points a decade, low, high
+REGULATOR_SWEEP = (20, 1e4, 1e9)
+# The sparse solver, since KLU breaks .noise. gminsteps=0 alone failed the regulator's operating
+# point at ss_cold and ff_cold after 9 to 15 s, and the set with a larger gmin and 1 GOhm shunts
+# solved it at every corner in about 1 s, so that set comes first.
+REGULATOR_OPTIONS = [spice.SOLVER_OPTIONS[1], spice.SOLVER_OPTIONS[0], *spice.SOLVER_OPTIONS[2:]]
+REJECTION_HZ = (1e5, 1e6, 1e7, 1e8)
 GRID = np.geomspace(jitter.BAND_LOW_HZ, jitter.BAND_HIGH_HZ, 241)
 # two at once: the ISF run is the long pole and the other decks fit beside it
 WORKERS = 2
 TARGET_HZ = 4.5e9
-# two whole periods after fit.VCO_SETTLE, with room for a slower start or a 3 % slower ring
-SUPPLY_PERIODS = 2.8
 WRITER = "signoff sim signoff/maklink.toml model --corner {corner} (maklink.noise.jitter_bench)"
 ESTIMATE = ("random jitter: a model estimate from the VCO's ISF and .noise device densities, "
             "not a noise simulation")
 SUPPLY_NOTE = (f"supply jitter: deterministic, from {jitter.SUPPLY_NOISE_V * 1e3:g} mV rms flat over "
-               f"{jitter.BAND_LOW_HZ / 1e3:g} kHz to {jitter.BAND_HIGH_HZ / 1e6:g} MHz on vdd through the ring's "
-               "measured pushing and the loop's 1/(1 + L), kept out of jitter_ps")
+               f"{jitter.BAND_LOW_HZ / 1e3:g} kHz to {jitter.BAND_HIGH_HZ / 1e6:g} MHz on vdd, through the "
+               "regulator's AC rejection times the ring's sensitivity to vring, plus the direct paths from vdd "
+               "(the static pushing less what vring carries, added in phase), and the loop's 1/(1 + L); kept "
+               "out of jitter_ps")
+SUPPLY_LIMITS = ("supply jitter assumptions: the rail sensitivity and the direct pushing are static slopes at the ISF "
+                 "run's point and serve every N and offset; the output stages' delay change with vdd and the vdd "
+                 "sensitivity of the pump, bias, divider, DCC and output buffer are not counted")
+REGULATOR_NOTE = ("regulator noise: .noise of vreg alone at the ISF run's vctrl, with the ring as its mean "
+                  "current at the rail's level (a noiseless resistor) and its capacitance on vring, through the "
+                  "ring's sensitivity to vring and the loop's 1/(1 + L)")
+
+
+# ---------------------------------------------------------------------------
+# the ring on its regulator
+
+
+def ring_head(band, vctrl, vdd, supply=None):
+    """The model bench's ring circuit at one vctrl with its supplies and the ammeter in vring,
+    held for its operating point. SUPPLY replaces the corner's vdd on the ring, the regulator
+    and their loads, and the tie cells stay on the corner's vdd."""
+    supplies = fit._supplies()
+    if supply is not None:
+        line = "vsupply vdd 0 {vdd}\n"
+        if supplies.count(line) != 1:
+            raise spice.SimulationError("the model bench's supplies have no single vsupply line to change")
+        supplies = supplies.replace(line, f"vsupply vdd 0 {supply:.5f}\n")
+    return f"{spice.preamble()}{supplies}{fit.vco_circuit(band, vctrl, vdd, meter=True)}"
+
+
+def probes():
+    return [*fit.RING_PROBES, *(f"v(xvco.{node})" for node in RING_NODES)]
+
+
+def ring_deck(title, head, step, stop, options="", kicks=()):
+    """A transient of the ring from its held operating point, saving the probes into a raw file
+    as it runs, with the (name, node, times) charge KICKS."""
+    sources = [f"* charge kicks, {KICK_CHARGE * 1e15:g} fC each"] if kicks else []
+    sources += [f"ikick_{name} 0 {node} pwl({_pwl(times)})" for name, node, times in kicks]
+    return f"""maklink jitter {title}
+{head}
+{chr(10).join(sources)}
+
+.option method=trap {options}
+.save {" ".join(probes())}
+.tran {step:.4g} {stop:.6e} 0 {step:.4g}
+.end
+"""
+
+
+def solve_group(decks, folder, step):
+    """The first of fit.HELD_OPTIONS, in fit.solver_order(), with which the held operating point of
+    every (name, make) of DECKS solves, from runs of MAKE(options) that stop a few time steps
+    after it. The decks are compared with each other, and the shunts of the settings load the
+    regulator's reference, so they must share one.
+
+    The decks are tried one at a time, and a set is dropped at its first failure. A whole level
+    run with settings that then fail on another deck would cost about 25 s of CPU."""
+    errors = []
+    for index in fit.solver_order():
+        options = fit.HELD_OPTIONS[index]
+        try:
+            for name, make in decks:
+                spice.run_cut(f"{name}_start{index}", make(options), probes(),
+                              lambda time, columns: float(time[-1]) if time[-1] > 10 * step else None, Path(folder))
+        except spice.OperatingPointLost as error:
+            errors.append(f"[{options or 'defaults'}] {str(error).splitlines()[0]}")
+            continue
+        if errors:
+            spice.say(f"{', '.join(name for name, _ in decks)}: operating points solved with "
+                      f"{options or 'the default settings'}, after " + "; ".join(errors))
+        return options
+    raise spice.SimulationError("no solver settings solved every operating point: " + "; ".join(errors))
+
+
+def run_all(jobs, folder):
+    """spice.run_cut of each (name, body, cut) of JOBS, WORKERS at a time; the results in order."""
+    with ThreadPoolExecutor(max_workers=spice.pool_size(WORKERS)) as pool:
+        runs = [pool.submit(spice.run_cut, name, body, probes(), cut, Path(folder)) for name, body, cut in jobs]
+        return [run.result() for run in runs]
+
+
+def level_between(time, columns, vdd, begin, end, label):
+    """Frequency, vring and the ring's current over the whole double periods of a run inside
+    [BEGIN, END], as fit.settled_point gives them over its own window."""
+    edges = waveform.crossings(time, columns["v(vco_out)"], vdd / 2, "rise")
+    inside = np.flatnonzero((edges >= begin) & (edges <= end))
+    if inside.size < 3:
+        raise waveform.MeasurementError(f"{label}: fewer than two periods between {begin * 1e9:.3f} and "
+                                        f"{end * 1e9:.3f} ns")
+    first = int(inside[0])
+    last = first + (inside.size - 1) // 2 * 2
+    start, stop = edges[first], edges[last]
+    return {"hz": (last - first) / (stop - start),
+            "vring": fit.mean_level(time, columns["v(vring)"], start, stop),
+            "current": fit.mean_level(time, columns[f"i({fit.RING_METER})"], start, stop),
+            "settled_s": float(start), "end_s": float(stop)}
 
 
 # ---------------------------------------------------------------------------
 # ISF from charge kicks
 
 
-def kick_times(period):
-    """Kick times on the ring node and then on the rail, each a little later in the cycle."""
-    node = [KICK_START + k * (KICK_CYCLES + NODE_SPAN / NODE_KICKS) * period for k in range(NODE_KICKS)]
-    start = node[-1] + (KICK_CYCLES + 0.5) * period
-    rail = [start + k * (KICK_CYCLES + 1 / RAIL_KICKS) * period for k in range(RAIL_KICKS)]
+def kick_times(period, start):
+    """Kick times on the ring node from START and then on the rail, each a little later in the cycle."""
+    node = [start + k * (KICK_CYCLES + NODE_SPAN / NODE_KICKS) * period for k in range(NODE_KICKS)]
+    first = node[-1] + (KICK_CYCLES + 0.5) * period
+    rail = [first + k * (KICK_CYCLES + 1 / RAIL_KICKS) * period for k in range(RAIL_KICKS)]
     return node, rail
 
 
@@ -78,45 +180,20 @@ def _pwl(times):
     return "\n+ ".join(" ".join(points[k:k + 6]) for k in range(0, len(points), 6))
 
 
-def isf_deck(band, vctrl, vdd, period, record):
-    """The model bench's VCO deck, with its loads, at one vctrl, with triangular charge kicks
-    into a1 and then into the rail."""
-    body = fit.vco_deck(band, [vctrl], vdd, [record])
-    head, found, _ = body.partition("\n.option method=trap\n.control")
-    if not found:
-        raise spice.SimulationError("the model bench's VCO deck has no trap control section to replace")
-    head = head.split("\n", 1)[1]
-    node, rail = kick_times(period)
-    stop = rail[-1] + (KICK_CYCLES + 0.5) * period
-    step = period / STEPS_PER_CYCLE
-    deck = f"""maklink jitter ISF of band {band} at {vctrl:.4f} V
-{head}
-* charge kicks, {KICK_CHARGE * 1e15:g} fC each
-ikick_node 0 xvco.a1 pwl({_pwl(node)})
-ikick_rail 0 xvco.rail pwl({_pwl(rail)})
-
-.option method=trap
-.control
-tran {step:.4g} {stop:.6e} 0 {step:.4g} uic
-{spice.wrdata_lines(record, PROBES)}.endc
-.end
-"""
-    return deck, node, rail
-
-
-def measure_isf(time, columns, node, rail, period_guess, vdd):
+def measure_isf(time, columns, node, rail_kicks, period_guess, vdd, settled):
     """ISF of a1 (phases and h in s/C), h of the rail, the period, the fit residual and the ring
-    node voltages at NOISE_PHASES of one kick-free cycle."""
+    node and rail voltages at NOISE_PHASES of one kick-free cycle. SETTLED is the time from which
+    the ring has settled, and the fit starts there."""
     edges = waveform.crossings(time, columns["v(vco_out)"], vdd / 2, "rise")
-    edges = edges[edges > SETTLE]
-    kicks = np.array(node + rail)
+    edges = edges[edges >= settled]
+    kicks = np.array(node + rail_kicks)
     period, steps, residual = jitter.kick_steps(edges, kicks, period_guess)
     if residual > FIT_SHARE * np.max(np.abs(steps)):
         raise waveform.MeasurementError(f"the kick fit leaves {residual * 1e15:.2f} fs rms, more than "
                                         f"{FIT_SHARE:.0%} of the largest step")
 
     a1 = columns["v(xvco.a1)"]
-    lead = (time > SETTLE) & (time < kicks[0] - KICK_WIDTH)
+    lead = (time > settled) & (time < kicks[0] - KICK_WIDTH)
     level = 0.5 * (a1[lead].min() + a1[lead].max())
     reference = waveform.crossings(time, a1, level, "rise")
     phases = jitter.kick_phases(kicks, reference, period)
@@ -124,41 +201,14 @@ def measure_isf(time, columns, node, rail, period_guess, vdd):
     rail_h = steps[len(node):] / KICK_CHARGE
 
     # one whole cycle before the first kick
-    starts = reference[(reference > SETTLE) & (reference + period < kicks[0] - KICK_WIDTH)]
+    starts = reference[(reference > settled) & (reference + period < kicks[0] - KICK_WIDTH)]
     if starts.size == 0:
         raise waveform.MeasurementError("no kick-free cycle before the first kick")
     times = starts[-1] + np.arange(NOISE_PHASES) / NOISE_PHASES * period
-    samples = {node_name: np.interp(times, time, columns[f"v(xvco.{node_name})"])
-               for node_name in (*RING_NODES, "rail", *HEADER_NODES)}
+    samples = {name: np.interp(times, time, columns[f"v(xvco.{name})"]) for name in RING_NODES}
+    samples["rail"] = np.interp(times, time, columns["v(vring)"])
     return {"period": period, "table": table, "rail": rail_h, "residual": residual,
             "phases": np.arange(NOISE_PHASES) / NOISE_PHASES, "samples": samples}
-
-
-# ---------------------------------------------------------------------------
-# supply pushing at the ISF point
-
-
-def supply_deck(band, vctrl, vdd, supply, record, period):
-    """The model bench's VCO deck at one vctrl, with the supply of the ring and its loads moved.
-
-    The run stops SUPPLY_PERIODS after the settling time. At the 4.5 GHz point the second period
-    after the kick is already within 0.2 % of the later ones, and the band's own stop time would
-    double the run."""
-    body = fit.vco_deck(band, [vctrl], vdd, [record])
-    line = "vsupply vdd 0 {vdd}\n"
-    tran = re.compile(r"^(tran \S+ )\S+( 0 \S+ uic)$", re.MULTILINE)
-    if body.count(line) != 1 or len(tran.findall(body)) != 1:
-        raise spice.SimulationError("the model bench's VCO deck has no single vsupply and tran line to change")
-    stop = fit.VCO_SETTLE + SUPPLY_PERIODS * period
-    body = tran.sub(lambda match: f"{match.group(1)}{stop:.4g}{match.group(2)}", body)
-    return body.replace(line, f"vsupply vdd 0 {supply:.5f}\n")
-
-
-def supply_frequency(record, supply):
-    """Frequency of vco_out over the deck's whole periods after start-up."""
-    time, columns = spice.read_wrdata(record, ["v(vco_out)"])
-    return waveform.frequency(time, columns["v(vco_out)"], supply / 2, start=fit.VCO_SETTLE,
-                              cycles=fit.VCO_PERIODS)
 
 
 # ---------------------------------------------------------------------------
@@ -174,45 +224,105 @@ def _noise_lines(output, source, sweep, record, run):
             f"setplot noise{2 * run - 1}\nwrite {record} all\n")
 
 
-def vco_noise_deck(band, vctrl, vdd, samples, records):
-    """The ring at each sampled phase: its eight nodes and rail held at the run's voltages, and
-    the noise current into a1 and into the rail, each through its own .noise run."""
+def vco_noise_deck(band, vdd, samples, records):
+    """The ring at each sampled phase: its eight nodes and vring held at the run's voltages, and
+    the noise current into a1 and into vring, each through its own .noise run.
+
+    The regulator is left out here, because vring is held, and its own noise is a source of its
+    own (regulator_deck)."""
     count = len(samples["rail"])
-    holds = "\n".join(f"vhold_{name} xvco.{name} 0 {samples[name][0]:.6f}" for name in (*RING_NODES, "rail"))
-    nodeset = ".nodeset " + " ".join(f"v(xvco.{name})={np.mean(samples[name]):.6f}" for name in HEADER_NODES)
+    held = (*RING_NODES, "rail")
+    nodes = {name: f"xvco.{name}" for name in RING_NODES} | {"rail": "vring"}
+    holds = "\n".join(f"vhold_{name} {nodes[name]} 0 {samples[name][0]:.6f}" + (" ac 1" if name == "rail" else "")
+                      for name in held)
     control = []
     run = 0
     for phase in range(count):
         if phase:
-            control += [f"alter vhold_{name} dc = {samples[name][phase]:.6f}" for name in (*RING_NODES, "rail")]
+            control += [f"alter vhold_{name} dc = {samples[name][phase]:.6f}" for name in held]
         for sense in ("node", "rail"):
             run += 1
-            control.append(_noise_lines(f"sense_{sense}", "vcontrol", NOISE_SWEEP, records[(phase, sense)], run))
+            control.append(_noise_lines(f"sense_{sense}", "vhold_rail", NOISE_SWEEP, records[(phase, sense)], run))
     return f"""maklink jitter ring noise at {count} phases of the cycle
 {spice.preamble()}
 vsupply vdd 0 {vdd:.5f}
 vbench vddb 0 {vdd:.5f}
 xtiehi 0 vddb hi TIEHIx1_ASAP7_75t_R
 xtielo 0 vddb lo TIELOx1_ASAP7_75t_R
-vcontrol vctrl 0 {vctrl:.5f} ac 1
-xvco vdd 0 vctrl {' '.join(fit._bits(band, 4))} vco_out vco_outb lo vco
+xvco vdd 0 vring {' '.join(fit._bits(band, 4))} vco_out vco_outb lo vco
 
-* ring held at the sampled phase, and the currents into a1 and the rail as voltages
+* ring held at the sampled phase, and the currents into a1 and vring as voltages
 {holds}
 hsense_node sense_node 0 vhold_a1 1
 hsense_rail sense_rail 0 vhold_rail 1
 
 * The bank's MOS capacitors leave the matrix singular, and at ff_cold operating points failed
-* after gmin and source stepping. 1 GOhm from each node to ground gets them through, but alone
-* it let some phases at tt converge with the floor header's mid node at hundreds of kV, so the
-* header nodes also start from the run's own levels.
-{nodeset}
+* after gmin and source stepping. 1 GOhm from each node to ground gets them through.
 .option rshunt=1e9
 .control
 set filetype=ascii
-{chr(10).join(control)}.endc
+{chr(10).join(control)}
+.endc
 .end
 """
+
+
+def regulator_deck(vdd, vctrl, resistance, capacitance, ac_record, noise_record, options=""):
+    """vreg alone at VCTRL with the ring as a noiseless RESISTANCE and its CAPACITANCE on vring:
+    the AC transfer from vdd to vring, and .noise of vring."""
+    per_decade, low, high = REGULATOR_SWEEP
+    return f"""maklink jitter regulator noise and supply rejection
+{spice.preamble()}
+vsupply vdd 0 {vdd:.5f} ac 1
+vbench vddb 0 {vdd:.5f}
+xtiehi 0 vddb hi TIEHIx1_ASAP7_75t_R
+xtielo 0 vddb lo TIELOx1_ASAP7_75t_R
+vcontrol vctrl 0 {vctrl:.5f}
+xvreg vdd 0 vctrl hi lo vring vreg
+cw_vring vring 0 {{3e-15*wire_scale}}
+
+* the ring as its mean current at the rail's level, and its capacitance
+rring vring 0 {resistance:.6g} noisy=0
+cring vring 0 {capacitance:.6g}
+
+{spice.regulator_nodeset("xvreg", "vring", vdd)}
+{f".option {options}" if options else ""}
+.control
+set filetype=ascii
+ac dec {per_decade} {low:g} {high:g}
+let rejection_re = real(v(vring))
+let rejection_im = imag(v(vring))
+{spice.wrdata_lines(ac_record, ["rejection_re", "rejection_im"])}{_noise_lines("vring", "vsupply", REGULATOR_SWEEP, noise_record, 1)}.endc
+.end
+"""
+
+
+def read_rejection(path):
+    """Frequencies and the complex transfer vring/vdd of the regulator deck's AC run."""
+    frequencies, columns = spice.read_wrdata(path, ["rejection_re", "rejection_im"])
+    return frequencies, columns["rejection_re"] + 1j * columns["rejection_im"]
+
+
+def regulator_density(path):
+    """Frequencies, the regulator's output noise density on vring (V^2/Hz) summed over its
+    devices, and each device's density."""
+    frequencies, devices = read_noise(path)
+    ours = {name.split(".xvreg.", 1)[1]: entry["white"] ** 2 + entry["flicker"] ** 2
+            for name, entry in devices.items() if ".xvreg." in name}
+    if not ours:
+        raise spice.SimulationError(f"{path} has no devices of the regulator")
+    return frequencies, sum(ours.values()), ours
+
+
+def largest_shares(frequencies, devices, hz, count=3):
+    """The COUNT devices with the largest shares of the noise power at the swept point nearest
+    HZ, as (name, share), largest first."""
+    index = int(np.argmin(np.abs(np.log(np.asarray(frequencies) / hz))))
+    total = sum(density[index] for density in devices.values())
+    if not total > 0:
+        raise spice.SimulationError(f"the regulator's noise at {frequencies[index]:.3g} Hz is {total}")
+    ranked = sorted(devices, key=lambda name: -devices[name][index])
+    return [(name, float(devices[name][index] / total)) for name in ranked[:count]]
 
 
 def pump_noise_deck(cases, vdd, record):
@@ -388,7 +498,7 @@ def vco_timing(isf, noise, frequencies):
     the ring's device noise, with the white and flicker rates and the flicker power law."""
     h = jitter.isf_at(isf["table"], isf["phases"])
     rail_h = float(np.mean(isf["rail"]))
-    node, rail, supply = {}, {}, {}
+    node, rail = {}, {}
     for phase in range(len(isf["phases"])):
         for sense, store in (("node", node), ("rail", rail)):
             for device, entry in noise[(phase, sense)].items():
@@ -411,32 +521,27 @@ def vco_timing(isf, noise, frequencies):
     strongest = max(size(entry) for entry in node.values())
     mine = {device: entry for device, entry in node.items()
             if size(entry) > 1e-4 * strongest and size(entry) >= 0.1 * size(rail.get(device))}
-    for device in SUPPLY_DEVICES:
-        found = [name for name in rail if name.endswith(f"xvco.{device}")]
-        if len(found) != 1:
-            raise spice.SimulationError(f"the rail noise has no single supply device {device}")
-        supply[found[0]] = rail[found[0]]
 
-    # A false operating point showed as one device 400 times noisier than the floor header,
-    # which is the largest device and always on.
-    bound = NOISE_BOUND * max(float(np.median(entry["white"])) for entry in supply.values())
-    for store, sense in ((node, "a1"), (rail, "the rail")):
+    # A false operating point showed as one device hundreds of times noisier at one phase. The
+    # median over the phases of the strongest device does not move with one such phase.
+    typical = max(float(np.median(entry["white"])) for store in (node, rail) for entry in store.values())
+    bound = NOISE_BOUND * typical
+    for store, sense in ((node, "a1"), (rail, "vring")):
         for device, entry in store.items():
             if np.max(entry["white"]) > bound:
                 phase = int(np.argmax(entry["white"]))
                 raise spice.SimulationError(
                     f"ring noise at phase {phase}: {device} gives {np.max(entry['white']):.3g} A/sqrt(Hz) into "
-                    f"{sense}, over {NOISE_BOUND} times the floor header's, so its operating point is false")
+                    f"{sense}, over {NOISE_BOUND} times the largest median of any device, so its operating point "
+                    "is false")
     node_white, node_flicker = jitter.rate_densities(h, mine, rail, rail_h)
-    supply_white, supply_flicker = jitter.supply_densities(supply, rail_h)
-    white = len(RING_NODES) * node_white + supply_white
-    flicker = len(RING_NODES) * node_flicker + supply_flicker
+    white = len(RING_NODES) * node_white
+    flicker = len(RING_NODES) * node_flicker
     level, exponent = jitter.power_law(NOISE_HZ, flicker)
     rate = white + level * (1e6 / np.asarray(frequencies)) ** exponent
     return jitter.timing_from_rate(frequencies, rate), {
         "white": white, "flicker_1mhz": level, "exponent": exponent, "rail_h": rail_h,
-        "supply_share": (supply_white + float(np.interp(1e6, NOISE_HZ, supply_flicker))) /
-                        (white + level),
+        "typical": typical,
     }
 
 
@@ -485,14 +590,36 @@ def isf_point(model, band):
     return band, model.lock_vctrl(band, TARGET_HZ)
 
 
+def run_solved(name, make, folder):
+    """spice.run of MAKE(options) with each of REGULATOR_OPTIONS in turn until its operating point
+    solves; the log. ngspice reports a lost operating point in an AC run as a lost time step at
+    frequency 0, so any failure moves on to the next settings."""
+    errors = []
+    for index, options in enumerate(REGULATOR_OPTIONS):
+        try:
+            log = spice.run(name + (f"_solver{index}" if index else ""), make(options), folder)
+        except spice.SimulationError as error:
+            errors.append(f"[{options or 'defaults'}] {str(error).splitlines()[0]}")
+            continue
+        if errors:
+            spice.say(f"{name}: operating point solved with {options or 'the default settings'}, after "
+                      + "; ".join(errors))
+        return log
+    raise spice.SimulationError(f"{name}: no solver settings solved the operating point: " + "; ".join(errors))
+
+
+def _label(hz):
+    return f"{hz / 1e6:g}mhz".replace(".", "p") if hz >= 1e6 else f"{hz / 1e3:g}khz"
+
+
 def jitter_bench(model, cases, folder, corner):
     """Jitter figures for each case (div_sel, band, icp) of the cold starts, printed as the
     model bench prints the bandwidth, and phase_noise.csv at the worst N."""
     started = fit._cpu()
     folder = Path(folder)
     vdd = corner["vdd"]
-    print(ESTIMATE, flush=True)
-    print(SUPPLY_NOTE, flush=True)
+    for line in (ESTIMATE, REGULATOR_NOTE, SUPPLY_NOTE, SUPPLY_LIMITS):
+        print(line, flush=True)
 
     points = {}
     for div_sel, band, icp in cases:
@@ -511,28 +638,127 @@ def jitter_bench(model, cases, folder, corner):
     spice.figure("isf_band", band)
     spice.figure("isf_vctrl_mv", vctrl * 1e3)
 
-    # the ISF run and the pump and reference decks at once, then the ring's noise at its phases
+    # level runs at the ISF point, at vdd + 1 % and at vctrl moved toward the mid tap
     period_guess = 1 / model.vco_hz(band, vctrl)
-    isf_record = folder / "isf.txt"
-    deck, node_kicks, rail_kicks = isf_deck(band, vctrl, vdd, period_guess, isf_record)
+    step = period_guess / STEPS_PER_CYCLE
+    supply = vdd * (1 + jitter.SUPPLY_STEP)
+    moved = vctrl + (RAIL_STEP if vctrl < model.taps[2] else -RAIL_STEP)
+    levels = {"supply": (ring_head(band, vctrl, vdd, supply), supply, f"supply run at {supply:.4f} V"),
+              "rail": (ring_head(band, moved, vdd), vdd, f"rail run at vctrl {moved:.4f} V")}
+    makes = {name: lambda options, text=text, label=label: ring_deck(label, text, step, fit.SETTLE_LIMIT, options)
+             for name, (text, _, label) in levels.items()}
+
+    # one solver setting for the level runs and the ISF run, whose kicks come later
+    head = ring_head(band, vctrl, vdd)
+    title = f"ISF of band {band} at {vctrl:.4f} V"
+    later = kick_times(period_guess, fit.SETTLE_LIMIT)
+    makes["isf"] = lambda options: ring_deck(title, head, step, fit.SETTLE_LIMIT, options,
+                                             [("node", "xvco.a1", later[0]), ("rail", "vring", later[1])])
+    options = solve_group([(f"jitter_{name}", make) for name, make in makes.items()], folder, step)
+    runs = run_all([(f"jitter_{name}", makes[name](options), fit.settled_cut(level))
+                    for name, (_, level, _) in levels.items()], folder)
+    level = {name: fit.settled_point(time, columns, levels[name][1], levels[name][2])
+             for name, (time, columns, _) in zip(levels, runs)}
+    for name, (time, columns, _) in zip(levels, runs):
+        edges = waveform.crossings(time, columns["v(vco_out)"], levels[name][1] / 2, "rise")
+        level[name]["end_s"] = float(edges[fit.settled_window(edges)[1]])
+
+    # The ISF run starts from the same held start with the same solver settings and time step,
+    # and is kicked once the level runs had settled. Its kicks are spaced by the supply run's
+    # period, which is within 0.01 % of its own, where the model's can be 1 % off.
+    period = 1 / level["supply"]["hz"]
+    end = max(point["end_s"] for point in level.values())
+    node_kicks, rail_kicks = kick_times(period, end + KICK_LEAD * period)
+    stop = rail_kicks[-1] + (KICK_CYCLES + 0.5) * period
+    kicks = [("node", "xvco.a1", node_kicks), ("rail", "vring", rail_kicks)]
     pump_record = folder / "noise_pump.raw"
     reference_record = folder / "noise_reference.raw"
-    runs = [("jitter_isf", deck, folder),
-            ("jitter_reference_noise", reference_noise_deck(vdd, reference_record), folder),
-            ("jitter_reference_slope", reference_slope_deck(vdd), folder)]
     pump_cases = [(divide, p["code"], p["vctrl"]) for divide, p in points.items()]
-    runs.append(("jitter_pump_noise", pump_noise_deck(pump_cases, vdd, pump_record), folder))
-    supplies = {side: vdd * (1 + sign * jitter.SUPPLY_STEP) for side, sign in (("low", -1), ("high", 1))}
-    supply_records = {side: folder / f"supply_{side}.txt" for side in supplies}
-    runs += [(f"jitter_supply_{side}", supply_deck(band, vctrl, vdd, supplies[side], supply_records[side],
-                                                   period_guess), folder) for side in supplies]
-    logs = spice.run_many(runs, WORKERS)
+    with ThreadPoolExecutor(max_workers=spice.pool_size(WORKERS)) as pool:
+        isf_job = pool.submit(spice.run_cut, "jitter_isf", ring_deck(title, head, step, stop, options, kicks), probes(),
+                              lambda time, columns: None, folder)
+        others = [pool.submit(spice.run, *job) for job in (
+            ("jitter_reference_noise", reference_noise_deck(vdd, reference_record), folder),
+            ("jitter_reference_slope", reference_slope_deck(vdd), folder),
+            ("jitter_pump_noise", pump_noise_deck(pump_cases, vdd, pump_record), folder),
+            ("jitter_ring_capacitance", fit.ring_capacitance_deck(band, level["supply"]["vring"], vdd), folder))]
+        time, columns, _ = isf_job.result()
+        logs = [job.result() for job in others]
+    centre = {name: level_between(time, columns, vdd, point["settled_s"], point["end_s"], f"ISF run over the {name} run")
+              for name, point in level.items()}
+    begin = max(point["settled_s"] for point in level.values())
 
-    time, columns = spice.read_wrdata(isf_record, PROBES)
-    isf = measure_isf(time, columns, node_kicks, rail_kicks, period_guess, vdd)
+    # the ring on vring
+    capacitance = spice.measures(logs[3], ["ring_capacitance"])["ring_capacitance"]
+    spice.figure("ring_f_ghz", centre["supply"]["hz"] / 1e9)
+    spice.figure("ring_vring_mv", centre["supply"]["vring"] * 1e3)
+    spice.figure("ring_current_ma", centre["supply"]["current"] * 1e3)
+    spice.figure("ring_capacitance_pf", capacitance * 1e12)
+    spice.figure("ring_settled_ns", begin * 1e9)
+    spice.figure("rail_vctrl_mv", moved * 1e3)
+    spice.figure("rail_f_ghz", level["rail"]["hz"] / 1e9)
+    spice.figure("rail_vring_step_mv", (level["rail"]["vring"] - centre["rail"]["vring"]) * 1e3)
+    sensitivity = jitter.rail_sensitivity(centre["rail"]["hz"], level["rail"]["hz"], centre["rail"]["vring"],
+                                          level["rail"]["vring"])
+    spice.figure("rail_sensitivity_mhz_per_mv", sensitivity / 1e9)
+    if not 0 < capacitance < 1e-9 or not centre["supply"]["current"] > 0:
+        raise spice.SimulationError(f"the ring's load came out as {centre['supply']['current']} A and {capacitance} F")
+
+    # static pushing, and the part of it that vring does not carry
+    pushing = jitter.supply_pushing(centre["supply"]["hz"], level["supply"]["hz"], vdd, supply)
+    line = (level["supply"]["vring"] - centre["supply"]["vring"]) / (supply - vdd)
+    direct = jitter.direct_pushing(pushing, sensitivity, line)
+    spice.figure("supply_f_nominal_ghz", centre["supply"]["hz"] / 1e9)
+    spice.figure("supply_f_high_ghz", level["supply"]["hz"] / 1e9)
+    spice.figure("supply_pushing_mhz_per_mv", pushing / 1e9)
+    spice.figure("supply_line_uv_per_mv", line * 1e3)
+    spice.figure("supply_rail_mhz_per_mv", sensitivity * line / 1e9)
+    spice.figure("supply_direct_mhz_per_mv", direct / 1e9)
+
+    # the regulator with the ring as its load: rejection of vdd and its own noise
+    ac_record = folder / "regulator_rejection.txt"
+    regulator_record = folder / "noise_regulator.raw"
+    load = centre["supply"]["vring"] / centre["supply"]["current"]
+    spice.figure("ring_load_ohm", load)
+    run_solved("jitter_regulator",
+               lambda options: regulator_deck(vdd, vctrl, load, capacitance, ac_record, regulator_record, options),
+               folder)
+    swept, rejection = read_rejection(ac_record)
+    rejection = jitter.response_on_grid(GRID, swept, rejection)
+    swept, density, parts = regulator_density(regulator_record)
+    print("regulator noise by device: " + "; ".join(
+        f"{_label(hz).replace('mhz', ' MHz')} " + ", ".join(f"{name} {100 * share:.0f} %"
+                                                         for name, share in largest_shares(swept, parts, hz))
+        for hz in (1e6, 1e7)), flush=True)
+    density = jitter.density_on_grid(GRID, swept, density)
+    for hz in REJECTION_HZ:
+        magnitude = np.interp(math.log(hz), np.log(GRID), np.abs(rejection))
+        spice.figure(f"supply_rejection_{_label(hz)}_db", 20 * math.log10(magnitude))
+    gain = jitter.supply_gain(rejection, sensitivity, direct)
+    for hz in REJECTION_HZ:
+        magnitude = np.interp(math.log(hz), np.log(GRID), np.abs(gain))
+        spice.figure(f"supply_gain_{_label(hz)}_mhz_per_mv", magnitude / 1e9)
+    worst_db, worst_hz = jitter.worst_rejection(GRID, rejection)
+    spice.figure("supply_rejection_worst_db", worst_db)
+    spice.figure("supply_rejection_worst_mhz", worst_hz / 1e6)
+    spice.figure("regulator_noise_uv", math.sqrt(jitter.integrate(GRID, density)) * 1e6)
+    for hz in (1e6, 1e7):
+        spice.figure(f"regulator_noise_{_label(hz)}_nv", math.sqrt(np.interp(math.log(hz), np.log(GRID), density)) * 1e9)
+
+    isf = measure_isf(time, columns, node_kicks, rail_kicks, period, vdd, begin)
+    h = isf["table"][1]
+    spice.figure("isf_kicks", NODE_KICKS + RAIL_KICKS)
+    spice.figure("isf_kick_start_ns", node_kicks[0] * 1e9)
+    spice.figure("isf_vco_ghz", 1 / isf["period"] / 1e9)
+    spice.figure("isf_residual_fs", isf["residual"] * 1e15)
+    spice.figure("isf_a1_rms_ps_per_fc", float(np.sqrt(np.mean(h ** 2))) * 1e-3)
+    spice.figure("isf_a1_dc_ps_per_fc", float(np.mean(h)) * 1e-3)
+    spice.figure("isf_rail_ps_per_fc", float(np.mean(isf["rail"])) * 1e-3)
+    spice.figure("isf_rail_spread_ps_per_fc", float(np.ptp(isf["rail"])) * 1e-3)
+
     records = {(phase, sense): folder / f"noise_ring_p{phase}_{sense}.raw"
                for phase in range(NOISE_PHASES) for sense in ("node", "rail")}
-    spice.run("jitter_ring_noise", vco_noise_deck(band, vctrl, vdd, isf["samples"], records), folder)
+    spice.run("jitter_ring_noise", vco_noise_deck(band, vdd, isf["samples"], records), folder)
     noise = {}
     for key, path in records.items():
         found, devices = read_noise(path)
@@ -541,15 +767,6 @@ def jitter_bench(model, cases, folder, corner):
         # each file lists every device of the ring, about 0.4 MB
         path.unlink()
 
-    h = isf["table"][1]
-    spice.figure("isf_kicks", NODE_KICKS + RAIL_KICKS)
-    spice.figure("isf_vco_ghz", 1 / isf["period"] / 1e9)
-    spice.figure("isf_residual_fs", isf["residual"] * 1e15)
-    spice.figure("isf_a1_rms_ps_per_fc", float(np.sqrt(np.mean(h ** 2))) * 1e-3)
-    spice.figure("isf_a1_dc_ps_per_fc", float(np.mean(h)) * 1e-3)
-    spice.figure("isf_rail_ps_per_fc", float(np.mean(isf["rail"])) * 1e-3)
-    spice.figure("isf_rail_spread_ps_per_fc", float(np.ptp(isf["rail"])) * 1e-3)
-
     vco, parts = vco_timing(isf, noise, GRID)
     carrier = 1 / isf["period"]
     free = jitter.ssb_dbc(vco, carrier)
@@ -557,18 +774,11 @@ def jitter_bench(model, cases, folder, corner):
     spice.figure("vco_pn_10mhz_dbc_hz", float(np.interp(7.0, np.log10(GRID), free)))
     corner_hz = (parts["flicker_1mhz"] / parts["white"]) ** (1 / parts["exponent"]) * 1e6
     spice.figure("vco_flicker_corner_mhz", corner_hz / 1e6)
-    spice.figure("vco_supply_share_pct", 100 * parts["supply_share"])
-
-    # supply pushing of the ring and the flat supply noise through it
-    pushed = {side: supply_frequency(supply_records[side], supplies[side]) for side in supplies}
-    pushing = jitter.supply_pushing(pushed["low"], pushed["high"], supplies["low"], supplies["high"])
-    spice.figure("supply_f_low_ghz", pushed["low"] / 1e9)
-    spice.figure("supply_f_high_ghz", pushed["high"] / 1e9)
-    spice.figure("supply_pushing_mhz_per_mv", pushing / 1e9)
-    supply = jitter.supply_timing(GRID, pushing, carrier, jitter.flat_density(GRID, jitter.SUPPLY_NOISE_V))
+    supply_timing = jitter.supply_timing(GRID, gain, carrier, jitter.flat_density(GRID, jitter.SUPPLY_NOISE_V))
+    regulator = jitter.supply_timing(GRID, sensitivity, carrier, density)
 
     spectrum, devices = read_noise(reference_record)
-    edge_times = spice.measures(logs[2], ["edge_low", "edge_high"])
+    edge_times = spice.measures(logs[1], ["edge_low", "edge_high"])
     slope = SLOPE_SPAN / (edge_times["edge_high"] - edge_times["edge_low"])
     if not slope > 0:
         raise spice.SimulationError(f"the reference edge has a slope of {slope} V/s")
@@ -582,7 +792,7 @@ def jitter_bench(model, cases, folder, corner):
     for divide, point in points.items():
         currents = pump_currents(GRID, pump_devices, divide, model.t_on, model.fref)
         densities = jitter.output_densities(point, GRID, vco, currents["pump"], currents["bias"],
-                                            reference, corner["temp"], supply)
+                                            reference, regulator, corner["temp"], supply_timing)
         shares = {name: jitter.rms_jitter(GRID, densities[name]) for name in jitter.COLUMNS}
         results[divide] = (shares, densities)
         spice.figure("jitter_ps", shares["total"] * 1e12)

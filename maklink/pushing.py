@@ -1,57 +1,126 @@
-"""Supply pushing of the VCO split by the devices that its supply feeds."""
+"""Supply pushing of the ring: the slope measurements of the VCO bench, and its split by the devices on vdd."""
 
 import argparse
+import math
 import re
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
 
 from maklink import jitter, spice, waveform
+from maklink.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
-NETLIST = ROOT / "spice" / "vco.sp"
+NETLISTS = {"vreg": ROOT / "spice" / "vreg.sp", "vco": ROOT / "spice" / "vco.sp"}
 BUILD = ROOT / "build" / "pushing"
-CELLS = ["vco", "div", "dcc", "outbuf", "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"]
+CELLS = ["vreg", "vco", "div", "dcc", "outbuf", "TIEHIx1_ASAP7_75t_R", "TIELOx1_ASAP7_75t_R"]
 
-# Groups in order of the first match on the device name. Every other device that touches vdd
-# falls into "other", so a device added to the netlist still counts towards the whole.
+# Groups of the devices on vdd, each in its own subckt, in order of the first match on the
+# device name. Every other device that touches vdd falls into "other", so a device added to
+# either netlist still counts towards the whole.
 GROUPS = {
-    "control": r"ncontrol\d",
-    "floor": r"nfloor\d",
-    "ring": r"n[ab]\d[pn]\d|n[ab]\d[ab]\d[pn]\d",
-    "load": r"n[ab]\d_load",
-    "bank": r"n[ab]\d_(switch|cap|clear)\d",
-    "band": r"nband\d_\w+",
-    "output": r"n[ab]\d_(tail|minus|plus|diode|sink|b1p|b1n|b2p|b2n)",
+    "pass": ("vreg", r"npass"),
+    "amplifier": ("vreg", r"nload(diode|mirror)"),
+    "tuning": ("vreg", r"ntunen(diode|mirror|cas)|ncasdiode"),
+    "startup": ("vreg", r"rdetect|ndetinv[pn]|nstartinv[pn]|[cr]poweron|nenp|npassoff"),
+    "output": ("vco", r"n[ab]\d_(tail|minus|plus|diode|sink|b1p|b1n|b2p|b2n)"),
+    "start": ("vco", r"nstart_\w+"),
 }
-WORKERS = 2
+OTHER = "other"
 
 
 class PushingError(RuntimeError):
     pass
 
 
-def group_of(device):
-    for name, pattern in GROUPS.items():
-        if re.fullmatch(pattern, device, re.IGNORECASE):
+class StepSlope(NamedTuple):
+    reference: float
+    stepped: float
+    slope: float
+
+
+def window_frequency(time, value, level, start, stop):
+    """Mean frequency from the rising edges of VALUE within START to STOP, over the largest even
+    number of whole periods there, so that a load that alternates by period cancels."""
+    edges = waveform.crossings(time, value, level, "rise")
+    if not start < stop:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s is empty")
+    if time[0] > start or time[-1] < stop:
+        raise MeasurementError(f"window {start:.4g} to {stop:.4g} s lies outside the waveform")
+    edges = edges[(edges >= start) & (edges <= stop)]
+    periods = (edges.size - 1) // 2 * 2
+    if periods < 2:
+        raise MeasurementError(f"fewer than two whole periods between {start:.4g} and {stop:.4g} s")
+    return periods / (edges[periods] - edges[0])
+
+
+def step_slope(reference, stepped, level, step_at, step_volts, span):
+    """Frequency slope (Hz/V) after a supply step of STEP_VOLTS at STEP_AT, over SPAN (seconds
+    after the step), against a REFERENCE run without it. Both runs are (time, columns) with the
+    output in v(out). Settling that both runs share cancels in the difference."""
+    if not (isinstance(step_volts, (int, float)) and math.isfinite(step_volts) and step_volts != 0):
+        raise MeasurementError(f"the step must be a finite, non-zero voltage, got {step_volts!r}")
+    start, stop = step_at + span[0], step_at + span[1]
+    found = [window_frequency(time, columns["v(out)"], level, start, stop) for time, columns in (reference, stepped)]
+    return StepSlope(found[0], found[1], (found[1] - found[0]) / step_volts)
+
+
+def common_frequencies(runs, level, starts, periods):
+    """Frequency of each run of RUNS ((time, value) pairs) over the same PERIODS whole periods,
+    counted from the same rising edge in each: the latest of the rises at STARTS, by its index.
+    Returns (frequency, first edge, last edge) for each run."""
+    if len(runs) != len(starts) or not runs:
+        raise MeasurementError(f"{len(runs)} runs and {len(starts)} start times")
+    if not (isinstance(periods, int) and periods > 0):
+        raise MeasurementError(f"periods must be a positive whole number, got {periods!r}")
+    edges = [waveform.crossings(time, value, level, "rise") for time, value in runs]
+    firsts = []
+    for rises, start in zip(edges, starts):
+        index = int(np.searchsorted(rises, start))
+        if index >= rises.size or not math.isclose(rises[index], start, rel_tol=0, abs_tol=1e-15):
+            raise MeasurementError(f"no rising edge at {start:.6g} s")
+        firsts.append(index)
+    first = max(firsts)
+    found = []
+    for rises in edges:
+        if rises.size <= first + periods:
+            raise MeasurementError(f"a run has {rises.size} rising edges, {first + periods + 1} needed")
+        found.append((periods / (rises[first + periods] - rises[first]), float(rises[first]),
+                      float(rises[first + periods])))
+    return found
+
+
+def larger_magnitude(first, second):
+    """The larger magnitude of two slopes."""
+    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (first, second)):
+        raise MeasurementError(f"slopes must be finite, got {first!r} and {second!r}")
+    return max(abs(first), abs(second))
+
+
+def group_of(cell, device):
+    for name, (owner, pattern) in GROUPS.items():
+        if owner == cell and re.fullmatch(pattern, device, re.IGNORECASE):
             return name
-    return "other"
+    return OTHER
 
 
-def split_netlist(text):
-    """The VCO netlist as subckt vco_split, with every vdd connection moved onto the supply of
-    its group, which the subckt takes as extra ports after its own. Returns the text and the
-    devices of each group that touches vdd."""
+def split_netlist(text, cell):
+    """Subckt CELL of TEXT as CELL_split, with every vdd connection moved onto the supply of its
+    group, which the subckt takes as extra ports after its own. Returns the text and the devices
+    of each group that touches vdd."""
     lines = text.splitlines()
-    headers = [index for index, line in enumerate(lines) if re.match(r"\.subckt\s+vco\s", line, re.IGNORECASE)]
+    headers = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.IGNORECASE)]
     ends = [index for index, line in enumerate(lines) if re.match(r"\.ends\b", line, re.IGNORECASE)]
     if len(headers) != 1 or len(ends) != 1 or ends[0] < headers[0]:
-        raise PushingError("the VCO netlist has no single .subckt vco ... .ends")
+        raise PushingError(f"the {cell} netlist has no single .subckt {cell} ... .ends")
     members = {}
     body = []
     for line in lines[headers[0] + 1:ends[0]]:
-        words = line.split()
+        code, _, comment = line.partition("$")
+        words = code.split()
         if not words or words[0][0] in "*.":
             body.append(line)
             continue
@@ -63,72 +132,84 @@ def split_netlist(text):
         if "vdd" not in words[1:]:
             body.append(line)
             continue
-        group = group_of(words[0])
+        group = group_of(cell, words[0])
         members.setdefault(group, []).append(words[0])
-        code, _, comment = line.partition("$")
         moved = re.sub(r"(?<=\s)vdd(?=\s|$)", f"vdd_{group}", code)
         body.append(moved + (f"${comment}" if comment else ""))
-    missing = [name for name in GROUPS if name not in members]
+    missing = [name for name, (owner, _) in GROUPS.items() if owner == cell and name not in members]
     if missing:
-        raise PushingError(f"no device of the VCO netlist falls in the groups {missing}")
+        raise PushingError(f"no device of the {cell} netlist falls in the groups {missing}")
+    members = {group: members[group] for group in [*GROUPS, OTHER] if group in members}
     ports = " ".join(f"vdd_{group}" for group in members)
-    header = re.sub(r"^\.subckt\s+vco\s", ".subckt vco_split ", lines[headers[0]], flags=re.IGNORECASE)
-    split = ["* written by maklink.pushing from spice/vco.sp, with vdd split by group", f"{header} {ports}",
-             *body, ".ends vco_split"]
+    header = re.sub(rf"^\.subckt\s+{cell}\s", f".subckt {cell}_split ", lines[headers[0]], flags=re.IGNORECASE)
+    split = [f"* written by maklink.pushing from spice/{cell}.sp, with vdd split by group", f"{header} {ports}",
+             *body, f".ends {cell}_split"]
     return "\n".join(split) + "\n", members
 
 
-def split_deck(deck, netlist, supplies):
-    """A VCO bench duty deck with its VCO replaced by the split one, each group on its own source,
-    whose current the deck writes after out and outb."""
-    instance = re.compile(r"^(Xvco\s.+)\s+vco\s*$", re.MULTILINE)
-    record = re.compile(r"^(wrdata \S+ v\(out\) v\(outb\))$", re.MULTILINE)
-    if len(instance.findall(deck)) != 1 or len(record.findall(deck)) != 1:
-        raise PushingError("the duty deck has no single Xvco instance and wrdata line")
-    ports = " ".join(f"vdd_{group}" for group in supplies)
-    deck = instance.sub(lambda match: f"{match.group(1)} {ports} vco_split", deck)
-    currents = " ".join(f"i(vgroup_{group})" for group in supplies)
-    deck = record.sub(lambda match: f"{match.group(1)} {currents}", deck)
-    sources = "\n".join(f"vgroup_{group} vdd_{group} 0 {volts:.5f}" for group, volts in supplies.items())
+def split_deck(deck, netlists, groups, supplies):
+    """A VCO bench deck with vreg and the VCO replaced by their split copies (NETLISTS, cell to
+    path), each group of GROUPS (cell to its groups) on its own source at SUPPLIES, and the
+    current of each source saved after the deck's own vectors."""
+    for cell in netlists:
+        instance = re.compile(rf"^(X{cell}\s.+)\s+{cell}\s*$", re.MULTILINE | re.IGNORECASE)
+        if len(instance.findall(deck)) != 1:
+            raise PushingError(f"the deck has no single X{cell} instance")
+        ports = " ".join(f"vdd_{group}" for group in groups[cell])
+        deck = instance.sub(lambda match: f"{match.group(1)} {ports} {cell}_split", deck)
+    save = re.compile(r"^\.save\s.+$", re.MULTILINE)
     anchor = re.compile(r"^vdd_source .*$", re.MULTILINE)
-    if len(anchor.findall(deck)) != 1:
-        raise PushingError("the duty deck has no single vdd_source line")
-    return anchor.sub(lambda match: f".include {netlist}\n{match.group(0)}\n{sources}", deck)
+    if len(save.findall(deck)) != 1 or len(anchor.findall(deck)) != 1:
+        raise PushingError("the deck has no single .save and vdd_source line")
+    deck = save.sub(lambda match: match.group(0) + "".join(f" i(vgroup_{group})" for group in supplies), deck)
+    includes = "\n".join(f".include {path}" for path in netlists.values())
+    sources = "\n".join(f"vgroup_{group} vdd_{group} 0 {volts:.5f}" for group, volts in supplies.items())
+    return anchor.sub(lambda match: f"{includes}\n{match.group(0)}\n{sources}", deck)
 
 
-def frequency(name, deck, record, vdd, groups):
-    """Frequency of out and the mean current of each group's source over the steady periods."""
-    import vco
-
-    spice.run(name, deck, record.parent)
-    currents = [f"i(vgroup_{group})" for group in groups]
-    time, data = spice.read_wrdata(record, ["v(out)", "v(outb)", *currents])
-    rises, found, _ = vco.steady(time, data["v(out)"], vdd, vco.DUTY_PERIODS, name)
-    drawn = {group: waveform.average_power(time, data[current], 1.0, rises[1], rises[-1])
-             for group, current in zip(groups, currents)}
-    return found, drawn
+def split_all(folder):
+    """Split copies of every netlist of NETLISTS in FOLDER. Returns their paths and the groups
+    of each cell with their devices."""
+    paths, members = {}, {}
+    for cell, source in NETLISTS.items():
+        text, members[cell] = split_netlist(source.read_text(), cell)
+        paths[cell] = Path(folder) / f"{cell}_split.sp"
+        paths[cell].write_text(text)
+    return paths, members
 
 
-def bench(band, vctrl, netlist):
+def bench(band, vctrl):
     """Runs inside signoff sim: the nominal point, each group alone at +1 % and every group at
-    once, with the loads on the corner's supply."""
+    once, with the loads on the corner's supply. Every case is read over the same periods."""
     sys.path.insert(0, str(ROOT / "benches"))
     import vco
 
     vdd = spice.corner()["vdd"]
     folder = spice.workdir()
-    groups = list(split_netlist(NETLIST.read_text())[1])
+    netlists, members = split_all(folder)
+    cells = {cell: list(found) for cell, found in members.items()}
+    groups = list(dict.fromkeys(group for found in cells.values() for group in found))
     high = vdd * (1 + jitter.SUPPLY_STEP)
     cases = {"nominal": {}, **{group: {group: high} for group in groups}, "all": {group: high for group in groups}}
-    jobs = []
-    for case, moved in cases.items():
-        supplies = {group: moved.get(group, vdd) for group in groups}
-        tag = f"_{case}"
-        deck = split_deck(vco.duty_deck(band, vctrl, vdd, tag=tag), netlist, supplies)
-        jobs.append((f"vco_duty_band{band}{tag}", deck, folder / f"duty_band{band}{tag}.dat"))
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = dict(zip(cases, pool.map(lambda job: frequency(*job, vdd, groups), jobs)))
-    found = {case: result[0] for case, result in results.items()}
+    saved = vco.LOOP_SAVED + [f"i(vgroup_{group})" for group in groups]
+
+    # Every case starts from the operating point with all groups at vdd and solves its own from
+    # there, because at ff_cold the continuation of a moved group alone lost its first point
+    # under some settings and not under others.
+    def run(case, first):
+        title = f"pushing split, band {band} at {vctrl:.4f} V, {case}"
+
+        def body(moved, options):
+            deck = vco.deck(title, band, vctrl, vdd, vco.LONGEST, vco.LOOP_SAVED, options, True)
+            return split_deck(deck, netlists, cells, {group: moved.get(group, vdd) for group in groups})
+
+        return vco.compared_run(f"pushing_{case}", lambda options: body(cases[case], options), saved, vdd, folder,
+                                first, lambda options: body({}, options))
+
+    runs = dict(zip(cases, vco.matched(run, list(cases))[0]))
+    readings = common_frequencies([(time, columns["v(out)"]) for time, columns, _ in runs.values()], vdd / 2,
+                                [start for *_, start in runs.values()], vco.COMPARED_PERIODS)
+    found = {case: reading[0] for case, reading in zip(cases, readings)}
 
     step = high - vdd
     slopes = {case: (found[case] - found["nominal"]) / step / 1e9 for case in cases if case != "nominal"}
@@ -138,11 +219,17 @@ def bench(band, vctrl, netlist):
     for case, slope in slopes.items():
         spice.figure(f"pushing_f_{case}_ghz", found[case] / 1e9)
         spice.figure(f"pushing_{case}_mhz_per_mv", slope)
-    for group, current in results["nominal"][1].items():
+    time, columns, _ = runs["nominal"]
+    _, start, stop = readings[0]
+    for group in groups:
+        current = waveform.average_power(time, columns[f"i(vgroup_{group})"], 1.0, start, stop)
         spice.figure(f"pushing_current_{group}_ua", current * 1e6)
     total = sum(slopes[group] for group in groups)
     spice.figure("pushing_sum_mhz_per_mv", total)
-    spice.figure("pushing_sum_over_all_pct", 100 * total / slopes["all"])
+    if slopes["all"] != 0:
+        spice.figure("pushing_sum_over_all_pct", 100 * total / slopes["all"])
+    else:
+        print("pushing_sum_over_all_pct: every group at once moved the frequency by nothing, so no share")
     spice.cpu_figure()
 
 
@@ -165,27 +252,26 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vco-run", required=True, help="the VCO bench's run folder at this corner")
-    parser.add_argument("--bench", nargs=3, metavar=("BAND", "VCTRL", "NETLIST"), help=argparse.SUPPRESS)
+    parser.add_argument("--bench", nargs=2, metavar=("BAND", "VCTRL"), help=argparse.SUPPRESS)
     options = parser.parse_args()
     if options.bench:
-        band, vctrl, netlist = options.bench
-        bench(int(band), float(vctrl), netlist)
+        band, vctrl = options.bench
+        bench(int(band), float(vctrl))
         return
 
     band, vctrl, pushing = vco_point(options.vco_run)
     BUILD.mkdir(parents=True, exist_ok=True)
-    netlist = BUILD / "vco_split.sp"
-    text, members = split_netlist(NETLIST.read_text())
-    netlist.write_text(text)
-    for group, devices in members.items():
-        print(f"group {group}: {len(devices)} devices on vdd")
+    _, members = split_all(BUILD)
+    for cell, groups in members.items():
+        for group, devices in groups.items():
+            print(f"{cell} group {group}: {len(devices)} devices on vdd")
     config = BUILD / "pushing.toml"
     config.write_text(f"""# written by maklink.pushing, outside CI
 include = "signoff/maklink.toml"
 
 [[bench]]
 name = "pushing"
-command = "python3 -m maklink.pushing --vco-run {options.vco_run} --bench {band} {vctrl:.5f} {netlist}"
+command = "python3 -m maklink.pushing --vco-run {options.vco_run} --bench {band} {vctrl:.5f}"
 cell = {CELLS!r}
 """.replace("'", '"'))
     print(f"VCO bench at {options.corner}: band {band}, vctrl {vctrl * 1e3:.1f} mV, kvdd {pushing:.3f} MHz/mV "

@@ -1,9 +1,9 @@
 * maklink VCO, pseudo-differential four-stage ring with a 4-bit capacitor bank
 .subckt vco vdd vss vring band0 band1 band2 band3 out outb start
 
-* The ring, its latches and start pull-up, the load capacitors' plates, the bank and the band
-* drivers all run from vring, which vreg regulates and vctrl tunes. Only the output stages and
-* the start inverter stay on vdd.
+* The ring, its latches, the load capacitors' plates, the bank and the band drivers all run from
+* vring, which vreg regulates and vctrl tunes. Only the output stages and the start path stay on
+* vdd.
 
 * main ring
 * Ring b takes a4 and ring a takes b4, so the loop of eight inversions only runs with the latches holding the two rings in antiphase.
@@ -81,8 +81,8 @@ Nb4a4n2 b4a4_nmid b4 vss vss nmos_lvt nfin=50 l=20n
 Nstart_bp start_b start vdd vdd pmos_lvt nfin=2 l=20n  $ 2 fins: drives one gate, static
 Nstart_bn start_b start vss vss nmos_lvt nfin=2 l=20n
 Nstart_a1 a1 start vss vss nmos_lvt nfin=48 l=20n  $ 48 fins: holds a2 high and b2 low at tt, ss_cold and ff_hot
-Nstart_b1 b1 start_b vring vring pmos_lvt nfin=48 l=20n  $ 48 fins: as the pull-down
-Nstart_a1_dummy a1 vdd vring vring pmos_lvt nfin=48 l=20n  $ off, matches the pull-up on b1
+Nstart_b1 b1 start_b vdd vdd pmos_lvt nfin=48 l=20n  $ 48 fins: as the pull-down, from vdd because vring was too weak for it at ff_hot
+Nstart_a1_dummy a1 vdd vdd vdd pmos_lvt nfin=48 l=20n  $ off, matches the pull-up on b1
 Nstart_b1_dummy b1 vss vss vss nmos_lvt nfin=48 l=20n  $ off, matches the pull-down on a1
 
 * band select drivers

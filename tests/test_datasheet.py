@@ -136,7 +136,8 @@ def test_pins_of_the_top_level():
     assert table["vforce[1:0] (vf1, vf0)"][0] == "in"
     assert table["clk_out"][0] == "out"
     assert table["start"][0] == "in"
-    assert len(table) == 12
+    assert table["ring_en"][0] == "in"
+    assert len(table) == 13
 
 
 def test_block_area():
@@ -234,3 +235,22 @@ def test_supply_section_needs_each_log(tmp_path):
 def test_supply_section_of_a_run_without_either_bench(tmp_path):
     run = make_run(tmp_path)
     assert datasheet.supply_section(run, ["tt"], "test")[2].startswith("Not run.")
+
+
+def test_rejection_plot_of_a_supply_run(config, tmp_path):
+    corner = tmp_path / "maklink.sim.supply" / "spec" / "supply" / "tt"
+    corner.mkdir(parents=True)
+    shutil.copy(CASES / "supply_rejection_good.csv", corner / "supply_rejection.csv")
+    run = datasheet.Run([tmp_path / "maklink.sim.supply"])
+    captions = datasheet.make_plots(run, config, {}, tmp_path / "img", "test")
+    assert list(captions) == ["rejection"]
+    assert (tmp_path / "img" / "datasheet_rejection.png").is_file()
+    assert "`signoff sim signoff/maklink.toml supply` at revision test" in captions["rejection"]
+
+    lines = datasheet.plots_section(captions)
+    assert "![Ring supply rejection](img/datasheet_rejection.png)" in lines
+    assert "Not run. The supply bench is not part of this run." in datasheet.plots_section({})
+
+    (corner.parent / "ss_hot").mkdir()
+    with pytest.raises(RuntimeError, match="ss_hot"):
+        datasheet.make_plots(run, config, {}, tmp_path / "img", "test")

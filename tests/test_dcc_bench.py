@@ -227,6 +227,74 @@ def test_range_part_takes_the_smaller_correction(monkeypatch, capsys):
     assert "duty_pct" not in figures
 
 
+# the VCO-driven deck and its operating point
+
+def nominal_case(duty_pct):
+    return {"in": duty_pct - 0.4, "state": {node: 0.3 + duty_pct / 1000 for node in dcc.INTEGRATOR}}
+
+
+def test_vco_deck_carries_the_regulator(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        path = tmp_path / f"{name}.spice"
+        path.write_text("* empty\n")
+        monkeypatch.setenv(name, str(path))
+    preset = {node: 0.35 for node in dcc.INTEGRATOR}
+    free = dcc.vco_deck(2, 0.34, VDD, preset, "2p")
+    assert "xvreg vdd_vco 0 vctrl high low vring vreg" in free
+    assert "xvco vdd_vco 0 vring band0 band1 band2 band3 out in low vco" in free
+    assert "cw_vring vring 0 {3e-15*wire_scale}" in free
+    assert ".nodeset v(vring)=" in free
+    assert "v(vring)=" not in next(line for line in free.splitlines() if line.startswith(".ic "))
+    held = dcc.vco_deck(2, 0.34, VDD, preset, "2p", vring=0.4345)
+    assert "v(xvco.a1)=0 v(xvco.b1)=0.7000" in held and held.rstrip().endswith(".end")
+    assert " v(vring)=0.4345" in next(line for line in held.splitlines() if line.startswith(".ic "))
+
+
+def fake_vco_runs(monkeypatch, failures):
+    """Make run_vco_deck fail the first FAILURES attempts on the operating point, then return
+    a settled 50 % clock on in and the pin."""
+    calls = []
+    time, wave = clock(lambda start: 0.5)
+
+    def run(name, band, vctrl, vdd, preset, options, step=dcc.VCO_STEP, vring=None):
+        calls.append((name, options, vring))
+        if len(calls) <= failures:
+            raise spice.OperatingPointLost(f"{name}: Error: Transient op failed, timestep too small")
+        return time, {"v(in)": wave, "v(pin)": wave}
+
+    monkeypatch.setattr(dcc, "run_vco_deck", run)
+    return calls
+
+
+def test_vco_case_holds_vring_first_then_frees_it(monkeypatch, capsys):
+    calls = fake_vco_runs(monkeypatch, 2)
+    result = dcc.run_vco_case("ss_cold", VDD, nominal_case(45), nominal_case(55))
+    held = dcc.VCO_VRING["ss_cold"]
+    assert calls == [("vco", spice.SOLVER_OPTIONS[0], held), ("vco_solver1", spice.SOLVER_OPTIONS[1], None),
+                     ("vco_solver2", spice.SOLVER_OPTIONS[2], None)]
+    assert (result["band"], result["vctrl"]) == dcc.VCO_POINTS["ss_cold"]
+    assert result["out"] == pytest.approx(50, abs=0.05)
+    text = capsys.readouterr().out
+    assert "operating point solved with the default settings, after" in text
+    assert f"vring held at {held} V]" in text
+
+
+def test_vco_case_fails_when_no_setting_solves(monkeypatch):
+    calls = fake_vco_runs(monkeypatch, 99)
+    with pytest.raises(spice.SimulationError, match="no solver settings"):
+        dcc.run_vco_case("tt", VDD, nominal_case(45), nominal_case(55))
+    assert len(calls) == len(spice.SOLVER_OPTIONS)
+    with pytest.raises(spice.SimulationError):
+        dcc.run_vco_case("tt_cold", VDD, nominal_case(45), nominal_case(55))
+
+
+def test_every_corner_has_a_point_and_a_rail():
+    assert set(dcc.VCO_POINTS) == set(dcc.VCO_VRING) == {"tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"}
+    for band, vctrl in dcc.VCO_POINTS.values():
+        assert 0 <= band <= 15 and 0.25 <= vctrl <= 0.45
+    assert all(0.38 < vring < 0.52 for vring in dcc.VCO_VRING.values())
+
+
 # seed presets
 
 def test_restart_state_samples_the_period_starts():

@@ -130,14 +130,81 @@ def test_first_feedback_edge_needs_its_column():
         loop.first_feedback_edge(time, {"v(fb)": time * 0}, 0.7)
 
 
-def test_settle_deck_oscillator_is_the_fitted_cubic(monkeypatch):
+REGULATOR = {"pole_hz": 400e6, "midband": 0.77, "slow_s": 0.7e-6}
+
+
+def settle_lines(monkeypatch):
     monkeypatch.setattr(loop.spice, "preamble", lambda: "* preamble\n")
     preset = {**CASES[0], "band": 5, "icp": 40, "vctrl": 0.3}
-    deck = loop.settle_deck(preset, FIT, "settle.txt", ["v(vctrl)"], STOP)
-    line = next(line for line in deck.splitlines() if line.startswith("bvco"))
-    expression = line.split("i = ", 1)[1]
+    deck = loop.settle_deck(preset, FIT, REGULATOR, "settle.txt", ["v(vctrl)"], STOP)
+    return {line.split()[0]: line for line in deck.splitlines() if line.strip() and line[0] not in "*+."}, preset
+
+
+def test_settle_deck_oscillator_is_the_fitted_cubic(monkeypatch):
+    lines, preset = settle_lines(monkeypatch)
+    expression = lines["bvco"].split("i = ", 1)[1]
     nominal = preset["divide"] * loop.REFERENCE_HZ
     for vctrl in (0.25, 0.3, 0.37):
-        found = eval(expression.replace("v(vctrl)", repr(vctrl))) * 1e12 + nominal
+        found = eval(expression.replace("v(drive)", repr(vctrl))) * 1e12 + nominal
         expected = sum(c * (vctrl - 0.3) ** k for k, c in enumerate(FIT))
         assert found == pytest.approx(expected, rel=1e-9)
+
+
+def test_settle_deck_oscillator_follows_vctrl_through_the_regulator(monkeypatch):
+    lines, _ = settle_lines(monkeypatch)
+    # each lag is a 1 mS source into its capacitor, so the time constant is C / 1 mS
+    assert "v(vctrl)-v(rfast)" in lines["bfast"].replace(" ", "") and "1e-3" in lines["bfast"]
+    assert "v(rfast)-v(rslow)" in lines["bslow"].replace(" ", "") and "1e-3" in lines["bslow"]
+    fast = float(lines["cfast"].split()[-1]) / 1e-3
+    slow = float(lines["cslow"].split()[-1]) / 1e-3
+    assert fast == pytest.approx(1 / (2 * np.pi * 400e6), rel=1e-5)
+    assert slow == pytest.approx(0.7e-6, rel=1e-5)
+    drive = lines["bdrive"].split("v = ", 1)[1]
+    assert eval(drive.replace("v(rfast)", "1.0").replace("v(rslow)", "0.0")) == pytest.approx(0.77, rel=1e-6)
+    assert eval(drive.replace("v(rfast)", "0.0").replace("v(rslow)", "1.0")) == pytest.approx(0.23, rel=1e-6)
+
+
+def test_lock_drive_is_where_the_fitted_oscillator_runs_at_n_times_the_reference():
+    preset = {**CASES[0], "vctrl": 0.3}
+    drive = loop.lock_drive(preset, FIT)
+    found = sum(c * (drive - 0.3) ** k for k, c in enumerate(FIT))
+    assert found == pytest.approx(18 * loop.REFERENCE_HZ, rel=1e-9)
+    assert 0.3 < drive < 0.4
+    # a band that never reaches it within 0.1 V leaves the preset
+    assert loop.lock_drive(preset, (6e9, -1e9, 0.0, 0.0)) == 0.3
+
+
+def test_settle_deck_starts_the_doublet_at_the_lock_point(monkeypatch):
+    monkeypatch.setattr(loop.spice, "preamble", lambda: "* preamble\n")
+    preset = {**CASES[0], "band": 5, "icp": 40, "vctrl": 0.3}
+    deck = loop.settle_deck(preset, FIT, REGULATOR, "settle.txt", ["v(vctrl)"], STOP)
+    line = next(line for line in deck.splitlines() if line.startswith(".ic v(vctrl)"))
+    values = dict(item.split("=") for item in line.split()[1:])
+    assert float(values["v(rfast)"]) == pytest.approx(0.3)
+    assert float(values["v(rslow)"]) == pytest.approx(loop.lock_drive(preset, FIT), abs=1e-6)
+
+
+def test_settling_run_that_loses_its_step_runs_again_fine(monkeypatch, tmp_path):
+    calls = []
+
+    def run(folder, preset, fit, regulator, vdd, stop, fine=False):
+        calls.append(fine)
+        if not fine:
+            # the log's tail holds only the failed measures, as in a real run
+            (folder / "loop_settle.log").write_text(
+                "doAnalyses: TRAN:  Timestep too small; time = 6.58861e-08, timestep = 6.25e-23\n"
+                + "Error: measure  state1  find(AT) : out of interval\n" * 100)
+            raise loop.spice.SimulationError("loop_settle: ngspice exit 1\nError: measure  state1  find(AT)")
+        return {"fine": True}, {}, np.array([])
+
+    monkeypatch.setattr(loop, "settle_run", run)
+    result, _ = loop.settle(tmp_path, CASES[0], FIT, REGULATOR, 0.7, STOP)
+    assert calls == [False, True] and result == {"fine": True}
+
+    def broken(folder, preset, fit, regulator, vdd, stop, fine=False):
+        (folder / "loop_settle.log").write_text("Error: unknown subckt: pfd\n")
+        raise loop.spice.SimulationError("loop_settle: ngspice exit 1")
+
+    monkeypatch.setattr(loop, "settle_run", broken)
+    with pytest.raises(loop.spice.SimulationError):
+        loop.settle(tmp_path, CASES[0], FIT, REGULATOR, 0.7, STOP)

@@ -125,6 +125,166 @@ def test_sampled_loop_is_the_impulse_invariant_continuous_one():
     assert model.margins(ours)[1] < 59
 
 
+def test_sampled_loop_with_a_rail_pole_is_the_impulse_invariant_continuous_one():
+    # the closed form with the regulator's pole against control's own impulse-invariant sampling
+    args = type_two_loop(12.5e6, 60.0)
+    grid = np.geomspace(1e5, 124e6, 50)
+    for pole_hz in (60e6, 300e6, 750e6):
+        ours = model.sampled_loop(*args, period=4e-9, pole_hz=pole_hz)
+        theirs = control.sample_system(model.continuous_loop(*args, pole_hz=pole_hz), 4e-9, method="impulse")
+        assert np.allclose(model.respond(ours, grid), model.respond(theirs, grid), rtol=1e-8, atol=0)
+
+
+def test_sampled_loop_with_a_rail_pole_is_the_aliased_continuous_one():
+    args = (100e-6, -2.0e9, 6.5e3, 11.8e-12, 0.34e-12, 16)
+    for f in (3e6, 12.5e6, 40e6):
+        images = f + 250e6 * np.arange(-20000, 20001)
+        aliased = np.sum(model.continuous_open_loop(images, *args, pole_hz=300e6))
+        sampled = model.sampled_open_loop(f, *args, period=4e-9, pole_hz=300e6)
+        assert abs(sampled / aliased - 1) < 1e-3
+
+
+def test_sampled_loop_without_a_rail_pole_is_the_old_one():
+    args = (100e-6, -2.0e9, 6.5e3, 11.8e-12, 0.34e-12, 16)
+    grid = np.geomspace(1e5, 124e6, 50)
+    old = model.respond(model.sampled_loop(*args, period=4e-9), grid)
+    far = model.respond(model.sampled_loop(*args, period=4e-9, pole_hz=1e15), grid)
+    assert np.allclose(far, old, rtol=1e-6, atol=0)
+
+
+def test_rail_pole_costs_phase_at_the_crossover():
+    # A pole well above the crossover leaves the crossover nearly alone. Sampled, it costs less
+    # than the atan(fc / fp) of the continuous loop, about half of it here, as the sampling
+    # itself costs less than a hold.
+    args = (100e-6, -2.0e9, 6.5e3, 11.8e-12, 0.34e-12, 16)
+    fc, margin = model.margins(model.sampled_loop(*args, period=4e-9))
+    losses = []
+    for pole_hz in (150e6, 500e6):
+        fc_pole, margin_pole = model.margins(model.sampled_loop(*args, period=4e-9, pole_hz=pole_hz))
+        assert fc_pole == pytest.approx(fc, rel=0.03)
+        losses.append(margin - margin_pole)
+        assert 0.3 < losses[-1] / math.degrees(math.atan(fc / pole_hz)) < 0.7
+    assert losses[0] > 2 * losses[1]
+    # the same loop with twice the gain or the opposite sign must not look the same
+    fc_double, _ = model.margins(model.sampled_loop(200e-6, *args[1:], period=4e-9, pole_hz=300e6))
+    assert fc_double / fc > 1.6
+    _, margin_swapped = model.margins(model.sampled_loop(*args, period=4e-9, polarity=-1, pole_hz=300e6))
+    assert margin_swapped < 0
+
+
+def regulated(corner, band=None, pole_hz=300e6, midband=0.77, slow_s=0.72e-6):
+    band = band_near_mid(corner, 1) if band is None else band
+    return corner.with_regulator(band, pole_hz, midband, slow_s), band
+
+
+def test_loop_figures_read_the_midband_gain_and_the_pole(corner):
+    plain_band = band_near_mid(corner, 1)
+    plain = model.loop_figures(corner, plain_band, 36, 1)
+    local, band = regulated(corner, midband=1.0)
+    pole = model.loop_figures(local, band, 36, 1)
+    assert pole["bandwidth_hz"] == pytest.approx(plain["bandwidth_hz"], rel=0.02)
+    assert 0.3 < plain["phase_margin_deg"] - pole["phase_margin_deg"] < math.degrees(
+        math.atan(plain["bandwidth_hz"] / 300e6))
+    local, band = regulated(corner)
+    lower = model.loop_figures(local, band, 36, 1)
+    assert lower["kvco_loop_hz"] == pytest.approx(0.77 * lower["kvco_hz"], rel=1e-12)
+    assert lower["kvco_hz"] == pytest.approx(plain["kvco_hz"], rel=1e-12)
+    assert 0.7 < lower["bandwidth_hz"] / plain["bandwidth_hz"] < 0.9
+    # the same gain on a plain model gives the same loop
+    scaled = model.loop_figures(corner.moved(gain=0.77), plain_band, 36, 1)
+    assert scaled["bandwidth_hz"] == pytest.approx(lower["bandwidth_hz"], rel=0.02)
+
+
+def test_regulator_of_the_nearest_measured_band(corner):
+    assert corner.regulator(3) is None
+    local = corner.with_regulator(4, 300e6, 0.8, 1e-6).with_regulator(9, 500e6, 0.7, 2e-6)
+    assert local.regulator(4) == (300e6, 0.8, 1e-6)
+    assert local.regulator(6) == (300e6, 0.8, 1e-6)
+    assert local.regulator(7) == (500e6, 0.7, 2e-6)
+    assert local.regulator(15) == (500e6, 0.7, 2e-6)
+    assert corner.regulators == {}
+
+
+def test_regulators_survive_json(tmp_path, corner):
+    local, band = regulated(corner)
+    path = tmp_path / "corner.json"
+    local.to_json(path)
+    again = CornerModel.from_json(path)
+    assert again.regulators == local.regulators
+    assert again.regulator(band) == (300e6, 0.77, 0.72e-6)
+
+
+@pytest.mark.parametrize("entry", [
+    {"pole_hz": 0.0, "midband": 0.8, "slow_s": 1e-6},
+    {"pole_hz": float("inf"), "midband": 0.8, "slow_s": 1e-6},
+    {"pole_hz": 3e8, "midband": 2.0, "slow_s": 1e-6},
+    {"pole_hz": 3e8, "midband": 0.8, "slow_s": -1e-6},
+    {"pole_hz": 3e8, "midband": 0.8},
+])
+def test_bad_regulators_raise(corner, entry):
+    with pytest.raises(ModelError):
+        CornerModel(**{**vars_of(corner), "regulators": {3: entry}})
+    with pytest.raises(ModelError):
+        CornerModel(**{**vars_of(corner), "regulators": {16: {"pole_hz": 3e8, "midband": 0.8, "slow_s": 1e-6}}})
+
+
+def test_plant_with_a_far_pole_and_no_doublet_is_the_plain_plant(corner):
+    band = band_near_mid(corner, 1)
+    vctrl = corner.lock_vctrl(band, 16 * corner.fref)
+    plain = model.phase_step_response(corner, band, 36, 1, 80, 100e-12, vctrl, vctrl)
+    far = corner.with_regulator(band, 1e13, 1.0, 0.0)
+    regulated_errors = model.phase_step_response(far, band, 36, 1, 80, 100e-12, vctrl, vctrl)
+    assert np.max(np.abs(regulated_errors - plain)) < 0.01e-12
+
+
+def z_domain_step(corner, band, icp, divide, pole_hz, gain_share, cycles, step):
+    """Phase errors of the sampled closed loop after STEP, with the ring's gain scaled by
+    GAIN_SHARE and the rail's pole."""
+    from scipy.signal import lfilter
+
+    vctrl = corner.lock_vctrl(band, divide * corner.fref)
+    up, dn = corner.pump_current(vctrl, icp)
+    loop = model.sampled_loop(0.5 * (up + dn), gain_share * corner.kvco(band, vctrl), corner.r_ohm, corner.c1_f,
+                              corner.c2_f, divide, 1 / corner.fref, 1, pole_hz)
+    numerator, denominator = np.ravel(loop.num[0][0]), np.ravel(loop.den[0][0])
+    numerator = np.concatenate([np.zeros(denominator.size - numerator.size), numerator])
+    return lfilter(denominator, denominator + numerator, np.full(cycles, step))
+
+
+@pytest.mark.parametrize("pole_hz", [60e6, 300e6])
+def test_plant_with_a_rail_pole_meets_the_z_domain_for_a_small_step(corner, pole_hz):
+    local, band = regulated(corner, pole_hz=pole_hz, midband=1.0, slow_s=0.0)
+    vctrl = local.lock_vctrl(band, 16 * local.fref)
+    expected = z_domain_step(local, band, 36, 16, pole_hz, 1.0, 60, 5e-12)
+    errors = model.phase_step_response(local, band, 36, 1, 60, 5e-12, vctrl, vctrl)
+    assert np.max(np.abs(errors - expected)) < 0.05 * 5e-12
+    # against the loop without the pole the difference shows
+    plain = z_domain_step(local, band, 36, 16, math.inf, 1.0, 60, 5e-12)
+    if pole_hz < 100e6:
+        assert np.max(np.abs(errors - plain)) > 0.1 * 5e-12
+
+
+def test_plant_doublet_leaves_the_midband_gain_in_the_loop(corner):
+    # with the doublet far slower than the run, the loop sees the midband share of the gain
+    local, band = regulated(corner, pole_hz=1e12, midband=0.77, slow_s=1e-3)
+    vctrl = local.lock_vctrl(band, 16 * local.fref)
+    expected = z_domain_step(local, band, 36, 16, math.inf, 0.77, 60, 5e-12)
+    errors = model.phase_step_response(local, band, 36, 1, 60, 5e-12, vctrl, vctrl)
+    assert np.max(np.abs(errors - expected)) < 0.05 * 5e-12
+    full = z_domain_step(local, band, 36, 16, math.inf, 1.0, 60, 5e-12)
+    assert np.max(np.abs(errors - full)) > 0.1 * 5e-12
+
+
+def test_plant_doublet_settles_to_the_static_gain(corner):
+    # held force tap: after a few slow time constants the ring runs at the table's frequency
+    local, band = regulated(corner, pole_hz=300e6, midband=0.77, slow_s=50e-9)
+    plant = Plant(local, vctrl=corner.taps[2], band=band)
+    for _ in range(200):
+        plant.step(band, 36, 1, False, 3)
+    assert plant.vco_hz == pytest.approx(local.vco_hz(band, corner.taps[3]), rel=1e-5)
+    assert plant.drive() == pytest.approx(corner.taps[3], abs=1e-5)
+
+
 def test_margins_without_a_crossover_are_nan():
     # 1 A of pump keeps |L| near 900 at half the reference, so the loop never crosses
     fc, pm = model.margins(model.sampled_loop(1.0, 2e9, 5.23e3, 14.6e-12, 0.417e-12, 16, 4e-9))
@@ -450,6 +610,31 @@ def test_model_error_catches_a_doubled_gain(tmp_path, step):
     assert result["model_error_pct"] > 20
 
 
+@pytest.mark.parametrize("step", [100e-12, -100e-12])
+def test_model_error_carries_the_regulator(tmp_path, step):
+    corner = CornerModel(**{**vars_of(model.design_point()), "r_ohm": fit.R_OHM, "c1_f": fit.C1_F, "c2_f": fit.C2_F})
+    band, vctrl, lock, pump, place = bench_inputs(corner)
+    regulator = {"pole_hz": 300e6, "midband": 0.77, "slow_s": 0.72e-6}
+    local = corner.near_lock(band, lock["volts"], lock["hz"]).with_regulator(band, **regulator)
+    settle = settle_from(local, band, 36, 100, step, vctrl, vctrl)
+    preset = {"band": band, "icp": 36, "vctrl": vctrl}
+    result = fit.loop_model_error(tmp_path, preset, lock, settle, pump, place, regulator=regulator)
+    assert result["model_error_pct"] < 2
+    result = fit.loop_model_error(tmp_path, preset, lock, settle, pump, place)
+    assert result["model_error_pct"] > 5
+
+
+def test_quiet_start_carries_the_regulator_states(corner):
+    local, band = regulated(corner, pole_hz=300e6, midband=0.77, slow_s=5e-6)
+    vctrl = local.lock_vctrl(band, 16 * local.fref)
+    settled = fit.quiet_start(local, band, 36, (vctrl, vctrl), 1e-9, 2e-9)
+    assert settled == pytest.approx((vctrl, vctrl, vctrl, vctrl), abs=1e-9)
+    lagging = fit.quiet_start(local, band, 36, (vctrl, vctrl, vctrl, vctrl + 0.02), 1e-9, 2e-9)
+    # the slow state keeps nearly all of its 20 mV over 1 ns, and the plain model has no states
+    assert lagging[3] - vctrl == pytest.approx(0.02, rel=1e-3)
+    assert len(fit.quiet_start(corner, band, 36, (vctrl, vctrl, vctrl, vctrl + 0.02), 1e-9, 2e-9)) == 2
+
+
 def test_model_error_counts_the_dn_charge_before_a_leading_feedback_edge(tmp_path):
     corner = CornerModel(**{**vars_of(model.design_point()), "r_ohm": fit.R_OHM, "c1_f": fit.C1_F, "c2_f": fit.C2_F})
     band, vctrl, lock, pump, place = bench_inputs(corner)
@@ -562,44 +747,339 @@ def test_lock_table_outside_the_bank_raises(corner):
         CornerModel(**{**vars_of(corner), "lock_tables": {16: {"vctrl": [0.3, 0.32, 0.34], "hz": [4.1e9, 4.05e9, 4.0e9]}}})
 
 
-def test_lock_gain_runs_the_band_at_vctrl_and_either_side(monkeypatch, tmp_path):
+def test_lock_gain_runs_the_band_either_side_of_vctrl(monkeypatch, tmp_path):
     asked = []
 
-    def measure(folder, band, volts, vdd, name=None, stop=None):
-        asked.append((band, list(volts), vdd, name))
-        return [4.5e9 - 2.2e9 * (v - 0.31) for v in volts]
+    def points(folder, jobs, vdd, step=fit.VCO_STEP):
+        asked.append((list(jobs), vdd))
+        return [{"hz": 4.5e9 - 2.2e9 * (v - 0.31), "vring": 0.44 - 0.15 * (v - 0.31), "current": 1.2e-3 + 0.01 * (v - 0.31),
+                 "settled_s": 1e-9 + v * 1e-9} for _, _, v in jobs]
 
-    monkeypatch.setattr(fit, "measure_band", measure)
+    monkeypatch.setattr(fit, "ring_points", points)
     found = fit.lock_gain(tmp_path, 5, 0.31, 0.7)
-    (band, volts, vdd, name), = asked
-    assert (band, vdd) == (5, 0.7)
-    assert volts == pytest.approx([0.29, 0.31, 0.33])
-    assert name != "vco_b5"
-    assert found["kvco_hz_per_v"] == pytest.approx(-2.2e9, rel=1e-9)
-    assert found["volts"] == pytest.approx(volts) and len(found["hz"]) == 3
-
-    asked.clear()
-    found = fit.lock_gain(tmp_path, 5, 0.31, 0.7, hz=4.5e9, centre=False)
-    assert asked[0][1] == pytest.approx([0.29, 0.33])
+    (jobs, vdd), = asked
+    assert vdd == 0.7 and [band for _, band, _ in jobs] == [5, 5]
+    assert [v for _, _, v in jobs] == pytest.approx([0.29, 0.33])
+    assert len({name for name, _, _ in jobs}) == 2
     assert found["kvco_hz_per_v"] == pytest.approx(-2.2e9, rel=1e-9)
     assert found["hz_at_vctrl"] == pytest.approx(4.5e9, rel=1e-12)
+    assert found["vring"] == pytest.approx(0.44, rel=1e-12)
+    assert found["current"] == pytest.approx(1.2e-3, rel=1e-12)
+    assert found["settled_s"] == pytest.approx(1.33e-9, rel=1e-12)
+
+    asked.clear()
+    found = fit.lock_gain(tmp_path, 5, 0.31, 0.7, centre=True)
+    assert [v for _, _, v in asked[0][0]] == pytest.approx([0.29, 0.31, 0.33])
+    assert found["volts"] == pytest.approx([0.29, 0.31, 0.33]) and len(found["hz"]) == 3
 
 
-def test_lock_run_frequency_reads_the_second_period():
-    # a kicked first period of 240 ps, then 250 and 252 ps alternating
-    rises = np.cumsum([30e-12, 240e-12, 250e-12, 252e-12, 250e-12])
-    time_axis = np.sort(np.concatenate([rises - 1e-12, rises + 1e-12, rises + 120e-12]))
-    wave = np.where(np.isin(time_axis, rises - 1e-12), 0.0, 0.7)
-    wave[np.isin(time_axis, rises + 120e-12)] = 0.0
-    assert fit.lock_frequency(time_axis, wave, 0.7) == pytest.approx(1 / 250e-12, rel=1e-9)
-    # the bank's runs count two periods from the first edge after 0.2 ns
-    assert fit.vco_frequency(time_axis, wave, 0.7) == pytest.approx(2 / 502e-12, rel=1e-9)
-    short = time_axis < rises[2] - 2e-12
-    with pytest.raises(spice.SimulationError, match="settled periods"):
-        fit.lock_frequency(time_axis[short], wave[short], 0.7)
+# settled ring runs
+
+
+def settling_edges(count=60, period=250e-12, dip=0.01, tau=0.4e-9, alternate=6e-4):
+    """Rising edges of a ring whose period starts DIP long and settles with TAU, alternate
+    periods ALTERNATE apart."""
+    edges = [30e-12]
+    for k in range(count):
+        stretch = 1 + dip * np.exp(-edges[-1] / tau) + (alternate / 2 if k % 2 else -alternate / 2)
+        edges.append(edges[-1] + period * stretch)
+    return np.array(edges)
+
+
+def square(edges, high=0.7):
+    """A square wave with rising EDGES, each high for 40 % of its period."""
+    times, values = [0.0], [0.0]
+    for begin, end in zip(edges[:-1], edges[1:]):
+        fall = begin + 0.4 * (end - begin)
+        times += [begin - 1e-12, begin + 1e-12, fall - 1e-12, fall + 1e-12]
+        values += [0.0, high, high, 0.0]
+    return np.array(times), np.array(values)
+
+
+def test_settled_window_waits_for_the_dip_to_pass():
+    edges = settling_edges()
+    first, last = fit.settled_window(edges)
+    assert last - first == 2 * fit.SETTLED_PAIRS
+    # the period's excess is under 1e-4 of it from 1.84 ns on, and the window starts near there
+    assert 1.3e-9 < edges[first] < 2.2e-9
+    double = np.diff(edges[first:last + 1:2])
+    assert np.ptp(double) < fit.SETTLE_SHARE * np.mean(double)
+
+
+def test_settled_window_needs_six_quiet_periods():
+    assert fit.settled_window(settling_edges(count=8)) is None
+    assert fit.settled_window(settling_edges(dip=0.0, count=6)) == (0, 6)
+    assert fit.settled_window(settling_edges(dip=0.0, count=5)) is None
+
+
+def test_settled_window_refuses_garbled_edges():
+    edges = settling_edges(dip=0.0, count=10)
+    with pytest.raises(fit.waveform.MeasurementError):
+        fit.settled_window(edges[::-1])
+    with pytest.raises(fit.waveform.MeasurementError):
+        fit.settled_window(np.append(edges, np.nan))
+
+
+def test_settled_point_reads_frequency_rail_and_current():
+    edges = settling_edges()
+    time, wave = square(edges)
+    columns = {"v(vco_out)": wave, "v(vring)": 0.44 + 0.01 * np.exp(-time / 0.4e-9),
+               f"i({fit.RING_METER})": np.full(time.size, 1.5e-3)}
+    found = fit.settled_point(time, columns, 0.7)
+    # a settled double period is 500 ps, so 4 GHz and not 2 or 8
+    assert found["hz"] == pytest.approx(4e9, rel=2e-4)
+    assert found["vring"] == pytest.approx(0.44, abs=5e-5)
+    assert found["current"] == pytest.approx(1.5e-3, rel=1e-9)
+    cut = fit.settled_cut(0.7)(time, columns)
+    assert found["settled_s"] < cut < time[-1]
+
+
+def test_settled_point_fails_on_a_run_that_never_settles():
+    edges = settling_edges(count=12, tau=10e-9)
+    time, wave = square(edges)
+    columns = {"v(vco_out)": wave, "v(vring)": time * 0 + 0.44, f"i({fit.RING_METER})": time * 0 + 1e-3}
+    with pytest.raises(fit.waveform.MeasurementError, match="not settled"):
+        fit.settled_point(time, columns, 0.7)
+    assert fit.settled_cut(0.7)(time, columns) is None
+
+
+def test_run_held_tries_each_solver_setting_and_keeps_the_one_that_solved(monkeypatch, tmp_path):
+    tried = []
+
+    def run_cut(name, body, names, cut, folder):
+        tried.append(body)
+        if body != fit.HELD_OPTIONS[2]:
+            raise fit.spice.OperatingPointLost(f"{name}: Error: Transient op failed")
+        return np.zeros(2), {}, None
+
+    monkeypatch.setattr(fit.spice, "run_cut", run_cut)
+    monkeypatch.setitem(fit._solver, "first", 0)
+    fit.run_held("held", lambda options: options, [], None, tmp_path)
+    assert tried == fit.HELD_OPTIONS[:3]
+    tried.clear()
+    fit.run_held("held", lambda options: options, [], None, tmp_path)
+    assert tried == [fit.HELD_OPTIONS[2]]
+    assert len(set(fit.HELD_OPTIONS)) == len(fit.HELD_OPTIONS)
+
+
+def test_ring_group_gives_every_point_the_same_settings(monkeypatch, tmp_path):
+    runs = []
+
+    def point(folder, name, band, vctrl, vdd, step, share, options):
+        runs.append((name, options))
+        if name == "second" and options == fit.HELD_OPTIONS[0]:
+            raise fit.spice.OperatingPointLost(f"{name}: no solver settings solved the operating point")
+        return {"hz": 4e9, "options": options}
+
+    monkeypatch.setattr(fit, "ring_point", point)
+    monkeypatch.setitem(fit._solver, "first", 0)
+    found = fit.ring_group(tmp_path, [("first", 5, 0.3), ("second", 5, 0.34)], 0.7)
+    assert runs == [("first", fit.HELD_OPTIONS[0]), ("second", fit.HELD_OPTIONS[0]),
+                    ("first", fit.HELD_OPTIONS[1]), ("second", fit.HELD_OPTIONS[1])]
+    assert [point["options"] for point in found] == [fit.HELD_OPTIONS[1]] * 2
+    # the next group starts with the settings that solved this one
+    runs.clear()
+    fit.ring_group(tmp_path, [("third", 5, 0.3)], 0.7)
+    assert runs == [("third", fit.HELD_OPTIONS[1])]
+
+
+def test_ring_group_that_no_one_setting_solves_mixes_or_fails(monkeypatch, tmp_path):
+    def point(folder, name, band, vctrl, vdd, step, share, options=None):
+        if options is not None and (name == "second") == (options == fit.HELD_OPTIONS[0]):
+            raise fit.spice.OperatingPointLost(f"{name}: no solver settings solved the operating point")
+        return {"hz": 4e9, "options": fit.HELD_OPTIONS[0] if name == "first" else fit.HELD_OPTIONS[1]}
+
+    monkeypatch.setattr(fit, "ring_point", point)
+    monkeypatch.setitem(fit._solver, "first", 0)
+    jobs = [("first", 5, 0.3), ("second", 5, 0.34)]
+    found = fit.ring_group(tmp_path, jobs, 0.7, mixed=True)
+    assert [p["options"] for p in found] == fit.HELD_OPTIONS[:2]
+    assert fit.lock_result(5, 0.32, [0.3, 0.34], [{**p, "vring": 0.43, "current": 1e-3, "settled_s": 1e-9}
+                                                  for p in found])["mixed"]
+    with pytest.raises(fit.spice.OperatingPointLost):
+        fit.ring_group(tmp_path, jobs, 0.7, mixed=False)
+
+
+def test_run_held_fails_when_no_setting_solves(monkeypatch, tmp_path):
+    def run_cut(name, body, names, cut, folder):
+        raise fit.spice.OperatingPointLost(f"{name}: Error: Transient op failed")
+
+    monkeypatch.setattr(fit.spice, "run_cut", run_cut)
+    with pytest.raises(fit.spice.OperatingPointLost, match="no solver settings"):
+        fit.run_held("held", lambda options: options, [], None, tmp_path)
+
+
+def test_regulator_nodes_of_the_netlist(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(fit.Path(__file__).parent / "cases" / "model_vreg_cells.sp"))
+    assert fit.regulator_nodes() == ["coren", "gate", "refraw", "tail", "tail_en", "vref"]
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(fit.Path(__file__).parent / "cases" / "area_block.sp"))
+    with pytest.raises(fit.spice.SimulationError):
+        fit.regulator_nodes()
+
+
+def test_regulator_start_takes_a_settled_state():
+    lines = fit.regulator_start(0.7, {"vring": 0.4351, "xvreg.gate": 0.52, "xvreg.vref": 0.27}).splitlines()
+    assert lines == [".nodeset v(vring)=0.43510 v(xvreg.gate)=0.52000 v(xvreg.vref)=0.27000"]
+    assert fit.regulator_start(0.7) == fit.spice.regulator_nodeset("xvreg", "vring", 0.7)
+
+
+def test_ring_decks_carry_the_regulator_and_start_held(monkeypatch):
+    monkeypatch.setattr(fit.spice, "preamble", lambda: "* preamble\n")
+    monkeypatch.setattr(fit, "regulator_nodes", lambda: ["gate", "vref"])
+    deck = fit.vco_deck(5, [0.30, 0.34], 0.7, ["a.txt", "b.txt"])
+    lines = deck.splitlines()
+    assert "xvreg vdd 0 vctrl hi lo vring vreg" in lines
+    assert any(line.startswith("xvco vdd 0 vring ") for line in lines)
+    assert ".ic v(xvco.a1)=0 v(xvco.b1)=0.7" in lines
+    assert any(line.startswith(".nodeset ") and "v(xvreg.gate)" in line for line in lines)
+    assert not any("uic" in line for line in lines)
+    assert sum(line.startswith("tran ") for line in lines) == 2
+    assert fit.RING_METER not in deck
+
+    deck = fit.ring_run_deck(5, 0.32, 0.7, "gminsteps=0")
+    lines = deck.splitlines()
+    assert any(line.startswith("xvco vdd 0 vring_ring ") for line in lines)
+    assert f"{fit.RING_METER} vring vring_ring 0" in lines
+    assert ".option method=trap gminsteps=0" in lines
+    assert f".save {' '.join(fit.RING_PROBES)} v(xvreg.gate) v(xvreg.vref)" in lines
+    assert not any("uic" in line for line in lines)
+
+
+# regulator between vctrl and the ring
+
+
+def regulator_sweep(dc=-0.146, midband=0.77, slow_s=0.72e-6, pole_hz=600e6, extra_hz=None):
+    points, low, high = fit.REGULATOR_SWEEP
+    frequency = np.geomspace(low, high, int(round(points * np.log10(high / low))) + 1)
+    transfer = fit.regulator_response(frequency, dc, midband, slow_s, pole_hz)
+    if extra_hz:
+        transfer = transfer / (1 + 1j * frequency / extra_hz)
+    return frequency, transfer
+
+
+@pytest.mark.parametrize("pole_hz", [150e6, 600e6])
+def test_regulator_fit_recovers_its_own_form(pole_hz):
+    # the sweep's lowest point, 1 kHz, stands for DC and reads 1e-6 under it
+    found = fit.regulator_fit(*regulator_sweep(pole_hz=pole_hz))
+    assert found["pole_hz"] == pytest.approx(pole_hz, rel=1e-4)
+    assert found["midband"] == pytest.approx(0.77, rel=1e-4)
+    assert found["dc_gain"] == pytest.approx(-0.146, rel=1e-4)
+    assert found["slow_s"] == pytest.approx(0.72e-6, rel=0.01)
+    assert found["error_pct"] < 0.2 and abs(found["phase_error_deg"]) < 0.1
+
+
+def test_regulator_fit_tells_a_pole_from_one_twice_as_high():
+    low = fit.regulator_fit(*regulator_sweep(pole_hz=300e6))
+    high = fit.regulator_fit(*regulator_sweep(pole_hz=600e6))
+    assert high["pole_hz"] / low["pole_hz"] == pytest.approx(2, rel=1e-3)
+
+
+def test_regulator_fit_without_a_doublet():
+    found = fit.regulator_fit(*regulator_sweep(midband=1.0))
+    assert found["midband"] == pytest.approx(1.0, rel=1e-6)
+    assert found["slow_s"] == 0
+
+
+def test_regulator_fit_error_shows_a_second_pole():
+    # a second pole at 1.5 GHz adds about 0.5 deg at the crossover, which one pole takes up
+    # only in part
+    found = fit.regulator_fit(*regulator_sweep(extra_hz=1.5e9))
+    assert 600e6 * 0.6 < found["pole_hz"] < 600e6
+    assert found["error_pct"] < 1
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "zero", "backwards", "few"])
+def test_regulator_fit_refuses_a_broken_sweep(change):
+    frequency, transfer = regulator_sweep()
+    if change == "short":
+        keep = frequency < 50e6
+        frequency, transfer = frequency[keep], transfer[keep]
+    elif change == "nan":
+        transfer[40] = np.nan
+    elif change == "zero":
+        transfer = transfer * 0
+    elif change == "backwards":
+        frequency, transfer = frequency[::-1], transfer[::-1]
+    else:
+        frequency, transfer = frequency[:5], transfer[:5]
+    with pytest.raises(ModelError):
+        fit.regulator_fit(frequency, transfer)
+
+
+def test_regulator_fit_of_a_run_at_tt():
+    # vreg at vctrl 0.35 V loaded by band 7's ring (385 Ohm, 0.773 pF), from measure_regulator's
+    # deck at tt with the earlier 100 kOhm reference filter: a pole near 780 MHz, and 0.77 of the
+    # DC gain left above the doublet
+    found = fit.regulator_fit(*fit.read_transfer(fit.Path(__file__).parent / "cases" / "model_regulator_tt.txt"))
+    assert found["dc_gain"] == pytest.approx(-0.1453, rel=1e-3)
+    assert found["pole_hz"] == pytest.approx(781e6, rel=0.01)
+    assert found["midband"] == pytest.approx(0.770, rel=0.005)
+    assert found["slow_s"] == pytest.approx(0.72e-6, rel=0.02)
+    assert found["error_pct"] < 0.5 and abs(found["phase_error_deg"]) < 0.2
+
+
+def fake_regulator_runs(monkeypatch, levels):
+    """spice.run for measure_regulator: the ring's capacitance, then one regulator deck for each
+    of LEVELS, its rail at that level and its response of the form with a 600 MHz pole."""
+    frequency, transfer = regulator_sweep()
+    runs = []
+
+    def run(name, body, folder):
+        if name.endswith("_ring_c"):
+            return "ring_capacitance = 7.5e-13\n"
+        record = folder / f"{name}_ac.txt"
+        rows = "\n".join(f" {f:.10e} {h.real:.10e} {h.imag:.10e}" for f, h in zip(frequency, transfer))
+        record.write_text(" frequency gain_re gain_im\n" + rows + "\n")
+        runs.append(body)
+        return f"vring_dc = {levels[len(runs) - 1]}\n"
+
+    monkeypatch.setattr(fit.spice, "run", run)
+    monkeypatch.setattr(fit.spice, "preamble", lambda: "* preamble\n")
+    return runs
+
+
+def test_measure_regulator_passes_over_an_operating_point_off_regulation(monkeypatch, tmp_path):
+    runs = fake_regulator_runs(monkeypatch, [0.7, 0.436])
+    found = fit.measure_regulator(tmp_path, "vreg", 5, 0.33, 0.43, 1.2e-3, 0.7)
+    assert len(runs) == 2 and found["options"] == fit.SMALL_OPTIONS[1]
+    assert found["pole_hz"] == pytest.approx(600e6, rel=1e-3)
+    assert found["resistance_ohm"] == pytest.approx(0.43 / 1.2e-3, rel=1e-12)
+    assert found["capacitance_f"] == pytest.approx(7.5e-13, rel=1e-12)
+    # the ring's current as a load and its capacitance are in the deck
+    assert "rring vring 0 358.333" in runs[0] and "cring vring 0 7.5e-13" in runs[0]
+
+
+def test_measure_regulator_fails_when_no_operating_point_regulates(monkeypatch, tmp_path):
+    fake_regulator_runs(monkeypatch, [0.7] * len(fit.SMALL_OPTIONS))
+    with pytest.raises(fit.spice.SimulationError, match="regulating"):
+        fit.measure_regulator(tmp_path, "vreg", 5, 0.33, 0.43, 1.2e-3, 0.7)
+    with pytest.raises(fit.spice.SimulationError):
+        fit.measure_regulator(tmp_path, "vreg", 5, 0.33, 0.43, 0.0, 0.7)
+
+
+def test_read_transfer_refuses_a_garbled_record():
+    with pytest.raises(fit.spice.SimulationError):
+        fit.read_transfer(fit.Path(__file__).parent / "cases" / "model_regulator_garbled.txt")
+
+
+def test_read_transfer_needs_its_record(tmp_path):
+    with pytest.raises(fit.spice.SimulationError):
+        fit.read_transfer(tmp_path / "missing.txt")
+    path = tmp_path / "short.txt"
+    path.write_text(" frequency gain_re gain_im\n 1e3 -0.14 0\n 1e4 -0.14 0\n")
+    with pytest.raises(fit.spice.SimulationError):
+        fit.read_transfer(path)
 
 
 def test_gain_from_two_points_is_their_chord():
     found = fit.gain_from_points([0.30, 0.34], [4.6e9, 4.5e9], 0.32)
     assert found["kvco_hz_per_v"] == pytest.approx(-2.5e9, rel=1e-9)
     assert found["hz_at_vctrl"] == pytest.approx(4.55e9, rel=1e-12)
+
+
+def test_cold_start_limit_is_the_harness_limit():
+    from maklink import cosim
+
+    assert fit.COLD_START_LIMIT_PERIODS == cosim.MAX_PERIODS
+    # the limit a failed cold start prints must fail the 3 us row
+    assert fit.COLD_START_LIMIT_PERIODS / fit.REFERENCE_HZ > 3e-6

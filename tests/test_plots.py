@@ -14,7 +14,8 @@ def test_phase_noise_file(tmp_path):
     assert columns["frequency_hz"] == pytest.approx([1e5, 1e6, 1e7, 1e8])
     assert columns["vco"][1] == -90
     assert columns["reference"][0] == -110
-    assert columns["total"][3] == pytest.approx(-129.54)
+    assert columns["regulator"][1] == -105
+    assert columns["total"][3] == pytest.approx(-129.17)
     assert columns["supply"][2] == -85
 
     folder = tmp_path / "tt"
@@ -47,6 +48,39 @@ def test_missing_inputs_name_the_file(tmp_path):
             function(tmp_path, tmp_path / "out.png")
     with pytest.raises(plots.PlotInputError, match="vco_table.csv"):
         plots.tuning_corners({"tt": tmp_path / "vco_table.csv"}, tmp_path / "out.png")
+
+
+def test_rejection_file(tmp_path):
+    columns = plots.read_rejection(CASES / "supply_rejection_good.csv")
+    assert columns["frequency_hz"] == pytest.approx([1e5, 1e6, 1e7, 1e8, 1e9])
+    assert columns["rejection_light_db"][0] == 53.747
+    assert columns["rejection_heavy_db"][4] == 36.347
+
+    for corner in ("tt", "ss_hot"):
+        (tmp_path / "supply" / corner).mkdir(parents=True)
+        (tmp_path / "supply" / corner / "supply_rejection.csv").write_text(
+            (CASES / "supply_rejection_good.csv").read_text())
+    plots.rejection(tmp_path / "supply", tmp_path / "rejection.png")
+    assert (tmp_path / "rejection.png").stat().st_size > 1000
+
+
+def test_garbled_or_missing_rejection_files(tmp_path):
+    with pytest.raises(plots.PlotInputError, match="header"):
+        plots.read_rejection(CASES / "supply_rejection_garbled.csv")
+    lines = (CASES / "supply_rejection_good.csv").read_text().splitlines()
+    (tmp_path / "words.csv").write_text("\n".join(lines[:2] + ["1e6,high,49.7"]) + "\n")
+    with pytest.raises(plots.PlotInputError, match="not numbers"):
+        plots.read_rejection(tmp_path / "words.csv")
+
+    # a corner that ran without its file
+    good = tmp_path / "supply" / "tt" / "supply_rejection.csv"
+    good.parent.mkdir(parents=True)
+    good.write_text("\n".join(lines) + "\n")
+    (tmp_path / "supply" / "ss_cold").mkdir()
+    with pytest.raises(plots.PlotInputError, match="missing plot input .*ss_cold"):
+        plots.rejection(tmp_path / "supply", tmp_path / "out.png")
+    with pytest.raises(plots.PlotInputError, match="no corner folder"):
+        plots.rejection(tmp_path / "nothing", tmp_path / "out.png")
 
 
 def test_band_points_once_each_and_sorted(tmp_path):

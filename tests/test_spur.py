@@ -1,5 +1,4 @@
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -291,13 +290,108 @@ def test_charge_run_grid_is_fine_throughout():
     assert points[0] == pytest.approx(180e-12) and 395e-12 < points[-1] < 401e-12
 
 
-def test_vco_runs_stop_after_three_slow_periods(monkeypatch, tmp_path):
-    netlist = tmp_path / "empty.spice"
-    netlist.write_text("* empty\n")
-    monkeypatch.setenv("SIGNOFF_HEADER", str(netlist))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
-    records = [tmp_path / "low.txt", tmp_path / "high.txt"]
-    stops = lambda band: re.findall(r"^tran \S+ (\S+) 0 ", bench.vco_deck(band, [0.21, 0.27], 0.7, records), re.MULTILINE)
-    # band 6 would run to 1.22 ns and band 0 stops at 0.81 ns on its own
-    assert [float(stop) for stop in stops(6)] == pytest.approx([0.95e-9, 0.95e-9])
-    assert [float(stop) for stop in stops(0)] == pytest.approx([0.8122e-9, 0.8122e-9])
+def settled(hz, vring):
+    return {"hz": hz, "vring": vring, "current": 1e-3, "settled_s": 2e-9}
+
+
+def test_gain_from_two_settled_points():
+    frequency, vring, kvco = bench.gain_from_points([0.21, 0.27], [settled(4.6e9, 0.442), settled(4.4e9, 0.432)])
+    assert frequency == pytest.approx(4.5e9)
+    assert vring == pytest.approx(0.437)
+    # the ring slows as vctrl rises, so the gain is negative
+    assert kvco == pytest.approx(2 * math.pi * -0.2e9 / 0.06)
+    _, _, rising = bench.gain_from_points([0.21, 0.27], [settled(4.4e9, 0.432), settled(4.6e9, 0.442)])
+    assert rising == pytest.approx(-kvco)
+
+
+@pytest.mark.parametrize("volts, points", [
+    ([0.27, 0.21], [settled(4.6e9, 0.44), settled(4.4e9, 0.43)]),
+    ([0.21, 0.27], [settled(4.6e9, 0.44)]),
+    ([0.21, 0.24, 0.27], [settled(4.6e9, 0.44), settled(4.5e9, 0.44), settled(4.4e9, 0.43)]),
+    ([0.21, 0.27], [settled(0.0, 0.44), settled(4.4e9, 0.43)]),
+    ([0.21, 0.27], [settled(float("nan"), 0.44), settled(4.4e9, 0.43)]),
+])
+def test_gain_refuses_bad_points(volts, points):
+    with pytest.raises(ValueError):
+        bench.gain_from_points(volts, points)
+
+
+def test_gain_runs_both_points_of_the_band(monkeypatch, tmp_path):
+    asked = []
+
+    def ring_point(folder, name, band, vctrl, vdd):
+        asked.append((name, band, vctrl))
+        return settled(4.6e9 if vctrl < 0.24 else 4.4e9, 0.44)
+
+    monkeypatch.setattr(bench.fit, "ring_point", ring_point)
+    frequency, _, kvco = bench.vco_gain(tmp_path / "v0p24", 4, 0.24, 0.7, "tt")
+    assert sorted((band, round(vctrl, 6)) for _, band, vctrl in asked) == [(4, 0.21), (4, 0.27)]
+    assert len({name for name, _, _ in asked}) == 2
+    assert (tmp_path / "v0p24").is_dir()
+    assert frequency == pytest.approx(4.5e9) and kvco < 0
+
+
+def test_unsolved_point_runs_again_with_vring_held(monkeypatch, tmp_path, capsys):
+    held = []
+
+    def ring_point(folder, name, band, vctrl, vdd):
+        if vctrl > 0.24:
+            raise bench.spice.OperatingPointLost(f"{name}: no solver settings solved the operating point")
+        return settled(4.6e9, 0.45)
+
+    def held_ring_point(folder, name, band, vctrl, vdd, vring):
+        held.append((name, vring))
+        return settled(4.4e9, vring)
+
+    monkeypatch.setattr(bench.fit, "ring_point", ring_point)
+    monkeypatch.setattr(bench, "held_ring_point", held_ring_point)
+    level, slope = bench.VRING_LINE["ss_cold"]
+    hold = level + slope * (0.27 - 0.30)
+    _, vring, kvco = bench.vco_gain(tmp_path, 4, 0.24, 0.7, "ss_cold")
+    assert held == [("spur_vco_b4_1_held", pytest.approx(hold))]
+    assert vring == pytest.approx((0.45 + hold) / 2)
+    assert kvco < 0
+    assert f"run again with vring held at {hold:.4f} V" in capsys.readouterr().out
+
+
+def test_held_rail_follows_the_corner_line():
+    assert bench.held_rail("tt", 0.30) == pytest.approx(bench.VRING_LINE["tt"][0])
+    level, slope = bench.VRING_LINE["tt"]
+    assert bench.held_rail("tt", 0.40) == pytest.approx(level + 0.1 * slope)
+    assert bench.held_rail("tt", 0.40) < bench.held_rail("tt", 0.20)
+    assert set(bench.VRING_LINE) == set(bench.BANDS)
+    with pytest.raises(KeyError):
+        bench.held_rail("tt_cold", 0.3)
+
+
+def test_held_rail_goes_before_the_end_of_the_deck():
+    deck = "title\n.ic v(xvco.a1)=0 v(xvco.b1)=0.7\n.tran 1.5p 6e-09 0 1.5p\n.end\n"
+    held = bench.with_held_rail(deck, 0.44321)
+    assert held.endswith(".ic v(vring)=0.4432\n.end\n")
+    assert held.count(".end") == 1 and held.startswith(deck[:-5])
+    with pytest.raises(bench.spice.SimulationError):
+        bench.with_held_rail("title\n.tran 1p 1n\n", 0.44)
+
+
+def test_held_run_tries_each_setting_with_vring_held(monkeypatch, tmp_path):
+    decks = []
+    time = np.arange(0.0, 3e-9, 1e-12)
+
+    def run_cut(name, body, names, cut, folder):
+        decks.append((name, body))
+        if len(decks) < 3:
+            raise bench.spice.OperatingPointLost(f"{name}: Error: Transient op failed")
+        return time, {"v(vco_out)": np.zeros(time.size)}, None
+
+    monkeypatch.setattr(bench.fit, "ring_run_deck", lambda band, vctrl, vdd, options: f"ring {options}\n.end\n")
+    monkeypatch.setattr(bench.spice, "run_cut", run_cut)
+    monkeypatch.setattr(bench.fit, "settled_point", lambda time, columns, vdd, label: settled(4.5e9, 0.44))
+    point = bench.held_ring_point(tmp_path, "spur_vco_b5_0_held", 5, 0.21, 0.735, 0.4378)
+    assert [name for name, _ in decks] == ["spur_vco_b5_0_held0", "spur_vco_b5_0_held1", "spur_vco_b5_0_held2"]
+    assert all(".ic v(vring)=0.4378\n.end" in body for _, body in decks)
+    assert decks[2][1].startswith(f"ring {bench.spice.SOLVER_OPTIONS[2]}")
+    assert point["hz"] == 4.5e9
+    decks.clear()
+    monkeypatch.setattr(bench.spice, "run_cut", lambda *args: (_ for _ in ()).throw(bench.spice.OperatingPointLost("op")))
+    with pytest.raises(bench.spice.OperatingPointLost, match="no solver settings"):
+        bench.held_ring_point(tmp_path, "spur_vco_b5_0_held", 5, 0.21, 0.735, 0.4378)

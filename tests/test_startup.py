@@ -1,8 +1,15 @@
+import re
+import sys
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from maklink import startup
-from maklink.waveform import MeasurementError
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import startup as bench  # noqa: E402
+from maklink import startup  # noqa: E402
+from maklink.waveform import MeasurementError  # noqa: E402
 
 STEP = 1e-12
 
@@ -79,3 +86,66 @@ def test_worst_in_both_orders():
     assert startup.worst({"a": None}) == (1, None)
     with pytest.raises(MeasurementError):
         startup.worst({})
+
+
+def test_mean_level_of_known_waveforms():
+    time = np.linspace(0.0, 4e-9, 4001)
+    ramp = 0.1 + 0.05e9 * time
+    assert startup.mean_level(time, ramp, 1e-9, 3e-9) == pytest.approx(0.2, abs=1e-9)
+    # a window that ends between samples is interpolated
+    assert startup.mean_level(time, ramp, 1.0005e-9, 2.0005e-9) == pytest.approx(0.175025, abs=1e-9)
+    square = np.where((time % 1e-9) < 0.25e-9, 0.44, 0.40)
+    assert startup.mean_level(time, square, 1e-9, 3e-9) == pytest.approx(0.41, abs=1e-4)
+
+
+def test_mean_level_refuses_a_window_outside_or_a_garbled_waveform():
+    time = np.linspace(0.0, 4e-9, 401)
+    value = np.full(time.size, 0.45)
+    with pytest.raises(MeasurementError):
+        startup.mean_level(time, value, 3e-9, 5e-9)
+    with pytest.raises(MeasurementError):
+        startup.mean_level(time, value, 2e-9, 1e-9)
+    value[200] = np.nan
+    with pytest.raises(MeasurementError):
+        startup.mean_level(time, value, 1e-9, 3e-9)
+
+
+# decks
+
+def held_nodes(text):
+    line = next(line for line in text.splitlines() if line.startswith(".ic "))
+    return {node: float(value) for node, value in re.findall(r"v\(([^)]+)\)=(\S+)", line)}
+
+
+def test_latched_state_holds_the_rings_in_phase_and_vring():
+    text = bench.latched_state(0.7)
+    held = held_nodes(text)
+    for stage in (1, 3):
+        assert held[f"xvco.a{stage}"] == held[f"xvco.b{stage}"] == 0
+    for stage in (2, 4):
+        assert held[f"xvco.a{stage}"] == held[f"xvco.b{stage}"] > 0.3
+    assert 0.35 < held["vring"] < 0.55
+    assert ".nodeset v(vring)=" in text and "v(xvreg.vref)=" in text
+
+
+def test_deck_carries_the_regulator_between_vctrl_and_the_ring(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* corner\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    text = bench.deck("ramp", "cells.spice", 1e-9, 1.1e-9, 0.0, 4.1e-9, 0.7, "", "3p")
+    assert "xvreg vdd 0 vctrl high start vring vreg" in text
+    assert "xvco vdd 0 vring band0 band1 band2 band3 out outb start vco" in text
+    assert "cw_vring vring 0 {3e-15*wire_scale}" in text
+    assert ".save v(out) v(vring)" in text
+    assert ".ic" not in text
+
+
+def test_ramp_cases_release_after_the_bias_wait_and_seed_the_regulator():
+    listed = {name: (seed, ramp, release) for name, seed, ramp, release, _, _ in bench.cases("ramps", 0.7)}
+    assert listed["ramp0p1_s1"] == (1, 0.1e-9, pytest.approx(64.1e-9))
+    assert listed["ramp1_s2"] == (2, 1e-9, pytest.approx(65e-9))
+    assert listed["ramp3_s1"] == (1, 3e-9, pytest.approx(67e-9))
+    assert len(listed) == 6
+    assert set(bench.MISMATCH_CELLS) == {"vco", "vreg"}
+    (latched,) = bench.cases("latched", 0.7)
+    assert latched[0] == "latched" and latched[3] == pytest.approx(0.6e-9)
