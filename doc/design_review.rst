@@ -257,7 +257,8 @@ Cases from the review of the loop at every corner
 
 A clean-clone run of the whole CI at 3e9c89f, a reading of every netlist and bench, and short
 runs outside the project found R12 to R17. Each was first shown by a run of the form below,
-then repaired, and shown again. The runs are ``signoff sim signoff/maklink.toml BENCH --corner
+then repaired, and shown again. R16 needed a block of its own, the ring supply regulator, and
+its repair was shown on 5c7d86c. The runs are ``signoff sim signoff/maklink.toml BENCH --corner
 X`` on schematic netlists with estimated wire loads unless a row says otherwise, and the
 revision of each is named.
 
@@ -318,7 +319,8 @@ revision of each is named.
        known crossover and margin.
    * - R14
      - Every pump run was at code 36, while the trim selects 35 to 51 and can select 24 to
-       63. The replica amplifier's currents grow with the code and its compensation does
+       63. With the ring supply regulator the trim selects 26 to 55 (model bench on
+       5c7d86c). The replica amplifier's currents grow with the code and its compensation does
        not. Scratch runs of the pump bench's new replica step deck (a 5 mV step of vctrl)
        on the netlist of be604eb, and the bench itself at tt, found the replica loop at
        code 24 overshooting by 22 to 30 % and still ringing at 100 ns at ss_hot and ff_hot,
@@ -329,7 +331,8 @@ revision of each is named.
        overshoot is then 4.5 to 18.8 % with settling in 9 to 61 ns, and at code 63 0 to
        20 % with settling in 4 to 48 ns (``pump``, a8bdb3b). The net charge holds ±5 ps at
        codes 24, 36 and 63 at every corner (−4.59 to +3.58 ps). Each corner's loop bench
-       is preset at the band and code that the model bench of c381db4 selected for its N.
+       is preset at the band and code that the model bench of c381db4 selected for its N,
+       and with the regulator at those of the model bench on 5c7d86c.
      - Exists: the pump bench runs the charge decks, the cp_en deck and the replica step at
        codes 24, 36 and 63 at every corner, and ``pump_net_charge`` judges all six net
        charges. Not covered: code 63 at ss_hot and 0.46 V, where the replica runs out of
@@ -357,14 +360,21 @@ revision of each is named.
        group at tt, ss_hot and ff_cold, the floor header gives 96 to 140 % of it, and the
        MOS capacitors and band drivers on vdd take 0.7 to 4.7 MHz/mV off.
      - high for a link PHY
-     - Measured and stated, not repaired. The VCO bench prints ``kvdd_mhz_per_mv`` at every
-       corner (7.63 to 11.0 in the whole run of b7e8b2a), the model bench the jitter from
-       1 mV rms of flat supply noise from 100 kHz to 125 MHz (9.1 to 14.1 ps rms) and the
-       supply noise that gives 1 ps rms (0.071 to 0.109 mV), and the datasheet states them. The regulated ring supply that
-       removes it must also carry the capacitors' plates and the band drivers, and its
-       requirements are in the supply noise notes.
-     - Exists: the figures at every corner. The regulator is not built, and the item stays
-       in the pending list.
+     - A regulator (vreg) puts the ring, its MOS capacitors' plates, the bank and the band
+       drivers on a rail, vring, that it regulates from vdd, and vctrl tunes vring through
+       a current into its feedback divider. The fault was shown by the signed-off run of
+       b7e8b2a, where ``kvdd_mhz_per_mv`` read 7.63 to 11.0 MHz/mV and the jitter from
+       1 mV rms of flat supply noise from 100 kHz to 125 MHz 9.1 to 14.1 ps rms. On
+       5c7d86c the VCO bench reads ``kvdd_mhz_per_mv`` 0.014 to 0.222 MHz/mV over the five
+       corners, now the larger of the static slope over vdd ±1 % and the slope after a 1 %
+       step, and the model bench gives ``supply_jitter_ps`` up to about 0.086 ps
+       (``signoff sim`` of vco and model at each corner on 5c7d86c).
+     - Exists: the rows ``supply_pushing``, ``supply_jitter`` and
+       ``regulator_phase_margin`` of this project at every corner (the supply bench reads
+       82.8 to 102.1° on 5c7d86c), and the planted fault
+       ``fault_rail_capacitor_no_zero``, which drops the rail capacitor's 3 Ω series
+       resistor. With it the supply bench read 39.8° at ss_cold against the row's 45°, and
+       50.3° at ff_cold (runs of the patched copy).
    * - R17
      - The model comparison started the model at the reference edge as it reached the PFD,
        with the DN charge since the feedback edge counted as already in vctrl. That holds

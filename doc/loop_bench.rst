@@ -67,10 +67,11 @@ The bench therefore uses the two runs that the specification allows in its place
 
 1. **Settling run.** The PFD, pump, filter and bias are transistors. The oscillator and the
    divider are behavioural. The VCO's frequency is a cubic in vctrl, fitted at this corner to
-   five short runs of the transistor VCO (with its divider and corrector as loads) from 80 mV
-   below to 80 mV above the preset, and the divider turns the integrated phase into an edge
-   every N cycles. The five fit runs share one deck. Each lasts 1.5 ns and gives the frequency
-   over an even number of periods after the first 0.4 ns. The settling run starts from power-up
+   five runs of the transistor VCO behind its regulator (with its divider and corrector as
+   loads) from 80 mV below to 80 mV above the preset, and the divider turns the integrated
+   phase into an edge every N cycles. The fit runs are held starts, each cut once it has
+   settled, and the oscillator follows vctrl through the regulator's measured response (see
+   "The ring supply regulator in the loop bench"). The settling run starts from power-up
    with vctrl and the top of C1 at the preset and lasts 400 to 500 ns (see "Presets"), of
    which the first 60 ns hold the pump off while its bias comes up. The time step is fine only
    around the edges, as described under "Time grid of the settling run" below.
@@ -214,7 +215,7 @@ would have caught at three corners, and the table near lock is within half a per
 
 The force-tap column is ``CornerModel.kvco`` of the ``corner_model.json`` that the model bench
 of the clean-clone CI run of c381db4 wrote, at each preset band and vctrl. The other two come
-from the runs under "Results".
+from the runs of c9e59dd under "Results".
 
 The model starts from a quiet instant 0.5 ns before the earlier edge of the step's pair. The
 reset pair's pulses have cleared about 3.5 ns before, the PFD is reset, and the bench hands
@@ -261,21 +262,120 @@ and C1 over each edge pair, taken between quiet instants, exceeds 100 µA times 
 and then runs 1.4 to 1.9 fC short while the offset is 120 to 140 ps. The model takes the
 pump's DC currents, so its ring slows later in the first cycles and its offset runs up to 50 ps
 further (failure note "Loop: model against a step with the feedback edge first"). Of the two
-CI cases with the feedback edge first, ff_hot meets the row and ss_cold misses it (see
-"Results"). With the replica amplifier's Miller zero resistor at 30 kΩ instead of 10 kΩ (``spice/cp.sp``
+CI cases with the feedback edge first, ff_hot met the row and ss_cold missed it in the runs of
+c9e59dd (see "Results"). With the replica amplifier's Miller zero resistor at 30 kΩ instead of 10 kΩ (``spice/cp.sp``
 of revision a8bdb3b on a scratch export of c9e59dd), which damps the ringing of the pump's
 replica loop, the same case gave 7.7 % (worst difference 11.5 ps).
+
+The ring supply regulator in the loop bench
+-------------------------------------------
+
+The ring runs on vring, which vreg regulates from vdd and vctrl tunes through a current into
+its feedback divider (loop model notes, section "The ring supply regulator"). Each of the five
+fit runs starts from an operating point with the ring held and vreg solved at that run's
+vctrl, so the cubic carries the regulator's static gain from vctrl to vring. The run at the
+preset also gives the rail, the ring's current and vreg's state there (``vring_mv``,
+``ring_current_ma``). From them the bench measures vreg at the preset as the model bench does
+at each lock point, with an AC run of vreg loaded by the ring, fitted as the DC gain, the
+reference filter's doublet and the rail's pole (``regulator_midband``, ``regulator_slow_us``,
+``regulator_pole_mhz`` and ``regulator_fit_error_pct``).
+
+The settling run's oscillator follows vctrl through that response. A behavioural node
+(``rfast``) follows vctrl through the pole, a second one (``rslow``) follows the first with
+the doublet's time constant, and the cubic reads m times the first plus 1 − m times the second,
+where m is the midband share. Above the doublet the oscillator therefore sees m times its
+static gain, as the transistor ring does, and at DC the whole of it.
+
+The slow state's time constant is 4 to 12 µs, far longer than the run, so its start decides
+where the loop settles. It starts at the lock point, the vctrl where the cubic runs at N × 250
+MHz (``lock_drive``, the root nearest the preset within 0.1 V), while vctrl, the top of C1 and
+the fast state start at the preset. The transistor run starts from the operating point at the
+settled vctrl, with vref settled as well, so the two runs then meet. With the slow state
+started at the preset, the tt run settled with vctrl at 384.0 mV, where the fast part alone
+brought the oscillator to 4.5 GHz. The transistor ring ran there at 4.483 to 4.49 GHz and
+``check_locked`` was 0 (failure note "Loop: the regulator's slow state between the two runs").
+Until the step, the bench places the feedback edges from the cubic's frequency at m times the
+preset plus 1 − m times the lock point, which is where the oscillator then runs. A settling run
+that loses its time step is run again at the 10 ps limit throughout.
+
+The settling run records both rail states, and the loop model carries the same fitted
+response. The model starts from vctrl, the top of C1 and the two rail states at the quiet
+instant before the step (see "Model comparison").
+
+The transistor run has the real vreg in ``pll_top``. Its operating point is solved with the
+ring held and vreg's nodes started by ``.nodeset``, and the pre-run tries the solver settings
+of the fit's runs first. The shunts of those settings move the ring through vreg's reference
+filter. At ss_hot a transistor run with 1 GΩ against the fit's 10 GΩ ran 0.3 % slow, and its
+offset grew from +18.8 to +70.9 ps over the four cycles (failure note "Model bench: ring runs
+behind the regulator").
 
 Presets
 -------
 
 Each corner's preset is the band and pump code that the band search and trim of the model
 bench selected for that corner's N, so the loop bench runs the part as the controller leaves it.
-The codes come from the model bench of the clean-clone CI run of revision c381db4
-(``signoff sim signoff/maklink.toml model --corner X``, figures ``band_nN`` and
-``icp_code_nN``). The preset vctrl sits below the lock vctrl, so the loop also pulls in, and
-the settling run lasts as long as the tail at that distance needs. The settling runs under
-"Results" ended 12 to 21 mV above the preset.
+With the ring on its regulator the codes come from ``signoff sim`` of model at each corner on
+5c7d86c (figures ``band_nN`` and ``icp_code_nN``), and the preset vctrl is that bench's lock
+vctrl less 10 mV, on a 5 mV grid, so the loop also pulls in (failure note "Loop: model against
+the settling run at ss_cold with the raised tuning gain"). The settling run lasts as long as
+the tail at that distance needs. The lock vctrl of the settling run comes from ``signoff sim``
+of loop at each corner on 5c7d86c. The model bench's lock vctrl at ff_cold and ff_hot and the
+loop bench at ss_hot are not in these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - N
+     - band
+     - icp code
+     - preset vctrl (V)
+     - lock vctrl, model bench (mV)
+     - lock vctrl, settling run (mV)
+     - settling run (ns)
+   * - tt
+     - 18
+     - 1
+     - 33
+     - 0.335
+     - 342.6
+     - 342.3
+     - 450
+   * - ss_cold
+     - 14
+     - 6
+     - 30
+     - 0.33
+     - 340.6
+     - 340.4
+     - 500
+   * - ss_hot
+     - 16
+     - 3
+     - 49
+     - 0.345
+     - 355.5
+     - not in these runs
+     - 500
+   * - ff_cold
+     - 16
+     - 5
+     - 27
+     - 0.35
+     - not in these runs
+     - 359.5
+     - 450
+   * - ff_hot
+     - 14
+     - 10
+     - 55
+     - 0.39
+     - not in these runs
+     - 397.1
+     - 400
+
+Before the regulator the codes came from the model bench of the clean-clone CI run of revision
+c381db4, and the settling runs of those presets ended 12 to 21 mV above the preset.
 
 .. list-table::
    :header-rows: 1
@@ -338,13 +438,80 @@ net charge at both ends of the window is held by the pump bench's own row
 Results
 -------
 
-The figures below come from ``signoff sim signoff/maklink.toml loop --corner X`` at each
-corner, on exports of revision c9e59dd (the bench of this note), two corners at a time beside
-other simulations. The static error, the tail and the UP and DN widths come from the settling
-run (schematic PFD, pump, filter and bias, behavioural VCO and divider). The check figures and
-the power come from the transistor run (whole loop on the schematic), ``model_error_pct`` from
-the model against the settling run, and the gains from short runs of the transistor VCO.
-Every figure uses estimated wire loads.
+With the ring on its regulator, ``signoff sim`` of loop at each corner on 5c7d86c gives the
+figures below. The static error comes from the settling run (schematic PFD, pump, filter and
+bias, with a behavioural VCO, divider and regulator response fitted to schematic runs), the
+transistor run's offsets and the power from the whole loop on the schematic, and
+``model_error_pct`` from the model against the settling run. Every figure uses estimated wire
+loads. The loop bench at ss_hot is not in these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - case
+     - locked
+     - phase_error_ps
+     - transistor run, first → last offset (ps)
+     - power_mw
+     - model_error_pct (worst difference)
+     - kvco_error_pct
+     - m, :math:`t_s`, pole
+   * - tt
+     - N = 18, +100 ps
+     - 1
+     - −1.91
+     - +17.2 → +0.4
+     - 2.52
+     - 3.51 (4.0 ps)
+     - 0.01
+     - 0.762, 6.63 µs, 901 MHz
+   * - ss_cold
+     - N = 14, −100 ps
+     - 1
+     - −1.50
+     - +15.5 → −0.6
+     - 1.79
+     - 17.39 (15.9 ps)
+     - 0.08
+     - 0.848, 8.52 µs, 1151 MHz
+   * - ff_cold
+     - N = 16, +100 ps
+     - 1
+     - −2.44
+     - +18.8 → −1.7
+     - 2.85
+     - 11.69 (13.5 ps)
+     - 0.07
+     - 0.822, 3.93 µs, 1122 MHz
+   * - ff_hot
+     - N = 14, −100 ps
+     - 1
+     - −0.04
+     - +20.9 → +1.2
+     - 4.25
+     - 3.89 (3.3 ps)
+     - 0.04
+     - 0.545, 5.89 µs, 509 MHz
+
+At these four corners the loop locks in both runs, with a static error of −2.44 to −0.04 ps.
+The power at tt is 2.52 mW, against 2.11 mW with the ring on vdd (whole run of b7e8b2a). The
+model agrees with the settling run within 3.51 to 17.39 %, and least well at ss_cold, where the
+feedback edge leads, with 2.6 points to the row's 20 %. The regulator's fitted form misses its
+AC run at 12.5 MHz by 0.39 to 1.66 %. With vreg's earlier tuning gain the ss_cold case ran at
+code 23 and read 24.8 and 30.3 % at two presets, and the same case with the code set to 36 read
+8.3 %, so the tuning was lowered until every trimmed code lies inside the pump's damped range
+(failure notes "Loop: model against the settling run at ss_cold with the raised tuning gain"
+and "Ring supply regulator: a tuning gain that put the trim below the pump's damped codes").
+
+The figures below predate the regulator. They come from
+``signoff sim signoff/maklink.toml loop --corner X`` at each corner, on exports of
+revision c9e59dd (the bench of this note), two corners at a time beside other simulations. The
+static error, the tail and the UP and DN widths come from the settling run (schematic PFD,
+pump, filter and bias, behavioural VCO and divider). The check figures and the power come from
+the transistor run (whole loop on the schematic), ``model_error_pct`` from the model against
+the settling run, and the gains from short runs of the transistor VCO. Every figure uses
+estimated wire loads.
 
 .. list-table::
    :header-rows: 1
@@ -468,6 +635,10 @@ The power at tt was 2.11 mW.
 
 CPU time
 --------
+
+On 5c7d86c, with the ring on its regulator, the bench's ``cpu_s`` was 7.1 to 8.0 minutes at
+tt, ss_cold, ff_cold and ff_hot (``signoff sim`` of loop at each corner). The rest of this
+section describes the bench of c9e59dd, before the regulator, whose fit runs had a fixed length.
 
 The bench took 15.4 to 17.2 CPU-minutes a corner in the clean-clone CI run of revision
 c381db4, about 80 of its 217. It now takes 8.9 to 10.8, 50 in all, with the corner model's VCO
@@ -604,18 +775,20 @@ Simulator settings
 ------------------
 
 The settling run uses the gear method with ``chgtol`` tightened to 1e-17. With trap and the
-default tolerance, ngspice lets the step grow to the 10 ps limit of the earlier bench into
-the PFD's femtofarad edges and then stops with "timestep too small", at a time that moves
-with any change to the deck. Trap with ``chgtol=1e-17`` still stopped once at ff_hot after 46 ns. The settling run has
-no ring, so gear's damping costs nothing there. The VCO fit and the transistor run keep trap.
-The settling run and the VCO fit start from power-up (``uic``). The operating point of the
-PFD latches and the bias loop alone did not converge at any corner once the PFD drivers were
-sized for the pump, and that of a ring is its metastable point, so the VCO fit kicks one ring
-node. The transistor run instead solves its operating point with the settled state held, as
-described above. The bench tries the solver settings of ``maklink.spice.SOLVER_OPTIONS`` in
-turn on the pre-run and keeps the first that solves it. Before the list below, the defaults
-solved it at tt, and ss_cold, ss_hot and ff_cold needed ``gmin=1e-10``, ``rshunt=1e9`` and
-``itl1=500``.
+default tolerance, ngspice lets the step grow to the 10 ps limit of the earlier bench into the
+PFD's femtofarad edges and then stops with "timestep too small", at a time that moves with any
+change to the deck. Trap with ``chgtol=1e-17`` still stopped once at ff_hot after 46 ns. The
+settling run has no ring, so gear's damping costs nothing there. The VCO fit and the transistor
+run keep trap. The settling run starts from power-up (``uic``). The operating point of the PFD
+latches and the bias loop alone did not converge at any corner once the PFD drivers were sized
+for the pump. The VCO fit starts each run from an operating point with the ring held, as the
+model bench does, because under ``uic`` vreg would come up from 0 V with its reference filter
+uncharged (see "The ring supply regulator in the loop bench"). The transistor run solves its
+operating point with the settled state held, as described above. On the pre-run the bench tries
+the fit's solver settings first, then those of ``maklink.fit.HELD_OPTIONS`` and
+``maklink.spice.SOLVER_OPTIONS`` in turn, and keeps the first that solves it. Before the list
+below, the defaults solved it at tt, and ss_cold, ss_hot and ff_cold needed ``gmin=1e-10``,
+``rshunt=1e9`` and ``itl1=500``.
 
 With the defaults, ngspice first runs dynamic gmin stepping and then true gmin stepping, and
 both fail on this deck before source stepping solves it. At tt that took 3351 Newton

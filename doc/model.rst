@@ -92,7 +92,7 @@ What the model takes from the bench
 -----------------------------------
 
 The model bench measures the blocks itself at its corner, through the netlist that signoff
-hands it, in eleven ngspice decks (one thread each, trap except where noted).
+hands it, in the ngspice decks below (one thread each, trap except where noted).
 
 .. list-table::
    :header-rows: 1
@@ -111,12 +111,16 @@ hands it, in eleven ngspice decks (one thread each, trap except where noted).
        holds the pump and bias at their state at rest (a deck of its own) and the PFD in
        reset, the run lasts 8 cycles with gear, and :math:`Q_0` is the mean of the last four
    * - VCO frequency of bands 0, 7 and 15 at the three taps
-     - one deck a band, the three taps by ``alter``; the VCO drives the divider, the duty
-       corrector with its buffer into 50 fF, and a kit inverter on cnt_clk; 1.5 ps steps, with
-       an even number of periods after 0.2 ns
+     - one held start a point of the ring behind its regulator; the VCO drives the divider, the
+       duty corrector with its buffer into 50 fF, and a kit inverter on cnt_clk; 1.5 ps steps,
+       cut once settled (section "The ring supply regulator")
    * - VCO gain of each N's band at its lock vctrl
-     - after the cold starts, one deck of the same circuit for each N, at the lock vctrl of the
-       force-tap table ±20 mV (``maklink.fit.lock_gain``)
+     - after the cold starts, held starts of the same circuit for each N, at the lock vctrl of
+       the force-tap table ±20 mV (``maklink.fit.lock_gain``)
+   * - regulator's response from vctrl to vring at each N's lock point
+     - vreg alone, loaded by the ring's mean current as a resistance and by the ring's
+       capacitance on vring (a deck of its own, ring held), AC from 10 Hz to 3 GHz
+       (``maklink.fit.measure_regulator``)
 
 The pump currents are interpolated linearly in vctrl and, as a current a unit, linearly in
 code. In a four-code run at tt the unit current of codes 36 and 52 lay within 1.2 % of the
@@ -209,15 +213,17 @@ the gain at lock. The two points then replace the band's row in a copy of the mo
 the ideal trim code and the jitter estimate read that copy. The bench writes it to
 ``near_lock_model.json`` beside ``corner_model.json``, which keeps the force-tap table.
 
-Each lock run stops 2.5 periods of the expected frequency (taken at 0.97 of it) after the kick
-and reads the second period. The first edge comes 0.14 to 0.34 of a period after the kick and
-the first period runs 2 to 7 % short, while the second is within 0.02 % of the fourth.
-Alternate periods differ by about 0.12 % with the divider's load and the second is the shorter
-one, so the frequency reads about 0.06 % high. That moves the lock vctrl by about 1 mV, and it
-does not move the gain, because every lock run reads the same parity. We leave out the centre
-point, since a quadratic through it and the outer two has the outer chord as its slope at
-vctrl. In the bench at tt the three lock decks took 76 s of CPU with three points a band,
-each run 3.5 periods long and read over its second and third periods, and 27 s as they run now.
+The lock runs now start held and run until they have settled (section "The ring supply
+regulator"). Before the regulator they were kicked. Each lock run then stopped 2.5 periods of
+the expected frequency (taken at 0.97 of it) after the kick and read the second period. The
+first edge came 0.14 to 0.34 of a period after the kick and the first period ran 2 to 7 %
+short, while the second was within 0.02 % of the fourth. Alternate periods differ by about
+0.12 % with the divider's load and the second was the shorter one, so the frequency read about
+0.06 % high. That moved the lock vctrl by about 1 mV, and it did not move the gain, because
+every lock run read the same parity. We leave out the centre point, since a quadratic through
+it and the outer two has the outer chord as its slope at vctrl. In the bench at tt the three
+lock decks took 76 s of CPU with three points a band, each run 3.5 periods long and read over
+its second and third periods, and 27 s with the kicked runs above.
 
 The bench prints these figures for each N (``nN`` is n14, n16 or n18).
 
@@ -241,6 +247,222 @@ The bench prints these figures for each N (``nN`` is n14, n16 or n18).
    * - ``lock_gain_cpu_s``
      - CPU of the three lock decks
 
+The ring supply regulator
+-------------------------
+
+The ring, its MOS capacitors' plates, the bank and the band drivers sit on vring, which vreg
+regulates from vdd, and vctrl tunes vring through a current injected into vreg's feedback
+divider. Every ring run of the bench carries vreg, and each run solves vreg's operating point
+at its own vctrl, so the band table and the gain at lock are static. They hold the regulator's
+whole DC gain from vctrl to vring.
+
+The loop does not see all of that gain at its crossover. vreg's PTAT reference runs from vring
+behind a 1 MΩ and 5 pF filter, so below the filter's corner vring feeds its own reference and
+the gain from vctrl to vring rises (failure note "Ring supply regulator: vring feeds its own
+reference"). The response has a doublet, whose slow state has a time constant of 4 to 12 µs,
+below a single pole of the rail at 0.5 to 1.2 GHz. Above the doublet the ring sees only a share
+m of its static gain (table below). In an earlier run with the static slope at the crossover,
+the model's loop at tt crossed near 15.9 MHz, above the row's 15.625 MHz, which is not the loop
+that the ring sees (failure note "Loop model: the regulator's gain at the crossover").
+
+After the first cold starts the bench therefore measures vreg at each case's lock point
+(``maklink.fit.measure_regulator``). vreg runs alone, loaded by the ring's mean current there
+as a resistance and by the capacitance that the ring puts on vring, which a deck of its own
+reads at 10 MHz with the ring's eight nodes held in the latched state. An AC run from 10 Hz to
+3 GHz gives the transfer from vctrl to vring, and ``maklink.fit.regulator_fit`` fits it as
+
+.. math::
+
+   H(s) = H_0 \, \frac{m + (1 - m)/(1 + s t_s)}{1 + s t_p}.
+
+:math:`H_0` is the DC gain. The pole and the midband gain :math:`H_0 m` come from a
+least-squares fit of the complex response from a quarter to eight times 12.5 MHz, and
+:math:`t_s` from where the gain passes the geometric mean of :math:`H_0` and :math:`H_0 m`. The
+doublet's tail still reaches into that band, so the pole is fitted again with the doublet taken
+out until both stop moving. ``regulator_fit_error_nN_pct`` and ``regulator_fit_phase_nN_deg``
+give the fitted form against the run at 12.5 MHz.
+
+vreg alone can settle at a second operating point away from regulation (vring near 160 mV at
+tt). Its operating point is therefore started by ``.nodeset`` from vreg's nodes in the last
+settled ring run, and a run whose rail lies more than 50 mV from the ring run's, or that passes
+less than 0.02 of vctrl, counts as failed, and the next solver settings are tried.
+
+The model uses the fit in two places.
+
+* The sampled loop takes m times the static gain at lock, and the rail's pole
+  (``kvco_loop_nN_ghz_per_v`` beside ``kvco_nN_ghz_per_v``). The doublet's own phase at
+  12.5 MHz, under half a degree, is left out.
+* The time-domain plant gains two states, the rail's fast state, which follows vctrl through
+  the pole, and the doublet's slow state, which follows the fast one. The ring runs at the band
+  table's frequency at m times the fast state plus 1 − m times the slow one, so at DC it has
+  the whole static gain. Both start settled at vctrl. The bench runs the cold starts a second
+  time on this plant, so that the trim counts see the doublet as the controller would, and a
+  case whose band moves is measured again in its new band.
+
+Held starts
+^^^^^^^^^^^
+
+Every ring run starts from an operating point with the ring held (a1 low, b1 high) and vreg
+running, and is cut once three double periods in a row agree within 0.01 % (0.05 % for the
+bank). A start under ``uic`` brings vreg up from 0 V with its reference filter uncharged. The
+held operating point needs KLU, gmin stepping and a shunt from every node, and a shunt's
+current through the filter's 1 MΩ moves vref and with it vring. The settings therefore start
+with 10 GΩ (``maklink.fit.HELD_OPTIONS``), the points of one gain share one set, and vreg's
+state in the last settled run starts the next operating points (failure note "Model bench:
+ring runs behind the regulator").
+
+Results with the regulator
+^^^^^^^^^^^^^^^^^^^^^^^^^^
+
+The figures below come from ``signoff sim`` of model at each corner on 5c7d86c (model, fitted
+to schematic block runs with estimated wire loads). The gains are in GHz/V. The model bench's figures at ff_cold
+and ff_hot are not in these runs, apart from their trimmed codes, 26 and 27 at ff_cold and 55
+at ff_hot.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - N
+     - band
+     - code
+     - m
+     - :math:`t_s` (µs)
+     - pole (MHz)
+     - fit error at 12.5 MHz
+     - static gain at lock
+     - gain the loop sees
+     - bandwidth (MHz)
+     - margin (°)
+     - lock (µs)
+   * - tt
+     - 14
+     - 7
+     - 33
+     - 0.760
+     - 6.64
+     - 912
+     - 0.99 %
+     - −3.03
+     - −2.31
+     - 12.24
+     - 68.3
+     - 2.266
+   * -
+     - 16
+     - 3
+     - 33
+     - 0.748
+     - 6.74
+     - 915
+     - 1.04 %
+     - −3.58
+     - −2.68
+     - 12.53
+     - 68.2
+     - 2.106
+   * -
+     - 18
+     - 1
+     - 33
+     - 0.759
+     - 6.65
+     - 900
+     - 0.99 %
+     - −3.92
+     - −2.97
+     - 12.29
+     - 68.3
+     - 2.266
+   * - ss_cold
+     - 14
+     - 6
+     - 30
+     - 0.846
+     - 8.53
+     - 1185
+     - 0.74 %
+     - −3.17
+     - −2.68
+     - 11.98
+     - 68.1
+     - 2.266
+   * -
+     - 16
+     - 3
+     - 30
+     - 0.848
+     - 8.52
+     - 1137
+     - 0.76 %
+     - −3.58
+     - −3.04
+     - 11.84
+     - 68.2
+     - 2.258
+   * -
+     - 18
+     - 0
+     - 30
+     - 0.845
+     - 8.54
+     - 1185
+     - 0.73 %
+     - −4.13
+     - −3.49
+     - 12.12
+     - 68.0
+     - 2.266
+   * - ss_hot
+     - 14
+     - 6
+     - 49
+     - 0.612
+     - 11.80
+     - 539
+     - 2.87 %
+     - −2.76
+     - −1.69
+     - 11.88
+     - 67.8
+     - 2.266
+   * -
+     - 16
+     - 3
+     - 49
+     - 0.618
+     - 11.68
+     - 539
+     - 2.79 %
+     - −3.16
+     - −1.96
+     - 12.00
+     - 67.7
+     - 2.258
+   * -
+     - 18
+     - 1
+     - 49
+     - 0.639
+     - 11.31
+     - 560
+     - 2.56 %
+     - −3.57
+     - −2.28
+     - 12.21
+     - 67.6
+     - 2.266
+
+The bandwidth lies between 11.84 and 12.53 MHz and the margin between 67.6° and 68.3°, and
+every cold start locks in 2.106 to 2.266 µs. The fitted form misses the AC run at 12.5 MHz by
+at most 2.87 % and 1.64° (ss_hot). The ideal trim constant over these nine cases runs from 286
+to 305, so A = 285 leaves the codes a little low and the bandwidths at or just under 12.5 MHz.
+Over the five corners the trimmed codes spread from 26 (ff_cold) to 55 (ff_hot), because the
+ring's frequency moves about 2.4 times as fast with vring at the cold corners as at the hot
+ones. With vreg's earlier tuning gain they went down to 21 (failure notes "Ring supply
+regulator: a tuning gain that put the trim below the pump's damped codes" and "Loop model: trim
+code past 63 at ff_hot with the regulator's doublet").
+
 Results
 -------
 
@@ -248,7 +470,9 @@ These figures come from the model, fitted to schematic block runs and to the loc
 ``MAKLINK_WORKERS=1 signoff sim signoff/maklink.toml model --corner X`` at revision 278e0d3,
 one corner at a time. The figures before the change (force-tap gain) come from the model bench
 of the clean-clone CI run of revision c381db4. The band, code and :math:`|\Delta_{count}|` are
-the same in both, because the cold start did not change.
+the same in both, because the cold start did not change. Both revisions predate the ring supply
+regulator, so neither describes the regulated ring, whose figures are in section "The ring
+supply regulator".
 
 .. list-table::
    :header-rows: 1
@@ -463,11 +687,11 @@ the same in both, because the cold start did not change.
      - 249
 
 
-The bandwidth now spreads from 12.38 to 14.26 MHz and the margin from 66.0° to 68.5°, inside
-the specification's 9.375 to 15.625 MHz and 55° at every corner and N. The force-tap slope was
-low at lock in 14 of the 15 cases, by up to 8.6 % (ff_cold), so the bandwidth moves up by up to
-1.17 MHz. The one exception is ss_hot at N = 18, which locks in band 0 at 392 mV, where the
-tap slope was 1.1 % high. Every cold start locks in 2.106 to 2.266 µs, as before.
+In those runs the bandwidth spreads from 12.38 to 14.26 MHz and the margin from 66.0° to 68.5°,
+inside the specification's 9.375 to 15.625 MHz and 55° at every corner and N. The force-tap
+slope was low at lock in 14 of the 15 cases, by up to 8.6 % (ff_cold), so the bandwidth moves
+up by up to 1.17 MHz. The one exception is ss_hot at N = 18, which locks in band 0 at 392 mV,
+where the tap slope was 1.1 % high. Every cold start locks in 2.106 to 2.266 µs, as before.
 
 The three lock decks took 25.2 (ss_hot) to 38.3 (ff_cold) s of CPU a corner
 (``lock_gain_cpu_s``), and the whole bench 276 (ss_hot) to 360 (ff_cold) s by its ``cpu_s``,
@@ -527,3 +751,7 @@ runs for as many reference cycles as the settling run has, and
 over all those edges. For the 100 ps step this means 20 ps anywhere in the response fails
 the row. :math:`Q_0` is left at zero in the comparison, because the DC deck does not give it,
 so the transistor loop's static error (a few ps) counts against the model.
+
+With the regulator, the model carries the response that the loop bench measured at its preset,
+and its two rail states start from the settling run's at the quiet instant (loop bench notes,
+section "The ring supply regulator in the loop bench").

@@ -74,7 +74,7 @@ HELD_OPTIONS = ["klu gmin=1e-10 rshunt=1e10 itl1=500", "klu gmin=1e-10 rshunt=1e
 REGULATOR_SWEEP = (10, 1e3, 3e9)
 # The operating point of vreg alone failed with the defaults at ss_cold, ss_hot, ff_cold and
 # ff_hot, and 1 GOhm shunts solved it at ff_cold. In an AC run the shunts only load the
-# reference filter's node, 10^4 times above its 100 kOhm.
+# reference filter's node, 1000 times above its 1 MOhm.
 SMALL_OPTIONS = ["", "klu gmin=1e-10 rshunt=1e9 itl1=500", "gmin=1e-10 rshunt=1e9",
                  "klu gmin=1e-10 rshunt=1e10 itl1=500", "gminsteps=0"]
 # The single pole is fitted from a quarter to eight times the loop's crossover, above the

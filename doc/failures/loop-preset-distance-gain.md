@@ -24,3 +24,8 @@ Not fixed in the loop bench. A tuning gain that keeps the trimmed codes inside t
 range at every corner, or a pump damped down to code 21, would remove it. The presets now sit 7.5
 to 12.5 mV below the lock point (the lock point less 10 mV, on a 5 mV grid), which keeps the
 pull-in near the 20 to 50 MHz of the earlier presets.
+
+Outcome: the tuning gain was lowered (1150 Ohm and 2.3 kOhm), so that the trimmed codes run from
+26 to 55, and the ss_cold case at N = 14, now at band 6 and code 30, read `model_error_pct`
+17.39 % (`signoff sim` of loop at ss_cold on 5c7d86c). The tries are in the failure note "Ring
+supply regulator: a tuning gain that put the trim below the pump's damped codes".

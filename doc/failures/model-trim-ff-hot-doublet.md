@@ -26,3 +26,8 @@ at ff_hot trimmed to codes 49 and 50 (counts 80 to 104, share 0.49 to 0.51), cro
 to 12.66 MHz with 65.2 to 65.4 degrees, and locked in 2.114 to 2.266 us. The codes over the
 corners now run from 21 (ff_cold) to 50 (ff_hot), because the doublet's share moves from 0.49
 to 0.85 with the corner while the controller's count follows it.
+
+Outcome: that tuning gain put the cold corners' codes below 24, so it was lowered to 1150 Ohm
+and 2.3 kOhm. The trim then selects 26 to 55 over the corners, with 55 at ff_hot (model bench
+on 5c7d86c, failure note "Ring supply regulator: a tuning gain that put the trim below the
+pump's damped codes").
