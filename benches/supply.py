@@ -578,6 +578,20 @@ def guarded(missing, key, work):
         return None
 
 
+def load_table(path, column, results, grid_key, value_key, scale, digits):
+    """PATH as a CSV of the light and heavy loads' VALUE_KEY times SCALE against frequency, or
+    False where the two runs have different frequency grids."""
+    grids = [results[load][grid_key] for load in ("light", "heavy")]
+    if grids[0].shape != grids[1].shape or not np.allclose(grids[0], grids[1]):
+        return False
+    with open(path, "w") as table:
+        table.write("frequency_hz," + ",".join(column.format(load) for load in ("light", "heavy")) + "\n")
+        for index, hz in enumerate(grids[0]):
+            values = ",".join(f"{results[load][value_key][index] * scale:.{digits}}" for load in ("light", "heavy"))
+            table.write(f"{hz:.6e},{values}\n")
+    return True
+
+
 def main():
     corner = spice.corner()
     vdd = corner["vdd"]
@@ -652,14 +666,8 @@ def main():
         spice.figure(f"rejection_{label}_worst_mhz", where / 1e6)
     if len(results) == 2:
         spice.figure("regulator_rejection_db", min(result["worst"] for result in results.values()))
-        grids = [result["frequencies"] for result in results.values()]
-        if grids[0].shape == grids[1].shape and np.allclose(grids[0], grids[1]):
-            with open(folder / "supply_rejection.csv", "w") as table:
-                table.write("frequency_hz,rejection_light_db,rejection_heavy_db\n")
-                for index, hz in enumerate(grids[0]):
-                    table.write(f"{hz:.6e},{results['light']['rejection'][index]:.3f},"
-                                f"{results['heavy']['rejection'][index]:.3f}\n")
-        else:
+        if not load_table(folder / "supply_rejection.csv", "rejection_{}_db", results, "frequencies",
+                          "rejection", 1, "3f"):
             missing["supply_rejection.csv"] = "the two loads' AC runs have different grids"
 
     # loop
@@ -712,14 +720,8 @@ def main():
             spice.figure(f"noise_{label}_{name}_nv", regulator.value_at(frequencies, density, hz) * 1e9)
     if len(noise) == 2:
         spice.figure("regulator_noise_uv", max(noise.values()) * 1e6)
-        grids = [result["noise_frequencies"] for result in results.values()]
-        if grids[0].shape == grids[1].shape and np.allclose(grids[0], grids[1]):
-            with open(folder / "regulator_noise.csv", "w") as table:
-                table.write("frequency_hz,noise_light_nv_per_rthz,noise_heavy_nv_per_rthz\n")
-                for index, hz in enumerate(grids[0]):
-                    table.write(f"{hz:.6e},{results['light']['noise'][index] * 1e9:.4f},"
-                                f"{results['heavy']['noise'][index] * 1e9:.4f}\n")
-        else:
+        if not load_table(folder / "regulator_noise.csv", "noise_{}_nv_per_rthz", results, "noise_frequencies",
+                          "noise", 1e9, "4f"):
             missing["regulator_noise.csv"] = "the two loads' noise runs have different grids"
 
     # regulator current

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from maklink import spice, waveform
+from maklink import regulator, spice, waveform
 from maklink.model import (BANDS, DIVIDE, TAPS, CornerModel, ModelError, Plant, loop_figures, ideal_code,
                            phase_step_response)
 
@@ -403,26 +403,11 @@ def regulator_nodes():
     if netlist not in _regulator_nodes:
         if not Path(netlist).is_file():
             raise spice.SimulationError(f"missing netlist {netlist!r}")
-        lines, inside, ports, nodes = [], False, set(), set()
-        for line in Path(netlist).read_text().lower().splitlines():
-            if line.startswith("+") and lines:
-                lines[-1] += " " + line[1:]
-            else:
-                lines.append(line)
-        for words in (line.split() for line in lines):
-            if not words:
-                continue
-            if words[0] == ".subckt" and words[1] == "vreg":
-                inside, ports = True, set(words[2:])
-            elif inside and words[0] == ".ends":
-                break
-            elif inside and words[0][0] == "n":
-                nodes.update(words[1:5])
-            elif inside and words[0][0] in "rc":
-                nodes.update(words[1:3])
-        if not inside:
-            raise spice.SimulationError(f"no subcircuit vreg in {netlist}")
-        _regulator_nodes[netlist] = sorted(nodes - ports - {"0"})
+        try:
+            nets = regulator.internal_nets(Path(netlist).read_text().lower())
+        except waveform.MeasurementError as error:
+            raise spice.SimulationError(f"{netlist}: {error}") from None
+        _regulator_nodes[netlist] = sorted(set(nets) - {"0"})
     return _regulator_nodes[netlist]
 
 

@@ -25,7 +25,7 @@ GROUPS = {
     "pass": ("vreg", r"npass"),
     "amplifier": ("vreg", r"nload(diode|mirror)"),
     "tuning": ("vreg", r"ntunen(diode|mirror|cas)|ncasdiode"),
-    "startup": ("vreg", r"rdetect|ndetinv[pn]|nstartinv[pn]|[cr]poweron|nenp|npassoff"),
+    "startup": ("vreg", r"rdetect|[cr]poweron|nenp|npassoff"),
     "output": ("vco", r"n[ab]\d_(tail|minus|plus|diode|sink|b1p|b1n|b2p|b2n)"),
     "start": ("vco", r"nstart_\w+"),
 }

@@ -281,7 +281,12 @@ def break_loop(netlist, cell="vreg", net="gate"):
 
 def internal_nets(netlist, cell="vreg"):
     """The nets of subckt CELL that are not its ports, in the order they first appear."""
-    lines = netlist.splitlines()
+    lines = []
+    for line in netlist.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
     starts = [index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\s", line, re.IGNORECASE)]
     if len(starts) != 1:
         raise MeasurementError(f"the netlist has {len(starts)} subckts {cell}, not one")
