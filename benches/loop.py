@@ -374,6 +374,15 @@ xfbdrv 0 vddb fbn fb INVx1_ASAP7_75t_R
 {transient(stop, FINE_STEP if fine else SETTLE_STEP, record, probes, method='gear', options='chgtol=1e-17 rshunt=1e11', after=samples(state, sample))}"""
 
 
+def lost_step(line):
+    """ngspice's line on a lost time step, told without its own wording, which signoff reads as
+    a failed run: where the step was lost and on which node."""
+    time = re.search(r"\btime = ([-+0-9.eE]+)", line)
+    node = re.search(r'node "([^"]+)"', line)
+    where = f" at {float(time.group(1)) * 1e9:.3f} ns" if time else ""
+    return f"time step lost{where}" + (f" on {node.group(1)}" if node else "")
+
+
 def samples(nodes, time):
     """Control lines that measure each of NODES at TIME, as state0, state1 and so on."""
     return "".join(f"meas tran state{index} find v({node}) at={time:.6e}\n" for index, node in enumerate(nodes))
@@ -429,7 +438,7 @@ def settle(folder, preset, fit, regulator, vdd, stop):
         lost = [line for line in text.splitlines() if "timestep too small" in line.lower()]
         if not lost:
             raise
-        print(f"settling run: {lost[0].strip()}, run again at a {FINE_STEP} step limit throughout")
+        print(f"settling run: {lost_step(lost[0])}, run again at a {FINE_STEP} step limit throughout")
         result, series, _ = settle_run(folder, preset, fit, regulator, vdd, stop, fine=True)
         return result, series
     if strays.size:
@@ -594,7 +603,7 @@ def transistor_check(folder, preset, vdd, state, offset, first=None):
                 if "timestep too small" in line.lower()]
         if not lost:
             raise
-        print(f"transistor run: {lost[0].strip()}, run again at a {CHECK_FINE_STEP} step limit")
+        print(f"transistor run: {lost_step(lost[0])}, run again at a {CHECK_FINE_STEP} step limit")
         analysis = transient(stop, CHECK_FINE_STEP, record, probes, start="", options=options)
         spice.run("loop_check_fine", top_deck(preset, first_edge, state, analysis), folder)
     time, columns = spice.read_wrdata(folder / record, probes)

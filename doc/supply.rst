@@ -71,18 +71,20 @@ regulator: rail settling and operating points").
 Reference and tuning
 ^^^^^^^^^^^^^^^^^^^^
 
-A beta-multiplier core (a 64-fin diode against a 512-fin device over 875 Ω, 80 µA) and a
-reference branch (256-fin PMOS into 469 Ω and a 256-fin NMOS diode, 176 µA) give about 0.27 V at
-tt with +0.14 mV/K, so vring rises with temperature and takes out part of the ring's slowdown.
-The devices are that wide for matching. With a sixteenth of the width and current, vring moved
-by 39.7 mV rms over eight mismatch seeds, and at this size by 10.1 mV rms (failure note "Ring
-supply regulator: vring's spread from mismatch", scratch operating points at tt). Both run
+A beta-multiplier core (a 4-fin diode against a 32-fin device of eight units over 14 kΩ, 5 µA)
+and a reference branch (16-fin PMOS into 7.5 kΩ and a 16-fin NMOS diode, 11 µA) give about
+0.27 V at tt with +0.14 mV/K, so vring rises with temperature and takes out part of the ring's
+slowdown. These small weak-inversion devices leave vring with 39.7 mV rms of spread over eight
+mismatch seeds at tt, 15 to 20 % of the ring's frequency. Sixteen times the width and current
+brought it to 10.1 mV rms in scratch operating points, but the ring benches' operating points
+then failed at the slow corners, and that sizing is not in the netlist (failure note "Ring supply
+regulator: vring's spread from mismatch", pending item ``case_vco_range_regulator_mismatch``). Both run
 from vring, so their own line sensitivity only sees what the loop leaves on the rail (failure
 note "Ring supply regulator: the reference followed vdd"). The reference reaches the pair through
 1 MΩ and 5 pF (32 kHz), which keeps its own noise off the rail. Below that corner vring feeds
 back into its own reference, and the gain from vctrl to vring rises by 1.3 to 1.8 times (failure
-note "Ring supply regulator: vring feeds its own reference"). A copy of the reference branch
-(160 fins) charges the filter while start is high or after a supply ramp (start-up notes, section
+note "Ring supply regulator: vring feeds its own reference"). A tenfold copy of the reference
+branch charges the filter while start is high or after a supply ramp (start-up notes, section
 "Start-up of the ring supply").
 
 The divider from vring is 362, 209 and 341 Ω, with the pair's feedback input between the upper

@@ -10,11 +10,11 @@ Nenp enb en vdd vdd pmos_rvt nfin=1 l=20n $ 1 fin: static
 * The core runs from vring, so its own line sensitivity only sees what the loop leaves on the rail.
 * It also makes vring feed its own reference below the filter's corner, where the tuning gain
 * rises to 1.3 to 1.8 times the gain that the loop and the controller's count see.
-Ncore1 coren coren vss vss nmos_slvt nfin=64 l=40n $ 64 fins: about 1.3 uA a fin keeps it in weak inversion, and the core's area holds vring's spread from mismatch to about 10 mV rms
-Ncore2 corep coren cores vss nmos_slvt nfin=512 l=40n $ 512 fins: eight times Ncore1, n Ut ln 8 across the resistor
-rcore cores vss {875*res_scale}
-Ncoremp corep corep vring vring pmos_slvt nfin=128 l=40n $ 128 fins: 80 uA with the drain 0.1 V over the resistor at vring 0.40 V
-Ncoremn coren corep vring vring pmos_slvt nfin=128 l=40n $ 128 fins: as the diode side
+Ncore1 coren coren vss vss nmos_slvt nfin=4 l=40n $ 4 fins: unit, about 1.3 uA a fin keeps it in weak inversion
+Ncore2 corep coren cores vss nmos_slvt nfin=32 l=40n $ 32 fins: eight units, n Ut ln 8 across the resistor
+rcore cores vss {14e3*res_scale}
+Ncoremp corep corep vring vring pmos_slvt nfin=8 l=40n $ 8 fins: 5 uA with the drain 0.1 V over the resistor at vring 0.40 V
+Ncoremn coren corep vring vring pmos_slvt nfin=8 l=40n $ 8 fins: as the diode side
 Ncoreoff coren enb vss vss nmos_lvt nfin=1 l=20n $ 1 fin: holds the core in its zero state when disabled
 
 * start-up
@@ -23,7 +23,7 @@ Ncoreoff coren enb vss vss nmos_lvt nfin=1 l=20n $ 1 fin: holds the core in its 
 * detect only falls below the pull-down's threshold once the core carries half its current, so a
 * rail too low for the core can't hold.
 rdetect vdd detect {100e3*res_scale}
-Ndetect detect coren vss vss nmos_slvt nfin=8 l=40n $ 8 fins: 10 uA at the core's density, against 7 uA from the resistor
+Ndetect detect coren vss vss nmos_slvt nfin=8 l=40n $ 8 fins: two core units, 10 uA against 7 uA from the resistor
 Nkick vring detect coren vss nmos_lvt nfin=1 l=20n $ 1 fin: only has to leave the zero state
 Nstartup gate detect startup_mid vss nmos_rvt nfin=300 l=20n $ 300 fins: outpulls the amplifier's 1.35 mA mirror at the first ramp, rvt to keep its leakage off the gate
 Nstartup_en startup_mid en vss vss nmos_slvt nfin=200 l=20n $ 200 fins: series with the pull-down
@@ -31,18 +31,18 @@ Nstartup_en startup_mid en vss vss nmos_slvt nfin=200 l=20n $ 200 fins: series w
 * reference
 * Diode plus a PTAT drop, about 0.27 V at tt with +0.14 mV/K, so vring rises with temperature
 * and takes out part of the ring's own slowdown.
-Nrefsrc refraw corep vring vring pmos_slvt nfin=256 l=40n $ 256 fins: twice the core's mirror, 176 uA, sized for matching
-rref refraw refdiode {469*res_scale}
-Nrefdiode refdiode refdiode vss vss nmos_slvt nfin=256 l=40n $ 256 fins: 0.7 uA a fin, near -0.3 mV/K with the PTAT current
+Nrefsrc refraw corep vring vring pmos_slvt nfin=16 l=40n $ 16 fins: two core units, 11 uA
+rref refraw refdiode {7.5e3*res_scale}
+Nrefdiode refdiode refdiode vss vss nmos_slvt nfin=16 l=40n $ 16 fins: 0.7 uA a fin, near -0.3 mV/K with the PTAT current
 * The filter (32 kHz) takes the reference's own noise off vring. It would take 5 us to charge
-* through its resistor, so a copy of the branch charges it through a switch while start is high
-* or after a supply ramp (about 200 ns through the capacitor from vdd). The copy keeps that
-* current out of the branch that the filter settles to.
+* through its resistor, and the reference branch's 11 uA alone would take 120 ns while the
+* amplifier pulls vring down to a starved core, so a tenfold copy of the branch charges it while
+* start is high or after a supply ramp (about 200 ns through the capacitor from vdd).
 rfilter refraw vref {1e6*res_scale}
 cfilter vref vss {5e-12*cap_scale}
-Ncopysrc refcopy corep vring vring pmos_slvt nfin=160 l=40n $ 160 fins: 110 uA at the branch's density
+Ncopysrc refcopy corep vring vring pmos_slvt nfin=160 l=40n $ 160 fins: ten branch units, 110 uA
 rcopy refcopy copydiode {750*res_scale}
-Ncopydiode copydiode copydiode vss vss nmos_slvt nfin=160 l=40n $ 160 fins: the branch diode's density
+Ncopydiode copydiode copydiode vss vss nmos_slvt nfin=160 l=40n $ 160 fins: ten branch diodes
 Nchargestart refcopy start vref vss nmos_slvt nfin=16 l=20n $ 16 fins: 5 pF in about 15 ns
 cpoweron vdd poweron {200e-15*cap_scale}
 rpoweron poweron vss {1e6*res_scale}
@@ -50,13 +50,13 @@ Nchargepoweron refcopy poweron vref vss nmos_slvt nfin=16 l=20n $ 16 fins: as th
 
 * cascode bias of the tuning mirror, referred to vdd
 Ncasdiode cascp cascp vdd vdd pmos_lvt nfin=2 l=40n $ 2 fins: vdd less 0.36 V at 5 uA
-Ncassink cascp coren vss vss nmos_slvt nfin=4 l=40n $ 4 fins: 5 uA at the core's density
+Ncassink cascp coren vss vss nmos_slvt nfin=4 l=40n $ 4 fins: copy of the core
 
 * error amplifier
 * The load diode is a 3:8 copy of the pass device at the same current density, so a balanced
 * pair sets about the ring's current, and the gate tracks vdd through the diodes. The pair and
 * the divider run at low impedance, because their noise reaches vring at 19 MHz/mV.
-Ntail tail coren tail_en vss nmos_slvt nfin=1000 l=40n $ 1000 fins: 1.35 mA at the core's density, for the pair's noise
+Ntail tail coren tail_en vss nmos_slvt nfin=1000 l=40n $ 1000 fins: 250 core units, 1.35 mA, for the pair's noise
 Ntail_en tail_en en vss vss nmos_slvt nfin=1000 l=20n $ 1000 fins: 10 mV at full tail current
 Ninref casref vref tail vss nmos_slvt nfin=640 l=20n $ 640 fins: gm near 20 mS, 1.4 nV/sqrt(Hz) each, tail 0.1 V above ground
 Ninfb casfb feedback tail vss nmos_slvt nfin=640 l=20n $ 640 fins: matches the reference side

@@ -208,3 +208,10 @@ def test_settling_run_that_loses_its_step_runs_again_fine(monkeypatch, tmp_path)
     monkeypatch.setattr(loop, "settle_run", broken)
     with pytest.raises(loop.spice.SimulationError):
         loop.settle(tmp_path, CASES[0], FIT, REGULATOR, 0.7, STOP)
+
+
+def test_lost_step_keeps_time_and_node_without_ngspice_wording():
+    line = 'doAnalyses: TRAN:  Timestep too small; time = 6.37319e-09, timestep = 2.5e-24: trouble with node "xcount.n_m0_d"'
+    assert loop.lost_step(line) == "time step lost at 6.373 ns on xcount.n_m0_d"
+    assert "Timestep too small" not in loop.lost_step(line)
+    assert loop.lost_step("no detail") == "time step lost"

@@ -20,9 +20,17 @@ bench's threshold spread of 10 mV over the square root of the fins on every vreg
 The current densities and so the levels stay where they were, and every mirror that copies
 coren or corep keeps its current. The core and branch then draw 80 and 176 uA from vring.
 
-Fix: 16 times (Ncore1 64 fins, Ncore2 512, the PMOS mirror 128, the branch 256, 875 Ohm and
-469 Ohm). 32 times would add another 0.25 mA from vring for 3 mV less spread.
+We tried 16 times (Ncore1 64 fins, Ncore2 512, the PMOS mirror 128, the branch 256, 875 Ohm and
+469 Ohm). In the clean-clone CI of 21768f3 the operating points of the ring behind that vreg then
+failed under every solver setting in the VCO bench at ss_cold (band 3 at 0.5 V), the model bench
+at ss_hot (band 7) and the loop bench's fit at ss_hot, where the same benches on 5c7d86c had
+solved, and the DCC bench's VCO case at ff_cold ran 7.5 % off its 4.5 GHz point. The start-up
+bench at tt with that sizing held vring at 410 to 416 mV at the release for the two seeds. Which
+guess or solver setting those operating points need is not known yet, so the core and branch are
+back at their first sizes.
 
-Open: 10 mV rms of vring is about 4 to 5 % of the ring's frequency, and three times that is as
-much as the top edge's margin over 4.5 GHz at ss_hot. No bench runs the VCO's range with vreg's
-mismatch, so that case stays on the pending list (`case_vco_range_regulator_mismatch`).
+Open: 40 mV rms of vring is about 20 % of the ring's frequency (band 0 at tt moves by about
+25 GHz/V of vring in the VCO bench's table), well past the top edge's margin
+over 4.5 GHz at ss_hot. No bench runs the VCO's range or the band search with vreg's mismatch, so
+that case stays on the pending list (`case_vco_range_regulator_mismatch`). The wider core and
+branch remove most of it, once the benches' operating points solve with them.
