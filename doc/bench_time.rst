@@ -1804,3 +1804,159 @@ Under the faults the model bench took 73 to 91 CPU-s a corner.
 The same CI on a clean clone of a4752eb, which changes only how the pump, spur and model benches
 write their grid source and print their figures, ended with SIGNOFF PASS in 19.5 minutes and
 143 CPU-minutes (925 s of spec check, 231 s of faults), with every row's range as above.
+
+The whole run of c2fe506
+--------------------
+
+The ring supply regulator put vreg under the ring in every bench that runs the transistor VCO,
+and added the supply bench and the regulator's fault. ``bash .ci/run`` on a clean clone of c2fe506,
+with an empty HOME and nothing else running on the machine, under ``/usr/bin/time -v``, ended
+with SIGNOFF PASS in 47.2 minutes and 325 CPU-minutes (2257 s of spec check, 550 s of faults).
+That is past the 45 minutes allowed as well as the specification's 30-minute aim, and it stands
+on the pending list (``case_ci_time``). The benches' own ``cpu_s`` add up to 285 CPU-minutes; the
+rest is signoff, the installs and the tests.
+
+The table gives each bench's ``cpu_s`` in that run, in minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - loop
+     - 8.2
+     - 9.1
+     - 15.5
+     - 8.9
+     - 8.7
+   * - model
+     - 7.5
+     - 7.9
+     - 14.9
+     - 9.1
+     - 10.4
+   * - vco
+     - 8.1
+     - 8.1
+     - 8.7
+     - 8.9
+     - 9.8
+   * - startup
+     - 12.0
+     - 11.7
+     - 11.6
+     - 16.9
+     - 11.0
+   * - spur
+     - 2.6
+     - 2.6
+     - 3.0
+     - 3.0
+     - 3.3
+   * - dcc_vco
+     - 2.5
+     - 5.8
+     - 1.8
+     - 3.0
+     - 3.4
+   * - pump
+     - 1.4
+     - 1.8
+     - 1.8
+     - 1.9
+     - 1.4
+   * - dcc
+     - 1.4
+     - 1.7
+     - 1.8
+     - 1.0
+     - 1.1
+   * - div
+     - 0.9
+     - 0.9
+     - 0.9
+     - 1.7
+     - 1.3
+   * - supply
+     - 1.2
+     - 1.2
+     - 1.4
+     - 1.7
+     - 2.9
+   * - pfd
+     - 0.7
+     - 0.7
+     - 0.6
+     - 0.6
+     - 0.7
+   * - startup_latch
+     - 0.2
+     - 0.1
+     - 0.2
+     - 0.1
+     - 0.1
+   * - flow
+     - 13.3 (once)
+     -
+     -
+     -
+     -
+   * - logic
+     - 0.5 (once)
+     -
+     -
+     -
+     -
+
+Against the run of b7e8b2a, the start-up bench grew most. Its ramp cases now run vreg up from
+0 V and release start 64 ns after the ramp, at the end of the controller's BIAS wait, so each of
+its six decks covers 67 ns at the 3 ps limit (2 ps at ff_cold) that the ring's start needs.
+Three ways of taking the quiet part between the ramp and the release at a coarser step were
+tried (``signoff sim`` of the bench at the corners named, schematic, runs made beside other
+work, so their CPU is only a guide). The first two ran with the regulator's wider core of
+21768f3, the third with the netlist of c2fe506, and the 749 CPU-s are the bench's own at tt on
+5c7d86c:
+
+.. list-table::
+   :header-rows: 1
+
+   * - step limit before the release
+     - outcome
+   * - 25 ps from 5 ns after the ramp to 1 ns before the release, breakpoints at the bench's
+       step elsewhere
+     - 464 CPU-s at tt against 749 s before (no case lost its step); at ss_hot four of the six
+       cases lost the time step at 9 to 17 ns, where the amplifier takes the rail over from the
+       start-up pull-down, and lost it again on the retry, so the bench failed
+   * - the same with the breakpoints through 25 ns after the ramp
+     - every case passed at tt and ss_cold, with 1338 and 1367 CPU-s, because ngspice cuts the
+       step after each breakpoint
+   * - 10 ps throughout, breakpoints from 1 ns before the release
+     - every case lost the time step during the supply ramp at tt, ss_hot and ff_cold
+
+The bench therefore keeps its single step limit.
+
+The first clean-clone run of the regulator, on 21768f3, stopped after the spec check with
+errors. That revision had the regulator's core and reference branch sixteen times wider (failure
+note "Ring supply regulator: vring's spread from mismatch"), and the operating points of the
+ring behind it failed in the VCO bench at ss_cold, the model bench at ss_hot and the loop bench
+at ss_hot. The loop bench at ss_cold and at one other corner had also printed ngspice's own line on a lost
+time step before it ran the transistor run again at a finer step, and signoff voids a run whose
+output holds such a line, so those runs gave no value although they locked. The loop bench now
+tells where the step was lost in its own words. That spec check took 2539 s.
+
+The faults took 550 s after the spec check. Five of them ended within 4.5 minutes. The pump
+fault reruns the model bench at one corner after another, and each run still measures the three
+bands through the regulator before it finds the pump's sign reversed: 145 to 393 CPU-s a corner
+(``measure_cpu_s`` 134 to 383 s), against 73 to 91 s in the run of b7e8b2a. The rail capacitor's
+fault read ``regulator_phase_margin`` 39.8° at ss_cold in a run of the patched copy, below the
+row's 45°, and signoff caught it in this run.
+
+Where the time could come from next: the start-up bench's decks before the release, if a way is
+found to take them at a coarser step that keeps the time step at every corner; the model bench's
+band measurement under the pump fault; and the VCO bench's two pushing decks, about 100 CPU-s
+each at tt.
+

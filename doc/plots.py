@@ -103,7 +103,7 @@ def lock(folder, out):
     if edges.shape[1] != 4 or edges.shape[0] < 2:
         raise ValueError(f"{folder / 'settle_offsets.txt'} holds no reference edges")
     ref, offsets = edges[:, 0], edges[:, 1]
-    probes = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xfilter.c1top)", "v(up)", "v(dn)"]
+    probes = ["v(ref_in)", "v(fb)", "v(vctrl)", "v(xfilter.c1top)", "v(up)", "v(dn)", "v(rfast)", "v(rslow)"]
     time, columns = spice.read_wrdata(need(folder / "settle.txt"), probes)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(5, 4.2), dpi=DPI, sharex=True)
     top.plot(ref * 1e9, offsets * 1e12, marker=".", linewidth=1)

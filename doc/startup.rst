@@ -169,8 +169,8 @@ Results
 -------
 
 The ramps from ``signoff sim`` of startup at tt on 5c7d86c (schematic with estimated wire loads).
-Runs of this bench at the other corners on this revision are not given here. Start times are
-from the release of start.
+The whole run of c2fe506 repeats these figures at tt, and the table after this one gives
+every corner of that run. Start times are from the release of start.
 
 .. list-table::
    :header-rows: 1
@@ -216,6 +216,43 @@ bench took 749 s of CPU, against 54 to 100 s a corner before the regulator (tabl
 every case now runs 64 ns of held ring before its release. The three ramps end in the same
 state, within 0.05 mV of vring and 0.03 % of frequency for each seed, since 64 ns is long enough
 for vreg to settle after any of them.
+
+Every corner of the whole run of c2fe506 (schematic with estimated wire loads), ramp3's
+figures for the seeds, which the other two ramps repeat within 0.4 mV and 0.2 %:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - vring at the release, seed 1 and 2 (mV)
+     - frequency, seed 1 and 2 (GHz)
+     - worst start (ns)
+     - failures
+   * - tt
+     - 393.6, 380.8
+     - 2.744, 2.516
+     - 0.097
+     - 0
+   * - ss_cold
+     - 403.5, 390.2
+     - 2.482, 2.223
+     - 0.105
+     - 0
+   * - ss_hot
+     - 418.6, 405.2
+     - 2.819, 2.655
+     - 0.102
+     - 0
+   * - ff_cold
+     - 380.0, 368.0
+     - 2.711, 2.416
+     - 0.092
+     - 0
+   * - ff_hot
+     - 392.4, 379.6
+     - 3.276, 3.080
+     - 0.089
+     - 0
 
 The seeds set the rail. Both run well below the 425.7 mV and 3.35 GHz of the same deck without
 the threshold shifts (scratch run above), by 32 mV and 18 % (seed 1) and 45 mV and 25 % (seed 2).

@@ -811,13 +811,16 @@ def supply_section(run, corners, revision):
         return number(values[-1], digits) if values else "none"
 
     lines += paragraph(
-        "The ring follows its supply. The VCO bench moves vdd of the VCO and its loads by ±1 % at the",
-        "4.5 GHz point of each corner (the band whose window centre lies nearest 4.5 GHz, at the vctrl",
-        "where it runs at 4.5 GHz), with vctrl held against ground, and gives the slope in MHz/mV.",
-        "The model bench measures the same slope at its own 4.5 GHz point and passes a supply noise of",
-        "1 mV rms, flat from 100 kHz to 125 MHz, through it and the loop's 1/(1 + L) to the output.",
-        "The jitter that follows is deterministic and stands beside the random jitter, not in it, and",
-        "the last column is the flat supply noise that gives 1 ps rms at the worst N.",
+        "The ring runs on vring, which the ring supply regulator holds against vdd. The VCO bench moves",
+        "vdd of the regulator, the VCO and its loads at the 4.5 GHz point of each corner (the band",
+        "whose window centre lies nearest 4.5 GHz, at the vctrl where it runs at 4.5 GHz), with vctrl",
+        "held against ground, and gives the larger of the settled slope over ±1 % and the slope 2 to",
+        "10 ns after a 1 % step, in MHz/mV. The model bench takes its own static slope at its",
+        "4.5 GHz point, and passes a supply noise of 1 mV rms, flat from 100 kHz to 125 MHz, through",
+        "the regulator's rejection against frequency times the ring's sensitivity to vring, plus the",
+        "paths from vdd that do not pass the regulator, and the loop's 1/(1 + L) to the output.",
+        "The jitter that follows is deterministic and stands beside the random jitter, not in it. The",
+        "last column is the flat supply noise that the IP tolerates for 1 ps rms at the worst N.",
         f"Pushing from the VCO bench of {run.bench_label('vco', revision)} (schematic)." if vco else
         "The VCO bench is not part of this run.",
         f"Jitter and tolerated noise from the model bench of {run.bench_label('model', revision)} (model, with the"

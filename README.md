@@ -14,10 +14,11 @@ nodes.
 
 ```
 ref_in ──▶ pfd ──up,upb,dn,dnb──▶ cp ──▶ vctrl ──┬── filter (R + C1, C2)
-            ▲                                    └──▶ vco ──▶ dcc ──▶ outbuf ──▶ clk_out (50 fF)
-            │                                          │  band[3:0]
-            └── fb ◀── /7,/8,/9 ◀── cnt_clk ◀── TSPC /2 ◀┘
+            ▲                                    └──▶ vreg ──vring──▶ vco ──▶ dcc ──▶ outbuf ──▶ clk_out (50 fF)
+            │                                                          │  band[3:0]
+            └── fb ◀── /7,/8,/9 ◀── cnt_clk ◀── TSPC /2 ◀──────────────┘
 bias: iref = k·vdd/Rref, pump DAC icp[5:0], force taps for vctrl
+vreg: the ring's supply, regulated from vdd and tuned by vctrl (ring_en turns it off)
 ```
 
 ## Results
@@ -30,40 +31,47 @@ every corner with its limit and margin, the pins, modes and registers, the area 
 | quantity | value | run |
 | --- | --- | --- |
 | lock from the band and pump code that the trim selects, after a 100 ps phase step: +100 ps at N = 18 at tt, −100 ps at N = 14 at ss_cold and ff_hot, +100 ps at N = 16 at ss_hot and ff_cold | locked (1) at all five corners | loop bench, every corner, both runs (schematic) |
-| static phase error, settled | −2.0 to +1.5 ps | loop bench, every corner, settling run (schematic, behavioural VCO and divider) |
+| static phase error, settled | −2.4 to +2.1 ps | loop bench, every corner, settling run (schematic, behavioural VCO and divider) |
 | static phase error of the worst of 8 mismatch seeds | −9.68 to −6.68 ps (limit ±10 ps, 0.32 ps of margin at ss_cold) | spur bench, every corner (schematic) |
-| model against transistors on the phase step | 2.7 to 6.7 % (limit 20 %) | loop bench, every corner (model and schematic) |
-| model's VCO gain near lock against the loop bench's fit of the transistor ring | within 0.21 % (limit 3 %) | loop bench, every corner (model and schematic) |
-| power in lock at 4.5 GHz, DCC and output buffer included | 2.11 mW | loop bench at tt, transistor run (schematic) |
-| loop bandwidth after trim, N = 14, 16 and 18 | 12.1 to 14.2 MHz | model bench, every corner (model, VCO gain measured at each lock point) |
-| phase margin after trim | 66.0° to 68.6° | model bench, every corner (model) |
+| model against transistors on the phase step | 3.5 to 17.4 % (limit 20 %, least margin at ss_cold) | loop bench, every corner (model and schematic) |
+| model's VCO gain near lock against the loop bench's fit of the transistor ring | within 0.08 % (limit 3 %) | loop bench, every corner (model and schematic) |
+| power in lock at 4.5 GHz, ring supply regulator, DCC and output buffer included | 2.52 mW | loop bench at tt, transistor run (schematic) |
+| pump code that the trim selects, N = 14, 16 and 18 | 26 to 55 (33 at tt) | model bench, every corner (model) |
+| loop bandwidth after trim, N = 14, 16 and 18 | 11.8 to 13.7 MHz | model bench, every corner (model, VCO gain measured at each lock point through the regulator) |
+| phase margin after trim | 65.2° to 68.3° | model bench, every corner (model) |
 | cold-start lock from reset release, band search and trim included | 2.11 to 2.27 µs | model bench, every corner, controller RTL in Icarus (model) |
-| random jitter 100 kHz to 125 MHz, N = 14, 16 and 18 | 0.46 to 0.79 ps rms (limit 5), a model estimate from the ISF and .noise, worst at ss_hot | model bench, every corner (model, with the ISF and device noise from schematic runs), `doc/jitter.rst` |
-| supply pushing at the 4.5 GHz point, vctrl held | 7.6 to 11.0 MHz/mV, against a tuning gain of 1.6 to 2.6 MHz/mV at the loop presets | vco bench, every corner (schematic), `doc/supply.rst` |
-| jitter from 1 mV rms of flat supply noise, 100 kHz to 125 MHz | 9.1 to 14.1 ps rms; 0.071 to 0.109 mV rms of such noise gives 1 ps (no row; the ring's regulator is not built) | model bench, every corner (model, with the pushing from schematic runs) |
+| random jitter 100 kHz to 125 MHz, N = 14, 16 and 18 | 1.48 to 2.01 ps rms (limit 5), a model estimate from the ISF and .noise, of which the ring supply regulator's own noise gives 1.27 to 1.80 ps | model bench, every corner (model, with the ISF and device noise from schematic runs), `doc/jitter.rst` |
+| supply pushing at the 4.5 GHz point, the larger of the settled slope at vdd ±1 % and the slope 2 to 10 ns after a 1 % step | 0.014 to 0.222 MHz/mV (limit 0.5), 7.6 to 11.0 before the regulator | vco bench, every corner (schematic), `doc/supply.rst` |
+| jitter from 1 mV rms of flat supply noise, 100 kHz to 125 MHz | 0.019 to 0.105 ps rms (limit 1); 9.5 mV rms of such noise gives 1 ps at ss_hot, 33 to 54 mV rms at the other corners | model bench, every corner (model, with the regulator's rejection and the ring's pushing from schematic runs) |
+| ring supply regulator: loop phase margin at the lightest and heaviest band load | 82.8° to 106.5° (limit 45°) | supply bench, every corner (schematic) |
+| ring supply regulator: least rejection from vdd to vring over 100 kHz to 125 MHz, headroom at full load, own noise over 100 kHz to 125 MHz, own current | 38.3 to 48.8 dB, 103 to 269 mV, 54.6 to 75.7 µV rms (32 µV aimed at, not met, no row), 1.96 to 4.80 mA | supply bench, every corner (schematic) |
 | pump net charge a cycle over Icp at vctrl 0.24 and 0.46 V, codes 24, 36 and 63 | −4.6 to +3.6 ps | pump bench, every corner (schematic) |
 | pump UP/DN current mismatch over vctrl 0.2 to 0.5 V, worst of 8 seeds (stretch row, 3 %) | 4.4 to 7.8 %, not met | pump bench, every corner, mismatch run (schematic) |
-| reference spur, worst of 8 seeds at vctrl 0.24 and 0.46 V | −67.5 to −69.3 dBc (limit −35) | spur bench, every corner (schematic, Kvco from the transistor VCO) |
-| VCO out and outb duty at every band's 4.5 GHz point, with the loop's loads | 49.4 to 49.8 % | vco bench, every corner (schematic) |
+| reference spur, worst of 8 seeds at vctrl 0.24 and 0.46 V | −67.0 to −63.9 dBc (limit −35) | spur bench, every corner (schematic, Kvco from the transistor VCO on its regulator) |
+| VCO out and outb duty at every band's 4.5 GHz point, with the loop's loads | 49.6 to 50.2 % | vco bench, every corner (schematic) |
 | output duty into 50 fF at 4.5 GHz, 45 % and 55 % inputs, worst of 5 seeds | 49.4 to 50.7 % | dcc bench, every corner (schematic) |
 | output duty into 50 fF, DCC driven by the transistor VCO at 4.5 GHz | 49.9 to 50.4 % | dcc_vco bench, every corner (schematic) |
-| VCO start-up from supply ramps of 0.1, 1 and 3 ns (two seeds each) and from the in-phase latched state | 0 failures, steady oscillation 0.03 to 0.40 ns after start falls | startup and startup_latch benches, every corner (schematic), `doc/startup.rst` |
+| VCO and its regulator coming up from supply ramps of 0.1, 1 and 3 ns (two seeds each), and the in-phase latched state | 0 failures, steady oscillation 0.09 to 0.11 ns after start falls | startup and startup_latch benches, every corner (schematic), `doc/startup.rst` |
 | with every wire load doubled: spur, static error, duty at tt and the least-margin corner | −64.1 dBc, −3.8 ps, 50.7 % at worst, every row met | `make wire2x` on revision 8e39e26 (schematic with doubled wire-load estimates), `doc/wire2x.rst` |
 | controller bench, 27 cases | 0 failures, 0 unknown outputs after reset | logic bench (RTL in Icarus, model tt plant) |
 | controller through the stock OpenROAD flow, clk_ref 4 ns and cnt_clk 300 ps, 5 % derate | setup slack +20.6 ps (slow) and +142.1 ps (fast), hold slack +44.1 ps (slow) and +20.5 ps (fast), 0 router violations, 2236 cells in 256.7 µm² | flow bench (routed layout with OpenRCX parasitics, kit Liberty at its slow and fast corners), `doc/flow.rst` |
-| planted faults (pump outputs swapped, DCC detector swapped, band search sign, flow repairing only the fast corner, start-up devices removed) | all five caught | faults of the same run |
+| planted faults (pump outputs swapped, DCC detector swapped, band search sign, flow repairing only the fast corner, start-up devices removed, regulator's rail capacitor without its series resistor) | all six caught | faults of the same run |
 | divider count, every div_sel at its lock frequency and at 6.5 GHz | exact | div bench, every corner (schematic) |
-| PFD overlap into the pump's gate load | 70 ps (95 ps at ss_hot) | pfd bench, every corner (schematic) |
-| VCO range within vctrl 0.2 to 0.5 V | 2.45 to 6.67 GHz, 41 % least band overlap | vco bench at tt (schematic) |
-| whole CI (`bash .ci/run`) on 8 cores | 18.1 minutes, 133 CPU-minutes, SIGNOFF PASS (45 allowed, 30 aimed at); the run of 931f947 before the last cuts took 32.2 minutes on a slower day | clean clone, `doc/bench_time.rst` |
+| PFD overlap into the pump's gate load | 54 to 95 ps (most at ss_hot) | pfd bench, every corner (schematic) |
+| VCO range within vctrl 0.2 to 0.5 V | 2.20 to 6.04 GHz, 84.1 % least band overlap, top edge 5.07 GHz at the slow corners | vco bench, every corner (schematic) |
+| whole CI (`bash .ci/run`) on 8 cores | 47.2 minutes, 325 CPU-minutes, SIGNOFF PASS; past the 45 minutes allowed and the 30 aimed at, and on the pending list | clean clone, `doc/bench_time.rst` |
 
 Every figure in the table comes from the whole `signoff run` of `bash .ci/run` on a clean
-clone of revision b7e8b2a, except the doubled-wire row, which `make wire2x` made on revision
-8e39e26 and which has not been rerun since the start-up devices and the pump's new replica
-compensation. The random jitter estimate has its own notes (`doc/jitter.rst`), and so has the
-controller's OpenROAD flow (`doc/flow.rst`). The ring's supply pushing and the jitter that noise
-on vdd gives beside the random jitter are in the supply noise notes (`doc/supply.rst`), and the
-repairs of the last review in the design review table (`doc/design_review.rst`).
+clone of revision c2fe506, except the doubled-wire row, which `make wire2x` made on revision
+8e39e26 and which has not been rerun since the start-up devices, the pump's new replica
+compensation and the ring supply regulator. The random jitter estimate has its own notes
+(`doc/jitter.rst`), and so has the controller's OpenROAD flow (`doc/flow.rst`). The ring supply
+regulator, its rejection, its own noise and the ring's supply pushing by supply group are in the
+supply noise notes (`doc/supply.rst`), and the repairs of the last review in the design review
+table (`doc/design_review.rst`). Two cases of the regulator are open on the pending list: its
+reference's spread from mismatch, which moves the ring by about 20 % rms and which no bench runs
+(failure note "Ring supply regulator: vring's spread from mismatch"), and its reference after a
+calibration without a supply ramp.
 
 The loop bench runs in the two parts that the specification allows when the whole
 transistor loop would take more than 30 minutes a corner, a settling run with a behavioural
@@ -76,13 +84,14 @@ start-up path and its bench in `doc/startup.rst`.
 
 ![Settling run at tt](doc/img/datasheet_lock.png)
 
-The loop bench's settling run at tt in the whole run of b7e8b2a (schematic, behavioural
+The loop bench's settling run at tt in the whole run of c2fe506 (schematic, behavioural
 oscillator and divider fitted to the transistor VCO): the offset of the feedback edge after the
 reference edge at each reference cycle, and vctrl with the top of C1.
 
 ![VCO tuning curves over the corners](doc/img/datasheet_tuning.png)
 
-Tuning curves of the 16 bands at every corner from the VCO bench of the same run (schematic),
+Tuning curves of the 16 bands at every corner, the ring on its regulator, from the VCO bench of
+the same run (schematic),
 with the 3.5 to 4.5 GHz output range shaded. The bench runs each band at vctrl 0.2 and 0.5 V
 (bands 0 and 15 and the band nearest 4.5 GHz at 0.35 V as well), and the lines join those points.
 Both plots are made by `make datasheet` through `doc/plots.py`, with the others of the datasheet.
@@ -102,9 +111,13 @@ error and the model's agreement. `make model` fits the loop model at `CORNER` an
 bandwidth, phase margin, cold-start lock and the random jitter estimate for each N. `make
 logic` runs the controller's cocotb bench and reset test in Icarus, which must be installed. `make test` runs the tests of
 the measurement code and the model. `make vco`, `make div`, `make pump`, `make pfd`,
-`make bias`, `make dcc`, `make dcc_vco`, `make dcc_range`, `make spur`, `make startup` and
-`make startup_latch` run
-the block benches at `CORNER` (`dcc_range`, which no row reads, is not part of CI).
+`make bias`, `make dcc`, `make dcc_vco`, `make dcc_range`, `make spur`, `make startup`,
+`make startup_latch` and `make supply` run
+the block benches at `CORNER` (`dcc_range`, which no row reads, is not part of CI). `make supply`
+prints the ring supply regulator's rejection against frequency, its loop's phase margin at the
+lightest and heaviest band load, its headroom, band step, own noise and own current
+(`doc/supply.rst`). `make pushing CORNER=X VCO_RUN=...` splits the VCO's supply pushing by
+supply group at the 4.5 GHz point that a VCO bench run found, and is not part of CI.
 `make flow` takes the controller through the stock OpenROAD flow for ASAP7 and prints its
 slack at the slow and fast Liberty corners, the router's violations, area and cell count
 (`doc/flow.rst`).
