@@ -42,7 +42,7 @@ every corner with its limit and margin, the pins, modes and registers, the area 
 | cold-start lock from reset release, band search and trim included | 2.11 to 2.27 µs | model bench, every corner, controller RTL in Icarus (model) |
 | random jitter 100 kHz to 125 MHz, N = 14, 16 and 18 | 1.48 to 2.01 ps rms (limit 5), a model estimate from the ISF and .noise, of which the ring supply regulator's own noise gives 1.27 to 1.80 ps | model bench, every corner (model, with the ISF and device noise from schematic runs), `doc/jitter.rst` |
 | supply pushing at the 4.5 GHz point, the larger of the settled slope at vdd ±1 % and the slope 2 to 10 ns after a 1 % step | 0.014 to 0.222 MHz/mV (limit 0.5), 7.6 to 11.0 before the regulator | vco bench, every corner (schematic), `doc/supply.rst` |
-| jitter from 1 mV rms of flat supply noise, 100 kHz to 125 MHz | 0.019 to 0.105 ps rms (limit 1); 9.5 mV rms of such noise gives 1 ps at ss_hot, 33 to 54 mV rms at the other corners | model bench, every corner (model, with the regulator's rejection and the ring's pushing from schematic runs) |
+| jitter from 1 mV rms of flat supply noise, 100 kHz to 125 MHz | 0.019 to 0.105 ps rms (limit 1); 9.5 mV rms of such noise gives 1 ps at ss_hot and 11.7 mV rms at ff_hot, 33 to 54 mV rms at tt and the cold corners | model bench, every corner (model, with the regulator's rejection and the ring's pushing from schematic runs) |
 | ring supply regulator: loop phase margin at the lightest and heaviest band load | 82.8° to 106.5° (limit 45°) | supply bench, every corner (schematic) |
 | ring supply regulator: least rejection from vdd to vring over 100 kHz to 125 MHz, headroom at full load, own noise over 100 kHz to 125 MHz, own current | 38.3 to 48.8 dB, 103 to 269 mV, 54.6 to 75.7 µV rms (32 µV aimed at, not met, no row), 1.96 to 4.80 mA | supply bench, every corner (schematic) |
 | pump net charge a cycle over Icp at vctrl 0.24 and 0.46 V, codes 24, 36 and 63 | −4.6 to +3.6 ps | pump bench, every corner (schematic) |
