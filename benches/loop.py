@@ -383,6 +383,14 @@ def lost_step(line):
     return f"time step lost{where}" + (f" on {node.group(1)}" if node else "")
 
 
+def step_lost_in(folder, name):
+    """lost_step of the first line of run NAME's log that tells of a lost time step, or None."""
+    log = Path(folder) / f"{name}.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    lost = [line for line in text.splitlines() if "timestep too small" in line.lower()]
+    return lost_step(lost[0]) if lost else None
+
+
 def samples(nodes, time):
     """Control lines that measure each of NODES at TIME, as state0, state1 and so on."""
     return "".join(f"meas tran state{index} find v({node}) at={time:.6e}\n" for index, node in enumerate(nodes))
@@ -433,12 +441,10 @@ def settle(folder, preset, fit, regulator, vdd, stop):
     try:
         result, series, strays = settle_run(folder, preset, fit, regulator, vdd, stop)
     except spice.SimulationError:
-        log = Path(folder) / "loop_settle.log"
-        text = log.read_text(errors="replace") if log.is_file() else ""
-        lost = [line for line in text.splitlines() if "timestep too small" in line.lower()]
-        if not lost:
+        lost = step_lost_in(folder, "loop_settle")
+        if lost is None:
             raise
-        print(f"settling run: {lost_step(lost[0])}, run again at a {FINE_STEP} step limit throughout")
+        print(f"settling run: {lost}, run again at a {FINE_STEP} step limit throughout")
         result, series, _ = settle_run(folder, preset, fit, regulator, vdd, stop, fine=True)
         return result, series
     if strays.size:
@@ -598,12 +604,10 @@ def transistor_check(folder, preset, vdd, state, offset, first=None):
     try:
         spice.run("loop_check", top_deck(preset, first_edge, state, analysis), folder)
     except spice.SimulationError:
-        log = Path(folder) / "loop_check.log"
-        lost = [line for line in (log.read_text(errors="replace") if log.is_file() else "").splitlines()
-                if "timestep too small" in line.lower()]
-        if not lost:
+        lost = step_lost_in(folder, "loop_check")
+        if lost is None:
             raise
-        print(f"transistor run: {lost_step(lost[0])}, run again at a {CHECK_FINE_STEP} step limit")
+        print(f"transistor run: {lost}, run again at a {CHECK_FINE_STEP} step limit")
         analysis = transient(stop, CHECK_FINE_STEP, record, probes, start="", options=options)
         spice.run("loop_check_fine", top_deck(preset, first_edge, state, analysis), folder)
     time, columns = spice.read_wrdata(folder / record, probes)

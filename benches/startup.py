@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 import numpy as np  # noqa: E402
 
-from maklink import mismatch, spice, startup, waveform  # noqa: E402
+from maklink import charge, mismatch, spice, startup, waveform  # noqa: E402
 
 # The controller holds band 8 from reset until the search, and forces vctrl to the mid tap.
 BAND = 8
@@ -179,7 +179,7 @@ def run_case(case, netlists, vdd, folder, corner_name):
     if found is None:
         rail["end"] = float(columns["v(vring)"][-1])
         return name, None, None, rail
-    rail["steady"] = startup.mean_level(time, columns["v(vring)"], found.first, found.first + found.period)
+    rail["steady"] = charge.mean_level(time, columns["v(vring)"], found.first, found.first + found.period)
     return name, found.first - release, found, rail
 
 

@@ -10,7 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np  # noqa: E402
 
-from maklink import jitter, regulator, spice, waveform  # noqa: E402
+from maklink import charge, jitter, regulator, spice, waveform  # noqa: E402
 
 LOAD_POINTS = [(0, 0.2), (0, 0.5), (15, 0.2), (15, 0.5)]
 STEP_BAND = 8
@@ -334,7 +334,7 @@ def load_point(band, vctrl, corner, folder):
         span = settled(time, columns)
         if span is None:
             raise waveform.MeasurementError(f"{name}: the cut run has no settled windows")
-        found = {"current": regulator.window_means(time, columns["i(vring_meter)"], [span.start, span.end])[0],
+        found = {"current": charge.mean_level(time, columns["i(vring_meter)"], span.start, span.end),
                  "vring": span.level, "frequency": (SETTLED_WINDOWS - 1 + WINDOW_PERIODS) / (span.end - span.start),
                  "settled": span.start}
         return found, start
@@ -368,7 +368,7 @@ def band_step(corner, folder):
         if span is None:
             raise waveform.MeasurementError(f"band step: the rail had not settled within "
                                             f"{LEVEL_TOLERANCE * 1e3:g} mV by the step at {out * 1e9:.3g} ns")
-        return span.level, regulator.window_means(time, columns["i(vring_meter)"], [span.start, span.end])[0]
+        return span.level, charge.mean_level(time, columns["i(vring_meter)"], span.start, span.end)
 
     title = f"band step {STEP_BAND} to {NEIGHBOUR} and back at {STEP_VCTRL:.2f} V"
     (time, columns), _ = restarted("band_step", run, before_step)
@@ -384,7 +384,7 @@ def band_step(corner, folder):
     for key, span in spans.items():
         if span is not None:
             results[f"{key}_vring"] = span.level
-            results[f"{key}_current"] = regulator.window_means(time, meter, [span.start, span.end])[0]
+            results[f"{key}_current"] = charge.mean_level(time, meter, span.start, span.end)
 
     for key, begin, end, reference, settled in (("out", out, back, spans["before"], spans["moved"]),
                                                  ("back", back, time[-1], spans["moved"], spans["after"])):

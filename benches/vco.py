@@ -303,10 +303,6 @@ def matched(run, jobs, first=0):
     return [result for result, _ in done], done[0][1]
 
 
-def mean_level(time, value, start, stop):
-    return charge.net_charge(time, value, start, stop) / (stop - start)
-
-
 def settled_run(name, body, saved, vdd, folder):
     """A run cut once out has settled. Returns the time, columns and settled span."""
     time, columns, at, _ = solved(name, body, saved, settled_cut(vdd, SETTLING), folder)
@@ -329,7 +325,7 @@ def sweep_point(band, vctrl, vdd, folder):
     frequency = periods / (stop - start)
     duty = waveform.duty(time, out, vdd / 2, start=start, cycles=periods)
     power = waveform.average_power(time, columns["i(vdd_source)"], vdd, start, stop)
-    vring = mean_level(time, columns["v(vring)"], start, stop)
+    vring = charge.mean_level(time, columns["v(vring)"], start, stop)
     return band, vctrl, frequency, power, duty, vring
 
 
@@ -355,7 +351,7 @@ def measure_loop(time, columns, vdd, start, stop):
         "frequency": periods / (stop - start),
         "out": waveform.duty(time, columns["v(out)"], vdd / 2, start=start, cycles=periods),
         "outb": waveform.duty(time, columns["v(outb)"], vdd / 2, start=start),
-        "vring": mean_level(time, columns["v(vring)"], start, stop),
+        "vring": charge.mean_level(time, columns["v(vring)"], start, stop),
     }
 
 
@@ -429,7 +425,7 @@ def supply_pushing(band, vctrl, vdd, folder):
         runs, _ = matched(run, list(supplies), latest)
     readings = pushing.common_frequencies([(time, columns["v(out)"]) for time, columns, _ in runs], level,
                                         [start for *_, start in runs], COMPARED_PERIODS)
-    static = [{"frequency": frequency, "vring": mean_level(time, columns["v(vring)"], start, stop)}
+    static = [{"frequency": frequency, "vring": charge.mean_level(time, columns["v(vring)"], start, stop)}
               for (time, columns, _), (frequency, start, stop) in zip(runs, readings)]
     slope = jitter.supply_pushing(static[0]["frequency"], static[1]["frequency"], supplies["low"], supplies["high"])
 

@@ -15,6 +15,11 @@ def net_charge(time, current, begin, end):
     return float(np.trapezoid(np.interp(t, time, current), t))
 
 
+def mean_level(time, value, begin, end):
+    """Mean of the linearly interpolated VALUE from BEGIN to END, both inside the waveform."""
+    return net_charge(time, value, begin, end) / (end - begin)
+
+
 def cycle_charges(time, current, start, period, cycles):
     """Net charge in each of CYCLES consecutive windows of one PERIOD from START (C)."""
     if cycles < 1 or period <= 0:

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from maklink import regulator, spice, waveform
+from maklink import charge, regulator, spice, waveform
 from maklink.model import (BANDS, DIVIDE, TAPS, CornerModel, ModelError, Plant, loop_figures, ideal_code,
                            phase_step_response)
 
@@ -499,13 +499,6 @@ def settled_cut(vdd, share=SETTLE_SHARE):
     return cut
 
 
-def mean_level(time, value, begin, end):
-    """Time average of VALUE over [BEGIN, END], with the ends interpolated."""
-    inside = (time > begin) & (time < end)
-    points = np.concatenate([[begin], time[inside], [end]])
-    return float(np.trapezoid(np.interp(points, time, value), points) / (end - begin))
-
-
 def settled_point(time, columns, vdd, label="the ring", share=SETTLE_SHARE):
     """Frequency (Hz) over the settled window, with the mean of vring (V), the ring's current
     (A, from the regulator) and the time the window starts (s)."""
@@ -515,11 +508,11 @@ def settled_point(time, columns, vdd, label="the ring", share=SETTLE_SHARE):
         raise waveform.MeasurementError(f"{label}: not settled within {time[-1] * 1e9:.2f} ns "
                                         f"({max(edges.size - 1, 0)} periods)")
     begin, end = edges[window[0]], edges[window[1]]
-    state = {name[2:-1]: mean_level(time, column, begin, end) for name, column in columns.items()
+    state = {name[2:-1]: charge.mean_level(time, column, begin, end) for name, column in columns.items()
              if name.startswith("v(xvreg.") or name == "v(vring)"}
     return {"hz": (window[1] - window[0]) / (end - begin),
-            "vring": mean_level(time, columns["v(vring)"], begin, end),
-            "current": mean_level(time, columns[f"i({RING_METER})"], begin, end),
+            "vring": charge.mean_level(time, columns["v(vring)"], begin, end),
+            "current": charge.mean_level(time, columns[f"i({RING_METER})"], begin, end),
             "settled_s": float(begin), "state": state}
 
 

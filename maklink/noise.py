@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from maklink import fit, jitter, spice, waveform
+from maklink import charge, fit, jitter, spice, waveform
 from maklink.model import DIVIDE
 
 RING_NODES = ("a1", "a2", "a3", "a4", "b1", "b2", "b3", "b4")
@@ -155,8 +155,8 @@ def level_between(time, columns, vdd, begin, end, label):
     last = first + (inside.size - 1) // 2 * 2
     start, stop = edges[first], edges[last]
     return {"hz": (last - first) / (stop - start),
-            "vring": fit.mean_level(time, columns["v(vring)"], start, stop),
-            "current": fit.mean_level(time, columns[f"i({fit.RING_METER})"], start, stop),
+            "vring": charge.mean_level(time, columns["v(vring)"], start, stop),
+            "current": charge.mean_level(time, columns[f"i({fit.RING_METER})"], start, stop),
             "settled_s": float(start), "end_s": float(stop)}
 
 

@@ -43,15 +43,6 @@ def _frequency_grid(frequencies, values, what):
 # rail settling
 
 
-def window_means(time, value, bounds):
-    """Mean of VALUE between each pair of consecutive BOUNDS."""
-    bounds = np.asarray(bounds, dtype=float)
-    if bounds.ndim != 1 or bounds.size < 2 or np.any(np.diff(bounds) <= 0):
-        raise MeasurementError("window bounds must be two or more increasing times")
-    return np.array([charge.net_charge(time, value, begin, end) / (end - begin)
-                     for begin, end in zip(bounds[:-1], bounds[1:])])
-
-
 def first_settled(time, value, edges, periods, windows, tolerance):
     """The first WINDOWS windows in a row, each PERIODS whole periods long and starting one edge
     after the last, whose means of VALUE lie within TOLERANCE of one another, with the span they
@@ -65,12 +56,12 @@ def first_settled(time, value, edges, periods, windows, tolerance):
         raise MeasurementError("edges must be increasing times")
     if edges.size < windows + periods:
         return None
-    means = np.array([charge.net_charge(time, value, edges[index], edges[index + periods])
-                      / (edges[index + periods] - edges[index]) for index in range(edges.size - periods)])
+    means = np.array([charge.mean_level(time, value, edges[index], edges[index + periods])
+                      for index in range(edges.size - periods)])
     for index in range(means.size - windows + 1):
         if np.ptp(means[index:index + windows]) <= tolerance:
             begin, end = float(edges[index]), float(edges[index + windows - 1 + periods])
-            return Settled(begin, end, charge.net_charge(time, value, begin, end) / (end - begin))
+            return Settled(begin, end, charge.mean_level(time, value, begin, end))
     return None
 
 

@@ -4,7 +4,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from maklink import charge, waveform
+from maklink import waveform
 
 # periods in a row that must agree before we call the ring steady, and how closely
 STEADY_CYCLES = 3
@@ -44,8 +44,3 @@ def worst(delays):
         raise waveform.MeasurementError("no start-up cases")
     started = [delay for delay in delays.values() if delay is not None]
     return len(delays) - len(started), max(started) if started else None
-
-
-def mean_level(time, value, start, stop):
-    """Mean of the linearly interpolated VALUE from START to STOP, both inside the waveform."""
-    return charge.net_charge(time, value, start, stop) / (stop - start)

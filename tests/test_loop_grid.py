@@ -215,3 +215,12 @@ def test_lost_step_keeps_time_and_node_without_ngspice_wording():
     assert loop.lost_step(line) == "time step lost at 6.373 ns on xcount.n_m0_d"
     assert "Timestep too small" not in loop.lost_step(line)
     assert loop.lost_step("no detail") == "time step lost"
+
+
+def test_step_lost_in_reads_the_run_log(tmp_path):
+    (tmp_path / "loop_check.log").write_text(
+        'Note: x\ndoAnalyses: TRAN:  Timestep too small; time = 1.2e-09, timestep = 1e-24: trouble with node "n1"\n')
+    assert loop.step_lost_in(tmp_path, "loop_check") == "time step lost at 1.200 ns on n1"
+    (tmp_path / "loop_settle.log").write_text("Error: singular matrix\n")
+    assert loop.step_lost_in(tmp_path, "loop_settle") is None
+    assert loop.step_lost_in(tmp_path, "missing") is None

@@ -9,7 +9,7 @@ from scipy import optimize
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import supply  # noqa: E402
-from maklink import regulator  # noqa: E402
+from maklink import charge, regulator  # noqa: E402
 from maklink.waveform import MeasurementError  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -79,9 +79,9 @@ def test_settling_arguments_and_edges_are_checked():
     with pytest.raises(MeasurementError):
         regulator.first_settled(time, value, edges, 2, 1, 25e-6)
     with pytest.raises(MeasurementError):
-        regulator.window_means(time, value, [1e-9])
+        charge.mean_level(time, value, 1e-9, 1e-9)
     with pytest.raises(MeasurementError):
-        regulator.window_means(time, value, [1e-9, 9e-9])
+        charge.mean_level(time, value, 1e-9, 9e-9)
 
 
 def test_moving_average_takes_out_a_whole_period():

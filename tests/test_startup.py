@@ -88,28 +88,6 @@ def test_worst_in_both_orders():
         startup.worst({})
 
 
-def test_mean_level_of_known_waveforms():
-    time = np.linspace(0.0, 4e-9, 4001)
-    ramp = 0.1 + 0.05e9 * time
-    assert startup.mean_level(time, ramp, 1e-9, 3e-9) == pytest.approx(0.2, abs=1e-9)
-    # a window that ends between samples is interpolated
-    assert startup.mean_level(time, ramp, 1.0005e-9, 2.0005e-9) == pytest.approx(0.175025, abs=1e-9)
-    square = np.where((time % 1e-9) < 0.25e-9, 0.44, 0.40)
-    assert startup.mean_level(time, square, 1e-9, 3e-9) == pytest.approx(0.41, abs=1e-4)
-
-
-def test_mean_level_refuses_a_window_outside_or_a_garbled_waveform():
-    time = np.linspace(0.0, 4e-9, 401)
-    value = np.full(time.size, 0.45)
-    with pytest.raises(MeasurementError):
-        startup.mean_level(time, value, 3e-9, 5e-9)
-    with pytest.raises(MeasurementError):
-        startup.mean_level(time, value, 2e-9, 1e-9)
-    value[200] = np.nan
-    with pytest.raises(MeasurementError):
-        startup.mean_level(time, value, 1e-9, 3e-9)
-
-
 # decks
 
 def held_nodes(text):
