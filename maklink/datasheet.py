@@ -349,7 +349,7 @@ PINS = {
     "clk_out": ("out", "3.5 to 4.5 GHz into 50 fF, duty corrected to 50 % by the DCC"),
     "cnt_clk": ("out", "VCO/2 from the TSPC stage, the controller's counter clock"),
     "start": ("in", "high holds the VCO ring in antiphase, released into oscillation when low, and charges the ring supply's reference filter"),
-    "ring_en": ("in", "low turns the ring supply regulator off"),
+    "ring_en": ("in", "low turns the ring supply regulator off. After it rises, the ring runs only once start has been high, as in a calibration's bias wait, because the reference filter discharges while ring_en is low"),
 }
 
 
@@ -626,7 +626,11 @@ keeping the band whose count at mid vctrl is nearest 8·N over 16 cycles. It the
 128 cycles at each of the 0.25 and 0.45 V taps and sets icp = round(A·N/|Δcount|) with
 A = 285. Last, it releases vctrl, enables the pump and declares lock after two consecutive
 32-cycle windows that count 16·N ± 1. The whole sequence takes about 2.26 µs at the model's
-tt corner.
+tt corner. The static phase error holds once the ring supply's reference filter has settled,
+several of its 5 µs time constants after lock. Until then the loop follows the filter, and the
+offset is larger.
+
+After ring_en has been low, start a calibration (cal_start).
 
 With the override bit set, a calibration skips the search and the trim and locks with the
 band and icp registers as written. A window that is off by more than 2 counts in lock, or a

@@ -31,7 +31,7 @@ every corner with its limit and margin, the pins, modes and registers, the area 
 | quantity | value | run |
 | --- | --- | --- |
 | lock from the band and pump code that the trim selects, after a 100 ps phase step: +100 ps at N = 18 at tt, −100 ps at N = 14 at ss_cold and ff_hot, +100 ps at N = 16 at ss_hot and ff_cold | locked (1) at all five corners | loop bench, every corner, both runs (schematic) |
-| static phase error, settled | −2.4 to +2.1 ps | loop bench, every corner, settling run (schematic, behavioural VCO and divider) |
+| static phase error, settled | −2.4 to +2.1 ps. The static phase error holds once the ring supply's reference filter has settled, several of its 5 µs time constants after lock. Until then the loop follows the filter, and the offset is larger. | loop bench, every corner, settling run (schematic, behavioural VCO and divider) |
 | static phase error of the worst of 8 mismatch seeds | −9.68 to −6.68 ps (limit ±10 ps, 0.32 ps of margin at ss_cold) | spur bench, every corner (schematic) |
 | model against transistors on the phase step | 3.5 to 17.4 % (limit 20 %, least margin at ss_cold) | loop bench, every corner (model and schematic) |
 | model's VCO gain near lock against the loop bench's fit of the transistor ring | within 0.08 % (limit 3 %) | loop bench, every corner (model and schematic) |
